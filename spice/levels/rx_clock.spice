@@ -1,0 +1,63 @@
+* ==============================================================================
+* rx_clock.spice -- strobe receiver, ring, taps and dividers
+* ==============================================================================
+
+.subckt rx_clock pad vref en b0 b1 b2 b3 b4 b5 b6 s0 s1 clkp clkn
++ clkdiv_a clkdiv_b word_clk ctl_clk strobe_div
++ vdd_srx vdd_dac vdd_tap vdd_pb vdd_div vss
+
+* strobe receive and injection
+xsrx  pad vref sp sn vdd_srx vss strobe_rx
+cw_sp sp vss 5f                            $ wire, receiver to gate and divider
+cw_sn sn vss 5f                            $ wire
+xinj  sp sn en injp injn vdd_srx vss inj_gate
+cw_ip injp vss 4f                          $ wire, gate to ring switches
+cw_in injn vss 4f                          $ wire
+
+* ring and its current DAC
+xdac  b0 b1 b2 b3 b4 b5 b6 vring vdd_dac vss idac
+cw_vr vring vss 10f                        $ wire, DAC to ring rail
+xring injp injn vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_dac vss ilo_ring
+cw_p0 ph0 vss 3f                           $ wire, equal on every phase
+cw_p1 ph1 vss 3f                           $ wire
+cw_p2 ph2 vss 3f                           $ wire
+cw_p3 ph3 vss 3f                           $ wire
+cw_p4 ph4 vss 3f                           $ wire
+cw_p5 ph5 vss 3f                           $ wire
+cw_p6 ph6 vss 3f                           $ wire
+cw_p7 ph7 vss 3f                           $ wire
+
+* tap mux to the nine pins
+xtap  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 clkp clkn vdd_tap vss tap_mux
+cw_cp clkp vss 30f                         $ wire, clock spine across nine pins
+cw_cn clkn vss 30f                         $ wire
+
+* fixed restore for ctl_clk, one leg per phase pair so every phase sees the same load
+xpb0  ph0 ph4 pclk vdd_pb vss phase_buf
+xpb1  ph1 ph5 pdum1 vdd_pb vss phase_buf
+xpb2  ph2 ph6 pdum2 vdd_pb vss phase_buf
+xpb3  ph3 ph7 pdum3 vdd_pb vss phase_buf
+cw_pc pclk vss 3f                          $ wire
+cd_p1 pdum1 vss 3f                         $ wire, dummy leg
+cd_p2 pdum2 vss 3f                         $ wire, dummy leg
+cd_p3 pdum3 vss 3f                         $ wire, dummy leg
+
+* ctl_clk, ring divided by 8; phase_buf has one output, so the first clkb is tied off
+xc1   pclk vss c1 c1b vdd_div vss div2
+xc2   c1 c1b c2 c2b vdd_div vss div2
+xc3   c2 c2b ctl_clk c3b vdd_div vss div2
+
+* strobe divided by 32 for the calibration counter
+xs1   sp sn t1 t1b vdd_div vss div2
+xs2   t1 t1b t2 t2b vdd_div vss div2
+xs3   t2 t2b t3 t3b vdd_div vss div2
+xs4   t3 t3b t4 t4b vdd_div vss div2
+xs5   t4 t4b strobe_div t5b vdd_div vss div2
+
+* demux load clocks, each from the opposite sampling phase
+xa1   clkn clkp a1 a1b vdd_div vss div2
+xa2   a1 a1b clkdiv_a a2b vdd_div vss div2
+xb1   clkp clkn u1 u1b vdd_div vss div2
+xb2   u1 u1b clkdiv_b u2b vdd_div vss div2
+xw1   clkdiv_b u2b word_clk w1b vdd_div vss div2
+.ends rx_clock
