@@ -7,7 +7,7 @@
 xcb   clkp clkn ckp ckn vdd_cb vss clk_buf
 cw_cp ckp vss 6f                           $ wire, buffer to sampler A and demux A
 cw_cn ckn vss 6f                           $ wire, buffer to sampler B and demux B
-cw_in pad vss 8f                           $ wire, bump to both sampler inputs
+cw_in pad vss 15f                          $ wire, bump to both sampler inputs
 
 * samplers on opposite phases
 xsa   pad vref ckp da dab vdd_sa vss sampler
