@@ -41,22 +41,27 @@ AGGRESSOR_B = (11, 9, 0x5c3)                # PRBS11, x^11 + x^9 + 1
 # ------------------------------------------------------------------------------
 # Run lengths, by count
 # ------------------------------------------------------------------------------
-CAL_SETTLE_PERIODS = 6                      # free-running periods ignored
-CAL_COUNT_PERIODS = 8                       # free-running periods timed
-SEARCH_DETUNES = (-8, -4, 0, 4, 8)
-SEARCH_WINDOW_PERIODS = 18                  # strobe periods per detune step
-SEARCH_SKIP_PERIODS = 8                     # of those, left for relock
-LOCK_PERIODS = 30                           # strobe periods before bits count
-COMPARE_BITS = 176                          # bits simulated after lock
+CAL_SETTLE_PERIODS = 4                      # free-running periods ignored
+CAL_COUNT_PERIODS = 4                       # free-running periods timed
+SEARCH_DETUNES = (-6, 0, 6)
+SEARCH_WINDOW_PERIODS = 14                  # strobe periods per detune step
+SEARCH_SKIP_PERIODS = 6                     # of those, left for relock
+LOCK_PERIODS = 16                           # strobe periods before bits count
+COMPARE_BITS = 136                          # bits simulated after lock
 DUMMY_PINS = 8                              # other clk_buf loads on the spine
-CAL_SLOWEST_MHZ = 300.0                     # free-running run long enough for this
-TRAN_STEP_PS = 10.0
-DEMUX_CLOCK_FF = 15.0                       # demux4 clock pin and wire, per demux
+CAL_SLOWEST_MHZ = 300.0                     # first free-running run is long enough for this
+TRAN_STEP_PS = 50.0
+# KLU and a relative tolerance of 2e-3 ran a free-running deck 2.3 times
+# faster than the defaults and moved its frequency by 0.3 %.
+SIM_OPTIONS = ".options klu reltol=2e-3\n"
+SAMPLER_INPUT_FF = 18.0                     # one sampler's input pin
+PIN_CLOCK_FF = 25.0                         # one sampler and one demux4 clock pin, and wire
 GEARBOX_INPUT_FF = 5.0                      # gearbox flop input and wire
+DIV2_CLOCK_FF = 4.0                         # next div2's clock pin and wire
 EYE_SETTLE_BITS = 12                        # channel and driver start-up
 EYE_PROBE_BITS = 64
 LOCK_SPREAD_UI = 0.1                        # a locked window's edge spread
-LATENCY_PERIODS = 10                        # sampler, demux and divider pipeline
+LATENCY_PERIODS = 6                         # sampler, demux and divider pipeline
 
 
 class SimError(RuntimeError):
@@ -215,20 +220,18 @@ def supplies():
     return "".join("vdd_%s vdd_%s 0 {vdd}\n" % (n, n) for n in names)
 
 
-def clock_spine_load(aggressor_pads):
+def clock_spine_load():
     """The other eight pins on the clock spine, each with its own clk_buf.
 
-    The two aggressor pins get real samplers on their far-end pads, the rest a
-    sampler clock load alone, so every clk_buf drives the same.
+    Their samplers and demux stand in as the clock-pin capacitance that the
+    victim's clk_buf drives, and the aggressors' far ends carry the victim's
+    sampler input capacitance.
     """
     lines = []
     for k in range(DUMMY_PINS):
-        pad = aggressor_pads[k] if k < len(aggressor_pads) else "vref"
         lines.append("xcbd%d clkp clkn dcp%d dcn%d vdd_dummy 0 clk_buf" % (k, k, k))
-        lines.append("xsad%d %s vref dcp%d sqa%d sqab%d vdd_dummy 0 sampler" % (k, pad, k, k, k))
-        lines.append("xsbd%d %s vref dcn%d sqb%d sqbb%d vdd_dummy 0 sampler" % (k, pad, k, k, k))
-        lines.append("cdd%d dcp%d 0 %gf" % (k, k, DEMUX_CLOCK_FF))
-        lines.append("cde%d dcn%d 0 %gf" % (k, k, DEMUX_CLOCK_FF))
+        lines.append("cdp%d dcp%d 0 %gf" % (k, k, PIN_CLOCK_FF))
+        lines.append("cdn%d dcn%d 0 %gf" % (k, k, PIN_CLOCK_FF))
     return "\n".join(lines) + "\n"
 
 
@@ -239,8 +242,10 @@ def rx_clock_instance(enable, vdd, tap):
         "vs0 s0_s 0 DC %g\nrs0 s0_s s0 %g\n" % (vdd * s0, CODE_OHM) +
         "vs1 s1_s 0 DC %g\nrs1 s1_s s1 %g\n" % (vdd * s1, CODE_OHM) +
         "xclk spad vref en b0 b1 b2 b3 b4 b5 b6 s0 s1 clkp clkn clkdiv_a clkdiv_b "
-        "word_clk ctl_clk strobe_div vdd_srx vdd_dac vdd_tap vdd_pb vdd_div 0 rx_clock\n"
-        "cl_wc word_clk 0 20f\ncl_cc ctl_clk 0 20f\ncl_sd strobe_div 0 10f\n"
+        "ring_half ring_halfb strobe_half strobe_halfb vdd_srx vdd_dac vdd_tap vdd_pb vdd_div 0 rx_clock\n"
+        # the later divider stages feed the logic only, so their clock pins stand in
+        "cl_rh ring_half 0 %gf\ncl_rhb ring_halfb 0 %gf\ncl_sh strobe_half 0 %gf\ncl_shb strobe_halfb 0 %gf\n"
+        % ((DIV2_CLOCK_FF,) * 4)
     )
 
 
@@ -263,18 +268,19 @@ def ring_kick(vdd):
     return ".ic v(xclk.ph0)=0 v(xclk.ph4)=%g\n" % (vdd / 2)
 
 
-def free_running_deck(corner, code):
+def free_running_deck(corner, code, slowest_mhz):
     """Ring with injection off and the strobe pad quiet, timed over a count of periods."""
     vdd = corner.vdd
-    periods = CAL_SETTLE_PERIODS + CAL_COUNT_PERIODS + 2
-    stop_ps = periods * 1e6 / CAL_SLOWEST_MHZ
+    periods = CAL_SETTLE_PERIODS + CAL_COUNT_PERIODS + 1.5
+    stop_ps = periods * 1e6 / slowest_mhz
     return (
         "free-running ring at code %d\n" % code + corner.includes() + supplies() +
         vref_source(vdd) + "rsq spad vref 1k\n" +
-        code_sources([code], 0, vdd) + rx_clock_instance(0, vdd, 0) + clock_spine_load([]) +
-        ring_kick(vdd) +
+        code_sources([code], 0, vdd) + rx_clock_instance(0, vdd, 0) + clock_spine_load() +
+        ring_kick(vdd) + SIM_OPTIONS +
+        ".save v(xclk.pclk)\n"
         ".control\n"
-        "tran 10p %gp\n" % stop_ps +
+        "tran %gp %gp\n" % (TRAN_STEP_PS, stop_ps) +
         "meas tran t_first when v(xclk.pclk)=%g rise=%d\n" % (vdd / 2, CAL_SETTLE_PERIODS) +
         "meas tran t_last when v(xclk.pclk)=%g rise=%d\n" % (vdd / 2, CAL_SETTLE_PERIODS + CAL_COUNT_PERIODS) +
         "let f_free = %d / (t_last - t_first) / 1e6\n" % CAL_COUNT_PERIODS +
@@ -284,7 +290,7 @@ def free_running_deck(corner, code):
 
 
 def lane_deck(corner, title, codes, window_ps, tap, stop_ps, probes, wave,
-              data=True, clock=True, measures=""):
+              data=True, clock=True, measures="", saves=()):
     """The lane deck: TX pins, channel, strobe path, ring, taps and the victim pin.
 
     With data False the receive clock runs alone (victim samplers on VREF);
@@ -308,25 +314,30 @@ def lane_deck(corner, title, codes, window_ps, tap, stop_ps, probes, wave,
     else:
         victim_pad = "vref"
 
+    if data:
+        for pad in ("rpa", "rpb"):
+            text += "cl_%s %s 0 %gf\n" % (pad, pad, 2 * SAMPLER_INPUT_FF)
+
     if clock:
         # strobe: the same TX chain with d0 high and d1 low
         text += "rtie1 vdd_txs shi 1k\nrtie0 0 slo 1k\n"
         text += "xtxs shi slo txck txckb tps vdd_txs 0 tx_lane\n"
         text += "xchs tps spad interposer1\n"
         text += code_sources(codes, window_ps, vdd) + rx_clock_instance(1, vdd, tap)
-        text += clock_spine_load(["rpa", "rpb"] if data else [])
+        text += clock_spine_load()
         text += ("xpin %s vref clkp clkn clkdiv_a clkdiv_b qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 "
                  "vdd_cb vdd_sa vdd_dm 0 rx_pin\n" % victim_pad)
         for q in ("qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"):
             text += "cl_%s %s 0 %gf\n" % (q, q, GEARBOX_INPUT_FF)
         text += ring_kick(vdd)
     else:
-        # far ends loaded by samplers held in reset
-        for pad in ("rpa", "rpv", "rpb"):
-            for side in ("a", "b"):
-                text += "xs%s%s %s vref 0 o%s%s ob%s%s vdd_sa 0 sampler\n" % (
-                    pad, side, pad, pad, side, pad, side)
+        # victim far end loaded by its two samplers held in reset
+        for side in ("a", "b"):
+            text += "xs%s rpv vref 0 o%s ob%s vdd_sa 0 sampler\n" % (side, side, side)
+        text += "cw_rpv rpv 0 15f\n"
 
+    kept = [p for p in probes if p.startswith("v(")] + list(saves)
+    text += SIM_OPTIONS + ".save %s\n" % " ".join(kept)
     text += ".control\nset wr_singlescale\nset wr_vecnames\n"
     text += "tran %gp %gp\n" % (TRAN_STEP_PS, stop_ps)
     text += measures
@@ -340,7 +351,10 @@ def lane_deck(corner, title, codes, window_ps, tap, stop_ps, probes, wave,
 # ------------------------------------------------------------------------------
 def free_running_mhz(corner, code, table):
     if code not in table:
-        _, fig = run_spice(corner, "cal_code%03d" % code, free_running_deck(corner, code))
+        # the DAC is monotonic, so the fastest code measured below this one bounds its period
+        below = [f for c, f in table.items() if c < code]
+        slowest_mhz = 0.9 * max(below) if below else CAL_SLOWEST_MHZ
+        _, fig = run_spice(corner, "cal_code%03d" % code, free_running_deck(corner, code, slowest_mhz))
         if "f_free_mhz" not in fig:
             raise SimError("no free-running frequency at code %d" % code)
         table[code] = fig["f_free_mhz"]
@@ -403,7 +417,8 @@ def clock_probe(corner, cal_code):
     lets = "".join("let tap%d = v(xclk.ph%d) - v(xclk.ph%d)\n" % (k, k, k + 4) for k in range(TAPS))
     text, _ = lane_deck(corner, "clock path detune probe", [cal_code + d for d in detunes],
                         window_ps, 0, stop_ps, ["v(txck)", "v(xpin.ckp)"] + taps, "clock.txt",
-                        data=False, measures=lets)
+                        data=False, measures=lets,
+                        saves=["v(xclk.ph%d)" % k for k in range(2 * TAPS)])
     folder, _ = run_spice(corner, "clock_probe", text)
 
     candidates = []
@@ -443,7 +458,8 @@ def lane_run(corner, code, tap):
     bits = ["v(q%s%d)" % (side, k) for side in ("a", "b") for k in range(4)]
     probes = ["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)", "v(xpin.ckp)", "v(clkdiv_a)", "v(clkdiv_b)"] + bits
     text, _ = lane_deck(corner, "transistor lane, code %d tap %d" % (code, tap), [code], 0, tap,
-                        stop_ps, probes, "lane.txt", measures=measures)
+                        stop_ps, probes, "lane.txt", measures=measures,
+                        saves=["i(vdd_%s)" % n for n in names])
     folder, fig = run_spice(corner, "lane", text)
     wave = folder / "lane.txt"
     for key in ["tx_period_s"] + ["q_" + n for n in names]:

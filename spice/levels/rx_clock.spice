@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt rx_clock pad vref en b0 b1 b2 b3 b4 b5 b6 s0 s1 clkp clkn
-+ clkdiv_a clkdiv_b word_clk ctl_clk strobe_div
++ clkdiv_a clkdiv_b ring_half ring_halfb strobe_half strobe_halfb
 + vdd_srx vdd_dac vdd_tap vdd_pb vdd_div vss
 
 * strobe receive and injection
@@ -42,22 +42,14 @@ cd_p1 pdum1 vss 3f                         $ wire, dummy leg
 cd_p2 pdum2 vss 3f                         $ wire, dummy leg
 cd_p3 pdum3 vss 3f                         $ wire, dummy leg
 
-* ctl_clk, ring divided by 8; phase_buf has one output, so the first clkb is tied off
-xc1   pclk vss c1 c1b vdd_div vss div2
-xc2   c1 c1b c2 c2b vdd_div vss div2
-xc3   c2 c2b ctl_clk c3b vdd_div vss div2
-
-* strobe divided by 32 for the calibration counter
-xs1   sp sn t1 t1b vdd_div vss div2
-xs2   t1 t1b t2 t2b vdd_div vss div2
-xs3   t2 t2b t3 t3b vdd_div vss div2
-xs4   t3 t3b t4 t4b vdd_div vss div2
-xs5   t4 t4b strobe_div t5b vdd_div vss div2
+* first stages of the ctl_clk and calibration dividers; phase_buf has one
+* output, so the first clkb is tied off
+xc1   pclk vss ring_half ring_halfb vdd_div vss div2
+xs1   sp sn strobe_half strobe_halfb vdd_div vss div2
 
 * demux load clocks, each from the opposite sampling phase
 xa1   clkn clkp a1 a1b vdd_div vss div2
 xa2   a1 a1b clkdiv_a a2b vdd_div vss div2
 xb1   clkp clkn u1 u1b vdd_div vss div2
 xb2   u1 u1b clkdiv_b u2b vdd_div vss div2
-xw1   clkdiv_b u2b word_clk w1b vdd_div vss div2
 .ends rx_clock
