@@ -5,7 +5,7 @@
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all model lane ring sampler channel check test clean
+.PHONY: all model lane ring sampler channel check test clean blocks
 
 all: model
 
@@ -32,3 +32,11 @@ test: check
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Block testbenches, for design work and the datasheet
+# ------------------------------------------------------------------------------
+BLOCKS ?= tx clocks rx
+
+blocks:
+	for b in $(BLOCKS); do bash bench/blocks/run.sh $(CORNER) bench/blocks/$$b.sp || exit 1; done

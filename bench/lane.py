@@ -31,6 +31,7 @@ TX_CLOCK_START_PS = 200.0
 DATA_LAUNCH_PS = 100.0                      # serialiser flop clock-to-out
 SOURCE_OHM = 100.0                          # bench driver impedance
 VREF_OHM = 1000.0                           # bench reference impedance
+VREF_DECAP_PF = 5.0                         # byte's reference decoupling, holds sampler kickback
 CODE_OHM = 1000.0                           # static control bits from the logic
 TAPS = 4
 
@@ -54,14 +55,20 @@ TRAN_STEP_PS = 50.0
 # KLU and a relative tolerance of 2e-3 ran a free-running deck 2.3 times
 # faster than the defaults and moved its frequency by 0.3 %.
 SIM_OPTIONS = ".options klu reltol=2e-3\n"
-SAMPLER_INPUT_FF = 18.0                     # one sampler's input pin
-PIN_CLOCK_FF = 25.0                         # one sampler and one demux4 clock pin, and wire
+SAMPLER_INPUT_FF = 7.5                      # one sampler's input pin
+PIN_CLOCK_FF = 33.0                         # one sampler and one demux4 clock pin, and wire
+CLKDIV_LOAD_FF = 8 * 20.8 + 30.0            # the other pins' demux4 clkdiv pins, and wire
 GEARBOX_INPUT_FF = 5.0                      # gearbox flop input and wire
 DIV2_CLOCK_FF = 4.0                         # next div2's clock pin and wire
 EYE_SETTLE_BITS = 12                        # channel and driver start-up
 EYE_PROBE_BITS = 64
 LOCK_SPREAD_UI = 0.1                        # a locked window's edge spread
 LATENCY_PERIODS = 6                         # sampler, demux and divider pipeline
+
+
+# The StrongARM's tail switches on its own buffered clock, 100 to 140 ps after
+# the clk pin, so phases are taken at that node.
+SAMPLING_CLOCK = "v(xpin.xsa.clk_local)"
 
 
 class SimError(RuntimeError):
@@ -250,7 +257,7 @@ def rx_clock_instance(enable, vdd, tap):
 
 
 def vref_source(vdd):
-    return "vvr vref_s 0 DC %g\nrvr vref_s vref %g\ncvr vref 0 1p\n" % (vdd / 2, VREF_OHM)
+    return "vvr vref_s 0 DC %g\nrvr vref_s vref %g\ncvr vref 0 %gp\n" % (vdd / 2, VREF_OHM, VREF_DECAP_PF)
 
 
 def tx_clock(vdd):
@@ -325,6 +332,7 @@ def lane_deck(corner, title, codes, window_ps, tap, stop_ps, probes, wave,
         text += "xchs tps spad interposer1\n"
         text += code_sources(codes, window_ps, vdd) + rx_clock_instance(1, vdd, tap)
         text += clock_spine_load()
+        text += "cl_cda clkdiv_a 0 %gf\ncl_cdb clkdiv_b 0 %gf\n" % (CLKDIV_LOAD_FF, CLKDIV_LOAD_FF)
         text += ("xpin %s vref clkp clkn clkdiv_a clkdiv_b qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 "
                  "vdd_cb vdd_sa vdd_dm 0 rx_pin\n" % victim_pad)
         for q in ("qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"):
@@ -416,7 +424,7 @@ def clock_probe(corner, cal_code):
     taps = ["tap%d" % k for k in range(TAPS)]
     lets = "".join("let tap%d = v(xclk.ph%d) - v(xclk.ph%d)\n" % (k, k, k + 4) for k in range(TAPS))
     text, _ = lane_deck(corner, "clock path detune probe", [cal_code + d for d in detunes],
-                        window_ps, 0, stop_ps, ["v(txck)", "v(xpin.ckp)"] + taps, "clock.txt",
+                        window_ps, 0, stop_ps, ["v(txck)", SAMPLING_CLOCK] + taps, "clock.txt",
                         data=False, measures=lets,
                         saves=["v(xclk.ph%d)" % k for k in range(2 * TAPS)])
     folder, _ = run_spice(corner, "clock_probe", text)
@@ -427,7 +435,7 @@ def clock_probe(corner, cal_code):
                   "--stop-ns", (w + 1) * window_ps / 1000.0]
         common = ["--wave", folder / "clock.txt", "--ref", "v(txck)", "--period-ps", PERIOD_PS,
                   "--vdd", corner.vdd] + window
-        clk = run_tool("edge_phase", common + ["--signal", "v(xpin.ckp)"])
+        clk = run_tool("edge_phase", common + ["--signal", SAMPLING_CLOCK])
         locked = clk["phase_spread_ps"] < LOCK_SPREAD_UI * UI_PS
         print("search: detune %+d  clk %.1f ps  spread %.1f ps  %s" % (
             detune, clk["phase_ps"], clk["phase_spread_ps"], "locked" if locked else "unlocked"))
@@ -456,7 +464,7 @@ def lane_run(corner, code, tap):
                  "meas tran t_tx1 when v(txck)=%g rise=%d\n" % (corner.vdd / 2, LOCK_PERIODS + 40) +
                  "let tx_period = (t_tx1 - t_tx0) / 40\necho \"tx_period_s = $&tx_period\"\n")
     bits = ["v(q%s%d)" % (side, k) for side in ("a", "b") for k in range(4)]
-    probes = ["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)", "v(xpin.ckp)", "v(clkdiv_a)", "v(clkdiv_b)"] + bits
+    probes = ["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)", SAMPLING_CLOCK, "v(clkdiv_a)", "v(clkdiv_b)"] + bits
     text, _ = lane_deck(corner, "transistor lane, code %d tap %d" % (code, tap), [code], 0, tap,
                         stop_ps, probes, "lane.txt", measures=measures,
                         saves=["i(vdd_%s)" % n for n in names])
@@ -478,7 +486,7 @@ def lane_run(corner, code, tap):
     window = ["--start-ns", lock_ps / 1000.0, "--stop-ns", (lock_ps + compare_ps) / 1000.0]
     eye = run_tool("eye_measure", [
         "--wave", wave, "--signal", "v(rpv)", "--vref", corner.vdd / 2, "--ui-ps", UI_PS,
-        "--ref", "v(txck)", "--vdd", corner.vdd, "--clk", "v(xpin.ckp)",
+        "--ref", "v(txck)", "--vdd", corner.vdd, "--clk", SAMPLING_CLOCK,
         "--csv", folder / "eye.csv"] + window)
     result["eye_width_ui"] = eye["eye_width_ui"]
     result["eye_centre_ui"] = eye["eye_centre_ui"]

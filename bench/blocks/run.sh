@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# run.sh -- one block testbench at one corner, plain ngspice
+# ==============================================================================
+# usage: bench/blocks/run.sh CORNER DECK [RUNDIR] [SEED]
+#   CORNER  tt, ss, ff (the locked corners), tt_mm (mismatch on), tt_0c, tt_105c
+set -euo pipefail
+corner=$1
+root=$(cd "$(dirname "$0")/../.." && pwd)
+deck=$(readlink -f "$2")
+run=${3:-$root/build/blocks/$(basename "$deck" .sp)_$corner}
+seed=${4:-1}
+lib=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
+
+# process, res/cap, rescap file, temperature, supply, mismatch
+case $corner in
+  tt)      set -- tt nom res_typical__cap_typical 27  1.80 0 ;;
+  ss)      set -- ss high res_high__cap_high      105 1.71 0 ;;
+  ff)      set -- ff low res_low__cap_low         0   1.89 0 ;;
+  tt_mm)   set -- tt nom res_typical__cap_typical 27  1.80 1 ;;
+  tt_0c)   set -- tt nom res_typical__cap_typical 0   1.80 0 ;;
+  tt_105c) set -- tt nom res_typical__cap_typical 105 1.80 0 ;;
+  *) echo "run.sh: unknown corner $corner" >&2; exit 2 ;;
+esac
+[ -d "$lib" ] || { echo "run.sh: no SKY130 models at $lib" >&2; exit 2; }
+
+mkdir -p "$run"
+{
+  head -n 1 "$deck"
+  echo ".param MC_MM_SWITCH=$6 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+  for f in parameters_fet_$1 parameters_res_$2 parameters_cap_$2 models_global models_fet \
+           models_bjt models_diodes models_resistors models_capacitors; do
+    echo ".include $lib/continuous/$f.spice"
+  done
+  echo ".include $lib/corners/$1.spice"
+  echo ".include $lib/corners/$1/specialized_cells.spice"
+  echo ".include $lib/rescap/$3.spice"
+  echo ".include $lib/rescap/$3__lin.spice"
+  echo ".option seed=$seed"
+  echo ".temp $4"
+  echo ".param vdd=$5"
+  for f in "$root"/spice/*.spice; do echo ".include $f"; done
+  tail -n +2 "$deck"
+} > "$run/run.sp"
+printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath %s )\n' \
+  "$root" > "$run/.spiceinit"
+cd "$run"
+ngspice -b run.sp > run.log 2>&1 || { echo "run.sh: ngspice failed, see $run/run.log" >&2; exit 1; }
+grep -E '^[A-Za-z_][A-Za-z_0-9]* += +[-+0-9.eE]+$' run.log || true

@@ -1,0 +1,88 @@
+.. ==============================================================================
+.. failures.rst -- design failures met on the way, with cause and fix
+.. ==============================================================================
+
+=======================
+titratedstrobe failures
+=======================
+
+Each entry is a failure seen in a simulation of the schematic, with its cause
+and the fix that the design now carries.
+
+1. Transmit path
+================
+
+1.1 Long pre-driver interlock
+   The first pre-driver waited on the final pg and ng nets through four-stage
+   tapers behind an input inverter, a nine-stage loop. It gave 145 ps of dead
+   time and 624 ps of delay at tt. The NAND and NOR now wait on the stage ahead
+   of ng and pg, with three-stage paths and no input inverter.
+
+1.2 Duty-cycle distortion on the first sizing
+   DCD was 0.056 UI at tt and 0.061 UI at ss against 0.03 UI, because the fall
+   path through the pre-driver was 40 ps slower than the rise path. The stages
+   were resized for equal rise and fall.
+
+1.3 Skew that moved with the corner
+   Balanced at tt alone, the chain still had 22 ps of skew at ss, because the
+   NOR pull-down fights the series PMOS while its input rises and that fight
+   slows more at ss. The NOR pull-down went to 2.3 um and the pad NMOS from 44
+   to 52 um, chosen over tt, ss and ff together. The skew left is within 5 ps.
+
+1.4 Slow testbench at ff
+   DC sweeps for the device thresholds re-solved the whole three-lane bench at
+   each point, 394 CPU seconds at ff. The thresholds now come from slow gate
+   ramps on replica fingers inside the one transient, 48 CPU seconds.
+
+2. Sampler and demux
+====================
+
+2.1 Wide aperture at ss
+   The first StrongARM had a regular-Vt input pair with little overdrive at a
+   0.9 V common mode, and its tail was switched by a 120 ps edge from a
+   clk_buf-sized driver. The aperture was 112 ps at ss against 67 ps. An lvt
+   input pair and a two-inverter local clock buffer brought it to 34 ps.
+
+2.2 Hysteresis from the output latch
+   A NAND set-reset latch loaded the StrongARM outputs differently with the
+   stored bit, which gave 7 mV of hysteresis and made a bisection depend on
+   the latch's start. Set and clear inverters between them cut it to 1 mV, and
+   driving the q pull-ups from a second inverter to under 0.2 mV.
+
+2.3 Offset from kickback
+   Kickback through the input pair's gate-drain capacitance lands differently
+   on a 150 fF pad and on the 1 pF reference, a systematic offset of 8.6 mV.
+   An input pair of the same area at 8/0.3 in place of 16/0.15 halved it.
+
+2.4 Reference kickback in the lane
+   Ten samplers on a reference of 1 kOhm and 1 pF moved it by 50 mV around
+   each evaluation and shifted a trip point by 19 mV. The lane now loads the
+   reference with the victim's two samplers and the strobe receiver, and the
+   byte's reference carries 5 pF of decoupling.
+
+3. Strobe receiver and clock distribution
+=========================================
+
+3.1 Slow strobe receiver at ss
+   With the pad low, the reference device needed about 0.8 V of Vgs, which
+   left the NMOS tail in triode, and the falling edge took 351 ps at ss. A
+   pair of W = 8 um and a tail of W = 16 um brought it to 264 ps. A
+   self-biased complementary receiver had been tried first and took 494 ps,
+   because in one of its two mirrored halves the pad acts only through the
+   bias node.
+
+3.2 Tap mux duty cycle
+   Each leg rose through two mirrors and fell through one, so clkp had a 47 %
+   duty cycle and 50 ps of skew to clkn, which moves the second sampler by the
+   same amount. Cross-coupled pairs at two restore stages average the two
+   delays, giving 49.6 %.
+
+3.3 Clock buffer skew
+   The output stage's P/N ratio of 2.4 suited the bench's edges and not the
+   tap mux's, and the skew between clkp and clkn was 9 to 13 ps. A ratio of 2.2
+   and a weak cross-coupled pair at the output give 1.3 to 2.9 ps.
+
+3.4 Weak divider output
+   Each clkdiv net carries nine demux4 clkdiv pins, about 190 fF, far beyond a
+   minimum output inverter. div2 now ends in a three-stage driver with a
+   252 ps edge at ss.
