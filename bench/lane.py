@@ -491,6 +491,9 @@ def lane_run(corner, code, tap):
     result["eye_width_ui"] = eye["eye_width_ui"]
     result["eye_centre_ui"] = eye["eye_centre_ui"]
     result["clk_phase_ui"] = eye["clk_phase_ui"]
+    # distances from the sampling edge to the eye edges, aperture not taken off
+    result["sampling_left_ui"] = eye["margin_left_ui"]
+    result["sampling_right_ui"] = eye["margin_right_ui"]
     edges = [run_tool("eye_measure", [
         "--wave", wave, "--signal", pad, "--vref", corner.vdd / 2, "--ui-ps", UI_PS,
         "--ref", "v(txck)", "--vdd", corner.vdd] + window)["crossings"]

@@ -1,0 +1,99 @@
+* ==============================================================================
+* idac.spice -- 7-bit segmented current DAC into the ring rail
+* ==============================================================================
+
+.subckt idac b0 b1 b2 b3 b4 b5 b6 vring vdd vss
+* reference
+* The diode carries (vdd - Vsg)/R less Vsg/Rp. Its falling Vsg raises that by
+* about 12 % from 0 to 105 C, which cancels the ring's own slowing at a fixed
+* current, and the units run at low density to make the slope steep enough. The
+* pair in R is 4.8 to 1 so that its coefficients cancel. Note that ngspice applies
+* no temperature coefficient to the res_xhigh_po body, whose value is a
+* voltage-dependent expression, so simulated drift leans on res_high_po alone.
+xmref  pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  ad=1.624 as=1.624 pd=11.78 ps=11.78     $ 32 units, 85 uA at tt, quick recovery after a code step
+xrh    pbias rmid vss          sky130_fd_pr__res_high_po  w=0.69 l=22.3                                                        $ 11.3 kOhm, +0.5e-3/K
+xrx    rmid vss vss            sky130_fd_pr__res_xhigh_po w=0.69 l=0.735                                                       $ 2.4 kOhm, -2.5e-3/K, 4.8 to 1 with the above
+xrp    vdd pbias vdd           sky130_fd_pr__res_high_po  w=0.35 l=60                                                          $ 60 kOhm, a 9 uA bleed that steepens the slope
+
+* offset cell, code 0 near 350 MHz at tt
+xmoff  vring pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=25  ad=1.624 as=1.624 pd=11.78 ps=11.78     $ 25 units, 73 uA at tt
+
+* binary cells, weights 1 to 8
+* Each switch is sized with its weight, so every cell sees the same drop and the
+* 15 to 16 carry stays within 0.02 LSB at ss with vring at 1.25 V.
+xmb0   db0 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  ad=1.624 as=1.624 pd=11.78 ps=11.78           $ unit: 2.9 uA at tt, W/L of 8 for a steep Vsg slope
+xsb0   vring sb0 db0 vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ LVT, on with its gate at 0 V and vring as low as 0.6 V
+xmb1   db1 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=2   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xsb1   vring sb1 db1 vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=0.35 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2   db2 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=4   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xsb2   vring sb2 db2 vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb3   db3 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=8   ad=1.624 as=1.624 pd=11.78 ps=11.78
+xsb3   vring sb3 db3 vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xib0p  sb0 b0 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ static code, minimum inverter
+xib0n  sb0 b0 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib1p  sb1 b1 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xib1n  sb1 b1 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib2p  sb2 b2 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xib2n  sb2 b2 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib3p  sb3 b3 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xib3n  sb3 b3 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* thermometer cells, 16 units each
+xmt1   dt1 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=16  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xst1   vring st1 dt1 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ weight 16, 0.25 um of switch per unit
+xmt2   dt2 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=16  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xst2   vring st2 dt2 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt3   dt3 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=16  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xst3   vring st3 dt3 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt4   dt4 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=16  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xst4   vring st4 dt4 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt5   dt5 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=16  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xst5   vring st5 dt5 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt6   dt6 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=16  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xst6   vring st6 dt6 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt7   dt7 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=16  ad=1.624 as=1.624 pd=11.78 ps=11.78
+xst7   vring st7 dt7 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* thermometer decoder, st_k low when b6..b4 >= k
+* st1 = nor3(b6, b5, b4)
+xd1p1  d1a b6 vdd vdd          sky130_fd_pr__pfet_01v8      w=1.26  l=0.15 nf=1  ad=0.3654 as=0.3654 pd=3.1 ps=3.1             $ stack of three, 1.5 times the inverter PMOS
+xd1p2  d1b b5 d1a vdd          sky130_fd_pr__pfet_01v8      w=1.26  l=0.15 nf=1  ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xd1p3  st1 b4 d1b vdd          sky130_fd_pr__pfet_01v8      w=1.26  l=0.15 nf=1  ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xd1n1  st1 b6 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum
+xd1n2  st1 b5 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1n3  st1 b4 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* st2 = nor2(b6, b5)
+xd2p1  d2a b6 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd2p2  st2 b5 d2a vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd2n1  st2 b6 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2n2  st2 b5 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* st3 = not(b6 or (b5 and b4))
+xd3p1  d3a b6 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd3p2  st3 b5 d3a vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd3p3  st3 b4 d3a vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd3n1  st3 b6 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3n2  st3 b5 d3b vss          sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd3n3  d3b b4 vss vss          sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* st4 = not b6
+xd4p   st4 b6 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd4n   st4 b6 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* st5 = not(b6 and (b5 or b4))
+xd5p1  st5 b6 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd5p2  d5a b5 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd5p3  st5 b4 d5a vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd5n1  st5 b6 d5b vss          sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd5n2  d5b b5 vss vss          sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd5n3  d5b b4 vss vss          sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* st6 = nand2(b6, b5)
+xd6p1  st6 b6 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd6p2  st6 b5 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd6n1  st6 b6 d6a vss          sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd6n2  d6a b5 vss vss          sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* st7 = nand3(b6, b5, b4)
+xd7p1  st7 b6 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd7p2  st7 b5 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd7p3  st7 b4 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd7n1  st7 b6 d7a vss          sky130_fd_pr__nfet_01v8      w=1.26  l=0.15 nf=1  ad=0.3654 as=0.3654 pd=3.1 ps=3.1             $ stack of three
+xd7n2  d7a b5 d7b vss          sky130_fd_pr__nfet_01v8      w=1.26  l=0.15 nf=1  ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xd7n3  d7b b4 vss vss          sky130_fd_pr__nfet_01v8      w=1.26  l=0.15 nf=1  ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends idac
