@@ -44,7 +44,7 @@ AGGRESSOR_B = (11, 9, 0x5c3)                # PRBS11, x^11 + x^9 + 1
 # ------------------------------------------------------------------------------
 CAL_SETTLE_PERIODS = 4                      # free-running periods ignored
 CAL_COUNT_PERIODS = 4                       # free-running periods timed
-SEARCH_DETUNES = (-6, 0, 6)
+SEARCH_DETUNES = (0, -6, 6)                 # detune 0 first, so the start-up lies in its window
 SEARCH_WINDOW_PERIODS = 14                  # strobe periods per detune step
 SEARCH_SKIP_PERIODS = 6                     # of those, left for relock
 LOCK_PERIODS = 16                           # strobe periods before bits count

@@ -82,7 +82,7 @@ not built yet. It calibrates the ring by a seven-step successive
 approximation on the free-running frequency of the transistor ring, then
 keeps the code or code + 1, whichever is nearer 600 MHz. A data-path run
 finds the eye centre against the TX clock, and a clock-path run with
-injection on steps the detune through -6, 0 and +6 codes and measures the
+injection on steps the detune through 0, -6 and +6 codes and measures the
 sampling edge inside the sampler for each, with the ring phases giving the
 other taps. The setting nearest the eye centre, taken modulo 1 UI, is
 applied. The lane run then waits 16 strobe periods and compares the bits at

@@ -128,3 +128,6 @@ signoff/pending.
        ends at either code limit with train_fail.
      - ilo bench lock edges against the code limits at every corner; logic
        bench case with a lock range wider than the detune span (not yet run).
+       The lane's bisection calibrates to codes 36, 65 and 16 at tt, ss and
+       ff, so at ff the lower lock edge must lie within 16 codes, about 16 %
+       of 600 MHz, for the search to find it.

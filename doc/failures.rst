@@ -86,3 +86,57 @@ and the fix that the design now carries.
    Each clkdiv net carries nine demux4 clkdiv pins, about 190 fF, far beyond a
    minimum output inverter. div2 now ends in a three-stage driver with a
    252 ps edge at ss.
+
+4. Ring, I-DAC and injection
+============================
+
+4.1 Lock range all above the calibrated frequency
+   Strobe-gated pull-downs on ph0 and ph4 gave a lock range of -0.2 % and
+   +26 % at tt, because the ring's rail is fed by a current source and every
+   conflict takes charge from it, whichever way the phase is wrong. The strobe
+   now steers rail current by phase: current leaves vring while the strobe
+   agrees with ph0 and enters it from vdd through a mirror while it agrees
+   with ph4.
+
+4.2 Pull-ups from vdd at ff
+   NMOS pull-ups from vdd drove the ring nodes above vring at ff and fed the
+   rail, a lock range of -51 % and +7 %. The rail-current scheme of 4.1
+   replaced them.
+
+4.3 Weak feed path at ss
+   A standard-Vt feed mirror starved the feed devices at ss and the lower
+   lock edge sat at -15 %. The mirror is now LVT.
+
+4.4 Lower lock edge past code 0 at ff
+   LVT phase devices made the injection so strong at ff that the lower lock
+   edge (-38 %) lay beyond code 0 (-26 %), where training could never find it.
+   The phase devices are standard Vt, and the drain devices are 1.9/1.6 of the
+   feed devices so the upper side at ff stays at 16.7 %.
+
+4.5 Small carry at ss in the DAC
+   With every switch of one width, the 15 to 16 step was only 0.22 LSB at ss.
+   Each switch is now sized with its cell's weight, and the DNL is within
+   0.035 LSB and monotonic at every corner.
+
+4.6 Range compressed at ff
+   With unit cells of L = 0.5 um the current depended on vring, and code 0
+   reached 470 MHz at ff against 480 MHz. The units are L = 0.7 um.
+
+4.7 Bias kick on a code step
+   A step from code 0 to 127 pulled the DAC bias down by 23 mV and overshot
+   the frequency by 2 % for about 10 ns. Smaller unit gate area and a 32-unit
+   reference removed it.
+
+4.8 Drift at a fixed code
+   The ring slows about 9 % at a fixed current from 27 to 105 C, and the
+   simulated drift was -3.8 %. ngspice applies no temperature coefficient to
+   the res_xhigh_po body, so the 4.8 to 1 resistor pair cancels nothing in
+   simulation. Low-density DAC units and a 60 kOhm bleed beside the reference
+   diode bring the simulated drift to -1.4 % at 105 C. On silicon the current
+   is expected about 3.5 % higher at 105 C than simulated, which is an
+   estimate and was not simulated.
+
+4.9 Slow ring bench
+   The first ring bench took 6 min 51 s of CPU at a 2 ps step. A 20 ps
+   maximum step, count-based windows, a travelling-wave initial condition, a
+   1 pF rail capacitor in the bench and KLU brought it to 27 to 42 s.

@@ -3,13 +3,15 @@
 * ==============================================================================
 
 .subckt ilo_ring injp injn vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+* Each ph_k is driven from ph_(k+3), so ph_k lags ph0 by k x 45 deg, and each
+* stage's keeper pair holds ph_k and ph_(k+4) complementary.
 
 * stage 1, ph1 and ph5
 xmp1   ph1 ph4 vring vring     sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ LVT, 1 GHz at tt from a 1.2 V rail
 xmn1   ph1 ph4 vss vss         sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS, even rise and fall at 0.6 to 1.2 V
 xmp5   ph5 ph0 vring vring     sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn5   ph5 ph0 vss vss         sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkp1   ph1 ph5 vring vring     sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the main inverter, enough to hold the halves apart
+xkp1   ph1 ph5 vring vring     sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the main inverter, strong enough to reject the latched mode
 xkn1   ph1 ph5 vss vss         sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the main inverter
 xkp5   ph5 ph1 vring vring     sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkn5   ph5 ph1 vss vss         sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
