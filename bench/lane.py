@@ -10,7 +10,6 @@ transistor ring, searches a tap and detune, then runs the whole transistor
 lane and compares the PRBS7 bits.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -540,6 +539,7 @@ def main(argv):
     cpu = (used.children_user + used.children_system) - (started.children_user + started.children_system)
     print("lane_cpu_s = %.0f" % cpu)
     return 0
+
 
 if __name__ == "__main__":
     try:

@@ -88,22 +88,22 @@ other taps. The setting nearest the eye centre, taken modulo 1 UI, is
 applied. The lane run then waits 16 strobe periods and compares the bits at
 the demux outputs with the PRBS7 sent (build/bin/prbs_check).
 
-The table gives the figures of one run of `signoff run signoff/lane.toml`
-on the schematic. Energy is integrated per block supply over the compared
-bits, with the strobe path, DAC and ring, tap mux, phase buffers and
-dividers divided over nine pins.
+The table gives the figures of one run of `.ci/run` on a clean clone of
+commit a82318d (`signoff run signoff/lane.toml`), on the schematic. Energy is
+integrated per block supply over the compared bits, with the strobe path, DAC
+and ring, tap mux, phase buffers and dividers divided over nine pins.
 
 ==========================================  ========  ========  ========
 Lane (schematic)                            tt        ss        ff
 ==========================================  ========  ========  ========
 calibration code                            36        65        16
-free-running frequency at that code, MHz    600.85    598.78    601.29
-tap, detune                                 0, 0      2, -6     1, 0
-bits compared                               130       136       130
+free-running frequency at that code, MHz    600.70    600.27    601.27
+tap, detune                                 0, +6     2, -6     0, -6
+bits compared                               130       136       136
 bit errors                                  0         0         0
-eye width at the sampler input, UI          0.956     0.930     0.966
-sampling edge to left eye edge, UI          0.517     0.425     0.484
-sampling edge to right eye edge, UI         0.439     0.506     0.483
+eye width at the sampler input, UI          0.954     0.931     0.971
+sampling edge to left eye edge, UI          0.448     0.449     0.446
+sampling edge to right eye edge, UI         0.507     0.483     0.525
 quieter aggressor's edges in the window     64        64        64
 energy, pJ/bit                              2.90      2.62      3.31
 ==========================================  ========  ========  ========
@@ -111,8 +111,12 @@ energy, pJ/bit                              2.90      2.62      3.31
 The distances from the sampling edge to the eye edges are taken at the
 sampler's own buffered clock (the node that switches its tail), with no
 aperture taken off, so they are not the margin rows of the specification.
-The detune of -6 codes lost lock at tt and ff, which puts the lock range
-below the calibrated frequency under about 5 %.
+The search's first window (detune 0) also holds the ring's start-up, and at
+ff it read as unlocked (edge spread 193 ps), so that setting was not offered
+there. The other two windows locked at every corner.
+
+The eye at tt from the same run is in doc/eye_tt.png, with the sampling edge
+marked, and the channel's S21 and crosstalk in doc/channel_loss.png.
 
 5. Block results
 ================
@@ -165,20 +169,35 @@ latest clkdiv edge that loads, ns               1.68    1.68    1.69    1.45
 The ring bench (bench/ring.sp, bench `ring` of signoff/lane.toml) runs the
 I-DAC and ring loaded as in the lane, with injection off, at code 0 and then
 code 127 in one stepped transient, and counts ctl_clk edges through
-phase_buf and three div2 stages. Its figures are in section 4 of the README
-and in signoff/pending where a row is open.
+phase_buf and three div2 stages. In the same run it gave the figures below.
+
+==========================================  ========  ========  ========
+Ring bench (schematic)                      tt        ss        ff
+==========================================  ========  ========  ========
+free-running frequency at code 0, MHz       346.5     273.5     446.2
+free-running frequency at code 127, MHz     991.6     795.9     1235.5
+ctl_clk edges counted at code 127           4         3         5
+==========================================  ========  ========  ========
+
+Design-time runs of the ring, whose decks are not kept in the project,
+measured a lock range of -21.1 % to +21.1 % at tt, -18.2 % to +19.9 % at ss
+and -18.5 % to +16.7 % at ff after calibration, a drift of -1.4 % at code 36
+from 27 to 105 C at tt, and an injection leakage with en low of about 1e-8 of
+the on current. The ilo bench that will make these figures in CI is on the
+pending list.
 
 6. CPU time
 ===========
 
 CPU time of one thread, measured by the lane script over its ngspice runs
-(lane_cpu_s) in the same run: 1177 s at tt, 912 s at ss and 1732 s at ff.
-That is above the budget of about 10 CPU minutes a corner. Of the tt time,
-the seven calibration runs take about 3 minutes, the clock-path search
-4 minutes and the lane run itself 11 minutes. The whole `signoff run` took
-30 minutes of wall time on 8 cores, most of it the three lanes in parallel.
-The ring bench takes about 35 CPU seconds a corner and the sampler bench
-about 10 CPU seconds a mismatch sample.
+(lane_cpu_s) in the same run: 964 s at tt, 783 s at ss and 1468 s at ff,
+above the budget of about 10 CPU minutes a corner. In an earlier run at tt the
+seven calibration runs took about 3 minutes, the clock-path search 4 minutes
+and the lane run itself 11 minutes. The spec check of that `signoff run`
+took 1470 s of wall time on 8 cores, most of it the three lanes in parallel,
+and the whole `.ci/run` about 30 minutes. The ring bench takes 27 to 42 CPU
+seconds a corner and the sampler bench about 10 CPU seconds a mismatch
+sample.
 
 7. Open items
 =============

@@ -37,17 +37,17 @@ made it and whether it comes from the schematic, the model or an extracted
 layout. Nothing here is extracted yet, and the model is not built. The
 datasheet (doc/datasheet.rst) has the full tables.
 
-The lane figures below are from `signoff run signoff/lane.toml` (bench
-`lane`, build/signoff/lane/report.json), on the schematic at every corner.
+The figures below are from one run of `.ci/run` on a clean clone of commit
+a82318d (`signoff run signoff/lane.toml`, build/signoff/lane/report.json),
+all on the schematic.
 
 | row | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors | 0 | 0 of 130 | 0 of 136 | 0 of 130 | schematic lane |
-| bits compared | at least 127 | 130 | 136 | 130 | schematic lane |
-| eye width at the sampler input, aggressors switching | at least 0.55 UI at ss | 0.956 UI | 0.930 UI | 0.966 UI | schematic lane |
+| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 130 | 0 of 136 | 0 of 136 | schematic lane |
+| eye width at the sampler input, aggressors switching | at least 0.55 UI at ss | 0.954 UI | 0.931 UI | 0.971 UI | schematic lane |
 | energy per bit, shared blocks over nine pins | at most 10 pJ/bit at tt | 2.90 pJ/bit | 2.62 pJ/bit | 3.31 pJ/bit | schematic lane |
-| ring at code 0 | at most 480 MHz | 345 MHz | 272 MHz | 445 MHz | schematic ring bench |
-| ring at code 127 | at least 720 MHz | 991 MHz | 795 MHz | 1235 MHz | schematic ring bench |
+| ring at code 0 | at most 480 MHz | 346 MHz | 273 MHz | 446 MHz | schematic ring bench |
+| ring at code 127 | at least 720 MHz | 992 MHz | 796 MHz | 1235 MHz | schematic ring bench |
 | sampler offset, worst of 30 samples | within 33 mV | 18.7 mV | | | schematic sampler bench |
 | sampler offset, mean and 3 sigma | within 33 mV | 25.3 mV | | | schematic sampler bench |
 | channel loss at 600 MHz | 1.5 to 1.6 dB | 1.56 dB | | | channel model |
@@ -56,7 +56,7 @@ The lane figures below are from `signoff run signoff/lane.toml` (bench
 A transistor lane run proves no low error rate. It gives its bit count, and
 ngspice's devices carry no noise in a transient run. The timing margins, lock
 range, phase range and step, calibration and jitter rows, the logic and its
-flow are not built or not met yet.
+flow are not built or not met yet. The verdict of that run was SIGNOFF OPEN.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
