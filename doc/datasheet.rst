@@ -75,7 +75,10 @@ aggressor pins and the strobe from bench sources of 100 ohm with 50 ps edges,
 through the three-line interposer model and the strobe line. The victim's
 far end carries its two samplers, clk_buf and two demux4, and the tap mux
 drives eight more clk_buf instances loaded like the victim's. The victim
-sends PRBS7 and the aggressors PRBS9 and PRBS11.
+sends PRBS7 and the aggressors PRBS9 and PRBS11. The dividers that feed only
+the logic (ctl_clk and the divide-by-32 of the strobe) are present by their
+first stage, loaded by the next stage's clock pin, and the ring bench runs
+the whole ctl_clk chain.
 
 Before the lane run, the script chooses its own codes, because the logic is
 not built yet. It calibrates the ring by a seven-step successive

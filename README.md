@@ -32,14 +32,10 @@ and the measurement code in `model/`.
 
 ## Results
 
-The table gives the figures of the lane as it stands. Each names the run that
-made it and whether it comes from the schematic, the model or an extracted
-layout. Nothing here is extracted yet, and the model is not built. The
-datasheet (doc/datasheet.rst) has the full tables.
-
 The figures below are from one run of `.ci/run` on a clean clone of commit
 a82318d (`signoff run signoff/lane.toml`, build/signoff/lane/report.json),
-all on the schematic.
+all on the schematic. Nothing is extracted yet, and the model is not built.
+The datasheet (doc/datasheet.rst) has the full tables.
 
 | row | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- |
