@@ -7,9 +7,9 @@ ring free-running range and ctl_clk
 * Timing
 * ------------------------------------------------------------------------------
 * Code 0 holds until tstep and code 127 follows. Each frequency is the mean over
-* a fixed count of ring periods (2 at code 0 from tlow, 6 at code 127 from thigh),
+* a fixed count of ring periods (2 at code 0 from tlow, 4 at code 127 from thigh),
 * and ctl_clk edges are counted from tcount to the end at code 127.
-.param    tstep  = 17.5n  tstop = 33n  tedge = 60p
+.param    tstep  = 17.5n  tstop = 36n  tedge = 60p
 .csparam  tstop  = {tstop}
 .csparam  tlow   = 5.5n
 .csparam  thigh  = 23.5n
@@ -108,9 +108,9 @@ let dph = v(ph0) - v(ph4)
 meas tran tl0 when dph=0 rise=1 td=$&tlow
 meas tran tl1 when dph=0 rise=3 td=$&tlow
 meas tran th0 when dph=0 rise=1 td=$&thigh
-meas tran th1 when dph=0 rise=7 td=$&thigh
+meas tran th1 when dph=0 rise=5 td=$&thigh
 let fmin = 2 / (tl1 - tl0) / 1e6
-let fmax = 6 / (th1 - th0) / 1e6
+let fmax = 4 / (th1 - th0) / 1e6
 
 * ctl_clk edges, as its total swing over the window in units of vdd
 let slew = abs(deriv(v(ctl_clk)))
