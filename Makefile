@@ -5,12 +5,21 @@
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all model lane ring sampler channel check test clean blocks
+.PHONY: all model rtl logic lane ring sampler channel check test clean blocks
 
 all: model
 
 model:
 	$(MAKE) -C model
+
+# ------------------------------------------------------------------------------
+# Logic: lint, synthesis, reset test and unit tests, then the logic bench
+# ------------------------------------------------------------------------------
+rtl:
+	bash rtl/check.sh
+
+logic: model
+	bash bench/logic.sh
 
 # ------------------------------------------------------------------------------
 # Benches at one corner

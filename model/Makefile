@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile -- measurement tools and their tests
+# Makefile -- link model, measurement tools and their tests
 # ==============================================================================
 
 MAKEFLAGS += --no-print-directory
@@ -12,7 +12,7 @@ OBJ_DIR   := $(BUILD)/obj/model
 
 CXX       := g++
 CXXFLAGS  := -std=c++17 -O2 -Wall -Wextra -pedantic
-CPPFLAGS  := -Isrc -MMD -MP
+CPPFLAGS  := -Isrc -Iverilated -MMD -MP
 
 LIB_SRC   := $(wildcard src/*.cpp)
 TOOL_SRC  := $(wildcard tools/*.cpp)
@@ -21,6 +21,15 @@ TEST_SRC  := $(wildcard tests/test_*.cpp)
 LIB_OBJ   := $(LIB_SRC:%.cpp=$(OBJ_DIR)/%.o)
 TOOLS     := $(TOOL_SRC:tools/%.cpp=$(BIN_DIR)/%)
 TESTS     := $(TEST_SRC:tests/%.cpp=$(TEST_DIR)/%)
+
+# Tools that run the Verilated logic
+LOGIC_TOOLS := $(BIN_DIR)/link_model $(BIN_DIR)/logic_bench
+RTL_SRC     := $(sort $(wildcard $(ROOT)/rtl/*.sv))
+VL_ROOT     := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+VL_DIR      := $(BUILD)/obj/verilated
+VL_LIBS     := $(VL_DIR)/Vphy_ctrl__ALL.a $(VL_DIR)/libverilated.a
+VL_FLAGS    := -isystem $(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
+HARNESS_OBJ := $(OBJ_DIR)/verilated/link_harness.o
 
 # Test binaries find the tools and the committed cases by absolute path.
 TEST_DEFS := -DTOOL_DIR='"$(BIN_DIR)"' -DCASES_DIR='"$(ROOT)/tests/cases"'
@@ -52,6 +61,29 @@ $(BIN_DIR)/%: $(OBJ_DIR)/tools/%.o $(LIB_OBJ)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
+# ------------------------------------------------------------------------------
+# Verilated logic
+# ------------------------------------------------------------------------------
+
+$(VL_DIR)/Vphy_ctrl.mk: $(RTL_SRC)
+	@test -n "$(VL_ROOT)" || { echo "verilator not found" >&2; exit 1; }
+	@test -n "$(RTL_SRC)" || { echo "no rtl/*.sv to verilate" >&2; exit 1; }
+	@mkdir -p $(@D)
+	verilator --cc --top-module phy_ctrl -Wno-fatal -Mdir $(VL_DIR) $(RTL_SRC)
+
+# The generated makefile builds both libraries; -O2 throughout.
+$(VL_DIR)/libverilated.a: $(VL_DIR)/Vphy_ctrl__ALL.a
+$(VL_DIR)/Vphy_ctrl__ALL.a: $(VL_DIR)/Vphy_ctrl.mk
+	$(MAKE) -C $(VL_DIR) -f Vphy_ctrl.mk OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 Vphy_ctrl__ALL.a libverilated.a
+
+$(HARNESS_OBJ): verilated/link_harness.cpp $(VL_DIR)/Vphy_ctrl__ALL.a
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(VL_FLAGS) $(CXXFLAGS) -c $< -o $@
+
+$(LOGIC_TOOLS): $(BIN_DIR)/%: $(OBJ_DIR)/tools/%.o $(HARNESS_OBJ) $(LIB_OBJ) $(VL_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -pthread -latomic -o $@
+
 $(TEST_DIR)/%: $(OBJ_DIR)/tests/%.o $(LIB_OBJ)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $^ -o $@
@@ -78,6 +110,6 @@ test: tests
 	[ $$failed -eq 0 ]
 
 clean:
-	rm -rf $(OBJ_DIR) $(TOOLS) $(TESTS)
+	rm -rf $(OBJ_DIR) $(VL_DIR) $(TOOLS) $(TESTS)
 
 -include $(shell find $(OBJ_DIR) -name '*.d' 2>/dev/null)

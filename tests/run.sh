@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run.sh -- project tests: measurement code, channel and lane script
+# run.sh -- project tests: measurement code, logic, channel and scripts
 # ==============================================================================
 set -u
 cd "$(dirname "$0")/.."
@@ -24,6 +24,16 @@ if [[ "$summary" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$ ]]; then
   passed=$((passed + BASH_REMATCH[1])); failed=$((failed + BASH_REMATCH[2]))
 else
   result 1 "measurement tests gave no summary"
+fi
+
+# ------------------------------------------------------------------------------
+# Logic: lint, synthesis, reset test and unit tests
+# ------------------------------------------------------------------------------
+summary=$(bash rtl/check.sh 2>&1 | tee /dev/stderr | tail -n 1)
+if [[ "$summary" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$ ]]; then
+  passed=$((passed + BASH_REMATCH[1])); failed=$((failed + BASH_REMATCH[2]))
+else
+  result 1 "logic checks gave no summary"
 fi
 
 # ------------------------------------------------------------------------------

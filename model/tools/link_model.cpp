@@ -1,0 +1,131 @@
+// =============================================================================
+// link_model.cpp -- train the Verilated logic on one corner and run PRBS7
+// =============================================================================
+#include <cstdio>
+#include <stdexcept>
+#include <string>
+
+#include "link_eye.hpp"
+#include "link_harness.hpp"
+#include "tool.hpp"
+
+using namespace titratedstrobe;
+
+namespace {
+
+const char* usage =
+    "link_model --tables DIR [--bits N] [--sj-ui 0.15] [--sj-mhz 5] [--rj-ps 3] [--seed 1] "
+    "[--trace FILE] [--run-tables DIR2] [--word-offset 0..15]";
+
+constexpr long   training_limit_ctl_cycles = 1000000;
+constexpr long   eye_bits = 4096;
+constexpr long   drift_settle_ctl_cycles = 4096;   // one run window of lock_meter
+constexpr int    decisions_a_ctl_cycle = 16;       // two samplers, eight ring cycles
+constexpr long   jitter_settle_ctl_cycles = 64;    // far-end bits already sent, injection pull
+constexpr int    default_word_offset = 5;
+
+// Settings held for less than a check (32 words of 16 bits on each sampler
+// pair) are passing states of the logic, such as the DAC's reset code while
+// the slope is divided, and are left out of the trace.
+constexpr long   trace_min_decisions = 32 * 16;
+
+void write_trace(const std::string& path, const LinkHarness& harness, const TrainingResult& trained) {
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) throw std::runtime_error(path + ": cannot write");
+    std::fprintf(file, "# sweep as the model saw it: model phase of the sampling edge, pass on all nine pins\n");
+    std::fprintf(file, "# tap code phase_ui pass\n");
+    for (const SweptSetting& setting : harness.sweep()) {
+        if (setting.decisions < trace_min_decisions) continue;
+        std::fprintf(file, "%d %d %.4f %d\n", setting.tap, setting.code, setting.phase_ui,
+                     setting.errors == 0 ? 1 : 0);
+    }
+    std::fprintf(file, "# applied setting after training\n");
+    std::fprintf(file, "chosen %d %d %.4f\n", trained.tap, trained.code,
+                 wrap_phase(harness.model().sampling_ui(trained.tap, trained.code), 1.0));
+    if (std::fclose(file) != 0) throw std::runtime_error(path + ": cannot write");
+}
+
+SamplingMargins margins_at(const CornerModel& model, int tap, int code) {
+    const Eye eye = victim_eye(model.channel, model.sampler, eye_bits);
+    return sampling_margins(eye, model.sampler, model.channel.ui_ps(), model.sampling_ui(tap, code));
+}
+
+Report run(const Options& options) {
+    const CornerTables tables = CornerTables::read(options.text("tables"));
+    const CornerTables run_tables = options.has("run-tables") ? CornerTables::read(options.text("run-tables")) : tables;
+
+    const long bits = options.has("bits") ? options.integer("bits") : 1000000;
+    const double sj_ui = options.number("sj-ui", 0.15);
+    const double sj_mhz = options.number("sj-mhz", 5.0);
+    const double rj_ps = options.number("rj-ps", 3.0);
+    const long seed = options.has("seed") ? options.integer("seed") : 1;
+    const long word_offset = options.has("word-offset") ? options.integer("word-offset") : default_word_offset;
+    if (bits < 1) throw UsageError("--bits must be positive");
+    if (word_offset < 0 || word_offset > 15) throw UsageError("--word-offset must be 0 to 15");
+    if (sj_ui < 0.0 || rj_ps < 0.0 || !(sj_mhz > 0.0)) throw UsageError("jitter must not be negative");
+
+    LinkHarness harness(tables, static_cast<int>(word_offset));
+    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
+    if (!trained.finished) throw std::runtime_error("training did not end within the cycle limit");
+    if (options.has("trace")) write_trace(options.text("trace"), harness, trained);
+
+    const CornerModel trained_model(tables);
+    const SamplingMargins margins = margins_at(trained_model, trained.tap, trained.code);
+
+    // PRBS7 under jitter on the victim pin
+    if (options.has("run-tables")) {
+        harness.use_tables(run_tables);
+        harness.run_ctl_cycles(drift_settle_ctl_cycles);
+    }
+    harness.force_prbs7(true);
+    harness.start_jitter(sj_ui, sj_mhz, rj_ps, static_cast<unsigned long long>(seed));
+    harness.run_ctl_cycles(jitter_settle_ctl_cycles);
+    harness.count_victim(bits);
+    const long limit = bits / decisions_a_ctl_cycle + 64;
+    if (!harness.run_until([&](const LinkStatus&) { return harness.victim_bits() >= bits; }, limit))
+        throw std::runtime_error("the victim gave too few decisions in the run");
+
+    Report report;
+    report.add_count("cal_code", trained.cal_code);
+    report.add_count("cal_count", trained.cal_count);
+    report.add("cal_f_model_mhz", trained_model.ring.free_mhz(trained.cal_code));
+    report.add_count("cal_done", trained.cal_done);
+    report.add_count("cal_timeout", trained.cal_timeout);
+    report.add_count("lock_low_code", trained.lock_low_code);
+    report.add_count("lock_high_code", trained.lock_high_code);
+    report.add("lock_half_width_codes", trained.lock_half_width_codes());
+    report.add("lock_centre_code", trained.lock_centre_code());
+    report.add_count("train_tap", trained.tap);
+    report.add_count("train_code", trained.code);
+    report.add("train_phase_ui", trained.estimated_phase_ui());
+    report.add_count("train_slip", trained.slip);
+    report.add_count("train_done", trained.train_done);
+    report.add_count("train_fail", trained.train_fail);
+    report.add("model_eye_width_ui", margins.eye_width_ui);
+    report.add("model_margin_left_ui", margins.margin_left_ui);
+    report.add("model_margin_right_ui", margins.margin_right_ui);
+    report.add("model_sampling_ui", margins.sampling_ui);
+    report.add("model_eye_centre_ui", margins.eye_centre_ui);
+    if (options.has("run-tables")) {
+        const CornerModel run_model(run_tables);
+        const SamplingMargins drifted = margins_at(run_model, trained.tap, trained.code);
+        const double detune_mhz = run_model.ring.free_mhz(trained.code) - run_model.ring.strobe_mhz();
+        report.add_count("run_locked", run_model.ring.locks(detune_mhz));
+        report.add("margin_lost_left_ui", margins.margin_left_ui - drifted.margin_left_ui);
+        report.add("margin_lost_right_ui", margins.margin_right_ui - drifted.margin_right_ui);
+    }
+    report.add_count("lock_lost", harness.status().lock_lost);
+    report.add_count("jtol_errors", harness.victim_errors());
+    report.add_count("jtol_bits", harness.victim_bits());
+    report.add("jtol_sj_ui", sj_ui);
+    report.add("jtol_sj_mhz", sj_mhz);
+    report.add("jtol_rj_ps", rj_ps);
+    return report;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    return run_tool("link_model", usage, argc, argv,
+                    {"tables", "bits", "sj-ui", "sj-mhz", "rj-ps", "seed", "trace", "run-tables", "word-offset"}, run);
+}

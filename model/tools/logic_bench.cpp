@@ -1,0 +1,441 @@
+// =============================================================================
+// logic_bench.cpp -- fixed cases of the logic closed around the model
+// =============================================================================
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "link_eye.hpp"
+#include "link_harness.hpp"
+#include "tool.hpp"
+
+using namespace titratedstrobe;
+
+namespace {
+
+const char* usage = "logic_bench [--detail 1]";
+bool        print_detail = false;
+
+// -----------------------------------------------------------------------------
+// synthetic corners
+// -----------------------------------------------------------------------------
+
+constexpr double strobe_mhz = 600.0;
+constexpr double ui_ps = 1e6 / strobe_mhz / 2.0;
+constexpr double span_ui = 52.0 / 256.0;  // S at its reset value
+constexpr long   training_limit_ctl_cycles = 600000;
+constexpr double centring_limit_ui = 0.04;
+constexpr double calibration_limit = 0.01;
+
+struct SyntheticCorner {
+    double f_code0_mhz = 350.0;   // linear f(code)
+    double f_code127_mhz = 1000.0;
+    int    lock_low_code = 32;
+    int    lock_high_code = 66;
+    double centre_estimate_ui = 0.375;  // true window centre in the logic's phase estimate
+    double setup_ps = 30.0;
+    double hold_ps = 30.0;
+};
+
+// 0.9 V bit through a 60 ps ramp and a first-order RC of UI/2, no crosstalk
+PulseTable synthetic_pulse() {
+    constexpr double tau_ps = ui_ps / 2.0;
+    constexpr double ramp_ps = 60.0;
+    constexpr double delay_ps = 150.0;
+    constexpr double amplitude_v = 0.9;
+    constexpr double step_ps = 5.0;
+    auto ramp_response = [&](double t_ps) {
+        return t_ps > 0.0 ? (t_ps - tau_ps * (1.0 - std::exp(-t_ps / tau_ps))) / ramp_ps : 0.0;
+    };
+    auto step_response = [&](double t_ps) { return ramp_response(t_ps) - ramp_response(t_ps - ramp_ps); };
+
+    PulseTable pulse;
+    pulse.ui_ps = ui_ps;
+    pulse.step_ps = step_ps;
+    pulse.v_low = 0.02;
+    pulse.v_high = 0.92;
+    pulse.vref_v = 0.47;
+    pulse.t_first_ps = 0.0;
+    for (double t_ps = 0.0; t_ps <= 8.0 * ui_ps; t_ps += step_ps) {
+        pulse.victim_v.push_back(amplitude_v *
+                                 (step_response(t_ps - delay_ps) - step_response(t_ps - delay_ps - ui_ps)));
+        pulse.xtalk_a_v.push_back(0.0);
+        pulse.xtalk_b_v.push_back(0.0);
+    }
+    return pulse;
+}
+
+// Tables whose locked phase follows the logic's own straight line, placed so
+// that the passing window's centre sits at centre_estimate_ui in the logic's
+// estimate. Returns the window centre against time zero in window_centre_ui.
+CornerTables synthetic_tables(const SyntheticCorner& corner, double& window_centre_ui) {
+    CornerTables tables;
+    tables.folder = "synthetic";
+    tables.vdd_v = 1.8;
+    tables.temp_c = 27.0;
+
+    for (int code = 0; code <= 127; code = code == 120 ? 127 : code + 8) {
+        tables.ring_f_mhz.code.push_back(code);
+        tables.ring_f_mhz.value.push_back(corner.f_code0_mhz +
+                                          (corner.f_code127_mhz - corner.f_code0_mhz) * code / 127.0);
+    }
+    tables.f_strobe_mhz = strobe_mhz;
+    tables.lock_low_code = corner.lock_low_code;
+    tables.lock_high_code = corner.lock_high_code;
+    for (int tap = 0; tap < 4; ++tap) tables.tap_offset_ui[tap] = 0.25 * tap;
+
+    tables.pulse = synthetic_pulse();
+    tables.offset_mv = 0.0;
+    tables.setup_ps = corner.setup_ps;
+    tables.hold_ps = corner.hold_ps;
+
+    const Channel channel(tables.pulse);
+    const Sampler sampler(tables);
+    const Eye eye = victim_eye(channel, sampler, 2048);
+    window_centre_ui = sampling_margins(eye, sampler, ui_ps, 0.0).window_centre_ui;
+
+    // seven rows across the lock range, phase rising with code
+    const double centre_code = (corner.lock_low_code + corner.lock_high_code) / 2.0;
+    const double half_width = (corner.lock_high_code - corner.lock_low_code) / 2.0;
+    const double phase_zero_ui = window_centre_ui - corner.centre_estimate_ui + 1.0;
+    for (int row = 0; row < 7; ++row) {
+        const int code = corner.lock_low_code +
+                         static_cast<int>(std::lround(row * (corner.lock_high_code - corner.lock_low_code) / 6.0));
+        tables.ring_phase_ui.code.push_back(code);
+        tables.ring_phase_ui.value.push_back(phase_zero_ui + span_ui * (code - centre_code) / half_width);
+    }
+    return tables;
+}
+
+CornerTables synthetic_tables(const SyntheticCorner& corner) {
+    double ignored = 0.0;
+    return synthetic_tables(corner, ignored);
+}
+
+// -----------------------------------------------------------------------------
+// cases
+// -----------------------------------------------------------------------------
+
+struct Outcome {
+    bool        pass;
+    std::string detail;
+};
+
+void print_case(const std::string& name, const Outcome& outcome) {
+    if (outcome.pass && print_detail) std::printf("case %s: pass (%s)\n", name.c_str(), outcome.detail.c_str());
+    else if (outcome.pass) std::printf("case %s: pass\n", name.c_str());
+    else std::printf("case %s: MISS %s\n", name.c_str(), outcome.detail.c_str());
+    std::fflush(stdout);
+}
+
+std::string format(const char* pattern, double a, double b = 0.0, double c = 0.0, double d = 0.0) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+std::string flags(const LinkStatus& s) {
+    std::ostringstream text;
+    text << "cal_done " << s.cal_done << " cal_timeout " << s.cal_timeout << " no_strobe " << s.no_strobe
+         << " train_done " << s.train_done << " train_fail " << s.train_fail << " lock_lost " << s.lock_lost
+         << " ctl_clk_stopped " << s.ctl_clk_stopped;
+    return text.str();
+}
+
+bool calibration_over(const LinkStatus& s) { return s.cal_done || s.cal_timeout || s.no_strobe; }
+
+Outcome calibration(double scale) {
+    SyntheticCorner corner;
+    corner.f_code0_mhz *= scale;
+    corner.f_code127_mhz *= scale;
+    const double f600_code = (strobe_mhz - corner.f_code0_mhz) / (corner.f_code127_mhz - corner.f_code0_mhz) * 127.0;
+    corner.lock_low_code = std::max(1, static_cast<int>(f600_code) - 10);
+    corner.lock_high_code = std::min(126, static_cast<int>(f600_code) + 10);
+    const CornerTables tables = synthetic_tables(corner);
+
+    constexpr std::uint16_t calibrate_only = 1u << 1;
+    LinkHarness harness(tables, 0);
+    harness.reset();
+    harness.write_register(reg_ctrl, ctrl_start | calibrate_only);
+    const bool ended = harness.run_until(calibration_over, training_limit_ctl_cycles);
+    const LinkStatus s = harness.status();
+    const int code = s.dac_code;
+    const double error = harness.model().ring.free_mhz(code) / strobe_mhz - 1.0;
+    const bool pass = ended && s.cal_done && std::fabs(error) <= calibration_limit;
+    return {pass, format("code %.0f at %.2f %% of 600 MHz, ", code, 100.0 * error) + flags(s)};
+}
+
+Outcome calibration_timeout() {
+    SyntheticCorner corner;
+    corner.f_code0_mhz = 480.0;
+    corner.f_code127_mhz = 560.0;
+    corner.lock_low_code = 95;  // a 10 % lock range would reach past code 127
+    corner.lock_high_code = 127;
+    LinkHarness harness(synthetic_tables(corner), 0);
+    harness.reset();
+    harness.write_register(reg_ctrl, ctrl_start);
+    const long start = harness.ctl_cycles();
+    const bool ended = harness.run_until(calibration_over, training_limit_ctl_cycles);
+    const LinkStatus s = harness.status();
+    const bool pass = ended && s.cal_timeout && !s.cal_done;
+    return {pass, format("after %.0f ctl_clk cycles, ", harness.ctl_cycles() - start) + flags(s)};
+}
+
+Outcome no_strobe() {
+    LinkHarness harness(synthetic_tables(SyntheticCorner()), 0);
+    harness.stop_strobe();
+    harness.reset();
+    harness.write_register(reg_ctrl, ctrl_start);
+    const bool ended = harness.run_until(calibration_over, training_limit_ctl_cycles);
+    const LinkStatus s = harness.status();
+    return {ended && s.no_strobe && !s.cal_done, flags(s)};
+}
+
+Outcome stopped_ring() {
+    constexpr long running_ctl_cycles = 2000;
+    constexpr long stopped_strobe_div_cycles = 32;
+    LinkHarness harness(synthetic_tables(SyntheticCorner()), 0);
+    harness.reset();
+    harness.write_register(reg_ctrl, ctrl_start);
+    harness.run_ctl_cycles(running_ctl_cycles);
+    const bool quiet_while_running = !harness.status().ctl_clk_stopped;
+    harness.stop_ring();
+    harness.run_strobe_div_cycles(stopped_strobe_div_cycles);
+    const LinkStatus s = harness.status();
+    return {quiet_while_running && s.ctl_clk_stopped,
+            std::string(quiet_while_running ? "" : "flagged while running, ") + flags(s)};
+}
+
+// A training case: train_done, lock edges as the table has them and inside
+// the code range, and the applied setting's model phase within 0.04 UI of
+// the true window centre.
+Outcome training(const SyntheticCorner& corner) {
+    double window_centre_ui = 0.0;
+    const CornerTables tables = synthetic_tables(corner, window_centre_ui);
+    LinkHarness harness(tables, 0);
+    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
+
+    const double sampling_ui = harness.model().sampling_ui(trained.tap, trained.code);
+    const double error_ui = circular_distance_ui(sampling_ui, window_centre_ui);
+    const bool edges = trained.lock_low_code == corner.lock_low_code &&
+                       trained.lock_high_code == corner.lock_high_code && trained.lock_low_code > 0 &&
+                       trained.lock_high_code < 127;
+    const bool pass = trained.train_done && edges && error_ui <= centring_limit_ui;
+    std::string detail = format("tap %.0f code %.0f at %.3f UI, window centre %.3f UI, ", trained.tap, trained.code,
+                                wrap_phase(sampling_ui, 1.0), window_centre_ui);
+    detail += format("error %.3f UI, lock %.0f to %.0f, ", error_ui, trained.lock_low_code, trained.lock_high_code);
+    return {pass, detail + flags(harness.status())};
+}
+
+Outcome lock_past_limit() {
+    SyntheticCorner corner;
+    corner.f_code0_mhz = 300.0;
+    corner.f_code127_mhz = 620.0;
+    corner.lock_low_code = 100;
+    corner.lock_high_code = 127;
+    LinkHarness harness(synthetic_tables(corner), 0);
+    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
+    return {trained.train_fail && !trained.train_done, flags(harness.status())};
+}
+
+// -----------------------------------------------------------------------------
+// loop-back through the model: wr_data, tx_word, far end, samplers, rd_data
+// -----------------------------------------------------------------------------
+
+struct LoopBack {
+    std::vector<DataWord> read;
+    std::vector<PinWord>  lines;
+};
+
+LoopBack loop_back(LinkHarness& harness, const std::vector<DataWord>& words) {
+    constexpr long idle_words = 8;
+    constexpr long drain_words = 64;
+    LoopBack result;
+    long sent = 0;
+    harness.set_write_data([&] {
+        const long index = sent++ - idle_words;
+        return index >= 0 && index < static_cast<long>(words.size()) ? words[static_cast<std::size_t>(index)]
+                                                                     : DataWord{};
+    });
+    harness.on_read_data([&](const DataWord& word) { result.read.push_back(word); });
+    harness.on_tx_word([&](const PinWord& word) { result.lines.push_back(word); });
+    harness.run_ctl_cycles(idle_words + static_cast<long>(words.size()) + drain_words);
+    harness.set_write_data(nullptr);
+    harness.on_read_data(nullptr);
+    harness.on_tx_word(nullptr);
+    return result;
+}
+
+// byte at bit time `bit` of a data word: pin n gives bit n
+int byte_of(const DataWord& word, int bit) {
+    int value = 0;
+    for (int pin = 0; pin < 8; ++pin) value |= ((word[pin] >> bit) & 1) << pin;
+    return value;
+}
+
+// Bytes of `words` that the read stream does not return, at its best latency.
+std::set<int> lost_bytes(const LoopBack& run, const std::vector<DataWord>& words) {
+    std::set<int> best;
+    bool have_best = false;
+    for (std::size_t latency = 0; latency + words.size() <= run.read.size(); ++latency) {
+        std::set<int> missed;
+        for (std::size_t w = 0; w < words.size(); ++w)
+            for (int bit = 0; bit < 16; ++bit)
+                if (byte_of(run.read[latency + w], bit) != byte_of(words[w], bit)) missed.insert(byte_of(words[w], bit));
+        if (!have_best || missed.size() < best.size()) {
+            best = missed;
+            have_best = true;
+        }
+    }
+    if (!have_best)
+        for (const DataWord& word : words)
+            for (int bit = 0; bit < 16; ++bit) best.insert(byte_of(word, bit));
+    return best;
+}
+
+std::vector<DataWord> counting_words(int count, int first_value) {
+    std::vector<DataWord> words(static_cast<std::size_t>(count));
+    for (int w = 0; w < count; ++w)
+        for (int bit = 0; bit < 16; ++bit) {
+            const int value = (first_value + 16 * w + bit) & 0xff;
+            for (int pin = 0; pin < 8; ++pin)
+                words[static_cast<std::size_t>(w)][pin] |= static_cast<std::uint16_t>(((value >> pin) & 1) << bit);
+        }
+    return words;
+}
+
+SyntheticCorner narrow_corner() {
+    SyntheticCorner corner;
+    corner.lock_low_code = 44;
+    corner.lock_high_code = 54;
+    corner.centre_estimate_ui = 0.625;
+    return corner;
+}
+
+// word_clk started at `offset`, trained, checked by loop-back; then moved by
+// seven bits, retrained and checked again
+Outcome alignment(int offset) {
+    const std::vector<DataWord> words = counting_words(8, 37 * offset + 11);
+    LinkHarness harness(synthetic_tables(narrow_corner()), offset);
+    const TrainingResult first = start_and_train(harness, training_limit_ctl_cycles);
+    const std::size_t first_lost = first.train_done ? lost_bytes(loop_back(harness, words), words).size() : 128;
+
+    const int moved = (offset + 7) % 16;
+    harness.restart_word_clk(moved);
+    const TrainingResult second = first.train_done ? retrain(harness, training_limit_ctl_cycles) : TrainingResult();
+    const std::size_t second_lost = second.train_done ? lost_bytes(loop_back(harness, words), words).size() : 128;
+
+    const bool pass = first.train_done && second.train_done && first_lost == 0 && second_lost == 0;
+    return {pass, format("slip %.0f then %.0f at offset %.0f, bytes lost %.0f", first.slip, second.slip, moved,
+                         static_cast<double>(first_lost)) +
+                      format(" then %.0f, train_done %.0f then %.0f", static_cast<double>(second_lost),
+                             first.train_done, second.train_done)};
+}
+
+Outcome slip_in_run() {
+    constexpr long run_ctl_cycles = 3 * 4096;
+    LinkHarness harness(synthetic_tables(narrow_corner()), 3);
+    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
+    harness.run_ctl_cycles(run_ctl_cycles);
+    const bool quiet = trained.train_done && !harness.status().lock_lost;
+    harness.slip_ring_cycle();
+    harness.run_ctl_cycles(run_ctl_cycles);
+    const LinkStatus s = harness.status();
+    return {quiet && s.lock_lost, std::string(quiet ? "" : "lock_lost before the slip, ") + flags(s)};
+}
+
+// The ring's free-running frequency moved 10 % up in run, past the lock edge
+Outcome ring_out_of_range() {
+    constexpr long run_ctl_cycles = 3 * 4096;
+    LinkHarness harness(synthetic_tables(narrow_corner()), 0);
+    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
+    harness.run_ctl_cycles(run_ctl_cycles);
+    const bool quiet = trained.train_done && !harness.status().lock_lost;
+    harness.scale_ring(1.1);
+    harness.run_ctl_cycles(run_ctl_cycles);
+    const LinkStatus s = harness.status();
+    return {quiet && s.lock_lost, std::string(quiet ? "" : "lock_lost before the move, ") + flags(s)};
+}
+
+// DBI-dc: all 256 byte values through the logic and the model, with no byte
+// on the wires having more than four of its nine lines low
+Outcome dbi(long& failing_bytes) {
+    const std::vector<DataWord> words = counting_words(16, 0);
+    LinkHarness harness(synthetic_tables(SyntheticCorner()), 9);
+    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
+    if (!trained.train_done) {
+        failing_bytes = 256;
+        return {false, "no training: " + flags(harness.status())};
+    }
+
+    const LoopBack run = loop_back(harness, words);
+    std::set<int> failing = lost_bytes(run, words);
+    const std::size_t lost = failing.size();
+    long heavy = 0;
+    for (const PinWord& lines : run.lines)
+        for (int bit = 0; bit < 16; ++bit) {
+            int zeros = 0;
+            for (int pin = 0; pin < pins; ++pin) zeros += !((lines[pin] >> bit) & 1);
+            if (zeros <= 4) continue;
+            ++heavy;
+            int value = 0;
+            for (int pin = 0; pin < 8; ++pin) value |= ((lines[pin] >> bit) & 1) << pin;
+            failing.insert((lines[8] >> bit) & 1 ? value : ~value & 0xff);
+        }
+    failing_bytes = static_cast<long>(failing.size());
+    return {failing.empty(), format("%.0f bytes not returned, %.0f bytes with more than four lines low",
+                                    static_cast<double>(lost), static_cast<double>(heavy))};
+}
+
+// -----------------------------------------------------------------------------
+// bench
+// -----------------------------------------------------------------------------
+
+Report bench(const Options& options) {
+    print_detail = options.has("detail") && options.integer("detail") != 0;
+    auto run_case = [](const std::string& name, const std::function<Outcome()>& body) {
+        const Outcome outcome = body();
+        print_case(name, outcome);
+        return outcome.pass;
+    };
+
+    bool converged = true;
+    converged &= run_case("calibration_typical", [] { return calibration(1.0); });
+    converged &= run_case("calibration_slow", [] { return calibration(0.72); });
+    converged &= run_case("calibration_fast", [] { return calibration(1.33); });
+    const bool timed_out = run_case("cal_timeout_480_to_560_mhz", calibration_timeout);
+    run_case("no_strobe", no_strobe);
+    run_case("stopped_ring_watchdog", stopped_ring);
+
+    SyntheticCorner between_taps;
+    SyntheticCorner wrapping;
+    wrapping.centre_estimate_ui = 0.875;
+    bool centred = true;
+    centred &= run_case("train_between_taps", [&] { return training(between_taps); });
+    centred &= run_case("train_wrapping_eye", [&] { return training(wrapping); });
+    centred &= run_case("train_narrow_lock", [] { return training(narrow_corner()); });
+    run_case("lock_past_code_limit", lock_past_limit);
+
+    for (int offset = 0; offset < 16; ++offset)
+        run_case("align_word_offset_" + std::to_string(offset), [&] { return alignment(offset); });
+    run_case("slip_in_run", slip_in_run);
+    run_case("ring_out_of_range_in_run", ring_out_of_range);
+
+    long failing_bytes = 0;
+    run_case("dbi_all_bytes", [&] { return dbi(failing_bytes); });
+
+    Report report;
+    report.add_count("cal_converged", converged);
+    report.add_count("cal_timeout_flagged", timed_out);
+    report.add_count("train_centred", centred);
+    report.add_count("dbi_errors", failing_bytes);
+    return report;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) { return run_tool("logic_bench", usage, argc, argv, {"detail"}, bench); }

@@ -1,0 +1,38 @@
+// =============================================================================
+// prbs7_gen.sv -- PRBS7 generator, sixteen bits a word
+// =============================================================================
+module prbs7_gen #(
+  parameter logic [6:0] SEED = 7'h55
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  output logic [15:0] word
+);
+  // history bit 0 is the newest bit, bit 6 the one sent seven bits ago
+  function automatic logic [22:0] next_word(input logic [6:0] history);
+    logic [6:0]  state;
+    logic [15:0] bits;
+    state = history;
+    for (int k = 0; k < 16; k++) begin
+      bits[k] = state[6] ^ state[5];
+      state   = {state[5:0], bits[k]};
+    end
+    return {state, bits};
+  endfunction
+
+  logic [6:0]  history;
+  logic [6:0]  history_next;
+  logic [15:0] bits;
+
+  assign {history_next, bits} = next_word(history);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history <= SEED;
+      word    <= '0;
+    end else begin
+      history <= history_next;
+      word    <= bits;
+    end
+  end
+endmodule

@@ -1,0 +1,246 @@
+// =============================================================================
+// sequencer.sv -- calibration, training and run sequence
+// =============================================================================
+module sequencer #(
+  parameter int LOCK_WAIT_CYCLES  = 256,
+  parameter int SLIP_GUARD_CYCLES = 8
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+
+  // register controls
+  input  logic       start,
+  input  logic       retrain,
+  input  logic       cal_only,
+  input  logic       inj_off,
+  input  logic       hold,
+  input  logic [6:0] held_code,
+  input  logic [1:0] held_tap,
+  input  logic [3:0] held_slip,
+
+  // calibration
+  output logic       cal_start,
+  input  logic       cal_finished,
+  input  logic       cal_converged,
+  input  logic       cal_timed_out,
+  input  logic       cal_no_strobe,
+  input  logic [6:0] cal_code,
+
+  // lock search and run monitor
+  output logic       lock_start,
+  output logic [6:0] calibrated_code,
+  input  logic       lock_finished,
+  input  logic       lock_found,
+  input  logic [6:0] lock_code,
+  output logic       run_enable,
+  input  logic       lock_event,
+
+  // training
+  output logic       train_start,
+  input  logic       train_active,
+  input  logic       train_finished,
+  input  logic       train_succeeded,
+  input  logic [1:0] train_tap,
+  input  logic [6:0] train_code,
+  input  logic [3:0] train_slip,
+  input  logic [1:0] train_pattern,
+
+  // applied setting
+  output logic [6:0] dac_code,
+  output logic       inj_en,
+  output logic [1:0] tap,
+  output logic [3:0] slip,
+  output logic [1:0] rx_pattern,
+  output logic       slip_clear,
+  output logic       checker_clear,
+
+  // flags
+  output logic       cal_done,
+  output logic       cal_timeout,
+  output logic       no_strobe,
+  output logic       train_done,
+  output logic       train_fail,
+  output logic       lock_lost,
+  output logic       busy
+);
+  localparam logic [8:0] LOCK_WAIT_LAST  = 9'(LOCK_WAIT_CYCLES - 1);
+  localparam logic [8:0] SLIP_GUARD_LAST = 9'(SLIP_GUARD_CYCLES - 1);
+
+  typedef enum logic [2:0] {
+    IDLE, CALIBRATE, LOCK_WAIT, LOCK_SEARCH, TRAIN, SLIP_CLEAR, RUN
+  } state_t;
+
+  state_t     state;
+  logic [8:0] cycle;
+  logic [6:0] code_next;
+  logic       injecting;
+
+  always_comb begin
+    case (state)
+      CALIBRATE:        code_next = cal_code;
+      LOCK_WAIT:        code_next = calibrated_code;
+      LOCK_SEARCH:      code_next = lock_code;
+      TRAIN:            code_next = train_active ? train_code : dac_code;
+      SLIP_CLEAR, RUN:  code_next = train_code;
+      default:          code_next = dac_code;
+    endcase
+  end
+
+  assign injecting = (state == LOCK_WAIT) || (state == LOCK_SEARCH) || (state == TRAIN)
+                  || (state == SLIP_CLEAR) || (state == RUN);
+
+  // ---------------------------------------------------------------------------
+  // Sequence and flags
+  // ---------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      cycle           <= '0;
+      calibrated_code <= '0;
+      cal_start       <= 1'b0;
+      lock_start      <= 1'b0;
+      train_start     <= 1'b0;
+      slip_clear      <= 1'b0;
+      checker_clear   <= 1'b0;
+      cal_done        <= 1'b0;
+      cal_timeout     <= 1'b0;
+      no_strobe       <= 1'b0;
+      train_done      <= 1'b0;
+      train_fail      <= 1'b0;
+      lock_lost       <= 1'b0;
+    end else begin
+      cal_start     <= 1'b0;
+      lock_start    <= 1'b0;
+      train_start   <= 1'b0;
+      slip_clear    <= 1'b0;
+      checker_clear <= 1'b0;
+
+      case (state)
+        IDLE: begin
+          if (start) begin
+            cal_done    <= 1'b0;
+            cal_timeout <= 1'b0;
+            no_strobe   <= 1'b0;
+            train_done  <= 1'b0;
+            train_fail  <= 1'b0;
+            lock_lost   <= 1'b0;
+            cal_start   <= 1'b1;
+            state       <= CALIBRATE;
+          end else if (retrain && cal_done) begin
+            train_done <= 1'b0;
+            train_fail <= 1'b0;
+            lock_lost  <= 1'b0;
+            cycle      <= '0;
+            state      <= LOCK_WAIT;
+          end
+        end
+
+        CALIBRATE: begin
+          if (cal_finished) begin
+            if (cal_converged) begin
+              cal_done        <= 1'b1;
+              calibrated_code <= cal_code;
+              cycle           <= '0;
+              if (cal_only) state <= IDLE;
+              else          state <= LOCK_WAIT;
+            end else begin
+              cal_timeout <= cal_timed_out;
+              no_strobe   <= cal_no_strobe;
+              state       <= IDLE;
+            end
+          end
+        end
+
+        LOCK_WAIT: begin
+          if (cycle == LOCK_WAIT_LAST) begin
+            lock_start <= 1'b1;
+            state      <= LOCK_SEARCH;
+          end else begin
+            cycle <= cycle + 9'd1;
+          end
+        end
+
+        LOCK_SEARCH: begin
+          if (lock_finished) begin
+            if (lock_found) begin
+              train_start <= 1'b1;
+              state       <= TRAIN;
+            end else begin
+              train_fail <= 1'b1;
+              state      <= IDLE;
+            end
+          end
+        end
+
+        TRAIN: begin
+          if (train_finished) begin
+            if (train_succeeded) begin
+              slip_clear <= 1'b1;
+              cycle      <= '0;
+              state      <= SLIP_CLEAR;
+            end else begin
+              train_fail <= 1'b1;
+              state      <= IDLE;
+            end
+          end
+        end
+
+        // The slip flag is cleared, and the checkers with it, before run
+        // looks at either.
+        SLIP_CLEAR: begin
+          checker_clear <= 1'b1;
+          if (cycle == SLIP_GUARD_LAST) begin
+            train_done <= 1'b1;
+            state      <= RUN;
+          end else begin
+            cycle <= cycle + 9'd1;
+          end
+        end
+
+        RUN: begin
+          if (lock_event) lock_lost <= 1'b1;
+          if (start) begin
+            cal_done    <= 1'b0;
+            cal_timeout <= 1'b0;
+            no_strobe   <= 1'b0;
+            train_done  <= 1'b0;
+            train_fail  <= 1'b0;
+            lock_lost   <= 1'b0;
+            cal_start   <= 1'b1;
+            state       <= CALIBRATE;
+          end else if (retrain) begin
+            train_done <= 1'b0;
+            train_fail <= 1'b0;
+            lock_lost  <= 1'b0;
+            cycle      <= '0;
+            state      <= LOCK_WAIT;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  assign busy       = (state != IDLE) && (state != RUN);
+  assign run_enable = (state == RUN);
+
+  // ---------------------------------------------------------------------------
+  // Applied setting, registered; hold puts the register values on the pins
+  // ---------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dac_code   <= '0;
+      inj_en     <= 1'b0;
+      tap        <= '0;
+      slip       <= '0;
+      rx_pattern <= '0;
+    end else begin
+      dac_code   <= hold ? held_code : code_next;
+      inj_en     <= injecting && !inj_off;
+      tap        <= hold ? held_tap : train_tap;
+      slip       <= hold ? held_slip : train_slip;
+      rx_pattern <= (state == TRAIN) ? train_pattern : 2'd0;
+    end
+  end
+endmodule

@@ -1,0 +1,268 @@
+// =============================================================================
+// unit_tb.sv -- directed tests of DBI, PRBS7 and the gearbox
+// =============================================================================
+`timescale 1ns / 1ps
+
+module unit_tb;
+  localparam int          PINS       = 9;
+  localparam logic [15:0] ALIGN_WORD = 16'hC5A3;
+
+  logic clk;
+  logic rst_n;
+  int   failures;
+
+  initial begin
+    clk = 1'b0;
+    forever #5 clk = ~clk;
+  end
+
+  task automatic report(input string name, input int bad, input string why);
+    if (bad == 0) begin
+      $display("ok %s", name);
+    end else begin
+      $display("FAIL %s: %s (%0d)", name, why, bad);
+      failures++;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // DBI encoder into decoder
+  // ---------------------------------------------------------------------------
+  logic [7:0][15:0] dbi_data;
+  logic [8:0][15:0] dbi_lines;
+  logic [7:0][15:0] dbi_back;
+
+  // flat views, bit pin * 16 + k
+  logic [127:0] data_flat;
+  logic [143:0] lines_flat;
+  logic [127:0] back_flat;
+
+  assign dbi_data   = data_flat;
+  assign lines_flat = dbi_lines;
+  assign back_flat  = dbi_back;
+
+  dbi_enc u_dbi_enc (.clk(clk), .rst_n(rst_n), .data(dbi_data),  .lines(dbi_lines));
+  dbi_dec u_dbi_dec (.clk(clk), .rst_n(rst_n), .lines(dbi_lines), .data(dbi_back));
+
+  function automatic logic [7:0] byte_at(input logic [143:0] flat, input int k);
+    logic [7:0] value;
+    for (int pin = 0; pin < 8; pin++) value[pin] = flat[pin * 16 + k];
+    return value;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // PRBS7 generator into checker, with one bit flipped on the way
+  // ---------------------------------------------------------------------------
+  logic [15:0] prbs_word;
+  logic [15:0] flip;
+  logic        chk_clear;
+  logic [15:0] chk_errors;
+
+  logic [15:0] first_words [0:2];
+
+  initial begin
+    @(posedge rst_n);
+    for (int n = 0; n < 3; n++) begin
+      @(posedge clk);
+      #1 first_words[n] = prbs_word;
+    end
+  end
+
+  prbs7_gen #(.SEED(7'h55)) u_gen (.clk(clk), .rst_n(rst_n), .word(prbs_word));
+  prbs7_chk u_chk (.clk(clk), .rst_n(rst_n), .word(prbs_word ^ flip), .clear(chk_clear),
+                   .errors(chk_errors));
+
+  // ---------------------------------------------------------------------------
+  // Gearbox on its own word clock, fed half words as the demux gives them
+  // ---------------------------------------------------------------------------
+  logic                  word_clk;
+  logic [PINS-1:0][7:0]  group;
+  logic [3:0]            slip;
+  logic [PINS-1:0][15:0] gear_word;
+  logic                  align_seen;
+  logic [15:0]           sent [0:63];
+  int                    sent_count;
+
+  rx_gearbox #(.PINS(PINS)) u_gearbox (.clk(word_clk), .rst_n(rst_n), .group(group), .slip(slip),
+                                       .word(gear_word), .align_seen(align_seen));
+
+  // Word n goes out as its older half before a falling edge and its newer
+  // half before the next rising edge. Pin p carries the word rotated by p.
+  function automatic logic [15:0] pin_word(input logic [15:0] value, input int pin);
+    return 16'((value << pin) | (value >> (16 - pin)));
+  endfunction
+
+  task automatic send_word(input logic [15:0] value);
+    logic [15:0] rotated;
+    @(posedge word_clk);
+    #1;
+    for (int pin = 0; pin < PINS; pin++) begin
+      rotated    = pin_word(value, pin);
+      group[pin] = rotated[7:0];
+    end
+    @(negedge word_clk);
+    #1;
+    for (int pin = 0; pin < PINS; pin++) begin
+      rotated    = pin_word(value, pin);
+      group[pin] = rotated[15:8];
+    end
+    sent[sent_count % 64] = value;
+    sent_count++;
+  endtask
+
+  initial begin
+    word_clk = 1'b0;
+    #2;
+    forever #7 word_clk = ~word_clk;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Tests
+  // ---------------------------------------------------------------------------
+  int bad;
+  int zeros;
+  int latency;
+  int run_words;
+  logic all_aligned;
+  logic [15:0] expected;
+  logic [7:0]  value;
+  logic [7:0]  back;
+  logic        inverted;
+
+  initial begin
+    failures   = 0;
+    rst_n      = 1'b0;
+    data_flat  = '0;
+    flip       = '0;
+    chk_clear  = 1'b0;
+    group      = '0;
+    slip       = '0;
+    sent_count = 0;
+    repeat (3) @(posedge clk);
+    #1 rst_n = 1'b1;
+
+    // DBI: every byte at every bit position, 256 words
+    bad = 0;
+    for (int step = 0; step < 256; step++) begin
+      for (int k = 0; k < 16; k++) begin
+        value = 8'(step + 17 * k);
+        for (int pin = 0; pin < 8; pin++) data_flat[pin * 16 + k] = value[pin];
+      end
+      @(posedge clk);
+      @(posedge clk);
+      #1;
+      for (int k = 0; k < 16; k++) begin
+        value    = 8'(step + 17 * k);
+        back     = byte_at({16'd0, back_flat}, k);
+        inverted = !lines_flat[8 * 16 + k];
+        zeros    = 0;
+        for (int pin = 0; pin < 9; pin++) zeros += (lines_flat[pin * 16 + k] == 1'b0);
+        if (back != value)                         bad++;
+        if (zeros > 4)                             bad++;
+        if (inverted != ($countones(value) < 4))   bad++;
+      end
+    end
+    report("dbi_all_bytes", bad, "round trip, more than four lows or wrong DBI_n");
+
+    // DBI known answers: 0x00 inverts, 0x0F does not, 0x07 does
+    data_flat = '0;
+    for (int pin = 0; pin < 8; pin++) begin
+      data_flat[pin * 16 + 1] = (pin < 4);
+      data_flat[pin * 16 + 2] = (pin < 3);
+    end
+    @(posedge clk);
+    @(posedge clk);
+    #1;
+    bad = 0;
+    if (byte_at(lines_flat, 0) != 8'hFF || lines_flat[128] != 1'b0) bad++;
+    if (byte_at(lines_flat, 1) != 8'h0F || lines_flat[129] != 1'b1) bad++;
+    if (byte_at(lines_flat, 2) != 8'hF8 || lines_flat[130] != 1'b0) bad++;
+    report("dbi_known_bytes", bad, "0x00, 0x0F or 0x07 encoded wrongly");
+
+    // PRBS7: the first words from seed 0x55, as the link model's generator
+    bad = 0;
+    if (first_words[0] !== 16'h103F) bad++;
+    if (first_words[1] !== 16'hC50C) bad++;
+    if (first_words[2] !== 16'hCD13) bad++;
+    report("prbs7_known_words", bad, "sequence from seed 0x55 differs");
+
+    // PRBS7 into the checker: clean, then one flipped bit costs three errors
+    chk_clear = 1'b1;
+    @(posedge clk);
+    #1 chk_clear = 1'b0;
+    repeat (20) @(posedge clk);
+    #1;
+    report("prbs7_clean", int'(chk_errors), "errors on a clean stream");
+    flip = 16'h0100;
+    @(posedge clk);
+    #1 flip = '0;
+    repeat (4) @(posedge clk);
+    #1;
+    report("prbs7_one_flip", (chk_errors == 16'd3) ? 0 : 1 + int'(chk_errors), "one flipped bit not counted three times");
+
+    // a stuck-low pin must fail
+    chk_clear = 1'b1;
+    @(posedge clk);
+    #1 chk_clear = 1'b0;
+    flip = 16'h0000;
+    force u_chk.word = 16'h0000;
+    repeat (4) @(posedge clk);
+    #1;
+    release u_chk.word;
+    report("prbs7_stuck_low", (chk_errors >= 16'd4) ? 0 : 1, "zero words not counted");
+
+    // Gearbox: a counting stream, every slip, word = bits s..s+15 of
+    // {this word, previous word}, where slip 0 gives the previous word
+    @(posedge word_clk);
+    bad = 0;
+    latency = -1;
+    for (int s = 0; s < 16; s++) begin
+      slip = 4'(s);
+      repeat (4) send_word(16'(sent_count * 16'h1357 + 16'h0421));
+      for (int n = 0; n < 6; n++) begin
+        send_word(16'(sent_count * 16'h1357 + 16'h0421));
+        if (latency < 0) begin
+          for (int back_words = 0; back_words < 6; back_words++) begin
+            if (gear_word[0] == sent[(sent_count - 1 - back_words) % 64]) latency = back_words;
+          end
+          if (latency < 0) bad++;
+        end
+        if (latency >= 0) begin
+          expected = 16'({sent[(sent_count - latency) % 64], sent[(sent_count - 1 - latency) % 64]} >> s);
+          for (int pin = 0; pin < PINS; pin++) begin
+            if (gear_word[pin] != 16'({pin_word(sent[(sent_count - latency) % 64], pin),
+                                       pin_word(sent[(sent_count - 1 - latency) % 64], pin)} >> s)) bad++;
+          end
+          if (gear_word[0] != expected) bad++;
+        end
+      end
+    end
+    report("gearbox_slip", bad, "slipped word differs from the stream");
+
+    // Alignment word on every pin after a few other words: align_seen must
+    // follow the fourth aligned word out of the gearbox, at slip 0 only
+    bad       = 0;
+    run_words = 0;
+    for (int s = 0; s < 16; s++) begin
+      slip = 4'(s);
+      for (int n = 0; n < 14; n++) begin
+        @(posedge word_clk);
+        #1;
+        for (int pin = 0; pin < PINS; pin++) group[pin] = (n < 4) ? 8'(n * 37) : ALIGN_WORD[7:0];
+        @(negedge word_clk);
+        #1;
+        for (int pin = 0; pin < PINS; pin++) group[pin] = (n < 4) ? 8'(n * 91) : ALIGN_WORD[15:8];
+        if (align_seen != (run_words >= 4)) bad++;
+        all_aligned = 1'b1;
+        for (int pin = 0; pin < PINS; pin++) all_aligned &= (gear_word[pin] == ALIGN_WORD);
+        run_words = all_aligned ? run_words + 1 : 0;
+      end
+      if ((run_words >= 4) != (s == 0)) bad++;
+    end
+    report("gearbox_align_word", bad, "alignment seen at a wrong slip or missed");
+
+    $display("%0d failed", failures);
+    if (failures != 0) $fatal(1, "unit_tb: %0d failed", failures);
+    $finish;
+  end
+endmodule
