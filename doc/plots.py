@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plots.py -- datasheet plots: channel loss and lane eye
+# plots.py -- datasheet plots: channel, eye, training and bathtub
 # ==============================================================================
-"""Writes doc/channel_loss.png and doc/eye_tt.png.
+"""Writes the datasheet's plots.
+
+    plots.py                                  doc/channel_loss.png
+    plots.py EYE_CSV TITLE [CLOCK_UI]         doc/channel_loss.png, doc/eye_tt.png
+    plots.py training TRACE OUT [--title T]   training sweep from link_model --trace
+    plots.py bathtub FILE OUT [--title T]     margin scan from link_model --bathtub
 
 channel_loss.png comes from an AC run of the channel model made here.
 eye_tt.png folds the far-end victim waveform of a lane run at tt; pass the
@@ -10,7 +15,9 @@ eye.csv that bench/lane.py wrote (build/signoff/.../lane/tt/lane/eye.csv), a
 title, and clk_phase_ui less eye_centre_ui from the same run.
 """
 
+import argparse
 import csv
+import math
 import subprocess
 import sys
 import tempfile
@@ -88,8 +95,191 @@ def eye(csv_path, title, clock_ui=None):
     fig.savefig(DOC / "eye_tt.png")
 
 
+# ------------------------------------------------------------------------------
+# link_model output
+# ------------------------------------------------------------------------------
+
+TAP_COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+RUN_GAP_UI = 0.06  # the training rule's largest gap inside a passing run
+
+
+def read_trace(path):
+    """Swept settings (tap, code, phase_ui, passed) and the chosen one."""
+    settings, chosen = [], None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            if words[0] == "chosen" and len(words) == 4:
+                chosen = (int(words[1]), int(words[2]), float(words[3]))
+            elif len(words) == 4 and words[3] in ("0", "1"):
+                settings.append((int(words[0]), int(words[1]), float(words[2]), words[3] == "1"))
+            else:
+                raise ValueError
+        except ValueError:
+            sys.exit(f"{path}:{number}: not a trace line: {line.strip()}")
+    if not settings or chosen is None:
+        sys.exit(f"{path}: no swept setting or no chosen line")
+    return settings, chosen
+
+
+def passing_window(settings):
+    """Widest run of passing phases on the 1 UI circle, as (start, width).
+
+    A failing setting, or a gap wider than RUN_GAP_UI between neighbouring
+    phases, ends a run, as in training.
+    """
+    ordered = sorted(settings, key=lambda s: (s[2], s[3]))
+    count = len(ordered)
+    if all(s[3] for s in ordered):
+        gaps = [(ordered[(i + 1) % count][2] - ordered[i][2]) % 1.0 for i in range(count)]
+        if max(gaps) <= RUN_GAP_UI:
+            return 0.0, 1.0
+    # start after a break so that no run is cut by the wrap
+    def breaks_after(i):
+        gap = (ordered[(i + 1) % count][2] - ordered[i][2]) % 1.0
+        return not ordered[i][3] or not ordered[(i + 1) % count][3] or gap > RUN_GAP_UI
+    first = next((i for i in range(count) if breaks_after(i)), count - 1) + 1
+    best, run_start, run_width = None, None, 0.0
+    for step in range(count):
+        i = (first + step) % count
+        if ordered[i][3]:
+            if run_start is None:
+                run_start, run_width = ordered[i][2], 0.0
+            else:
+                run_width += (ordered[i][2] - ordered[(i - 1) % count][2]) % 1.0
+            if best is None or run_width > best[1]:
+                best = (run_start, run_width)
+        if breaks_after(i):
+            run_start = None
+    return best
+
+
+def training(trace_path, out_path, title):
+    settings, chosen = read_trace(trace_path)
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+
+    window = passing_window(settings)
+    if window is not None:
+        start, width = window
+        label = f"passing window, {width:.2f} UI"
+        for left, right in ([(start, start + width)] if start + width <= 1.0
+                            else [(start, 1.0), (0.0, start + width - 1.0)]):
+            ax.axvspan(left, right, color="tab:green", alpha=0.12, lw=0, label=label)
+            label = None
+
+    for tap in sorted({s[0] for s in settings}):
+        colour = TAP_COLOURS[tap % 4]
+        passed = [s for s in settings if s[0] == tap and s[3]]
+        failed = [s for s in settings if s[0] == tap and not s[3]]
+        ax.scatter([s[2] for s in passed], [s[1] for s in passed], s=14, color=colour, label=f"tap {tap}")
+        ax.scatter([s[2] for s in failed], [s[1] for s in failed], s=18, color=colour, marker="x", lw=1.0)
+    ax.scatter([], [], s=18, color="grey", marker="x", lw=1.0, label="fails")
+    ax.scatter([chosen[2]], [chosen[1]], s=140, marker="*", facecolor="gold", edgecolor="black",
+               lw=0.8, zorder=3, label=f"chosen: tap {chosen[0]}, code {chosen[1]}, {chosen[2]:.3f} UI")
+
+    ax.set_xlim(0.0, 1.0)
+    ax.set_xlabel("sampling phase in the model, modulo 1 UI (UI)")
+    ax.set_ylabel("DAC code")
+    ax.set_title(title)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=4, frameon=False)
+    fig.tight_layout()
+    fig.savefig(out_path)
+
+
+def read_bathtub(path):
+    """Keys (name = number) and rows (offset_ui, bits, errors, log10_ber)."""
+    keys, rows = {}, []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        try:
+            if "=" in text:
+                name, value = text.split("=")
+                keys[name.strip()] = float(value)
+            else:
+                offset, bits, errors, log10_ber = text.split()
+                rows.append((float(offset), int(bits), int(errors), float(log10_ber)))
+        except ValueError:
+            sys.exit(f"{path}:{number}: not a bathtub line: {line.strip()}")
+    needed = ("bathtub_open_ui", "bits_a_step", "sj_ui", "sj_mhz", "rj_ps")
+    missing = [name for name in needed if name not in keys]
+    if missing or not rows:
+        sys.exit(f"{path}: missing {', '.join(missing) or 'rows'}")
+    return keys, rows
+
+
+def bathtub(bathtub_path, out_path, title, floor=1e-18):
+    keys, rows = read_bathtub(bathtub_path)
+    bits = int(keys["bits_a_step"])
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+
+    offsets = [r[0] for r in rows]
+    centre = min(range(len(rows)), key=lambda i: abs(rows[i][0]))
+    if rows[centre][2] == 0:
+        low = high = centre
+        while low > 0 and rows[low - 1][2] == 0:
+            low -= 1
+        while high + 1 < len(rows) and rows[high + 1][2] == 0:
+            high += 1
+        ax.axvspan(rows[low][0], rows[high][0], color="tab:green", alpha=0.12, lw=0,
+                   label=f"no error in {bits} bits a step, {keys['bathtub_open_ui']:.2f} UI")
+
+    estimate = [max(10.0 ** r[3], floor * 1e-3) for r in rows]
+    ax.plot(offsets, estimate, color="tab:blue", lw=1.2,
+            label=f"estimate, {keys['rj_ps']:g} ps rms RJ on strobe and data")
+    failing = [r for r in rows if r[2] > 0]
+    ax.scatter([r[0] for r in failing], [r[2] / r[1] for r in failing], s=16, color="tab:red", zorder=3,
+               label="errors counted / bits")
+    ax.axhline(1.0 / bits, color="grey", lw=0.8, ls=":", label=f"one error in {bits} bits")
+    ax.axvline(0.0, color="black", lw=0.8, ls="--", label="trained point")
+
+    ax.set_yscale("log")
+    ax.set_ylim(floor, 1.0)
+    ax.set_xlim(min(offsets), max(offsets))
+    ax.set_xlabel("sampling offset from the trained point (UI)")
+    ax.set_ylabel("bit-error ratio")
+    ax.set_title(title)
+    note = (f"SJ {keys['sj_ui']:g} UI at {keys['sj_mhz']:g} MHz common to strobe and data\n"
+            f"estimate at the trained point: 1e{rows[centre][3]:.0f}")
+    ax.text(0.5, 0.03, note, transform=ax.transAxes, ha="center", fontsize=7, color="dimgrey",
+            bbox=dict(facecolor="white", edgecolor="none", alpha=0.9))
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="upper center", framealpha=0.9)
+    fig.tight_layout()
+    fig.savefig(out_path)
+
+
+# ------------------------------------------------------------------------------
+# command line
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    if not argv or argv[0] not in ("training", "bathtub"):
+        channel_loss()
+        if len(argv) > 1:
+            # eye.csv, title, and the clock phase less the eye centre in UI
+            eye(argv[0], argv[1], float(argv[2]) if len(argv) > 2 else None)
+        return
+    parser = argparse.ArgumentParser(prog="plots.py")
+    commands = parser.add_subparsers(dest="plot", required=True)
+    trace = commands.add_parser("training", help="training sweep from link_model --trace")
+    trace.add_argument("trace", help="file written by link_model --trace")
+    trace.add_argument("out", help="PNG to write")
+    trace.add_argument("--title", default="Training sweep (model)")
+    scan = commands.add_parser("bathtub", help="margin scan from link_model --bathtub")
+    scan.add_argument("bathtub", help="file written by link_model --bathtub")
+    scan.add_argument("out", help="PNG to write")
+    scan.add_argument("--title", default="Bathtub about the trained point (model)")
+    args = parser.parse_args(argv)
+    if args.plot == "training":
+        training(args.trace, args.out, args.title)
+    else:
+        bathtub(args.bathtub, args.out, args.title)
+
+
 if __name__ == "__main__":
-    channel_loss()
-    if len(sys.argv) > 2:
-        # eye.csv, title, and the clock phase less the eye centre in UI
-        eye(sys.argv[1], sys.argv[2], float(sys.argv[3]) if len(sys.argv) > 3 else None)
+    main(sys.argv[1:])

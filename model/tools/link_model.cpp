@@ -5,6 +5,7 @@
 #include <stdexcept>
 #include <string>
 
+#include "link_bathtub.hpp"
 #include "link_eye.hpp"
 #include "link_harness.hpp"
 #include "tool.hpp"
@@ -15,7 +16,7 @@ namespace {
 
 const char* usage =
     "link_model --tables DIR [--bits N] [--sj-ui 0.15] [--sj-mhz 5] [--rj-ps 3] [--seed 1] "
-    "[--trace FILE] [--run-tables DIR2] [--word-offset 0..15]";
+    "[--trace FILE] [--run-tables DIR2] [--word-offset 0..15] [--bathtub FILE] [--bathtub-bits 20000]";
 
 constexpr long   training_limit_ctl_cycles = 1000000;
 constexpr long   eye_bits = 4096;
@@ -63,6 +64,19 @@ Report run(const Options& options) {
     if (bits < 1) throw UsageError("--bits must be positive");
     if (word_offset < 0 || word_offset > 15) throw UsageError("--word-offset must be 0 to 15");
     if (sj_ui < 0.0 || rj_ps < 0.0 || !(sj_mhz > 0.0)) throw UsageError("jitter must not be negative");
+
+    BathtubSettings bathtub_settings;
+    if (options.has("bathtub-bits") && !options.has("bathtub")) throw UsageError("--bathtub-bits needs --bathtub");
+    if (options.has("bathtub")) {
+        bathtub_settings.sj_ui = sj_ui;
+        bathtub_settings.sj_mhz = sj_mhz;
+        bathtub_settings.rj_ps = rj_ps;
+        bathtub_settings.seed = static_cast<unsigned long long>(seed);
+        bathtub_settings.eye_bits = eye_bits;
+        if (options.has("bathtub-bits")) bathtub_settings.bits_a_step = options.integer("bathtub-bits");
+        if (bathtub_settings.bits_a_step < 1) throw UsageError("--bathtub-bits must be positive");
+        if (!(rj_ps > 0.0)) throw UsageError("--bathtub needs random jitter (--rj-ps above zero)");
+    }
 
     LinkHarness harness(tables, static_cast<int>(word_offset));
     const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
@@ -120,6 +134,15 @@ Report run(const Options& options) {
     report.add("jtol_sj_ui", sj_ui);
     report.add("jtol_sj_mhz", sj_mhz);
     report.add("jtol_rj_ps", rj_ps);
+
+    // margin scan at the jitter run's corner
+    if (options.has("bathtub")) {
+        const CornerModel& model = harness.model();
+        const Bathtub bathtub =
+            scan_bathtub(model.ring, model.channel, model.sampler, trained.tap, trained.code, bathtub_settings);
+        write_bathtub(options.text("bathtub"), bathtub, bathtub_settings);
+        report.add("bathtub_open_ui", bathtub.open_ui);
+    }
     return report;
 }
 
@@ -127,5 +150,7 @@ Report run(const Options& options) {
 
 int main(int argc, char** argv) {
     return run_tool("link_model", usage, argc, argv,
-                    {"tables", "bits", "sj-ui", "sj-mhz", "rj-ps", "seed", "trace", "run-tables", "word-offset"}, run);
+                    {"tables", "bits", "sj-ui", "sj-mhz", "rj-ps", "seed", "trace", "run-tables", "word-offset", "bathtub",
+                     "bathtub-bits"},
+                    run);
 }
