@@ -5,7 +5,7 @@
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all model rtl logic lane ring sampler channel check test clean blocks
+.PHONY: all model rtl logic lane ring sampler channel check test clean blocks crossed
 
 all: model
 
@@ -49,3 +49,9 @@ BLOCKS ?= tx clocks rx
 
 blocks:
 	for b in $(BLOCKS); do bash bench/blocks/run.sh $(CORNER) bench/blocks/$$b.sp || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside sign-off
+# ------------------------------------------------------------------------------
+crossed:
+	bash bench/crossed.sh build/crossed

@@ -3,7 +3,8 @@
 # run.sh -- one block testbench at one corner, plain ngspice
 # ==============================================================================
 # usage: bench/blocks/run.sh CORNER DECK [RUNDIR] [SEED]
-#   CORNER  tt, ss, ff (the locked corners), tt_mm (mismatch on), tt_0c, tt_105c
+#   CORNER  tt, ss, ff (the locked corners), tt_mm (mismatch on), tt_0c, tt_105c,
+#           or a crossed corner (below)
 set -euo pipefail
 corner=$1
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -12,14 +13,39 @@ run=${3:-$root/build/blocks/$(basename "$deck" .sp)_$corner}
 seed=${4:-1}
 lib=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+# The locked ss and ff corners move supply, temperature and passives together
+# with the transistors. The crossed corners break those pairings inside the same
+# ranges (1.71 to 1.89 V, 0 to 105 C) and are run outside sign-off.
+#   ss_0c       slow and cold, where low-overdrive stages are slowest
+#   ff_105c_lv  fast and hot at low supply, fast devices with the least headroom
+#   ff_105c     fast and hot at high supply, the locked ff corner at the other end
+#               of the temperature range, because the ring's code-0 frequency
+#               rises with temperature at tt
+#   ss_rclo     slow transistors with low resistors and capacitors
+#   ff_rchi     fast transistors with high resistors and capacitors, so the
+#               I-DAC reference current and the transistors pull apart
+#   sf_105c_lv  slow NMOS and fast PMOS on the slow corner's supply and temperature,
+#   fs_105c_lv  and the reverse, where edges are slowest, so an N/P imbalance costs
+#               the most duty cycle
+
 # process, res/cap, rescap file, temperature, supply, mismatch
 case $corner in
-  tt)      set -- tt nom res_typical__cap_typical 27  1.80 0 ;;
-  ss)      set -- ss high res_high__cap_high      105 1.71 0 ;;
-  ff)      set -- ff low res_low__cap_low         0   1.89 0 ;;
-  tt_mm)   set -- tt nom res_typical__cap_typical 27  1.80 1 ;;
-  tt_0c)   set -- tt nom res_typical__cap_typical 0   1.80 0 ;;
-  tt_105c) set -- tt nom res_typical__cap_typical 105 1.80 0 ;;
+  tt)         set -- tt nom  res_typical__cap_typical 27  1.80 0 ;;
+  ss)         set -- ss high res_high__cap_high       105 1.71 0 ;;
+  ff)         set -- ff low  res_low__cap_low         0   1.89 0 ;;
+  tt_mm)      set -- tt nom  res_typical__cap_typical 27  1.80 1 ;;
+  tt_0c)      set -- tt nom  res_typical__cap_typical 0   1.80 0 ;;
+  tt_105c)    set -- tt nom  res_typical__cap_typical 105 1.80 0 ;;
+  ss_0c)      set -- ss high res_high__cap_high       0   1.71 0 ;;
+  ff_105c_lv) set -- ff low  res_low__cap_low         105 1.71 0 ;;
+  ff_105c)    set -- ff low  res_low__cap_low         105 1.89 0 ;;
+  ss_rclo)    set -- ss low  res_low__cap_low         105 1.71 0 ;;
+  ff_rchi)    set -- ff high res_high__cap_high       0   1.89 0 ;;
+  sf_105c_lv) set -- sf nom  res_typical__cap_typical 105 1.71 0 ;;
+  fs_105c_lv) set -- fs nom  res_typical__cap_typical 105 1.71 0 ;;
   *) echo "run.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 [ -d "$lib" ] || { echo "run.sh: no SKY130 models at $lib" >&2; exit 2; }
