@@ -24,7 +24,9 @@ cw_ck clk  0 6f                                                                 
 
 vin   ins  0 pwl(0 {vdd/2-0.1} {tstart+0.5*tcyc-50p} {vdd/2-0.1} {tstart+0.5*tcyc+50p} {vdd/2+trial})
 rin   ins  near 100
-xch   near pad interposer1
+* pad diode supply, off the core vdd as in the timing deck
+vio   vio  0 {vdd}
+xch   near pad vio interposer1
 
 vrf   rfs  0 {vdd/2}
 rrf   rfs  ref 1k

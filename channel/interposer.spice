@@ -12,9 +12,17 @@
 * ------------------------------------------------------------------------------
 * Pad and ESD capacitance
 * ------------------------------------------------------------------------------
-.subckt pad_esd pad
-cpad  pad 0 95f     $ bond pad and micro-bump landing
-cesd  pad 0 55f     $ ESD diode pair junctions at zero bias
+* The ESD pair sits inside the 150 fF. Its junctions give 35, 41 and 47 fF at
+* mid-rail at ff, tt and ss (49 fF at tt with the pad at ground), and the
+* capacitor holds the rest at ff. The kit's ESD variants are used because the
+* plain diodes carry a 1 nOhm series resistance that stalls the transient at
+* its first step. The n+ diode's sidewall is folded into its area, because that
+* junction's model (php 0.2 V, mjsw 0.0009) stalls the transient at 0.1 V of
+* forward bias. Its saturation current is then 20 % low, 6 mV of clamp.
+.subckt pad_esd pad vio
+xdup  pad vio sky130_fd_pr__diode_pd2nw_05v5_esd area=16   perim=36   $ two 8 x 1 um stripes, secondary ESD size
+xddn  0   pad sky130_fd_pr__diode_pw2nd_05v5_esd area=16.9 perim=0    $ the same stripes, sidewall folded into the area
+cpad  pad 0 116f                                                       $ pad, micro-bump and ESD wiring
 .ends pad_esd
 
 * ------------------------------------------------------------------------------
@@ -53,10 +61,10 @@ cd3 d3 0 {cdie}
 * ------------------------------------------------------------------------------
 * Three coupled lines, victim in the middle
 * ------------------------------------------------------------------------------
-.subckt interposer3 a1 a2 a3 b1 b2 b3
-xpa1 a1 pad_esd
-xpa2 a2 pad_esd
-xpa3 a3 pad_esd
+.subckt interposer3 a1 a2 a3 b1 b2 b3 vio
+xpa1 a1 vio pad_esd
+xpa2 a2 vio pad_esd
+xpa3 a3 vio pad_esd
 xs1  a1 a2 a3 n1_1 n1_2 n1_3 rlgc3_section
 xs2  n1_1 n1_2 n1_3 n2_1 n2_2 n2_3 rlgc3_section
 xs3  n2_1 n2_2 n2_3 n3_1 n3_2 n3_3 rlgc3_section
@@ -67,9 +75,9 @@ xs7  n6_1 n6_2 n6_3 n7_1 n7_2 n7_3 rlgc3_section
 xs8  n7_1 n7_2 n7_3 n8_1 n8_2 n8_3 rlgc3_section
 xs9  n8_1 n8_2 n8_3 n9_1 n9_2 n9_3 rlgc3_section
 xs10 n9_1 n9_2 n9_3 b1 b2 b3 rlgc3_section
-xpb1 b1 pad_esd
-xpb2 b2 pad_esd
-xpb3 b3 pad_esd
+xpb1 b1 vio pad_esd
+xpb2 b2 vio pad_esd
+xpb3 b3 vio pad_esd
 .ends interposer3
 
 * ------------------------------------------------------------------------------
@@ -77,6 +85,6 @@ xpb3 b3 pad_esd
 * ------------------------------------------------------------------------------
 * The strobe runs on its own with ground shields on both sides, so it is the
 * same section with the neighbours held at ground.
-.subckt interposer1 a b
-xline 0 a 0 0 b 0 interposer3
+.subckt interposer1 a b vio
+xline 0 a 0 0 b 0 vio interposer3
 .ends interposer1

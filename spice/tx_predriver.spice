@@ -6,7 +6,10 @@
 
 * The NAND waits for nb (ng one stage early) and the NOR for pb (pg one stage
 * early). The waiting side then needs three more stages against one on the
-* releasing side, which leaves 38 to 78 ps of dead time from ff to ss.
+* releasing side. The last stages turn the pad devices off fast and on
+* slowly: the weak pg pull-down and ng pull-up set the pad slew, which holds
+* the far-end crosstalk inside the rail budget at ff, and the strong opposite
+* devices keep 70 to 125 ps of dead time from ff to ss.
 
 * pull-up side, pg falls once ng is on its way down
 xpnand1 pa     in     vdd  vdd  sky130_fd_pr__pfet_01v8 w=7     l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58  $ parallel pull-up, fast release of the pad PMOS
@@ -15,8 +18,8 @@ xnnand2 pa     nb     pan  vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15 nf=1  ad=
 xnnand1 pan    in     vss  vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ series pair
 xppb  pb     pa     vdd  vdd  sky130_fd_pr__pfet_01v8 w=14    l=0.15 nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ fanout about 3.5
 xnpb  pb     pa     vss  vss  sky130_fd_pr__nfet_01v8 w=4.6   l=0.15 nf=1  ad=1.334  as=1.334  pd=9.78   ps=9.78   $ fanout about 3.5
-xppg  pg     pb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=36    l=0.15 nf=6  ad=5.22   as=6.96   pd=37.74  ps=50.32  $ about 170 fF of pad PMOS gate and wire
-xnpg  pg     pb     vss  vss  sky130_fd_pr__nfet_01v8 w=11    l=0.15 nf=2  ad=1.595  as=3.19   pd=11.58  ps=23.16  $ pg fall sets the pad rise
+xppg  pg     pb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=54    l=0.15 nf=9  ad=8.7    as=8.7    pd=62.9   ps=62.9   $ fast turn-off of about 260 fF of pad PMOS gate and wire
+xnpg  pg     pb     vss  vss  sky130_fd_pr__nfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  $ slow pg fall sets the pad rise slew
 
 * pull-down side, ng rises once pg is on its way up
 xpnor1 na0    in     vdd  vdd  sky130_fd_pr__pfet_01v8 w=7     l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58  $ series pair
@@ -25,8 +28,8 @@ xnnor1 na     in     vss  vss  sky130_fd_pr__nfet_01v8 w=2.3   l=0.15 nf=1  ad=0
 xnnor2 na     pb     vss  vss  sky130_fd_pr__nfet_01v8 w=2.3   l=0.15 nf=1  ad=0.667  as=0.667  pd=5.18   ps=5.18   $ parallel pull-down
 xpnb  nb     na     vdd  vdd  sky130_fd_pr__pfet_01v8 w=7     l=0.15 nf=1  ad=2.03   as=2.03   pd=14.58  ps=14.58  $ drives the ng stage and the NAND
 xnnb  nb     na     vss  vss  sky130_fd_pr__nfet_01v8 w=2.6   l=0.15 nf=1  ad=0.754  as=0.754  pd=5.78   ps=5.78   $ drives the ng stage and the NAND
-xpng  ng     nb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=14    l=0.15 nf=2  ad=2.03   as=4.06   pd=14.58  ps=29.16  $ ng rise sets the pad fall
-xnng  ng     nb     vss  vss  sky130_fd_pr__nfet_01v8 w=4.2   l=0.15 nf=1  ad=1.218  as=1.218  pd=8.98   ps=8.98   $ about 90 fF of pad NMOS gate and wire
+xpng  ng     nb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=6.4   l=0.15 nf=2  ad=0.928  as=1.856  pd=6.98   ps=13.96  $ slow ng rise sets the pad fall slew, delay matched to the rise
+xnng  ng     nb     vss  vss  sky130_fd_pr__nfet_01v8 w=5     l=0.15 nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ fast turn-off of about 110 fF of pad NMOS gate and wire
 
 * internal wires
 cw_pa pa vss 1f $ wire

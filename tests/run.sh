@@ -4,6 +4,7 @@
 # ==============================================================================
 set -u
 cd "$(dirname "$0")/.."
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 root=$(pwd)
 passed=0
 failed=0

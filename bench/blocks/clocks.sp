@@ -27,7 +27,7 @@ vvref vref 0 0.9
 * settles to about 0.2 to 1.6 V at 600 MHz.
 vstb  stb  0 pulse(0 {vdd} 0 60p 60p {ui-60p} {per})
 rstb  stb  near 460
-xline near pad interposer1
+xline near pad vdd interposer1
 xsrx  pad vref sp sn vdd 0 strobe_rx
 cw_sp sp 0 5f                                $ wire, receiver to gate and divider
 cw_sn sn 0 5f                                $ wire

@@ -51,7 +51,7 @@ vmdv  clkdiv clkdiv_d 0
 va    das  dab pwl(0 {l1} {t1-edge/2} {l1} {t1+edge/2} {l2} {t2-edge/2} {l2} {t2+edge/2} {l3}) ac 1
 vb    dab  0   pulse({0.7*en_alt} {-0.7*en_alt} {tstart+tcyc/2} {edge} {edge} {tcyc-edge} {2*tcyc})
 rda   das  pad 50
-xpad  pad  pad_esd
+xpad  pad  vdd  pad_esd
 vmin  pad  in_s 0
 
 vrf   rfs  0 {vdd/2}
