@@ -1,8 +1,10 @@
 // =============================================================================
 // regs.sv -- control and status register block
 // =============================================================================
+// S resets to the ilo bench's least-squares slope at tt over the trainable
+// codes, -0.363 UI in Q1.8. The locked phase falls as the code rises.
 module regs #(
-  parameter logic [8:0] SPAN_RESET    = 9'd52,
+  parameter logic [8:0] SPAN_RESET    = 9'(-93),
   parameter logic [7:0] TIMEOUT_RESET = 8'd24
 ) (
   input  logic        clk,

@@ -48,13 +48,13 @@ void drift_moves_margin() {
     check(slow.status == 0, "exit status: " + slow.err);
     const double lost_left = slow.figure("margin_lost_left_ui");
     const double lost_right = slow.figure("margin_lost_right_ui");
-    check(lost_left > 0.01 && lost_left < 0.03, "left margin lost: " + std::to_string(lost_left));
+    check(lost_right > 0.01 && lost_right < 0.05, "right margin lost: " + std::to_string(lost_right));
     check_near(lost_left, -lost_right, 1e-3, "one side's loss is the other's gain");
     check(slow.figure("run_locked") == 1 && slow.figure("jtol_errors") == 0, "still locked and clean");
 
     const ToolRun fast = run_tool("link_model", "--tables " + drift + " --run-tables " + example + " --bits 5000");
     check(fast.status == 0, "exit status: " + fast.err);
-    check(fast.figure("margin_lost_right_ui") > 0.01, "right margin lost the other way");
+    check(fast.figure("margin_lost_left_ui") > 0.01, "left margin lost the other way");
 }
 
 }  // namespace

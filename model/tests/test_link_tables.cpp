@@ -86,7 +86,7 @@ void garbled_rows() {
         {"pulse.txt", "  330.0  0.407874", "  331.0  0.407874", "pulse.txt:"},         // uneven time step
         {"ring_lock.txt", "lock_low_code = 16", "lock_low_code = 16.5", "ring_lock.txt"},
         {"sampler.txt", "setup_ps = 10", "setup_ps = ten", "sampler.txt:3:"},
-        {"ring_phase.txt", "  17  0.9043", "  12  0.9043", "ring_phase.txt:6:"},      // outside the lock codes
+        {"ring_phase.txt", "  17  1.4624", "  12  1.4624", "ring_phase.txt:6:"},      // outside the lock codes
     };
     for (const Garble& garble : cases) {
         TempDir folder;
