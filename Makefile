@@ -5,7 +5,7 @@
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all model rtl logic lane ring sampler channel check test clean blocks crossed
+.PHONY: all model rtl logic lane ring sampler channel check test clean blocks crossed drift margin
 
 all: model
 
@@ -55,3 +55,14 @@ blocks:
 # ------------------------------------------------------------------------------
 crossed:
 	bash bench/crossed.sh build/crossed
+
+# ------------------------------------------------------------------------------
+# Longer runs, recorded in the datasheet and not run in CI
+# ------------------------------------------------------------------------------
+drift: model
+	bash bench/drift.sh build/drift
+
+margin: model
+	mkdir -p build/margin
+	LANE_DATA_SHIFT_UI=-0.2 $(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER) | tee build/margin/early_$(CORNER).txt
+	LANE_DATA_SHIFT_UI=0.2 $(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER) | tee build/margin/late_$(CORNER).txt

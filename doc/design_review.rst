@@ -10,9 +10,11 @@ titratedstrobe review
 ===========
 
 The plan was read against the specification and the locked limits, and each
-finding below was shown by a concrete failing case. The table gives the case,
-its severity, the fix that the design carries and the test or run that covers
-it. A cover marked *not yet run* belongs to a part that is still on
+finding below was shown by a concrete failing case. R1 to R9 and S1 to S3
+came from the first round, R10 to R18 from a second round after the first
+transistor lane. The table gives the case, its severity, the fix that the
+design carries and the test or run that covers it. The datasheet gives the
+figures of those runs, and a part that is not built yet is on
 signoff/pending.
 
 .. list-table::
@@ -32,9 +34,8 @@ signoff/pending.
      - Every setting gets a phase from Adler's relation and the measured lock
        range, all taps are merged into one map, and the setting nearest the
        middle of the widest window is applied.
-     - logic bench train_centred with an eye between two taps (not yet run);
-       margin_left and margin_right at ss (not yet met). The lane script's
-       own search already chooses on a phase map across taps.
+     - logic bench case train_between_taps (train_centred); margin_left and
+       margin_right at ss in the lane bench.
    * - R2
      - At tt with an 8 % lock range a fixed detune of 15 codes runs out of
        lock, and codes 12 to 13 step the phase by 0.062 UI.
@@ -42,7 +43,7 @@ signoff/pending.
      - Training measures the lock range in codes and applies only
        \|d - d_c\| <= 0.7 D_L. The lock target is 15 %.
      - ilo bench phase_step over the trainable codes at every corner; logic
-       bench case with a narrow lock range (both not yet run).
+       bench case train_narrow_lock.
    * - R3
      - The reference resistor rises 16 % at res high and 105 C, so code 127
        gives about 713 MHz at ss, under the 720 MHz limit.
@@ -57,8 +58,8 @@ signoff/pending.
      - Verify failures restart the search with windows counted across
        restarts (TIMEOUT 24), an empty window sets no_strobe, and a watchdog on
        strobe_div flags a stopped ctl_clk.
-     - logic bench cases for an out-of-range ring, no strobe and a stopped
-       ring (not yet run).
+     - logic bench cases cal_timeout_480_to_560_mhz (cal_timeout_flagged),
+       no_strobe and stopped_ring_watchdog.
    * - R5
      - At ff the ring rail sits near 0.7 to 0.9 V, so a TSPC divider clocked
        directly by a ring phase keeps its clocked PMOS on and ctl_clk never
@@ -75,15 +76,16 @@ signoff/pending.
      - Reference from res_high_po and res_xhigh_po in series with cancelling
        temperature coefficients, drift budget of 3 % over 0 to 105 C,
        lock_lost in run mode and RETRAIN.
-     - ring drift at a fixed code over 0 to 105 C (block run); the model's
-       drift case (not yet run).
+     - ring frequency at codes 0 and 127 at 0 and 105 C (make crossed, tt_0c
+       and tt_105c); the model's drift case (make drift).
    * - R7
      - A thermometer cell at half weight still calibrates within 0.3 %, so a
        planted fault of that kind moves no row.
      - moderate
      - The model-row fault is a decoder that never enables its top three
        cells, and the second circuit fault is aimed at the ring bench.
-     - the fault entries themselves (not yet built).
+     - superseded by R17; the fault entries idac_top_cells and
+       idac_short_resistor.
    * - R8
      - The bench table summed to 140 CPU minutes and faults rerun their rows
        at every corner, about 40 minutes of CI on eight cores.
@@ -96,8 +98,8 @@ signoff/pending.
        0.031 UI. Neither was budgeted.
      - moderate
      - Merged phase map (R1) and a centring line of 0.03 UI in the budget.
-     - lane bench distance of the trained point from the transistor eye
-       centre (not yet printed).
+     - lane bench train_offset_ui, the trained point's distance from the
+       transistor eye centre, at every corner.
    * - S1
      - The merged map runs from -0.247 to 0.997 UI and was searched as a line.
        An ss eye of 0.62 UI centred at 0.875 UI is cut at the end of the map,
@@ -106,8 +108,7 @@ signoff/pending.
      - serious
      - The passing window is searched on a circular map, with the phase taken
        modulo 1 UI, and the setting nearest its middle is applied.
-     - The lane script's search folds phase modulo 1 UI. Logic bench case with
-       the eye centred at 0.875 UI (not yet run).
+     - logic bench case train_wrapping_eye, an eye centred at 0.875 UI.
    * - S2
      - div2 has no reset, so word_clk starts in any of eight strobe periods and
        a 16-bit word can arrive at any of 16 bit offsets. RETRAIN can move the
@@ -116,8 +117,8 @@ signoff/pending.
      - After the final setting is applied, rx_gearbox is aligned to a known
        training word with a bit slip of 0 to 15, on first training and on
        RETRAIN. No matching slip sets train_fail.
-     - Logic bench case with a word clock started at each offset and a
-       retrain that moves it (not yet run).
+     - logic bench cases align_word_offset_0 to align_word_offset_15, each
+       with a retrain after word_clk is moved.
    * - S3
      - At ss a ring that locks over 22 % is still locked at detune +31, so the
        lock-range search never sees its end condition and D_L reads 31.5
@@ -126,8 +127,83 @@ signoff/pending.
      - Detune covers every DAC code, the design lock range has a maximum that
        keeps both edges within codes 0 to 127 at every corner, and the search
        ends at either code limit with train_fail.
-     - ilo bench lock edges against the code limits at every corner; logic
-       bench case with a lock range wider than the detune span (not yet run).
-       The lane's bisection calibrates to codes 36, 65 and 16 at tt, ss and
-       ff, so at ff the lower lock edge must lie within 16 codes, about 16 %
-       of 600 MHz, for the search to find it.
+     - ilo bench lock edges at every corner; logic bench case
+       lock_past_code_limit, which must end in train_fail.
+   * - R10
+     - The ring is injected by steering its rail current, and its locked
+       phase moves almost linearly with detune. Adler's asin estimate puts
+       the sampling point about 0.1 UI off at d - d_c = 0.7 D_L.
+     - serious
+     - Linear estimate p = 0.25 t + S (d - d_c) / D_L with a signed S in the
+       LOCK register, reset to the least-squares slope of the tt phase table
+       over the trainable codes.
+     - ilo bench linear_error_ui (the estimate's worst deviation from the
+       measured table over the trainable codes) at every corner; the model
+       trains on each corner's measured table.
+   * - R11
+     - A ring 0.2 % off frequency slides only 0.27 UI over 136 bits, so an
+       unlocked ring passes a 0.93 UI eye and the lane proves no lock.
+     - serious
+     - The lane measures the sampling edge against the transmit clock over
+       the compared bits and fails the run at a drift of 0.02 UI or more.
+     - lane bench lock_drift_ui at every corner.
+   * - R12
+     - Code-by-code characterisation at about 1 CPU second per simulated
+       nanosecond puts the longest bench at 30 to 60 CPU minutes.
+     - serious
+     - f(code) by stepped transients at every eighth code and along the
+       calibration path, the chosen code re-run at default tolerance, phase
+       at 5 to 7 codes, lock edges by bisection.
+     - CPU figures printed by the ilo, model and lane benches, in the
+       datasheet's CPU table, and the CI wall time.
+   * - R13
+     - Setup and hold measured against the clk pin and margins taken at
+       clk_local differ by the local buffer's delay, enough alone to break
+       the 20 % model agreement.
+     - moderate
+     - Setup and hold against clk_local (sampler_timing bench), one
+       reference in the lane and the model.
+     - measurement tests of the aperture tool with a known shifted edge;
+       margin_left, margin_right and model_agreement in the lane bench.
+   * - R14
+     - A training case whose lock range runs past a code limit can only end
+       in train_fail, so it cannot also be a train_centred case.
+     - moderate
+     - That case expects train_fail; train_centred is judged on cases with
+       both lock edges inside codes 0 to 127.
+     - logic bench cases lock_past_code_limit and the three centring cases.
+   * - R15
+     - At ss an eye centre 0.17 UI past a tap can be reached at 0.83 D_L, and
+       a 3 % drift after training then unlocks the ring.
+     - moderate
+     - Among settings of nearly equal estimated phase, training applies the
+       one with the smaller \|d - d_c\|.
+     - the model's drift case both ways (make drift).
+   * - R16
+     - One slipped ring cycle moves every pin by 2 bits and the word boundary
+       with them while the 4096-cycle count stays at 1024.
+     - moderate
+     - A sticky slip flag (slip_seen) from a slip detector sets lock_lost in
+       run. The logic takes the flag, and the detector circuit, the strobe
+       sampled by the restored ph0, is not built yet.
+     - logic bench case slip_in_run; the detector circuit is on
+       signoff/pending.
+   * - R17
+     - A decoder fault that disables the top three I-DAC cells changes
+       nothing below code 80, so it cannot move the calibration row.
+     - moderate
+     - That fault is aimed at ring_high on the ring bench, and the
+       calibration row gets the reference resistor drawn a decade short.
+     - fault entries idac_top_cells (ring_high, confirmed by a ring bench run
+       on a patched copy) and idac_short_resistor (calibration).
+   * - R18
+     - The far-end pad swung from -0.70 to 2.38 V at ff, because the driver's
+       output resistance was far below the line's 49 ohm and the pad model
+       had no diodes.
+     - serious
+     - Driver output through a kit poly resistor (30 to 56 ohm over the
+       corners), a slew-controlled pre-driver, and the kit's ESD diode pair
+       in the pad model.
+     - lane bench pad_min_v and pad_max_v at every corner; far_low_v and
+       far_high_v of the transmit testbench at the locked and crossed
+       corners.

@@ -34,6 +34,52 @@ and the fix that the design now carries.
    each point, 394 CPU seconds at ff. The thresholds now come from slow gate
    ramps on replica fingers inside the one transient, 48 CPU seconds.
 
+1.5 Pad ringing above and below the rails
+   The push-pull's output resistance was 12 to 26 ohm against the line's
+   49 ohm, so the 150 fF pads and the line rang, and the lane's far-end pad
+   swung from -0.67 to 2.34 V at ff (lane data-path deck, old driver). The
+   driver now feeds the pad through a kit res_generic_po resistor (21 to 36
+   ohm over the corners), which brings the output to 30 to 56 ohm.
+
+1.6 Far-end crosstalk overshoot at ff
+   With the driver matched, the far-end pad still reached 0.31 V over the
+   supply at ff, and with the aggressors quiet only 0.11 V, so the rest was
+   far-end crosstalk of the aggressors' 35 ps edges. The pre-driver's last
+   stages now turn the pad devices on slowly and off fast, which slows the
+   pad slew without overlap and leaves 0.24 V.
+
+1.7 Slow falling edge at ss after matching
+   The victim falling while both aggressors rise is held up by near-end
+   crosstalk through 49 ohm, and the 20-80 % edge reached 158 ps at ss. The
+   pull-down went from 52 to 64 um with 10 % less poly, giving 142 ps.
+
+1.8 Overlap and duty cycle of the slowed pre-driver
+   Shrinking the whole last stage gave 6.9 ps of overlap at ff, because the
+   interlock is taken one stage early, so only the turn-on devices were
+   shrunk. The asymmetric stages then gave 0.042 UI of duty-cycle distortion
+   at ss, and the pull-down and pull-up sides were balanced again at 0.55 and
+   0.45 of their old sizes (0.014 UI).
+
+1.9 ESD diode models that stalled the transient
+   The kit's plain diodes carry a 1 nOhm series resistance, and ngspice
+   stopped at its first step with "Timestep too small". The _esd variants are
+   used. The n+/p-well diode's sidewall model then stalled the transient once
+   the pad went 0.1 V below ground, so its perimeter is 0 and its area larger,
+   which keeps the capacitance and leaves the clamp about 6 mV weaker.
+
+1.10 Pad diodes on the core supply
+   With the pad diodes' vio on the same bench source as clk_buf, ngspice
+   stopped with "Timestep too small" as a data edge reached the pad. Benches
+   feed vio from a source of its own.
+
+1.11 Duty cycle at slow and cold
+   The crossed corner ss_0c (ss, 1.71 V, 0 C) gave 0.037 UI of duty-cycle
+   distortion against 0.03 UI. The slow turn-on stages used one device type
+   per edge, a PMOS for the pad fall and an NMOS for the pad rise, and the
+   PMOS threshold moves 0.25 V from 105 to 0 C against 0.09 V for the NMOS.
+   Each path now also holds a slow stage of the other type, so the two paths
+   track, and the worst of ten corners is 0.021 UI.
+
 2. Sampler and demux
 ====================
 
@@ -140,3 +186,46 @@ and the fix that the design now carries.
    The first ring bench took 6 min 51 s of CPU at a 2 ps step. A 20 ps
    maximum step, count-based windows, a travelling-wave initial condition, a
    1 pF rail capacitor in the bench and KLU brought it to 27 to 42 s.
+
+4.10 Ring bench voided by a slow ring
+   Under the planted I-DAC decoder fault, code 127 ran at 653 MHz at ss, and
+   the seventh rising edge after the code step fell past the end of the
+   transient. The measure failed and voided the run instead of failing
+   ring_high. Code 127 is now timed over four periods and the transient runs
+   to 36 ns, which holds a code-127 ring down to about 400 MHz.
+
+5. Logic and model
+==================
+
+5.1 Stale code at the start of training
+   eye_train's code register kept its reset value until its first setting
+   was computed, so code 0 reached the DAC for about 22 ctl_clk cycles at the
+   start of TRAIN and unlocked the ring. The sequencer now holds the
+   calibrated code until eye_train is active, and eye_train starts at its
+   first setting.
+
+5.2 Tie rule that cost centring
+   A fixed tolerance for equal estimated phases let a neighbouring code of
+   the same tap win and cost up to 0.008 UI. Each tap now offers its setting
+   nearest the middle of the passing run, and offers within half a phase step
+   of the best count as equal, where the smallest \|d - d_c\| wins.
+
+5.3 Watchdog toggle sampled as a constant
+   At lock ctl_clk is exactly four strobe_div cycles, so a ctl_clk/2 toggle
+   is sampled at the same phase every time and read as a stopped clock. The
+   watchdog samples a ctl_clk/16 toggle.
+
+5.4 Rounded UI in the model
+   The pulse table gives ui_ps = 833.333, rounded, while the strobe period
+   is 1666.667 ps. Over about 10^6 UI the model's data drifted 0.4 UI against
+   the strobe and training centred on a crossing. The model takes the UI
+   from f_strobe_mhz and checks ui_ps against it within 0.1 %.
+
+5.5 Sign of the phase slope
+   The logic's phase estimate first held S as an unsigned fraction with a
+   positive reset value, as for a ring whose locked phase rises with detune.
+   The characterised ring's sampling edge moves earlier as the code rises
+   (tt: from 0.62 UI at code 16 to -0.21 UI at code 60), so the model at tt
+   trained 0.16 UI off the eye centre, with margins of 0.27 and 0.62 UI. S is
+   now signed (Q1.8), and its reset value is the ilo bench's least-squares
+   slope at tt, -0.363 UI.

@@ -131,12 +131,8 @@ void check_codes(const TableFile& table, int low, int high) {
     }
 }
 
-}  // namespace
-
-CornerTables CornerTables::read(const std::string& folder) {
-    CornerTables tables;
-    tables.folder = folder;
-    auto path = [&](const char* name) { return folder + "/" + name; };
+void read_free_ring(CornerTables& tables) {
+    auto path = [&](const char* name) { return tables.folder + "/" + name; };
 
     // corner
     const TableFile corner(path("corner.txt"), {{"vdd_v", "temp_c"}, 0, 0, 0, true});
@@ -149,6 +145,23 @@ CornerTables CornerTables::read(const std::string& folder) {
     for (std::size_t row = 0; row < fcode.rows(); ++row)
         if (!(fcode.at(row, 1) > 0.0)) fcode.fail_row(row, "frequency is not positive");
     tables.ring_f_mhz = {fcode.column(0), fcode.column(1)};
+}
+
+}  // namespace
+
+CornerTables CornerTables::read_calibration(const std::string& folder) {
+    CornerTables tables{};
+    tables.folder = folder;
+    read_free_ring(tables);
+    tables.f_strobe_mhz = nominal_strobe_mhz;
+    return tables;
+}
+
+CornerTables CornerTables::read(const std::string& folder) {
+    CornerTables tables;
+    tables.folder = folder;
+    auto path = [&](const char* name) { return folder + "/" + name; };
+    read_free_ring(tables);
 
     // lock range
     const TableFile lock(path("ring_lock.txt"), {{"f_strobe_mhz", "lock_low_code", "lock_high_code"}, 0, 0, 0, true});

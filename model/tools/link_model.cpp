@@ -1,9 +1,11 @@
 // =============================================================================
 // link_model.cpp -- train the Verilated logic on one corner and run PRBS7
 // =============================================================================
+#include <algorithm>
 #include <cstdio>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "link_bathtub.hpp"
 #include "link_eye.hpp"
@@ -18,7 +20,13 @@ const char* usage =
     "link_model --tables DIR [--bits N] [--sj-ui 0.15] [--sj-mhz 5] [--rj-ps 3] [--seed 1] "
     "[--trace FILE] [--run-tables DIR2] [--word-offset 0..15] [--bathtub FILE] [--bathtub-bits 20000]";
 
+const char* cal_only_usage = "link_model --tables DIR --cal-only";
+
+const std::vector<std::string> option_names = {"tables", "bits",       "sj-ui",       "sj-mhz",  "rj-ps",       "seed",
+                                               "trace",  "run-tables", "word-offset", "bathtub", "bathtub-bits"};
+
 constexpr long   training_limit_ctl_cycles = 1000000;
+constexpr long   calibration_limit_ctl_cycles = 1000000;
 constexpr long   eye_bits = 4096;
 constexpr long   drift_settle_ctl_cycles = 4096;   // one run window of lock_meter
 constexpr int    decisions_a_ctl_cycle = 16;       // two samplers, eight ring cycles
@@ -146,11 +154,38 @@ Report run(const Options& options) {
     return report;
 }
 
+// Calibration alone, for a ring that cannot be calibrated or locked. The
+// flags are figures here, so a run that ended without one still prints them.
+Report run_calibration(const Options& options) {
+    for (const std::string& name : option_names)
+        if (name != "tables" && options.has(name)) throw UsageError("--" + name + " is not taken with --cal-only");
+    const CornerTables tables = CornerTables::read_calibration(options.text("tables"));
+    const CalibrationResult calibrated = start_and_calibrate(tables, calibration_limit_ctl_cycles);
+
+    Report report;
+    report.add_count("cal_code", calibrated.cal_code);
+    report.add_count("cal_count", calibrated.cal_count);
+    report.add_count("cal_done", calibrated.cal_done);
+    report.add_count("cal_timeout", calibrated.cal_timeout);
+    report.add_count("no_strobe", calibrated.no_strobe);
+    report.add("cal_f_model_mhz", calibrated.cal_f_model_mhz);
+    return report;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    return run_tool("link_model", usage, argc, argv,
-                    {"tables", "bits", "sj-ui", "sj-mhz", "rj-ps", "seed", "trace", "run-tables", "word-offset", "bathtub",
-                     "bathtub-bits"},
-                    run);
+    // --cal-only takes no value, so it is taken out before the options are read
+    std::vector<char*> arguments(argv, argv + argc);
+    const auto flags = std::remove_if(arguments.begin() + 1, arguments.end(),
+                                      [](const char* word) { return std::string(word) == "--cal-only"; });
+    const long cal_only = arguments.end() - flags;
+    if (cal_only == 0) return run_tool("link_model", usage, argc, argv, option_names, run);
+
+    arguments.erase(flags, arguments.end());
+    return run_tool("link_model", cal_only_usage, static_cast<int>(arguments.size()), arguments.data(), option_names,
+                    [&](const Options& options) {
+                        if (cal_only > 1) throw UsageError("option '--cal-only' given twice");
+                        return run_calibration(options);
+                    });
 }

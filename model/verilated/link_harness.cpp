@@ -388,4 +388,143 @@ TrainingResult retrain(LinkHarness& harness, long max_ctl_cycles) {
     return finish(harness, finished, -1);
 }
 
+// -----------------------------------------------------------------------------
+// calibration only
+// -----------------------------------------------------------------------------
+
+namespace {
+
+// The logic clocked by the free-running ring alone, in the same time order
+// as LinkHarness: ctl_clk and word_clk at f(code)/8, strobe_div at strobe/32.
+// Injection stays off through calibration, so no lock, phase, pulse or
+// sampler table is needed and the pins read 0.
+class FreeRunningLogic {
+public:
+    explicit FreeRunningLogic(const CornerTables& tables)
+        : context_(std::make_unique<VerilatedContext>()),
+          top_(std::make_unique<Vphy_ctrl>(context_.get())),
+          free_mhz_(tables.ring_f_mhz.code, tables.ring_f_mhz.value),
+          folder_(tables.folder),
+          strobe_period_ps_(1e6 / tables.f_strobe_mhz) {
+        top_->rst_n = 0;
+        top_->ctl_clk = 0;
+        top_->word_clk = 0;
+        top_->strobe_div = 0;
+        top_->slip_seen = 0;
+        top_->we = 0;
+        top_->addr = 0;
+        top_->wdata = 0;
+        top_->eval();
+        next_ring_ps_ = ring_period_ps();
+    }
+    ~FreeRunningLogic() { top_->final(); }
+    FreeRunningLogic(const FreeRunningLogic&) = delete;
+    FreeRunningLogic& operator=(const FreeRunningLogic&) = delete;
+
+    double free_mhz(int code) const { return free_mhz_(code); }
+    const Vphy_ctrl& top() const { return *top_; }
+
+    void reset() {
+        top_->rst_n = 0;
+        top_->eval();
+        run_ctl_cycles(reset_cycles);
+        top_->rst_n = 1;
+        top_->eval();
+        run_ctl_cycles(reset_cycles);
+    }
+
+    void write_register(int address, std::uint16_t value) {
+        top_->addr = static_cast<CData>(address);
+        top_->wdata = value;
+        top_->we = 1;
+        run_ctl_cycles(1);
+        top_->we = 0;
+        run_ctl_cycles(1);
+    }
+
+    std::uint16_t read_register(int address) {
+        top_->addr = static_cast<CData>(address);
+        top_->eval();
+        return top_->rdata;
+    }
+
+    void run_ctl_cycles(long cycles) {
+        const long target = ctl_cycles_ + cycles;
+        while (ctl_cycles_ < target) step();
+    }
+
+    bool run_until_calibrated(long max_ctl_cycles) {
+        for (long cycle = 0; cycle < max_ctl_cycles; ++cycle) {
+            run_ctl_cycles(1);
+            if (top_->cal_done || top_->cal_timeout || top_->no_strobe) return true;
+        }
+        return false;
+    }
+
+private:
+    double ring_period_ps() const {
+        const double f_mhz = free_mhz_(top_->dac_code);
+        if (!(f_mhz > 0.0))
+            throw TableError(folder_ + "/ring_fcode.txt: fitted f(code) is not positive at code " +
+                             std::to_string(top_->dac_code));
+        return 1e6 / f_mhz;
+    }
+
+    // ring edge first on a tie, as in LinkHarness
+    void step() {
+        const double strobe_ps = strobe_period_ps_ * strobe_cycles_a_toggle * static_cast<double>(strobe_div_index_);
+        if (next_ring_ps_ <= strobe_ps) ring_edge();
+        else strobe_div_edge();
+    }
+
+    void strobe_div_edge() {
+        top_->strobe_div = !top_->strobe_div;
+        top_->eval();
+        ++strobe_div_index_;
+    }
+
+    void ring_edge() {
+        if (ring_cycle_ % ring_cycles_a_toggle == 0) {
+            top_->ctl_clk = !top_->ctl_clk;
+            top_->eval();
+            if (top_->ctl_clk) ++ctl_cycles_;
+        }
+        if (ring_cycle_ % ring_cycles_a_toggle == ring_cycles_a_toggle / 2) {
+            top_->word_clk = !top_->word_clk;
+            top_->eval();
+        }
+        ++ring_cycle_;
+        next_ring_ps_ += ring_period_ps();
+    }
+
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vphy_ctrl>        top_;
+    MonotoneCurve                     free_mhz_;
+    std::string                       folder_;
+    double                            strobe_period_ps_;
+
+    double next_ring_ps_ = 0.0;
+    long   ring_cycle_ = 0;
+    long   strobe_div_index_ = 0;
+    long   ctl_cycles_ = 0;
+};
+
+}  // namespace
+
+CalibrationResult start_and_calibrate(const CornerTables& tables, long max_ctl_cycles) {
+    FreeRunningLogic logic(tables);
+    logic.reset();
+    logic.write_register(reg_ctrl, ctrl_start | ctrl_cal_only);
+
+    CalibrationResult result;
+    result.finished = logic.run_until_calibrated(max_ctl_cycles);
+    result.cal_done = logic.top().cal_done;
+    result.cal_timeout = logic.top().cal_timeout;
+    result.no_strobe = logic.top().no_strobe;
+    result.cal_code = logic.top().dac_code;
+    result.cal_count = logic.read_register(reg_cal_count) & 0x1fff;
+    result.cal_f_model_mhz = logic.free_mhz(result.cal_code);
+    return result;
+}
+
 }  // namespace titratedstrobe

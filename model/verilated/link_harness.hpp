@@ -27,7 +27,7 @@ using DataWord = std::array<std::uint16_t, 8>;
 
 // register map
 enum Register : int { reg_ctrl = 0, reg_status, reg_dac, reg_phase, reg_cal_count, reg_lock, reg_errors, reg_timeout };
-enum ControlBit : std::uint16_t { ctrl_start = 1u << 0, ctrl_retrain = 1u << 4 };
+enum ControlBit : std::uint16_t { ctrl_start = 1u << 0, ctrl_cal_only = 1u << 1, ctrl_retrain = 1u << 4 };
 
 struct LinkStatus {
     bool cal_done, cal_timeout, no_strobe, train_done, train_fail, lock_lost, busy, ctl_clk_stopped;
@@ -188,5 +188,22 @@ TrainingResult retrain(LinkHarness& harness, long max_ctl_cycles);
 
 // registers and flags as they stand
 TrainingResult read_training(LinkHarness& harness);
+
+// -----------------------------------------------------------------------------
+// calibration only
+// -----------------------------------------------------------------------------
+
+struct CalibrationResult {
+    bool   finished = false;  // a flag ended it within the cycle limit
+    bool   cal_done = false, cal_timeout = false, no_strobe = false;
+    int    cal_code = 0;      // on the DAC when calibration ended
+    int    cal_count = 0;
+    double cal_f_model_mhz = 0.0;
+};
+
+// Reset, CTRL.start with calibrate-only, then calibration against the
+// free-running ring at f(code) and the strobe, injection off, until a flag
+// ends it or max_ctl_cycles pass. Reads only the corner and f(code) tables.
+CalibrationResult start_and_calibrate(const CornerTables& tables, long max_ctl_cycles);
 
 }  // namespace titratedstrobe

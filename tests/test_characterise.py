@@ -1,0 +1,422 @@
+# ==============================================================================
+# test_characterise.py -- block measurement helpers, lock criterion, tables
+# ==============================================================================
+import math
+import struct
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import characterise as ch  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def pwl_points(text):
+    body = text[text.index("(") + 1:text.rindex(")")].split()
+    return [(float(body[i].rstrip("p")), float(body[i + 1])) for i in range(0, len(body), 2)]
+
+
+def lock_cases():
+    cases = []
+    for line in (CASES / "lock_phases.txt").read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        cases.append((words[0], words[1], [float(w) for w in words[2:]]))
+    return cases
+
+
+def decide(phases):
+    """The decision as the lock run takes it: first after LOCK_MIN_PERIODS, then each period."""
+    for n in range(ch.LOCK_MIN_PERIODS, len(phases) + 1):
+        decision = ch.lock_decision(phases[:n], n >= ch.LOCK_MAX_PERIODS)
+        if decision is not None:
+            return decision
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Patterns and sources
+# ------------------------------------------------------------------------------
+class Patterns(unittest.TestCase):
+    def test_prbs7_recurrence_and_period(self):
+        bits = ch.prbs7(300)
+        for n in range(7, 300):
+            self.assertEqual(bits[n], bits[n - 7] ^ bits[n - 6])
+        self.assertEqual(bits[:127], bits[127:254])
+        self.assertEqual(sum(bits[:127]), 64)
+
+    def test_aggressors_differ_from_victim(self):
+        victim = ch.prbs7(200)
+        other = ch.lfsr_bits(*ch.AGGRESSOR_A, 200)
+        self.assertNotEqual(victim, other)
+        for n in range(9, 200):
+            self.assertEqual(other[n], other[n - 9] ^ other[n - 5])
+
+    def test_zero_seed_refused(self):
+        with self.assertRaises(ValueError):
+            ch.lfsr_bits(7, 6, 0, 10)
+
+    def test_ddr_split_order(self):
+        even, odd = ch.ddr_inputs([1, 0, 0, 1, 1, 1])
+        self.assertEqual(even, [1, 0, 1])
+        self.assertEqual(odd, [0, 1, 1])
+
+    def test_pulse_bits_isolated_and_even(self):
+        victim, aggr_a, aggr_b, (kv, ka, kb, ones) = ch.pulse_patterns()
+        self.assertEqual([k for k, b in enumerate(aggr_a) if b], [ka])
+        self.assertEqual([k for k, b in enumerate(aggr_b) if b], [kb])
+        self.assertEqual(victim[kv], 1)
+        self.assertEqual(sum(victim[:ones]), 1)
+        for k in (kv, ka, kb):
+            self.assertEqual(k % 2, 0)
+        self.assertGreaterEqual(ka - kv, ch.PULSE_SPAN_BITS)
+        self.assertGreaterEqual(kb - ka, ch.PULSE_SPAN_BITS)
+        self.assertGreaterEqual(ones - kb, ch.PULSE_SPAN_BITS)
+
+
+class Sources(unittest.TestCase):
+    def test_pwl_change_times_and_levels(self):
+        points = pwl_points(ch.pwl_steps([0, 1, 1, 0], 500.0, 1000.0, 1.8, edge_ps=50.0))
+        self.assertEqual(points, [(0.0, 0.0), (500.0, 0.0), (550.0, 1.8), (2500.0, 1.8), (2550.0, 0.0)])
+
+    def test_d1_launched_after_the_rise_that_ends_its_half(self):
+        text = ch.tx_sources("t", [0, 0, 0, 1, 0, 0], 1.8)
+        d1 = [l for l in text.splitlines() if l.startswith("vt_d1")][0]
+        first_change = pwl_points(d1)[1][0]
+        self.assertAlmostEqual(first_change, ch.TX_CLOCK_START_PS + ch.PERIOD_PS + ch.DATA_LAUNCH_PS, places=1)
+        d0 = [l for l in text.splitlines() if l.startswith("vt_d0")][0]
+        self.assertNotIn("1.8", d0.split("PWL")[1])
+
+    def test_code_bits_lsb_first_and_range(self):
+        self.assertEqual(ch.code_bits(5), [1, 0, 1, 0, 0, 0, 0])
+        self.assertEqual(ch.code_bits(64), [0, 0, 0, 0, 0, 0, 1])
+        with self.assertRaises(ValueError):
+            ch.code_bits(128)
+        with self.assertRaises(ValueError):
+            ch.code_bits(-1)
+
+    def test_code_values_name_the_bit_sources(self):
+        values = ch.code_values(6, 1.8)
+        self.assertEqual(values["vb0"], 0.0)
+        self.assertEqual(values["vb1"], 1.8)
+        self.assertEqual(values["vb2"], 1.8)
+        self.assertIn("vb2 b2_s 0 DC 1.8", ch.code_sources(6, 1.8))
+
+    def test_clock_core_keeps_the_ring_and_drops_what_it_is_told(self):
+        core = ch.clock_core("core", ch.DIVIDERS)
+        self.assertIn("xring", core)
+        self.assertIn("xs1", core)
+        for name in ch.DIVIDERS:
+            self.assertNotIn("\n%s " % name, core)
+        # xa1 and xb1 each put a div2 clock pin on clkp and on clkn
+        self.assertIn("cdv_clkp clkp vss %gf" % (2 * ch.DIV2_CLOCK_FF), core)
+        quiet = ch.clock_core("core", ch.DIVIDERS + ch.STROBE_RECEIVE)
+        self.assertNotIn("xsrx", quiet)
+        self.assertIn("rq_sp sp vss", quiet)
+
+    def test_clock_core_refuses_an_unknown_instance(self):
+        with self.assertRaises(ch.SimError):
+            ch.clock_core("core", ("xnothere",))
+
+
+# ------------------------------------------------------------------------------
+# Numbers
+# ------------------------------------------------------------------------------
+class Numbers(unittest.TestCase):
+    def test_aitken_finds_a_geometric_limit(self):
+        self.assertAlmostEqual(ch.aitken([600.0 - 8.0, 600.0 - 4.0, 600.0 - 2.0]), 600.0, places=9)
+        self.assertAlmostEqual(ch.aitken([600.0 + 8.0, 600.0 + 4.0, 600.0 + 2.0]), 600.0, places=9)
+
+    def test_aitken_keeps_the_last_of_a_sequence_that_does_not_converge(self):
+        self.assertEqual(ch.aitken([1.0, 2.0, 4.0]), 4.0)
+        self.assertEqual(ch.aitken([1.0, 3.0, 2.0]), 2.0)
+        with self.assertRaises(ValueError):
+            ch.aitken([1.0, 2.0])
+
+    def test_interpolate_inside_and_outside(self):
+        points = [(0, 100.0), (8, 180.0), (16, 200.0)]
+        self.assertAlmostEqual(ch.interpolate(points, 4), 140.0)
+        self.assertAlmostEqual(ch.interpolate(points, 12), 190.0)
+        self.assertAlmostEqual(ch.interpolate(points, 16), 200.0)
+        with self.assertRaises(ValueError):
+            ch.interpolate(points, 17)
+
+    def test_crossings_both_ways(self):
+        t = [0.0, 1.0, 2.0, 3.0, 4.0]
+        v = [0.0, 2.0, 0.0, 2.0, 0.0]
+        self.assertEqual(ch.crossings(t, v, 1.0, True), [0.5, 2.5])
+        self.assertEqual(ch.crossings(t, v, 1.0, False), [1.5, 3.5])
+        self.assertEqual(ch.crossings(t, v, 1.0, True, start=1.0), [2.5])
+
+    def test_phases_unwrap_a_steady_beat(self):
+        reference = [k * 10.0 for k in range(20)]
+        edges = [3.0 + k * 9.0 for k in range(15)]          # one unit earlier every period
+        phases = ch.phases_against(edges, reference, 10.0)
+        steps = [b - a for a, b in zip(phases, phases[1:])]
+        for s in steps:
+            self.assertAlmostEqual(s, -1.0)
+
+    def test_value_at_and_mean_between(self):
+        t = [0.0, 1.0, 2.0]
+        v = [0.0, 2.0, 2.0]
+        self.assertAlmostEqual(ch.value_at(t, v, 0.25), 0.5)
+        self.assertAlmostEqual(ch.mean_between(t, v, 0.0, 2.0), 1.5)
+        with self.assertRaises(ch.SimError):
+            ch.value_at(t, v, 3.0)
+
+    def test_recurrence_limit_of_a_damped_ring(self):
+        limit, values = 1130.0, []
+        for n in range(9):
+            values.append(limit + 80.0 * 0.7 ** n * math.cos(0.9 * n))
+        a, b, c, residual = ch.recurrence_fit(values)
+        self.assertAlmostEqual(c / (1.0 - a - b), limit, places=6)
+        self.assertAlmostEqual(ch.spectral_radius(a, b), 0.7, places=6)
+        self.assertLess(residual, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Lock criterion
+# ------------------------------------------------------------------------------
+class Lock(unittest.TestCase):
+    def test_measured_steps_are_judged_as_they_ended(self):
+        cases = lock_cases()
+        self.assertGreaterEqual(len(cases), 6)
+        for name, truth, phases in cases:
+            decision = decide(phases)
+            self.assertIsNotNone(decision, name)
+            self.assertEqual(decision[0], truth, name)
+
+    def test_locked_phase_of_a_settling_step(self):
+        phases = [p for n, t, p in lock_cases() if n == "step_18_to_16_long"][0]
+        decision = decide(phases)
+        self.assertAlmostEqual(decision[1], 1470.8, delta=4.0)
+
+    def test_steady_drift_either_way_is_a_beat(self):
+        for sign in (1.0, -1.0):
+            phases = [800.0 + sign * 12.0 * k for k in range(6)]
+            self.assertEqual(ch.lock_decision(phases), ("unlocked", None))
+
+    def test_ringing_back_either_way_is_lock(self):
+        for sign in (1.0, -1.0):
+            phases = [1000.0 + sign * 60.0 * (1.0 - 0.5 ** k * math.cos(1.2 * k)) for k in range(8)]
+            self.assertEqual(ch.lock_decision(phases)[0], "locked")
+
+    def test_slip_is_unlocked_even_while_slowing(self):
+        phases = [0.0, 300.0, 600.0, 850.0, 900.0]
+        self.assertEqual(ch.lock_decision(phases), ("unlocked", None))
+
+    def test_slow_one_way_motion_waits_for_the_end(self):
+        phases = [100.0 - 30.0 * (1.0 - 0.8 ** k) for k in range(6)]
+        self.assertIsNone(ch.lock_decision(phases))
+        self.assertEqual(ch.lock_decision(phases + [phases[-1] - 1.0], final=True)[0], "locked")
+        self.assertEqual(ch.lock_decision(phases + [phases[-1] - 5.0], final=True)[0], "unlocked")
+
+    def test_pull_in_waits_for_convergence(self):
+        # a cold start at tt, which settled at 1129.4 ps in a longer run
+        phases = [1064.8, 1132.0, 1155.5, 1148.8, 1134.8, 1127.2]
+        self.assertIsNone(ch.lock_decision(phases[:5], pull_in=True))
+        decision = ch.lock_decision(phases, pull_in=True)
+        self.assertEqual(decision[0], "locked")
+        self.assertAlmostEqual(decision[1], 1129.4, delta=2.0)
+        with self.assertRaises(ValueError):
+            ch.lock_decision([], final=True)
+
+    def test_retreat_from_the_furthest_excursion(self):
+        self.assertAlmostEqual(ch.retreat([0.0, 10.0, 7.0]), 3.0)
+        self.assertAlmostEqual(ch.retreat([0.0, -10.0, -7.0]), 3.0)
+        self.assertAlmostEqual(ch.retreat([0.0, 5.0, 10.0]), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Calibration path and rows
+# ------------------------------------------------------------------------------
+class Calibration(unittest.TestCase):
+    def test_path_on_a_linear_ring(self):
+        # 350 MHz at code 0 and 7 MHz a code: 600 MHz at code 35.71
+        trials, code = ch.calibration_path(lambda c: 350.0 + 7.0 * c)
+        self.assertEqual(trials[:7], [64, 32, 48, 40, 36, 34, 35])
+        self.assertEqual(trials[7:], [35, 36])
+        self.assertEqual(code, 36)
+
+    def test_nearer_of_code_and_code_plus_one(self):
+        # 600 MHz at 35.3: code 35 is nearer
+        trials, code = ch.calibration_path(lambda c: 350.0 + 250.0 / 35.3 * c)
+        self.assertEqual(code, 35)
+
+    def test_path_saturates_at_the_top(self):
+        trials, code = ch.calibration_path(lambda c: 300.0 + 2.0 * c)
+        self.assertEqual(code, 127)
+        self.assertEqual(trials[-1], 127)
+
+    def test_edge_guess_each_side(self):
+        points = [(0, 400.0), (127, 400.0 + 127 * 5.0)]
+        self.assertEqual(ch.edge_guess(points, 40, 1, 20.0), 64)     # 720 MHz at code 64
+        self.assertEqual(ch.edge_guess(points, 40, -1, 20.0), 16)    # 480 MHz at code 16
+        self.assertEqual(ch.edge_guess(points, 40, -1, 10.0), 28)   # 540 MHz at code 28
+        self.assertEqual(ch.edge_guess(points, 40, 1, 50.0), 100)
+
+
+class Rows(unittest.TestCase):
+    def row(self, code, ring_ps, settled=True):
+        return ch.Row(code, ring_ps, [200.0, 400.0, 600.0], {}, settled, decided_after=5)
+
+    def test_health_needs_a_quick_lock(self):
+        self.assertTrue(self.row(30, 0.0).healthy())
+        self.assertTrue(self.row(30, 0.0, settled=False).healthy())
+        late = ch.Row(30, 0.0, [], {}, True, decided_after=ch.LOCK_MAX_PERIODS)
+        self.assertFalse(late.healthy())
+
+    def test_unwrapped_across_a_strobe_period(self):
+        rows = [self.row(20, 1500.0), self.row(36, 1130.0), self.row(50, 950.0), self.row(60, 800.0)]
+        phases = ch.unwrap_phases(rows, 600.0, 36)
+        centre = [p for c, p in phases if c == 36][0]
+        self.assertAlmostEqual(centre, (1730.0 - ch.PERIOD_PS) / ch.UI_PS, places=6)
+        for (c0, p0), (c1, p1) in zip(phases, phases[1:]):
+            self.assertLess(p1, p0)
+            self.assertLess(p0 - p1, 1.0)
+
+    def test_table_keeps_settled_monotonic_rows(self):
+        # the row at 50 never settled, and the one at 61 turns back against the trend
+        rows = [self.row(c, 2000.0 - 12.0 * c, settled=(c != 50)) for c in (16, 18, 27, 36, 47, 50, 58, 60)]
+        rows.append(self.row(61, 2000.0 - 12.0 * 60 + 3.0))
+        table = ch.table_rows(rows, 600.0, 36)
+        codes = [c for c, p in table]
+        self.assertEqual(codes[0], 16)
+        self.assertEqual(codes[-1], 60)
+        self.assertNotIn(50, codes)
+        self.assertEqual(len(codes), 7)
+        for (c0, p0), (c1, p1) in zip(table, table[1:]):
+            self.assertLess(p1, p0)
+
+    def test_table_rising_phase_either_way(self):
+        rows = [self.row(c, 500.0 + 10.0 * c) for c in (20, 30, 40, 50, 60)]
+        rows.append(self.row(15, 500.0 + 10.0 * 30))
+        table = ch.table_rows(rows, 0.0, 40)
+        self.assertEqual([c for c, p in table], [20, 30, 40, 50, 60])
+
+    def test_too_few_rows_fail(self):
+        with self.assertRaises(ch.SimError):
+            ch.table_rows([self.row(30, 0.0)], 0.0, 30)
+
+
+class FakeLock:
+    """A ring that holds lock from low to high, with margin more than two codes inside."""
+
+    def __init__(self, low, high, start):
+        self.low, self.high = low, high
+        self.trials = []
+        self.locked = self.make(start)
+
+    def make(self, code):
+        inside = min(code - self.low, self.high - code)
+        return ch.Row(code, 0.0, [], {}, True, decided_after=4 if inside > 2 else ch.LOCK_MAX_PERIODS)
+
+    def trial(self, code, row=False):
+        self.trials.append(code)
+        if self.locked is None:
+            raise ch.SimError("no locked state")
+        self.locked = self.make(code) if self.low <= code <= self.high else None
+        return self.locked
+
+    def pull_in(self, code):
+        self.trials.append(("pull", code))
+        self.locked = self.make(code) if self.low <= code <= self.high else None
+        return self.locked
+
+
+class Walk(unittest.TestCase):
+    def test_each_edge_in_either_direction(self):
+        for low, high in ((16, 60), (38, 101), (4, 29)):
+            for guess_up in (high - 3, high, high + 2):
+                run = FakeLock(low, high, (low + high) // 2)
+                edge, rows = ch.walk_to_edge(run, 1, guess_up)
+                self.assertEqual(edge.code, high, (low, high, guess_up, run.trials))
+            for guess_down in (low + 3, low, low - 2):
+                run = FakeLock(low, high, (low + high) // 2)
+                edge, rows = ch.walk_to_edge(run, -1, max(guess_down, 0))
+                self.assertEqual(edge.code, low, (low, high, guess_down, run.trials))
+
+    def test_every_trial_steps_from_a_locked_ring(self):
+        run = FakeLock(16, 60, 36)
+        ch.walk_to_edge(run, 1, 70)
+        # the guess beats, so the ring is pulled in again at the row half way
+        self.assertIn(("pull", 53), run.trials)
+
+    def test_code_limit_ends_the_walk(self):
+        run = FakeLock(0, 127, 64)
+        self.assertEqual(ch.walk_to_edge(run, 1, 127)[0].code, 127)
+        run = FakeLock(0, 127, 64)
+        self.assertEqual(ch.walk_to_edge(run, -1, 0)[0].code, 0)
+
+
+# ------------------------------------------------------------------------------
+# Tables and files
+# ------------------------------------------------------------------------------
+class Tables(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "t.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_round_trip(self):
+        ch.write_table(self.path, "test", [("tap1_ui", 0.25), ("lock_low_code", 16)],
+                       ["code", "phase_ui"], [[17, 0.9], [24, 0.97]])
+        keys, rows = ch.read_table(self.path, ("tap1_ui", "lock_low_code"), 2, 2)
+        self.assertEqual(keys, {"tap1_ui": 0.25, "lock_low_code": 16.0})
+        self.assertEqual(rows, [[17.0, 0.9], [24.0, 0.97]])
+        self.assertIn("lock_low_code = 16\n", self.path.read_text())
+
+    def test_writer_refuses_bad_values(self):
+        with self.assertRaises(ValueError):
+            ch.write_table(self.path, "t", [("a b", 1.0)])
+        with self.assertRaises(ValueError):
+            ch.write_table(self.path, "t", [("a", float("nan"))])
+        with self.assertRaises(ValueError):
+            ch.write_table(self.path, "t", columns=["x", "y"], rows=[[1.0]])
+
+    def test_reader_fails_on_garbled_tables(self):
+        for text in ("a = 1\n17 x\n", "a = 1\n17\n", "a = 1\n24 1\n17 1\n", "b = 1\n17 1\n",
+                     "a = 1\na = 2\n17 1\n"):
+            self.path.write_text(text)
+            with self.assertRaises(ch.SimError, msg=text):
+                ch.read_table(self.path, ("a",), 2)
+        with self.assertRaises(ch.SimError):
+            ch.read_table(Path(self.folder.name) / "missing.txt")
+
+    def test_raw_reader(self):
+        names = ["time", "v(a)"]
+        header = ("Title: t\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
+                  "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n").encode()
+        self.path.write_bytes(header + struct.pack("4d", 0.0, 1.0, 1e-9, 2.0))
+        wave = ch.read_raw(self.path)
+        self.assertEqual(list(wave["v(a)"]), [1.0, 2.0])
+        self.assertEqual(sorted(wave), sorted(names))
+        self.path.write_bytes(header + struct.pack("3d", 0.0, 1.0, 1e-9))
+        with self.assertRaises(ch.SimError):
+            ch.read_raw(self.path)
+
+    def test_wave_reader_fails_on_garbled_files(self):
+        for name in ("wave_garbled.txt", "wave_short_row.txt", "wave_empty.txt"):
+            with self.assertRaises(ch.SimError, msg=name):
+                ch.read_wave(CASES / name)
+
+
+class Figures(unittest.TestCase):
+    def test_figure_lines(self):
+        self.assertTrue(ch.FIGURE.match("loss_db = 1.56"))
+        self.assertFalse(ch.FIGURE.match("q_tx = -1e-12 from= 1e-9"))
+
+    def test_failure_lines(self):
+        self.assertTrue(ch.FAILURE.search("Error: no such vector v(x)"))
+        self.assertTrue(ch.FAILURE.search("doAnalyses: TRAN:  Timestep too small"))
+        self.assertFalse(ch.FAILURE.search("Reference value :  3.5e-09"))
+
+
+if __name__ == "__main__":
+    unittest.main()
