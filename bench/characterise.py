@@ -59,7 +59,9 @@ EXACT_EVENTS = 7                            # and at the default tolerance
 FREE_FIRST_SETTLE = 2                       # more periods at a run's first code, which starts from its .ic
 NEAR_PCT = 3.0                              # decisions this close to 600 MHz are run at the default tolerance
 LOCK_GUESS_PCT = 17.0                       # lock range expected each side, for the first trial codes
+LOCK_NEAR_PCT = 19.0                        # detune within which the walk still steps two codes
 ROW_FRACTIONS = (0.5,)                      # phase rows on the way to each lock edge
+TRAIN_REACH = 0.85                          # training applies |d - d_c| <= 0.85 D_L
 LOCK_MIN_PERIODS = 4                        # periods after a code step before a lock decision
 LOCK_MAX_PERIODS = 9
 LOCKIN_MAX_PERIODS = 30
@@ -76,9 +78,13 @@ PULSE_STEP_PS = 5.0
 # locked ring the strobe line's time steps set the pace, and trtol = 20 ran
 # the lock search at tt in 0.64 of the time with the same lock edges and
 # every locked phase within 1.3 ps.
-FAST_OPTIONS = ".options klu reltol=2e-3\n"
-EXACT_OPTIONS = ".options klu\n"
-LOCK_OPTIONS = ".options klu reltol=2e-3 trtol=20\n"
+# A code step of the DAC in a paused run stopped ngspice with "Too many
+# iterations without convergence" at 0 C and on a fast ring, so the iteration
+# limits are raised; a run that converges is not changed by them.
+ITERATIONS = " itl1=500 itl2=200 itl4=50"
+FAST_OPTIONS = ".options klu reltol=2e-3" + ITERATIONS + "\n"
+EXACT_OPTIONS = ".options klu" + ITERATIONS + "\n"
+LOCK_OPTIONS = ".options klu reltol=2e-3 trtol=20" + ITERATIONS + "\n"
 
 # The StrongARM's tail switches on its own buffered clock, 100 to 140 ps after
 # the clk pin, so phases are taken at that node.
@@ -1158,15 +1164,17 @@ def edge_guess(points, centre, direction, percent=LOCK_GUESS_PCT):
     return code
 
 
-def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS):
+def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
     """Last locked code on one side, walking out from the present locked state.
 
-    The walk takes a phase row at each of fractions of the way to the guessed
-    edge and at the guess, then steps on by two codes while the ring
-    holds with margin and by one where it is near its edge. A beat after a
-    step of more than one code leaves a code untried, so the ring is pulled in
-    again at the last locked code and the search bisects. Returns the edge row
-    and the locked rows met on the way.
+    Every locked trial is held until its phase is known well enough for a
+    table row, because the trainable range ends close to the edges. The walk
+    takes a row at each of fractions of the way to the guessed edge and at
+    the guess, then steps on by two codes while far(code) says the edge is
+    still some way off (without far, while the ring holds with margin), and
+    by one code after that. A beat after a step of more than one code leaves a code untried, so
+    the ring is pulled in again at the last locked code and the search
+    bisects. Returns the edge row and the locked rows met on the way.
     """
     last = run.locked
     rows, unlocked = [], None
@@ -1194,11 +1202,14 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS):
                 raise SimError("the ring does not pull in again at locked code %d" % last.code)
             last = again
         if unlocked is None:
-            step = 2 if last.healthy() else 1
+            if far is not None:
+                step = 2 if far(last.code) else 1
+            else:
+                step = 2 if last.healthy() else 1
         else:
             step = max(1, abs(unlocked - last.code) // 2) if last.healthy() else 1
         code = min(max(last.code + direction * step, 0), CODE_MAX)
-        row = run.trial(code)
+        row = run.trial(code, row=True)
         if row is None:
             unlocked = code
         else:
@@ -1206,14 +1217,21 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS):
             rows.append(row)
 
 
-def table_rows(rows, delay_ps, centre_code, count=7):
+def trainable_limits(low, high, reach=TRAIN_REACH):
+    """Lowest and highest code with |d - d_c| <= reach D_L for lock edges low and high."""
+    centre, half = (low + high) / 2.0, (high - low) / 2.0
+    return int(math.ceil(centre - reach * half - 1e-9)), int(math.floor(centre + reach * half + 1e-9))
+
+
+def table_rows(rows, delay_ps, centre_code, count=7, keep=()):
     """The phase table: (code, phase_ui) of at most count settled rows, the phase monotonic.
 
     Phases are unwrapped from the row nearest the centre code. Going out from
     there, a row whose phase turns back against the trend of the rows inside
     it is left out; this only happens near a lock edge, where the phase
-    settles slowest. Of the rows that remain the outermost two are kept, and
-    the rest are chosen to spread over the range.
+    settles slowest. Of the rows that remain the outermost two and those at
+    the codes in keep are kept, and the rest are chosen to spread over the
+    range.
     """
     by_code = {}
     for row in rows:
@@ -1235,6 +1253,7 @@ def table_rows(rows, delay_ps, centre_code, count=7):
                 previous = phases[i]
     kept.sort()
     chosen = [kept[0], kept[-1]]
+    chosen += [p for p in kept if p[0] in keep and p not in chosen]
     while len(chosen) < min(count, len(kept)):
         best = max((p for p in kept if p not in chosen),
                    key=lambda p: min(abs(p[0] - c[0]) for c in chosen))
@@ -1256,7 +1275,8 @@ def lock_range(corner, points, rails, cal_code):
         centre = run.pull_in(cal_code)
         if centre is None:
             raise SimError("the ring does not lock at the calibrated code %d" % cal_code)
-        high, up_rows = walk_to_edge(run, 1, edge_guess(points, cal_code, 1))
+        far = lambda code: abs(interpolate(points, code) / STROBE_MHZ - 1.0) * 100.0 < LOCK_NEAR_PCT
+        high, up_rows = walk_to_edge(run, 1, edge_guess(points, cal_code, 1), far=far)
 
         mirror = abs(interpolate(points, high.code) / STROBE_MHZ - 1.0) * 100.0
         guess = min(edge_guess(points, cal_code, -1, mirror) + 1, cal_code - 1)
@@ -1269,7 +1289,7 @@ def lock_range(corner, points, rails, cal_code):
                 raise SimError("the ring does not pull in again at the calibrated code %d" % cal_code)
         else:
             down_rows.append(restart)
-        low, rows = walk_to_edge(run, -1, guess, fractions=() if down_rows else ROW_FRACTIONS)
+        low, rows = walk_to_edge(run, -1, guess, fractions=() if down_rows else ROW_FRACTIONS, far=far)
         down_rows += rows
 
         rows = [centre] + up_rows + down_rows
@@ -1282,6 +1302,13 @@ def lock_range(corner, points, rails, cal_code):
             if extra is None:
                 raise SimError("code %d between locked codes does not lock" % max(gaps)[1])
             rows.append(extra)
+        # The phase bends near each lock edge, so the steepest trainable step
+        # is measured at the trainable limits rather than read across the bend.
+        for code in trainable_limits(low.code, high.code):
+            if not any(r.code == code and r.settled for r in rows):
+                extra = run.pull_in(code)
+                if extra is not None:
+                    rows.append(extra)
         rows = [r for r in rows if low.code <= r.code <= high.code]
         return low.code, high.code, sorted(rows, key=lambda r: r.code), run.trials
     finally:
@@ -1613,7 +1640,8 @@ def characterise_locked(corner, found, data=True):
     found.delay_ps = sampling_delay(corner, found.cal_code, found.rails[found.cal_code],
                                     1e6 / found.points[found.cal_code])
     watch.lap("sampling delay")
-    found.phases = table_rows(found.rows, found.delay_ps, found.cal_code)
+    found.phases = table_rows(found.rows, found.delay_ps, found.cal_code,
+                              keep=trainable_limits(found.lock_low, found.lock_high))
     if len(found.phases) < 5:
         raise SimError("%d phase rows, five needed" % len(found.phases))
     found.taps_ui = [sum(r.taps_ps[k] for r in found.rows) / len(found.rows) / UI_PS for k in range(TAPS - 1)]

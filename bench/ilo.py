@@ -13,7 +13,7 @@ import sys
 
 import characterise as ch
 
-TRAIN_REACH = 0.85                          # training applies |d - d_c| <= 0.85 D_L
+TRAIN_REACH = ch.TRAIN_REACH
 PHASE_GAP_UI = 0.04                         # a wider gap between phases breaks the range
 
 

@@ -89,10 +89,11 @@ def link_model(corner):
     missing = [k for k in MODEL_KEYS if k not in figures]
     if missing:
         raise SimError("link_model printed no %s" % ", ".join(missing))
-    if figures["cal_done"] != 1 or figures["train_done"] != 1 or figures["train_fail"] != 0:
-        raise SimError("the logic did not calibrate and train on the model (cal_done %d, train_done %d, "
-                       "train_fail %d)" % (figures["cal_done"], figures["train_done"], figures["train_fail"]))
     return figures
+
+
+def trained(model):
+    return model["cal_done"] == 1 and model["train_done"] == 1 and model["train_fail"] == 0
 
 
 CALIBRATION_KEYS = ("cal_code", "cal_count", "cal_done", "cal_timeout", "no_strobe")
@@ -269,6 +270,18 @@ def main(argv):
     watch = ch.Stopwatch()
     model = link_model(corner)
     watch.lap("link model")
+    if not trained(model):
+        # A ring that calibrates but cannot train reports its calibration row,
+        # and the rows that need training are left unmeasured.
+        for key in MODEL_KEYS:
+            if not key.startswith(("jtol_", "model_")):
+                show(key, model[key], key in MODEL_COUNTS)
+        show("cal_f_free_mhz", f_cal)
+        show("cal_error_pct", cal_error_pct(f_cal))
+        show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
+        print("lane: the logic did not train on the model (train_done %d, train_fail %d), so the jitter run "
+              "and the lane were not measured" % (model["train_done"], model["train_fail"]), file=sys.stderr)
+        return 0
     for key in MODEL_KEYS:
         show(key, model[key], key in MODEL_COUNTS)
     if model["cal_code"] != calibration["cal_code"]:

@@ -18,6 +18,7 @@ title, and clk_phase_ui less eye_centre_ui from the same run.
 import argparse
 import csv
 import math
+import os
 import subprocess
 import sys
 import tempfile
@@ -29,17 +30,26 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
 CHANNEL_DECK = """channel S21 sweep
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {kit}/continuous/parameters_fet_tt.spice
+.include {kit}/continuous/parameters_res_nom.spice
+.include {kit}/continuous/parameters_cap_nom.spice
+.include {kit}/continuous/models_global.spice
+.include {kit}/continuous/models_diodes.spice
 .include {root}/channel/interposer.spice
-vs   src 0 dc 0 ac 1
+vio  vio 0 1.8
+vb   bias 0 0.9
+vs   src bias dc 0 ac 1
 rs   src a2 50
-rt1a a1 0 50
-rt3a a3 0 50
-xch  a1 a2 a3 b1 b2 b3 interposer3
-rl   b2 0 50
-rt1b b1 0 50
-rt3b b3 0 50
+rt1a a1 bias 50
+rt3a a3 bias 50
+xch  a1 a2 a3 b1 b2 b3 vio interposer3
+rl   b2 bias 50
+rt1b b1 bias 50
+rt3b b3 bias 50
 .control
 set wr_singlescale
 set wr_vecnames
@@ -57,7 +67,7 @@ def channel_loss():
     with tempfile.TemporaryDirectory() as work:
         out = Path(work) / "s21.txt"
         deck = Path(work) / "s21.sp"
-        deck.write_text(CHANNEL_DECK.format(root=ROOT, out=out))
+        deck.write_text(CHANNEL_DECK.format(root=ROOT, out=out, kit=KIT))
         subprocess.run(["ngspice", "-b", str(deck)], cwd=work, check=True,
                        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
         rows = [l.split() for l in out.read_text().splitlines()[1:] if l.strip()]

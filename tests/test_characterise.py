@@ -41,6 +41,18 @@ def decide(phases):
 # ------------------------------------------------------------------------------
 # Patterns and sources
 # ------------------------------------------------------------------------------
+class TrainableLimits(unittest.TestCase):
+    def test_limits_match_the_trainable_codes(self):
+        self.assertEqual(ch.trainable_limits(3, 28), (5, 26))
+        self.assertEqual(ch.trainable_limits(16, 60), (20, 56))
+        self.assertEqual(ch.trainable_limits(37, 101), (42, 96))
+
+    def test_limits_follow_the_reach(self):
+        self.assertEqual(ch.trainable_limits(10, 30, 0.5), (15, 25))
+        low, high = ch.trainable_limits(10, 30, 1.0)
+        self.assertEqual((low, high), (10, 30))
+
+
 class Patterns(unittest.TestCase):
     def test_prbs7_recurrence_and_period(self):
         bits = ch.prbs7(300)
@@ -345,6 +357,15 @@ class Walk(unittest.TestCase):
         ch.walk_to_edge(run, 1, 70)
         # the guess beats, so the ring is pulled in again at the row half way
         self.assertIn(("pull", 53), run.trials)
+
+    def test_far_codes_step_by_two_without_margin(self):
+        run = FakeLock(30, 70, 40)
+        run.make = lambda code: ch.Row(code, 0.0, [], {}, True, decided_after=ch.LOCK_MAX_PERIODS)
+        run.locked = run.make(40)
+        edge, rows = ch.walk_to_edge(run, 1, 50, fractions=(), far=lambda code: code < 60)
+        self.assertEqual(edge.code, 70)
+        self.assertEqual(run.trials[:6], [50, 52, 54, 56, 58, 60])
+        self.assertEqual(run.trials[6:], [61, 62, 63, 64, 65, 66, 67, 68, 69, 70, 71])
 
     def test_code_limit_ends_the_walk(self):
         run = FakeLock(0, 127, 64)
