@@ -229,3 +229,51 @@ and the fix that the design now carries.
    trained 0.16 UI off the eye centre, with margins of 0.27 and 0.62 UI. S is
    now signed (Q1.8), and its reset value is the ilo bench's least-squares
    slope at tt, -0.363 UI.
+
+6. Characterisation and benches
+===============================
+
+6.1 Snapshots off 27 °C
+   ngspice 45 recomputes device temperature parameters at 27 °C when it
+   reloads a snapshot, so a reloaded ss run drove the ring at about 840 MHz
+   and read false unlocks. The lock search steps forward only, and after a
+   beat it pulls the ring in again at a known locked code.
+
+6.2 Pause at ff
+   A transient whose operating point needed gmin stepping reported a pause
+   as "Too many iterations without convergence" and could not resume. Each
+   paused session starts from nodesets taken from one batch operating point,
+   and the iteration limits of the characterisation decks are raised.
+
+6.3 Beats read as lock
+   A fit of the first periods took the slow start of a beat just past the
+   lock edge for lock (tt, code 15). The lock criterion now calls a ring
+   locked when its phase settles or overshoots and returns, and unlocked when
+   it slips half a ring cycle or drifts one way at a rate that does not fall.
+   Measured step responses from tt are its test cases.
+
+6.4 Downward code steps
+   Stepping codes downward settled slowly, up to 2.4 % low, because the rail
+   discharges only through the ring. Codes step upward.
+
+6.5 Slow lock search
+   The first lock search cost 469 CPU s at tt. A looser time-step tolerance
+   on the lock deck (same edges, phases within 1.3 ps at tt), steps aligned
+   to a ring edge and a step size set by the detune brought it to 70 to 300 s.
+
+6.6 Phase step read across the bend
+   The phase table held rows at codes 3, 7 and 12 at ff, and the step over
+   the trainable codes 5 to 26 was read as 0.0402 UI from the straight line
+   between codes 3 and 7, across the bend at the lock edge, which missed the
+   0.04 UI row in the CI run of e2e9f50. The table now holds rows at the
+   trainable limits, and the step at ff reads 0.0301 UI.
+
+6.7 Planted resistor fault that stopped the bench
+   With the I-DAC's reference resistor a decade short, the ring at ff ran
+   near 1.8 GHz at code 127 and the f(code) transient stopped with "Too many
+   iterations without convergence", so the model bench gave no value and the
+   fault was not caught. A ring that calibrates but cannot train also stopped
+   the bench. The bench now reports the logic's calibration before it needs
+   lock, and reports calibration and training flags without the jitter run
+   when training fails. The planted fault draws the resistor at a quarter of
+   its length, which the bench runs through at every corner.
