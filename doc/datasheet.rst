@@ -14,25 +14,81 @@ on SKY130. A byte carries eight data pins, a DBI pin and a forwarded 600 MHz
 strobe at 1.2 Gb/s per pin (UI = 833.3 ps) over a 3 mm silicon-interposer
 trace. Supply is 1.8 V ± 5 % and the junction runs from 0 to 105 °C.
 
-Each pin is sent by a 2:1 DDR mux, a non-overlapping pre-driver and an
-unterminated push-pull driver. The strobe uses the same chain with its data
-inputs tied. At the far end the strobe receiver restores the strobe to
-rail-to-rail complements, which are injected into a four-stage
+Each pin is sent by a 2:1 DDR mux, a non-overlapping pre-driver and a
+push-pull driver whose output passes through a kit poly resistor, so that the
+driver is matched to the line's 49 ohm. The strobe uses the same chain with
+its data inputs tied. At the far end the strobe receiver restores the strobe
+to rail-to-rail complements, which are injected into a four-stage
 pseudo-differential ring running from its own rail. A 7-bit segmented I-DAC
 sources the ring's rail current and so sets its free-running frequency. The
 tap mux restores one of four phase pairs to full swing for the nine clock
 buffers of the byte, and each pin's two StrongARM samplers fire 1 UI apart on
-clkp and clkn. A TSPC 1:4 demux per sampler brings the data to 150 MHz.
+clkp and clkn. A TSPC 1:4 demux per sampler brings the data to 150 MHz, and
+the logic's gearbox makes a 16-bit word per pin at 75 MHz.
 
 The ring is injected by steering its rail current with the strobe: current
 leaves the rail while the strobe agrees with ph0 and enters it while the
-strobe agrees with ph4. Detuning the ring by DAC code while it is locked
-slides the locked phase between taps.
+strobe agrees with ph4. The logic calibrates the free-running frequency to
+600 MHz with injection off, measures the lock range, and then slides the
+locked phase by detuning the ring while it is locked. Across the lock range
+the sampling edge moves almost linearly with code, and earlier as the code
+rises, so the four taps and the detune together cover more than 1 UI.
 
-2. Operating corners
+2. Pins and registers
+=====================
+
+The control logic, phy_ctrl, has the ports below. Pin 8 of each bus is the
+DBI pin, which carries DBI_n, low when the byte is inverted.
+
+================  =========  =====  =====================================================
+Port              Direction  Width  Function
+================  =========  =====  =====================================================
+rst_n             in         1      reset, asserted asynchronously
+ctl_clk           in         1      ring divided by 8 through phase_buf, 75 MHz locked
+word_clk          in         1      clk_p divided by 8, 75 MHz, follows the tap
+strobe_div        in         1      received strobe divided by 32, 18.75 MHz
+rx_bits           in         9x8    demux groups, one per half word_clk period
+slip_seen         in         1      sticky flag of the slip detector
+slip_clear        out        1      clears slip_seen before run
+dac_code          out        7      I-DAC code
+inj_en            out        1      injection enable
+tap               out        2      tap mux select
+rx_pattern        out        2      far-end pattern: data, PRBS7 or alignment word
+wr_data           in         8x16   host write data, word_clk
+tx_word           out        9x16   DBI-encoded write data, PRBS7 while training
+rd_data           out        8x16   aligned, DBI-decoded read data, word_clk
+addr, wdata, we   in         3, 16  register bus, ctl_clk
+rdata             out        16     register read data
+status flags      out        7      cal_done, cal_timeout, no_strobe, train_done,
+                                    train_fail, lock_lost, busy
+ctl_clk_stopped   out        1      watchdog, strobe_div domain
+================  =========  =====  =====================================================
+
+The registers are listed below. The bus is synchronous to ctl_clk, and rdata
+is combinational from addr.
+
+=======  =========  ==============================================================
+Address  Name       Fields
+=======  =========  ==============================================================
+0        CTRL       [0] start (pulse), [1] calibrate only, [2] injection off,
+                    [3] hold codes, [4] retrain (pulse), [5] LOCK reads S
+1        STATUS     [0] cal_done, [1] cal_timeout, [2] no_strobe, [3] train_done,
+                    [4] train_fail, [5] lock_lost, [6] busy
+2        DAC        [6:0] active code; a write sets the code held under CTRL.hold
+3        PHASE      [1:0] tap, [10:4] code, [15:12] slip; tap and slip writable
+                    under CTRL.hold
+4        CAL_COUNT  [12:0] last FLL window count
+5        LOCK       {hi[14:8], lo[6:0]} lock-edge codes, or S when CTRL[5] is set;
+                    a write of [8:0] sets S
+6        ERRORS     PRBS7 errors summed over the pins, saturating; a write clears it
+7        TIMEOUT    [7:0] calibration window limit, reset 24
+=======  =========  ==============================================================
+
+3. Operating corners
 ====================
 
-The corners are those of the locked limits.
+The sign-off corners are those of the locked limits. The crossed corners of
+section 12 are run outside sign-off.
 
 ======  =======  =========  ==========  ==========
 Corner  Process  Supply, V  Temp, °C    Res / cap
@@ -42,7 +98,7 @@ ss      ss       1.71       105         high
 ff      ff       1.89       0           low
 ======  =======  =========  ==========  ==========
 
-3. Blocks
+4. Blocks
 =========
 
 The leaf blocks and their ports are listed below. Every block has vdd and vss
@@ -52,8 +108,8 @@ as its last two ports.
 Block         Ports                                       Function
 ============  ==========================================  ===========================================
 ddr_mux       d0 d1 clk clkb out                          2:1 DDR mux, d0 while clk is high
-tx_predriver  in pg ng                                    non-overlapping gate drive
-tx_driver     pg ng pad                                   unterminated push-pull, data and strobe
+tx_predriver  in pg ng                                    non-overlapping, slew-controlled gate drive
+tx_driver     pg ng pad                                   push-pull through a kit poly resistor
 strobe_rx     pad vref outp outn                          strobe receiver to rail-to-rail complements
 inj_gate      inp inn en injp injn                        gates injection
 ilo_ring      injp injn vring ph0..ph7                    four-stage ring with injection devices
@@ -66,144 +122,455 @@ demux4        d clk clkdiv q0..q3                         1:4 demux, q0 the olde
 div2          clk clkb q qb                               TSPC divide-by-2
 ============  ==========================================  ===========================================
 
-4. Lane results
-===============
+The channel model (channel/interposer.spice) is a three-line coupled RLGC
+ladder with skin and dielectric branches. Each pad holds 116 fF of bond pad
+and bump capacitance and the kit's ESD diode pair (sky130_fd_pr__diode_pd2nw_05v5_esd
+to the I/O supply and sky130_fd_pr__diode_pw2nd_05v5_esd to ground), so an
+overshoot is clamped as in silicon. Pad capacitance is read at vdd/2, where
+the diodes hold least.
 
-The lane bench (bench/lane.py, bench `lane` of signoff/lane.toml) runs the
-whole transistor lane at each corner. It drives the victim pin between two
-aggressor pins and the strobe from bench sources of 100 ohm with 50 ps edges,
-through the three-line interposer model and the strobe line. The victim's
-far end carries its two samplers, clk_buf and two demux4, and the tap mux
-drives eight more clk_buf instances loaded like the victim's. The victim
-sends PRBS7 and the aggressors PRBS9 and PRBS11. The dividers that feed only
-the logic (ctl_clk and the divide-by-32 of the strobe) are present by their
-first stage, loaded by the next stage's clock pin, and the ring bench runs
-the whole ctl_clk chain.
+5. Logic
+========
 
-Before the lane run, the script chooses its own codes, because the logic is
-not built yet. It calibrates the ring by a seven-step successive
-approximation on the free-running frequency of the transistor ring, then
-keeps the code or code + 1, whichever is nearer 600 MHz. A data-path run
-finds the eye centre against the TX clock, and a clock-path run with
-injection on steps the detune through 0, -6 and +6 codes and measures the
-sampling edge inside the sampler for each, with the ring phases giving the
-other taps. The setting nearest the eye centre, taken modulo 1 UI, is
-applied. The lane run then waits 16 strobe periods and compares the bits at
-the demux outputs with the PRBS7 sent (build/bin/prbs_check).
+The control logic is synthesisable SystemVerilog in rtl/, one module a file,
+with phy_ctrl on top. It runs in three clock domains: ctl_clk (the ring
+divided by 8 through phase_buf, so a tap change cannot glitch it), word_clk
+(clk_p divided by 8, which follows the tap) and strobe_div (the received
+strobe divided by 32). Reset is asserted asynchronously and released through
+a two-flop synchroniser in each domain.
 
-The table gives the figures of one run of `.ci/run` on a clean clone of
-commit a82318d (`signoff run signoff/lane.toml`), on the schematic. Energy is
-integrated per block supply over the compared bits, with the strobe path, DAC
-and ring, tap mux, phase buffers and dividers divided over nine pins.
+The modules are listed below.
 
-==========================================  ========  ========  ========
-Lane (schematic)                            tt        ss        ff
-==========================================  ========  ========  ========
-calibration code                            36        65        16
-free-running frequency at that code, MHz    600.70    600.27    601.27
-tap, detune                                 0, +6     2, -6     0, -6
-bits compared                               130       136       136
-bit errors                                  0         0         0
-eye width at the sampler input, UI          0.954     0.931     0.971
-sampling edge to left eye edge, UI          0.448     0.449     0.446
-sampling edge to right eye edge, UI         0.507     0.483     0.525
-quieter aggressor's edges in the window     64        64        64
-energy, pJ/bit                              2.90      2.62      3.31
-==========================================  ========  ========  ========
+===========  ==========  ============================================================
+Module       Clock       Function
+===========  ==========  ============================================================
+sync2        any         two-flop synchroniser, also the reset release of each domain
+rx_gearbox   word_clk    older 8-bit group on the falling edge, newer on the rising
+                         edge, 16-bit word per pin with a slip of 0 to 15 bits
+dbi_enc      word_clk    DBI-dc per bit-time byte, DBI_n low when the byte is inverted
+dbi_dec      word_clk    inverse of dbi_enc
+prbs7_gen    word_clk    x^7 + x^6 + 1 on the transmit words while training
+prbs7_chk    word_clk    self-synchronising checker per pin, saturating 16-bit count
+fll_cal      ctl_clk     4096-cycle count window, 7-step successive approximation,
+                         code or code + 1, verify, retries across TIMEOUT windows
+lock_meter   ctl_clk     1024-cycle lock windows, lock-edge search by steps of 4 codes
+                         and bisection, run-mode lock watch and slip flag
+eye_train    ctl_clk     sweep, linear phase estimate, circular pass map, centring,
+                         word alignment
+sequencer    ctl_clk     states, flags and the registered analog controls
+watchdog     strobe_div  flags a ctl_clk that has stopped
+regs         ctl_clk     register block
+phy_ctrl     all         top, with the crossings into ctl_clk
+===========  ==========  ============================================================
 
-The distances from the sampling edge to the eye edges are taken at the
-sampler's own buffered clock (the node that switches its tail), with no
-aperture taken off, so they are not the margin rows of the specification.
-The search's first window (detune 0) also holds the ring's start-up, and at
-ff it read as unlocked (edge spread 193 ps), so that setting was not offered
-there. The other two windows locked at every corner.
+The sequencer moves through the states below. A failure returns to IDLE with
+its flag set. busy is high outside IDLE and RUN.
 
-The eye at tt from the same run is in doc/eye_tt.png, with the sampling edge
-marked, and the channel's S21 and crosstalk in doc/channel_loss.png.
+===========  ==================================================================
+State        Action
+===========  ==================================================================
+IDLE         waits for CTRL.start; RETRAIN is taken here once cal_done is set
+CALIBRATE    injection off, fll_cal searches the code; cal_done, or cal_timeout
+             after TIMEOUT windows, or no_strobe on a window without a strobe_div edge
+LOCK_WAIT    inj_en high at the calibrated code for 256 ctl_clk cycles
+LOCK_SEARCH  lock edges above and below the calibrated code; train_fail at a
+             code limit still locked or for a lock range under 8 codes
+TRAIN        sweep of every tap and trainable code, centring, then word
+             alignment; train_fail with no passing setting or no matching slip
+SLIP_CLEAR   pulses slip_clear and clears the checkers, 8-cycle guard
+RUN          train_done; lock_lost on a 4096-cycle count outside 1024 ± 2 or
+             on slip_seen
+===========  ==================================================================
 
-5. Block results
-================
+The timing of the loops is set by the parameters below.
 
-The figures below come from the block testbenches under bench/blocks/, run
-on the schematic with `make blocks CORNER=...` (bench/blocks/run.sh). Each
-testbench drives its block through a source impedance with real edges and
-loads it with its next stage. The transmit figures are from bench/blocks/tx.sp.
+========================================  =====================
+Parameter                                 Value
+========================================  =====================
+FLL window, settle before it              4096, 64 ctl_clk cycles
+FLL target, verify tolerance              1024, ± 10 counts
+calibration time-out (TIMEOUT reset)      24 windows
+lock window, lock criterion               1024 cycles, 256 ± 1 counts
+lock search step, settle per window       4 codes, 64 cycles
+trainable codes                           \|d - d_c\| <= 0.85 D_L
+per setting: settle, checked              16 words, at least 32 words
+first setting, final setting settle       256, 64 cycles
+alignment word, run to accept             0xC5A3, 4 words
+circular map, gap that breaks a run       512 bins, 30 bins (0.059 UI)
+run lock window, tolerance                4096 cycles, 1024 ± 2 counts
+watchdog                                  8 strobe_div cycles without a ctl_clk/16 toggle
+========================================  =====================
+
+The estimated phase of a setting (tap t, code d) is p = 0.25 t + S (d - d_c) /
+D_L, taken modulo 1 UI, where d_c and D_L are the centre and half-width of the
+measured lock range. S is a signed Q1.8 fraction of a UI in the LOCK register.
+Among settings whose estimates lie within half a phase step of the middle of
+the widest passing run, the one with the smallest \|d - d_c\| is applied.
+
+6. Link model
+=============
+
+The link model (model/) is a bit-by-bit C++ simulator around the Verilated
+phy_ctrl. One small class holds the equations of each block.
+
+===========  ====================================================================
+Class        Equation or rule
+===========  ====================================================================
+Channel      v(t) = v_low + Σ b_k p_v(t - k UI) + Σ a_k x_a(t - k UI) + Σ c_k x_b(t - k UI),
+             with the victim pulse response p_v and the two crosstalk responses
+Ring         free-running f(code) by a monotone cubic through the measured points;
+             locked between the measured lock edges; outside them the Adler beat
+             f_avg = f_strobe + sign(Δf) √(Δf² - f_L²)
+Injection    dψ/dt = 2π (Δf - f_L g(ψ)), where g is the measured static curve of
+             phase against detune, normalised to the lock range, in place of sin ψ
+RingClock    strobe edge n at n T + θ(n T); ring edges free, locked or beating
+Sampler      decides on v(t_s) - vref - offset; a data crossing within setup
+             before or hold after t_s counts as an error
+Jitter       θ(t) = A sin(2π f t), common to strobe and data, and random jitter
+             drawn for every data launch and every sampling edge from one seed
+===========  ====================================================================
+
+The harness drives ctl_clk and word_clk at f_ring/8 and strobe_div at
+f_strobe/32 in time order, so the FLL counts real edges of the model ring,
+and feeds rx_bits with the decisions of all nine pins. The far end sends
+PRBS7 on each pin (PRBS9 and PRBS11 on the aggressors), the alignment word,
+or loop-back data, as rx_pattern asks.
+
+Each bench measures its corner's tables itself and writes them into its own
+run folder. The model reads the tables below.
+
+==============  ============================================================================
+Table           Content and how it is measured
+==============  ============================================================================
+corner.txt      supply and temperature
+ring_fcode.txt  free-running f(code), injection off: a stepped transient at every eighth
+                code, the calibration path, then the chosen code and its neighbours
+                again at the default tolerance
+ring_lock.txt   lowest and highest locked code, found by walking out from the
+                calibrated code and bisecting each edge, with the strobe through its
+                real path
+ring_phase.txt  phase of sampler A's clk_local against the TX clock at 5 to 7 locked
+                codes, tap 0, and the offsets of taps 1 to 3
+pulse.txt       victim pulse response and both crosstalk responses at the victim's far
+                pad, through the real drivers, pads and channel
+sampler.txt     offset, and setup and hold against clk_local (sampler_timing deck)
+==============  ============================================================================
+
+The jitter that the model assumes is listed below. It is an assumption, and
+every rate from the model is an estimate under it.
+
+==================================  =====================================
+Jitter                              Value
+==================================  =====================================
+sinusoidal, common to strobe, data  0.15 UI at 5 MHz
+random, on strobe and on data       3 ps rms each, independent, seed 1
+device noise                        none (ngspice devices are noiseless)
+==================================  =====================================
+
+7. Results
+==========
+
+The table gives every row of the specification at each corner, from one run
+of `.ci/run` on a clean clone of commit 804f8a1 (`signoff run
+signoff/lane.toml`). Lane, ilo, model, ring, sampler and channel figures come
+from the schematic, the jitter rows from the model, and the logic rows from
+the logic bench, which closes its loops around the model. Nothing is
+extracted yet. A transistor lane run proves no low error rate, because
+ngspice's devices carry no noise in a transient run, so it gives its bit
+count.
+
+======================================  ==============  ========  ========  ========  ==============
+Row                                     Limit           tt        ss        ff        Source
+======================================  ==============  ========  ========  ========  ==============
+PRBS7 bit errors                        0               0         0         0         schematic
+PRBS7 bits compared                     127 min         136       136       136       schematic
+bit rate, Gb/s                          1.2 min         1.20      1.20      1.20      schematic
+margin left, UI                         0.2 min at ss   0.445     0.406     0.434     schematic
+margin right, UI                        0.2 min at ss   0.436     0.441     0.459     schematic
+eye width at the sampler input, UI      0.55 min at ss  0.949     0.928     0.944     schematic
+quieter aggressor's edges               60 min          64        64        64        schematic
+model against transistor margin, %      20 max          2.0       2.7       4.2       schematic
+energy, pJ/bit                          10 max at tt    3.02      2.74      3.42      schematic
+ring at code 0, MHz                     480 max         346.5     273.5     446.2     schematic
+ring at code 127, MHz                   720 min         992.5     796.7     1236.0    schematic
+lock range below 600 MHz, %             8 min           21.1      19.0      20.5      schematic
+lock range above 600 MHz, %             8 min           21.1      20.3      16.7      schematic
+phase range, UI                         1.0 min         1.337     1.380     1.311     schematic
+largest phase step, UI                  0.04 max        0.0184    0.0136    0.0301    schematic
+calibration error, %                    1 max           0.11      0.36      0.40      schematic
+jitter run errors (model)               0               0         0         0         model
+jitter run bits (model)                 10^6 min        1000000   1000000   1000000   model
+channel loss at 600 MHz, dB             1.5 to 1.6      1.560     1.561     1.560     channel model
+pad capacitance, fF                     150 min         157.0     163.5     151.0     channel model
+sampler offset, worst of 30, mV         33 max          15.6                          schematic
+sampler offset, mean and 3 sigma, mV    33 max          23.1                          schematic
+logic: calibration converges            1               1                             logic bench
+logic: calibration times out            1               1                             logic bench
+logic: training centres                 1               1                             logic bench
+logic: DBI errors, bytes                0               0                             logic bench
+logic: unknown outputs after reset      0               0                             Icarus
+======================================  ==============  ========  ========  ========  ==============
+
+8. Lane and timing margins
+==========================
+
+The lane bench (bench `lane`) measures the blocks of its corner, runs the
+logic on the model with those tables, and then runs the whole transistor lane
+at the tap and code that the logic chose. The victim pin sends PRBS7 between
+two aggressors (PRBS9 and PRBS11) through the three-line interposer model,
+and the strobe runs through its own line, strobe_rx, the injection gate and
+the ring. The victim's far end carries its two samplers, clk_buf and two
+demux4, and the tap mux drives eight more clk_buf instances loaded like the
+victim's. The ring and its rail start from the locked state that the
+characterisation reached at the nearest code, and eight strobe periods pass
+before bits count. The lane fails its run if the sampling edge drifts by 0.02
+UI or more against the transmit clock over the compared bits.
+
+Margins are the distances from the sampling edge (sampler A's clk_local) to
+the eye edges at the sampler input, less setup on the left and hold on the
+right, both measured against clk_local at the same corner. The model's
+margins are taken the same way on the model's eye at the trained point.
+
+==========================================  ================  ================  ================
+Lane (schematic, jitter row model)          tt                ss                ff
+==========================================  ================  ================  ================
+calibration code (logic on the model)       36                65                16
+free-running frequency at that code, MHz    600.67            602.15            602.37
+lock edges, codes                           16 to 60          37 to 101         3 to 28
+trained tap, code                           0, 41             2, 61             1, 18
+bits compared, errors                       136, 0            136, 0            136, 0
+sampling-edge drift over the bits, UI       0.0078            0.0067            0.0054
+eye width at the sampler input, UI          0.949             0.928             0.944
+margin left, transistor / model, UI         0.445 / 0.454     0.406 / 0.416     0.434 / 0.453
+margin right, transistor / model, UI        0.436 / 0.436     0.441 / 0.440     0.459 / 0.449
+model against transistor, worse side, %     2.0               2.7               4.2
+trained point to eye centre, UI             0.023             0.054             0.034
+setup / hold against clk_local, ps          5.0 / 50.9        3.8 / 64.5        3.1 / 39.6
+far-end pad lowest / highest, V             -0.167 / 2.006    -0.144 / 1.876    -0.198 / 2.127
+jitter run (model), errors in bits          0 in 1000000      0 in 1000000      0 in 1000000
+==========================================  ================  ================  ================
+
+9. Energy
+=========
+
+Energy is integrated per block supply over the compared bits of the lane at
+tt. Each pin's own blocks count in full, and the shared blocks (strobe
+driver, strobe receiver and injection gate, ring and I-DAC, tap mux, phase
+buffers and dividers) are divided over nine pins.
+
+====================================  ========  ========  ==============
+Block (tt, schematic lane)            Kind      pJ/bit    pJ/bit per pin
+====================================  ========  ========  ==============
+victim pin's transmit chain           pin       1.421     1.421
+clock buffer                          pin       0.221     0.221
+two samplers                          pin       0.378     0.378
+two demux4                            pin       0.110     0.110
+strobe transmit chain                 shared    2.899     0.322
+strobe receiver and injection gate    shared    1.072     0.119
+I-DAC and ring                        shared    0.522     0.058
+tap mux                               shared    1.457     0.162
+phase buffers                         shared    1.683     0.187
+dividers                              shared    0.402     0.045
+total                                                     3.024
+====================================  ========  ========  ==============
+
+10. Block results
+=================
+
+The figures below come from the block testbenches under bench/blocks/ and
+the sign-off decks, run on the schematic with `bash bench/blocks/run.sh
+CORNER DECK` or `signoff sim`. Each testbench drives its block through a
+source impedance with real edges and loads it with its next stage.
+
+The transmit figures are from bench/blocks/tx.sp, with the victim between
+two switching aggressors and its far end loaded by two samplers.
 
 ==============================================  ======  ======  ======  ===============
 Transmit path (bench/blocks/tx.sp)              tt      ss      ff      design budget
 ==============================================  ======  ======  ======  ===============
-20-80 % edge at the near-end pad, worst, ps     90.9    103.8   80.7    150 at ss
-duty-cycle distortion at the far end, UI        0.0046  0.0094  0.0038  0.03
+20-80 % edge at the near-end pad, worst, ps     114.3   142.4   97.7    150 at ss
+duty-cycle distortion at the far end, UI        0.0016  0.0007  0.0155  0.03
 output device overlap, ps                       0       0       0       10
-clk to far-end 50 %, worst, ps                  449     574     358
-chain energy with PRBS7, pJ/bit                 1.36    1.24    1.50
+far-end pad lowest, V                           -0.171  -0.147  -0.198  -0.3
+far-end pad highest, V                          2.003   1.874   2.126   vdd + 0.3
+far-end eye width, UI                           0.955   0.933   0.952
+chain energy with PRBS7, pJ/bit                 1.52    1.40    1.67
 ==============================================  ======  ======  ======  ===============
 
+Before the driver was matched, the same bench gave a far-end pad of -0.285
+to 2.049 V at tt and -0.474 to 2.311 V at ff. The driver's output resistance
+in triode is now 44 and 39 ohm (up and down) at tt, 56 and 53 ohm at ss and
+35 and 30 ohm at ff, of which the poly resistor is 27, 36 and 21 ohm.
+
 The strobe receiver, tap mux, clock buffer and divider figures are from
-bench/blocks/clocks.sp, which drives the tap mux with eight bench phases of
-0 to vring (0.6, 0.9 and 1.3 V) and the strobe receiver through the real
-strobe line.
+bench/blocks/clocks.sp (unchanged since the first lane).
 
 ==============================================  ======  ======  ======  ===============
 Clocks (bench/blocks/clocks.sp)                 tt      ss      ff      design budget
 ==============================================  ======  ======  ======  ===============
 strobe_rx delay, ps                             217     264     176     400 at ss
 tap spacing error, worst of three vring, UI     0.0015  0.0022  0.0027  0.03
-clkp duty cycle, furthest from 50, %            49.69   49.59   49.63
 clk_buf output skew, ps                         1.25    1.32    2.91    10
 div2 highest toggle frequency, GHz              5.6     4.0     5.6     1.4 at ff
 ==============================================  ======  ======  ======  ===============
 
-The sampler and demux figures are from bench/blocks/rx.sp. Setup and hold
-are taken at 10 % push-out of clk to q, against the clk pin.
+The sampler's setup and hold are measured by bench/sampler_timing.sp against
+clk_local, the sampler's own buffered clock, which is the node at which the
+lane and the model take the sampling edge. The deck sweeps data edges of both
+polarities against clk_local in one transient, and build/bin/aperture takes a
+decision as good when it is right with at most 10 % push-out of clk_local to
+q.
 
-==============================================  ======  ======  ======  ===============
-Sampler and demux (bench/blocks/rx.sp)          tt      ss      ff      design budget
-==============================================  ======  ======  ======  ===============
-clk to q, full swing, rise, ps                  221     288     177
-clk to q, full swing, fall, ps                  224     304     170
-clk to q at 5 mV overdrive, ps                  303     405     231
-aperture, setup plus hold, ps                   16.6    34.3    14.2    67 at ss
-kickback peak on in, mV                         11.7    9.2     14.8
-earliest clkdiv edge that loads, ns             0.18    0.22    0.13    0.35
-latest clkdiv edge that loads, ns               1.68    1.68    1.69    1.45
-==============================================  ======  ======  ======  ===============
+==============================================  =========  =========  =========  ===============
+Sampler (bench/sampler_timing.sp)               tt         ss         ff         design budget
+==============================================  =========  =========  =========  ===============
+setup against clk_local, ps                     5.0        3.8        3.1
+hold against clk_local, ps                      50.9       64.5       39.6
+aperture, setup plus hold, ps                   55.9       68.3       42.7       67 at ss
+clk pin to clk_local, ps                        66.4       84.6       53.5
+clk_local to q, rise and fall, ps               142, 147   189, 207   113, 109
+==============================================  =========  =========  =========  ===============
 
-The ring bench (bench/ring.sp, bench `ring` of signoff/lane.toml) runs the
-I-DAC and ring loaded as in the lane, with injection off, at code 0 and then
-code 127 in one stepped transient, and counts ctl_clk edges through
-phase_buf and three div2 stages. In the same run it gave the figures below.
+The aperture misses its design budget of 0.08 UI at ss by 1.3 ps, because
+the hold of a high bit reaches 64.5 ps. It is listed on signoff/pending. The
+margin rows, which take setup and hold off the eye, hold at ss.
 
-==========================================  ========  ========  ========
-Ring bench (schematic)                      tt        ss        ff
-==========================================  ========  ========  ========
-free-running frequency at code 0, MHz       346.5     273.5     446.2
-free-running frequency at code 127, MHz     991.6     795.9     1235.5
-ctl_clk edges counted at code 127           4         3         5
-==========================================  ========  ========  ========
+The ring bench (bench/ring.sp) runs the I-DAC and ring loaded as in the lane,
+injection off, at code 0 and then code 127 in one stepped transient, and
+counts ctl_clk edges through phase_buf and three div2 stages. The ilo bench
+(bench/ilo.py) measures the lock edges with injection on and the phase table
+across the lock range. linear_error is the worst distance of the measured
+phase from the logic's estimate with S at its reset value (-0.363 UI), and
+S is each corner's own least-squares value.
 
-Design-time runs of the ring, whose decks are not kept in the project,
-measured a lock range of -21.1 % to +21.1 % at tt, -18.2 % to +19.9 % at ss
-and -18.5 % to +16.7 % at ff after calibration, a drift of -1.4 % at code 36
-from 27 to 105 C at tt, and an injection leakage with en low of about 1e-8 of
-the on current. The ilo bench that will make these figures in CI is on the
-pending list.
+==========================================  ================  ================  ================
+Ring and ilo benches (schematic)            tt                ss                ff
+==========================================  ================  ================  ================
+free-running at code 0, MHz                 346.5             273.5             446.2
+free-running at code 127, MHz               992.5             796.7             1236.0
+ctl_clk edges counted at code 127           4                 3                 6
+calibration code, ilo bench                 36                65                16
+lock edges, codes                           16 to 60          37 to 101         3 to 28
+lock range below / above 600 MHz, %         21.1 / 21.1       19.0 / 20.3       20.5 / 16.7
+phase range over the trainable codes, UI    1.337             1.380             1.311
+largest phase step, UI                      0.0184            0.0136            0.0301
+S, least squares, UI                        -0.359            -0.369            -0.338
+linear estimate error, reset S / own S, UI  0.0151 / 0.0130   0.0153 / 0.0122   0.0278 / 0.0175
+==========================================  ================  ================  ================
 
-6. CPU time
-===========
+11. Longer runs
+===============
 
-CPU time of one thread, measured by the lane script over its ngspice runs
-(lane_cpu_s) in the same run: 964 s at tt, 783 s at ss and 1468 s at ff,
-above the budget of about 10 CPU minutes a corner. In an earlier run at tt the
-seven calibration runs took about 3 minutes, the clock-path search 4 minutes
-and the lane run itself 11 minutes. The spec check of that `signoff run`
-took 1470 s of wall time on 8 cores, most of it the three lanes in parallel,
-and the whole `.ci/run` about 30 minutes. The ring bench takes 27 to 42 CPU
-seconds a corner and the sampler bench about 10 CPU seconds a mismatch
-sample.
+`make drift` runs the model bench at tt at 0 and 105 °C and trains the model
+on one temperature's tables and runs it on the other's. `make margin
+CORNER=ss` runs the transistor lane at the trained code with the transmitted
+data moved 0.2 UI early and then 0.2 UI late against the strobe, and counts
+the errors. Neither runs in CI.
 
-7. Open items
-=============
+The margin run (`make margin CORNER=ss`, on the tree of commit e38441c,
+schematic) gave the figures below. The logic trained on tap 2 and code 61.
+
+=========================================  ==============  ==============
+Lane at ss, data moved against the strobe  0.2 UI early    0.2 UI late
+=========================================  ==============  ==============
+bit errors, of bits compared               0 of 136        0 of 136
+margin left, UI                            0.604           0.201
+margin right, UI                           0.244           0.646
+sampling-edge drift, UI                    0.0070          0.0071
+lane CPU, s                                767             810
+=========================================  ==============  ==============
+
+Both moves of 0.2 UI left the lane error-free, and the margins moved by the
+0.2 UI applied, so the margin rows at ss are confirmed directly.
+
+The drift run (`make drift`, same tree) did not finish. At 105 °C the model
+bench calibrated to code 37 and trained on tap 0, code 44, with model margins
+of 0.444 and 0.429 UI. At 0 °C the lock-range measurement stopped with
+ngspice's "Too many iterations without convergence" in its stepped transient,
+so there are no 0 °C tables and no margin-lost figure either way. It is
+listed on signoff/pending.
+
+12. Crossed corners
+===================
+
+Each block's shortest bench was run once, outside sign-off, at the crossings
+of the specification's ranges that are not locked corners (`make crossed`,
+bench/crossed.sh). The corners are listed below.
+
+==========  =======  =========  ========  =========  ==================================
+Corner      Process  Supply, V  Temp, °C  Res / cap  Crossing
+==========  =======  =========  ========  =========  ==================================
+ss_0c       ss       1.71       0         high       slow and cold
+ff_105c_lv  ff       1.71       105       low        fast and hot at low supply
+ff_105c     ff       1.89       105       low        the fast corner moved hot
+ss_rclo     ss       1.71       105       low        slow transistors, low passives
+ff_rchi     ff       1.89       0         high       fast transistors, high passives
+sf_105c_lv  sf       1.71       105       nominal    N/P skew at the slowest edges
+fs_105c_lv  fs       1.71       105       nominal    P/N skew at the slowest edges
+==========  =======  =========  ========  =========  ==================================
+
+The figures are given below, from the schematic.
+
+===================================  ======  ========  =======  =======  =======  ========  ========
+Figure (limit or budget)             ss_0c   ff_105c   ff_105c  ss_rclo  ff_rchi  sf_105c   fs_105c
+                                             _lv                                  _lv       _lv
+===================================  ======  ========  =======  =======  =======  ========  ========
+ring, code 0, MHz (480 max)          256.4   404.5     444.4    322.7    380.8    312.4     341.5
+ring, code 127, MHz (720 min)        785.2   1069      1156     895.3    1094     864.0     951.8
+sampler offset, mV (33)              3.56    5.94      8.19     3.69     8.56     5.81      3.69
+channel loss, dB (1.5 to 1.6)        1.561   1.560     1.560    1.561    1.560    1.560     1.561
+pad capacitance, fF (150 min)        161.6   153.3     152.4    163.5    151.0    154.3     162.5
+strobe_rx delay, ps (400)            263.8   210.2     193.1    256.7    181.0    224.1     242.9
+clk_buf skew, ps (10)                7.32    6.47      6.27     1.03     2.57     1.48      4.35
+div2 highest frequency, GHz (1.4)    4.0     5.6       5.6      4.0      5.6      5.6       4.0
+tx 20-80 % edge, ps (150)            129.6   114.0     107.4    128.3    111.1    126.5     128.0
+tx duty-cycle distortion, UI (0.03)  0.0208  0.0116    0.0123   0.0013   0.0142   0.0145    0.0016
+far-end pad lowest, V (-0.3)         -0.147  -0.153    -0.188   -0.136   -0.206   -0.152    -0.151
+far-end pad highest, V (vdd + 0.3)   1.886   1.885     2.099    1.869    2.126    1.882     1.878
+===================================  ======  ========  =======  =======  =======  ========  ========
+
+Two crossings failed on the way and were mended. With the first matched
+driver, the far-end pad reached 2.311 V and -0.474 V at ff_rchi and 2.239 V
+at ff_105c, the ringing of the unmatched driver, which the driver repair
+fixed. The slowed pre-driver then gave 0.037 UI of duty-cycle distortion at
+ss_0c, which the rebalanced pre-driver fixed (failure note 1.11). The demux
+load-window figure load_setup_ns of bench/blocks/rx.sp reads 0.074 ns at
+ss_0c against the 0.1 ns that the architecture gives as demux4 setup at ss;
+the earliest loading clkdiv edge (0.276 ns, budget 0.35 ns) and the lane's
+real clkdiv edge, 0.97 ns after it, leave the demux margin, so no circuit
+was changed. At tt the ring at code 127 moves +0.42 % at 0 °C and -2.83 % at
+105 °C against 27 °C, and at code 0 -0.78 % and +0.44 %.
+
+13. CPU and CI time
+===================
+
+CPU time of one thread per bench and corner, as printed by each bench, from
+the same run as section 7.
+
+========  ==========  ========  ========  ========
+Bench     Budget, s   tt, s     ss, s     ff, s
+========  ==========  ========  ========  ========
+ilo       360         298       281       371
+model     360         311       310       386
+lane      1080        788       684       968
+========  ==========  ========  ========  ========
+
+The lane bench holds its 18 CPU minutes at every corner. At ff the ilo and
+model benches run over their 6 CPU minutes, because the faster ring costs
+more simulated cycles per nanosecond and most of the time goes to the lock
+search; this is on signoff/pending. The logic bench takes about 30 CPU s, the
+ring bench about 30 s a corner, the sampler_timing deck about 35 s a corner
+and the sampler bench about 10 s a mismatch sample.
+
+The whole `.ci/run` of commit 804f8a1 took 21 min 54 s of wall time on 8
+cores (88.7 CPU minutes), of which `signoff run` spent 1029 s on the rows
+and 69 s on the two fault entries of that commit. The fault on the I-DAC's
+reference resistor, added after that run, reruns the model bench at every
+corner; on patched copies those runs took 273 s at tt and 88 s at ff of CPU.
+
+14. Open items
+==============
 
 signoff/pending lists every row of the specification that is not met or not
-built yet, with its reason and best figure. CI prints it with every run.
+built yet, and every part, figure and fault that is open, with its reason and
+best figure. CI prints it with every run.

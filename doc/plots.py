@@ -12,7 +12,7 @@
 channel_loss.png comes from an AC run of the channel model made here.
 eye_tt.png folds the far-end victim waveform of a lane run at tt; pass the
 eye.csv that bench/lane.py wrote (build/signoff/.../lane/tt/lane/eye.csv), a
-title, and clk_phase_ui less eye_centre_ui from the same run.
+title, and clk_phase_ui from the same run (both against the transmit clock).
 """
 
 import argparse
@@ -97,7 +97,7 @@ def eye(csv_path, title, clock_ui=None):
     if clock_ui is not None:
         ax.axvline(clock_ui, color="tab:red", lw=1.0, label="sampling clock")
         ax.legend(fontsize=8, loc="center")
-    ax.set_xlabel("phase from the eye centre (UI)")
+    ax.set_xlabel("phase against the transmit clock (UI)")
     ax.set_ylabel("far-end pad (V)")
     ax.set_title(title)
     ax.grid(True, lw=0.3)

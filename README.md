@@ -13,9 +13,12 @@ detune of the ring places the sampling edge in the eye.
 ```
  per pin (x9)
  d_even -+
- d_odd  -+- ddr_mux - tx_predriver - tx_driver - pad ==== 3 mm interposer ==== pad -+- sampler A - demux4 A -> 4 b @ 150 MHz
- clk600 -+                                       (victim between two aggressors)     +- sampler B - demux4 B -> 4 b @ 150 MHz
+ d_odd  -+- ddr_mux - tx_predriver - tx_driver - pad ==== 3 mm interposer ==== pad -+- sampler A - demux4 A -+
+ clk600 -+                                       (victim between two aggressors)     +- sampler B - demux4 B -+- phy_ctrl (rtl/)
                                                                                           ^ clkp, clkn from clk_buf, vref (bench)
+ phy_ctrl: gearbox, DBI, PRBS7, FLL calibration, lock search, eye training, sequencer, watchdog, registers
+           -> code[6:0], inj_en, tap[1:0] to the clock path below
+
  shared
  clk600 - ddr_mux(1,0) - tx_predriver - tx_driver - pad ==== strobe line ==== pad - strobe_rx -+- inj_gate - ilo_ring (8 phases)
                                                                                                 |              |      ^ vring
@@ -25,34 +28,54 @@ detune of the ring places the sampling edge in the eye.
                                                                    tap_mux clkp/clkn - div2 x2 (clkdiv, 150 MHz per demux)
 ```
 
-Every block is a SPICE subcircuit under `spice/`, one block a file, on the
-kit's devices. The levels above the blocks (`spice/levels/`) are plain
-include files. The channel model is in `channel/`, the benches in `bench/`
-and the measurement code in `model/`.
+Every analog block is a SPICE subcircuit under `spice/`, one block a file, on
+the kit's devices. The levels above the blocks (`spice/levels/`) are plain
+include files. The logic is synthesisable SystemVerilog in `rtl/` with its
+Icarus tests in `tb/`. The channel model is in `channel/`, the benches and
+the characterisation script in `bench/`, and the C++ link model around the
+Verilated logic, with the measurement code, in `model/`.
 
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-a82318d (`signoff run signoff/lane.toml`, build/signoff/lane/report.json),
-all on the schematic. Nothing is extracted yet, and the model is not built.
-The datasheet (doc/datasheet.rst) has the full tables.
+804f8a1 (`signoff run signoff/lane.toml`). Lane, ilo, ring, sampler and
+channel figures come from the schematic, the jitter rows from the model and
+the logic rows from the logic bench. Nothing is extracted yet. The datasheet
+(doc/datasheet.rst) has the full tables.
 
 | row | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 130 | 0 of 136 | 0 of 136 | schematic lane |
-| eye width at the sampler input, aggressors switching | at least 0.55 UI at ss | 0.954 UI | 0.931 UI | 0.971 UI | schematic lane |
-| energy per bit, shared blocks over nine pins | at most 10 pJ/bit at tt | 2.90 pJ/bit | 2.62 pJ/bit | 3.31 pJ/bit | schematic lane |
-| ring at code 0 | at most 480 MHz | 346 MHz | 273 MHz | 446 MHz | schematic ring bench |
-| ring at code 127 | at least 720 MHz | 992 MHz | 796 MHz | 1235 MHz | schematic ring bench |
-| sampler offset, worst of 30 samples | within 33 mV | 18.7 mV | | | schematic sampler bench |
-| sampler offset, mean and 3 sigma | within 33 mV | 25.3 mV | | | schematic sampler bench |
-| channel loss at 600 MHz | 1.5 to 1.6 dB | 1.56 dB | | | channel model |
-| pad and ESD capacitance | at least 150 fF | 150 fF | | | channel model |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic |
+| PRBS7 bits compared | 127 min | 136 | 136 | 136 | schematic |
+| bit rate, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | schematic |
+| margin left, UI | 0.2 min at ss | 0.445 | 0.406 | 0.434 | schematic |
+| margin right, UI | 0.2 min at ss | 0.436 | 0.441 | 0.459 | schematic |
+| eye width at the sampler input, UI | 0.55 min at ss | 0.949 | 0.928 | 0.944 | schematic |
+| quieter aggressor's edges | 60 min | 64 | 64 | 64 | schematic |
+| model against transistor margin, % | 20 max | 2.0 | 2.7 | 4.2 | schematic |
+| energy, pJ/bit | 10 max at tt | 3.02 | 2.74 | 3.42 | schematic |
+| ring at code 0, MHz | 480 max | 346.5 | 273.5 | 446.2 | schematic |
+| ring at code 127, MHz | 720 min | 992.5 | 796.7 | 1236.0 | schematic |
+| lock range below 600 MHz, % | 8 min | 21.1 | 19.0 | 20.5 | schematic |
+| lock range above 600 MHz, % | 8 min | 21.1 | 20.3 | 16.7 | schematic |
+| phase range, UI | 1.0 min | 1.337 | 1.380 | 1.311 | schematic |
+| largest phase step, UI | 0.04 max | 0.0184 | 0.0136 | 0.0301 | schematic |
+| calibration error, % | 1 max | 0.11 | 0.36 | 0.40 | schematic |
+| jitter run errors (model) | 0 | 0 | 0 | 0 | model |
+| jitter run bits (model) | 10^6 min | 1000000 | 1000000 | 1000000 | model |
+| channel loss at 600 MHz, dB | 1.5 to 1.6 | 1.560 | 1.561 | 1.560 | channel model |
+| pad capacitance, fF | 150 min | 157.0 | 163.5 | 151.0 | channel model |
+| sampler offset, worst of 30 samples, mV | within 33 | 15.6 | | | schematic sampler bench |
+| sampler offset, mean and 3 sigma, mV | within 33 | 23.1 | | | schematic sampler bench |
+| logic: calibration converges, times out, training centres | 1 each | 1, 1, 1 | | | logic bench on the model |
+| logic: DBI errors, unknown outputs after reset | 0 each | 0, 0 | | | logic bench, Icarus |
 
 A transistor lane run proves no low error rate. It gives its bit count, and
-ngspice's devices carry no noise in a transient run. The timing margins, lock
-range, phase range and step, calibration and jitter rows, the logic and its
-flow are not built or not met yet. The verdict of that run was SIGNOFF OPEN.
+ngspice's devices carry no noise in a transient run. The jitter row is an
+estimate of the model with 0.15 UI of sinusoidal jitter at 5 MHz and 3 ps rms
+of random jitter assumed on strobe and data. The logic's OpenROAD flow, the
+drawn and extracted ring and the 1.6 Gb/s lane are not built yet. The
+verdict of that run was SIGNOFF OPEN, with the five flow rows open.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
@@ -61,12 +84,15 @@ prints.
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the measurement tools (`build/bin/`) |
-| `make lane CORNER=tt` | runs the transistor lane at one corner through `signoff sim` |
+| `make` | builds the link model, the Verilated logic and the measurement tools (`build/bin/`) |
 | `make test` | runs the project's own tests, then `signoff run signoff/lane.toml` |
 
-`make ring`, `make sampler` and `make channel` run those benches at
-`CORNER`. `.ci/run` installs the packages it uses and calls `make test`.
+`make lane CORNER=tt` runs the transistor lane at one corner through
+`signoff sim`; `make ring`, `make sampler` and `make channel` run those benches
+at `CORNER`. `make rtl` lints, synthesises and tests the logic, and `make
+logic` runs the logic bench. `make crossed`, `make drift` and `make margin
+CORNER=ss` are the longer runs recorded in the datasheet. `.ci/run` installs
+the packages it uses and calls `make test`.
 
 ## Sign-off
 
@@ -75,5 +101,6 @@ row of the specification from the benches (`signoff help` lists its topics).
 Its limits are `signoff/lane.limits.toml`, an unchanged copy of the locked
 file, included by `signoff/lane.toml`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
-is on `signoff/pending`. ngspice 45 and `signoff` come with the machine image,
-and `.ci/run` stops with an error if either is missing.
+is on `signoff/pending`. ngspice 45, Verilator, Icarus Verilog, Yosys and
+`signoff` come with the machine image, and `.ci/run` stops with an error if
+one is missing.
