@@ -2,15 +2,27 @@
 # Makefile -- titratedstrobe build, lane runs and tests
 # ==============================================================================
 
-CORNER ?= tt
-SIGNOFF ?= signoff
+CORNER   ?= tt
+SIGNOFF  ?= signoff
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all model rtl logic lane ring sampler channel check test clean blocks crossed drift margin
+.PHONY: all model layout rtl logic lane ring sampler channel check test clean blocks crossed drift margin
 
-all: model
+all: model layout
 
 model:
 	$(MAKE) -C model
+
+# ------------------------------------------------------------------------------
+# Drawn ring, written by Magic from the kit's device generators
+# ------------------------------------------------------------------------------
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/ilo_ring.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/ilo_ring.tcl > build/gds/ilo_ring.log 2>&1 < /dev/null
+	test -s build/gds/ilo_ring.gds || { tail -n 20 build/gds/ilo_ring.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic: lint, synthesis, reset test and unit tests, then the logic bench
@@ -24,10 +36,10 @@ logic: model
 # ------------------------------------------------------------------------------
 # Benches at one corner
 # ------------------------------------------------------------------------------
-lane: model
+lane: model layout
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 
-ring sampler channel:
+ring sampler channel: layout
 	$(SIGNOFF) sim signoff/lane.toml $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -36,8 +48,12 @@ ring sampler channel:
 check: model
 	bash tests/run.sh
 
-test: check
-	$(SIGNOFF) run signoff/lane.toml
+# Both configurations run even when the first fails.
+test: check layout
+	status=0; \
+	$(SIGNOFF) run signoff/ring.toml || status=1; \
+	$(SIGNOFF) run signoff/lane.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
@@ -59,10 +75,10 @@ crossed:
 # ------------------------------------------------------------------------------
 # Longer runs, recorded in the datasheet and not run in CI
 # ------------------------------------------------------------------------------
-drift: model
+drift: model layout
 	bash bench/drift.sh build/drift
 
-margin: model
+margin: model layout
 	mkdir -p build/margin
 	LANE_DATA_SHIFT_UI=-0.2 $(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER) | tee build/margin/early_$(CORNER).txt
 	LANE_DATA_SHIFT_UI=0.2 $(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER) | tee build/margin/late_$(CORNER).txt

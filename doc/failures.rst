@@ -6,8 +6,9 @@
 titratedstrobe failures
 =======================
 
-Each entry is a failure seen in a simulation of the schematic, with its cause
-and the fix that the design now carries.
+Each entry is a failure seen in a simulation of the schematic, or in DRC,
+LVS or a simulation of the drawn ring, with its cause and the fix that the
+design now carries.
 
 1. Transmit path
 ================
@@ -277,3 +278,34 @@ and the fix that the design now carries.
    lock, and reports calibration and training flags without the jitter run
    when training fails. The planted fault draws the resistor at a quarter of
    its length, which the bench runs through at every corner.
+
+7. Drawn ring
+=============
+
+7.1 Via ends without enclosure
+   The first layout drew each first-to-second-metal cut as a bare 0.26 um
+   square, so a wire that ended at a cut had 0.055 um of metal past it where
+   via.5a and m2.5 ask for 0.085 um on two opposite sides. KLayout and Magic
+   both found them (11 and 46 places), and the stacked via to the MIM's top
+   plate left a met3 pad under the 0.24 um² minimum area. Every cut now carries
+   first and second metal pads 0.32 um long in y, and the met3 pad of a
+   third-metal cut is 0.5 um square.
+
+7.2 Notch between a strap and its via pad
+   The drain straps were 0.3 um tall and the via pads 0.32 um, so each strap
+   met its pad with a 0.01 um step that Magic and KLayout read as met2
+   spacing to the output riser (24 places). The straps now share the pads'
+   height.
+
+7.3 Extracted ring a quarter slower
+   The ring was sized with 3 fF of estimated wire on each phase. Magic
+   extracted 15 to 17 fF on each phase of the drawn ring, 3 to 4 fF of it to
+   the neighbouring tracks, and the ring at code 127 fell from 797 to
+   601 MHz at ss, under the 720 MHz row. Spacing the tracks from 0.5 to
+   0.9 um traded the coupling for longer risers and gave 597 MHz. The ring's
+   rail voltage at code 127 stayed at 1.24 V with or without the wire, so the
+   frequency there is set by the DAC's current and the node capacitance. Every
+   I-DAC cell and switch was doubled (the offset cell by 1.28), which gives
+   239 to 793 MHz at ss and 384 to 1239 MHz at ff on the extracted ring. The
+   phase step, which had fallen to 0.0157 UI at ff with the slower ring, rose
+   with the larger LSB to 0.0313 UI.

@@ -64,13 +64,20 @@ xsf0   nf0 injn vss vss        sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1 
 xmfd   nfeed nfeed vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ LVT, keeps the feed devices saturated at ss
 xmfo   vring nfeed vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ as the diode, feed and drain balanced at ss
 
-* dummy gates, so every phase carries the gate area of two injection devices
-xdg1   vss ph1 vss vss         sky130_fd_pr__nfet_01v8      w=3.5   l=0.15 nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
-xdg2   vss ph2 vss vss         sky130_fd_pr__nfet_01v8      w=3.5   l=0.15 nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
-xdg3   vss ph3 vss vss         sky130_fd_pr__nfet_01v8      w=3.5   l=0.15 nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
-xdg5   vss ph5 vss vss         sky130_fd_pr__nfet_01v8      w=3.5   l=0.15 nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
-xdg6   vss ph6 vss vss         sky130_fd_pr__nfet_01v8      w=3.5   l=0.15 nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
-xdg7   vss ph7 vss vss         sky130_fd_pr__nfet_01v8      w=3.5   l=0.15 nf=1  ad=1.015 as=1.015 pd=7.58 ps=7.58
+* dummy gates, the same pair of sizes as the injection devices, so every
+* phase carries the same gate area and the same layout around it
+xda1   vss ph1 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38             $ as xgs0
+xdb1   vss ph1 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78             $ as xgf0
+xda2   vss ph2 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdb2   vss ph2 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xda3   vss ph3 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdb3   vss ph3 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xda5   vss ph5 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdb5   vss ph5 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xda6   vss ph6 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdb6   vss ph6 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xda7   vss ph7 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdb7   vss ph7 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * rail decoupling
 xcr    vring vss               sky130_fd_pr__cap_mim_m3_1 w=23 l=23                                                            $ 1 pF, injection ripple under 30 mV

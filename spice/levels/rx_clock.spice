@@ -18,14 +18,6 @@ cw_in injn vss 4f                          $ wire
 xdac  b0 b1 b2 b3 b4 b5 b6 vring vdd_dac vss idac
 cw_vr vring vss 10f                        $ wire, DAC to ring rail
 xring injp injn vring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_dac vss ilo_ring
-cw_p0 ph0 vss 3f                           $ wire, equal on every phase
-cw_p1 ph1 vss 3f                           $ wire
-cw_p2 ph2 vss 3f                           $ wire
-cw_p3 ph3 vss 3f                           $ wire
-cw_p4 ph4 vss 3f                           $ wire
-cw_p5 ph5 vss 3f                           $ wire
-cw_p6 ph6 vss 3f                           $ wire
-cw_p7 ph7 vss 3f                           $ wire
 
 * tap mux to the nine pins
 xtap  ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 clkp clkn vdd_tap vss tap_mux

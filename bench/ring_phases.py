@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# ring_phases.py -- phase spacing of the ring's eight outputs
+# ==============================================================================
+"""ring_phases bench of titratedstrobe, a command bench of the sign-off tool.
+
+Runs the ring free, fed by its DAC and loaded by the tap mux and the four
+phase_buf legs as in rx_clock, at three codes in one stepped transient. At each
+code it times the rising mid-swing crossing of every phase against ph0 and
+prints the worst distance from k/8 of a period, in UI at 1.2 Gb/s with the ring
+at 600 MHz (one period is 2 UI). The ring is the configuration's netlist,
+extracted from the layout; its neighbours are their schematics.
+"""
+
+import sys
+
+import characterise as ch
+
+CODES = (24, 64, 104)
+SETTLE_PS = 4000.0                          # rail and wave settle after a code step
+WINDOW_PS = 12000.0                         # four periods at the slowest code at ss
+UI_PER_PERIOD = 2.0
+PHASES = ["ph%d" % k for k in range(8)]
+NEIGHBOURS = ("idac", "tap_mux", "phase_buf", "inj_gate")
+
+
+def spacing_errors(times, waves, start, stop):
+    """Each phase's mean delay after ph0 less k/8, in periods, over [start, stop].
+
+    Crossings are the rising ones at each phase's own mid-swing in the window.
+    The result is wrapped into [-0.5, 0.5).
+    """
+    if stop <= start:
+        raise ch.SimError("empty window %g to %g s" % (start, stop))
+    inside = [i for i, t in enumerate(times) if start <= t <= stop]
+    if len(inside) < 10:
+        raise ch.SimError("too few points between %g and %g s" % (start, stop))
+    edges = {}
+    for name in PHASES:
+        if name not in waves:
+            raise ch.SimError("no wave for %s" % name)
+        values = [waves[name][i] for i in inside]
+        level = 0.5 * (min(values) + max(values))
+        edges[name] = ch.crossings(times, waves[name], level, True, start)
+        edges[name] = [t for t in edges[name] if t <= stop]
+    reference = edges["ph0"]
+    if len(reference) < 3:
+        raise ch.SimError("ph0 has %d rising edges in the window" % len(reference))
+    period = (reference[-1] - reference[0]) / (len(reference) - 1)
+    errors = []
+    for k, name in enumerate(PHASES):
+        delays = []
+        for r in reference[:-1]:
+            later = [t for t in edges[name] if t >= r]
+            if not later:
+                continue
+            delays.append((later[0] - r) / period)
+        if len(delays) < 2:
+            raise ch.SimError("%s has %d edges after ph0 in the window" % (name, len(delays)))
+        error = sum(delays) / len(delays) - k / 8.0
+        errors.append((error + 0.5) % 1.0 - 0.5)
+    return errors, 1e-6 / period
+
+
+def worst(errors):
+    if not errors:
+        raise ValueError("no errors")
+    return max(abs(e) for e in errors)
+
+
+def netlist(corner):
+    vdd = corner.vdd
+    text = "ring phase spacing at codes %s\n" % ", ".join(str(c) for c in CODES)
+    text += ".include %s\n.include %s\n" % (corner.header, corner.netlist)
+    text += "".join(".include %s\n" % (ch.ROOT / "spice" / ("%s.spice" % n)) for n in NEIGHBOURS)
+    text += "vdd vdd 0 %g\nvss vss 0 0\n" % vdd
+
+    segment = SETTLE_PS + WINDOW_PS
+    for bit in range(7):
+        levels = [vdd * ((code >> bit) & 1) for code in CODES]
+        points = ["0 %g" % levels[0]]
+        for i in range(1, len(CODES)):
+            points.append("%gp %g %gp %g" % (i * segment, levels[i - 1], i * segment + 50.0, levels[i]))
+        text += "vb%d b%d_s 0 pwl(%s)\nrb%d b%d_s b%d %g\n" % (
+            bit, bit, " ".join(points), bit, bit, bit, ch.CODE_OHM)
+
+    # injection held off through its gate, taps on tap 0
+    text += (ch.static_bit("sp", "sp", 0, vdd) + ch.static_bit("sn", "sn", 1, vdd) +
+             ch.static_bit("en", "en", 0, vdd) + ch.static_bit("s0", "s0", 0, vdd) +
+             ch.static_bit("s1", "s1", 0, vdd))
+    text += ("xinj sp sn en injp injn vdd vss inj_gate\n"
+             "cw_ip injp vss 4f\ncw_in injn vss 4f\n"
+             "xdac b0 b1 b2 b3 b4 b5 b6 vring vdd vss idac\ncw_vr vring vss 10f\n"
+             "xring injp injn vring %s vdd vss ilo_ring\n" % " ".join(PHASES))
+    text += ("xtap %s s0 s1 clkp clkn vdd vss tap_mux\n" % " ".join(PHASES) +
+             "csp clkp vss %gf\ncsn clkn vss %gf\n" % (ch.SPINE_INPUT_FF, ch.SPINE_INPUT_FF))
+    for leg in range(4):
+        text += "xpb%d ph%d ph%d pb%d vdd vss phase_buf\ncpb%d pb%d vss 3f\n" % (
+            leg, leg, leg + 4, leg, leg, leg)
+
+    state = {("v(%s)" % name): v for name, v in
+             zip(PHASES, [1.0, 0.875, 0.5, 0.125, 0.0, 0.125, 0.5, 0.875])}
+    text += ".ic " + " ".join("%s=%.4g" % (k, 0.45 * vdd * v) for k, v in state.items())
+    text += " v(vring)=%.4g\n" % (0.45 * vdd)
+    text += ch.EXACT_OPTIONS
+    probes = ["v(%s)" % name for name in PHASES]
+    return text + ch.batch_tail(len(CODES) * segment, probes, "phases.txt")
+
+
+def main():
+    try:
+        corner = ch.Corner()
+        folder, _ = ch.run_spice(corner, "ring_phases", netlist(corner))
+        wave = ch.read_wave(folder / "phases.txt")
+        waves = {name: wave["v(%s)" % name] for name in PHASES if "v(%s)" % name in wave}
+        segment = (SETTLE_PS + WINDOW_PS) * 1e-12
+        worst_ui = 0.0
+        for i, code in enumerate(CODES):
+            start = i * segment + SETTLE_PS * 1e-12
+            errors, f_mhz = spacing_errors(wave["time"], waves, start, start + WINDOW_PS * 1e-12)
+            spacing_ui = UI_PER_PERIOD * worst(errors)
+            worst_ui = max(worst_ui, spacing_ui)
+            print("f_code%d_mhz = %.2f" % (code, f_mhz))
+            print("phase_spacing_code%d_ui = %.5f" % (code, spacing_ui))
+        print("phase_spacing_ui = %.5f" % worst_ui)
+    except (ch.SimError, ValueError) as err:
+        print("ring_phases: %s" % err, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
