@@ -19,8 +19,10 @@ push-pull driver whose output passes through a kit poly resistor, so that the
 driver is matched to the line's 49 ohm. The strobe uses the same chain with
 its data inputs tied. At the far end the strobe receiver restores the strobe
 to rail-to-rail complements, which are injected into a four-stage
-pseudo-differential ring running from its own rail. A 7-bit segmented I-DAC
-sources the ring's rail current and so sets its free-running frequency. The
+pseudo-differential ring running from its own rail. The ring is the one
+drawn block (section 5), and every lane figure is simulated on its extracted
+netlist. A 7-bit segmented I-DAC sources the ring's rail current and so sets
+its free-running frequency. The
 tap mux restores one of four phase pairs to full swing for the nine clock
 buffers of the byte, and each pin's two StrongARM samplers fire 1 UI apart on
 clkp and clkn. A TSPC 1:4 demux per sampler brings the data to 150 MHz, and
@@ -88,7 +90,7 @@ Address  Name       Fields
 ====================
 
 The sign-off corners are those of the locked limits. The crossed corners of
-section 12 are run outside sign-off.
+section 13 are run outside sign-off.
 
 ======  =======  =========  ==========  ==========
 Corner  Process  Supply, V  Temp, °C    Res / cap
@@ -112,7 +114,7 @@ tx_predriver  in pg ng                                    non-overlapping, slew-
 tx_driver     pg ng pad                                   push-pull through a kit poly resistor
 strobe_rx     pad vref outp outn                          strobe receiver to rail-to-rail complements
 inj_gate      inp inn en injp injn                        gates injection
-ilo_ring      injp injn vring ph0..ph7                    four-stage ring with injection devices
+ilo_ring      injp injn vring ph0..ph7                    four-stage ring with injection, drawn
 idac          b0..b6 vring                                7-bit segmented current DAC into the rail
 tap_mux       ph0..ph7 s0 s1 clkp clkn                    differential 4:1 mux with full-swing restore
 phase_buf     inp inn clk                                 one tap_mux leg, fixed, for ctl_clk
@@ -129,7 +131,104 @@ to the I/O supply and sky130_fd_pr__diode_pw2nd_05v5_esd to ground), so an
 overshoot is clamped as in silicon. Pad capacitance is read at vdd/2, where
 the diodes hold least.
 
-5. Logic
+5. Ring layout
+==============
+
+The ring with its injection devices is the one drawn block. layout/ilo_ring.tcl
+places every device from the kit's generators (Magic's gencell), draws the
+wiring, taps and labels with explicit boxes, and writes
+build/gds/ilo_ring.gds (`make layout`). signoff/ring.toml checks it with the
+kit's KLayout deck and Magic's full rules, extracts it with Magic, matches it
+to spice/ilo_ring.spice with netgen and runs its own row on the extracted
+netlist. signoff/lane.toml gives ilo_ring the same layout, so the ring, ilo,
+model and lane benches all simulate the extracted ring. The figure below is
+drawn from the built GDS by doc/layout_plot.py.
+
+.. image:: ring_layout.png
+   :width: 100 %
+
+The eight phase columns stand side by side at a 4.5 um pitch, ph0 to ph7 from
+left to right. Each column holds the main and keeper PMOS above, in one n-well
+on vring, and the main and keeper NMOS below, each device in its own tap ring.
+The eight phases run between the two rows as met3 tracks of one length
+(37 um, 0.3 um wide at 0.9 um spacing) across every column, and each column
+drops its output and its two gates onto the tracks through the same riser
+shapes, so every phase carries the same wire, the same crossings and the same
+gate area. Under the vss rail each column carries the two gates that its phase
+drives: the injection pair (1.9 and 1.6 um) in columns 0 and 4 and a dummy
+pair of the same sizes, diffusions tied to vss, in the others. The injection
+switches sit under columns 0 and 4. The 1 pF MIM is to the left of the
+columns, its top plate strapped in met4 to the vring rail above and to the
+vring line of the injection devices below. The feed mirror sits at the right
+end of the vring rail in an n-well of its own on vdd.
+
+The figures of the drawn ring come from `signoff run signoff/ring.toml`
+(DRC, LVS and extraction) and from the extracted netlist
+(build/extracted/ilo_ring.spice, written by `signoff extract`).
+
+==============================================  ==========================
+Drawn ring                                      Figure
+==============================================  ==========================
+size, um                                        68.5 x 29.4
+area, um²                                       2010.3
+DRC errors, KLayout deck and Magic              0
+LVS                                             match, 54 MOSFETs and a MIM
+extracted wiring capacitance, all nets, fF      217.8
+wiring on each phase, fF                        15.2 to 16.6
+of it to the neighbouring phase tracks, fF      2.8 to 2.9 a neighbour
+==============================================  ==========================
+
+The two end tracks (ph0 and ph7) have one neighbour each and carry 0.3 to
+0.9 fF less than the others. The ring was sized with 3 fF of estimated wire
+on each phase, and the drawn ring's 16 fF slowed it by a quarter at every
+code, so the I-DAC's cells were doubled to bring code 127 back above 720 MHz
+at ss (failure note 7.3). The estimated phase wire is no longer in the
+schematic path, so the schematic runs below carry no phase wire at all.
+
+The ring's own row, phase_spacing, is held by the bench ring_phases
+(bench/ring_phases.py), which runs the extracted ring free at codes 24, 64
+and 104, fed by its I-DAC and loaded by the tap mux and the four phase_buf
+legs, and times the rising mid-swing crossing of every phase against ph0. Its
+limit is a third of the tap mux's 0.03 UI spacing budget.
+
+==============================================  ==============  ==============  ==============  ==========
+Ring phase spacing (ring_phases, extracted)     tt              ss              ff              limit
+==============================================  ==============  ==============  ==============  ==========
+ring at codes 24, 64 and 104, MHz               515, 760, 920   414, 614, 738   657, 954, 1148
+worst spacing error, UI at 600 MHz              0.0073          0.0067          0.0076          0.01 max
+same on the schematic, UI                       0.0039
+==============================================  ==============  ==============  ==============  ==========
+
+On the extracted ring at tt, ph4 leads its ideal place against ph0 by 0.001
+to 0.003 UI and the other phases by 0.004 to 0.007 UI, so the pair of columns
+with the injection devices (ph0 and ph4) is slightly slower than the columns
+with dummies. The schematic's worst error is on ph3 and ph7.
+
+The table below sets the schematic and the extracted ring side by side on the
+same tree, with the present I-DAC. The schematic figures come from `signoff
+sim signoff/lane.toml BENCH --corner C --schematic`, the extracted ones from
+the same benches without --schematic (runs of the tree of commit 3c72cfd,
+which the CI run in section 8 repeats). The schematic ring at ff runs at
+575 MHz at code 0, so it calibrates at code 1, its lock range runs past code
+0, and the logic ends that lane in train_fail.
+
+==================================  =============  =============  =============  =============  =============  =============
+Bench figure                        tt schematic   tt extracted   ss schematic   ss extracted   ff schematic   ff extracted
+==================================  =============  =============  =============  =============  =============  =============
+ring at code 0 / 127, MHz           449.8 / 1449   296.7 / 997.8  352.4 / 1143   238.9 / 792.7  575.3 / 1786   384.0 / 1239
+calibration code                    10             36             22             61             1              18
+lock range below / above, %         19.5 / 19.4    19.9 / 20.7    19.8 / 20.4    13.6 / 17.6    4.0 / 15.4     20.4 / 20.4
+phase range, UI                     1.041          1.351          1.318          1.215          0.029          1.329
+largest phase step, UI              0.0462         0.0207         0.0295         0.0318         0.0616         0.0313
+trained tap, code                   0, 13          3, 31          2, 20          2, 62          train_fail     1, 23
+PRBS7 errors in bits                0 in 136       0 in 136       0 in 136       0 in 136       not run        0 in 136
+eye width at the sampler, UI        0.947          0.948          0.928          0.928                         0.944
+margin left / right, UI             0.388 / 0.492  0.437 / 0.444  0.409 / 0.437  0.427 / 0.419                 0.432 / 0.461
+ilo bench CPU, s                    157            228            211            227            229            297
+lane bench CPU, s                   617            722            542            596            264            897
+==================================  =============  =============  =============  =============  =============  =============
+
+6. Logic
 ========
 
 The control logic is synthesisable SystemVerilog in rtl/, one module a file,
@@ -207,7 +306,7 @@ measured lock range. S is a signed Q1.8 fraction of a UI in the LOCK register.
 Among settings whose estimates lie within half a phase step of the middle of
 the widest passing run, the one with the smallest \|d - d_c\| is applied.
 
-6. Link model
+7. Link model
 =============
 
 The link model (model/) is a bit-by-bit C++ simulator around the Verilated
@@ -267,37 +366,40 @@ random, on strobe and on data       3 ps rms each, independent, seed 1
 device noise                        none (ngspice devices are noiseless)
 ==================================  =====================================
 
-7. Results
+8. Results
 ==========
 
 The table gives every row of the specification at each corner, from one run
-of `.ci/run` on a clean clone of commit 804f8a1 (`signoff run
-signoff/lane.toml`). Lane, ilo, model, ring, sampler and channel figures come
-from the schematic, the jitter rows from the model, and the logic rows from
-the logic bench, which closes its loops around the model. Nothing is
-extracted yet. A transistor lane run proves no low error rate, because
-ngspice's devices carry no noise in a transient run, so it gives its bit
-count.
+of `.ci/run` on a clean clone of commit 3c72cfd (`signoff run
+signoff/lane.toml` and `signoff run signoff/ring.toml`). The lane, ilo,
+model and ring benches simulate the extracted ring (Magic, capacitance to
+substrate and between nets) with every other block from its schematic,
+marked "extracted ring" below. The sampler figures are from the schematic,
+the jitter rows from the model, and the logic rows from the logic bench,
+which closes its loops around the model. A transistor lane run proves no low
+error rate, because ngspice's devices carry no noise in a transient run, so
+it gives its bit count.
 
 ======================================  ==============  ========  ========  ========  ==============
 Row                                     Limit           tt        ss        ff        Source
 ======================================  ==============  ========  ========  ========  ==============
-PRBS7 bit errors                        0               0         0         0         schematic
-PRBS7 bits compared                     127 min         136       136       136       schematic
-bit rate, Gb/s                          1.2 min         1.20      1.20      1.20      schematic
-margin left, UI                         0.2 min at ss   0.445     0.406     0.434     schematic
-margin right, UI                        0.2 min at ss   0.436     0.441     0.459     schematic
-eye width at the sampler input, UI      0.55 min at ss  0.949     0.928     0.944     schematic
-quieter aggressor's edges               60 min          64        64        64        schematic
-model against transistor margin, %      20 max          2.0       2.7       4.2       schematic
-energy, pJ/bit                          10 max at tt    3.02      2.74      3.42      schematic
-ring at code 0, MHz                     480 max         346.5     273.5     446.2     schematic
-ring at code 127, MHz                   720 min         992.5     796.7     1236.0    schematic
-lock range below 600 MHz, %             8 min           21.1      19.0      20.5      schematic
-lock range above 600 MHz, %             8 min           21.1      20.3      16.7      schematic
-phase range, UI                         1.0 min         1.337     1.380     1.311     schematic
-largest phase step, UI                  0.04 max        0.0184    0.0136    0.0301    schematic
-calibration error, %                    1 max           0.11      0.36      0.40      schematic
+PRBS7 bit errors                        0               0         0         0         extracted ring
+PRBS7 bits compared                     127 min         136       136       136       extracted ring
+bit rate, Gb/s                          1.2 min         1.20      1.20      1.20      extracted ring
+margin left, UI                         0.2 min at ss   0.437     0.427     0.432     extracted ring
+margin right, UI                        0.2 min at ss   0.444     0.419     0.461     extracted ring
+eye width at the sampler input, UI      0.55 min at ss  0.948     0.928     0.944     extracted ring
+quieter aggressor's edges               60 min          64        64        64        extracted ring
+model against transistor margin, %      20 max          1.4       1.7       4.5       extracted ring
+energy, pJ/bit                          10 max at tt    3.05      2.77      3.45      extracted ring
+ring at code 0, MHz                     480 max         296.6     238.9     384.0     extracted ring
+ring at code 127, MHz                   720 min         997.7     792.7     1238.9    extracted ring
+lock range below 600 MHz, %             8 min           19.9      13.6      20.4      extracted ring
+lock range above 600 MHz, %             8 min           20.7      17.6      20.4      extracted ring
+phase range, UI                         1.0 min         1.351     1.215     1.329     extracted ring
+largest phase step, UI                  0.04 max        0.0207    0.0318    0.0313    extracted ring
+calibration error, %                    1 max           0.39      0.05      0.10      extracted ring
+ring phase spacing, UI (ring.toml)      0.01 max        0.0073    0.0067    0.0076    extracted ring
 jitter run errors (model)               0               0         0         0         model
 jitter run bits (model)                 10^6 min        1000000   1000000   1000000   model
 channel loss at 600 MHz, dB             1.5 to 1.6      1.560     1.561     1.560     channel model
@@ -311,7 +413,12 @@ logic: DBI errors, bytes                0               0                       
 logic: unknown outputs after reset      0               0                             Icarus
 ======================================  ==============  ========  ========  ========  ==============
 
-8. Lane and timing margins
+The ring configuration ended SIGNOFF PASS (zero DRC errors in the KLayout deck
+and Magic's rules, an LVS match, the phase-spacing row met at every corner,
+and its layout fault caught). The lane configuration ended SIGNOFF OPEN with
+the five flow rows open, as listed on signoff/pending.
+
+9. Lane and timing margins
 ==========================
 
 The lane bench (bench `lane`) measures the blocks of its corner, runs the
@@ -332,49 +439,52 @@ right, both measured against clk_local at the same corner. The model's
 margins are taken the same way on the model's eye at the trained point.
 
 ==========================================  ================  ================  ================
-Lane (schematic, jitter row model)          tt                ss                ff
+Lane (extracted ring, jitter row model)     tt                ss                ff
 ==========================================  ================  ================  ================
-calibration code (logic on the model)       36                65                16
-free-running frequency at that code, MHz    600.67            602.15            602.37
-lock edges, codes                           16 to 60          37 to 101         3 to 28
-trained tap, code                           0, 41             2, 61             1, 18
+calibration code (logic on the model)       36                61                18
+free-running frequency at that code, MHz    602.37            600.31            600.58
+lock edges, codes                           19 to 57          42 to 92          7 to 31
+trained tap, code                           3, 31             2, 62             1, 23
 bits compared, errors                       136, 0            136, 0            136, 0
-sampling-edge drift over the bits, UI       0.0078            0.0067            0.0054
-eye width at the sampler input, UI          0.949             0.928             0.944
-margin left, transistor / model, UI         0.445 / 0.454     0.406 / 0.416     0.434 / 0.453
-margin right, transistor / model, UI        0.436 / 0.436     0.441 / 0.440     0.459 / 0.449
-model against transistor, worse side, %     2.0               2.7               4.2
-trained point to eye centre, UI             0.023             0.054             0.034
+sampling-edge drift over the bits, UI       0.0089            0.0063            0.0058
+eye width at the sampler input, UI          0.948             0.928             0.944
+margin left, transistor / model, UI         0.437 / 0.444     0.427 / 0.435     0.432 / 0.451
+margin right, transistor / model, UI        0.444 / 0.446     0.419 / 0.421     0.461 / 0.451
+model against transistor, worse side, %     1.4               1.7               4.5
+trained point to eye centre, UI             0.031             0.032             0.036
 setup / hold against clk_local, ps          5.0 / 50.9        3.8 / 64.5        3.1 / 39.6
-far-end pad lowest / highest, V             -0.167 / 2.006    -0.144 / 1.876    -0.198 / 2.127
+far-end pad lowest / highest, V             -0.168 / 2.006    -0.145 / 1.877    -0.198 / 2.126
 jitter run (model), errors in bits          0 in 1000000      0 in 1000000      0 in 1000000
 ==========================================  ================  ================  ================
 
-9. Energy
-=========
+10. Energy
+==========
 
 Energy is integrated per block supply over the compared bits of the lane at
-tt. Each pin's own blocks count in full, and the shared blocks (strobe
-driver, strobe receiver and injection gate, ring and I-DAC, tap mux, phase
-buffers and dividers) are divided over nine pins.
+tt, on the extracted ring. Each pin's own blocks count in full, and the
+shared blocks (strobe driver, strobe receiver and injection gate, ring and
+I-DAC, tap mux, phase buffers and dividers) are divided over nine pins.
 
 ====================================  ========  ========  ==============
-Block (tt, schematic lane)            Kind      pJ/bit    pJ/bit per pin
+Block (tt, extracted ring)            Kind      pJ/bit    pJ/bit per pin
 ====================================  ========  ========  ==============
-victim pin's transmit chain           pin       1.421     1.421
+victim pin's transmit chain           pin       1.422     1.422
 clock buffer                          pin       0.221     0.221
-two samplers                          pin       0.378     0.378
+two samplers                          pin       0.379     0.379
 two demux4                            pin       0.110     0.110
-strobe transmit chain                 shared    2.899     0.322
-strobe receiver and injection gate    shared    1.072     0.119
-I-DAC and ring                        shared    0.522     0.058
-tap mux                               shared    1.457     0.162
-phase buffers                         shared    1.683     0.187
-dividers                              shared    0.402     0.045
-total                                                     3.024
+strobe transmit chain                 shared    2.900     0.322
+strobe receiver and injection gate    shared    1.103     0.123
+I-DAC and ring                        shared    0.754     0.084
+tap mux                               shared    1.452     0.161
+phase buffers                         shared    1.680     0.187
+dividers                              shared    0.403     0.045
+total                                                     3.053
 ====================================  ========  ========  ==============
 
-10. Block results
+The drawn ring's wire and the doubled I-DAC raised the ring and DAC share
+from 0.522 to 0.754 pJ/bit, 0.026 pJ/bit a pin.
+
+11. Block results
 =================
 
 The figures below come from the block testbenches under bench/blocks/ and
@@ -441,24 +551,30 @@ counts ctl_clk edges through phase_buf and three div2 stages. The ilo bench
 (bench/ilo.py) measures the lock edges with injection on and the phase table
 across the lock range. linear_error is the worst distance of the measured
 phase from the logic's estimate with S at its reset value (-0.363 UI), and
-S is each corner's own least-squares value.
+S is each corner's own least-squares value. Both benches simulate the
+extracted ring (CI run of 3c72cfd).
 
 ==========================================  ================  ================  ================
-Ring and ilo benches (schematic)            tt                ss                ff
+Ring and ilo benches (extracted ring)       tt                ss                ff
 ==========================================  ================  ================  ================
-free-running at code 0, MHz                 346.5             273.5             446.2
-free-running at code 127, MHz               992.5             796.7             1236.0
+free-running at code 0, MHz                 296.6             238.9             384.0
+free-running at code 127, MHz               997.7             792.7             1238.9
 ctl_clk edges counted at code 127           4                 3                 6
-calibration code, ilo bench                 36                65                16
-lock edges, codes                           16 to 60          37 to 101         3 to 28
-lock range below / above 600 MHz, %         21.1 / 21.1       19.0 / 20.3       20.5 / 16.7
-phase range over the trainable codes, UI    1.337             1.380             1.311
-largest phase step, UI                      0.0184            0.0136            0.0301
-S, least squares, UI                        -0.359            -0.369            -0.338
-linear estimate error, reset S / own S, UI  0.0151 / 0.0130   0.0153 / 0.0122   0.0278 / 0.0175
+calibration code, ilo bench                 36                61                18
+lock edges, codes                           19 to 57          42 to 92          7 to 31
+lock range below / above 600 MHz, %         19.9 / 20.7       13.6 / 17.6       20.4 / 20.4
+phase range over the trainable codes, UI    1.351             1.215             1.329
+largest phase step, UI                      0.0207            0.0318            0.0313
+S, least squares, UI                        -0.356            -0.270            -0.347
+linear estimate error, reset S / own S, UI  0.0096 / 0.0082   0.1055 / 0.0561   0.0136 / 0.0060
 ==========================================  ================  ================  ================
 
-11. Longer runs
+At ss the lock range turned asymmetric on the extracted ring and the phase
+against code bends, so the logic's straight-line estimate with the reset S
+is 0.106 UI off at its worst point. The lane at ss still trained 0.032 UI
+from the eye centre, and the estimate's error is on signoff/pending.
+
+12. Longer runs
 ===============
 
 `make drift` runs the model bench at tt at 0 and 105 °C and trains the model
@@ -468,7 +584,7 @@ data moved 0.2 UI early and then 0.2 UI late against the strobe, and counts
 the errors. Neither runs in CI.
 
 The margin run (`make margin CORNER=ss`, on the tree of commit e38441c,
-schematic) gave the figures below. The logic trained on tap 2 and code 61.
+schematic ring with the I-DAC before it was doubled) gave the figures below. The logic trained on tap 2 and code 61.
 
 =========================================  ==============  ==============
 Lane at ss, data moved against the strobe  0.2 UI early    0.2 UI late
@@ -490,7 +606,7 @@ ngspice's "Too many iterations without convergence" in its stepped transient,
 so there are no 0 °C tables and no margin-lost figure either way. It is
 listed on signoff/pending.
 
-12. Crossed corners
+13. Crossed corners
 ===================
 
 Each block's shortest bench was run once, outside sign-off, at the crossings
@@ -541,34 +657,37 @@ real clkdiv edge, 0.97 ns after it, leave the demux margin, so no circuit
 was changed. At tt the ring at code 127 moves +0.42 % at 0 °C and -2.83 % at
 105 °C against 27 °C, and at code 0 -0.78 % and +0.44 %.
 
-13. CPU and CI time
+14. CPU and CI time
 ===================
 
 CPU time of one thread per bench and corner, as printed by each bench, from
-the same run as section 7.
+the same run as section 8. Two other jobs shared the machine during that run.
 
 ========  ==========  ========  ========  ========
 Bench     Budget, s   tt, s     ss, s     ff, s
 ========  ==========  ========  ========  ========
-ilo       360         298       281       371
-model     360         311       310       386
-lane      1080        788       684       968
+ilo       360         225       239       333
+model     360         288       298       388
+lane      1080        770       658       988
 ========  ==========  ========  ========  ========
 
-The lane bench holds its 18 CPU minutes at every corner. At ff the ilo and
-model benches run over their 6 CPU minutes, because the faster ring costs
-more simulated cycles per nanosecond and most of the time goes to the lock
-search; this is on signoff/pending. The logic bench takes about 30 CPU s, the
-ring bench about 30 s a corner, the sampler_timing deck about 35 s a corner
-and the sampler bench about 10 s a mismatch sample.
+The lane bench holds its 18 CPU minutes at every corner. At ff the model
+bench runs over its 6 CPU minutes, because the faster ring costs more
+simulated cycles per nanosecond and most of the time goes to the lock search;
+this is on signoff/pending. The logic bench takes about 30 CPU s, the ring
+bench about 30 s a corner, the sampler_timing deck about 35 s a corner and
+the sampler bench about 10 s a mismatch sample, and the ring_phases bench
+about 40 s a corner. `make layout` writes the
+ring's GDS in about 2 s, and DRC, LVS and extraction of the ring take about
+12 s.
 
-The whole `.ci/run` of commit 804f8a1 took 21 min 54 s of wall time on 8
-cores (88.7 CPU minutes), of which `signoff run` spent 1029 s on the rows
-and 69 s on the two fault entries of that commit. The fault on the I-DAC's
-reference resistor, added after that run, reruns the model bench at every
-corner; on patched copies those runs took 273 s at tt and 88 s at ff of CPU.
+The whole `.ci/run` of commit 3c72cfd took 25 min 23 s of wall time on 8
+cores (93.6 CPU minutes), with two other jobs on the machine. Of it,
+`signoff run signoff/ring.toml` took about a minute, and `signoff run
+signoff/lane.toml` spent 993 s on the rows and 305 s on its three fault
+entries.
 
-14. Open items
+15. Open items
 ==============
 
 signoff/pending lists every row of the specification that is not met or not

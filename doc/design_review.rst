@@ -12,7 +12,7 @@ titratedstrobe review
 The plan was read against the specification and the locked limits, and each
 finding below was shown by a concrete failing case. R1 to R9 and S1 to S3
 came from the first round, R10 to R18 from a second round after the first
-transistor lane. The table gives the case, its severity, the fix that the
+transistor lane, and R19 from the extraction of the drawn ring. The table gives the case, its severity, the fix that the
 design carries and the test or run that covers it. The datasheet gives the
 figures of those runs, and a part that is not built yet is on
 signoff/pending.
@@ -207,3 +207,14 @@ signoff/pending.
      - lane bench pad_min_v and pad_max_v at every corner; far_low_v and
        far_high_v of the transmit testbench at the locked and crossed
        corners.
+   * - R19
+     - The ring was sized with 3 fF of estimated wire on each phase. The
+       drawn ring, with equal-length phase tracks across all eight columns,
+       carries 15 to 17 fF, and code 127 at ss fell to 601 MHz, under the
+       720 MHz row.
+     - serious
+     - Every I-DAC cell and switch doubled (offset cell by 1.28), so the
+       extracted ring spans 239 to 793 MHz at ss and 384 to 1239 MHz at ff;
+       the estimated phase wire taken out of the schematic path.
+     - ring bench on the extracted ring at every corner (ring_low,
+       ring_high); ilo bench phase_step; ring_phases on signoff/ring.toml.

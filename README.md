@@ -30,7 +30,9 @@ detune of the ring places the sampling edge in the eye.
 
 Every analog block is a SPICE subcircuit under `spice/`, one block a file, on
 the kit's devices. The levels above the blocks (`spice/levels/`) are plain
-include files. The logic is synthesisable SystemVerilog in `rtl/` with its
+include files. The ring is also drawn, by the Magic script
+`layout/ilo_ring.tcl` from the kit's device generators, and extracted for
+every simulation that uses it. The logic is synthesisable SystemVerilog in `rtl/` with its
 Icarus tests in `tb/`. The channel model is in `channel/`, the benches and
 the characterisation script in `bench/`, and the C++ link model around the
 Verilated logic, with the measurement code, in `model/`.
@@ -38,29 +40,34 @@ Verilated logic, with the measurement code, in `model/`.
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-804f8a1 (`signoff run signoff/lane.toml`). Lane, ilo, ring, sampler and
-channel figures come from the schematic, the jitter rows from the model and
-the logic rows from the logic bench. Nothing is extracted yet. The datasheet
-(doc/datasheet.rst) has the full tables.
+3c72cfd (`signoff run signoff/ring.toml` and `signoff run
+signoff/lane.toml`). The ring is drawn by a Magic script (`layout/`), and
+every lane, ilo, model and ring figure is simulated with the extracted ring
+and the other blocks' schematics, marked "extracted ring". The sampler
+figures come from the schematic, the jitter rows from the model and the
+logic rows from the logic bench. The datasheet (doc/datasheet.rst) has the
+full tables, the ring's layout and the schematic against the extracted ring.
 
 | row | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic |
-| PRBS7 bits compared | 127 min | 136 | 136 | 136 | schematic |
-| bit rate, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | schematic |
-| margin left, UI | 0.2 min at ss | 0.445 | 0.406 | 0.434 | schematic |
-| margin right, UI | 0.2 min at ss | 0.436 | 0.441 | 0.459 | schematic |
-| eye width at the sampler input, UI | 0.55 min at ss | 0.949 | 0.928 | 0.944 | schematic |
-| quieter aggressor's edges | 60 min | 64 | 64 | 64 | schematic |
-| model against transistor margin, % | 20 max | 2.0 | 2.7 | 4.2 | schematic |
-| energy, pJ/bit | 10 max at tt | 3.02 | 2.74 | 3.42 | schematic |
-| ring at code 0, MHz | 480 max | 346.5 | 273.5 | 446.2 | schematic |
-| ring at code 127, MHz | 720 min | 992.5 | 796.7 | 1236.0 | schematic |
-| lock range below 600 MHz, % | 8 min | 21.1 | 19.0 | 20.5 | schematic |
-| lock range above 600 MHz, % | 8 min | 21.1 | 20.3 | 16.7 | schematic |
-| phase range, UI | 1.0 min | 1.337 | 1.380 | 1.311 | schematic |
-| largest phase step, UI | 0.04 max | 0.0184 | 0.0136 | 0.0301 | schematic |
-| calibration error, % | 1 max | 0.11 | 0.36 | 0.40 | schematic |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | extracted ring |
+| PRBS7 bits compared | 127 min | 136 | 136 | 136 | extracted ring |
+| bit rate, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | extracted ring |
+| margin left, UI | 0.2 min at ss | 0.437 | 0.427 | 0.432 | extracted ring |
+| margin right, UI | 0.2 min at ss | 0.444 | 0.419 | 0.461 | extracted ring |
+| eye width at the sampler input, UI | 0.55 min at ss | 0.948 | 0.928 | 0.944 | extracted ring |
+| quieter aggressor's edges | 60 min | 64 | 64 | 64 | extracted ring |
+| model against transistor margin, % | 20 max | 1.4 | 1.7 | 4.5 | extracted ring |
+| energy, pJ/bit | 10 max at tt | 3.05 | 2.77 | 3.45 | extracted ring |
+| ring at code 0, MHz | 480 max | 296.6 | 238.9 | 384.0 | extracted ring |
+| ring at code 127, MHz | 720 min | 997.7 | 792.7 | 1238.9 | extracted ring |
+| lock range below 600 MHz, % | 8 min | 19.9 | 13.6 | 20.4 | extracted ring |
+| lock range above 600 MHz, % | 8 min | 20.7 | 17.6 | 20.4 | extracted ring |
+| phase range, UI | 1.0 min | 1.351 | 1.215 | 1.329 | extracted ring |
+| largest phase step, UI | 0.04 max | 0.0207 | 0.0318 | 0.0313 | extracted ring |
+| calibration error, % | 1 max | 0.39 | 0.05 | 0.10 | extracted ring |
+| ring phase spacing, UI (ring.toml) | 0.01 max | 0.0073 | 0.0067 | 0.0076 | extracted ring |
+| ring DRC errors, LVS (ring.toml) | 0, match | 0, match | | | drawn ring |
 | jitter run errors (model) | 0 | 0 | 0 | 0 | model |
 | jitter run bits (model) | 10^6 min | 1000000 | 1000000 | 1000000 | model |
 | channel loss at 600 MHz, dB | 1.5 to 1.6 | 1.560 | 1.561 | 1.560 | channel model |
@@ -73,9 +80,10 @@ the logic rows from the logic bench. Nothing is extracted yet. The datasheet
 A transistor lane run proves no low error rate. It gives its bit count, and
 ngspice's devices carry no noise in a transient run. The jitter row is an
 estimate of the model with 0.15 UI of sinusoidal jitter at 5 MHz and 3 ps rms
-of random jitter assumed on strobe and data. The logic's OpenROAD flow, the
-drawn and extracted ring and the 1.6 Gb/s lane are not built yet. The
-verdict of that run was SIGNOFF OPEN, with the five flow rows open.
+of random jitter assumed on strobe and data. The logic's OpenROAD flow and
+the 1.6 Gb/s lane are not built yet. The verdicts of that run were SIGNOFF
+PASS for the ring and SIGNOFF OPEN for the lane, with the five flow rows
+open.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
@@ -84,10 +92,12 @@ prints.
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the link model, the Verilated logic and the measurement tools (`build/bin/`) |
-| `make test` | runs the project's own tests, then `signoff run signoff/lane.toml` |
+| `make` | builds the link model, the Verilated logic and the measurement tools (`build/bin/`), and the ring's GDS (`build/gds/`) |
+| `make test` | runs the project's own tests, then `signoff run signoff/ring.toml` and `signoff run signoff/lane.toml` |
 
-`make lane CORNER=tt` runs the transistor lane at one corner through
+`make layout` writes the ring's GDS with Magic, and `$PYTHON_EXE
+doc/layout_plot.py` draws it into doc/ring_layout.png. `make lane CORNER=tt`
+runs the transistor lane at one corner through
 `signoff sim`; `make ring`, `make sampler` and `make channel` run those benches
 at `CORNER`. `make rtl` lints, synthesises and tests the logic, and `make
 logic` runs the logic bench. `make crossed`, `make drift` and `make margin
@@ -99,8 +109,10 @@ the packages it uses and calls `make test`.
 The project needs the `signoff` command of this machine, which judges every
 row of the specification from the benches (`signoff help` lists its topics).
 Its limits are `signoff/lane.limits.toml`, an unchanged copy of the locked
-file, included by `signoff/lane.toml`. Only a run whose last line is
+file, included by `signoff/lane.toml`. `signoff/ring.toml` judges the drawn
+ring alone (DRC, LVS, extraction and its phase-spacing row, whose limit is
+the project's own). Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
-is on `signoff/pending`. ngspice 45, Verilator, Icarus Verilog, Yosys and
-`signoff` come with the machine image, and `.ci/run` stops with an error if
+is on `signoff/pending`. ngspice 45, Magic, Verilator, Icarus Verilog, Yosys
+and `signoff` come with the machine image, and `.ci/run` stops with an error if
 one is missing.
