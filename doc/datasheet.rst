@@ -129,7 +129,10 @@ ladder with skin and dielectric branches. Each pad holds 116 fF of bond pad
 and bump capacitance and the kit's ESD diode pair (sky130_fd_pr__diode_pd2nw_05v5_esd
 to the I/O supply and sky130_fd_pr__diode_pw2nd_05v5_esd to ground), so an
 overshoot is clamped as in silicon. Pad capacitance is read at vdd/2, where
-the diodes hold least.
+the diodes hold least. Its loss is plotted below from an AC run of the
+channel model (`python3 doc/plots.py`), 1.56 dB at 600 MHz.
+
+.. image:: channel_loss.png
 
 5. Ring layout
 ==============
@@ -306,6 +309,14 @@ measured lock range. S is a signed Q1.8 fraction of a UI in the LOCK register.
 Among settings whose estimates lie within half a phase step of the middle of
 the widest passing run, the one with the smallest \|d - d_c\| is applied.
 
+The training trace below is the logic's sweep on the model at ss, on the
+tables of the CI run of 3c72cfd (the lane bench's training_trace.txt,
+`doc/plots.py training`). Each point is a setting at the phase that the
+model gives it, and the star is the setting that the logic applied (tap 2,
+code 62), 0.032 UI from the centre of the transistor eye.
+
+.. image:: training_ss.png
+
 7. Link model
 =============
 
@@ -456,6 +467,22 @@ setup / hold against clk_local, ps          5.0 / 50.9        3.8 / 64.5        
 far-end pad lowest / highest, V             -0.168 / 2.006    -0.145 / 1.877    -0.198 / 2.126
 jitter run (model), errors in bits          0 in 1000000      0 in 1000000      0 in 1000000
 ==========================================  ================  ================  ================
+
+The eye below folds the victim's far-end pad, the samplers' input, over the
+136 compared bits of the transistor lane at ss on the extracted ring, with
+the trained sampling edge (clk_local of sampler A) at 0.378 UI against the
+transmit clock (CI run of 3c72cfd, `doc/plots.py eye`).
+
+.. image:: eye_ss.png
+
+The bathtub is the model's, at ss on the tables of the same run, stepping the
+sampling point about the trained one with 20,000 bits a step, 0.15 UI of
+sinusoidal jitter at 5 MHz and 3 ps rms of random jitter assumed on strobe
+and data (`link_model --bathtub`, `doc/plots.py bathtub`). No step within
+0.40 UI on either side gave an error, and the curve is the estimate under
+that jitter, not a measured rate.
+
+.. image:: bathtub_ss.png
 
 10. Energy
 ==========

@@ -4,15 +4,16 @@
 # ==============================================================================
 """Writes the datasheet's plots.
 
-    plots.py                                  doc/channel_loss.png
-    plots.py EYE_CSV TITLE [CLOCK_UI]         doc/channel_loss.png, doc/eye_tt.png
-    plots.py training TRACE OUT [--title T]   training sweep from link_model --trace
-    plots.py bathtub FILE OUT [--title T]     margin scan from link_model --bathtub
+    plots.py                                             doc/channel_loss.png
+    plots.py eye EYE_CSV OUT [--title T] [--clock-ui X]  eye at the sampler input
+    plots.py training TRACE OUT [--title T]              training sweep from link_model --trace
+    plots.py bathtub FILE OUT [--title T]                margin scan from link_model --bathtub
 
-channel_loss.png comes from an AC run of the channel model made here.
-eye_tt.png folds the far-end victim waveform of a lane run at tt; pass the
-eye.csv that bench/lane.py wrote (build/signoff/.../lane/tt/lane/eye.csv), a
-title, and clk_phase_ui from the same run (both against the transmit clock).
+channel_loss.png comes from an AC run of the channel model made here. The eye
+folds the far-end victim waveform of a lane run, which is the samplers'
+input; pass the eye.csv that bench/lane.py wrote
+(build/signoff/.../lane/CORNER/lane/eye.csv) and clk_phase_ui from the same
+run, the trained sampling edge, both against the transmit clock.
 """
 
 import argparse
@@ -86,7 +87,7 @@ def channel_loss():
     fig.savefig(DOC / "channel_loss.png")
 
 
-def eye(csv_path, title, clock_ui=None):
+def eye(csv_path, out_path, title, clock_ui=None):
     traces = {}
     with open(csv_path) as f:
         for row in csv.DictReader(f):
@@ -95,14 +96,14 @@ def eye(csv_path, title, clock_ui=None):
     for points in traces.values():
         ax.plot([p[0] for p in points], [p[1] for p in points], color="tab:blue", lw=0.5, alpha=0.6)
     if clock_ui is not None:
-        ax.axvline(clock_ui, color="tab:red", lw=1.0, label="sampling clock")
+        ax.axvline(clock_ui, color="tab:red", lw=1.0, label="trained sampling edge")
         ax.legend(fontsize=8, loc="center")
     ax.set_xlabel("phase against the transmit clock (UI)")
-    ax.set_ylabel("far-end pad (V)")
+    ax.set_ylabel("sampler input (V)")
     ax.set_title(title)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
-    fig.savefig(DOC / "eye_tt.png")
+    fig.savefig(out_path)
 
 
 # ------------------------------------------------------------------------------
@@ -268,14 +269,17 @@ def bathtub(bathtub_path, out_path, title, floor=1e-18):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    if not argv or argv[0] not in ("training", "bathtub"):
+    if not argv:
         channel_loss()
-        if len(argv) > 1:
-            # eye.csv, title, and the clock phase less the eye centre in UI
-            eye(argv[0], argv[1], float(argv[2]) if len(argv) > 2 else None)
         return
     parser = argparse.ArgumentParser(prog="plots.py")
     commands = parser.add_subparsers(dest="plot", required=True)
+    fold = commands.add_parser("eye", help="eye from the eye.csv of a lane run")
+    fold.add_argument("eye", help="eye.csv written by bench/lane.py")
+    fold.add_argument("out", help="PNG to write")
+    fold.add_argument("--title", default="Eye at the sampler input")
+    fold.add_argument("--clock-ui", type=float, default=None,
+                      help="trained sampling edge against the transmit clock, UI")
     trace = commands.add_parser("training", help="training sweep from link_model --trace")
     trace.add_argument("trace", help="file written by link_model --trace")
     trace.add_argument("out", help="PNG to write")
@@ -285,7 +289,9 @@ def main(argv):
     scan.add_argument("out", help="PNG to write")
     scan.add_argument("--title", default="Bathtub about the trained point (model)")
     args = parser.parse_args(argv)
-    if args.plot == "training":
+    if args.plot == "eye":
+        eye(args.eye, args.out, args.title, args.clock_ui)
+    elif args.plot == "training":
         training(args.trace, args.out, args.title)
     else:
         bathtub(args.bathtub, args.out, args.title)
