@@ -21,10 +21,30 @@ BIN = ROOT / "build" / "bin"
 # ------------------------------------------------------------------------------
 # Link constants
 # ------------------------------------------------------------------------------
-BIT_RATE_GBPS = 1.2
+NOMINAL_BIT_RATE_GBPS = 1.2
+RATE_VARIABLE = "LANE_BIT_RATE_GBPS"
+
+
+def bit_rate_gbps(environ):
+    """The lane's bit rate: LANE_BIT_RATE_GBPS when set, else 1.2 Gb/s."""
+    text = environ.get(RATE_VARIABLE)
+    if text is None:
+        return NOMINAL_BIT_RATE_GBPS
+    try:
+        rate = float(text)
+    except ValueError:
+        rate = math.nan
+    if not (math.isfinite(rate) and rate > 0.0):
+        raise ValueError("%s = %r is not a bit rate in Gb/s" % (RATE_VARIABLE, text))
+    return rate
+
+
+# The rate is read once, so every deck and table of a run shares it.
+BIT_RATE_GBPS = bit_rate_gbps(os.environ)
 UI_PS = 1000.0 / BIT_RATE_GBPS
 PERIOD_PS = 2.0 * UI_PS                     # strobe and TX clock, one bit per edge
 STROBE_MHZ = 1e6 / PERIOD_PS
+PERIOD_SCALE = NOMINAL_BIT_RATE_GBPS / BIT_RATE_GBPS    # of the strobe period at 1.2 Gb/s
 TX_EDGE_PS = 50.0                           # bench clock and data edges
 TX_CLOCK_START_PS = 200.0
 DATA_LAUNCH_PS = 100.0                      # serialiser flop clock-to-out
@@ -57,7 +77,7 @@ SPINE_INPUT_FF = 9 * 4.0                    # nine clk_buf inputs on each spine 
 COARSE_EVENTS = 5                           # ring half periods a code in the coarse run
 EXACT_EVENTS = 7                            # and at the default tolerance
 FREE_FIRST_SETTLE = 2                       # more periods at a run's first code, which starts from its .ic
-NEAR_PCT = 3.0                              # decisions this close to 600 MHz are run at the default tolerance
+NEAR_PCT = 3.0                              # decisions this close to the strobe are run at the default tolerance
 LOCK_GUESS_PCT = 17.0                       # lock range expected each side, for the first trial codes
 LOCK_NEAR_PCT = 19.0                        # detune within which the walk still steps two codes
 ROW_FRACTIONS = (0.5,)                      # phase rows on the way to each lock edge
@@ -868,11 +888,14 @@ def fcode(corner):
 # ------------------------------------------------------------------------------
 # Lock
 # ------------------------------------------------------------------------------
-SETTLED_PS = 0.6                            # drift a period below which the phase has settled
-RETREAT_PS = 1.5                            # a phase that comes back this far has turned
-DRIFT_PS = 2.0                              # drift a period that a locked ring has shed by the end
+# The phase thresholds were set on the 1.2 Gb/s strobe and scale with its
+# period, so a ring's step response, which runs in strobe periods, is judged
+# alike at every rate.
+SETTLED_PS = 0.6 * PERIOD_SCALE             # drift a period below which the phase has settled
+RETREAT_PS = 1.5 * PERIOD_SCALE             # a phase that comes back this far has turned
+DRIFT_PS = 2.0 * PERIOD_SCALE               # drift a period that a locked ring has shed by the end
 FIT_RADIUS = 0.85                           # decay a period of a response whose limit is taken
-FIT_RESIDUAL_PS = 1.0
+FIT_RESIDUAL_PS = 1.0 * PERIOD_SCALE
 FIT_POINTS = 8
 SLIP_PS = UI_PS                             # half a ring cycle from where the step left it
 ALIGN_PS = 0.15 * PERIOD_PS                 # pause this long after a ring edge
@@ -1153,7 +1176,7 @@ def mean_offset(edges, others, period):
 
 
 def edge_guess(points, centre, direction, percent=LOCK_GUESS_PCT):
-    """Last code on one side of centre whose free-running ring is within percent of 600 MHz."""
+    """Last code on one side of centre whose free-running ring is within percent of the strobe."""
     target = STROBE_MHZ * (1.0 + direction * percent / 100.0)
     code = centre
     while 0 <= code + direction <= CODE_MAX:
@@ -1617,7 +1640,7 @@ def characterise_free_running(corner):
     found = Characterisation()
     watch = Stopwatch()
     write_table(tables / "corner.txt", "corner %s" % corner.name,
-                [("vdd_v", corner.vdd), ("temp_c", corner.temp)])
+                [("vdd_v", corner.vdd), ("temp_c", corner.temp), ("f_strobe_mhz", STROBE_MHZ)])
 
     found.points, found.cal_code, found.rails = fcode(corner)
     watch.lap("f(code)")

@@ -154,10 +154,15 @@ def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0):
     return text + LANE_OPTIONS, victim
 
 
-def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
+def lane_times_ps():
+    """Start of the compared bits, their length and the end of the lane run, in ps."""
     lock_ps = TX_CLOCK_START_PS + LOCK_PERIODS * PERIOD_PS
     compare_ps = COMPARE_BITS * UI_PS
-    stop_ps = lock_ps + compare_ps + LATENCY_PERIODS * PERIOD_PS
+    return lock_ps, compare_ps, lock_ps + compare_ps + LATENCY_PERIODS * PERIOD_PS
+
+
+def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
+    lock_ps, compare_ps, stop_ps = lane_times_ps()
     names = ch.PIN_SUPPLIES + ch.SHARED_SUPPLIES
     measures = "".join(
         "meas tran q_%s integ i(vdd_%s) from=%gp to=%gp\necho \"q_%s = $&q_%s\"\n"
@@ -238,7 +243,7 @@ def show(name, value, count=False):
 def main(argv):
     mode = argv[1] if len(argv) > 1 else ""
     if mode not in ("model", "lane"):
-        print("usage: lane.py model|lane", file=sys.stderr)
+        print("usage: [%s=1.6] lane.py model|lane" % ch.RATE_VARIABLE, file=sys.stderr)
         return 2
     corner = ch.Corner()
     started = ch.children_cpu_s()

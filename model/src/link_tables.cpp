@@ -13,9 +13,10 @@ namespace titratedstrobe {
 
 namespace {
 
-constexpr int    max_code        = 127;
-constexpr double step_tolerance  = 0.01;  // of step_ps, for the pulse time column
-constexpr double ui_tolerance    = 1e-3;
+constexpr int    max_code         = 127;
+constexpr double step_tolerance   = 0.01;  // of step_ps, for the pulse time column
+constexpr double ui_tolerance     = 1e-3;
+constexpr double strobe_tolerance = 1e-6;  // of f_strobe_mhz, between corner.txt and ring_lock.txt
 
 bool parse_number(const std::string& text, double& value) {
     errno = 0;
@@ -135,9 +136,11 @@ void read_free_ring(CornerTables& tables) {
     auto path = [&](const char* name) { return tables.folder + "/" + name; };
 
     // corner
-    const TableFile corner(path("corner.txt"), {{"vdd_v", "temp_c"}, 0, 0, 0, true});
+    const TableFile corner(path("corner.txt"), {{"vdd_v", "temp_c", "f_strobe_mhz"}, 0, 0, 0, true});
     tables.vdd_v = corner.key("vdd_v");
     tables.temp_c = corner.key("temp_c");
+    tables.f_strobe_mhz = corner.key("f_strobe_mhz");
+    if (!(tables.f_strobe_mhz > 0.0)) corner.fail("f_strobe_mhz is not positive");
 
     // free-running ring
     const TableFile fcode(path("ring_fcode.txt"), {{}, 2, 5, 0, true});
@@ -153,7 +156,6 @@ CornerTables CornerTables::read_calibration(const std::string& folder) {
     CornerTables tables{};
     tables.folder = folder;
     read_free_ring(tables);
-    tables.f_strobe_mhz = nominal_strobe_mhz;
     return tables;
 }
 
@@ -163,12 +165,12 @@ CornerTables CornerTables::read(const std::string& folder) {
     auto path = [&](const char* name) { return folder + "/" + name; };
     read_free_ring(tables);
 
-    // lock range
+    // lock range, which holds only at the strobe it was measured against
     const TableFile lock(path("ring_lock.txt"), {{"f_strobe_mhz", "lock_low_code", "lock_high_code"}, 0, 0, 0, true});
-    tables.f_strobe_mhz = lock.key("f_strobe_mhz");
     tables.lock_low_code = key_code(lock, "lock_low_code");
     tables.lock_high_code = key_code(lock, "lock_high_code");
-    if (!(tables.f_strobe_mhz > 0.0)) lock.fail("f_strobe_mhz is not positive");
+    if (std::fabs(lock.key("f_strobe_mhz") - tables.f_strobe_mhz) > strobe_tolerance * tables.f_strobe_mhz)
+        lock.fail("f_strobe_mhz is not the strobe of corner.txt");
     if (tables.lock_high_code <= tables.lock_low_code) lock.fail("lock_high_code is not above lock_low_code");
 
     // locked phase

@@ -11,9 +11,6 @@
 
 namespace titratedstrobe {
 
-// strobe of the specification, for a corner read without ring_lock.txt
-constexpr double nominal_strobe_mhz = 600.0;
-
 // Raised with a one-line message that names the file and, where there is
 // one, the line.
 struct TableError : std::runtime_error {
@@ -95,8 +92,8 @@ struct CornerTables {
 
     static CornerTables read(const std::string& folder);
 
-    // corner.txt and ring_fcode.txt alone, the strobe at its nominal
-    // frequency; every other field is zero
+    // corner.txt and ring_fcode.txt alone, the strobe as corner.txt gives
+    // it; every other field is zero
     static CornerTables read_calibration(const std::string& folder);
 };
 

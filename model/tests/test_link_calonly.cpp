@@ -38,6 +38,20 @@ void calibrates_like_full_run() {
     check(alone.figure("cal_count") == full.figure("cal_count"), "same count as the full run");
 }
 
+// The strobe of corner.txt is the target: at 800 MHz the example ring
+// calibrates to code 72 (797.98 MHz), not to the 600 MHz code 36.
+void calibrates_to_the_strobe_of_the_corner() {
+    TempDir folder;
+    write_text(folder.file("corner.txt"), "vdd_v = 1.8\ntemp_c = 27\nf_strobe_mhz = 800\n");
+    copy_table("ring_fcode.txt", folder);
+    const ToolRun run = run_tool("link_model", "--tables " + folder.file("") + " --cal-only");
+    check(run.status == 0, "exit status: " + run.err);
+    check(run.figure("cal_done") == 1 && run.figure("cal_timeout") == 0, "calibrated");
+    check(run.figure("cal_code") == 72, "code 72 of the table's 798 MHz row");
+    check_near(run.figure("cal_f_model_mhz"), 797.98, 1e-6, "f(code) at the calibrated code");
+    check_near(run.figure("cal_count"), 1024.0 * 800.0 / 797.98, 2.0, "count against the 800 MHz strobe");
+}
+
 // A ring from 650 to 1200 MHz cannot come down to 600 MHz: every window
 // counts 1024 * 600 / f below the verify band, so calibration times out on
 // a code whose fitted f(code) lies between the table's neighbouring rows.
@@ -77,6 +91,16 @@ void bad_tables_refused() {
     const ToolRun bad_corner = run_tool("link_model", "--tables " + garbled.file("") + " --cal-only");
     check_refused(bad_corner, "garbled corner.txt");
     check(bad_corner.err.find("corner.txt:2:") != std::string::npos, "message names file and line: " + bad_corner.err);
+
+    TempDir no_strobe;
+    copy_table("ring_fcode.txt", no_strobe);
+    write_text(no_strobe.file("corner.txt"), "vdd_v = 1.8\ntemp_c = 27\n");
+    const ToolRun unknown = run_tool("link_model", "--tables " + no_strobe.file("") + " --cal-only");
+    check_refused(unknown, "corner.txt without a strobe");
+    check(unknown.err.find("f_strobe_mhz") != std::string::npos, "message names the key: " + unknown.err);
+
+    write_text(no_strobe.file("corner.txt"), "vdd_v = 1.8\ntemp_c = 27\nf_strobe_mhz = 0\n");
+    check_refused(run_tool("link_model", "--tables " + no_strobe.file("") + " --cal-only"), "a strobe of 0 MHz");
 }
 
 void other_options_refused() {
@@ -89,6 +113,7 @@ void other_options_refused() {
 int main() {
     Suite suite;
     suite.run("link_model --cal-only calibrates as a full run", calibrates_like_full_run);
+    suite.run("link_model --cal-only calibrates to the strobe of corner.txt", calibrates_to_the_strobe_of_the_corner);
     suite.run("link_model --cal-only times out on an unreachable strobe", unreachable_strobe_times_out);
     suite.run("link_model --cal-only refuses a missing or garbled table", bad_tables_refused);
     suite.run("link_model --cal-only refuses other options", other_options_refused);

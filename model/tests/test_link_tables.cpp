@@ -67,11 +67,46 @@ void missing_file() {
 }
 
 void missing_key() {
+    TempDir corner;
+    copy_with(corner, "corner.txt", [](std::string text) { return replace(text, "f_strobe_mhz = 600", ""); });
+    const std::string strobe = refusal(corner.file(""));
+    check_names(strobe, "corner.txt:");
+    check_names(strobe, "f_strobe_mhz");
+
     TempDir folder;
     copy_with(folder, "pulse.txt", [](std::string text) { return replace(text, "vref_v = 0.47", ""); });
     const std::string message = refusal(folder.file(""));
     check_names(message, "pulse.txt:");
     check_names(message, "vref_v");
+}
+
+// corner.txt names the strobe, and ring_lock.txt and pulse.txt must agree
+// with it; a strobe changed in one file alone is refused.
+void strobe_agrees() {
+    const std::vector<std::pair<std::string, std::string>> cases{
+        {"corner.txt", "ring_lock.txt"}, {"ring_lock.txt", "ring_lock.txt"}};
+    for (const auto& [file, named] : cases) {
+        TempDir folder;
+        copy_with(folder, file, [](std::string text) { return replace(text, "f_strobe_mhz = 600", "f_strobe_mhz = 800"); });
+        const std::string message = refusal(folder.file(""));
+        check_names(message, named);
+        check_names(message, "f_strobe_mhz");
+    }
+
+    TempDir folder;
+    copy_with(folder, "", [](std::string text) { return text; });
+    for (const std::string name : {"corner.txt", "ring_lock.txt"}) {
+        const std::string text = replace(read_text(folder.file(name)), "f_strobe_mhz = 600", "f_strobe_mhz = 800");
+        std::ofstream(folder.file(name)) << text;
+    }
+    check_names(refusal(folder.file("")), "pulse.txt");
+
+    // with the pulse table's UI as well, the corner reads at 1.6 Gb/s
+    const std::string pulse = replace(read_text(folder.file("pulse.txt")), "ui_ps = 833.333", "ui_ps = 625");
+    std::ofstream(folder.file("pulse.txt")) << pulse;
+    const CornerTables tables = CornerTables::read(folder.file(""));
+    check_near(tables.f_strobe_mhz, 800.0, 0.0, "f_strobe_mhz");
+    check_near(tables.pulse.ui_ps, 625.0, 1e-9, "UI of the 800 MHz strobe");
 }
 
 void garbled_rows() {
@@ -118,6 +153,7 @@ int main() {
     suite.run("link tables read the example corner", reads_example);
     suite.run("link tables refuse a missing file", missing_file);
     suite.run("link tables refuse a missing key", missing_key);
+    suite.run("link tables refuse a strobe that the files do not share", strobe_agrees);
     suite.run("link tables refuse garbled rows with file and line", garbled_rows);
     suite.run("link_model refuses bad tables without figures", link_model_refuses);
     return suite.finish();
