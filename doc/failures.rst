@@ -309,3 +309,34 @@ design now carries.
    239 to 793 MHz at ss and 384 to 1239 MHz at ff on the extracted ring. The
    phase step, which had fallen to 0.0157 UI at ff with the slower ring, rose
    with the larger LSB to 0.0313 UI.
+
+8. Logic flow
+=============
+
+8.1 Ripple carries at the slow corner
+   The stock adder mapping built ripple carries, and the first flow of
+   phy_ctrl stood at -19.8 ns of setup slack on ctl_clk at the floorplan,
+   where the clock-tree repair ground on it. An empty ADDER_MAP_FILE and
+   Booth multipliers in synthesis brought it to -14.6 ns.
+
+8.2 Per-corner slack not in the stock reports
+   The flow's own final report gives the worst slack over both corners
+   together, and report_worst_slack has no corner option in this OpenROAD.
+   flow/corner_slack.tcl, run after extraction, writes each corner's setup and
+   hold slack with report_checks on that corner alone.
+
+8.3 Unclocked inputs and false paths that matched nothing
+   rst_n and slip_seen had no input delay, so the timer warned and the false
+   paths from them matched no path. Both are now given a zero input delay on
+   ctl_clk, and every false path names its synchroniser's first stage through
+   a helper that stops the flow on a pattern that matches nothing.
+
+8.4 Control logic too deep for 6 ns at ss (open)
+   With those fixed, the routed logic still misses setup by 13.7 ns at the
+   slow corner and 0.5 ns at the fast one. eye_train's NEAREST state computes
+   the 31-bit product of slope and offset, the circular distance and the
+   compare in one ctl_clk cycle while the walk steps a code a cycle, and
+   lock_meter, fll_cal and the nine-way error sum on word_clk are also too
+   deep. The flow took 58 min 45 s on 4 cores, most of it routing. The paths
+   are to be spread over several cycles in the logic; this is on
+   signoff/pending.

@@ -1,0 +1,104 @@
+# ==============================================================================
+# constraint.sdc -- clocks, port budgets and crossings of phy_ctrl
+# ==============================================================================
+current_design phy_ctrl
+
+# ------------------------------------------------------------------------------
+# Clocks
+# ------------------------------------------------------------------------------
+# ctl_clk is timed at ring/8 with the ring at its calibration maximum at ff.
+# The data-path clocks and strobe_div are timed 20 % above their nominal
+# 600 MHz ring and strobe.
+set ctl_period    6.0
+set word_period   11.0
+set demux_period  5.5
+set strobe_period 44.4
+set io_pct        0.2
+set derate        0.05
+
+create_clock -name ctl_clk    -period $ctl_period    [get_ports ctl_clk]
+create_clock -name word_clk   -period $word_period   [get_ports word_clk]
+create_clock -name strobe_div -period $strobe_period [get_ports strobe_div]
+
+# rx_bits is launched by the demux4 load clock, which is not a port here.
+# It and word_clk divide the same clk_p, so it is a virtual clock timed
+# together with word_clk, whose two edges each take one demux word.
+create_clock -name demux_load -period $demux_period
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+set ctl_inputs   [get_ports {addr* wdata* we}]
+set ctl_outputs  [get_ports {rdata* dac_code* inj_en tap* rx_pattern* slip_clear
+                             cal_done cal_timeout no_strobe train_done train_fail
+                             lock_lost busy}]
+set word_inputs  [get_ports wr_data*]
+set word_outputs [get_ports {tx_word* rd_data*}]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [all_inputs]
+set_load 0.01 [all_outputs]
+
+set_input_delay  [expr $ctl_period * $io_pct]    -clock ctl_clk    $ctl_inputs
+set_output_delay [expr $ctl_period * $io_pct]    -clock ctl_clk    $ctl_outputs
+set_input_delay  [expr $word_period * $io_pct]   -clock word_clk   $word_inputs
+set_output_delay [expr $word_period * $io_pct]   -clock word_clk   $word_outputs
+set_input_delay  [expr $demux_period * $io_pct]  -clock demux_load [get_ports rx_bits*]
+set_output_delay [expr $strobe_period * $io_pct] -clock strobe_div [get_ports ctl_clk_stopped]
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+# A pattern that matches nothing stops the flow, to avoid a silent exception.
+proc matching {kind patterns} {
+  set objects {}
+  foreach pattern $patterns {
+    set found [get_$kind -quiet $pattern]
+    if {[llength $found] == 0} {
+      error "constraint.sdc: no $kind match $pattern"
+    }
+    lappend objects {*}$found
+  }
+  return $objects
+}
+
+# rst_n and slip_seen have no clock of their own. They are given one at zero
+# delay so that the timer traces them and the false paths below apply.
+set_input_delay 0 -clock ctl_clk [get_ports {rst_n slip_seen}]
+
+# rst_n is asserted asynchronously and released in each domain by its own
+# reset synchroniser, so it has no timed path.
+set_false_path -from [get_ports rst_n] \
+  -to [matching pins {u_ctl_reset.*/RESET_B u_word_reset.*/RESET_B u_strobe_reset.*/RESET_B}]
+
+# slip_seen comes from the analog slip detector with no clock, and strobe_div
+# is sampled as a level to count its edges.
+set_false_path -from [get_ports slip_seen] -to [matching pins u_slip_sync.meta*/D]
+set_false_path -from [get_clocks strobe_div] -to [matching pins u_strobe_sync.meta*/D]
+
+# Alignment flag and snapshot acknowledge from word_clk into ctl_clk
+set_false_path -from [get_clocks word_clk] \
+  -to [matching pins {u_align_sync.meta*/D u_ack_sync.meta*/D}]
+
+# Slip, run, checker clear and snapshot request from ctl_clk into word_clk.
+# slip lands bit by bit, which training allows for by waiting 16 words.
+set_false_path -from [get_clocks ctl_clk] \
+  -to [matching pins {u_slip_word.meta*/D u_run_word.meta*/D u_clear_word.meta*/D u_request_word.meta*/D}]
+
+# Watchdog toggle from ctl_clk into strobe_div
+set_false_path -from [get_clocks ctl_clk] -to [matching pins u_watchdog.u_toggle_sync.meta*/D]
+
+# The error snapshot has no synchroniser of its own. It is loaded as the
+# acknowledge toggles and is still for two ctl_clk cycles when ctl_clk takes
+# it, so it is bounded to one ctl_clk period with no hold check.
+set snapshot_from [matching cells snapshot_word*]
+set snapshot_to   [matching cells errors_ctl*]
+set_max_delay $ctl_period -ignore_clock_latency -from $snapshot_from -to $snapshot_to
+set_false_path -hold -from $snapshot_from -to $snapshot_to
+
+# ------------------------------------------------------------------------------
+# On-chip variation
+# ------------------------------------------------------------------------------
+set_timing_derate -early -cell_delay [expr 1 - $derate]
+set_timing_derate -early -net_delay  [expr 1 - $derate]
+set_timing_derate -late  -cell_delay [expr 1 + $derate]
+set_timing_derate -late  -net_delay  [expr 1 + $derate]
