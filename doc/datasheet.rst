@@ -317,6 +317,56 @@ code 62), 0.032 UI from the centre of the transistor eye.
 
 .. image:: training_ss.png
 
+6.1 Logic timing
+----------------
+
+flow/run.sh runs the kit's stock OpenROAD flow (ORFS, sky130hd) on phy_ctrl,
+reading the SystemVerilog through Yosys's built-in slang front end, and
+bench/flow.py reads the slack at each corner and the route violations from
+the flow's own reports. flow/constraint.sdc times the clocks below, each with
+input and output delays of 20 % of its period on its ports, a buf_4 driver, a
+10 fF load and a 5 % derate on cells and nets. Every synchroniser's first
+stage is a named false path, and the 16-bit checker snapshot, which its
+request and acknowledge hold still for two ctl_clk cycles, has a 6 ns maximum
+delay.
+
+===========  ==========  ================================================================
+Clock        Period, ns  Why
+===========  ==========  ================================================================
+ctl_clk      6.0         ring / 8 with the ring at 1.24 GHz during calibration at ff
+word_clk     11.0        clk_p / 8 with the locked ring 20 % above 600 MHz
+demux_load   5.5         virtual, the demux4 load clock that launches rx_bits, 20 % fast
+strobe_div   44.4        the received strobe / 32, 20 % fast
+===========  ==========  ================================================================
+
+The one complete run of flow/run.sh, made outside CI before the zero input
+delay on rst_n and slip_seen was added to the SDC, gave the figures below at
+ss_100C_1v60 (slow) and ff_n40C_1v95 (fast). Timed again with the final SDC,
+the same routed layout gives the same slacks.
+
+===================================  =============  ================
+Flow figure                          Limit          Run of flow/run.sh
+===================================  =============  ================
+setup slack, slow, ns                0 min          -13.738
+hold slack, slow, ns                 0 min          0.031
+setup slack, fast, ns                0 min          -0.499
+hold slack, fast, ns                 0 min          0.092
+detailed-route violations            0              0
+instances, flip-flops                               24,280, 2,979
+wall time on 4 cores                 about 10 min   58 min 45 s
+===================================  =============  ================
+
+Hold and routing are met. Setup is not, and the cause lies in the logic:
+eye_train's NEAREST state forms the 31-bit product of slope and offset, the
+circular distance and the compare in one ctl_clk cycle while the walk steps a
+code a cycle (-13.7 ns at slow, the only miss at fast), its CHOOSE and sweep
+steps miss by about 10.5 ns, lock_meter by 6.5 ns, fll_cal by 2.8 ns, and the
+nine-way error sum on word_clk by 6.1 ns. Those paths must be spread over
+several cycles. Routing took 51 of the 59 minutes (global route with timing
+repair 15 min, detailed route 36 min from 9,414 first-pass violations), so the
+flow bench is not yet in CI, and the five flow rows stay open on
+signoff/pending (failure note 8.4).
+
 7. Link model
 =============
 
@@ -352,7 +402,7 @@ run folder. The model reads the tables below.
 ==============  ============================================================================
 Table           Content and how it is measured
 ==============  ============================================================================
-corner.txt      supply and temperature
+corner.txt      supply, temperature and strobe frequency
 ring_fcode.txt  free-running f(code), injection off: a stepped transient at every eighth
                 code, the calibration path, then the chosen code and its neighbours
                 again at the default tolerance
@@ -381,7 +431,7 @@ device noise                        none (ngspice devices are noiseless)
 ==========
 
 The table gives every row of the specification at each corner, from one run
-of `.ci/run` on a clean clone of commit 3c72cfd (`signoff run
+of `.ci/run` on a clean clone of commit 2fb887f (`signoff run
 signoff/lane.toml` and `signoff run signoff/ring.toml`). The lane, ilo,
 model and ring benches simulate the extracted ring (Magic, capacitance to
 substrate and between nets) with every other block from its schematic,
@@ -389,7 +439,8 @@ marked "extracted ring" below. The sampler figures are from the schematic,
 the jitter rows from the model, and the logic rows from the logic bench,
 which closes its loops around the model. A transistor lane run proves no low
 error rate, because ngspice's devices carry no noise in a transient run, so
-it gives its bit count.
+it gives its bit count. The CI run of commit 3c72cfd, before the stretch
+lane and the flow files were added, gave the same figures.
 
 ======================================  ==============  ========  ========  ========  ==============
 Row                                     Limit           tt        ss        ff        Source
@@ -411,6 +462,7 @@ phase range, UI                         1.0 min         1.351     1.215     1.32
 largest phase step, UI                  0.04 max        0.0207    0.0318    0.0313    extracted ring
 calibration error, %                    1 max           0.39      0.05      0.10      extracted ring
 ring phase spacing, UI (ring.toml)      0.01 max        0.0073    0.0067    0.0076    extracted ring
+PRBS7 errors at 1.6 Gb/s (stretch)      0               0                             extracted ring
 jitter run errors (model)               0               0         0         0         model
 jitter run bits (model)                 10^6 min        1000000   1000000   1000000   model
 channel loss at 600 MHz, dB             1.5 to 1.6      1.560     1.561     1.560     channel model
@@ -427,7 +479,8 @@ logic: unknown outputs after reset      0               0                       
 The ring configuration ended SIGNOFF PASS (zero DRC errors in the KLayout deck
 and Magic's rules, an LVS match, the phase-spacing row met at every corner,
 and its layout fault caught). The lane configuration ended SIGNOFF OPEN with
-the five flow rows open, as listed on signoff/pending.
+the five flow rows open, as listed on signoff/pending. The flow rows are
+given with the figures of their one run in section 6.1.
 
 9. Lane and timing margins
 ==========================
@@ -474,6 +527,33 @@ the trained sampling edge (clk_local of sampler A) at 0.378 UI against the
 transmit clock (CI run of 3c72cfd, `doc/plots.py eye`).
 
 .. image:: eye_ss.png
+
+The stretch bench lane_1g6 runs the same lane at 1.6 Gb/s (an 800 MHz strobe,
+UI = 625 ps) at tt, with the rate set by LANE_BIT_RATE_GBPS=1.6: the blocks
+are characterised at that rate, the logic calibrates and trains on the model,
+and the transistor lane runs on its tap and code from the locked state
+(CI run of 2fb887f, extracted ring). Its row gates nothing.
+
+==========================================  ================
+Lane at 1.6 Gb/s (lane_1g6, tt)             Figure
+==========================================  ================
+calibration code, free-running, MHz         73, 798.52
+lock edges, codes                           49 to 112
+trained tap, code                           2, 79
+bits compared, errors                       136, 0
+sampling-edge drift over the bits, UI       0.0100
+eye width at the sampler input, UI          0.931
+margin left / right, transistor, UI         0.411 / 0.431
+margin left / right, model, UI              0.428 / 0.427
+trained point to eye centre, UI             0.047
+energy, pJ/bit                              2.98
+lane bench CPU, s                           781
+==========================================  ================
+
+The lock range at 800 MHz runs from -14.8 % to +18.3 %, and the phase rows
+taken soon after a pull-in at this rate are looser than at 1.2 Gb/s, so the
+phase table is uneven; the trained point still landed 0.047 UI from the
+transistor eye centre.
 
 The bathtub is the model's, at ss on the tables of the same run, stepping the
 sampling point about the trained one with 20,000 bits a step, 0.15 UI of
@@ -579,7 +659,7 @@ counts ctl_clk edges through phase_buf and three div2 stages. The ilo bench
 across the lock range. linear_error is the worst distance of the measured
 phase from the logic's estimate with S at its reset value (-0.363 UI), and
 S is each corner's own least-squares value. Both benches simulate the
-extracted ring (CI run of 3c72cfd).
+extracted ring (CI run of 2fb887f).
 
 ==========================================  ================  ================  ================
 Ring and ilo benches (extracted ring)       tt                ss                ff
@@ -688,35 +768,54 @@ was changed. At tt the ring at code 127 moves +0.42 % at 0 °C and -2.83 % at
 ===================
 
 CPU time of one thread per bench and corner, as printed by each bench, from
-the same run as section 8. Two other jobs shared the machine during that run.
+the same run as section 8. Eleven bench runs shared the 8 cores in that run,
+and the figures grow with that load: the CI run of 3c72cfd, without the
+stretch lane, gave 988, 388 and 333 s for the lane, model and ilo benches at
+ff.
 
-========  ==========  ========  ========  ========
-Bench     Budget, s   tt, s     ss, s     ff, s
-========  ==========  ========  ========  ========
-ilo       360         225       239       333
-model     360         288       298       388
-lane      1080        770       658       988
-========  ==========  ========  ========  ========
+==========  ==========  ========  ========  ========
+Bench       Budget, s   tt, s     ss, s     ff, s
+==========  ==========  ========  ========  ========
+ilo         360         280       293       380
+model       360         326       338       438
+lane        1080        885       718       1119
+lane_1g6    1080        781
+==========  ==========  ========  ========  ========
 
-The lane bench holds its 18 CPU minutes at every corner. At ff the model
-bench runs over its 6 CPU minutes, because the faster ring costs more
-simulated cycles per nanosecond and most of the time goes to the lock search;
-this is on signoff/pending. The logic bench takes about 30 CPU s, the ring
-bench about 30 s a corner, the sampler_timing deck about 35 s a corner and
-the sampler bench about 10 s a mismatch sample, and the ring_phases bench
-about 40 s a corner. `make layout` writes the
-ring's GDS in about 2 s, and DRC, LVS and extraction of the ring take about
-12 s.
+At ff the three benches run over their budgets, and the model bench at tt and
+ss too, on a loaded machine. The faster ring at ff costs more simulated
+cycles per nanosecond, and most of the time before the lane run goes to the
+lock search. This is on signoff/pending. The logic bench takes about 30 CPU
+s, the ring bench about 30 s a corner, the sampler_timing deck about 35 s a
+corner, the sampler bench about 10 s a mismatch sample, and the ring_phases
+bench about 40 s a corner. `make layout` writes the ring's GDS in about 2 s,
+and DRC, LVS and extraction of the ring take about 15 s.
 
-The whole `.ci/run` of commit 3c72cfd took 25 min 23 s of wall time on 8
-cores (93.6 CPU minutes), with two other jobs on the machine. Of it,
-`signoff run signoff/ring.toml` took about a minute, and `signoff run
-signoff/lane.toml` spent 993 s on the rows and 305 s on its three fault
-entries.
+The whole `.ci/run` of commit 2fb887f took 29 min 53 s of wall time on 8
+cores (121.4 CPU minutes) on a clean clone with nothing else running. Of it,
+the project's tests took about 2 minutes, `signoff run signoff/ring.toml`
+about 1.5 minutes, and `signoff run signoff/lane.toml` spent 1139 s on the
+rows and 350 s on its three fault entries. The lane benches at ff (1119 s)
+and the stretch lane set the length of the rows. The logic's flow, at
+59 minutes on 4 cores, is not in CI yet (section 6.1).
 
 15. Open items
 ==============
 
-signoff/pending lists every row of the specification that is not met or not
-built yet, and every part, figure and fault that is open, with its reason and
-best figure. CI prints it with every run.
+signoff/pending lists every row of the specification that is not met and
+every part, figure and fault that is open, with its reason and best figure,
+and CI prints it with every run. The open items are summarised below.
+
+=================  ===========================================================  ==============================
+Item               State                                                         Best figure
+=================  ===========================================================  ==============================
+five flow rows     flow written, setup misses in the logic, flow not in CI       setup -13.7 ns slow, -0.5 ns
+                                                                                 fast; hold and routing met
+drift_case         make drift stopped in the lock search at 0 and at 105 °C     no margin-lost figure
+phase_estimate     linear estimate with the reset S, against the phase table     0.0096 / 0.1055 / 0.0136 UI
+                                                                                 at tt / ss / ff, budget 0.02
+sampler_aperture   hold of a high bit at ss                                      68.3 ps, budget 67 ps
+bench_cpu_ff       ilo, model and lane benches at ff on a loaded machine         lane 1119 s of 1080, model 438
+                                                                                 and ilo 380 s of 360
+slip_detector      circuit not built; the logic takes its flag from the model   none
+=================  ===========================================================  ==============================

@@ -40,8 +40,8 @@ Verilated logic, with the measurement code, in `model/`.
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-3c72cfd (`signoff run signoff/ring.toml` and `signoff run
-signoff/lane.toml`). The ring is drawn by a Magic script (`layout/`), and
+2fb887f (`signoff run signoff/ring.toml` and `signoff run
+signoff/lane.toml`, 29 min 53 s of wall time on 8 cores). The ring is drawn by a Magic script (`layout/`), and
 every lane, ilo, model and ring figure is simulated with the extracted ring
 and the other blocks' schematics, marked "extracted ring". The sampler
 figures come from the schematic, the jitter rows from the model and the
@@ -68,6 +68,10 @@ full tables, the ring's layout and the schematic against the extracted ring.
 | calibration error, % | 1 max | 0.39 | 0.05 | 0.10 | extracted ring |
 | ring phase spacing, UI (ring.toml) | 0.01 max | 0.0073 | 0.0067 | 0.0076 | extracted ring |
 | ring DRC errors, LVS (ring.toml) | 0, match | 0, match | | | drawn ring |
+| PRBS7 errors at 1.6 Gb/s, of 136 bits (stretch) | 0 | 0 | | | extracted ring |
+| logic flow: setup slack slow / fast, ns | 0 min | -13.738 / -0.499 | | | one flow run outside CI |
+| logic flow: hold slack slow / fast, ns | 0 min | 0.031 / 0.092 | | | one flow run outside CI |
+| logic flow: route violations | 0 | 0 | | | one flow run outside CI |
 | jitter run errors (model) | 0 | 0 | 0 | 0 | model |
 | jitter run bits (model) | 10^6 min | 1000000 | 1000000 | 1000000 | model |
 | channel loss at 600 MHz, dB | 1.5 to 1.6 | 1.560 | 1.561 | 1.560 | channel model |
@@ -80,10 +84,11 @@ full tables, the ring's layout and the schematic against the extracted ring.
 A transistor lane run proves no low error rate. It gives its bit count, and
 ngspice's devices carry no noise in a transient run. The jitter row is an
 estimate of the model with 0.15 UI of sinusoidal jitter at 5 MHz and 3 ps rms
-of random jitter assumed on strobe and data. The logic's OpenROAD flow and
-the 1.6 Gb/s lane are not built yet. The verdicts of that run were SIGNOFF
-PASS for the ring and SIGNOFF OPEN for the lane, with the five flow rows
-open.
+of random jitter assumed on strobe and data. The logic's OpenROAD flow
+(`flow/`) misses setup in the logic itself and takes 59 minutes on 4 cores, so
+its bench is not in CI yet and its rows are open. The verdicts of the CI run
+were SIGNOFF PASS for the ring and SIGNOFF OPEN for the lane, with the five
+flow rows open.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
@@ -95,9 +100,11 @@ prints.
 | `make` | builds the link model, the Verilated logic and the measurement tools (`build/bin/`), and the ring's GDS (`build/gds/`) |
 | `make test` | runs the project's own tests, then `signoff run signoff/ring.toml` and `signoff run signoff/lane.toml` |
 
-`make layout` writes the ring's GDS with Magic, and `$PYTHON_EXE
+`make flow` runs the logic's stock OpenROAD flow and prints its slack and
+route violations. `make layout` writes the ring's GDS with Magic, and `$PYTHON_EXE
 doc/layout_plot.py` draws it into doc/ring_layout.png. `make lane CORNER=tt`
-runs the transistor lane at one corner through
+runs the transistor lane at one corner (at 1.6 Gb/s with
+`LANE_BIT_RATE_GBPS=1.6`) through
 `signoff sim`; `make ring`, `make sampler` and `make channel` run those benches
 at `CORNER`. `make rtl` lints, synthesises and tests the logic, and `make
 logic` runs the logic bench. `make crossed`, `make drift` and `make margin
