@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all model layout rtl logic lane ring sampler channel check test clean blocks crossed drift margin
+.PHONY: all model layout flow rtl logic lane ring sampler channel check test clean blocks crossed drift margin
 
 all: model layout
 
@@ -36,7 +36,6 @@ logic: model
 # ------------------------------------------------------------------------------
 # Logic flow: stock ORFS on sky130hd, slack at both corners, route violations
 # ------------------------------------------------------------------------------
-.PHONY: flow
 flow:
 	python3 bench/flow.py
 

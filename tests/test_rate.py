@@ -9,7 +9,7 @@ import unittest
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
-CASES = Path(__file__).resolve().parent / "cases"
+TESTS = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 import characterise as ch  # noqa: E402
 
@@ -18,23 +18,11 @@ import characterise as ch  # noqa: E402
 PROBE = r"""
 import json, sys
 sys.path.insert(0, sys.argv[1])
+sys.path.insert(0, sys.argv[2])
 import characterise as ch
 import lane
 
-def case_phases(path):
-    cases = []
-    for line in open(path).read().splitlines():
-        if line.strip() and not line.startswith("#"):
-            words = line.split()
-            cases.append((words[0], words[1], [float(w) * ch.PERIOD_SCALE for w in words[2:]]))
-    return cases
-
-def decide(phases):
-    for n in range(ch.LOCK_MIN_PERIODS, len(phases) + 1):
-        decision = ch.lock_decision(phases[:n], n >= ch.LOCK_MAX_PERIODS)
-        if decision is not None:
-            return decision
-    return None
+from test_characterise import decide, lock_cases
 
 d1 = [l for l in ch.tx_sources("t", [0, 0, 0, 1, 0, 0], 1.8).splitlines() if l.startswith("vt_d1")][0]
 creep = [100.0 - 30.0 * (1.0 - 0.8 ** k) for k in range(6)]
@@ -48,7 +36,8 @@ print(json.dumps({
     "tx_clock": ch.tx_clock(1.8), "d1": d1, "times": lane.lane_times_ps(),
     "count_on_target": ch.fll_count(ch.STROBE_MHZ),
     "cal_code": ch.calibration_path(lambda c: 352.0 + 5.0 * c)[1],
-    "cases": [(name, truth, decide(phases)) for name, truth, phases in case_phases(sys.argv[2])],
+    "cases": [(name, truth, decide([p * ch.PERIOD_SCALE for p in phases]))
+              for name, truth, phases in lock_cases()],
     "creep": ch.lock_decision(creep, final=True)[0],
     "edge_drift": lane.edge_drift_ui(sliding, reference),
     "cal_error": lane.cal_error_pct(1.01 * ch.STROBE_MHZ),
@@ -60,7 +49,7 @@ def probe(rate):
     env = {k: v for k, v in os.environ.items() if k != ch.RATE_VARIABLE}
     if rate is not None:
         env[ch.RATE_VARIABLE] = rate
-    done = subprocess.run([sys.executable, "-c", PROBE, str(BENCH), str(CASES / "lock_phases.txt")],
+    done = subprocess.run([sys.executable, "-c", PROBE, str(BENCH), str(TESTS)],
                           env=env, capture_output=True, text=True)
     return done
 
