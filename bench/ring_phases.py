@@ -98,10 +98,9 @@ def netlist(corner):
         text += "xpb%d ph%d ph%d pb%d vdd vss phase_buf\ncpb%d pb%d vss 3f\n" % (
             leg, leg, leg + 4, leg, leg, leg)
 
-    state = {("v(%s)" % name): v for name, v in
-             zip(PHASES, [1.0, 0.875, 0.5, 0.125, 0.0, 0.125, 0.5, 0.875])}
-    text += ".ic " + " ".join("%s=%.4g" % (k, 0.45 * vdd * v) for k, v in state.items())
-    text += " v(vring)=%.4g\n" % (0.45 * vdd)
+    # the lane's travelling-wave start, on this deck's top-level ring nodes
+    state = {name.replace("xclk.", ""): v for name, v in ch.travelling_wave(vdd).items()}
+    text += ch.ring_state_ic(state)
     text += ch.EXACT_OPTIONS
     probes = ["v(%s)" % name for name in PHASES]
     return text + ch.batch_tail(len(CODES) * segment, probes, "phases.txt")
