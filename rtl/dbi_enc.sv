@@ -2,8 +2,6 @@
 // dbi_enc.sv -- DBI-dc encoder for one byte lane
 // =============================================================================
 module dbi_enc (
-  input  logic             clk,
-  input  logic             rst_n,
   input  logic [7:0][15:0] data,
   output logic [8:0][15:0] lines
 );
@@ -14,23 +12,15 @@ module dbi_enc (
     return zeros > 4'd4;
   endfunction
 
-  logic [8:0][15:0] encoded;
-
   for (genvar k = 0; k < 16; k++) begin : g_bit
     logic [7:0] value;
     logic       invert;
 
     for (genvar pin = 0; pin < 8; pin++) begin : g_pin
-      assign value[pin]      = data[pin][k];
-      assign encoded[pin][k] = data[pin][k] ^ invert;
+      assign value[pin]    = data[pin][k];
+      assign lines[pin][k] = data[pin][k] ^ invert;
     end
-    assign invert        = invert_byte(value);
-    assign encoded[8][k] = ~invert;
-  end
-
-  // Reset to all ones, the idle state with no line driven low.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) lines <= '1;
-    else        lines <= encoded;
+    assign invert      = invert_byte(value);
+    assign lines[8][k] = ~invert;
   end
 endmodule

@@ -24,7 +24,7 @@ module fll_cal #(
   localparam logic [12:0] TARGET      = 13'(TARGET_COUNT);
   localparam logic [12:0] TOLERANCE   = 13'(VERIFY_TOLERANCE);
 
-  typedef enum logic [1:0] {IDLE, SETTLE, WINDOW, DECIDE} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, MEASURE, COMPARE, DECIDE} state_t;
   typedef enum logic [1:0] {SEARCH, LOWER, UPPER, VERIFY} step_t;
 
   state_t      state;
@@ -37,20 +37,20 @@ module fll_cal #(
   logic [12:0] lower_distance;
 
   logic        keep_bit;
+  logic        no_edges;
+  logic [12:0] distance;
+  logic        out_of_windows;
+  logic        lower_nearer;
+  logic        verified;
   logic [6:0]  accepted_next;
   logic [6:0]  upper_code;
-  logic [12:0] distance;
   logic [7:0]  windows_next;
-  logic        out_of_windows;
 
-  // successive approximation decision
-  assign keep_bit = edges > TARGET;
-
-  assign accepted_next  = keep_bit ? code : accepted;
-  assign upper_code     = (accepted == 7'd127) ? accepted : accepted + 7'd1;
-  assign distance       = (edges >= TARGET) ? edges - TARGET : TARGET - edges;
-  assign windows_next   = (windows == 8'hFF) ? windows : windows + 8'd1;
-  assign out_of_windows = windows_next >= timeout_windows;
+  // MEASURE and COMPARE register the window's comparisons, so DECIDE
+  // starts from registers.
+  assign accepted_next = keep_bit ? code : accepted;
+  assign upper_code    = (accepted == 7'd127) ? accepted : accepted + 7'd1;
+  assign windows_next  = (windows == 8'hFF) ? windows : windows + 8'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -62,6 +62,12 @@ module fll_cal #(
       cycle          <= '0;
       edges          <= '0;
       lower_distance <= '0;
+      keep_bit       <= 1'b0;
+      no_edges       <= 1'b0;
+      distance       <= '0;
+      out_of_windows <= 1'b0;
+      lower_nearer   <= 1'b0;
+      verified       <= 1'b0;
       code           <= '0;
       last_count     <= '0;
       finished       <= 1'b0;
@@ -99,8 +105,23 @@ module fll_cal #(
 
         WINDOW: begin
           if (strobe_edge && edges != '1) edges <= edges + 13'd1;
-          if (cycle == WINDOW_LAST) state <= DECIDE;
+          if (cycle == WINDOW_LAST) state <= MEASURE;
           else                      cycle <= cycle + 13'd1;
+        end
+
+        // successive approximation decision and verify distance
+        MEASURE: begin
+          keep_bit       <= edges > TARGET;
+          no_edges       <= edges == '0;
+          distance       <= (edges >= TARGET) ? edges - TARGET : TARGET - edges;
+          out_of_windows <= windows_next >= timeout_windows;
+          state          <= COMPARE;
+        end
+
+        COMPARE: begin
+          lower_nearer <= lower_distance <= distance;
+          verified     <= distance <= TOLERANCE;
+          state        <= DECIDE;
         end
 
         DECIDE: begin
@@ -109,11 +130,11 @@ module fll_cal #(
           cycle      <= '0;
           state      <= SETTLE;
 
-          if (edges == '0) begin
+          if (no_edges) begin
             no_strobe <= 1'b1;
             finished  <= 1'b1;
             state     <= IDLE;
-          end else if (step == VERIFY && distance <= TOLERANCE) begin
+          end else if (step == VERIFY && verified) begin
             converged <= 1'b1;
             finished  <= 1'b1;
             state     <= IDLE;
@@ -142,7 +163,7 @@ module fll_cal #(
               end
 
               UPPER: begin
-                if (lower_distance <= distance) code <= accepted;
+                if (lower_nearer) code <= accepted;
                 step <= VERIFY;
               end
 
@@ -156,6 +177,8 @@ module fll_cal #(
             endcase
           end
         end
+
+        default: state <= IDLE;
       endcase
     end
   end

@@ -36,7 +36,7 @@ module lock_meter #(
   localparam logic [6:0]  STEP        = 7'(STEP_CODES);
   localparam logic [6:0]  MIN_WIDTH   = 7'(MIN_WIDTH_CODES);
 
-  typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, DECIDE, RUN} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, MEASURE, COMPARE, DECIDE, RUN} state_t;
   typedef enum logic [2:0] {CENTRE, UP_STEP, UP_BISECT, DOWN_STEP, DOWN_BISECT} step_t;
 
   state_t      state;
@@ -47,26 +47,24 @@ module lock_meter #(
   logic [6:0]  outer;
 
   logic        locked;
+  logic        window_locked;
   logic [12:0] run_count;
   logic        run_bad;
-  logic [6:0]  inner_next;
-  logic [6:0]  outer_next;
-  logic [6:0]  gap_next;
-  logic [6:0]  middle_next;
+  logic        edge_found;
+  logic [6:0]  middle;
+  logic        wide_enough;
   logic [6:0]  code_up;
   logic [6:0]  code_down;
   logic [6:0]  start_down;
 
-  assign locked      = (edges >= SEARCH_LOW) && (edges <= SEARCH_HIGH);
-  assign run_count   = edges + {12'd0, strobe_edge};
-  assign run_bad     = (run_count < RUN_LOW) || (run_count > RUN_HIGH);
-  assign inner_next  = locked ? code : inner;
-  assign outer_next  = locked ? outer : code;
-  assign gap_next    = (outer_next > inner_next) ? outer_next - inner_next : inner_next - outer_next;
-  assign middle_next = 7'(({1'b0, inner_next} + {1'b0, outer_next}) >> 1);
-  assign code_up     = (code > 7'd127 - STEP) ? 7'd127 : code + STEP;
-  assign code_down   = (code < STEP) ? 7'd0 : code - STEP;
-  assign start_down  = (start_code < STEP) ? 7'd0 : start_code - STEP;
+  // MEASURE registers the window's verdict and moves inner or outer to the
+  // code, and COMPARE registers what DECIDE asks of them.
+  assign window_locked = (edges >= SEARCH_LOW) && (edges <= SEARCH_HIGH);
+  assign run_count     = edges + {12'd0, strobe_edge};
+  assign run_bad       = (run_count < RUN_LOW) || (run_count > RUN_HIGH);
+  assign code_up       = (code > 7'd127 - STEP) ? 7'd127 : code + STEP;
+  assign code_down     = (code < STEP) ? 7'd0 : code - STEP;
+  assign start_down    = (start_code < STEP) ? 7'd0 : start_code - STEP;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -76,7 +74,11 @@ module lock_meter #(
       edges     <= '0;
       inner     <= '0;
       outer     <= '0;
-      code      <= '0;
+      locked      <= 1'b0;
+      edge_found  <= 1'b0;
+      middle      <= '0;
+      wide_enough <= 1'b0;
+      code        <= '0;
       low_code  <= '0;
       high_code <= '0;
       finished  <= 1'b0;
@@ -112,8 +114,22 @@ module lock_meter #(
 
         WINDOW: begin
           if (strobe_edge && edges != '1) edges <= edges + 13'd1;
-          if (cycle == SEARCH_LAST) state <= DECIDE;
+          if (cycle == SEARCH_LAST) state <= MEASURE;
           else                      cycle <= cycle + 13'd1;
+        end
+
+        MEASURE: begin
+          locked <= window_locked;
+          if (window_locked) inner <= code;
+          else               outer <= code;
+          state <= COMPARE;
+        end
+
+        COMPARE: begin
+          edge_found  <= ({1'b0, outer} == {1'b0, inner} + 8'd1) || ({1'b0, inner} == {1'b0, outer} + 8'd1);
+          middle      <= 7'(({1'b0, inner} + {1'b0, outer}) >> 1);
+          wide_enough <= (high_code - inner) >= MIN_WIDTH;
+          state       <= DECIDE;
         end
 
         DECIDE: begin
@@ -127,15 +143,12 @@ module lock_meter #(
                 code     <= start_code;
                 state    <= IDLE;
               end else begin
-                inner <= code;
-                code  <= code_up;
-                step  <= UP_STEP;
+                code <= code_up;
+                step <= UP_STEP;
               end
             end
 
             UP_STEP, UP_BISECT: begin
-              inner <= inner_next;
-              outer <= outer_next;
               if (locked && code == 7'd127) begin
                 // still locked at the top code: the edge lies beyond the DAC
                 finished <= 1'b1;
@@ -143,8 +156,8 @@ module lock_meter #(
                 state    <= IDLE;
               end else if (locked && step == UP_STEP) begin
                 code <= code_up;
-              end else if (gap_next == 7'd1) begin
-                high_code <= inner_next;
+              end else if (edge_found) begin
+                high_code <= inner;
                 if (start_code == 7'd0) begin
                   finished <= 1'b1;
                   code     <= start_code;
@@ -155,28 +168,26 @@ module lock_meter #(
                   step  <= DOWN_STEP;
                 end
               end else begin
-                code <= middle_next;
+                code <= middle;
                 step <= UP_BISECT;
               end
             end
 
             DOWN_STEP, DOWN_BISECT: begin
-              inner <= inner_next;
-              outer <= outer_next;
               if (locked && code == 7'd0) begin
                 finished <= 1'b1;
                 code     <= start_code;
                 state    <= IDLE;
               end else if (locked && step == DOWN_STEP) begin
                 code <= code_down;
-              end else if (gap_next == 7'd1) begin
-                low_code <= inner_next;
-                found    <= (high_code - inner_next) >= MIN_WIDTH;
+              end else if (edge_found) begin
+                low_code <= inner;
+                found    <= wide_enough;
                 finished <= 1'b1;
                 code     <= start_code;
                 state    <= IDLE;
               end else begin
-                code <= middle_next;
+                code <= middle;
                 step <= DOWN_BISECT;
               end
             end

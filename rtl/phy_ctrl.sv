@@ -315,36 +315,48 @@ module phy_ctrl #(parameter int PINS = 9) (
   // ---------------------------------------------------------------------------
   // PRBS7 checkers and their total, word_clk
   // ---------------------------------------------------------------------------
-  logic [PINS-1:0][15:0] pin_errors;
-  logic [15:0]           error_total;
-  logic [19:0]           error_sum;
+  logic [PINS-1:0][4:0] word_errors;
+  logic [2:0][6:0]      part_errors;
+  logic [7:0]           lane_errors;
+  logic [16:0]          error_next;
+  logic [15:0]          error_total;
 
   for (genvar pin = 0; pin < PINS; pin++) begin : g_check
     prbs7_chk u_prbs7_chk (
-      .clk    (word_clk),
-      .rst_n  (word_rst_n),
-      .word   (rx_word[pin]),
-      .clear  (checker_clear_word),
-      .errors (pin_errors[pin])
+      .clk         (word_clk),
+      .rst_n       (word_rst_n),
+      .word        (rx_word[pin]),
+      .clear       (checker_clear_word),
+      .word_errors (word_errors[pin])
     );
   end
 
-  function automatic logic [19:0] sum_errors(input logic [PINS-1:0][15:0] counts);
-    logic [19:0] sum;
-    sum = '0;
-    for (int pin = 0; pin < PINS; pin++) sum = sum + {4'd0, counts[pin]};
-    return sum;
-  endfunction
-
-  assign error_sum = sum_errors(pin_errors);
+  // One saturating total for the lane, summed three pins at a time and
+  // then over the three parts. Each word's errors reach it three word_clk
+  // cycles late, which the snapshot's handshake absorbs, and the clear
+  // empties every stage.
+  assign error_next = {1'b0, error_total} + {9'd0, lane_errors};
 
   always_ff @(posedge word_clk or negedge word_rst_n) begin
     if (!word_rst_n) begin
+      part_errors       <= '0;
+      lane_errors       <= '0;
       error_total       <= '0;
       snapshot_word     <= '0;
       snapshot_ack_word <= 1'b0;
     end else begin
-      error_total <= (error_sum[19:16] != '0) ? 16'hFFFF : error_sum[15:0];
+      if (checker_clear_word) begin
+        part_errors <= '0;
+        lane_errors <= '0;
+        error_total <= '0;
+      end else begin
+        for (int part = 0; part < 3; part++) begin
+          part_errors[part] <= 7'(word_errors[3 * part]) + 7'(word_errors[3 * part + 1])
+                             + 7'(word_errors[3 * part + 2]);
+        end
+        lane_errors <= 8'(part_errors[0]) + 8'(part_errors[1]) + 8'(part_errors[2]);
+        error_total <= error_next[16] ? 16'hFFFF : error_next[15:0];
+      end
       if (snapshot_request_word != snapshot_ack_word) begin
         snapshot_word     <= error_total;
         snapshot_ack_word <= snapshot_request_word;
@@ -367,8 +379,6 @@ module phy_ctrl #(parameter int PINS = 9) (
   end
 
   dbi_enc u_dbi_enc (
-    .clk   (word_clk),
-    .rst_n (word_rst_n),
     .data  (wr_data),
     .lines (encoded)
   );

@@ -109,17 +109,22 @@ module regs #(
   assign errors_clear = clear_hold != '0;
   assign span_read    = {{7{span[8]}}, span};
 
-  always_comb begin
-    case (addr)
-      CTRL:      rdata = {10'd0, lock_view_span, 1'b0, hold, inj_off, cal_only, 1'b0};
-      STATUS:    rdata = {9'd0, busy, lock_lost, train_fail, train_done, no_strobe, cal_timeout, cal_done};
-      DAC:       rdata = {9'd0, dac_code};
-      PHASE:     rdata = {slip, 1'b0, dac_code, 2'b00, tap};
-      CAL_COUNT: rdata = {3'd0, cal_count};
-      LOCK:      rdata = lock_view_span ? span_read : {1'b0, high_code, 1'b0, low_code};
-      ERRORS:    rdata = errors;
-      TIMEOUT:   rdata = {8'd0, timeout_windows};
-      default:   rdata = '0;
-    endcase
+  // Read data is registered, so a read returns the cycle after addr is set.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rdata <= '0;
+    end else begin
+      case (addr)
+        CTRL:      rdata <= {10'd0, lock_view_span, 1'b0, hold, inj_off, cal_only, 1'b0};
+        STATUS:    rdata <= {9'd0, busy, lock_lost, train_fail, train_done, no_strobe, cal_timeout, cal_done};
+        DAC:       rdata <= {9'd0, dac_code};
+        PHASE:     rdata <= {slip, 1'b0, dac_code, 2'b00, tap};
+        CAL_COUNT: rdata <= {3'd0, cal_count};
+        LOCK:      rdata <= lock_view_span ? span_read : {1'b0, high_code, 1'b0, low_code};
+        ERRORS:    rdata <= errors;
+        TIMEOUT:   rdata <= {8'd0, timeout_windows};
+        default:   rdata <= '0;
+      endcase
+    end
   end
 endmodule

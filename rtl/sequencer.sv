@@ -222,8 +222,13 @@ module sequencer #(
     end
   end
 
-  assign busy       = (state != IDLE) && (state != RUN);
   assign run_enable = (state == RUN);
+
+  // busy is a pin, so it leaves a register, a cycle after the state
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) busy <= 1'b0;
+    else        busy <= (state != IDLE) && (state != RUN);
+  end
 
   // ---------------------------------------------------------------------------
   // Applied setting, registered; hold puts the register values on the pins

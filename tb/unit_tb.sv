@@ -41,7 +41,7 @@ module unit_tb;
   assign lines_flat = dbi_lines;
   assign back_flat  = dbi_back;
 
-  dbi_enc u_dbi_enc (.clk(clk), .rst_n(rst_n), .data(dbi_data),  .lines(dbi_lines));
+  dbi_enc u_dbi_enc (.data(dbi_data), .lines(dbi_lines));
   dbi_dec u_dbi_dec (.clk(clk), .rst_n(rst_n), .lines(dbi_lines), .data(dbi_back));
 
   function automatic logic [7:0] byte_at(input logic [143:0] flat, input int k);
@@ -56,6 +56,7 @@ module unit_tb;
   logic [15:0] prbs_word;
   logic [15:0] flip;
   logic        chk_clear;
+  logic [4:0]  chk_word_errors;
   logic [15:0] chk_errors;
 
   logic [15:0] first_words [0:2];
@@ -70,7 +71,14 @@ module unit_tb;
 
   prbs7_gen #(.SEED(7'h55)) u_gen (.clk(clk), .rst_n(rst_n), .word(prbs_word));
   prbs7_chk u_chk (.clk(clk), .rst_n(rst_n), .word(prbs_word ^ flip), .clear(chk_clear),
-                   .errors(chk_errors));
+                   .word_errors(chk_word_errors));
+
+  // the checker's word counts, totalled here as phy_ctrl totals the lane
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)         chk_errors <= '0;
+    else if (chk_clear) chk_errors <= '0;
+    else                chk_errors <= chk_errors + 16'(chk_word_errors);
+  end
 
   // ---------------------------------------------------------------------------
   // Gearbox on its own word clock, fed half words as the demux gives them

@@ -97,7 +97,7 @@ void LinkHarness::write_register(int address, std::uint16_t value) {
 
 std::uint16_t LinkHarness::read_register(int address) {
     top_->addr = static_cast<CData>(address);
-    top_->eval();
+    run_ctl_cycles(1);
     return top_->rdata;
 }
 
@@ -444,7 +444,7 @@ public:
 
     std::uint16_t read_register(int address) {
         top_->addr = static_cast<CData>(address);
-        top_->eval();
+        run_ctl_cycles(1);
         return top_->rdata;
     }
 
