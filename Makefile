@@ -67,7 +67,7 @@ clean:
 # ------------------------------------------------------------------------------
 # Block testbenches, for design work and the datasheet
 # ------------------------------------------------------------------------------
-BLOCKS ?= tx clocks rx
+BLOCKS ?= tx clocks rx slip
 
 blocks:
 	for b in $(BLOCKS); do bash bench/blocks/run.sh $(CORNER) bench/blocks/$$b.sp || exit 1; done

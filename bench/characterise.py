@@ -69,6 +69,8 @@ PIN_CLOCK_FF = 33.0                         # one sampler and one demux4 clock p
 CLKDIV_LOAD_FF = 8 * 20.8 + 30.0            # the other pins' demux4 clkdiv pins, and wire
 GEARBOX_INPUT_FF = 5.0                      # gearbox flop input and wire
 DIV2_CLOCK_FF = 4.0                         # next div2's clock pin and wire
+SLIP_PIN_FF = 1.6                           # one slip_det input pin, block bench at tt
+SLIP_SEEN_FF = 5.0                          # slip_seen synchroniser input and wire
 SPINE_INPUT_FF = 9 * 4.0                    # nine clk_buf inputs on each spine wire
 
 # ------------------------------------------------------------------------------
@@ -605,17 +607,21 @@ def strobe_path():
             "xchs tps spad vdd_io interposer1\n")
 
 
-def rx_clock_instance(enable, vdd, tap):
+def rx_clock_instance(enable, vdd, tap, clear_ps):
+    """rx_clock with its control bits, slip_clear held high until clear_ps as before run."""
     return (
         static_bit("en", "en", enable, vdd) +
         static_bit("s0", "s0", tap & 1, vdd) +
         static_bit("s1", "s1", (tap >> 1) & 1, vdd) +
-        "xclk spad vref en b0 b1 b2 b3 b4 b5 b6 s0 s1 clkp clkn clkdiv_a clkdiv_b "
-        "ring_half ring_halfb strobe_half strobe_halfb vdd_srx vdd_dac vdd_tap vdd_pb vdd_div 0 rx_clock\n"
+        "vsc sc_s 0 PWL(0 %g %gp %g %gp 0)\nrsc sc_s slip_clear %g\n"
+        % (vdd, clear_ps, vdd, clear_ps + TX_EDGE_PS, CODE_OHM) +
+        "xclk spad vref en b0 b1 b2 b3 b4 b5 b6 s0 s1 slip_clear clkp clkn clkdiv_a clkdiv_b "
+        "ring_half ring_halfb strobe_half strobe_halfb slip_seen vdd_srx vdd_dac vdd_tap vdd_pb vdd_div 0 rx_clock\n"
         # the later divider stages feed the logic only, so their clock pins stand in
         "cl_rh ring_half 0 %gf\ncl_rhb ring_halfb 0 %gf\ncl_sh strobe_half 0 %gf\ncl_shb strobe_halfb 0 %gf\n"
         % ((DIV2_CLOCK_FF,) * 4) +
-        "cl_cda clkdiv_a 0 %gf\ncl_cdb clkdiv_b 0 %gf\n" % (CLKDIV_LOAD_FF, CLKDIV_LOAD_FF)
+        "cl_cda clkdiv_a 0 %gf\ncl_cdb clkdiv_b 0 %gf\n" % (CLKDIV_LOAD_FF, CLKDIV_LOAD_FF) +
+        "cl_ss slip_seen 0 %gf\n" % SLIP_SEEN_FF
     )
 
 
@@ -643,6 +649,7 @@ def victim_pin(pad):
 CORE_PORTS = ("pad vref en b0 b1 b2 b3 b4 b5 b6 s0 s1 clkp clkn\n"
               "+ vdd_srx vdd_dac vdd_tap vdd_pb vdd_div vss")
 DIVIDERS = ("xc1", "xa1", "xa2", "xb1", "xb2")
+DETECTOR = ("xslip",)
 STROBE_RECEIVE = ("xsrx", "xs1")
 
 
@@ -651,7 +658,9 @@ def clock_core(name, dropped):
 
     The dividers behind phase_buf and the tap mux load nothing that the ring or
     the sampling clock sees but their clock pins, and cost a fifth of a clock
-    run, so their clock-pin capacitance stands in for them. With the
+    run, so their clock-pin capacitance stands in for them. The slip detector
+    likewise loads the strobe and the restored ph6 with its input pins alone,
+    and its pins stand in for it. With the
     strobe receiver dropped as well, its outputs are held at the levels of a
     quiet strobe.
     """
@@ -671,6 +680,9 @@ def clock_core(name, dropped):
             if words[0] in DIVIDERS:
                 for node in words[1:3]:
                     pins[node] = pins.get(node, 0) + 1
+            elif words[0] in DETECTOR:
+                for node in words[1:4]:
+                    body.append("csd_%s %s vss %gf" % (node, node, SLIP_PIN_FF))
             continue
         body.append(line)
     missing = [d for d in dropped if d not in seen]
@@ -700,9 +712,9 @@ def clock_netlist(corner, title, code, tap=0, strobe=True, pins=False, state=Non
     vdd = corner.vdd
     text = title + "\n" + corner.includes() + supplies() + vref_source(vdd) + tx_clock(vdd)
     if strobe:
-        text += strobe_path() + clock_core("rx_clock_core", DIVIDERS)
+        text += strobe_path() + clock_core("rx_clock_core", DIVIDERS + DETECTOR)
     else:
-        text += static_bit("sq", "spad", 0, vdd) + clock_core("rx_clock_core", DIVIDERS + STROBE_RECEIVE)
+        text += static_bit("sq", "spad", 0, vdd) + clock_core("rx_clock_core", DIVIDERS + DETECTOR + STROBE_RECEIVE)
     text += code_sources(code, vdd)
     text += (static_bit("en", "en", 1 if strobe else 0, vdd) +
              static_bit("s0", "s0", tap & 1, vdd) + static_bit("s1", "s1", (tap >> 1) & 1, vdd) +

@@ -25,6 +25,7 @@ from characterise import (PERIOD_PS, UI_PS, TX_CLOCK_START_PS, PRBS7_SEED, AGGRE
 LOCK_PERIODS = 8                            # strobe periods from the locked state before bits count
 COMPARE_BITS = 136                          # bits simulated after lock
 LATENCY_PERIODS = 6                         # sampler, demux and divider pipeline
+CLEAR_PERIODS = 2                           # from the end of slip_clear to the compared bits
 MODEL_BITS = 1000000
 MODEL_SJ_UI = 0.15
 MODEL_SJ_MHZ = 5.0
@@ -148,7 +149,8 @@ def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0):
 
     # strobe, ring and clock spine
     text += ch.strobe_path()
-    text += ch.code_sources(code, vdd) + ch.rx_clock_instance(1, vdd, tap)
+    lock_ps, _, _ = lane_times_ps()
+    text += ch.code_sources(code, vdd) + ch.rx_clock_instance(1, vdd, tap, lock_ps - CLEAR_PERIODS * PERIOD_PS)
     text += ch.clock_spine(True) + ch.victim_pin("rpv")
     text += ch.ring_state_ic(state)
     return text + LANE_OPTIONS, victim
@@ -171,7 +173,9 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
                  "meas tran t_tx1 when v(txck)=%g rise=%d\n" % (corner.vdd / 2, LOCK_PERIODS + 40) +
                  "let tx_period = (t_tx1 - t_tx0) / 40\necho \"tx_period_s = $&tx_period\"\n")
     bits = ["v(q%s%d)" % (side, k) for side in ("a", "b") for k in range(4)]
-    probes = ["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)", SAMPLING_CLOCK, "v(clkdiv_a)", "v(clkdiv_b)"] + bits
+    # the slip detector's inputs and flag are written for reading, and print no figure
+    probes = (["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)", SAMPLING_CLOCK, "v(clkdiv_a)", "v(clkdiv_b)"] + bits +
+              ["v(xclk.sp)", "v(xclk.pslip)", "v(slip_seen)"])
     text, _ = lane_netlist(corner, code, tap, state, stop_ps, shift_ps)
     text += ch.batch_tail(stop_ps, probes, "lane.txt", measures, ["i(vdd_%s)" % n for n in names])
     folder, fig = ch.run_spice(corner, "lane", text)

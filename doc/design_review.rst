@@ -184,10 +184,12 @@ signoff/pending.
        with them while the 4096-cycle count stays at 1024.
      - moderate
      - A sticky slip flag (slip_seen) from a slip detector sets lock_lost in
-       run. The logic takes the flag, and the detector circuit, the strobe
-       sampled by the restored ph0, is not built yet.
-     - logic bench case slip_in_run; the detector circuit is on
-       signoff/pending.
+       run. The detector (slip_det) samples the received strobe on restored
+       ph6, because restored ph0 falls on the strobe's edge near the lock
+       centre, and compares each sample with the one before.
+     - logic bench case slip_in_run; block run bench/blocks/slip.sp at tt,
+       ss and ff (tests/test_slip_bench.py); the lane carries the detector,
+       and in a lane run at tt its flag stayed low over the compared bits.
    * - R17
      - A decoder fault that disables the top three I-DAC cells changes
        nothing below code 80, so it cannot move the calibration row.

@@ -130,6 +130,13 @@ class Sources(unittest.TestCase):
         self.assertNotIn("xsrx", quiet)
         self.assertIn("rq_sp sp vss", quiet)
 
+    def test_clock_core_puts_the_slip_detector_pins_in_its_place(self):
+        core = ch.clock_core("core", ch.DIVIDERS + ch.DETECTOR)
+        self.assertNotIn("\nxslip ", core)
+        self.assertNotIn("slip_clear", core)
+        for node in ("sp", "sn", "pslip"):
+            self.assertIn("csd_%s %s vss %gf" % (node, node, ch.SLIP_PIN_FF), core)
+
     def test_clock_core_refuses_an_unknown_instance(self):
         with self.assertRaises(ch.SimError):
             ch.clock_core("core", ("xnothere",))
