@@ -67,7 +67,7 @@ ctl_clk_stopped   out        1      watchdog, strobe_div domain
 ================  =========  =====  =====================================================
 
 The registers are listed below. The bus is synchronous to ctl_clk, and rdata
-is combinational from addr.
+is registered, so it shows the register addressed in the cycle before.
 
 =======  =========  ==============================================================
 Address  Name       Fields
@@ -122,6 +122,7 @@ clk_buf       inp inn clkp clkn                           per-pin clock buffer t
 sampler       in ref clk q qb                             StrongARM with set-reset latch
 demux4        d clk clkdiv q0..q3                         1:4 demux, q0 the oldest bit
 div2          clk clkb q qb                               TSPC divide-by-2
+slip_det      strobe strobeb clk clear flag               strobe sampled by restored ph6, sticky flag
 ============  ==========================================  ===========================================
 
 The channel model (channel/interposer.spice) is a three-line coupled RLGC
@@ -252,7 +253,7 @@ rx_gearbox   word_clk    older 8-bit group on the falling edge, newer on the ris
 dbi_enc      word_clk    DBI-dc per bit-time byte, DBI_n low when the byte is inverted
 dbi_dec      word_clk    inverse of dbi_enc
 prbs7_gen    word_clk    x^7 + x^6 + 1 on the transmit words while training
-prbs7_chk    word_clk    self-synchronising checker per pin, saturating 16-bit count
+prbs7_chk    word_clk    self-synchronising checker per pin, errors of each word
 fll_cal      ctl_clk     4096-cycle count window, 7-step successive approximation,
                          code or code + 1, verify, retries across TIMEOUT windows
 lock_meter   ctl_clk     1024-cycle lock windows, lock-edge search by steps of 4 codes
@@ -264,6 +265,20 @@ watchdog     strobe_div  flags a ctl_clk that has stopped
 regs         ctl_clk     register block
 phy_ctrl     all         top, with the crossings into ctl_clk
 ===========  ==========  ============================================================
+
+Every ctl_clk path between registers does at most one comparison or one
+addition of up to 13 bits, because the logic must close at 6 ns with the slow
+corner's cells. eye_train therefore carries the phase sum S (d - d_c) / D_L
+along with its walk, adding or subtracting 2S/D_L in two 10-bit halves at
+each code step, and its phase views (magnitude of the offset, phase, distance
+to the middle, the trainable test) are registered one operation a stage, so
+the walk waits three cycles after a step in the sweep and four in the search
+for each tap's nearest setting. The first setting's sum, -S, is reached by
+stepping down from zero. The scan of the circular map turns both 128-bin maps
+through bin 0 and judges each bin in the cycle after it is read, counting the
+gap and the run length instead of subtracting indices. lock_meter and fll_cal
+register each window's comparisons before they decide, the lane's error total
+is summed over three word_clk stages, and rdata and busy leave registers.
 
 The sequencer moves through the states below. A failure returns to IDLE with
 its flag set. busy is high outside IDLE and RUN.
@@ -298,7 +313,7 @@ trainable codes                           \|d - d_c\| <= 0.85 D_L
 per setting: settle, checked              16 words, at least 32 words
 first setting, final setting settle       256, 64 cycles
 alignment word, run to accept             0xC5A3, 4 words
-circular map, gap that breaks a run       512 bins, 30 bins (0.059 UI)
+circular map, gap that breaks a run       128 bins, 8 bins (0.0625 UI)
 run lock window, tolerance                4096 cycles, 1024 ± 2 counts
 watchdog                                  8 strobe_div cycles without a ctl_clk/16 toggle
 ========================================  =====================
@@ -631,6 +646,35 @@ clk_buf output skew, ps                         1.25    1.32    2.91    10
 div2 highest toggle frequency, GHz              5.6     4.0     5.6     1.4 at ff
 ==============================================  ======  ======  ======  ===============
 
+The slip detector's figures are from bench/blocks/slip.sp, which drives the
+strobe and the clock from ideal 600 MHz sources. The clock first sweeps its
+phase against the strobe while clear is high, to find where the sample
+changes, then sits at 53 and 127 degrees (quadrature and 37 degrees either
+side) for 128 periods, gains one period over four, is cleared, and loses one.
+tests/test_slip_bench.py runs it at each corner.
+
+==============================================  =========  =========  =========
+Slip detector (bench/blocks/slip.sp)            tt         ss         ff
+==============================================  =========  =========  =========
+sample holds still, clock after strobe, deg     3.4-192.4  3.4-198.4  3.5-189.3
+restored ph6 over the trainable codes, deg      50-161     69-191     15-134
+flag while locked, highest                      4.8 uV     12 uV      5.0 uV
+flag set after a gained period starts, ns       3.55       3.69       3.45
+flag set after a lost period starts, ns         3.42       3.57       3.33
+clear delay, ns                                 0.18       0.25       0.14
+input capacitance, strobe / clk, fF             1.62/1.59  1.61/1.60  1.67/1.65
+==============================================  =========  =========  =========
+
+Restored ph0 moves about 70 degrees either side of its mean over the lock
+range, not 37, and near the lock centre its edge falls on the strobe's
+falling edge, where the sample would toggle. The third phase_buf leg in
+rx_clock, a dummy before, therefore restores ph6 for the detector, with every
+ring phase still carrying one leg's load. The ph6 phases over the trainable
+codes come from lock runs of rx_clock with the restore legs probed, made
+outside CI. The closest approach, 8 degrees at ss at the highest trainable
+code, is the detector's margin. At the lowest locked code at ss, outside the
+trainable codes, the sample does change.
+
 The sampler's setup and hold are measured by bench/sampler_timing.sp against
 clk_local, the sampler's own buffered clock, which is the node at which the
 lane and the model take the sampling edge. The deck sweeps data edges of both
@@ -817,5 +861,4 @@ phase_estimate     linear estimate with the reset S, against the phase table    
 sampler_aperture   hold of a high bit at ss                                      68.3 ps, budget 67 ps
 bench_cpu_ff       ilo, model and lane benches at ff on a loaded machine         lane 1119 s of 1080, model 438
                                                                                  and ilo 380 s of 360
-slip_detector      circuit not built; the logic takes its flag from the model   none
 =================  ===========================================================  ==============================

@@ -331,12 +331,61 @@ design now carries.
    ctl_clk, and every false path names its synchroniser's first stage through
    a helper that stops the flow on a pattern that matches nothing.
 
-8.4 Control logic too deep for 6 ns at ss (open)
-   With those fixed, the routed logic still misses setup by 13.7 ns at the
-   slow corner and 0.5 ns at the fast one. eye_train's NEAREST state computes
-   the 31-bit product of slope and offset, the circular distance and the
-   compare in one ctl_clk cycle while the walk steps a code a cycle, and
-   lock_meter, fll_cal and the nine-way error sum on word_clk are also too
-   deep. The flow took 58 min 45 s on 4 cores, most of it routing. The paths
-   are to be spread over several cycles in the logic; this is on
-   signoff/pending.
+8.4 Control logic too deep for 6 ns at ss
+   With those fixed, the routed logic still missed setup by 13.7 ns at the
+   slow corner and 0.5 ns at the fast one, and the flow took 58 min 45 s on
+   4 cores, most of it routing 24,280 instances. eye_train's NEAREST state
+   formed the 31-bit product of slope and offset, the circular distance and
+   the compare in one ctl_clk cycle while the walk stepped a code a cycle.
+   The phase sum now moves with the walk by one addition a step, in two
+   10-bit halves, and every view of it is a registered stage; the 512-bin map
+   became 128 bins that the scan turns through bin 0 instead of reading by
+   index; lock_meter and fll_cal register each window's comparisons before
+   deciding; the nine 16-bit checker counters became per-word counts summed
+   into one total over three word_clk stages; rdata and busy leave
+   registers. Training chose the same tap and code in every logic bench case
+   before and after.
+
+8.5 Ripple carries that ABC judged fast
+   ABC maps with the kit's typical Liberty and no delay target of its own,
+   then recovers area on every path shorter than the longest. maj3 carries
+   and or4 gates are quick there and two to three times slower at the slow
+   corner, so comparators and adders came out as maj3 ripples: a 12-bit
+   subtract took 6 ns at ss. Keeping maj3 and or4 out (DONT_USE_CELLS) took
+   the worst ctl_clk path of the synthesised netlist from 8.0 to 5.9 ns, and
+   the register stages above brought the rest under 6 ns.
+
+8.6 Pin access and met1 shorts in the router
+   Pin access took 3.5 minutes on 4 cores at global and again at detailed
+   route, and detailed route's first pass left 6,268 violations, most of them
+   met1 shorts between neighbouring cells' pin stubs, which took the router
+   over half an hour to clear. A two-site pad at global placement and one at
+   detailed placement cut pin access to about a minute, and a global-route
+   layer setting of the design's own (flow/fastroute.tcl) keeps signal wires
+   off met1, which the pins need.
+
+9. Slip detector
+================
+
+9.1 Restored ph0 on the strobe's edge
+   The plan had the detector clocked by restored ph0, taken to sit near
+   quadrature to the strobe. Lock runs of rx_clock with the restore legs
+   probed showed the locked phase moving about 0.82 UI across the lock range
+   at tt, so restored ph0 swings about 70 degrees either side and falls 199
+   degrees after the strobe at the lock centre, 5 degrees from where the
+   sample changes. The third phase_buf leg, a dummy before, now restores ph6
+   for the detector, which keeps at least 8 degrees from the strobe edge
+   over the trainable codes at every corner.
+
+9.2 Sampling window off centre
+   With two inverters on the strobe input the sample held still only from 17
+   to 191 degrees at tt, because the flop's setup adds to the strobe path.
+   One inverter widens it to 2 to 194 degrees, with the trip points within
+   1 degree across corners.
+
+9.3 Input capacitance read near zero
+   The block run first read 0.02 fF on clear, because ngspice's current in a
+   0 V sense source is positive into its + node and the negative part had
+   been taken. The deck now integrates the signed current over a
+   quarter-period window around each rising edge, which agrees within 2 %
+   at 10 and 2 ps steps.
