@@ -325,10 +325,10 @@ Among settings whose estimates lie within half a phase step of the middle of
 the widest passing run, the one with the smallest \|d - d_c\| is applied.
 
 The training trace below is the logic's sweep on the model at ss, on the
-tables of the CI run of 3c72cfd (the lane bench's training_trace.txt,
+tables of the CI run of 423a366 (the lane bench's training_trace.txt,
 `doc/plots.py training`). Each point is a setting at the phase that the
 model gives it, and the star is the setting that the logic applied (tap 2,
-code 62), 0.032 UI from the centre of the transistor eye.
+code 62), 0.029 UI from the centre of the transistor eye.
 
 .. image:: training_ss.png
 
@@ -354,33 +354,42 @@ demux_load   5.5         virtual, the demux4 load clock that launches rx_bits, 2
 strobe_div   44.4        the received strobe / 32, 20 % fast
 ===========  ==========  ================================================================
 
-The one complete run of flow/run.sh, made outside CI before the zero input
-delay on rst_n and slip_seen was added to the SDC, gave the figures below at
-ss_100C_1v60 (slow) and ff_n40C_1v95 (fast). Timed again with the final SDC,
-the same routed layout gives the same slacks.
+flow/config.mk keeps maj3 and or4 cells out of synthesis, because ABC maps
+with the typical Liberty, where they are quick, and they are two to three
+times slower at the slow corner (failure note 8.5). Placement pads each cell
+by two sites at global and one at detailed placement, so the router can
+reach every pin, and flow/fastroute.tcl leaves 80 % of met1 to pin access in
+global routing. Timing is repaired once, after global route, over all
+violating endpoints.
 
-===================================  =============  ================
-Flow figure                          Limit          Run of flow/run.sh
-===================================  =============  ================
-setup slack, slow, ns                0 min          -13.738
-hold slack, slow, ns                 0 min          0.031
-setup slack, fast, ns                0 min          -0.499
-hold slack, fast, ns                 0 min          0.092
+The flow bench ran in the CI run of 423a366 and gave the figures below from
+the routed layout, at ss_100C_1v60 (slow) and ff_n40C_1v95 (fast).
+
+===================================  =============  ==================
+Flow figure                          Limit          CI run of 423a366
+===================================  =============  ==================
+setup slack, slow, ns                0 min          0.277
+hold slack, slow, ns                 0 min          0.132
+setup slack, fast, ns                0 min          3.513
+hold slack, fast, ns                 0 min          0.086
 detailed-route violations            0              0
-instances, flip-flops                               24,280, 2,979
-wall time on 4 cores                 about 10 min   58 min 45 s
-===================================  =============  ================
+cells after synthesis                               11,739
+placed instances, flip-flops                        15,686, 2,383
+die area, utilisation                               240,904 um², 58 %
+wall time on 4 cores                 about 10 min   28 min 39 s
+===================================  =============  ==================
 
-Hold and routing are met. Setup is not, and the cause lies in the logic:
-eye_train's NEAREST state forms the 31-bit product of slope and offset, the
-circular distance and the compare in one ctl_clk cycle while the walk steps a
-code a cycle (-13.7 ns at slow, the only miss at fast), its CHOOSE and sweep
-steps miss by about 10.5 ns, lock_meter by 6.5 ns, fll_cal by 2.8 ns, and the
-nine-way error sum on word_clk by 6.1 ns. Those paths must be spread over
-several cycles. Routing took 51 of the 59 minutes (global route with timing
-repair 15 min, detailed route 36 min from 9,414 first-pass violations), so the
-flow bench is not yet in CI, and the five flow rows stay open on
-signoff/pending (failure note 8.4).
+The worst setup path at the slow corner ends at lock_meter's low_code
+register (0.28 ns), and the worst hold check is the removal of a reset
+release (0.13 ns at the slow corner, 0.09 ns at the fast one). The flow took
+29 minutes with the rest of CI sharing the machine, against the 8 minutes of
+the architecture's bench table and the 10 minutes aimed at. Detailed route
+took 15.7 minutes of it (a first pass that leaves about 3,600 violations,
+mostly on met1, then repair passes and a second pass after antenna repair),
+global placement 3.6 minutes and global route with timing repair 3.7
+minutes. The same configuration gave the same slacks in the CI run of
+4736b57, in 26 minutes. The time is on signoff/pending with the
+attempts made (failure note 8.6).
 
 7. Link model
 =============
@@ -446,7 +455,7 @@ device noise                        none (ngspice devices are noiseless)
 ==========
 
 The table gives every row of the specification at each corner, from one run
-of `.ci/run` on a clean clone of commit 2fb887f (`signoff run
+of `.ci/run` on a clean clone of commit 423a366 (`signoff run
 signoff/lane.toml` and `signoff run signoff/ring.toml`). The lane, ilo,
 model and ring benches simulate the extracted ring (Magic, capacitance to
 substrate and between nets) with every other block from its schematic,
@@ -454,8 +463,8 @@ marked "extracted ring" below. The sampler figures are from the schematic,
 the jitter rows from the model, and the logic rows from the logic bench,
 which closes its loops around the model. A transistor lane run proves no low
 error rate, because ngspice's devices carry no noise in a transient run, so
-it gives its bit count. The CI run of commit 3c72cfd, before the stretch
-lane and the flow files were added, gave the same figures.
+it gives its bit count. The logic's flow rows come from the flow bench in the
+same run, on the routed layout of phy_ctrl.
 
 ======================================  ==============  ========  ========  ========  ==============
 Row                                     Limit           tt        ss        ff        Source
@@ -463,19 +472,19 @@ Row                                     Limit           tt        ss        ff  
 PRBS7 bit errors                        0               0         0         0         extracted ring
 PRBS7 bits compared                     127 min         136       136       136       extracted ring
 bit rate, Gb/s                          1.2 min         1.20      1.20      1.20      extracted ring
-margin left, UI                         0.2 min at ss   0.437     0.427     0.432     extracted ring
-margin right, UI                        0.2 min at ss   0.444     0.419     0.461     extracted ring
-eye width at the sampler input, UI      0.55 min at ss  0.948     0.928     0.944     extracted ring
+margin left, UI                         0.2 min at ss   0.441     0.430     0.435     extracted ring
+margin right, UI                        0.2 min at ss   0.441     0.415     0.458     extracted ring
+eye width at the sampler input, UI      0.55 min at ss  0.949     0.928     0.945     extracted ring
 quieter aggressor's edges               60 min          64        64        64        extracted ring
-model against transistor margin, %      20 max          1.4       1.7       4.5       extracted ring
-energy, pJ/bit                          10 max at tt    3.05      2.77      3.45      extracted ring
+model against transistor margin, %      20 max          1.0       1.8       4.1       extracted ring
+energy, pJ/bit                          10 max at tt    3.06      2.77      3.46      extracted ring
 ring at code 0, MHz                     480 max         296.6     238.9     384.0     extracted ring
 ring at code 127, MHz                   720 min         997.7     792.7     1238.9    extracted ring
 lock range below 600 MHz, %             8 min           19.9      13.6      20.4      extracted ring
 lock range above 600 MHz, %             8 min           20.7      17.6      20.4      extracted ring
-phase range, UI                         1.0 min         1.351     1.215     1.329     extracted ring
-largest phase step, UI                  0.04 max        0.0207    0.0318    0.0313    extracted ring
-calibration error, %                    1 max           0.39      0.05      0.10      extracted ring
+phase range, UI                         1.0 min         1.351     1.223     1.327     extracted ring
+largest phase step, UI                  0.04 max        0.0207    0.0304    0.0308    extracted ring
+calibration error, %                    1 max           0.39      0.05      0.08      extracted ring
 ring phase spacing, UI (ring.toml)      0.01 max        0.0073    0.0067    0.0076    extracted ring
 PRBS7 errors at 1.6 Gb/s (stretch)      0               0                             extracted ring
 jitter run errors (model)               0               0         0         0         model
@@ -493,9 +502,9 @@ logic: unknown outputs after reset      0               0                       
 
 The ring configuration ended SIGNOFF PASS (zero DRC errors in the KLayout deck
 and Magic's rules, an LVS match, the phase-spacing row met at every corner,
-and its layout fault caught). The lane configuration ended SIGNOFF OPEN with
-the five flow rows open, as listed on signoff/pending. The flow rows are
-given with the figures of their one run in section 6.1.
+and its layout fault caught). The lane configuration ended SIGNOFF PASS, with
+all 37 rows met and its three faults caught. What stays open is outside the
+rows (section 15).
 
 9. Lane and timing margins
 ==========================
@@ -521,25 +530,25 @@ margins are taken the same way on the model's eye at the trained point.
 Lane (extracted ring, jitter row model)     tt                ss                ff
 ==========================================  ================  ================  ================
 calibration code (logic on the model)       36                61                18
-free-running frequency at that code, MHz    602.37            600.31            600.58
+free-running frequency at that code, MHz    602.33            600.32            600.51
 lock edges, codes                           19 to 57          42 to 92          7 to 31
 trained tap, code                           3, 31             2, 62             1, 23
 bits compared, errors                       136, 0            136, 0            136, 0
-sampling-edge drift over the bits, UI       0.0089            0.0063            0.0058
-eye width at the sampler input, UI          0.948             0.928             0.944
-margin left, transistor / model, UI         0.437 / 0.444     0.427 / 0.435     0.432 / 0.451
-margin right, transistor / model, UI        0.444 / 0.446     0.419 / 0.421     0.461 / 0.451
-model against transistor, worse side, %     1.4               1.7               4.5
-trained point to eye centre, UI             0.031             0.032             0.036
+sampling-edge drift over the bits, UI       0.0079            0.0065            0.0050
+eye width at the sampler input, UI          0.949             0.928             0.945
+margin left, transistor / model, UI         0.441 / 0.446     0.430 / 0.438     0.435 / 0.453
+margin right, transistor / model, UI        0.441 / 0.444     0.415 / 0.418     0.458 / 0.449
+model against transistor, worse side, %     1.0               1.8               4.1
+trained point to eye centre, UI             0.027             0.029             0.033
 setup / hold against clk_local, ps          5.0 / 50.9        3.8 / 64.5        3.1 / 39.6
-far-end pad lowest / highest, V             -0.168 / 2.006    -0.145 / 1.877    -0.198 / 2.126
+far-end pad lowest / highest, V             -0.167 / 2.005    -0.145 / 1.876    -0.198 / 2.129
 jitter run (model), errors in bits          0 in 1000000      0 in 1000000      0 in 1000000
 ==========================================  ================  ================  ================
 
 The eye below folds the victim's far-end pad, the samplers' input, over the
 136 compared bits of the transistor lane at ss on the extracted ring, with
-the trained sampling edge (clk_local of sampler A) at 0.378 UI against the
-transmit clock (CI run of 3c72cfd, `doc/plots.py eye`).
+the trained sampling edge (clk_local of sampler A) at 0.381 UI against the
+transmit clock (CI run of 423a366, `doc/plots.py eye`).
 
 .. image:: eye_ss.png
 
@@ -547,30 +556,31 @@ The stretch bench lane_1g6 runs the same lane at 1.6 Gb/s (an 800 MHz strobe,
 UI = 625 ps) at tt, with the rate set by LANE_BIT_RATE_GBPS=1.6: the blocks
 are characterised at that rate, the logic calibrates and trains on the model,
 and the transistor lane runs on its tap and code from the locked state
-(CI run of 2fb887f, extracted ring). Its row gates nothing.
+(CI run of 423a366, extracted ring). Its row gates nothing.
 
 ==========================================  ================
 Lane at 1.6 Gb/s (lane_1g6, tt)             Figure
 ==========================================  ================
-calibration code, free-running, MHz         73, 798.52
+calibration code, free-running, MHz         73, 798.48
 lock edges, codes                           49 to 112
 trained tap, code                           2, 79
 bits compared, errors                       136, 0
-sampling-edge drift over the bits, UI       0.0100
+sampling-edge drift over the bits, UI       0.0096
 eye width at the sampler input, UI          0.931
-margin left / right, transistor, UI         0.411 / 0.431
-margin left / right, model, UI              0.428 / 0.427
-trained point to eye centre, UI             0.047
-energy, pJ/bit                              2.98
-lane bench CPU, s                           781
+margin left / right, transistor, UI         0.414 / 0.428
+margin left / right, model, UI              0.431 / 0.423
+trained point to eye centre, UI             0.044
+energy, pJ/bit                              2.99
+lane bench CPU, s                           764
 ==========================================  ================
 
 The lock range at 800 MHz runs from -14.8 % to +18.3 %, and the phase rows
 taken soon after a pull-in at this rate are looser than at 1.2 Gb/s, so the
-phase table is uneven; the trained point still landed 0.047 UI from the
+phase table is uneven; the trained point still landed 0.044 UI from the
 transistor eye centre.
 
-The bathtub is the model's, at ss on the tables of the same run, stepping the
+The bathtub is the model's, at ss on the tables of the CI run of 423a366 (the
+lane bench at ss), stepping the
 sampling point about the trained one with 20,000 bits a step, 0.15 UI of
 sinusoidal jitter at 5 MHz and 3 ps rms of random jitter assumed on strobe
 and data (`link_model --bathtub`, `doc/plots.py bathtub`). No step within
@@ -583,24 +593,25 @@ that jitter, not a measured rate.
 ==========
 
 Energy is integrated per block supply over the compared bits of the lane at
-tt, on the extracted ring. Each pin's own blocks count in full, and the
-shared blocks (strobe driver, strobe receiver and injection gate, ring and
-I-DAC, tap mux, phase buffers and dividers) are divided over nine pins.
+tt, on the extracted ring, in the CI run of 423a366. Each pin's own blocks
+count in full, and the shared blocks (strobe driver, strobe receiver and
+injection gate, ring and I-DAC, tap mux, phase buffers, dividers and the slip
+detector) are divided over nine pins.
 
 ====================================  ========  ========  ==============
 Block (tt, extracted ring)            Kind      pJ/bit    pJ/bit per pin
 ====================================  ========  ========  ==============
-victim pin's transmit chain           pin       1.422     1.422
+victim pin's transmit chain           pin       1.421     1.421
 clock buffer                          pin       0.221     0.221
 two samplers                          pin       0.379     0.379
 two demux4                            pin       0.110     0.110
-strobe transmit chain                 shared    2.900     0.322
-strobe receiver and injection gate    shared    1.103     0.123
+strobe transmit chain                 shared    2.902     0.322
+strobe receiver and injection gate    shared    1.109     0.123
 I-DAC and ring                        shared    0.754     0.084
 tap mux                               shared    1.452     0.161
-phase buffers                         shared    1.680     0.187
-dividers                              shared    0.403     0.045
-total                                                     3.053
+phase buffers                         shared    1.681     0.187
+dividers and slip detector            shared    0.428     0.048
+total                                                     3.056
 ====================================  ========  ========  ==============
 
 The drawn ring's wire and the doubled I-DAC raised the ring and DAC share
@@ -703,7 +714,7 @@ counts ctl_clk edges through phase_buf and three div2 stages. The ilo bench
 across the lock range. linear_error is the worst distance of the measured
 phase from the logic's estimate with S at its reset value (-0.363 UI), and
 S is each corner's own least-squares value. Both benches simulate the
-extracted ring (CI run of 2fb887f).
+extracted ring (CI run of 423a366).
 
 ==========================================  ================  ================  ================
 Ring and ilo benches (extracted ring)       tt                ss                ff
@@ -714,15 +725,15 @@ ctl_clk edges counted at code 127           4                 3                 
 calibration code, ilo bench                 36                61                18
 lock edges, codes                           19 to 57          42 to 92          7 to 31
 lock range below / above 600 MHz, %         19.9 / 20.7       13.6 / 17.6       20.4 / 20.4
-phase range over the trainable codes, UI    1.351             1.215             1.329
-largest phase step, UI                      0.0207            0.0318            0.0313
-S, least squares, UI                        -0.356            -0.270            -0.347
-linear estimate error, reset S / own S, UI  0.0096 / 0.0082   0.1055 / 0.0561   0.0136 / 0.0060
+phase range over the trainable codes, UI    1.351             1.223             1.327
+largest phase step, UI                      0.0207            0.0304            0.0308
+S, least squares, UI                        -0.356            -0.276            -0.346
+linear estimate error, reset S / own S, UI  0.0096 / 0.0082   0.0987 / 0.0530   0.0139 / 0.0053
 ==========================================  ================  ================  ================
 
 At ss the lock range turned asymmetric on the extracted ring and the phase
 against code bends, so the logic's straight-line estimate with the reset S
-is 0.106 UI off at its worst point. The lane at ss still trained 0.032 UI
+is 0.099 UI off at its worst point. The lane at ss still trained 0.029 UI
 from the eye centre, and the estimate's error is on signoff/pending.
 
 12. Longer runs
@@ -812,36 +823,36 @@ was changed. At tt the ring at code 127 moves +0.42 % at 0 °C and -2.83 % at
 ===================
 
 CPU time of one thread per bench and corner, as printed by each bench, from
-the same run as section 8. Eleven bench runs shared the 8 cores in that run,
-and the figures grow with that load: the CI run of 3c72cfd, without the
-stretch lane, gave 988, 388 and 333 s for the lane, model and ilo benches at
-ff.
+the same run as section 8. The benches shared the 8 cores with each other,
+with the flow's four threads and with other simulations on the machine, and
+the figures grow with that load.
 
 ==========  ==========  ========  ========  ========
 Bench       Budget, s   tt, s     ss, s     ff, s
 ==========  ==========  ========  ========  ========
-ilo         360         280       293       380
-model       360         326       338       438
-lane        1080        885       718       1119
-lane_1g6    1080        781
+ilo         360         296       334       384
+model       360         341       375       430
+lane        1080        951       833       1231
+lane_1g6    1080        823
 ==========  ==========  ========  ========  ========
 
-At ff the three benches run over their budgets, and the model bench at tt and
-ss too, on a loaded machine. The faster ring at ff costs more simulated
-cycles per nanosecond, and most of the time before the lane run goes to the
-lock search. This is on signoff/pending. The logic bench takes about 30 CPU
-s, the ring bench about 30 s a corner, the sampler_timing deck about 35 s a
-corner, the sampler bench about 10 s a mismatch sample, and the ring_phases
-bench about 40 s a corner. `make layout` writes the ring's GDS in about 2 s,
-and DRC, LVS and extraction of the ring take about 15 s.
+At ff the three benches run over their budgets, and the model bench at ss
+too, on a loaded machine. The faster ring at ff costs more simulated cycles per nanosecond, and
+most of the time before the lane run goes to the lock search. This is on
+signoff/pending. The logic bench takes about 30 CPU s, the ring bench about
+30 s a corner, the sampler bench about 10 s a mismatch sample, and the
+ring_phases bench about 40 s a corner. `make layout` writes the ring's GDS in
+about 2 s, and DRC, LVS and extraction of the ring take about 15 s. The flow
+bench ran 29 min of wall time on its 4 threads (section 6.1).
 
-The whole `.ci/run` of commit 2fb887f took 29 min 53 s of wall time on 8
-cores (121.4 CPU minutes) on a clean clone with nothing else running. Of it,
-the project's tests took about 2 minutes, `signoff run signoff/ring.toml`
-about 1.5 minutes, and `signoff run signoff/lane.toml` spent 1139 s on the
-rows and 350 s on its three fault entries. The lane benches at ff (1119 s)
-and the stretch lane set the length of the rows. The logic's flow, at
-59 minutes on 4 cores, is not in CI yet (section 6.1).
+The whole `.ci/run` of commit 423a366 took 50 min 14 s of wall time on 8
+cores (211 CPU minutes) on a clean clone, with up to three simulations of
+other work on the machine in its first 17 minutes. Of it, the project's tests
+took about 3 minutes, `signoff run signoff/ring.toml` about 1.5 minutes, and
+`signoff run signoff/lane.toml` spent 2228 s on the rows and 416 s on its
+three fault entries. The flow bench holds the run back: it took 29 minutes and
+started 8.5 minutes after the lane benches, so the rows ended with it.
+What was done to shorten it is in section 6.1 and on signoff/pending.
 
 15. Open items
 ==============
@@ -853,12 +864,11 @@ and CI prints it with every run. The open items are summarised below.
 =================  ===========================================================  ==============================
 Item               State                                                         Best figure
 =================  ===========================================================  ==============================
-five flow rows     flow written, setup misses in the logic, flow not in CI       setup -13.7 ns slow, -0.5 ns
-                                                                                 fast; hold and routing met
+flow_time          stock flow of phy_ctrl, detailed route most of it             28.7 min on 4 cores, aim 10
 drift_case         make drift stopped in the lock search at 0 and at 105 °C     no margin-lost figure
-phase_estimate     linear estimate with the reset S, against the phase table     0.0096 / 0.1055 / 0.0136 UI
+phase_estimate     linear estimate with the reset S, against the phase table     0.0096 / 0.0987 / 0.0139 UI
                                                                                  at tt / ss / ff, budget 0.02
 sampler_aperture   hold of a high bit at ss                                      68.3 ps, budget 67 ps
-bench_cpu_ff       ilo, model and lane benches at ff on a loaded machine         lane 1119 s of 1080, model 438
-                                                                                 and ilo 380 s of 360
+bench_cpu_ff       lane, model and ilo benches at ff on a loaded machine         lane 1231 s of 1080, model 430
+                                                                                 and ilo 384 s of 360
 =================  ===========================================================  ==============================

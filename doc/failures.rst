@@ -355,14 +355,16 @@ design now carries.
    the worst ctl_clk path of the synthesised netlist from 8.0 to 5.9 ns, and
    the register stages above brought the rest under 6 ns.
 
-8.6 Pin access and met1 shorts in the router
+8.6 Pin access and met1 shorts in the router (flow time open)
    Pin access took 3.5 minutes on 4 cores at global and again at detailed
    route, and detailed route's first pass left 6,268 violations, most of them
-   met1 shorts between neighbouring cells' pin stubs, which took the router
-   over half an hour to clear. A two-site pad at global placement and one at
-   detailed placement cut pin access to about a minute, and a global-route
-   layer setting of the design's own (flow/fastroute.tcl) keeps signal wires
-   off met1, which the pins need.
+   met1 shorts and spacing between neighbouring cells' pin stubs, which took
+   the router over half an hour to clear. A two-site pad at global placement
+   and one at detailed placement cut pin access to about a minute. Global
+   routing on met2 and above only failed on congestion at 50 % utilisation,
+   so flow/fastroute.tcl instead leaves 80 % of met1 to pin access, which
+   took the first pass to about 3,600 violations. The flow still takes 29
+   minutes in CI, most of it detailed route, against about 10.
 
 9. Slip detector
 ================

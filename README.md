@@ -17,7 +17,7 @@ detune of the ring places the sampling edge in the eye.
  clk600 -+                                       (victim between two aggressors)     +- sampler B - demux4 B -+- phy_ctrl (rtl/)
                                                                                           ^ clkp, clkn from clk_buf, vref (bench)
  phy_ctrl: gearbox, DBI, PRBS7, FLL calibration, lock search, eye training, sequencer, watchdog, registers
-           -> code[6:0], inj_en, tap[1:0] to the clock path below
+           -> code[6:0], inj_en, tap[1:0] to the clock path below; slip_seen in, slip_clear out
 
  shared
  clk600 - ddr_mux(1,0) - tx_predriver - tx_driver - pad ==== strobe line ==== pad - strobe_rx -+- inj_gate - ilo_ring (8 phases)
@@ -25,6 +25,8 @@ detune of the ring places the sampling edge in the eye.
                                                                                                 +- div2 x5     |    idac <- code[6:0]
                                                                                                    (/32)       +- tap_mux - clk_buf x9
                                                                                                                +- phase_buf - div2 x3 (ctl_clk)
+                                                                                                               +- phase_buf (ph6) - slip_det <- strobe
+                                                                                                                                    -> slip_seen
                                                                    tap_mux clkp/clkn - div2 x2 (clkdiv, 150 MHz per demux)
 ```
 
@@ -40,12 +42,13 @@ Verilated logic, with the measurement code, in `model/`.
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-2fb887f (`signoff run signoff/ring.toml` and `signoff run
-signoff/lane.toml`, 29 min 53 s of wall time on 8 cores). The ring is drawn by a Magic script (`layout/`), and
+423a366 (`signoff run signoff/ring.toml` and `signoff run
+signoff/lane.toml`, 50 min 14 s of wall time on 8 cores). The ring is drawn by a Magic script (`layout/`), and
 every lane, ilo, model and ring figure is simulated with the extracted ring
 and the other blocks' schematics, marked "extracted ring". The sampler
-figures come from the schematic, the jitter rows from the model and the
-logic rows from the logic bench. The datasheet (doc/datasheet.rst) has the
+figures come from the schematic, the jitter rows from the model, the logic
+rows from the logic bench and the flow rows from the routed layout of the
+logic. The datasheet (doc/datasheet.rst) has the
 full tables, the ring's layout and the schematic against the extracted ring.
 
 | row | limit | tt | ss | ff | source |
@@ -53,25 +56,25 @@ full tables, the ring's layout and the schematic against the extracted ring.
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | extracted ring |
 | PRBS7 bits compared | 127 min | 136 | 136 | 136 | extracted ring |
 | bit rate, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | extracted ring |
-| margin left, UI | 0.2 min at ss | 0.437 | 0.427 | 0.432 | extracted ring |
-| margin right, UI | 0.2 min at ss | 0.444 | 0.419 | 0.461 | extracted ring |
-| eye width at the sampler input, UI | 0.55 min at ss | 0.948 | 0.928 | 0.944 | extracted ring |
+| margin left, UI | 0.2 min at ss | 0.441 | 0.430 | 0.435 | extracted ring |
+| margin right, UI | 0.2 min at ss | 0.441 | 0.415 | 0.458 | extracted ring |
+| eye width at the sampler input, UI | 0.55 min at ss | 0.949 | 0.928 | 0.945 | extracted ring |
 | quieter aggressor's edges | 60 min | 64 | 64 | 64 | extracted ring |
-| model against transistor margin, % | 20 max | 1.4 | 1.7 | 4.5 | extracted ring |
-| energy, pJ/bit | 10 max at tt | 3.05 | 2.77 | 3.45 | extracted ring |
+| model against transistor margin, % | 20 max | 1.0 | 1.8 | 4.1 | extracted ring |
+| energy, pJ/bit | 10 max at tt | 3.06 | 2.77 | 3.46 | extracted ring |
 | ring at code 0, MHz | 480 max | 296.6 | 238.9 | 384.0 | extracted ring |
 | ring at code 127, MHz | 720 min | 997.7 | 792.7 | 1238.9 | extracted ring |
 | lock range below 600 MHz, % | 8 min | 19.9 | 13.6 | 20.4 | extracted ring |
 | lock range above 600 MHz, % | 8 min | 20.7 | 17.6 | 20.4 | extracted ring |
-| phase range, UI | 1.0 min | 1.351 | 1.215 | 1.329 | extracted ring |
-| largest phase step, UI | 0.04 max | 0.0207 | 0.0318 | 0.0313 | extracted ring |
-| calibration error, % | 1 max | 0.39 | 0.05 | 0.10 | extracted ring |
+| phase range, UI | 1.0 min | 1.351 | 1.223 | 1.327 | extracted ring |
+| largest phase step, UI | 0.04 max | 0.0207 | 0.0304 | 0.0308 | extracted ring |
+| calibration error, % | 1 max | 0.39 | 0.05 | 0.08 | extracted ring |
 | ring phase spacing, UI (ring.toml) | 0.01 max | 0.0073 | 0.0067 | 0.0076 | extracted ring |
 | ring DRC errors, LVS (ring.toml) | 0, match | 0, match | | | drawn ring |
 | PRBS7 errors at 1.6 Gb/s, of 136 bits (stretch) | 0 | 0 | | | extracted ring |
-| logic flow: setup slack slow / fast, ns | 0 min | -13.738 / -0.499 | | | one flow run outside CI |
-| logic flow: hold slack slow / fast, ns | 0 min | 0.031 / 0.092 | | | one flow run outside CI |
-| logic flow: route violations | 0 | 0 | | | one flow run outside CI |
+| logic flow: setup slack slow / fast, ns | 0 min | 0.277 / 3.513 | | | routed logic |
+| logic flow: hold slack slow / fast, ns | 0 min | 0.132 / 0.086 | | | routed logic |
+| logic flow: route violations | 0 | 0 | | | routed logic |
 | jitter run errors (model) | 0 | 0 | 0 | 0 | model |
 | jitter run bits (model) | 10^6 min | 1000000 | 1000000 | 1000000 | model |
 | channel loss at 600 MHz, dB | 1.5 to 1.6 | 1.560 | 1.561 | 1.560 | channel model |
@@ -84,11 +87,12 @@ full tables, the ring's layout and the schematic against the extracted ring.
 A transistor lane run proves no low error rate. It gives its bit count, and
 ngspice's devices carry no noise in a transient run. The jitter row is an
 estimate of the model with 0.15 UI of sinusoidal jitter at 5 MHz and 3 ps rms
-of random jitter assumed on strobe and data. The logic's OpenROAD flow
-(`flow/`) misses setup in the logic itself and takes 59 minutes on 4 cores, so
-its bench is not in CI yet and its rows are open. The verdicts of the CI run
-were SIGNOFF PASS for the ring and SIGNOFF OPEN for the lane, with the five
-flow rows open.
+of random jitter assumed on strobe and data. The logic's stock OpenROAD flow
+(`flow/`) closes at both corners with no route violation, and took 29 minutes
+on 4 cores in that run, against about 10 aimed at. The verdicts of the CI run
+were SIGNOFF PASS for the ring and SIGNOFF PASS for the lane, with all 37
+rows met and the three planted faults caught. The whole run took 50 minutes
+against the 30 aimed at, held back by the flow bench.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
