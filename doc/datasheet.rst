@@ -865,6 +865,7 @@ and CI prints it with every run. The open items are summarised below.
 Item               State                                                         Best figure
 =================  ===========================================================  ==============================
 flow_time          stock flow of phy_ctrl, detailed route most of it             28.7 min on 4 cores, aim 10
+ci_time            whole .ci/run, held back by the flow bench                    50 min 14 s on 8 cores, aim 30
 drift_case         make drift stopped in the lock search at 0 and at 105 °C     no margin-lost figure
 phase_estimate     linear estimate with the reset S, against the phase table     0.0096 / 0.0987 / 0.0139 UI
                                                                                  at tt / ss / ff, budget 0.02
