@@ -17,7 +17,7 @@ using namespace titratedstrobe;
 
 namespace {
 
-const char* usage = "logic_bench [--detail 1]";
+const char* usage = "logic_bench [--detail 1] [--case NAME]";
 bool        print_detail = false;
 
 // -----------------------------------------------------------------------------
@@ -361,6 +361,24 @@ Outcome ring_out_of_range() {
     return {quiet && s.lock_lost, std::string(quiet ? "" : "lock_lost before the move, ") + flags(s)};
 }
 
+// The same move with slip_seen held low from reset, so only the run window's
+// count against 1024 +- 2 can set lock_lost.
+Outcome ring_out_of_range_count_only() {
+    constexpr long run_ctl_cycles = 3 * 4096;
+    LinkHarness harness(synthetic_tables(narrow_corner()), 0);
+    harness.hold_slip_seen_low();
+    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
+    harness.run_ctl_cycles(run_ctl_cycles);
+    const bool quiet = trained.train_done && !harness.status().lock_lost;
+    harness.scale_ring(1.1);
+    harness.run_ctl_cycles(run_ctl_cycles);
+    const LinkStatus s = harness.status();
+    const bool held = !harness.slip_seen_driven_high();
+    std::string detail = quiet ? "" : "lock_lost before the move, ";
+    if (!held) detail += "slip_seen went high, ";
+    return {quiet && held && s.lock_lost, detail + flags(s)};
+}
+
 // DBI-dc: all 256 byte values through the logic and the model, with no byte
 // on the wires having more than four of its nine lines low
 Outcome dbi(long& failing_bytes) {
@@ -397,9 +415,18 @@ Outcome dbi(long& failing_bytes) {
 
 Report bench(const Options& options) {
     print_detail = options.has("detail") && options.integer("detail") != 0;
-    auto run_case = [](const std::string& name, const std::function<Outcome()>& body) {
+    const std::string only = options.has("case") ? options.text("case") : "";
+
+    // Every case counts in case_misses, those behind the other rows too.
+    // With --case, one case runs and only case_misses is printed.
+    std::vector<std::string> missed;
+    long cases_run = 0;
+    auto run_case = [&](const std::string& name, const std::function<Outcome()>& body) {
+        if (!only.empty() && name != only) return false;
         const Outcome outcome = body();
         print_case(name, outcome);
+        ++cases_run;
+        if (!outcome.pass) missed.push_back(name);
         return outcome.pass;
     };
 
@@ -424,18 +451,29 @@ Report bench(const Options& options) {
         run_case("align_word_offset_" + std::to_string(offset), [&] { return alignment(offset); });
     run_case("slip_in_run", slip_in_run);
     run_case("ring_out_of_range_in_run", ring_out_of_range);
+    run_case("ring_out_of_range_slip_seen_low", ring_out_of_range_count_only);
 
     long failing_bytes = 0;
     run_case("dbi_all_bytes", [&] { return dbi(failing_bytes); });
 
+    if (cases_run == 0) throw UsageError("no case named '" + only + "'");
+    if (!missed.empty()) {
+        std::string names;
+        for (const std::string& name : missed) names += " " + name;
+        std::fprintf(stderr, "logic_bench: %zu of %ld cases missed:%s\n", missed.size(), cases_run, names.c_str());
+    }
+
     Report report;
-    report.add_count("cal_converged", converged);
-    report.add_count("cal_timeout_flagged", timed_out);
-    report.add_count("train_centred", centred);
-    report.add_count("dbi_errors", failing_bytes);
+    if (only.empty()) {
+        report.add_count("cal_converged", converged);
+        report.add_count("cal_timeout_flagged", timed_out);
+        report.add_count("train_centred", centred);
+        report.add_count("dbi_errors", failing_bytes);
+    }
+    report.add_count("case_misses", static_cast<long>(missed.size()));
     return report;
 }
 
 }  // namespace
 
-int main(int argc, char** argv) { return run_tool("logic_bench", usage, argc, argv, {"detail"}, bench); }
+int main(int argc, char** argv) { return run_tool("logic_bench", usage, argc, argv, {"detail", "case"}, bench); }

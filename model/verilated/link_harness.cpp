@@ -183,7 +183,8 @@ void LinkHarness::ring_edge() {
 // -----------------------------------------------------------------------------
 
 void LinkHarness::toggle_ctl_clk() {
-    top_->slip_seen = slip_seen_;
+    top_->slip_seen = slip_seen_ && !slip_seen_held_low_;
+    slip_seen_driven_high_ |= top_->slip_seen != 0;
     top_->ctl_clk = !top_->ctl_clk;
     top_->eval();
     if (top_->ctl_clk) {

@@ -87,6 +87,9 @@ public:
     void stop_strobe() { clock_.set_strobe(false); }
     void stop_ring() { clock_.set_running(false); }
     void scale_ring(double scale) { clock_.set_frequency_scale(scale); }
+    // slip_seen driven low from now on, whatever the ring does
+    void hold_slip_seen_low() { slip_seen_held_low_ = true; }
+    bool slip_seen_driven_high() const { return slip_seen_driven_high_; }
     void slip_ring_cycle();
     void restart_word_clk(int word_offset);
     void use_tables(const CornerTables& tables);
@@ -146,6 +149,8 @@ private:
 
     bool force_prbs7_ = false;
     bool slip_seen_ = false;
+    bool slip_seen_held_low_ = false;
+    bool slip_seen_driven_high_ = false;
 
     std::function<DataWord()>               write_data_;
     std::function<void(const DataWord&)>    read_data_;
