@@ -318,7 +318,6 @@ void LinkHarness::count_victim(long max_bits) {
 namespace {
 
 constexpr std::uint16_t ctrl_lock_span = 1u << 5;
-constexpr double        span_scale = 256.0;  // S in Q0.8 of a UI
 
 bool training_over(const LinkStatus& s) { return s.train_done || s.train_fail || s.cal_timeout || s.no_strobe; }
 
@@ -362,7 +361,7 @@ TrainingResult finish(LinkHarness& harness, bool finished, int cal_code) {
 
     // S is read through the LOCK register's span view
     harness.write_register(reg_ctrl, ctrl_lock_span);
-    result.span_ui = (harness.read_register(reg_lock) & 0xff) / span_scale;
+    result.span_ui = span_register_ui(harness.read_register(reg_lock));
     harness.write_register(reg_ctrl, 0);
     return result;
 }

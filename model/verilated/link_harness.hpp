@@ -8,6 +8,8 @@
 #include <deque>
 #include <functional>
 #include <memory>
+#include <stdexcept>
+#include <string>
 #include <vector>
 
 #include "link_channel.hpp"
@@ -28,6 +30,17 @@ using DataWord = std::array<std::uint16_t, 8>;
 // register map
 enum Register : int { reg_ctrl = 0, reg_status, reg_dac, reg_phase, reg_cal_count, reg_lock, reg_errors, reg_timeout };
 enum ControlBit : std::uint16_t { ctrl_start = 1u << 0, ctrl_cal_only = 1u << 1, ctrl_retrain = 1u << 4 };
+
+// S in the LOCK register's span view: a signed 9-bit field of Q1.8 UI,
+// sign-extended to 16 bits by the register block
+inline double span_register_ui(std::uint16_t view) {
+    constexpr int span_bits = 9;
+    constexpr double span_scale = 256.0;
+    const auto value = static_cast<std::int16_t>(view);
+    if (value < -(1 << (span_bits - 1)) || value >= (1 << (span_bits - 1)))
+        throw std::runtime_error("LOCK span view " + std::to_string(view) + " is not a sign-extended 9-bit S");
+    return value / span_scale;
+}
 
 struct LinkStatus {
     bool cal_done, cal_timeout, no_strobe, train_done, train_fail, lock_lost, busy, ctl_clk_stopped;
