@@ -30,6 +30,32 @@ void trains_and_runs() {
     check(std::fabs(left_ui - right_ui) < 0.08, "centred: " + std::to_string(left_ui) + " " + std::to_string(right_ui));
 }
 
+// train_phase_ui is the logic's estimate p = 0.25 t + S (d - d_c) / D_L
+// with S at its reset value, -93/256 UI. On the example the trained code
+// lies 2.5 codes below the centre of a 22.5-code half-width, so S read with
+// the wrong sign gives 0.7096 UI and its low byte unsigned 0.6793 UI, where
+// the estimate is 0.7904 UI.
+void phase_estimate_recomputed() {
+    const ToolRun run = run_tool("link_model", "--tables " + example + " --bits 2000");
+    check(run.status == 0, "exit status: " + run.err);
+    const double tap = run.figure("train_tap");
+    const double code = run.figure("train_code");
+    const double low = run.figure("lock_low_code");
+    const double high = run.figure("lock_high_code");
+    check(tap == 3 && code == 36 && low == 16 && high == 61, "setting and edges of the example");
+
+    const double span_ui = -93.0 / 256.0;
+    auto estimate = [&](double span) {
+        const double p = 0.25 * tap + span * (code - (low + high) / 2.0) / ((high - low) / 2.0);
+        return p - std::floor(p);
+    };
+    const double printed = run.figure("train_phase_ui");
+    check_near(printed, estimate(span_ui), 1e-5, "recomputed from the printed setting");
+    check_near(printed, 0.790365, 1e-5, "known answer");
+    check(std::fabs(printed - estimate(-span_ui)) > 0.05, "sign of S swapped");
+    check(std::fabs(printed - estimate(span_ui + 1.0)) > 0.05, "low byte of S unsigned");
+}
+
 // Sinusoidal jitter far above the injection's bandwidth is not tracked, so
 // errors appear: the jitter is applied, not only printed.
 void untracked_jitter_fails() {
@@ -62,6 +88,7 @@ void drift_moves_margin() {
 int main() {
     Suite suite;
     suite.run("link_model trains and runs the example corner", trains_and_runs);
+    suite.run("link_model prints the phase estimate of its setting", phase_estimate_recomputed);
     suite.run("link_model counts errors under untracked jitter", untracked_jitter_fails);
     suite.run("link_model drift case reports the margin moved", drift_moves_margin);
     return suite.finish();
