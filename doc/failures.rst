@@ -391,3 +391,32 @@ design now carries.
    been taken. The deck now integrates the signed current over a
    quarter-period window around each rising edge, which agrees within 2 %
    at 10 and 2 ps steps.
+
+10. Logic bench and harness
+===========================
+
+10.1 Cases that gated nothing
+   The logic bench judged only its calibration, training and DBI cases. The
+   watchdog, no-strobe, lock-limit, alignment and run-mode cases printed pass
+   or MISS and nothing read them, so a copy of the logic with the slip path
+   taken out of lock_meter and the watchdog's output tied low missed
+   stopped_ring_watchdog and slip_in_run and still met every locked logic
+   row. The bench now prints case_misses over all its cases, and the row
+   logic_cases holds it at 0. The same copy gives case_misses = 2.
+
+10.2 Run-mode count check hidden by the slip path
+   The harness stands in for the slip detector by raising slip_seen whenever
+   the model ring is not locked, so ring_out_of_range_in_run set lock_lost
+   through the slip path alone. A copy of lock_meter without the count
+   against 1024 ± 2 still passed it. The case ring_out_of_range_slip_seen_low
+   drives slip_seen low from reset, so only the count can set lock_lost, and
+   it misses on that copy.
+
+10.3 Unsigned read of S
+   The harness read S from the LOCK register's span view as the low byte
+   over 256, so the reset S of -0.363 UI read +0.637 UI. The logic trained
+   on its own register and was not affected, but the printed estimate
+   train_phase_ui was wrong wherever the trained code lies off the lock
+   centre: 0.515 UI for 0.884 UI on the model at tt (tap 3, code 31, lock
+   19 to 57). The harness now sign-extends the 9-bit field and refuses a
+   view whose upper bits disagree with bit 8.
