@@ -53,54 +53,72 @@ PrbsAlignment PrbsChecker::check_interleaved(const std::vector<int>& a, const st
                                              int max_shift) const {
     const long na = static_cast<long>(a.size());
     const long nb = static_cast<long>(b.size());
-    PrbsAlignment best;
+    if (na < 1 || nb < 1) throw std::runtime_error("streams too short to interleave");
+
+    // The serial order puts a[i] at line position 2i and b[j] at 2j + lag,
+    // with an odd lag. The alignment is chosen on the middle of the stream
+    // alone and then every bit of both streams is counted in that order, so a
+    // bad first or last bit can never be dropped by a later alignment.
+    struct Candidate {
+        long lag = 0, first = 0, window_errors = 0, total_errors = 0;
+        int  offset = 0;
+    };
+    auto expected = [&](long position, long first, int offset) {
+        return pattern_[static_cast<std::size_t>(((offset + position - first) % Prbs7::period + Prbs7::period) %
+                                                 Prbs7::period)];
+    };
+    auto count = [&](long lag, long first, int offset, long from, long to) {
+        long errors = 0;
+        for (long i = 0; i < na; ++i) {
+            const long p = 2 * i;
+            if (p >= from && p < to) errors += a[static_cast<std::size_t>(i)] != expected(p, first, offset);
+        }
+        for (long j = 0; j < nb; ++j) {
+            const long p = 2 * j + lag;
+            if (p >= from && p < to) errors += b[static_cast<std::size_t>(j)] != expected(p, first, offset);
+        }
+        return errors;
+    };
+
+    Candidate best;
     bool have_best = false;
+    for (long lag = -(2L * max_shift + 1); lag <= 2L * max_shift + 1; lag += 2) {
+        const long first = std::min(0L, lag);
+        const long last = std::max(2 * (na - 1), lag + 2 * (nb - 1));
+        if (last - first + 1 < middle_bits)
+            throw std::runtime_error("streams of " + std::to_string(na) + " and " + std::to_string(nb) +
+                                     " bits are too short to align on " + std::to_string(middle_bits) +
+                                     " middle bits");
+        const long from = (first + last + 1) / 2 - middle_bits / 2;
+        const long to = from + middle_bits;
 
-    // shifts in order of size, so a tie keeps the smaller one
-    std::vector<int> shifts{0};
-    for (int shift = 1; shift <= max_shift; ++shift) {
-        shifts.push_back(shift);
-        shifts.push_back(-shift);
-    }
-
-    for (bool a_first : {true, false}) {
-        const std::vector<int>& first = a_first ? a : b;
-        const std::vector<int>& second = a_first ? b : a;
-        const long n_first = a_first ? na : nb;
-        const long n_second = a_first ? nb : na;
-
-        for (int shift : shifts) {
-            // line stream first[i], second[i + shift], first[i + 1], ...
-            const long begin = std::max(0L, -static_cast<long>(shift));
-            const long end = std::min(n_first, n_second - shift);
-            if (end - begin < 1) continue;
-
-            std::vector<int> line;
-            line.reserve(static_cast<std::size_t>(2 * (end - begin)));
-            for (long i = begin; i < end; ++i) {
-                line.push_back(first[static_cast<std::size_t>(i)]);
-                line.push_back(second[static_cast<std::size_t>(i + shift)]);
-            }
-
-            PrbsAlignment found = check_serial(line);
-
-            // offset of a[0], and the shift in a-first terms
-            const long a_line = a_first ? 0 : 1;
-            const long a_index = a_first ? begin : begin + shift;
-            found.prbs_offset = static_cast<int>(
-                ((found.prbs_offset + a_line - 2 * a_index) % Prbs7::period + Prbs7::period) % Prbs7::period);
-            found.interleave_shift = a_first ? shift : 1 - shift;
-
-            const bool better = !have_best || found.bit_errors < best.bit_errors ||
-                                (found.bit_errors == best.bit_errors && found.bits_checked > best.bits_checked);
+        for (int offset = 0; offset < Prbs7::period; ++offset) {
+            Candidate found;
+            found.lag = lag;
+            found.first = first;
+            found.offset = offset;
+            found.window_errors = count(lag, first, offset, from, to);
+            if (have_best && found.window_errors > best.window_errors) continue;
+            found.total_errors = count(lag, first, offset, first, last + 1);
+            // ties go to the fewer errors in all, then to the smaller lag
+            const bool better = !have_best || found.window_errors < best.window_errors ||
+                                found.total_errors < best.total_errors ||
+                                (found.total_errors == best.total_errors && std::labs(found.lag - 1) <
+                                                                                std::labs(best.lag - 1));
             if (better) {
                 best = found;
                 have_best = true;
             }
         }
     }
-    if (!have_best) throw std::runtime_error("streams too short to interleave");
-    return best;
+
+    PrbsAlignment alignment;
+    alignment.bits_checked = na + nb;
+    alignment.bit_errors = best.total_errors;
+    alignment.prbs_offset = static_cast<int>(
+        ((best.offset - best.first) % Prbs7::period + Prbs7::period) % Prbs7::period);
+    alignment.interleave_shift = static_cast<int>((1 - best.lag) / 2);
+    return alignment;
 }
 
 DemuxStream read_demux(const WaveFile& wave, const DemuxColumns& columns, double vdd_v, double start_s) {

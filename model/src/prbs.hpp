@@ -39,8 +39,11 @@ public:
     // Best offset of one serial stream; prbs_offset refers to s[0].
     PrbsAlignment check_serial(const std::vector<int>& s) const;
 
-    // Best interleave of two half-rate streams, with a's or b's bit first
-    // and shifts of up to max_shift bits either way.
+    // Interleave and offset of two half-rate streams, with a's or b's bit
+    // first and shifts of up to max_shift bits either way, found on the
+    // middle_bits line positions at the middle of the stream. Every bit of
+    // both streams is then counted; a stream too short for the middle fails.
+    static constexpr long middle_bits = 64;
     PrbsAlignment check_interleaved(const std::vector<int>& a, const std::vector<int>& b, int max_shift = 4) const;
 
 private:

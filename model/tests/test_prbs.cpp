@@ -1,6 +1,8 @@
 // =============================================================================
 // test_prbs.cpp -- PRBS7 generator, checker and prbs_check cases
 // =============================================================================
+#include <array>
+
 #include "check.hpp"
 #include "prbs.hpp"
 
@@ -70,7 +72,7 @@ void interleave_shift_both_ways() {
     PrbsAlignment found = checker.check_interleaved(a, b_late);
     check(found.bit_errors == 0 && found.interleave_shift == -3, "b late: shift " +
                                                                       std::to_string(found.interleave_shift));
-    check(found.bits_checked == 2 * (128 - 3), "b late: bits");
+    check(found.bits_checked == 128 + 125, "b late: every bit of both streams");
 
     // a starts two bits late
     std::vector<int> a_late(a.begin() + 2, a.end());
@@ -90,6 +92,31 @@ void interleave_swapped() {
     check(found.prbs_offset == 6, "offset of the first b bit " + std::to_string(found.prbs_offset));
 }
 
+// A flip at either end of the stream must not be dropped by the alignment
+// that starts one bit later, which is the same serial order less its first
+// and last bits.
+void interleave_counts_every_bit() {
+    const PrbsChecker checker(1);
+    for (std::size_t flipped : {std::size_t{0}, std::size_t{135}, std::size_t{68}}) {
+        std::vector<int> s = line_from(17, 136);
+        s[flipped] ^= 1;
+        std::vector<int> a, b;
+        split(s, a, b);
+        const PrbsAlignment found = checker.check_interleaved(a, b);
+        const std::string where = "bit " + std::to_string(flipped) + " flipped: ";
+        check(found.bits_checked == 136, where + std::to_string(found.bits_checked) + " bits");
+        check(found.bit_errors == 1, where + std::to_string(found.bit_errors) + " errors");
+        check(found.prbs_offset == 17 && found.interleave_shift == 0, where + "alignment");
+    }
+}
+
+void interleave_refuses_short_streams() {
+    std::vector<int> a, b;
+    split(line_from(0, 40), a, b);
+    check_throws([&] { PrbsChecker(1).check_interleaved(a, b); }, "20 bits a stream");
+    check_throws([&] { PrbsChecker(1).check_interleaved(a, {}); }, "no b stream");
+}
+
 // -----------------------------------------------------------------------------
 // prbs_check on demux waveforms
 // -----------------------------------------------------------------------------
@@ -103,7 +130,8 @@ struct DemuxBench {
 
     std::string path;
 
-    DemuxBench(const TempDir& folder, int planted_word) : path(folder.file("demux.txt")) {
+    DemuxBench(const TempDir& folder, int planted_word, int planted_demux = 0, int planted_q = 1)
+        : path(folder.file("demux.txt")) {
         const std::vector<int> s = Prbs7::sequence(1, 8 * words);
         std::vector<LogicTrace> traces(10, LogicTrace(1.8, 60e-12, false));
 
@@ -116,7 +144,7 @@ struct DemuxBench {
                 for (int q = 0; q < 4; ++q) {
                     int bit = s[static_cast<std::size_t>(8 * w + 2 * q + demux)];
                     if (w < 3) bit ^= 1;
-                    if (demux == 0 && w == planted_word && q == 1) bit ^= 1;
+                    if (w == planted_word && demux == planted_demux && q == planted_q) bit ^= 1;
                     traces[static_cast<std::size_t>(5 * demux + 1 + q)].set(edge_s + 100e-12, bit != 0);
                 }
             }
@@ -169,6 +197,20 @@ void tool_swapped() {
     check_near(run.figure("interleave_shift"), 1, 0, "shift");
 }
 
+// words 3 to 23 are read, so line bit 24 is the first and bit 191 the last
+void tool_first_and_last_bits() {
+    const std::vector<std::array<int, 3>> plants{{3, 0, 0}, {23, 1, 3}};
+    for (const auto& [word, demux, q] : plants) {
+        TempDir folder;
+        const DemuxBench bench(folder, word, demux, q);
+        const ToolRun run = run_tool("prbs_check", bench.arguments(false, start_s));
+        const std::string where = "word " + std::to_string(word) + ": ";
+        check(run.status == 0, where + "exit status: " + run.err);
+        check_near(run.figure("bits_checked"), 168, 0, where + "bits");
+        check_near(run.figure("bit_errors"), 1, 0, where + "errors");
+    }
+}
+
 void tool_too_few_words() {
     TempDir folder;
     const DemuxBench bench(folder, 5);
@@ -186,9 +228,12 @@ int main() {
     suite.run("prbs checker clean and planted error", interleave_clean_and_planted);
     suite.run("prbs checker interleave shift both ways", interleave_shift_both_ways);
     suite.run("prbs checker swapped streams", interleave_swapped);
+    suite.run("prbs checker counts the first, last and a middle bit", interleave_counts_every_bit);
+    suite.run("prbs checker refuses short streams", interleave_refuses_short_streams);
     suite.run("prbs_check planted error after start", tool_planted_error);
     suite.run("prbs_check clean stream", tool_clean);
     suite.run("prbs_check swapped demux columns", tool_swapped);
+    suite.run("prbs_check counts the first and last bits read", tool_first_and_last_bits);
     suite.run("prbs_check refuses too few words", tool_too_few_words);
     return suite.finish();
 }

@@ -33,8 +33,14 @@ Report check(const Options& options) {
 
     const PrbsAlignment alignment = PrbsChecker(static_cast<unsigned>(seed)).check_interleaved(a.bits, b.bits);
 
+    const long bits_read = 4 * (a.words + b.words);
+    if (alignment.bits_checked < bits_read)
+        throw std::runtime_error("only " + std::to_string(alignment.bits_checked) + " of the " +
+                                 std::to_string(bits_read) + " bits read were compared");
+
     Report report;
     report.add_count("bits_checked", alignment.bits_checked);
+    report.add_count("demux_words", a.words + b.words);
     report.add_count("bit_errors", alignment.bit_errors);
     report.add_count("prbs_offset", alignment.prbs_offset);
     report.add_count("interleave_shift", alignment.interleave_shift);
