@@ -50,7 +50,7 @@ TX_CLOCK_START_PS = 200.0
 DATA_LAUNCH_PS = 100.0                      # serialiser flop clock-to-out
 SOURCE_OHM = 100.0                          # bench driver impedance
 VREF_OHM = 1000.0                           # bench reference impedance
-VREF_DECAP_PF = 5.0                         # byte's reference decoupling, holds sampler kickback
+VREF_DECAP_PF = 50.0                        # byte's reference decoupling, holds the kick of 18 samplers
 CODE_OHM = 1000.0                           # static control bits from the logic
 TAPS = 4
 CODE_MAX = 127
@@ -72,6 +72,10 @@ DIV2_CLOCK_FF = 4.0                         # next div2's clock pin and wire
 SLIP_PIN_FF = 1.6                           # one slip_det input pin, block bench at tt
 SLIP_SEEN_FF = 5.0                          # slip_seen synchroniser input and wire
 SPINE_INPUT_FF = 9 * 4.0                    # nine clk_buf inputs on each spine wire
+SAMPLER_CLOCK_FF = 6.8                      # one sampler's clock pin, clocks block bench at tt
+SAMPLER_OUTPUT_FF = 2.0                     # sampler to demux4 wire
+PAD_FF = 150.0                              # far-end pad and ESD, as in the channel model
+PAD_WIRE_FF = 15.0                          # bump to both sampler inputs
 
 # ------------------------------------------------------------------------------
 # Run lengths, by count
@@ -625,17 +629,107 @@ def rx_clock_instance(enable, vdd, tap, clear_ps):
     )
 
 
-def clock_spine(victim):
+def clock_spine(victim, netlist_path, replicas=False):
     """The clock spine: the other eight pins' clk_buf, and the victim's own.
 
     The other pins' samplers and demux stand in as the clock-pin capacitance
     that each clk_buf drives. The eight are identical and equally loaded, so
-    one instance of eight times the size carries them. With victim False a
-    ninth buffer of the same kind takes the victim pin's place.
+    one buffer of eight times the width carries them. With victim False a
+    ninth buffer of the same kind takes the victim pin's place. With
+    replicas, the samplers of replica_samplers() are real on dcp and dcn, and
+    their clock pins come out of the capacitance.
     """
     count = DUMMY_PINS + (0 if victim else 1)
-    return ("xcbd clkp clkn dcp dcn vdd_dummy 0 clk_buf m=%d\n" % count +
-            "cdp dcp 0 %gf\ncdn dcn 0 %gf\n" % (count * PIN_CLOCK_FF, count * PIN_CLOCK_FF))
+    pin_ff = PIN_CLOCK_FF - (SAMPLER_CLOCK_FF if replicas else 0.0)
+    return (scaled_cell(netlist_path, "clk_buf", count) +
+            "xcbd clkp clkn dcp dcn vdd_dummy 0 clk_buf_x%d\n" % count +
+            "cdp dcp 0 %gf\ncdn dcn 0 %gf\n" % (count * pin_ff, count * pin_ff))
+
+
+SCALED_WIDTHS = ("w", "nf", "ad", "as", "pd", "ps")
+
+
+def subckt_lines(text, cell):
+    """The body of one .subckt in a netlist, continuation lines joined."""
+    body, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            if inside or body:
+                raise SimError("%s is defined twice" % cell)
+            inside = True
+            body.append(line)
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            return body
+        if line.startswith("+"):
+            body[-1] += " " + line[1:]
+        else:
+            body.append(line)
+    raise SimError("no complete .subckt %s" % cell)
+
+
+def scaled_cell(netlist_path, cell, factor):
+    """A copy of a cell from the netlist with every device and capacitor factor times wider.
+
+    ngspice ignores m on an instance of a subcircuit whose devices are the
+    kit's own subcircuits, so an instance with m = 8 is one copy. The scaled
+    copy carries factor parallel devices in one instance: width, fingers,
+    junction areas and perimeters and wire capacitors grow by factor.
+    """
+    text = Path(netlist_path).read_text()
+    lines = subckt_lines(text, cell)
+    name = "%s_x%d" % (cell, factor)
+    out = [lines[0].replace(cell, name, 1)]
+    for line in lines[1:]:
+        body, _, comment = line.partition("$")
+        words = body.split()
+        kind = words[0][0].lower()
+        if kind == "x" and any(w.startswith("sky130_fd_pr__") and ("fet" in w) for w in words):
+            scaled = []
+            for word in words:
+                key, eq, value = word.partition("=")
+                if eq and key.lower() in SCALED_WIDTHS:
+                    word = "%s=%.6g" % (key, parse_number(value, cell) * factor)
+                scaled.append(word)
+            out.append(" ".join(scaled))
+        elif kind == "c" and len(words) == 4:
+            out.append("%s %s %s %.6g" % (words[0], words[1], words[2], spice_number(words[3]) * factor))
+        else:
+            raise SimError("%s: cannot scale the line '%s'" % (cell, line.strip()))
+    return "\n".join(out) + "\n.ends %s\n" % name
+
+
+SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    m = re.match(r"^([-+0-9.eE]+?)(meg|[fpnumkg])?$", text.strip().lower())
+    if not m:
+        raise SimError("not a number: %s" % text)
+    return float(m.group(1)) * SPICE_SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def replica_samplers(data_pad, netlist_path):
+    """The other eight pins' samplers on the shared VREF, one on each clock phase.
+
+    The byte hangs nine samplers on VREF at each clock edge, so the victim's
+    two are joined by a sampler of eight times the width on each output of
+    the dummy clk_buf. Their inputs share one far-end pad of eight times the
+    size, driven through the bench driver impedance with a copy of data_pad,
+    so they decide on live data at the victim's own timing.
+    """
+    count = DUMMY_PINS
+    return (scaled_cell(netlist_path, "sampler", count) +
+            "erep rep_s 0 %s 0 1\nrrep rep_s rep_pad %g\ncrep rep_pad 0 %gf\n"
+            % (data_pad, SOURCE_OHM / count, count * (PAD_FF + PAD_WIRE_FF)) +
+            "xsrp rep_pad vref dcp rqa rqab vdd_dummy 0 sampler_x%d\n" % count +
+            "xsrn rep_pad vref dcn rqb rqbb vdd_dummy 0 sampler_x%d\n" % count +
+            "".join("cl_%s %s 0 %gf\n" % (q, q, count * SAMPLER_OUTPUT_FF) for q in ("rqa", "rqab", "rqb", "rqbb")))
 
 
 def victim_pin(pad):
@@ -723,7 +817,7 @@ def clock_netlist(corner, title, code, tap=0, strobe=True, pins=False, state=Non
     if not pins:
         text += "csp clkp 0 %gf\ncsn clkn 0 %gf\n" % (SPINE_INPUT_FF, SPINE_INPUT_FF)
     else:
-        text += clock_spine(True)
+        text += clock_spine(True, corner.netlist)
         # the demux load clocks come from the dividers that the core leaves out
         text += "cl_cda clkdiv_a 0 %gf\ncl_cdb clkdiv_b 0 %gf\n" % (CLKDIV_LOAD_FF, CLKDIV_LOAD_FF)
         text += static_bit("cda", "clkdiv_a", 0, vdd) + static_bit("cdb", "clkdiv_b", 0, vdd)

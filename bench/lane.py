@@ -13,7 +13,9 @@ the PRBS7 bits, the eye and the margins with the model.
 
 import math
 import os
+import re
 import sys
+import tomllib
 
 import characterise as ch
 from characterise import (PERIOD_PS, UI_PS, TX_CLOCK_START_PS, PRBS7_SEED, AGGRESSOR_A, AGGRESSOR_B,
@@ -32,6 +34,8 @@ MODEL_SJ_MHZ = 5.0
 MODEL_RJ_PS = 3.0
 MODEL_SEED = 1
 DRIFT_LIMIT_UI = 0.02                       # the sampling edge's drift that proves lock
+DEMUX_BITS = 8                              # bits a clkdiv period, four in each demux
+SAMPLER_CLOCKS = (("a", ch.SAMPLING_CLOCK), ("b", "v(xpin.xsb.clk_local)"))
 
 LANE_OPTIONS = ch.FAST_OPTIONS
 
@@ -62,6 +66,60 @@ def model_error_pct(model, transistor):
     return worst
 
 
+def worse_margins(per_sampler):
+    """Worse left and worse right margin over the samplers' (left, right) pairs."""
+    if not per_sampler:
+        raise SimError("no sampler margins to compare")
+    return min(m[0] for m in per_sampler), min(m[1] for m in per_sampler)
+
+
+def clkdiv_rate_gbps(times, values, vdd, start, stop):
+    """Bit rate from the received clkdiv period over [start, stop], eight bits a period.
+
+    clkdiv must keep toggling to within two of its periods of either end,
+    so a divider that stops or starts late fails rather than reading fast.
+    """
+    edges = [t for t in ch.crossings(times, values, vdd / 2.0, True, start) if t <= stop]
+    if len(edges) < 3:
+        raise SimError("clkdiv has %d rising edges over the compared bits, too few for a rate" % len(edges))
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if edges[0] - start > 2 * period or stop - edges[-1] > 2 * period:
+        raise SimError("clkdiv toggles from %.3f to %.3f ns only, short of the compared bits (%.3f to %.3f ns)"
+                       % (edges[0] * 1e9, edges[-1] * 1e9, start * 1e9, stop * 1e9))
+    return DEMUX_BITS / period / 1e9
+
+
+def slip_seen_high(times, clear, seen, vdd, stop):
+    """1 when slip_seen is above vdd/2 anywhere from slip_clear's fall to stop, else 0."""
+    falls = ch.crossings(times, clear, vdd / 2.0, False)
+    if not falls:
+        raise SimError("slip_clear never falls, so the slip detector was never armed")
+    released = falls[-1]
+    if released >= stop:
+        raise SimError("slip_clear falls at %.3f ns, after the compared bits" % (released * 1e9))
+    window = [v for t, v in zip(times, seen) if released < t <= stop]
+    if not window:
+        raise SimError("no slip_seen samples between slip_clear's fall and the end of the compared bits")
+    return 1 if max(window) > vdd / 2.0 else 0
+
+
+def vref_kick_mv(times, values, start, stop):
+    """Largest excursion of VREF from its time-weighted mean over [start, stop], and that mean, in mV and V."""
+    points = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(points) < 2 or points[-1][0] - points[0][0] < 0.5 * (stop - start):
+        raise SimError("VREF is not written over the compared bits")
+    area = sum((t1 - t0) * (v0 + v1) / 2.0 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    mean = area / (points[-1][0] - points[0][0])
+    return max(abs(v - mean) for _, v in points) * 1e3, mean
+
+
+def sampled_kick_mv(times, values, instants, mean):
+    """Largest distance of VREF from mean at the given sampling instants, in mV."""
+    if not instants:
+        raise SimError("no sampling instants to read VREF at")
+    return max(abs(ch.value_at(times, values, t) - mean) for t in instants) * 1e3
+
+
 def circular_distance(a, b, period=1.0):
     d = abs(a - b) % period
     return min(d, period - d)
@@ -69,6 +127,94 @@ def circular_distance(a, b, period=1.0):
 
 def cal_error_pct(f_mhz):
     return abs(f_mhz - ch.STROBE_MHZ) / ch.STROBE_MHZ * 100.0
+
+
+# ------------------------------------------------------------------------------
+# What the lane simulates
+# ------------------------------------------------------------------------------
+KIT_PREFIX = "sky130_fd_pr__"
+RING = "ilo_ring"
+RING_PHASE_NETS = ["ph%d" % k for k in range(2 * ch.TAPS)]
+ASSIGNMENT = re.compile(r"\s*\w+\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+
+
+def library_cells(config=ch.ROOT / "signoff/lane.toml"):
+    with open(config, "rb") as f:
+        cells = tomllib.load(f).get("library", {}).get("cells")
+    if not cells:
+        raise SimError("%s lists no [library] cells" % config)
+    return list(cells)
+
+
+def read_subckts(path):
+    """Every .subckt of a netlist as name -> list of bodies, each a list of element lines."""
+    try:
+        with open(path, encoding="utf-8") as f:
+            text = f.read()
+    except (OSError, UnicodeDecodeError) as err:
+        raise SimError("cannot read the netlist %s: %s" % (path, err))
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise SimError("%s: continuation line before any element" % path)
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise SimError("%s: .subckt inside .subckt %s" % (path, current[0] if current else "?"))
+            current = (words[1], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise SimError("%s: .ends without .subckt" % path)
+            subckts.setdefault(current[0], []).append(current[1])
+            current = None
+        elif current is not None:
+            current[1].append(line)
+    if current is not None:
+        raise SimError("%s: .subckt %s has no .ends" % (path, current[0]))
+    if not subckts:
+        raise SimError("%s holds no .subckt, so it is no netlist of cells" % path)
+    return subckts
+
+
+def element_model(line):
+    """The model or subcircuit that an element line names, its last word that is no assignment."""
+    words = ASSIGNMENT.sub(" ", line).split()
+    return words[-1] if len(words) > 1 else ""
+
+
+def kit_only(body):
+    """True when every element is a kit device or a plain capacitor."""
+    for line in body:
+        kind = line[0].lower()
+        if kind == "c":
+            continue
+        if kind in "xd" and element_model(line).startswith(KIT_PREFIX):
+            continue
+        return False
+    return bool(body)
+
+
+def netlist_proof(path, cells):
+    """Leaf blocks defined once on kit devices only, and whether the ring carries extracted capacitors."""
+    subckts = read_subckts(path)
+    present = [c for c in cells if len(subckts.get(c, [])) == 1 and kit_only(subckts[c][0])]
+    ring_nets = set()
+    if RING in present:
+        for line in subckts[RING][0]:
+            if line[0].lower() == "c":
+                ring_nets.update(line.split()[1:3])
+    extracted = 1 if RING in present and all(n in ring_nets for n in RING_PHASE_NETS) else 0
+    return len(present), extracted, [c for c in cells if c not in present]
 
 
 # ------------------------------------------------------------------------------
@@ -151,7 +297,8 @@ def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0):
     text += ch.strobe_path()
     lock_ps, _, _ = lane_times_ps()
     text += ch.code_sources(code, vdd) + ch.rx_clock_instance(1, vdd, tap, lock_ps - CLEAR_PERIODS * PERIOD_PS)
-    text += ch.clock_spine(True) + ch.victim_pin("rpv")
+    text += ch.clock_spine(True, corner.netlist, replicas=True) + ch.replica_samplers("rpa", corner.netlist)
+    text += ch.victim_pin("rpv")
     text += ch.ring_state_ic(state)
     return text + LANE_OPTIONS, victim
 
@@ -169,23 +316,20 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
     measures = "".join(
         "meas tran q_%s integ i(vdd_%s) from=%gp to=%gp\necho \"q_%s = $&q_%s\"\n"
         % (n, n, lock_ps, lock_ps + compare_ps, n, n) for n in names)
-    measures += ("meas tran t_tx0 when v(txck)=%g rise=%d\n" % (corner.vdd / 2, LOCK_PERIODS) +
-                 "meas tran t_tx1 when v(txck)=%g rise=%d\n" % (corner.vdd / 2, LOCK_PERIODS + 40) +
-                 "let tx_period = (t_tx1 - t_tx0) / 40\necho \"tx_period_s = $&tx_period\"\n")
     bits = ["v(q%s%d)" % (side, k) for side in ("a", "b") for k in range(4)]
-    # the slip detector's inputs and flag are written for reading, and print no figure
-    probes = (["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)", SAMPLING_CLOCK, "v(clkdiv_a)", "v(clkdiv_b)"] + bits +
-              ["v(xclk.sp)", "v(xclk.pslip)", "v(slip_seen)"])
+    # the slip detector's inputs are written for reading, and print no figure
+    probes = (["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)"] + [clk for _, clk in SAMPLER_CLOCKS] +
+              ["v(clkdiv_a)", "v(clkdiv_b)"] + bits +
+              ["v(xclk.sp)", "v(xclk.pslip)", "v(slip_clear)", "v(slip_seen)", "v(vref)"])
     text, _ = lane_netlist(corner, code, tap, state, stop_ps, shift_ps)
     text += ch.batch_tail(stop_ps, probes, "lane.txt", measures, ["i(vdd_%s)" % n for n in names])
     folder, fig = ch.run_spice(corner, "lane", text)
     wave_path = folder / "lane.txt"
-    for key in ["tx_period_s"] + ["q_" + n for n in names]:
+    for key in ["q_" + n for n in names]:
         if key not in fig:
             raise SimError("lane run printed no %s" % key)
 
     result = {}
-    result["bit_rate_gbps"] = 2.0 / fig["tx_period_s"] / 1e9
     check = ch.run_tool("prbs_check", [
         "--wave", wave_path, "--vdd", corner.vdd, "--start-ns", lock_ps / 1000.0, "--seed", PRBS7_SEED,
         "--a-clkdiv", "v(clkdiv_a)", "--a-bits", ",".join(bits[:4]),
@@ -193,20 +337,28 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
     result["bits_checked"] = check["bits_checked"]
     result["bit_errors"] = check["bit_errors"]
 
+    # both samplers against the eye at the pad, each less setup and hold
     window = ["--start-ns", lock_ps / 1000.0, "--stop-ns", (lock_ps + compare_ps) / 1000.0]
-    eye = ch.run_tool("eye_measure", [
-        "--wave", wave_path, "--signal", "v(rpv)", "--vref", corner.vdd / 2, "--ui-ps", UI_PS,
-        "--ref", "v(txck)", "--vdd", corner.vdd, "--clk", SAMPLING_CLOCK,
-        "--csv", folder / "eye.csv"] + window)
-    result["eye_width_ui"] = eye["eye_width_ui"]
-    result["eye_centre_ui"] = eye["eye_centre_ui"]
-    result["clk_phase_ui"] = eye["clk_phase_ui"]
-    # distances from the sampling edge to the eye edges, aperture not taken off
-    result["sampling_left_ui"] = eye["margin_left_ui"]
-    result["sampling_right_ui"] = eye["margin_right_ui"]
-    result["margin_left_ui"], result["margin_right_ui"] = margins(
-        eye["margin_left_ui"], eye["margin_right_ui"], sampler["setup_ps"], sampler["hold_ps"])
-    result["train_offset_ui"] = circular_distance(eye["clk_phase_ui"], eye["eye_centre_ui"])
+    per_sampler = []
+    for side, clk in SAMPLER_CLOCKS:
+        eye = ch.run_tool("eye_measure", [
+            "--wave", wave_path, "--signal", "v(rpv)", "--vref", corner.vdd / 2, "--ui-ps", UI_PS,
+            "--ref", "v(txck)", "--vdd", corner.vdd, "--clk", clk] +
+            (["--csv", folder / "eye.csv"] if side == "a" else []) + window)
+        left, right = margins(eye["margin_left_ui"], eye["margin_right_ui"], sampler["setup_ps"], sampler["hold_ps"])
+        result["margin_%s_left_ui" % side] = left
+        result["margin_%s_right_ui" % side] = right
+        result["clk_phase_%s_ui" % side] = eye["clk_phase_ui"]
+        per_sampler.append((left, right))
+        if side == "a":
+            result["eye_width_ui"] = eye["eye_width_ui"]
+            result["eye_centre_ui"] = eye["eye_centre_ui"]
+            result["clk_phase_ui"] = eye["clk_phase_ui"]
+            # distances from the sampling edge to the eye edges, aperture not taken off
+            result["sampling_left_ui"] = eye["margin_left_ui"]
+            result["sampling_right_ui"] = eye["margin_right_ui"]
+            result["train_offset_ui"] = circular_distance(eye["clk_phase_ui"], eye["eye_centre_ui"])
+    result["margin_left_ui"], result["margin_right_ui"] = worse_margins(per_sampler)
     edges = [ch.run_tool("eye_measure", [
         "--wave", wave_path, "--signal", pad, "--vref", corner.vdd / 2, "--ui-ps", UI_PS,
         "--ref", "v(txck)", "--vdd", corner.vdd] + window)["crossings"]
@@ -224,6 +376,15 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
     result["pad_min_v"] = min(pad)
     result["pad_max_v"] = max(pad)
 
+    # received rate, slip detector and the kick on VREF over the compared bits
+    result["bit_rate_gbps"] = clkdiv_rate_gbps(times, wave["v(clkdiv_a)"], corner.vdd, start, stop)
+    result["slip_seen_high"] = slip_seen_high(times, wave["v(slip_clear)"], wave["v(slip_seen)"], corner.vdd, stop)
+    result["vref_kick_mv"], vref_mean = vref_kick_mv(times, wave["v(vref)"], start, stop)
+    result["vref_shift_mv"] = (vref_mean - corner.vdd / 2.0) * 1e3
+    instants = [t for _, clk in SAMPLER_CLOCKS
+                for t in ch.crossings(times, wave[clk], corner.vdd / 2.0, True, start) if t <= stop]
+    result["vref_sampled_kick_mv"] = sampled_kick_mv(times, wave["v(vref)"], instants, vref_mean)
+
     # energy: the pin's own blocks, plus the shared ones over nine pins
     joules = lambda n: -fig["q_" + n] * corner.vdd
     pin_j = sum(joules(n) for n in ch.PIN_SUPPLIES)
@@ -237,7 +398,7 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-COUNTS = ("bits_checked", "bit_errors", "aggressor_edges")
+COUNTS = ("bits_checked", "bit_errors", "aggressor_edges", "slip_seen_high")
 
 
 def show(name, value, count=False):
@@ -251,6 +412,15 @@ def main(argv):
         return 2
     corner = ch.Corner()
     started = ch.children_cpu_s()
+
+    # the netlist must hold every leaf block on kit devices, the ring extracted
+    blocks, extracted, short = netlist_proof(corner.netlist, library_cells())
+    show("netlist_leaf_blocks", blocks, True)
+    show("ring_extracted", extracted, True)
+    if short or not extracted:
+        raise SimError("the netlist %s lacks %s on kit devices%s" % (
+            corner.netlist, ", ".join(short) or "nothing",
+            "" if extracted else ", and ilo_ring carries no extracted capacitors"))
 
     # The logic calibrates on the f(code) table first, so a ring that cannot
     # be calibrated still reports its calibration row before lock is needed.

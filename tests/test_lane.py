@@ -60,6 +60,171 @@ class Margins(unittest.TestCase):
         self.assertAlmostEqual(lane.cal_error_pct(594.0), 1.0)
 
 
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+class BothSamplers(unittest.TestCase):
+    def test_worse_side_of_each_in_either_order(self):
+        self.assertEqual(lane.worse_margins([(0.30, 0.40), (0.35, 0.25)]), (0.30, 0.25))
+        self.assertEqual(lane.worse_margins([(0.35, 0.25), (0.30, 0.40)]), (0.30, 0.25))
+        self.assertEqual(lane.worse_margins([(0.40, 0.20), (0.20, 0.40)]), (0.20, 0.20))
+
+    def test_no_sampler_fails(self):
+        with self.assertRaises(ch.SimError):
+            lane.worse_margins([])
+
+
+def square(period, high, start, stop, vdd=1.8, step=10e-12):
+    """A clock of the given period from start to stop, 0 elsewhere, sampled every step."""
+    times, values = [], []
+    t = 0.0
+    while t <= stop + 5 * period:
+        on = start <= t < stop and (t - start) % period < high
+        times.append(t)
+        values.append(vdd if on else 0.0)
+        t += step
+    return times, values
+
+
+class ReceivedRate(unittest.TestCase):
+    start, stop = 10e-9, 10e-9 + 136 * 833.333e-12
+
+    def test_known_period_gives_known_rate(self):
+        # 8 bits every 6.6667 ns is 1.2 Gb/s; half the period reads 2.4
+        times, values = square(6.6667e-9, 3.3e-9, 5e-9, 200e-9)
+        self.assertAlmostEqual(lane.clkdiv_rate_gbps(times, values, 1.8, self.start, self.stop), 1.2, places=2)
+        times, values = square(3.33335e-9, 1.6e-9, 5e-9, 200e-9)
+        self.assertAlmostEqual(lane.clkdiv_rate_gbps(times, values, 1.8, self.start, self.stop), 2.4, places=2)
+
+    def test_missing_clkdiv_fails(self):
+        times, _ = square(6.6667e-9, 3.3e-9, 5e-9, 200e-9)
+        with self.assertRaises(ch.SimError):
+            lane.clkdiv_rate_gbps(times, [0.0] * len(times), 1.8, self.start, self.stop)
+
+    def test_clkdiv_that_stops_early_fails(self):
+        # toggles over the first half of the compared bits only
+        times, values = square(6.6667e-9, 3.3e-9, 5e-9, self.start + 60e-9)
+        with self.assertRaises(ch.SimError):
+            lane.clkdiv_rate_gbps(times, values, 1.8, self.start, self.stop)
+
+
+def steps(changes, stop, step=10e-12):
+    """A waveform sampled every step, holding the level of the last (time, level) change."""
+    times, values = [], []
+    t, level = 0.0, changes[0][1]
+    while t <= stop:
+        for when, value in changes:
+            if when <= t:
+                level = value
+        times.append(t)
+        values.append(level)
+        t += step
+    return times, values
+
+
+class SlipSeen(unittest.TestCase):
+    stop = 100e-9
+    clear = [(0.0, 1.8), (20e-9, 0.0)]
+
+    def figure(self, seen):
+        times, clear = steps(self.clear, self.stop)
+        _, flag = steps(seen, self.stop)
+        return lane.slip_seen_high(times, clear, flag, 1.8, 90e-9)
+
+    def test_rise_after_clear_reads_one(self):
+        self.assertEqual(self.figure([(0.0, 0.0), (50e-9, 1.8)]), 1)
+
+    def test_low_flag_reads_zero(self):
+        self.assertEqual(self.figure([(0.0, 0.0)]), 0)
+
+    def test_rise_before_clear_falls_reads_zero(self):
+        # set at 5 ns and held reset by slip_clear from 10 ns
+        self.assertEqual(self.figure([(0.0, 0.0), (5e-9, 1.8), (10e-9, 0.0)]), 0)
+
+    def test_rise_after_the_compared_bits_reads_zero(self):
+        self.assertEqual(self.figure([(0.0, 0.0), (95e-9, 1.8)]), 0)
+
+    def test_missing_signal_fails(self):
+        times, clear = steps(self.clear, self.stop)
+        with self.assertRaises(ch.SimError):
+            lane.slip_seen_high(times, clear, [], 1.8, 90e-9)
+        with self.assertRaises(ch.SimError):
+            lane.slip_seen_high(times, [1.8] * len(times), [0.0] * len(times), 1.8, 90e-9)
+
+
+class VrefKick(unittest.TestCase):
+    def test_known_kick(self):
+        # 0.9 V with a 6 mV dip for 100 ps in every 833 ps: mean 0.9 - 6 mV * 0.12
+        period, width = 833e-12, 100e-12
+        times = [k * 1e-12 for k in range(0, 20000)]
+        values = [0.9 - (0.006 if (t % period) < width else 0.0) for t in times]
+        kick, mean = lane.vref_kick_mv(times, values, 2e-9, 18e-9)
+        self.assertAlmostEqual(mean, 0.9 - 0.006 * width / period, places=4)
+        self.assertAlmostEqual(kick, 6.0 * (1 - width / period), places=1)
+
+    def test_kick_either_sign(self):
+        times = [k * 1e-11 for k in range(1000)]
+        up = [0.9 + (0.004 if 400 <= k < 410 else 0.0) for k in range(1000)]
+        down = [0.9 - (0.004 if 400 <= k < 410 else 0.0) for k in range(1000)]
+        self.assertAlmostEqual(lane.vref_kick_mv(times, up, 0.0, 9.99e-9)[0], 4.0 * 0.99, places=2)
+        self.assertAlmostEqual(lane.vref_kick_mv(times, down, 0.0, 9.99e-9)[0], 4.0 * 0.99, places=2)
+
+    def test_sampled_kick(self):
+        times = [k * 1e-11 for k in range(1000)]
+        values = [0.9 + 0.001 * (k % 10) for k in range(1000)]
+        self.assertAlmostEqual(lane.sampled_kick_mv(times, values, [5.05e-9, 2.09e-9], 0.9), 9.0, places=6)
+        with self.assertRaises(ch.SimError):
+            lane.sampled_kick_mv(times, values, [], 0.9)
+
+    def test_missing_vref_fails(self):
+        with self.assertRaises(ch.SimError):
+            lane.vref_kick_mv([], [], 0.0, 1e-9)
+        with self.assertRaises(ch.SimError):
+            lane.vref_kick_mv([0.0, 0.1e-9], [0.9, 0.9], 0.0, 1e-9)
+
+
+class NetlistProof(unittest.TestCase):
+    cells = lane.library_cells()
+
+    def proof(self, name):
+        return lane.netlist_proof(CASES / name, self.cells)
+
+    def test_library_lists_fourteen_blocks(self):
+        self.assertEqual(len(self.cells), 14)
+
+    def test_complete_netlist(self):
+        self.assertEqual(self.proof("netlist_complete.spice"), (14, 1, []))
+
+    def test_missing_block(self):
+        self.assertEqual(self.proof("netlist_missing_block.spice"), (13, 1, ["demux4"]))
+
+    def test_behavioural_source(self):
+        self.assertEqual(self.proof("netlist_behavioural.spice"), (13, 1, ["div2"]))
+
+    def test_schematic_ring(self):
+        self.assertEqual(self.proof("netlist_schematic_ring.spice"), (14, 0, []))
+
+    def test_missing_or_unreadable_file_fails(self):
+        for name in ("no_such_netlist.spice", "netlist_unterminated.spice", "wave_garbled.txt"):
+            with self.assertRaises(ch.SimError, msg=name):
+                self.proof(name)
+
+
+class ScaledCell(unittest.TestCase):
+    def test_widths_and_capacitors_scale(self):
+        text = ch.scaled_cell(CASES / "netlist_complete.spice", "sampler", 8)
+        self.assertIn(".subckt sampler_x8 in ref clk q qb vdd vss", text)
+        self.assertIn("xin q in tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=32", text)
+        self.assertIn("cw_lin q vss 8e-15", text)
+        self.assertTrue(text.rstrip().endswith(".ends sampler_x8"))
+
+    def test_other_devices_fail(self):
+        with self.assertRaises(ch.SimError):
+            ch.scaled_cell(CASES / "netlist_complete.spice", "idac", 8)
+        with self.assertRaises(ch.SimError):
+            ch.scaled_cell(CASES / "netlist_complete.spice", "no_such_cell", 8)
+
+
 class IloFigures(unittest.TestCase):
     def test_trainable_codes(self):
         self.assertEqual(ilo.trainable_codes(16, 60), list(range(20, 57)))
