@@ -391,3 +391,29 @@ design now carries.
    been taken. The deck now integrates the signed current over a
    quarter-period window around each rising edge, which agrees within 2 %
    at 10 and 2 ps steps.
+
+10. Transistor lane
+===================
+
+10.1 Dummy clock buffer of one width
+   The other eight pins of the lane hung on one clk_buf instance with
+   m = 8. ngspice ignores m on an instance of a subcircuit whose devices are
+   the kit's own subcircuits, so that instance was a single buffer driving
+   eight pins' clock load, and the spine carried two clk_buf inputs where the
+   byte has nine. Its outputs ran 190 ps behind the victim's at tt. The lane
+   now builds a copy of clk_buf eight times as wide from the netlist, and its
+   edges fall within 1 ps of the victim's. The replica samplers are built the
+   same way.
+
+10.2 Reference kick from eighteen samplers
+   With eight-fold replicas of the other pins' samplers on each clock phase,
+   a VREF of 1 kOhm and 5 pF moved by up to 16.4 mV from its mean over the
+   compared bits of the lane at tt (5.8 mV at the samplers' own clock
+   edges), against the 5 mV of the sampler's budget. A 30 ns deck of the
+   lane's spine, replicas and victim pin on ideal 600 MHz clocks at tt read
+   16.9 mV for the same reference and 4.5 mV with 20 pF. 20 pF behind
+   250 Ohm gave the same 4.5 mV, because the kick is over in tens of
+   picoseconds, long before the source impedance acts. 50 pF gave 1.7 mV
+   there and is now the byte's reference decoupling, about 0.025 mm² of MIM
+   capacitor. The lane reads 1.87 mV at tt, 1.61 mV at ss and 2.19 mV at ff
+   with it.
