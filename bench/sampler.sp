@@ -7,7 +7,7 @@ sampler input offset
 * Sources and loads
 * ------------------------------------------------------------------------------
 * The input reaches the pad through the interposer from a 100 ohm driver, and
-* the reference comes through 1 kohm onto 5 pF, as in the lane. Clock edge 1
+* the reference comes through 1 kohm onto 50 pF, as in the lane. Clock edge 1
 * decides an input 100 mV below the reference, and edge 2 is searched for its
 * trip point.
 .include channel/interposer.spice
@@ -30,7 +30,7 @@ xch   near pad vio interposer1
 
 vrf   rfs  0 {vdd/2}
 rrf   rfs  ref 1k
-crf   ref  0 5p
+crf   ref  0 50p
 
 xs    pad ref clk q qb vdd 0 sampler
 xd    q clk 0 d0 d1 d2 d3 vdd 0 demux4

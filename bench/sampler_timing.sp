@@ -61,7 +61,7 @@ xch   near pad vio interposer1
 
 vrf   rfs  0 {vdd/2}
 rrf   rfs  ref 1k
-crf   ref  0 5p
+crf   ref  0 50p
 
 * ------------------------------------------------------------------------------
 * Sampler and demux4
