@@ -7,6 +7,8 @@
 #   RUNDIR   default build/crossed
 #   BENCHES  default ring sampler channel clocks rx tx
 #   CORNERS  default every crossed corner of bench/blocks/run.sh
+# The ring is simulated from its extracted netlist, the one that signoff
+# simulates for the drawn ring, and every other block from its schematic.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 table_only=0
@@ -28,14 +30,29 @@ for b in $benches; do deck_of "$b" > /dev/null; done
 mkdir -p "$run"
 
 # ------------------------------------------------------------------------------
+# Extracted ring
+# ------------------------------------------------------------------------------
+# signoff extract writes build/extracted/ilo_ring.spice from build/gds/ilo_ring.gds
+# (make layout), the same netlist that signoff sim includes for the ring.
+ring_netlist=$root/build/extracted/ilo_ring.spice
+extract_ring() {
+  [ -s "$root/build/gds/ilo_ring.gds" ] || { echo "crossed.sh: no build/gds/ilo_ring.gds, run make layout" >&2; exit 2; }
+  rm -f "$ring_netlist"
+  (cd "$root" && signoff extract signoff/lane.toml ilo_ring) > "$run/extract.log" 2>&1 \
+    || { echo "crossed.sh: signoff extract failed, see $run/extract.log" >&2; exit 2; }
+  [ -s "$ring_netlist" ] || { echo "crossed.sh: signoff extract wrote no $ring_netlist" >&2; exit 2; }
+}
+
+# ------------------------------------------------------------------------------
 # Runs, two ngspice processes at a time
 # ------------------------------------------------------------------------------
 # Each job folder holds run.sp and run.log from run.sh, the figures it printed,
-# the CPU seconds of the run and its exit status.
+# the CPU seconds of the run, the tree it ran on and its exit status.
 one() {
   local bench=$1 corner=$2 dir=$3/$1_$2 deck=DECK_$1
   rm -rf "$dir"
   mkdir -p "$dir"
+  echo "$TREE" > "$dir/tree.txt"
   local status=0
   /usr/bin/time -f '%U %S' -o "$dir/time.txt" \
     bash "$ROOT/bench/blocks/run.sh" "$corner" "${!deck}" "$dir" \
@@ -46,6 +63,10 @@ one() {
 }
 export -f one
 export ROOT=$root
+export RING_NETLIST=$ring_netlist
+TREE=$(cd "$root" && git rev-parse --short HEAD 2>/dev/null || echo unknown)
+[ -z "$(cd "$root" && git status --porcelain --untracked-files=no 2>/dev/null)" ] || TREE="$TREE with changes"
+export TREE
 for b in $all_benches; do export "DECK_$b=$(deck_of "$b")"; done
 
 for c in $corners; do
@@ -53,6 +74,7 @@ for c in $corners; do
 done
 
 if [ $table_only = 0 ]; then
+  extract_ring
   for b in $benches; do
     for c in $corners; do echo "$b $c"; done
   done | xargs -P 2 -n 2 bash -c 'one "$1" "$2" "'"$run"'"' _
@@ -63,18 +85,23 @@ fi
 # ------------------------------------------------------------------------------
 # One block a bench, figures down and corners across, from every job folder
 # present under RUNDIR. A run that ended in error shows its status and no
-# figures.
+# figures. The title names every tree the jobs ran on, and which ring netlist
+# their decks included. The sampler bench runs without mismatch at these
+# corners, so its offset is the systematic one.
 table=$run/table.txt
 {
-  tree=$(cd "$root" && git rev-parse --short HEAD 2>/dev/null || echo unknown)
-  [ -z "$(cd "$root" && git status --porcelain --untracked-files=no 2>/dev/null)" ] || tree="$tree with changes"
-  echo "# crossed corners, schematic, tree $tree"
+  trees=$(cat "$run"/*_*/tree.txt 2>/dev/null | sort -u | paste -sd ';' | sed 's/;/; tree /g')
+  rings=$(grep -h '^\.include .*ilo_ring' "$run"/*_*/run.sp 2>/dev/null | sort -u | awk '
+    { print ($2 ~ /\/spice\/ilo_ring\.spice$/) ? "schematic" : "extracted (" $2 ")" }' | sed "s|$root/||" | paste -sd ';' | sed 's/;/ and /g')
+  echo "# crossed corners, tree ${trees:-unknown}"
+  echo "# ilo_ring ${rings:-unknown}, every other block schematic"
   for b in $all_benches; do
     present=0
     for c in $corners; do [ -f "$run/${b}_$c/status.txt" ] && present=1; done
     [ $present = 1 ] || continue
     echo
     echo "# $b ($(deck_of "$b" | sed "s|^$root/||"))"
+    [ "$b" = sampler ] && echo "# mismatch off, so offset_mv is the systematic offset"
     for c in $corners; do
       d=$run/${b}_$c
       if [ -f "$d/status.txt" ]; then

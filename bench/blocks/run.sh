@@ -3,8 +3,9 @@
 # run.sh -- one block testbench at one corner, plain ngspice
 # ==============================================================================
 # usage: bench/blocks/run.sh CORNER DECK [RUNDIR] [SEED]
-#   CORNER  tt, ss, ff (the locked corners), tt_mm (mismatch on), tt_0c, tt_105c,
-#           or a crossed corner (below)
+#   CORNER        tt, ss, ff (the locked corners), tt_mm (mismatch on), tt_0c,
+#                 tt_105c, or a crossed corner (below)
+#   RING_NETLIST  the ring's extracted netlist, in place of spice/ilo_ring.spice
 set -euo pipefail
 corner=$1
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -50,6 +51,20 @@ case $corner in
 esac
 [ -d "$lib" ] || { echo "run.sh: no SKY130 models at $lib" >&2; exit 2; }
 
+# ------------------------------------------------------------------------------
+# Ring netlist
+# ------------------------------------------------------------------------------
+# The extracted netlist is the one that signoff simulates for the drawn ring
+# (signoff extract signoff/lane.toml ilo_ring). It must define ilo_ring and
+# carry capacitors, which the schematic has none of.
+ring=$root/spice/ilo_ring.spice
+if [ -n "${RING_NETLIST:-}" ]; then
+  ring=$(readlink -m "$RING_NETLIST")
+  [ -s "$ring" ] || { echo "run.sh: no ring netlist at $ring" >&2; exit 2; }
+  grep -Eqi '^\.subckt +ilo_ring ' "$ring" || { echo "run.sh: $ring defines no ilo_ring" >&2; exit 2; }
+  grep -Eqi '^c' "$ring" || { echo "run.sh: $ring carries no extracted capacitance" >&2; exit 2; }
+fi
+
 mkdir -p "$run"
 {
   head -n 1 "$deck"
@@ -65,7 +80,10 @@ mkdir -p "$run"
   echo ".option seed=$seed"
   echo ".temp $4"
   echo ".param vdd=$5"
-  for f in "$root"/spice/*.spice; do echo ".include $f"; done
+  for f in "$root"/spice/*.spice; do
+    [ "$f" = "$root/spice/ilo_ring.spice" ] && f=$ring
+    echo ".include $f"
+  done
   tail -n +2 "$deck"
 } > "$run/run.sp"
 printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath %s )\n' \
