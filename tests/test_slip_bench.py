@@ -11,13 +11,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "bench", "blocks", "run.sh")
 DECK = os.path.join(ROOT, "bench", "blocks", "slip.sp")
 
-FIGURES = ("window_low_deg", "window_high_deg", "flag_locked_max_v", "gain_set_ns", "flag_gained_min_v", "clear_ns", "flag_cleared_max_v",
+FIGURES = ("window_low_deg", "window_high_deg", "locked_early_deg", "locked_late_deg", "flag_locked_max_v", "gain_set_ns", "flag_gained_min_v", "clear_ns", "flag_cleared_max_v",
            "loss_set_ns", "flag_lost_min_v", "cin_strobe_ff", "cin_strobeb_ff", "cin_clk_ff", "cin_clear_ff")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 VDD = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 PERIOD_NS = 1.66667
 SLIP_PERIODS = 4                            # ph0 gains or loses one period over these
 PIN_MAX_FF = 3.0
+TIMELINE_DEG = {"locked_early_deg": 53.0, "locked_late_deg": 127.0}   # the deck's early and late
+PIN_PHASE_TOLERANCE_DEG = 5.0               # the two bench drivers' skew
 
 # restored ph6 against the strobe over the trainable codes, from lock runs of rx_clock
 LOCKED_DEG = {"tt": (50.0, 161.0), "ss": (69.0, 191.0), "ff": (15.0, 134.0)}
@@ -63,6 +65,12 @@ class SlipBench(unittest.TestCase):
                 self.assertLess(self.figures[corner]["window_low_deg"], first)
                 self.assertGreater(self.figures[corner]["window_high_deg"], last)
 
+    def test_clock_sits_at_the_timeline_phases(self):
+        for corner in VDD:
+            for key, phase in TIMELINE_DEG.items():
+                with self.subTest(corner=corner, figure=key):
+                    self.assertAlmostEqual(self.figures[corner][key], phase, delta=PIN_PHASE_TOLERANCE_DEG)
+
     def test_flag_low_while_locked(self):
         for corner, vdd in VDD.items():
             with self.subTest(corner=corner):
@@ -94,10 +102,92 @@ class SlipBench(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# Drivers of the detector's pins
+# ------------------------------------------------------------------------------
+KIT_FETS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8")
+DRIVEN_PINS = (0, 1, 2)                     # strobe, strobeb and clk of slip_det
+
+
+def deck_cards(text):
+    """Element cards of a deck, continuation lines joined, comments and control left out."""
+    cards = []
+    in_control = False
+    for line in text.splitlines()[1:]:
+        line = line.split("$")[0].rstrip()
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            in_control = True
+        if in_control:
+            if word.startswith(".endc"):
+                in_control = False
+            continue
+        if not word or word.startswith("*"):
+            continue
+        if word.startswith("+") and cards:
+            cards[-1] += " " + word[1:]
+        else:
+            cards.append(word)
+    return cards
+
+
+def pin_drivers(text):
+    """For each driven pin of the detector, the kit devices whose drain reaches it."""
+    cards = deck_cards(text)
+    detector = [card.split() for card in cards if card.split()[-1] == "slip_det"]
+    if len(detector) != 1:
+        raise ValueError("the deck holds %d slip_det instances" % len(detector))
+    if any(card[0] == "b" for card in cards):
+        raise ValueError("the deck holds a behavioural source")
+    sense = {}
+    for card in cards:
+        words = card.split()
+        if words[0].startswith("v") and len(words) == 4 and words[3] == "0":
+            sense[words[2]] = words[1]
+    drivers = {}
+    for pin in DRIVEN_PINS:
+        net = detector[0][1 + pin]
+        net = sense.get(net, net)
+        drivers[net] = sorted(words[5] for words in (card.split() for card in cards)
+                              if len(words) > 5 and words[0].startswith("x") and words[1] == net
+                              and words[5] in KIT_FETS)
+    return drivers
+
+
+class Drivers(unittest.TestCase):
+    def test_every_driven_pin_sees_a_kit_inverter(self):
+        with open(DECK) as deck:
+            drivers = pin_drivers(deck.read())
+        self.assertEqual(len(drivers), len(DRIVEN_PINS))
+        for net, devices in drivers.items():
+            with self.subTest(net=net):
+                self.assertEqual(devices, sorted(KIT_FETS))
+
+    def test_ideal_clock_fails(self):
+        deck = "title\nbclk ck 0 v = 1\nvmck ck clk 0\nxdet strobe strobeb clk clear flag vdd 0 slip_det\n"
+        with self.assertRaises(ValueError):
+            pin_drivers(deck)
+
+    def test_bare_source_on_a_pin_is_seen(self):
+        deck = "\n".join((
+            "title",
+            "vstb stb 0 pulse(0 1.8 1n 50p 50p 783p 1.667n)",
+            "xspp stbb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15",
+            "xspn stbb s1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15",
+            "xcpp ck c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15",
+            "xcpn ck c1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15",
+            "vmst stb strobe 0",
+            "xdet strobe stbb ck clear flag vdd 0 slip_det"))
+        drivers = pin_drivers(deck)
+        self.assertEqual(drivers["stb"], [])
+        self.assertEqual(drivers["stbb"], sorted(KIT_FETS))
+        self.assertEqual(drivers["ck"], sorted(KIT_FETS))
+
+
+# ------------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------------
 GOOD = "\n".join("%s = %s" % (name, value) for name, value in zip(FIGURES, (
-    "3.4", "192.4", "1.7E-05", "3.51", "1.7995", "0.1798", "1.6E-05", "3.39", "1.7994", "1.62", "1.46", "1.59", "1.59")))
+    "3.4", "192.4", "51.6", "125.6", "1.7E-05", "3.51", "1.7995", "0.1798", "1.6E-05", "3.39", "1.7994", "1.62", "1.46", "1.59", "1.59")))
 
 
 class Reader(unittest.TestCase):
