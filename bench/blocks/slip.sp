@@ -204,6 +204,7 @@ let tinside = -1
 meas tran tinside when v(clk)=$&half rise=1 from=$&fr > /dev/null
 let x = (tinside - t0 - dstb) / per
 let window_low_deg = (x - floor(x + 1 / 12)) * 360
+let down_fire_ok = 0
 let down_fire_ok = tfire lt tdown and tinside lt tfire - 0.5 * per
 
 let fr = t0 + (kup_c + 1) * per
@@ -217,6 +218,7 @@ let tinside = -1
 meas tran tinside when v(clk)=$&half rise=1 from=$&fr > /dev/null
 let x = (tinside - t0 - dstb) / per
 let window_high_deg = (x - floor(x + 1 / 12)) * 360
+let up_fire_ok = 0
 let up_fire_ok = tfire lt tup and tinside lt tfire - 0.5 * per
 
 * locked phases between the pins, ten periods into each stay
