@@ -620,13 +620,16 @@ from 0.522 to 0.754 pJ/bit, 0.026 pJ/bit a pin.
 11. Block results
 =================
 
-The figures below come from the block testbenches under bench/blocks/ and
-the sign-off decks, run on the schematic with `bash bench/blocks/run.sh
-CORNER DECK` or `signoff sim`. Each testbench drives its block through a
-source impedance with real edges and loads it with its next stage.
+The block figures below were run on the schematic, one corner a run, on the
+tree of commit dbcd7a5, with `make blocks BLOCKS=DECK CORNER=CORNER` (which
+runs bench/blocks/run.sh) or with `signoff sim signoff/lane.toml BENCH
+--corner CORNER`. The ring and ilo benches at the end of this section are
+the exception, from CI on the extracted ring. Each testbench drives its block
+through a source impedance with real edges and loads it with its next stage.
 
-The transmit figures are from bench/blocks/tx.sp, with the victim between
-two switching aggressors and its far end loaded by two samplers.
+The transmit figures are from `make blocks BLOCKS=tx` at tt, ss and ff, on
+the schematic, with the victim between two switching aggressors and its far
+end loaded by two samplers.
 
 ==============================================  ======  ======  ======  ===============
 Transmit path (bench/blocks/tx.sp)              tt      ss      ff      design budget
@@ -646,35 +649,43 @@ in triode is now 44 and 39 ohm (up and down) at tt, 56 and 53 ohm at ss and
 35 and 30 ohm at ff, of which the poly resistor is 27, 36 and 21 ohm.
 
 The strobe receiver, tap mux, clock buffer and divider figures are from
-bench/blocks/clocks.sp (unchanged since the first lane).
+`make blocks BLOCKS=clocks` at tt, ss and ff, on the schematic. The deck
+drives the tap mux from bench ring phases, so no ring netlist enters it.
 
 ==============================================  ======  ======  ======  ===============
 Clocks (bench/blocks/clocks.sp)                 tt      ss      ff      design budget
 ==============================================  ======  ======  ======  ===============
 strobe_rx delay, ps                             217     264     176     400 at ss
-tap spacing error, worst of three vring, UI     0.0015  0.0022  0.0027  0.03
-clk_buf output skew, ps                         1.25    1.32    2.91    10
+tap spacing error, worst of three vring, UI     0.0014  0.0023  0.0027  0.03
+clk_buf output skew, ps                         1.25    1.32    2.90    10
 div2 highest toggle frequency, GHz              5.6     4.0     5.6     1.4 at ff
 ==============================================  ======  ======  ======  ===============
 
-The slip detector's figures are from bench/blocks/slip.sp, which drives the
-strobe and the clock from ideal 600 MHz sources. The clock first sweeps its
-phase against the strobe while clear is high, to find where the sample
-changes, then sits at 53 and 127 degrees (quadrature and 37 degrees either
-side) for 128 periods, gains one period over four, is cleared, and loses one.
-tests/test_slip_bench.py runs it at each corner.
+The slip detector's figures are from `make blocks BLOCKS=slip` at tt, ss and
+ff, on the schematic. Each strobe complement comes from a 600 MHz pulse
+source through a bench inverter pair of kit devices, as in the ring bench,
+and the clock comes from a source whose delay steps every period, through
+another such pair. Every phase is measured between the detector's pins. The
+clock first sweeps its phase against the strobe at 3 degrees a period while
+clear is high, to find where the sample changes, then sits near 53 and 127
+degrees (quadrature and 37 degrees either side) for 128 periods, gains one
+period over four, is cleared, and loses one. tests/test_slip_bench.py runs
+the deck at each corner.
 
-==============================================  =========  =========  =========
-Slip detector (bench/blocks/slip.sp)            tt         ss         ff
-==============================================  =========  =========  =========
-sample holds still, clock after strobe, deg     3.4-192.4  3.4-198.4  3.5-189.3
-restored ph6 over the trainable codes, deg      50-161     69-191     15-134
-flag while locked, highest                      4.8 uV     12 uV      5.0 uV
-flag set after a gained period starts, ns       3.55       3.69       3.45
-flag set after a lost period starts, ns         3.42       3.57       3.33
-clear delay, ns                                 0.18       0.25       0.14
-input capacitance, strobe / clk, fF             1.62/1.59  1.61/1.60  1.67/1.65
-==============================================  =========  =========  =========
+==============================================  ============  ============  ============
+Slip detector (bench/blocks/slip.sp)            tt            ss            ff
+==============================================  ============  ============  ============
+sample holds still, clock after strobe, deg     5.3-193.6     8.0-199.3     5.5-187.8
+clock while locked, deg                         51.6, 125.6   51.3, 125.3   51.7, 125.7
+restored ph6 over the trainable codes, deg      50-161        69-191        15-134
+margin, nearest window end to ph6, deg          32.6          8.3           9.5
+margin, nearest window end to ph6, ps           151           38            44
+flag while locked, highest                      5.6 uV        12 uV         6.1 uV
+flag set after a gained period starts, ns       3.60          3.75          3.49
+flag set after a lost period starts, ns         3.47          3.63          3.37
+clear delay, ns                                 0.18          0.25          0.14
+input capacitance, strobe / clk, fF             1.61 / 1.63   1.62 / 1.62   1.68 / 1.65
+==============================================  ============  ============  ============
 
 Restored ph0 moves about 70 degrees either side of its mean over the lock
 range, not 37, and near the lock centre its edge falls on the strobe's
@@ -682,16 +693,21 @@ falling edge, where the sample would toggle. The third phase_buf leg in
 rx_clock, a dummy before, therefore restores ph6 for the detector, with every
 ring phase still carrying one leg's load. The ph6 phases over the trainable
 codes come from lock runs of rx_clock with the restore legs probed, made
-outside CI. The closest approach, 8 degrees at ss at the highest trainable
-code, is the detector's margin. At the lowest locked code at ss, outside the
-trainable codes, the sample does change.
+outside CI, for which no commit is recorded. The margin is the distance from
+those phases to the nearer end of the window. It is 8.3 degrees (38 ps) at
+ss, at the highest trainable code, and 9.5 degrees (44 ps) at ff, at the
+lowest. With ideal sources and the phase taken at the sources, the same deck
+gave 3.4 to 198.4 degrees at ss and 3.5 to 189.3 degrees at ff. At the lowest
+locked code at ss, outside the trainable codes, the sample does change.
+Widening the margin (design review R24) is not done.
 
 The sampler's setup and hold are measured by bench/sampler_timing.sp against
 clk_local, the sampler's own buffered clock, which is the node at which the
 lane and the model take the sampling edge. The deck sweeps data edges of both
 polarities against clk_local in one transient, and build/bin/aperture takes a
 decision as good when it is right with at most 10 % push-out of clk_local to
-q.
+q. The figures are from `signoff sim signoff/lane.toml sampler_timing
+--corner tt` (and ss, ff), on the schematic.
 
 ==============================================  =========  =========  =========  ===============
 Sampler (bench/sampler_timing.sp)               tt         ss         ff         design budget
@@ -704,8 +720,9 @@ clk_local to q, rise and fall, ps               142, 147   189, 207   113, 109
 ==============================================  =========  =========  =========  ===============
 
 The aperture misses its design budget of 0.08 UI at ss by 1.3 ps, because
-the hold of a high bit reaches 64.5 ps. It is listed on signoff/pending. The
-margin rows, which take setup and hold off the eye, hold at ss.
+the hold of a high bit reaches 64.5 ps. It is listed on signoff/pending
+(sampler_aperture). The margin rows, which take setup and hold off the eye,
+hold at ss.
 
 The ring bench (bench/ring.sp) runs the I-DAC and ring loaded as in the lane,
 injection off, at code 0 and then code 127 in one stepped transient, and
@@ -713,8 +730,11 @@ counts ctl_clk edges through phase_buf and three div2 stages. The ilo bench
 (bench/ilo.py) measures the lock edges with injection on and the phase table
 across the lock range. linear_error is the worst distance of the measured
 phase from the logic's estimate with S at its reset value (-0.363 UI), and
-S is each corner's own least-squares value. Both benches simulate the
-extracted ring (CI run of 423a366).
+S is each corner's own least-squares value. The figures are from the ring
+and ilo benches of `signoff run signoff/lane.toml` in the CI run of commit
+423a366, on the extracted ring. The ring, the I-DAC and both decks are the
+same on the tree of dbcd7a5, and `signoff sim signoff/lane.toml ring
+--corner tt` on the tree of 0084cf2 gave the same 296.6 and 997.7 MHz.
 
 ==========================================  ================  ================  ================
 Ring and ilo benches (extracted ring)       tt                ss                ff
@@ -734,7 +754,8 @@ linear estimate error, reset S / own S, UI  0.0096 / 0.0082   0.0987 / 0.0530   
 At ss the lock range turned asymmetric on the extracted ring and the phase
 against code bends, so the logic's straight-line estimate with the reset S
 is 0.099 UI off at its worst point. The lane at ss still trained 0.029 UI
-from the eye centre, and the estimate's error is on signoff/pending.
+from the eye centre, and the estimate's error is listed on signoff/pending
+(phase_estimate).
 
 12. Longer runs
 ===============
@@ -745,8 +766,9 @@ CORNER=ss` runs the transistor lane at the trained code with the transmitted
 data moved 0.2 UI early and then 0.2 UI late against the strobe, and counts
 the errors. Neither runs in CI.
 
-The margin run (`make margin CORNER=ss`, on the tree of commit e38441c,
-schematic ring with the I-DAC before it was doubled) gave the figures below. The logic trained on tap 2 and code 61.
+The margin run (`make margin CORNER=ss`, on the tree of commit e38441c) ran
+the transistor lane with the ring's schematic and the I-DAC before it was
+doubled, and gave the figures below. The logic trained on tap 2 and code 61.
 
 =========================================  ==============  ==============
 Lane at ss, data moved against the strobe  0.2 UI early    0.2 UI late
@@ -759,21 +781,25 @@ lane CPU, s                                767             810
 =========================================  ==============  ==============
 
 Both moves of 0.2 UI left the lane error-free, and the margins moved by the
-0.2 UI applied, so the margin rows at ss are confirmed directly.
+0.2 UI applied, so the margin rows at ss were confirmed directly on that
+tree. The run has not been repeated on the extracted ring.
 
-The drift run (`make drift`, same tree) did not finish. At 105 °C the model
-bench calibrated to code 37 and trained on tap 0, code 44, with model margins
-of 0.444 and 0.429 UI. At 0 °C the lock-range measurement stopped with
-ngspice's "Too many iterations without convergence" in its stepped transient,
-so there are no 0 °C tables and no margin-lost figure either way. It is
-listed on signoff/pending.
+The drift run (`make drift`, on the tree of commit 41799bd, with the
+extracted ring and the doubled I-DAC) gave no margin-lost figure. At 0 °C
+the model bench's lock-range transient stopped at 9.3 ns with ngspice's "Too
+many iterations without convergence", as it had on the tree of e38441c. At
+105 °C the lock walk found code 57 unlocked, and the ring then did not pull
+in again at code 55 within 30 periods, so the search stopped. An earlier run
+on the tree of e38441c, with the ring's schematic, calibrated to code 37 at
+105 °C and trained on tap 0, code 44, with model margins of 0.444 and 0.429
+UI. The drift case is listed on signoff/pending (drift_case).
 
 13. Crossed corners
 ===================
 
 Each block's shortest bench was run once, outside sign-off, at the crossings
-of the specification's ranges that are not locked corners (`make crossed`,
-bench/crossed.sh). The corners are listed below.
+of the specification's ranges that are not locked corners. The corners are
+listed below.
 
 ==========  =======  =========  ========  =========  ==================================
 Corner      Process  Supply, V  Temp, °C  Res / cap  Crossing
@@ -787,37 +813,60 @@ sf_105c_lv  sf       1.71       105       nominal    N/P skew at the slowest edg
 fs_105c_lv  fs       1.71       105       nominal    P/N skew at the slowest edges
 ==========  =======  =========  ========  =========  ==================================
 
-The figures are given below, from the schematic.
+The figures below come from `make crossed` (bench/crossed.sh) on the tree of
+commit 91bdb17, whose decks and block netlists are those of dbcd7a5. The
+ring bench simulates the ring's extracted netlist, the one that `signoff
+extract signoff/lane.toml ilo_ring` writes from the drawn ring and that the
+sign-off benches simulate, and every other block is simulated from its
+schematic. The sampler bench runs without mismatch at these corners, so its
+offset is the systematic offset alone, not the figure that the sampler_offset
+row judges over mismatch samples.
 
-===================================  ======  ========  =======  =======  =======  ========  ========
-Figure (limit or budget)             ss_0c   ff_105c   ff_105c  ss_rclo  ff_rchi  sf_105c   fs_105c
-                                             _lv                                  _lv       _lv
-===================================  ======  ========  =======  =======  =======  ========  ========
-ring, code 0, MHz (480 max)          256.4   404.5     444.4    322.7    380.8    312.4     341.5
-ring, code 127, MHz (720 min)        785.2   1069      1156     895.3    1094     864.0     951.8
-sampler offset, mV (33)              3.56    5.94      8.19     3.69     8.56     5.81      3.69
-channel loss, dB (1.5 to 1.6)        1.561   1.560     1.560    1.561    1.560    1.560     1.561
-pad capacitance, fF (150 min)        161.6   153.3     152.4    163.5    151.0    154.3     162.5
-strobe_rx delay, ps (400)            263.8   210.2     193.1    256.7    181.0    224.1     242.9
-clk_buf skew, ps (10)                7.32    6.47      6.27     1.03     2.57     1.48      4.35
-div2 highest frequency, GHz (1.4)    4.0     5.6       5.6      4.0      5.6      5.6       4.0
-tx 20-80 % edge, ps (150)            129.6   114.0     107.4    128.3    111.1    126.5     128.0
-tx duty-cycle distortion, UI (0.03)  0.0208  0.0116    0.0123   0.0013   0.0142   0.0145    0.0016
-far-end pad lowest, V (-0.3)         -0.147  -0.153    -0.188   -0.136   -0.206   -0.152    -0.151
-far-end pad highest, V (vdd + 0.3)   1.886   1.885     2.099    1.869    2.126    1.882     1.878
-===================================  ======  ========  =======  =======  =======  ========  ========
+=====================================  ======  ========  =======  =======  =======  ========  ========
+Figure (limit or budget)               ss_0c   ff_105c   ff_105c  ss_rclo  ff_rchi  sf_105c   fs_105c
+                                               _lv                                  _lv       _lv
+=====================================  ======  ========  =======  =======  =======  ========  ========
+ring, extracted, code 0, MHz (480)     231.4   364.6     399.7    281.3    328.0    264.6     322.1
+ring, extracted, code 127, MHz (720)   790.2   1053      1154     834.5    1120     855.0     936.5
+sampler systematic offset, mV          3.56    5.94      8.19     3.69     8.56     5.81      3.69
+channel loss, dB (1.5 to 1.6)          1.561   1.560     1.560    1.561    1.560    1.560     1.561
+pad capacitance, fF (150 min)          161.6   153.3     152.4    163.5    151.0    154.3     162.5
+strobe_rx delay, ps (400)              263.8   210.2     193.1    256.7    181.0    224.1     242.9
+tap spacing error, UI (0.03)           0.0015  0.0009    0.0024   0.0020   0.0015   0.0012    0.0021
+clk_buf skew, ps (10)                  7.32    6.47      6.27     1.03     2.57     1.48      4.35
+div2 highest frequency, GHz (1.4)      4.0     5.6       5.6      4.0      5.6      5.6       4.0
+demux load setup, ns (0.1)             0.074   0.217     0.232    0.130    0.216    0.156     0.219
+tx 20-80 % edge, ps (150)              129.6   114.0     107.4    128.3    111.1    126.5     128.0
+tx duty-cycle distortion, UI (0.03)    0.0208  0.0117    0.0123   0.0013   0.0142   0.0145    0.0016
+far-end pad lowest, V (-0.3)           -0.147  -0.154    -0.188   -0.136   -0.206   -0.152    -0.151
+far-end pad highest, V (vdd + 0.3)     1.886   1.885     2.099    1.869    2.126    1.882     1.878
+=====================================  ======  ========  =======  =======  =======  ========  ========
 
-Two crossings failed on the way and were mended. With the first matched
-driver, the far-end pad reached 2.311 V and -0.474 V at ff_rchi and 2.239 V
-at ff_105c, the ringing of the unmatched driver, which the driver repair
-fixed. The slowed pre-driver then gave 0.037 UI of duty-cycle distortion at
-ss_0c, which the rebalanced pre-driver fixed (failure note 1.11). The demux
-load-window figure load_setup_ns of bench/blocks/rx.sp reads 0.074 ns at
-ss_0c against the 0.1 ns that the architecture gives as demux4 setup at ss;
-the earliest loading clkdiv edge (0.276 ns, budget 0.35 ns) and the lane's
-real clkdiv edge, 0.97 ns after it, leave the demux margin, so no circuit
-was changed. At tt the ring at code 127 moves +0.42 % at 0 °C and -2.83 % at
-105 °C against 27 °C, and at code 0 -0.78 % and +0.44 %.
+Every figure meets its limit or budget except the demux load setup at ss_0c.
+The earliest clkdiv edge on which bench/blocks/rx.sp still loads the right
+word comes 0.276 ns after the clk edge there, so 0.074 ns is left of the
+0.35 ns window against the 0.1 ns that the architecture gives as demux4
+setup at ss. The demux's register stages are slowest at ss_0c, as expected
+of low-overdrive stages in the cold. At the locked ss corner, at 105 °C, the
+earliest edge comes at 0.220 ns and 0.130 ns of load setup is left (`make
+blocks BLOCKS=rx CORNER=ss`, on the schematic, on the tree of dbcd7a5). No
+circuit was changed.
+
+The ring's code-0 frequency is highest at ff_105c, 399.7 MHz on the extracted
+ring. A crossed run that included the ring's schematic, which has no wire on
+its phases, gave 494.0 MHz at ff_rchi beside the doubled I-DAC, over the 480
+MHz row, and the extracted ring gives 328.0 MHz there (failure note 10.1).
+At tt on the extracted ring (bench/ring.sp at tt_0c, tt and tt_105c through
+`bash bench/blocks/run.sh` with RING_NETLIST set to the extracted netlist,
+on the tree of dbcd7a5), the ring at code 127 moves +0.38 % at 0 °C and
+-3.62 % at 105 °C against 27 °C, and at code 0 -1.69 % and +3.22 %.
+
+Two crossings failed in earlier runs on the schematic and were mended. With
+the first matched driver, the far-end pad reached 2.311 V and -0.474 V at
+ff_rchi and 2.239 V at ff_105c, the ringing of the unmatched driver, which
+the driver repair fixed. The slowed pre-driver then gave 0.037 UI of
+duty-cycle distortion at ss_0c, which the rebalanced pre-driver fixed
+(failure note 1.11).
 
 14. CPU and CI time
 ===================

@@ -391,3 +391,23 @@ design now carries.
    been taken. The deck now integrates the signed current over a
    quarter-period window around each rising edge, which agrees within 2 %
    at 10 and 2 ps steps.
+
+10. Crossed corners and the slip bench
+======================================
+
+10.1 Schematic ring in the crossed corners
+   bench/blocks/run.sh includes every netlist under spice/, so the crossed
+   corners ran the ring's schematic, which has no wire on its phases, beside
+   the I-DAC that was doubled for the drawn ring's wire (note 7.3). The
+   schematic ring gave 494.0 MHz at code 0 at ff_rchi, over the 480 MHz row.
+   run.sh now takes RING_NETLIST in place of spice/ilo_ring.spice, and
+   bench/crossed.sh sets it to the netlist that `signoff extract` writes from
+   the drawn ring, the one that the sign-off benches simulate. The extracted
+   ring gives 328.0 MHz there, and 296.6 MHz at tt as the ring bench does.
+
+10.2 Comparison read as a redirection
+   The first run of the slip bench on kit drivers compared two times with
+   "<" in a control-section let. ngspice took it as input redirection, the
+   vector was never made, and the check built on it tested nothing. The
+   comparisons now use lt, and each flag starts at 0 so that a comparison
+   that does not evaluate fails the run.
