@@ -90,9 +90,9 @@ fi
 # corners, so its offset is the systematic one.
 table=$run/table.txt
 {
-  trees=$(cat "$run"/*_*/tree.txt 2>/dev/null | sort -u | paste -sd ';' | sed 's/;/; tree /g')
+  trees=$(cat "$run"/*_*/tree.txt 2>/dev/null | sort -u | paste -sd ';' | sed 's/;/; tree /g' || true)
   rings=$(grep -h '^\.include .*ilo_ring' "$run"/*_*/run.sp 2>/dev/null | sort -u | awk '
-    { print ($2 ~ /\/spice\/ilo_ring\.spice$/) ? "schematic" : "extracted (" $2 ")" }' | sed "s|$root/||" | paste -sd ';' | sed 's/;/ and /g')
+    { print ($2 ~ /\/spice\/ilo_ring\.spice$/) ? "schematic" : "extracted (" $2 ")" }' | sed "s|$root/||" | paste -sd ';' | sed 's/;/ and /g' || true)
   echo "# crossed corners, tree ${trees:-unknown}"
   echo "# ilo_ring ${rings:-unknown}, every other block schematic"
   for b in $all_benches; do

@@ -77,10 +77,12 @@ def table_of(jobs):
         for name, tree, ring, status in jobs:
             job = os.path.join(folder, name)
             os.makedirs(job)
-            with open(os.path.join(job, "tree.txt"), "w") as out:
-                out.write(tree + "\n")
-            with open(os.path.join(job, "run.sp"), "w") as out:
-                out.write("title\n.include %s\n" % ring)
+            if tree is not None:
+                with open(os.path.join(job, "tree.txt"), "w") as out:
+                    out.write(tree + "\n")
+            if ring is not None:
+                with open(os.path.join(job, "run.sp"), "w") as out:
+                    out.write("title\n.include %s\n" % ring)
             with open(os.path.join(job, "status.txt"), "w") as out:
                 out.write("%d\n" % status)
             with open(os.path.join(job, "cpu_s.txt"), "w") as out:
@@ -115,6 +117,12 @@ class CrossedTitle(unittest.TestCase):
         self.assertEqual(lines[0], "# crossed corners, tree abc1234; tree def5678 with changes")
         self.assertIn("extracted (build/extracted/ilo_ring.spice)", lines[1])
         self.assertIn("schematic", lines[1].split(" and ")[-1])
+
+    def test_unrecorded_tree_and_ring_read_unknown(self):
+        status, lines = table_of([("ring_ss_0c", None, None, 0), ("ring_ff_rchi", None, None, 0)])
+        self.assertEqual(status, 0)
+        self.assertEqual(lines[0], "# crossed corners, tree unknown")
+        self.assertEqual(lines[1], "# ilo_ring unknown, every other block schematic")
 
     def test_failed_job_fails(self):
         status, lines = table_of([("ring_ss_0c", "abc1234", self.EXTRACTED, 0),
