@@ -820,7 +820,7 @@ extract signoff/lane.toml ilo_ring` writes from the drawn ring and that the
 sign-off benches simulate, and every other block is simulated from its
 schematic. The sampler bench runs without mismatch at these corners, so its
 offset is the systematic offset alone, not the figure that the sampler_offset
-row judges over mismatch samples.
+row judges over 30 mismatch samples.
 
 =====================================  ======  ========  =======  =======  =======  ========  ========
 Figure (limit or budget)               ss_0c   ff_105c   ff_105c  ss_rclo  ff_rchi  sf_105c   fs_105c
@@ -853,9 +853,11 @@ blocks BLOCKS=rx CORNER=ss`, on the schematic, on the tree of dbcd7a5). No
 circuit was changed.
 
 The ring's code-0 frequency is highest at ff_105c, 399.7 MHz on the extracted
-ring. A crossed run that included the ring's schematic, which has no wire on
-its phases, gave 494.0 MHz at ff_rchi beside the doubled I-DAC, over the 480
-MHz row, and the extracted ring gives 328.0 MHz there (failure note 10.1).
+ring. The ring's schematic, which has no wire on its phases and which the
+crossed runs included before, gives 494.0 MHz at ff_rchi beside the doubled
+I-DAC, over the 480 MHz row (`bash bench/blocks/run.sh ff_rchi bench/ring.sp`
+without RING_NETLIST, on the tree of 2ac5a29). The extracted ring gives
+328.0 MHz there (failure note 10.1).
 At tt on the extracted ring (bench/ring.sp at tt_0c, tt and tt_105c through
 `bash bench/blocks/run.sh` with RING_NETLIST set to the extracted netlist,
 on the tree of dbcd7a5), the ring at code 127 moves +0.38 % at 0 °C and
