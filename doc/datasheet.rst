@@ -856,7 +856,7 @@ The ring's code-0 frequency is highest at ff_105c, 399.7 MHz on the extracted
 ring. The ring's schematic, which has no wire on its phases and which the
 crossed runs included before, gives 494.0 MHz at ff_rchi beside the doubled
 I-DAC, over the 480 MHz row (`bash bench/blocks/run.sh ff_rchi bench/ring.sp`
-without RING_NETLIST, on the tree of 2ac5a29). The extracted ring gives
+without RING_NETLIST, on the tree of dbcd7a5). The extracted ring gives
 328.0 MHz there (failure note 10.1).
 At tt on the extracted ring (bench/ring.sp at tt_0c, tt and tt_105c through
 `bash bench/blocks/run.sh` with RING_NETLIST set to the extracted netlist,
