@@ -1050,13 +1050,14 @@ class Row:
     decided_after counts the periods that the lock decision took.
     """
 
-    def __init__(self, code, ring_ps, taps_ps, ring_ic, settled=True, decided_after=0):
+    def __init__(self, code, ring_ps, taps_ps, ring_ic, settled=True, decided_after=0, rail_v=None):
         self.code = code
         self.ring_ps = ring_ps
         self.taps_ps = taps_ps
         self.ring_ic = ring_ic
         self.settled = settled
         self.decided_after = decided_after
+        self.rail_v = rail_v                # mean ring rail over the last ring periods
 
     def healthy(self):
         """Locked with margin: it rang back or settled within LOCK_MIN_PERIODS + 2 periods."""
@@ -1171,7 +1172,8 @@ class LockRun:
         # at a whole number of periods is one that a run starting at 0 can take.
         at = math.floor(times[-1] / (PERIOD_PS * 1e-12)) * PERIOD_PS * 1e-12
         ring_ic = {name: value_at(times, wave[name], at) for name in RING_PHASES + [RING_RAIL]}
-        return Row(code, ring_ps, offsets, ring_ic)
+        rail_v = mean_between(times, wave[RING_RAIL], last[0], last[-1])
+        return Row(code, ring_ps, offsets, ring_ic, rail_v=rail_v)
 
 
 def mean_offset(edges, others, period):
@@ -1370,6 +1372,61 @@ def sampling_delay(corner, code, rail_v, period_ps):
     if len(ring) < periods:
         raise SimError("sampling_delay: %d ring edges, %d wanted" % (len(ring), periods))
     return mean_offset(ring[-DELAY_PERIODS - 1:-1], local, period_ps * 1e-12) * 1e12
+
+
+# ------------------------------------------------------------------------------
+# I-DAC current at the locked rail
+# ------------------------------------------------------------------------------
+def code_bit_sources(node, vdd):
+    """b0..b6 from the voltage at node, read as a code and split into its bits."""
+    whole = "floor(v(%s) + 0.5)" % node
+    return "".join("bb%d b%d 0 v = %g * (floor(%s / %d) - 2 * floor(%s / %d))\n"
+                   % (bit, bit, vdd, whole, 1 << bit, whole, 2 << bit) for bit in range(7))
+
+
+def locked_rails(rows):
+    """Ring rail (V) at every code: the settled rows' mean rail, piecewise linear between them.
+
+    Codes outside the rows' span take the rail of the nearest row end.
+    """
+    points = sorted((r.code, r.rail_v) for r in rows if r.settled and r.rail_v is not None)
+    if not points:
+        raise SimError("no settled locked row carries its rail voltage")
+    first, last = points[0], points[-1]
+    return {code: first[1] if code <= first[0] else last[1] if code >= last[0] else interpolate(points, code)
+            for code in range(CODE_MAX + 1)}
+
+
+def dac_currents(corner, rails_v):
+    """Output current (A) of the I-DAC alone at every code, its vring held at rails_v[code].
+
+    One DC sweep of the code on the netlist under test, the rail following
+    the code through a piecewise-linear source.
+    """
+    vdd = corner.vdd
+    codes = range(CODE_MAX + 1)
+    if sorted(rails_v) != list(codes):
+        raise SimError("a rail voltage is needed at every code 0..%d" % CODE_MAX)
+    rail = ",\n".join("+ %d, %.6g" % (code, rails_v[code]) for code in codes)
+    text = ("I-DAC output current at every code, vring at the locked rail\n"
+            ".include %s\n.include %s\n" % (corner.header, corner.netlist) +
+            "vdd_dac vdd_dac 0 %g\nvcode code 0 0\n" % vdd + code_bit_sources("code", vdd) +
+            "brl rail 0 v = pwl(v(code),\n%s)\nvsense vring rail 0\n" % rail +
+            "xdac b0 b1 b2 b3 b4 b5 b6 vring vdd_dac 0 idac\n" + EXACT_OPTIONS +
+            ".control\ndc vcode 0 %d 1\nlet current_a = vsense#branch\n" % CODE_MAX +
+            "set filetype=ascii\nwrdata idac_current.txt v(vring) current_a\n.endc\n.end\n")
+    folder, _ = run_spice(corner, "idac_current", text)
+    wave = read_wave(folder / "idac_current.txt")
+    sweep = wave.get("v-sweep")
+    if sweep is None or "current_a" not in wave or len(sweep) != CODE_MAX + 1:
+        raise SimError("idac_current: the sweep did not give one current at each of %d codes" % (CODE_MAX + 1))
+    for code, value in zip(codes, sweep):
+        if abs(value - code) > 1e-6:
+            raise SimError("idac_current: sweep point %g where code %d is expected" % (value, code))
+    for code, value in zip(codes, wave["v(vring)"]):
+        if abs(value - rails_v[code]) > 1e-4:
+            raise SimError("idac_current: vring %.4f V at code %d, %.4f V wanted" % (value, code, rails_v[code]))
+    return dict(zip(codes, wave["current_a"]))
 
 
 # ------------------------------------------------------------------------------

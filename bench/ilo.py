@@ -10,6 +10,7 @@ against 600 MHz and the phase figures over the codes that training applies.
 """
 
 import sys
+from pathlib import Path
 
 import characterise as ch
 
@@ -48,6 +49,113 @@ def line_error(codes, phases, centre, half, span):
     return (max(residuals) - min(residuals)) / 2.0
 
 
+# ------------------------------------------------------------------------------
+# Phase step of one code
+# ------------------------------------------------------------------------------
+# The lock walk settles a row about every second code, so the step of each
+# single code comes from the I-DAC's current at every code, scaled by the
+# phase per unit current between the two rows that bracket it. A step of
+# either sign counts by its magnitude.
+def write_current_table(path, corner_name, rails_v, currents_a):
+    ch.write_table(path, "I-DAC output current, vring at the locked rail, corner %s" % corner_name,
+                   columns=["code", "vring_v", "current_ua"],
+                   rows=[[code, rails_v[code], currents_a[code] * 1e6] for code in sorted(currents_a)])
+
+
+def write_rows_table(path, corner_name, rows, delay_ps, centre_code):
+    """Every settled locked row: code, sampling-edge phase (UI) and mean rail (V)."""
+    by_code = {row.code: row for row in rows if row.settled}
+    ordered = [by_code[code] for code in sorted(by_code)]
+    phases = ch.unwrap_phases(ordered, delay_ps, centre_code)
+    ch.write_table(path, "settled locked rows, sampler A's clk_local, tap 0, corner %s" % corner_name,
+                   columns=["code", "phase_ui", "rail_v"],
+                   rows=[[code, phase, row.rail_v] for (code, phase), row in zip(phases, ordered)])
+
+
+def read_current_table(path):
+    """Current (uA) at each code 0..127 from an I-DAC current table."""
+    _, rows = ch.read_table(path, columns=3, min_rows=ch.CODE_MAX + 1, max_rows=ch.CODE_MAX + 1)
+    for expected, row in enumerate(rows):
+        if row[0] != expected:
+            raise ch.SimError("%s: code %g where %d is expected" % (path, row[0], expected))
+    return [row[2] for row in rows]
+
+
+def read_rows_table(path):
+    """(code, phase_ui) of every settled locked row, codes rising."""
+    _, rows = ch.read_table(path, columns=3, min_rows=2)
+    for row in rows:
+        if row[0] != int(row[0]) or not 0 <= row[0] <= ch.CODE_MAX:
+            raise ch.SimError("%s: %g is not a DAC code" % (path, row[0]))
+    return [(int(row[0]), row[1]) for row in rows]
+
+
+def phase_per_ua(current_ua, phases, code):
+    """Phase per unit current (UI/uA) between the nearest rows at or below code and above it."""
+    below = [(c, p) for c, p in phases if c <= code]
+    above = [(c, p) for c, p in phases if c >= code + 1]
+    if not below or not above:
+        raise ValueError("no locked rows on both sides of codes %d to %d" % (code, code + 1))
+    (c0, p0), (c1, p1) = below[-1], above[0]
+    span_ua = current_ua[c1] - current_ua[c0]
+    if span_ua == 0.0:
+        raise ValueError("equal currents at rows %d and %d" % (c0, c1))
+    return (p1 - p0) / span_ua
+
+
+def one_code_steps(current_ua, phases, low, high):
+    """Phase step (UI) from each trainable code d to d + 1, as (d, step_ui)."""
+    codes = trainable_codes(low, high)
+    return [(code, phase_per_ua(current_ua, phases, code) * (current_ua[code + 1] - current_ua[code]))
+            for code in codes[:-1]]
+
+
+def largest_step(steps):
+    """Magnitude and lower code of the largest one-code step, and the number of steps."""
+    if not steps:
+        raise ValueError("no one-code steps")
+    code, step = max(steps, key=lambda item: abs(item[1]))
+    return abs(step), code, len(steps)
+
+
+def phase_steps(current_path, rows_path, low, high):
+    """phase_step_ui, phase_step_code and phase_step_pairs from the current and row tables."""
+    steps = one_code_steps(read_current_table(current_path), read_rows_table(rows_path), low, high)
+    step, code, count = largest_step(steps)
+    return {"phase_step_ui": step, "phase_step_code": code, "phase_step_pairs": count}, steps
+
+
+def mismatch_steps(tables, sample_paths):
+    """Largest one-code phase step of each mismatch sample of the I-DAC.
+
+    Each sample's currents (an idac_dnl.txt of the DNL deck, run at this
+    corner's locked rail) are scaled by the phase per unit current of the
+    ilo bench's tables of the same corner. Returns (path, step_ui, code) for
+    each sample.
+    """
+    keys, _ = ch.read_table(tables / "ring_lock.txt", keys=("lock_low_code", "lock_high_code"))
+    low, high = int(keys["lock_low_code"]), int(keys["lock_high_code"])
+    nominal = read_current_table(tables / "idac_current.txt")
+    phases = read_rows_table(tables / "ring_rows.txt")
+    codes = trainable_codes(low, high)[:-1]
+    scale = {code: phase_per_ua(nominal, phases, code) for code in codes}
+    found = []
+    for path in sample_paths:
+        wave = ch.read_wave(path)
+        if [round(v) for v in wave.get("v-sweep", [])] != list(range(ch.CODE_MAX + 1)):
+            raise ch.SimError("%s: not a sweep of codes 0..%d" % (path, ch.CODE_MAX))
+        if "current_ua" not in wave:
+            raise ch.SimError("%s: no current_ua column" % path)
+        current = wave["current_ua"]
+        steps = [(code, scale[code] * (current[code + 1] - current[code])) for code in codes]
+        step, code, _ = largest_step(steps)
+        found.append((path, step, code))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Lock range and phase figures
+# ------------------------------------------------------------------------------
 def ilo_figures(f_mhz, phase_ui, taps_ui, low, high, span_ui=SPAN_RESET_UI):
     """Lock range and phase figures from f(code), phase(code), tap offsets and the lock edges.
 
@@ -74,7 +182,6 @@ def ilo_figures(f_mhz, phase_ui, taps_ui, low, high, span_ui=SPAN_RESET_UI):
     return {
         "lock_below_pct": (ch.STROBE_MHZ - f_mhz(low)) / ch.STROBE_MHZ * 100.0,
         "lock_above_pct": (f_mhz(high) - ch.STROBE_MHZ) / ch.STROBE_MHZ * 100.0,
-        "phase_step_ui": max(abs(b - a) for a, b in zip(phases, phases[1:])),
         "phase_range_ui": longest_run(every_tap, PHASE_GAP_UI),
         "phase_span_ui": span,
         "linear_error_ui": line_error(codes, phases, centre, half, span_ui),
@@ -87,18 +194,46 @@ def main():
     started = ch.children_cpu_s()
     found = ch.characterise(corner, data=False)
     figures = ilo_figures(found.f_mhz, found.phase_ui, found.taps_ui, found.lock_low, found.lock_high)
+
+    watch = ch.Stopwatch()
+    tables = corner.tables()
+    rails_v = ch.locked_rails(found.rows)
+    write_current_table(tables / "idac_current.txt", corner.name, rails_v, ch.dac_currents(corner, rails_v))
+    write_rows_table(tables / "ring_rows.txt", corner.name, found.rows, found.delay_ps, found.cal_code)
+    steps_found, steps = phase_steps(tables / "idac_current.txt", tables / "ring_rows.txt",
+                                     found.lock_low, found.lock_high)
+    figures.update(steps_found)
+    ch.write_table(tables / "phase_steps.txt", "phase step from each code to the next, corner %s" % corner.name,
+                   columns=["code", "step_ui"], rows=[[code, step] for code, step in steps])
+    watch.lap("phase steps")
+
     print("cal_code = %d" % found.cal_code)
     print("lock_low_code = %d" % found.lock_low)
     print("lock_high_code = %d" % found.lock_high)
     for name in ("lock_below_pct", "lock_above_pct", "phase_range_ui", "phase_step_ui",
                  "phase_span_ui", "linear_error_ui", "linear_error_own_ui"):
         print("%s = %.4f" % (name, figures[name]))
+    print("phase_step_code = %d" % figures["phase_step_code"])
+    print("phase_step_pairs = %d" % figures["phase_step_pairs"])
     print("ilo_cpu_s = %.0f" % (ch.children_cpu_s() - started))
+    return 0
+
+
+def mismatch_main(tables, samples):
+    """Print the largest one-code step of each DNL sample and the worst of them."""
+    found = mismatch_steps(Path(tables), [Path(s) for s in samples])
+    for path, step, code in found:
+        print("%s  step %.4f UI at codes %d to %d" % (path, step, code, code + 1))
+    path, step, code = max(found, key=lambda item: item[1])
+    print("worst_step_ui = %.4f" % step)
+    print("worst_step_code = %d" % code)
     return 0
 
 
 if __name__ == "__main__":
     try:
+        if len(sys.argv) > 2 and sys.argv[1] == "--mismatch":
+            sys.exit(mismatch_main(sys.argv[2], sys.argv[3:]))
         sys.exit(main())
     except (ch.SimError, ValueError) as err:
         print("ilo: %s" % err, file=sys.stderr)

@@ -87,7 +87,8 @@ class IloFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["linear_error_own_ui"], (bow(40) - bow(23)) / 2.0)
         # 23..57 is 0.34 UI a tap, and the taps add 0.75 UI
         self.assertAlmostEqual(figures["phase_range_ui"], 0.75 + 0.34 + bow(23) - bow(57), places=6)
-        self.assertAlmostEqual(figures["phase_step_ui"], max(abs(phase(c + 1) - phase(c)) for c in range(23, 57)))
+        # the step of one code comes from the I-DAC's current, never from this table
+        self.assertNotIn("phase_step_ui", figures)
 
     def test_estimate_with_another_slope(self):
         # a straight phase of -0.01 UI a code over 20..60 against an estimate of
