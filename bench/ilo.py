@@ -125,30 +125,34 @@ def phase_steps(current_path, rows_path, low, high):
     return {"phase_step_ui": step, "phase_step_code": code, "phase_step_pairs": count}, steps
 
 
-def mismatch_steps(tables, sample_paths):
+def sweep_currents(path):
+    """Currents (uA) at codes 0..127 from an idac_dnl.txt of the DNL deck."""
+    wave = ch.read_wave(path)
+    if [round(v) for v in wave.get("v-sweep", [])] != list(range(ch.CODE_MAX + 1)):
+        raise ch.SimError("%s: not a sweep of codes 0..%d" % (path, ch.CODE_MAX))
+    if "current_ua" not in wave:
+        raise ch.SimError("%s: no current_ua column" % path)
+    return wave["current_ua"]
+
+
+def mismatch_steps(tables, nominal_path, sample_paths):
     """Largest one-code phase step of each mismatch sample of the I-DAC.
 
-    Each sample's currents (an idac_dnl.txt of the DNL deck, run at this
-    corner's locked rail) are scaled by the phase per unit current of the
-    ilo bench's tables of the same corner. Returns (path, step_ui, code) for
-    each sample.
+    The DNL deck runs at one rail voltage, so the phase per unit current is
+    taken between the ilo bench's rows (tables of the same corner) on the
+    deck's own nominal currents (nominal_path), and each sample's current
+    steps are scaled by it. Returns (path, step_ui, code) for each sample.
     """
     keys, _ = ch.read_table(tables / "ring_lock.txt", keys=("lock_low_code", "lock_high_code"))
     low, high = int(keys["lock_low_code"]), int(keys["lock_high_code"])
-    nominal = read_current_table(tables / "idac_current.txt")
+    nominal = sweep_currents(nominal_path)
     phases = read_rows_table(tables / "ring_rows.txt")
     codes = trainable_codes(low, high)[:-1]
     scale = {code: phase_per_ua(nominal, phases, code) for code in codes}
     found = []
     for path in sample_paths:
-        wave = ch.read_wave(path)
-        if [round(v) for v in wave.get("v-sweep", [])] != list(range(ch.CODE_MAX + 1)):
-            raise ch.SimError("%s: not a sweep of codes 0..%d" % (path, ch.CODE_MAX))
-        if "current_ua" not in wave:
-            raise ch.SimError("%s: no current_ua column" % path)
-        current = wave["current_ua"]
-        steps = [(code, scale[code] * (current[code + 1] - current[code])) for code in codes]
-        step, code, _ = largest_step(steps)
+        current = sweep_currents(path)
+        step, code, _ = largest_step([(d, scale[d] * (current[d + 1] - current[d])) for d in codes])
         found.append((path, step, code))
     return found
 
@@ -219,9 +223,9 @@ def main():
     return 0
 
 
-def mismatch_main(tables, samples):
+def mismatch_main(tables, nominal, samples):
     """Print the largest one-code step of each DNL sample and the worst of them."""
-    found = mismatch_steps(Path(tables), [Path(s) for s in samples])
+    found = mismatch_steps(Path(tables), Path(nominal), [Path(s) for s in samples])
     for path, step, code in found:
         print("%s  step %.4f UI at codes %d to %d" % (path, step, code, code + 1))
     path, step, code = max(found, key=lambda item: item[1])
@@ -232,8 +236,8 @@ def mismatch_main(tables, samples):
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) > 2 and sys.argv[1] == "--mismatch":
-            sys.exit(mismatch_main(sys.argv[2], sys.argv[3:]))
+        if len(sys.argv) > 4 and sys.argv[1] == "--mismatch":
+            sys.exit(mismatch_main(sys.argv[2], sys.argv[3], sys.argv[4:]))
         sys.exit(main())
     except (ch.SimError, ValueError) as err:
         print("ilo: %s" % err, file=sys.stderr)

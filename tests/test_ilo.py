@@ -114,6 +114,44 @@ class OneCodeSteps(Folder):
             ilo.largest_step([])
 
 
+class MismatchSteps(Folder):
+    def sweep(self, name, currents, column="current_ua"):
+        path = self.path / name
+        path.write_text(" v-sweep  %s\n" % column +
+                        "".join(" %d  %.9e\n" % (code, value) for code, value in enumerate(currents)))
+        return path
+
+    def corner_tables(self):
+        currents = uniform_currents()
+        self.tables(currents, rows_from(currents, range(40, 81, 2)))
+        ch.write_table(self.path / "ring_lock.txt", "test lock edges",
+                       [("lock_low_code", LOW), ("lock_high_code", HIGH)])
+        return self.sweep("nominal.txt", [0.8 * value for value in currents])
+
+    def test_sample_steps_scale_with_the_deck_nominal(self):
+        nominal = self.corner_tables()
+        wide = [0.8 * value for value in uniform_currents()]
+        for code in range(61, ch.CODE_MAX + 1):
+            wide[code] += 0.8 * LSB_UA
+        turned = [0.8 * value for value in uniform_currents()]
+        for code in range(51, ch.CODE_MAX + 1):
+            turned[code] -= 0.8 * 2.5 * LSB_UA
+        found = ilo.mismatch_steps(self.path, nominal, [self.sweep("wide.txt", wide), self.sweep("turned.txt", turned)])
+        self.assertAlmostEqual(found[0][1], 0.06, places=6)
+        self.assertEqual(found[0][2], 60)
+        self.assertAlmostEqual(found[1][1], 0.045, places=6)
+        self.assertEqual(found[1][2], 50)
+
+    def test_bad_sweeps_fail(self):
+        nominal = self.corner_tables()
+        with self.assertRaises(ch.SimError):
+            ilo.mismatch_steps(self.path, nominal, [self.sweep("short.txt", uniform_currents()[:-1])])
+        with self.assertRaises(ch.SimError):
+            ilo.mismatch_steps(self.path, nominal, [self.sweep("other.txt", uniform_currents(), "v(vring)")])
+        with self.assertRaises(ch.SimError):
+            ilo.mismatch_steps(self.path, self.path / "none.txt", [nominal])
+
+
 class LockedRails(unittest.TestCase):
     def test_rails_between_rows_and_beyond_them(self):
         rows = [Row(40, 0.0, 0.80), Row(50, 0.0, 0.90), Row(60, 0.0, 1.10), Row(55, 0.0, 5.0, settled=False)]
