@@ -1074,9 +1074,9 @@ class LockRun:
     state, and after a beat the ring is pulled in again at a known locked code.
     """
 
-    def __init__(self, corner, name, code, rail_v, options=LOCK_OPTIONS):
+    def __init__(self, corner, name, code, rail_v, options=LOCK_OPTIONS, state=None):
         text = clock_netlist(corner, "locked ring from code %d" % code, code, strobe=True,
-                             state=travelling_wave(corner.vdd, rail_v), options=options)
+                             state=state or travelling_wave(corner.vdd, rail_v), options=options)
         self.session = Session(corner, name, text, LOCK_SAVES, "locked")
         self.corner = corner
         self.code = code
@@ -1387,9 +1387,10 @@ def code_bit_sources(node, vdd):
 def locked_rails(rows):
     """Ring rail (V) at every code: the settled rows' mean rail, piecewise linear between them.
 
-    Codes outside the rows' span take the rail of the nearest row end.
+    The last row at a code stands. Codes outside the rows' span take the rail
+    of the nearest row end.
     """
-    points = sorted((r.code, r.rail_v) for r in rows if r.settled and r.rail_v is not None)
+    points = sorted({r.code: r.rail_v for r in rows if r.settled and r.rail_v is not None}.items())
     if not points:
         raise SimError("no settled locked row carries its rail voltage")
     first, last = points[0], points[-1]

@@ -62,6 +62,56 @@ def write_current_table(path, corner_name, rails_v, currents_a):
                    rows=[[code, rails_v[code], currents_a[code] * 1e6] for code in sorted(currents_a)])
 
 
+HOLD_AGREE_PS = 1.5                         # two holds this close have settled
+HOLD_MOST = 4
+
+
+def held_row(run, code, first):
+    """A row at code, held again until two successive rows agree within HOLD_AGREE_PS.
+
+    A row decided after a few periods can still ring by tens of picoseconds,
+    so it is not taken until a further hold at the same code reads the same.
+    """
+    rows = [first]
+    while len(rows) < HOLD_MOST:
+        row = run.trial(code, row=True)
+        if row is None:
+            raise ch.SimError("the ring lost lock while held at code %d" % code)
+        rows.append(row)
+        if abs(rows[-1].ring_ps - rows[-2].ring_ps) < HOLD_AGREE_PS:
+            return row
+    raise ch.SimError("the locked phase at code %d did not settle in %d holds: %s ps"
+                      % (code, HOLD_MOST, " ".join("%.1f" % r.ring_ps for r in rows)))
+
+
+def limit_rows(corner, rows, low, high):
+    """Settled rows at each trainable limit and at the code inside it, one code step apart.
+
+    The phase bends towards the lock edges, so the steepest step lies at a
+    trainable limit, where the walk's rows may be several codes apart. Each
+    pair is taken with an upward code step, from the locked state of the
+    walk's row nearest it. The lock criterion can read the slow start of a
+    phase that a code step moves as a beat, so a trial that reads unlocked
+    is pulled in again at the same code.
+    """
+    found = []
+    first, last = ch.trainable_limits(low, high)
+    for lower in (first, last - 1):
+        start = min(reversed(rows), key=lambda r: abs(r.code - lower))
+        run = ch.LockRun(corner, "limit_%d" % lower, lower, start.rail_v, state=start.ring_ic)
+        try:
+            for code in (lower, lower + 1):
+                row = run.trial(code, row=True) if code > lower else None
+                if row is None:
+                    row = run.pull_in(code)
+                if row is None:
+                    raise ch.SimError("the ring does not hold lock at code %d" % code)
+                found.append(held_row(run, code, row))
+        finally:
+            run.close()
+    return found
+
+
 def write_rows_table(path, corner_name, rows, delay_ps, centre_code):
     """Every settled locked row: code, sampling-edge phase (UI) and mean rail (V)."""
     by_code = {row.code: row for row in rows if row.settled}
@@ -201,9 +251,10 @@ def main():
 
     watch = ch.Stopwatch()
     tables = corner.tables()
-    rails_v = ch.locked_rails(found.rows)
+    rows = found.rows + limit_rows(corner, found.rows, found.lock_low, found.lock_high)
+    rails_v = ch.locked_rails(rows)
     write_current_table(tables / "idac_current.txt", corner.name, rails_v, ch.dac_currents(corner, rails_v))
-    write_rows_table(tables / "ring_rows.txt", corner.name, found.rows, found.delay_ps, found.cal_code)
+    write_rows_table(tables / "ring_rows.txt", corner.name, rows, found.delay_ps, found.cal_code)
     steps_found, steps = phase_steps(tables / "idac_current.txt", tables / "ring_rows.txt",
                                      found.lock_low, found.lock_high)
     figures.update(steps_found)

@@ -152,6 +152,32 @@ class MismatchSteps(Folder):
             ilo.mismatch_steps(self.path, self.path / "none.txt", [nominal])
 
 
+class HeldRows(unittest.TestCase):
+    class Run:
+        def __init__(self, phases):
+            self.phases = list(phases)
+
+        def trial(self, code, row=False):
+            phase = self.phases.pop(0)
+            return None if phase is None else Row(code, phase, 1.0)
+
+    def test_hold_until_two_rows_agree(self):
+        row = ilo.held_row(self.Run([120.0, 109.0, 108.2, 50.0]), 47, Row(47, 140.0, 1.0))
+        self.assertEqual(row.ring_ps, 108.2)
+
+    def test_first_row_that_agrees_is_kept(self):
+        row = ilo.held_row(self.Run([140.5, 50.0]), 47, Row(47, 140.0, 1.0))
+        self.assertEqual(row.ring_ps, 140.5)
+
+    def test_ringing_phase_fails(self):
+        with self.assertRaises(ch.SimError):
+            ilo.held_row(self.Run([120.0, 100.0, 80.0, 60.0]), 47, Row(47, 140.0, 1.0))
+
+    def test_lost_lock_fails(self):
+        with self.assertRaises(ch.SimError):
+            ilo.held_row(self.Run([None]), 47, Row(47, 140.0, 1.0))
+
+
 class LockedRails(unittest.TestCase):
     def test_rails_between_rows_and_beyond_them(self):
         rows = [Row(40, 0.0, 0.80), Row(50, 0.0, 0.90), Row(60, 0.0, 1.10), Row(55, 0.0, 5.0, settled=False)]
@@ -161,6 +187,11 @@ class LockedRails(unittest.TestCase):
         self.assertAlmostEqual(rails[45], 0.85)
         self.assertAlmostEqual(rails[55], 1.00)
         self.assertAlmostEqual(rails[127], 1.10)
+
+    def test_last_row_at_a_code_stands(self):
+        rails = ch.locked_rails([Row(40, 0.0, 0.80), Row(50, 0.0, 0.70), Row(50, 0.0, 0.90)])
+        self.assertAlmostEqual(rails[45], 0.85)
+        self.assertAlmostEqual(rails[50], 0.90)
 
     def test_no_rail_fails(self):
         with self.assertRaises(ch.SimError):
