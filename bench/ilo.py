@@ -52,10 +52,10 @@ def line_error(codes, phases, centre, half, span):
 # ------------------------------------------------------------------------------
 # Phase step of one code
 # ------------------------------------------------------------------------------
-# The lock walk settles a row about every second code, so the step of each
-# single code comes from the I-DAC's current at every code, scaled by the
-# phase per unit current between the two rows that bracket it. A step of
-# either sign counts by its magnitude.
+# The lock walk's rows stand up to 14 codes apart, so the step of each single
+# code comes from the I-DAC's current at every code, scaled by the phase per
+# unit current between the two rows that bracket it. A step of either sign
+# counts by its magnitude.
 def write_current_table(path, corner_name, rails_v, currents_a):
     ch.write_table(path, "I-DAC output current, vring at the locked rail, corner %s" % corner_name,
                    columns=["code", "vring_v", "current_ua"],

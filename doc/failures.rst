@@ -391,3 +391,45 @@ design now carries.
    been taken. The deck now integrates the signed current over a
    quarter-period window around each rising edge, which agrees within 2 %
    at 10 and 2 ps steps.
+
+10. I-DAC phase step
+====================
+
+10.1 Phase step averaged across table rows
+   phase_step was the largest step of an interpolation through at most seven
+   table rows, so a single large step at a DAC carry was averaged over the
+   codes between two rows (R19). The ilo bench now takes the step of each
+   trainable code from the I-DAC's output current at every code, at the
+   locked rail, scaled by the phase per unit current between the locked
+   rows that bracket it.
+
+10.2 Walk rows that had not settled
+   The lock walk decides a row after six to nine strobe periods, and the
+   locked phase can still ring by tens of picoseconds then. At ss the walk's
+   row at code 88, the upper trainable limit, read 0.11 UI off the same code
+   held until it settled. One-code pulls through every trainable code
+   (bench/phase_sweep.py, outside CI) read the steepest step at the lower
+   trainable limit at tt and ff (0.0253 and 0.0354 UI), where the walk's
+   rows stood two to five codes apart and the step read 0.0210 and 0.0312
+   UI. The ilo bench now runs each trainable limit and the code beside it,
+   from the walk's locked state, and holds each code until two holds agree
+   within 1.5 ps, which reads 0.0255 and 0.0349 UI there. Inside the limits
+   the scale still comes from the walk's rows, so at ss the bench reads
+   0.0363 UI at codes 47 to 48 where the pulls read 0.0180 UI.
+
+10.3 Downward step read as a beat
+   The first limit runs stepped from the upper trainable limit one code
+   down. At ss the phase after the step from 88 to 87 started slowly and
+   then moved 10 ps a period towards its new value, which the lock criterion
+   reads as a beat, and the bench stopped. Each pair is now taken with an
+   upward step, and a trial that reads unlocked is pulled in again at the
+   same code before the bench fails.
+
+10.4 DAC mismatch read without the unit count
+   The first mismatch run of the I-DAC alone (bench/idac_dnl.sp, three
+   samples at ss) read a worst DNL of 2.8 LSB at the 15 to 16 carry. The
+   kit's models divide the threshold mismatch by sqrt(l w mult), and the
+   DAC's cells gave m alone, so a cell of 32 units drew the mismatch of a
+   single unit. Every multiplied DAC device now carries mult equal to its m.
+   The nominal currents are unchanged, and the same three samples read 0.31
+   to 0.61 LSB.

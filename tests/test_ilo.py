@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import characterise as ch  # noqa: E402
 import ilo  # noqa: E402
+import phase_sweep  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -176,6 +177,21 @@ class HeldRows(unittest.TestCase):
     def test_lost_lock_fails(self):
         with self.assertRaises(ch.SimError):
             ilo.held_row(self.Run([None]), 47, Row(47, 140.0, 1.0))
+
+
+class SweepCorner(Folder):
+    def test_corner_from_the_run_header(self):
+        folder = self.path / "ss"
+        folder.mkdir()
+        (folder / "header.spice").write_text("* run at ss\n.temp 105\n.param vdd=1.71\n")
+        env = phase_sweep.corner_environment(folder)
+        self.assertEqual((env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"], env["SIGNOFF_CORNER"]), ("105", "1.71", "ss"))
+        self.assertEqual(env["SIGNOFF_NETLIST"], str(folder / "cells.spice"))
+
+    def test_header_without_temperature_fails(self):
+        (self.path / "header.spice").write_text(".param vdd=1.71\n")
+        with self.assertRaises(ch.SimError):
+            phase_sweep.corner_environment(self.path)
 
 
 class LockedRails(unittest.TestCase):
