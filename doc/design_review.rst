@@ -12,8 +12,11 @@ titratedstrobe review
 The plan was read against the specification and the locked limits, and each
 finding below was shown by a concrete failing case. R1 to R9 and S1 to S3
 came from the first round, R10 to R18 from a second round after the first
-transistor lane, and R19 from the extraction of the drawn ring. The table gives the case, its severity, the fix that the
-design carries and the test or run that covers it. The datasheet gives the
+transistor lane, E1 from the extraction of the drawn ring, and R19 to R33
+from a third round after the whole specification was built, which asked of
+every judged figure whether it measures what its row claims. The table gives
+the case, its severity, the fix that the design carries and the test or run
+that covers it. The datasheet gives the
 figures of those runs, and a part that is not built yet is on
 signoff/pending.
 
@@ -209,7 +212,7 @@ signoff/pending.
      - lane bench pad_min_v and pad_max_v at every corner; far_low_v and
        far_high_v of the transmit testbench at the locked and crossed
        corners.
-   * - R19
+   * - E1
      - The ring was sized with 3 fF of estimated wire on each phase. The
        drawn ring, with equal-length phase tracks across all eight columns,
        carries 15 to 17 fF, and code 127 at ss fell to 601 MHz, under the
@@ -220,3 +223,141 @@ signoff/pending.
        the estimated phase wire taken out of the schematic path.
      - ring bench on the extracted ring at every corner (ring_low,
        ring_high); ilo bench phase_step; ring_phases on signoff/ring.toml.
+   * - R19
+     - phase_step was the largest step of an interpolation through at most
+       seven table rows, so at ss a carry step of 0.062 UI among steps of
+       0.030 UI read 0.033 UI and passed.
+     - serious
+     - The ilo bench takes every one-code step over the trainable codes from
+       the I-DAC's output current at all 128 codes, at the locked rail
+       voltage, scaled by the measured phase per unit current between the
+       settled locked rows, and counts a reversal as a step. It prints
+       phase_step_pairs, the number of one-code steps measured, and re-runs
+       each trainable limit and the code beside it with settled holds,
+       because the lock walk's rows near the limits had not settled.
+     - locked row phase_step at every corner (ilo bench); measurement tests
+       tests/test_ilo.py; the I-DAC's DNL in phase terms from a 30-sample
+       mismatch run of bench/idac_dnl.sp at ss and ff, in the datasheet.
+   * - R20
+     - prbs_check preferred the alignment with fewer errors, so a 136-bit
+       stream with its first or last bit flipped read 0 errors in 134 bits.
+     - serious
+     - The check aligns on the middle of the stream and counts every bit of
+       that serial order, and fails when fewer bits are compared than eight
+       a demux word pair. bit_rate_gbps is taken from the received clkdiv
+       period.
+     - measurement tests in model/tests/test_prbs.cpp (a flip of the first,
+       last and middle bit each reads one error) and tests/test_lane.py
+       (clkdiv rate); locked rows prbs_errors, prbs_bits and prbs_rate.
+   * - R21
+     - Most logic-bench cases only printed pass or MISS. With the slip path
+       taken out of lock_meter and the watchdog tied low, two cases missed
+       and every locked logic row still passed.
+     - serious
+     - The logic bench prints case_misses over all its cases.
+     - project row logic_cases (case_misses at 0); on the copy above
+       case_misses reads 2.
+   * - R22
+     - With each corner's phase table shifted over 32 strobe-to-data skews,
+       the logic on the model trained up to 0.097 UI off the eye centre at
+       ss, and the ss transistor lane at the worst skew kept 0.360 UI on one
+       side.
+     - serious
+     - Not built yet: the skew sweep on the model, an estimate (or a
+       balanced injection) that follows the per-code table within 0.02 UI,
+       and the ss lane at the worst skew.
+     - not covered yet; listed on signoff/pending (review_skew and
+       phase_estimate).
+   * - R23
+     - 90 mV of 37.5 MHz ripple on every supply at tt moved the sampling
+       edge 0.437 UI against the transmit clock and left a 0.590 UI eye at
+       the sampler, because the I-DAC reference current follows vdd.
+     - serious
+     - Not built yet: the reference resistor fed from a regulated node, with
+       a start-up deck and a ripple lane.
+     - not covered yet; listed on signoff/pending (review_supply).
+   * - R24
+     - The slip detector kept 7.4 degrees of margin at ss, its bench ran on
+       ideal sources, and the lane printed nothing from slip_seen.
+     - serious
+     - The lane prints slip_seen_high over the compared bits, and
+       bench/blocks/slip.sp drives the strobe and the clock through kit
+       inverter pairs. Widening the margin is not built yet.
+     - project row lane_slip at every corner; block run bench/blocks/slip.sp
+       at tt, ss and ff (tests/test_slip_bench.py); the margin is listed on
+       signoff/pending (slip_margin).
+   * - R25
+     - The lane included $SIGNOFF_NETLIST as given, so a lost layout key
+       would have put the schematic ring back with every row still labelled
+       extracted.
+     - moderate
+     - The lane and model benches read the netlist and fail unless every
+       leaf block is there on kit devices and ilo_ring carries its extracted
+       capacitors.
+     - project rows lane_netlist (netlist_leaf_blocks at least 14) and
+       lane_ring_extracted (ring_extracted 1); tests/test_lane.py on small
+       netlists in tests/cases.
+   * - R26
+     - Margins were taken at sampler A's clk_local only, so sampler B,
+       which decides half the bits, was never timed.
+     - minor
+     - Margins at both samplers' clk_local, the worse of the two on each
+       side, with the four figures printed beside them.
+     - locked rows margin_left, margin_right and model_agreement on the
+       worse figures; tests/test_lane.py.
+   * - R27
+     - The lane's VREF carried two of the byte's eighteen samplers.
+     - moderate
+     - Replicas of the other pins' samplers, eight times as wide, on each
+       clock phase behind a far-end pad replica. The 5 pF reference
+       decoupling moved 16.4 mV at tt with them and is now 50 pF.
+     - project row vref_kick (vref_kick_mv at most 5 mV) at every corner.
+   * - R28
+     - word_clk was timed at 11 ns although it runs near 6.5 ns during
+       calibration at ff, and every synchroniser crossing was a full false
+       path, one of them fed by a combinational OR.
+     - moderate
+     - word_clk timed at 6 ns, each crossing bounded to one destination
+       period with no hold check, and every synchroniser fed from a
+       register.
+     - locked flow rows (setup and hold slack at both corners with the
+       tightened constraints, route violations).
+   * - R29
+     - The harness's stand-in slip detector hid the run-mode count check,
+       the harness read S without its sign, and the reset test asserted
+       rst_n only at time 0 with the clocks running.
+     - moderate
+     - A case with slip_seen held low, S sign-extended, and a reset
+       asserted mid-run with every clock stopped.
+     - logic bench case ring_out_of_range_slip_seen_low (logic_cases);
+       model/tests/test_link_harness.cpp and test_link_model.cpp
+       (phase_estimate_recomputed); locked row logic_reset.
+   * - R30
+     - make drift stopped without a figure, so the margin lost to
+       temperature after training is unknown.
+     - moderate
+     - Not built yet.
+     - not covered yet; listed on signoff/pending (drift_case).
+   * - R31
+     - The crossed-corner table predated the drawn ring and the doubled
+       I-DAC, named no run and ran the schematic ring.
+     - moderate
+     - make crossed extracts the ring and runs it at every crossed corner,
+       the table names its tree, and sampler offsets without mismatch are
+       labelled systematic.
+     - make crossed, recorded in section 13 of the datasheet.
+   * - R32
+     - ph0 carries more capacitance to vss and less to ph7 than the other
+       phases, the dummy gates do not replicate the injection stacks, and
+       phase spacing is measured free-running only.
+     - moderate
+     - Not built yet.
+     - not covered yet; listed on signoff/pending (review_ring_layout).
+   * - R33
+     - The flow took 13 to 29 minutes for 11,739 cells, with about 416
+       re-registered bits, a reset on every flip-flop and two sites of
+       padding at 50 % utilisation.
+     - moderate
+     - Re-registered stages removed, no reset on pure pipeline views,
+       utilisation raised with less padding.
+     - locked flow rows; the flow's wall time in the datasheet.
