@@ -147,54 +147,34 @@ module eye_train #(
 
   assign phase_bin = phase_fine[11:5];
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      width          <= '0;
-      train_limit    <= '0;
-      step_down      <= 1'b0;
-      step_way       <= '0;
-      moved_low      <= '0;
-      phase_moved    <= '0;
-      magnitude      <= '0;
-      magnitude_20   <= '0;
-      phase_fine     <= '0;
-      trainable      <= 1'b0;
-      difference     <= '0;
-      bin_from_start <= '0;
-      distance       <= '0;
-      in_window      <= 1'b0;
-      candidate      <= 1'b0;
-      nearer         <= 1'b0;
-      held_found     <= 1'b0;
-      held_distance  <= '0;
-      held_magnitude <= '0;
-    end else begin
-      width          <= high_code - low_code;
-      train_limit    <= 13'(width) * 13'd17;
-      step_down      <= moving_down;
-      step_way       <= moving_down ? ~phase_step : phase_step;
-      moved_low      <= {1'b0, phase_sum[9:0]} + {1'b0, step_way[9:0]} + 11'(step_down);
-      phase_moved    <= {phase_sum[19:10] + step_way[19:10] + 10'(moved_low[10]), moved_low[9:0]};
+  // The views are recomputed every cycle from registers that reset, so they
+  // need no reset of their own.
+  always_ff @(posedge clk) begin
+    width          <= high_code - low_code;
+    train_limit    <= 13'(width) * 13'd17;
+    step_down      <= moving_down;
+    step_way       <= moving_down ? ~phase_step : phase_step;
+    moved_low      <= {1'b0, phase_sum[9:0]} + {1'b0, step_way[9:0]} + 11'(step_down);
+    phase_moved    <= {phase_sum[19:10] + step_way[19:10] + 10'(moved_low[10]), moved_low[9:0]};
 
-      magnitude      <= offset[9] ? 9'(-offset) : 9'(offset);
-      phase_fine     <= {walk_tap, 10'd0} + phase_sum[19:8];
+    magnitude      <= offset[9] ? 9'(-offset) : 9'(offset);
+    phase_fine     <= {walk_tap, 10'd0} + phase_sum[19:8];
 
-      magnitude_20   <= 13'(magnitude) * 13'd20;
-      trainable      <= magnitude_20 <= train_limit;
-      difference     <= phase_fine - middle;
-      bin_from_start <= phase_bin - best_start;
+    magnitude_20   <= 13'(magnitude) * 13'd20;
+    trainable      <= magnitude_20 <= train_limit;
+    difference     <= phase_fine - middle;
+    bin_from_start <= phase_bin - best_start;
 
-      distance       <= difference[11] ? 12'(-difference) : difference;
-      in_window      <= {1'b0, bin_from_start} <= best_width;
+    distance       <= difference[11] ? 12'(-difference) : difference;
+    in_window      <= {1'b0, bin_from_start} <= best_width;
 
-      held_found     <= tap_found[walk_tap];
-      held_distance  <= tap_distance[walk_tap];
-      held_magnitude <= tap_magnitude[walk_tap];
+    held_found     <= tap_found[walk_tap];
+    held_distance  <= tap_distance[walk_tap];
+    held_magnitude <= tap_magnitude[walk_tap];
 
-      candidate      <= walk_valid && trainable && in_window;
-      nearer         <= !held_found || (distance < held_distance)
-                     || (distance == held_distance && magnitude < held_magnitude);
-    end
+    candidate      <= walk_valid && trainable && in_window;
+    nearer         <= !held_found || (distance < held_distance)
+                   || (distance == held_distance && magnitude < held_magnitude);
   end
 
   // |S| / width in Q0.20 by restoring division. The first setting's sum,

@@ -266,8 +266,6 @@ module phy_ctrl #(parameter int PINS = 9) (
     .busy            (busy)
   );
 
-  assign checker_clear_ctl = train_checker_clear || run_checker_clear || errors_clear;
-
   watchdog u_watchdog (
     .ctl_clk         (ctl_clk),
     .ctl_rst_n       (ctl_rst_n),
@@ -279,6 +277,20 @@ module phy_ctrl #(parameter int PINS = 9) (
   // ---------------------------------------------------------------------------
   // Crossings into word_clk
   // ---------------------------------------------------------------------------
+  // The clear and run enter their synchronisers from registers, because a
+  // glitch of the gates that form them could be caught by word_clk.
+  logic       run_ctl;
+
+  always_ff @(posedge ctl_clk or negedge ctl_rst_n) begin
+    if (!ctl_rst_n) begin
+      checker_clear_ctl <= 1'b0;
+      run_ctl           <= 1'b0;
+    end else begin
+      checker_clear_ctl <= train_checker_clear || run_checker_clear || errors_clear;
+      run_ctl           <= run_enable;
+    end
+  end
+
   // slip is quasi-static: training waits 16 words after every change, so a
   // slip that lands bit by bit costs at most one word.
   logic [3:0] slip_word;
@@ -287,7 +299,7 @@ module phy_ctrl #(parameter int PINS = 9) (
   logic       snapshot_request_word;
 
   sync2 #(.WIDTH(4)) u_slip_word (.clk(word_clk), .rst_n(word_rst_n), .d(slip), .q(slip_word));
-  sync2 u_run_word     (.clk(word_clk), .rst_n(word_rst_n), .d(run_enable),        .q(run_word));
+  sync2 u_run_word     (.clk(word_clk), .rst_n(word_rst_n), .d(run_ctl),           .q(run_word));
   sync2 u_clear_word   (.clk(word_clk), .rst_n(word_rst_n), .d(checker_clear_ctl), .q(checker_clear_word));
   sync2 u_request_word (.clk(word_clk), .rst_n(word_rst_n), .d(snapshot_request),  .q(snapshot_request_word));
 
@@ -306,8 +318,6 @@ module phy_ctrl #(parameter int PINS = 9) (
   );
 
   dbi_dec u_dbi_dec (
-    .clk   (word_clk),
-    .rst_n (word_rst_n),
     .lines (rx_word),
     .data  (rd_data)
   );

@@ -20,19 +20,25 @@ module prbs7_gen #(
     return {state, bits};
   endfunction
 
-  logic [6:0]  history;
-  logic [6:0]  history_next;
-  logic [15:0] bits;
+  // the history sixteen bits before `history`
+  function automatic logic [6:0] earlier_history(input logic [6:0] history);
+    logic [6:0] state;
+    state = history;
+    for (int k = 0; k < 16; k++) state = {state[0] ^ state[6], state[6:1]};
+    return state;
+  endfunction
 
-  assign {history_next, bits} = next_word(history);
+  // The word is decoded from the history without a register of its own, so
+  // the history starts one word back to send SEED's word after the first edge.
+  localparam logic [6:0] RESET_HISTORY = earlier_history(SEED);
+
+  logic [6:0] history;
+  logic [6:0] history_next;
+
+  assign {history_next, word} = next_word(history);
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      history <= SEED;
-      word    <= '0;
-    end else begin
-      history <= history_next;
-      word    <= bits;
-    end
+    if (!rst_n) history <= RESET_HISTORY;
+    else        history <= history_next;
   end
 endmodule

@@ -23,30 +23,24 @@ module rx_gearbox #(
   logic [2:0]            match_run;
 
   // The older group is taken on the falling edge, where the demux holds it.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) older <= '0;
-    else        older <= group;
-  end
+  // older and previous are refilled by the demux within a word of word_clk
+  // starting, before word_rst_n lets word take them, so they need no reset.
+  always_ff @(negedge clk) older <= group;
 
-  // slip select, previous word first
+  // The newest word is the demux group as it arrives, above older, and is
+  // not registered again before the slip.
   for (genvar pin = 0; pin < PINS; pin++) begin : g_pin
-    always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n) current[pin] <= '0;
-      else        current[pin] <= {group[pin], older[pin]};
-    end
-
+    assign current[pin]   = {group[pin], older[pin]};
     assign shifted[pin]   = 16'({current[pin], previous[pin]} >> slip);
     assign pin_match[pin] = (word[pin] == ALIGN_WORD);
   end
 
+  always_ff @(posedge clk) previous <= current;
+
+  // DBI_n resets high, so the decoded read data resets to zero.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      previous <= '0;
-      word     <= '0;
-    end else begin
-      previous <= current;
-      word     <= shifted;
-    end
+    if (!rst_n) word <= {16'hFFFF, {PINS - 1{16'h0000}}};
+    else        word <= shifted;
   end
 
   // alignment word on every pin, ALIGN_RUN words running
