@@ -325,11 +325,12 @@ module phy_ctrl #(parameter int PINS = 9) (
   // ---------------------------------------------------------------------------
   // PRBS7 checkers and their total, word_clk
   // ---------------------------------------------------------------------------
-  logic [PINS-1:0][4:0] word_errors;
-  logic [2:0][6:0]      part_errors;
-  logic [7:0]           lane_errors;
-  logic [16:0]          error_next;
-  logic [15:0]          error_total;
+  logic [PINS-1:0][1:0][3:0] half_errors;
+  logic [2:0][6:0]            part_next;
+  logic [2:0][6:0]            part_errors;
+  logic [7:0]                 lane_errors;
+  logic [16:0]                error_next;
+  logic [15:0]                error_total;
 
   for (genvar pin = 0; pin < PINS; pin++) begin : g_check
     prbs7_chk u_prbs7_chk (
@@ -337,7 +338,7 @@ module phy_ctrl #(parameter int PINS = 9) (
       .rst_n       (word_rst_n),
       .word        (rx_word[pin]),
       .clear       (checker_clear_word),
-      .word_errors (word_errors[pin])
+      .half_errors (half_errors[pin])
     );
   end
 
@@ -345,6 +346,12 @@ module phy_ctrl #(parameter int PINS = 9) (
   // then over the three parts. Each word's errors reach it three word_clk
   // cycles late, which the snapshot's handshake absorbs, and the clear
   // empties every stage.
+  for (genvar part = 0; part < 3; part++) begin : g_part
+    assign part_next[part] = 7'(half_errors[3 * part][0])     + 7'(half_errors[3 * part][1])
+                           + 7'(half_errors[3 * part + 1][0]) + 7'(half_errors[3 * part + 1][1])
+                           + 7'(half_errors[3 * part + 2][0]) + 7'(half_errors[3 * part + 2][1]);
+  end
+
   assign error_next = {1'b0, error_total} + {9'd0, lane_errors};
 
   always_ff @(posedge word_clk or negedge word_rst_n) begin
@@ -360,10 +367,7 @@ module phy_ctrl #(parameter int PINS = 9) (
         lane_errors <= '0;
         error_total <= '0;
       end else begin
-        for (int part = 0; part < 3; part++) begin
-          part_errors[part] <= 7'(word_errors[3 * part]) + 7'(word_errors[3 * part + 1])
-                             + 7'(word_errors[3 * part + 2]);
-        end
+        part_errors <= part_next;
         lane_errors <= 8'(part_errors[0]) + 8'(part_errors[1]) + 8'(part_errors[2]);
         error_total <= error_next[16] ? 16'hFFFF : error_next[15:0];
       end

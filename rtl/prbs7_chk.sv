@@ -2,15 +2,15 @@
 // prbs7_chk.sv -- self-synchronising PRBS7 checker for one pin
 // =============================================================================
 module prbs7_chk (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic [15:0] word,
-  input  logic        clear,
-  output logic [4:0]  word_errors
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic [15:0]     word,
+  input  logic            clear,
+  output logic [1:0][3:0] half_errors
 );
   // Each bit is predicted from the received bits seven and six before it.
-  // A word of sixteen zeros never occurs in PRBS7 and counts as an error,
-  // so that a pin stuck low cannot pass.
+  // A word of sixteen zeros never occurs in PRBS7 and counts as at least
+  // one error, so that a pin stuck low cannot pass.
   function automatic logic [22:0] check_word(input logic [6:0] history, input logic [15:0] bits);
     logic [6:0]  state;
     logic [15:0] wrong;
@@ -22,10 +22,10 @@ module prbs7_chk (
     return {state, wrong};
   endfunction
 
-  function automatic logic [4:0] count_ones(input logic [15:0] bits);
-    logic [4:0] count;
+  function automatic logic [3:0] count_ones(input logic [7:0] bits);
+    logic [3:0] count;
     count = '0;
-    for (int k = 0; k < 16; k++) count = count + {4'b0000, bits[k]};
+    for (int k = 0; k < 8; k++) count = count + {3'b000, bits[k]};
     return count;
   endfunction
 
@@ -35,13 +35,17 @@ module prbs7_chk (
 
   assign {history_next, wrong} = check_word(history, word);
 
+  // Each half of the word is counted apart and the two are added with the
+  // lane's total, to keep the count inside word_clk's 6 ns. A zero word sets
+  // bit 0 of the low count instead of adding one, for the same reason.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history     <= '0;
-      word_errors <= '0;
+      half_errors <= '0;
     end else begin
-      history     <= history_next;
-      word_errors <= clear ? 5'd0 : count_ones(wrong) + {4'b0000, word == '0};
+      history        <= history_next;
+      half_errors[0] <= clear ? 4'd0 : count_ones(wrong[7:0]) | {3'b000, word == '0};
+      half_errors[1] <= clear ? 4'd0 : count_ones(wrong[15:8]);
     end
   end
 endmodule

@@ -22,15 +22,15 @@ module rx_gearbox #(
   logic [PINS-1:0]       pin_match;
   logic [2:0]            match_run;
 
-  // The older group is taken on the falling edge, where the demux holds it.
-  // older and previous are refilled by the demux within a word of word_clk
-  // starting, before word_rst_n lets word take them, so they need no reset.
+  // The older group is taken on the falling edge, where the demux holds it,
+  // and both halves are taken again on the rising edge, so the slip has a
+  // whole word_clk cycle. These stages refill from the demux within two
+  // words and need no reset.
   always_ff @(negedge clk) older <= group;
 
-  // The newest word is the demux group as it arrives, above older, and is
-  // not registered again before the slip.
   for (genvar pin = 0; pin < PINS; pin++) begin : g_pin
-    assign current[pin]   = {group[pin], older[pin]};
+    always_ff @(posedge clk) current[pin] <= {group[pin], older[pin]};
+
     assign shifted[pin]   = 16'({current[pin], previous[pin]} >> slip);
     assign pin_match[pin] = (word[pin] == ALIGN_WORD);
   end

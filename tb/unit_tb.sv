@@ -55,9 +55,9 @@ module unit_tb;
   // ---------------------------------------------------------------------------
   logic [15:0] prbs_word;
   logic [15:0] flip;
-  logic        chk_clear;
-  logic [4:0]  chk_word_errors;
-  logic [15:0] chk_errors;
+  logic            chk_clear;
+  logic [1:0][3:0] chk_half_errors;
+  logic [15:0]     chk_errors;
 
   logic [15:0] first_words [0:2];
 
@@ -71,13 +71,13 @@ module unit_tb;
 
   prbs7_gen #(.SEED(7'h55)) u_gen (.clk(clk), .rst_n(rst_n), .word(prbs_word));
   prbs7_chk u_chk (.clk(clk), .rst_n(rst_n), .word(prbs_word ^ flip), .clear(chk_clear),
-                   .word_errors(chk_word_errors));
+                   .half_errors(chk_half_errors));
 
-  // the checker's word counts, totalled here as phy_ctrl totals the lane
+  // the checker's half-word counts, totalled here as phy_ctrl totals the lane
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)         chk_errors <= '0;
     else if (chk_clear) chk_errors <= '0;
-    else                chk_errors <= chk_errors + 16'(chk_word_errors);
+    else                chk_errors <= chk_errors + 16'(chk_half_errors[0]) + 16'(chk_half_errors[1]);
   end
 
   // ---------------------------------------------------------------------------
