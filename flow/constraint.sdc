@@ -6,12 +6,13 @@ current_design phy_ctrl
 # ------------------------------------------------------------------------------
 # Clocks
 # ------------------------------------------------------------------------------
-# ctl_clk is timed at ring/8 with the ring at its calibration maximum at ff.
-# The data-path clocks and strobe_div are timed 20 % above their nominal
-# 600 MHz ring and strobe.
+# Both word clocks are ring/8 and are timed with the ring at its calibration
+# maximum at ff (1.24 GHz at code 127), because the word domain keeps
+# running while calibration walks the code. The demux load is ring/4.
+# strobe_div is timed 20 % above its nominal 600 MHz strobe.
 set ctl_period    6.0
-set word_period   11.0
-set demux_period  5.5
+set word_period   6.0
+set demux_period  3.0
 set strobe_period 44.4
 set io_pct        0.2
 set derate        0.05
@@ -62,7 +63,7 @@ proc matching {kind patterns} {
 }
 
 # rst_n and slip_seen have no clock of their own. They are given one at zero
-# delay so that the timer traces them and the false paths below apply.
+# delay so that the timer traces them and the exceptions below apply.
 set_input_delay 0 -clock ctl_clk [get_ports {rst_n slip_seen}]
 
 # rst_n is asserted asynchronously and released in each domain by its own
@@ -70,22 +71,29 @@ set_input_delay 0 -clock ctl_clk [get_ports {rst_n slip_seen}]
 set_false_path -from [get_ports rst_n] \
   -to [matching pins {u_ctl_reset.*/RESET_B u_word_reset.*/RESET_B u_strobe_reset.*/RESET_B}]
 
+# Every synchroniser's first stage is bounded to one period of its own
+# clock, from a register or a port, with no hold check.
+proc crossing {from period pins} {
+  set to [matching pins $pins]
+  set_max_delay $period -ignore_clock_latency -from $from -to $to
+  set_false_path -hold -from $from -to $to
+}
+
 # slip_seen comes from the analog slip detector with no clock, and strobe_div
 # is sampled as a level to count its edges.
-set_false_path -from [get_ports slip_seen] -to [matching pins u_slip_sync.meta*/D]
-set_false_path -from [get_clocks strobe_div] -to [matching pins u_strobe_sync.meta*/D]
+crossing [get_ports slip_seen]    $ctl_period u_slip_sync.meta*/D
+crossing [get_clocks strobe_div]  $ctl_period u_strobe_sync.meta*/D
 
 # Alignment flag and snapshot acknowledge from word_clk into ctl_clk
-set_false_path -from [get_clocks word_clk] \
-  -to [matching pins {u_align_sync.meta*/D u_ack_sync.meta*/D}]
+crossing [get_clocks word_clk] $ctl_period {u_align_sync.meta*/D u_ack_sync.meta*/D}
 
 # Slip, run, checker clear and snapshot request from ctl_clk into word_clk.
 # slip lands bit by bit, which training allows for by waiting 16 words.
-set_false_path -from [get_clocks ctl_clk] \
-  -to [matching pins {u_slip_word.meta*/D u_run_word.meta*/D u_clear_word.meta*/D u_request_word.meta*/D}]
+crossing [get_clocks ctl_clk] $word_period \
+  {u_slip_word.meta*/D u_run_word.meta*/D u_clear_word.meta*/D u_request_word.meta*/D}
 
 # Watchdog toggle from ctl_clk into strobe_div
-set_false_path -from [get_clocks ctl_clk] -to [matching pins u_watchdog.u_toggle_sync.meta*/D]
+crossing [get_clocks ctl_clk] $strobe_period u_watchdog.u_toggle_sync.meta*/D
 
 # The error snapshot has no synchroniser of its own. It is loaded as the
 # acknowledge toggles and is still for two ctl_clk cycles when ctl_clk takes
