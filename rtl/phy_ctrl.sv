@@ -317,7 +317,11 @@ module phy_ctrl #(parameter int PINS = 9) (
     .align_seen (align_seen_word)
   );
 
+  // rd_data leaves a register, because the decode after rx_word's register
+  // and the clock tree's latency leave it too little of word_clk's 6 ns.
   dbi_dec u_dbi_dec (
+    .clk   (word_clk),
+    .rst_n (word_rst_n),
     .lines (rx_word),
     .data  (rd_data)
   );

@@ -37,9 +37,8 @@ module rx_gearbox #(
 
   always_ff @(posedge clk) previous <= current;
 
-  // DBI_n resets high, so the decoded read data resets to zero.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) word <= {16'hFFFF, {PINS - 1{16'h0000}}};
+    if (!rst_n) word <= '0;
     else        word <= shifted;
   end
 

@@ -42,7 +42,7 @@ module unit_tb;
   assign back_flat  = dbi_back;
 
   dbi_enc u_dbi_enc (.data(dbi_data), .lines(dbi_lines));
-  dbi_dec u_dbi_dec (.lines(dbi_lines), .data(dbi_back));
+  dbi_dec u_dbi_dec (.clk(clk), .rst_n(rst_n), .lines(dbi_lines), .data(dbi_back));
 
   function automatic logic [7:0] byte_at(input logic [143:0] flat, input int k);
     logic [7:0] value;
