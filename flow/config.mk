@@ -26,9 +26,10 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION       = 60
-export PLACE_DENSITY_LB_ADDON = 0.2
+export CORE_UTILIZATION       = 52
+export PLACE_DENSITY_LB_ADDON = 0.1
 export HOLD_SLACK_MARGIN      = 0.1
+export SETUP_SLACK_MARGIN     = 0.05
 export TNS_END_PERCENT        = 100
 
 # A site of space beside each cell leaves the router room to reach the pins,
