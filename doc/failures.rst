@@ -391,3 +391,84 @@ design now carries.
    been taken. The deck now integrates the signed current over a
    quarter-period window around each rising edge, which agrees within 2 %
    at 10 and 2 ps steps.
+
+10. Logic timing, reset and flow time
+=====================================
+
+10.1 Reset test that a synchronous reset would pass
+   The reset test asserted rst_n only at time 0 with every clock running, so
+   outputs reset by their clocks passed as if reset asynchronously. It now
+   also stops ctl_clk and word_clk mid-run, waits for the watchdog to flag
+   the stopped clock, stops strobe_div, asserts rst_n and checks every output
+   bit against its reset value, then restarts the clocks inside reset and
+   runs again. On the logic of 0084cf2 it counted no output that missed its
+   reset value, with 167 output bits away from reset when rst_n fell. A copy
+   in which tx_word and the applied DAC setting were reset synchronously
+   counted 76.
+
+10.2 Word domain timed slower than it runs
+   constraint.sdc timed word_clk at 11 ns, but word_clk is ring/8 from the
+   tap and follows every code the DAC carries, including code 127 during
+   calibration and a held code with injection on, so it runs near 6.5 ns at
+   ff. Holding the word domain in reset until injection is on would not have
+   covered a held code, so word_clk is timed at 6 ns and the demux load at
+   3 ns. Synthesised and timed at the slow corner before placement, the PRBS7
+   checker's 16-bit count then missed by 1.08 ns. Each checker now counts the
+   two half words apart, a zero word sets bit 0 of the low count instead of
+   adding one, and the lane total adds the six half counts of three pins in
+   its first stage; or3 joins maj3 and or4 outside synthesis. The word
+   domain then kept 0.48 ns before placement.
+
+10.3 Stages that 6 ns keeps
+   Of the registers that copy another register, only the PRBS7 generator's
+   word register (144 bits) could go: the word is now decoded from the
+   history, which starts one word back to keep the sequence. Without
+   rx_gearbox's rising-edge copy of both halves, the slip read the
+   falling-edge register and the rx_bits inputs directly, in half a word_clk
+   cycle, and missed 3 ns by 0.16 ns through two mux4 cells at the slow
+   corner before placement, so the copy stays. Without the DBI decoder's
+   output register, rd_data was decoded after rx_word's register and, with
+   1.5 ns of clock-tree latency and the 1.2 ns output budget, missed setup by
+   0.027 ns at the slow corner in the routed flow, so that register stays
+   too. The gearbox's own stages and eye_train's pipeline views keep no
+   reset, because they refill from registers that do.
+
+10.4 Gates into synchronisers
+   The checker clear entered its word_clk synchroniser from an OR of three
+   controls, and the run enable from the sequencer's state decode, so a
+   glitch of either could be caught. Both now leave a ctl_clk register
+   first, and every synchroniser input is bounded to one period of its own
+   clock with no hold check in place of a false path.
+
+10.5 Placements too dense to route
+   With the padding at global placement cut from two sites to one, the
+   utilisation was raised in steps. At 60 % the uniform placement density
+   was 0.87 with the padding, and the detailed placement inside clock-tree
+   synthesis could not fit the clock buffers (DPL-0036). At 55 % global
+   routing stopped on congestion (GRT-0232) twice, after timing repair and,
+   with a tenth in place of a fifth of met2 to met5 held back, after the
+   antenna diodes; the first global route had already overflowed in 56
+   gcells, horizontally, where the gearbox's slip muxes meet the rx_bits
+   pins. At 52 % the flow routed with no violation, but with the DBI
+   decoder's register back the antenna repair's fifth round of diodes
+   stopped global routing again, so the flow runs at 50 %.
+
+10.6 Slip paths stretched by routing (open)
+   At 52 % the routed flow missed setup at the slow corner by 0.027 ns, on
+   rd_data (note 10.3). At 50 % with one site of padding it missed by
+   1.109 ns, from the slip synchroniser through the gearbox's slip muxes,
+   where global routing had estimated 0.05 ns of slack after repair: a
+   mux2i_1 drove about 60 fF of routed wire with a 2.1 ns edge. Because slip
+   is quasi-static, its path into rx_gearbox's word is now a two-cycle path.
+   The next run still missed by 0.861 ns, from rx_gearbox's current word
+   through the same kind of stretched wire. The word domain at 6 ns is not
+   yet closed in the routed layout.
+
+10.7 Flow time (open)
+   The flow still takes over 20 minutes on 4 cores. In the last run it took
+   1343 s with the machine's load average between 0.2 and 3.8; detailed
+   route took 13.6 minutes of it, a first pass that left 3,485
+   violations (about as many as before), repair passes, and a second routing
+   after antenna repair. Cutting the padding and raising the utilisation did
+   not shorten detailed route, and dense placements failed to route (note
+   10.5).

@@ -95,6 +95,13 @@ crossing [get_clocks ctl_clk] $word_period \
 # Watchdog toggle from ctl_clk into strobe_div
 crossing [get_clocks ctl_clk] $strobe_period u_watchdog.u_toggle_sync.meta*/D
 
+# slip is quasi-static: training waits 16 words after every change and run
+# never changes it, so the slip select has two word_clk cycles to settle.
+set slip_from [matching cells u_slip_word.q*]
+set slip_to   [matching cells u_rx_gearbox.word*]
+set_multicycle_path 2 -setup -from $slip_from -to $slip_to
+set_multicycle_path 1 -hold  -from $slip_from -to $slip_to
+
 # The error snapshot has no synchroniser of its own. It is loaded as the
 # acknowledge toggles and is still for two ctl_clk cycles when ctl_clk takes
 # it, so it is bounded to one ctl_clk period with no hold check.
