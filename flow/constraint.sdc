@@ -6,13 +6,15 @@ current_design phy_ctrl
 # ------------------------------------------------------------------------------
 # Clocks
 # ------------------------------------------------------------------------------
-# Both word clocks are ring/8 and are timed with the ring at its calibration
-# maximum at ff (1.24 GHz at code 127), because the word domain keeps
-# running while calibration walks the code. The demux load is ring/4.
-# strobe_div is timed 20 % above its nominal 600 MHz strobe.
+# ctl_clk is ring/8 with the ring at its calibration maximum at ff (1.24 GHz
+# at code 127). The word domain is held in reset while injection is off, so
+# word_clk (ring/8) and the demux load (ring/4) are timed with the ring at
+# 800 MHz, a third above the strobe, which covers the unlocked trial codes
+# of the lock search just past the upper lock edge. strobe_div is timed 20 %
+# above its nominal 600 MHz strobe.
 set ctl_period    6.0
-set word_period   6.0
-set demux_period  3.0
+set word_period   10.0
+set demux_period  5.0
 set strobe_period 44.4
 set io_pct        0.2
 set derate        0.05
@@ -67,9 +69,11 @@ proc matching {kind patterns} {
 set_input_delay 0 -clock ctl_clk [get_ports {rst_n slip_seen}]
 
 # rst_n is asserted asynchronously and released in each domain by its own
-# reset synchroniser, so it has no timed path.
+# reset synchroniser, so it has no timed path. The word domain's reset also
+# follows inj_en from ctl_clk, asserted and released the same way.
 set_false_path -from [get_ports rst_n] \
   -to [matching pins {u_ctl_reset.*/RESET_B u_word_reset.*/RESET_B u_strobe_reset.*/RESET_B}]
+set_false_path -from [get_clocks ctl_clk] -to [matching pins u_word_reset.*/RESET_B]
 
 # Every synchroniser's first stage is bounded to one period of its own
 # clock, from a register or a port, with no hold check.

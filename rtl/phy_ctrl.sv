@@ -38,7 +38,12 @@ module phy_ctrl #(parameter int PINS = 9) (
   logic strobe_rst_n;
 
   sync2 u_ctl_reset    (.clk(ctl_clk),    .rst_n(rst_n), .d(1'b1), .q(ctl_rst_n));
-  sync2 u_word_reset   (.clk(word_clk),   .rst_n(rst_n), .d(1'b1), .q(word_rst_n));
+  // The word domain is held in reset while injection is off, unless the
+  // host holds the codes, because calibration walks the free ring up to
+  // 1.24 GHz at ff, past the period that word_clk is timed at.
+  logic word_enable;
+
+  sync2 u_word_reset   (.clk(word_clk),   .rst_n(rst_n & word_enable), .d(1'b1), .q(word_rst_n));
   sync2 u_strobe_reset (.clk(strobe_div), .rst_n(rst_n), .d(1'b1), .q(strobe_rst_n));
 
   // ---------------------------------------------------------------------------
@@ -265,6 +270,11 @@ module phy_ctrl #(parameter int PINS = 9) (
     .lock_lost       (lock_lost),
     .busy            (busy)
   );
+
+  always_ff @(posedge ctl_clk or negedge ctl_rst_n) begin
+    if (!ctl_rst_n) word_enable <= 1'b0;
+    else            word_enable <= inj_en || hold;
+  end
 
   watchdog u_watchdog (
     .ctl_clk         (ctl_clk),
