@@ -38,7 +38,12 @@ module phy_ctrl #(parameter int PINS = 9) (
   logic strobe_rst_n;
 
   sync2 u_ctl_reset    (.clk(ctl_clk),    .rst_n(rst_n), .d(1'b1), .q(ctl_rst_n));
-  sync2 u_word_reset   (.clk(word_clk),   .rst_n(rst_n), .d(1'b1), .q(word_rst_n));
+  // The word domain is held in reset while injection is off, unless the
+  // host holds the codes, because calibration walks the free ring up to
+  // 1.24 GHz at ff, past the period that word_clk is timed at.
+  logic word_enable;
+
+  sync2 u_word_reset   (.clk(word_clk),   .rst_n(rst_n & word_enable), .d(1'b1), .q(word_rst_n));
   sync2 u_strobe_reset (.clk(strobe_div), .rst_n(rst_n), .d(1'b1), .q(strobe_rst_n));
 
   // ---------------------------------------------------------------------------
@@ -266,7 +271,10 @@ module phy_ctrl #(parameter int PINS = 9) (
     .busy            (busy)
   );
 
-  assign checker_clear_ctl = train_checker_clear || run_checker_clear || errors_clear;
+  always_ff @(posedge ctl_clk or negedge ctl_rst_n) begin
+    if (!ctl_rst_n) word_enable <= 1'b0;
+    else            word_enable <= inj_en || hold;
+  end
 
   watchdog u_watchdog (
     .ctl_clk         (ctl_clk),
@@ -279,6 +287,20 @@ module phy_ctrl #(parameter int PINS = 9) (
   // ---------------------------------------------------------------------------
   // Crossings into word_clk
   // ---------------------------------------------------------------------------
+  // The clear and run enter their synchronisers from registers, because a
+  // glitch of the gates that form them could be caught by word_clk.
+  logic       run_ctl;
+
+  always_ff @(posedge ctl_clk or negedge ctl_rst_n) begin
+    if (!ctl_rst_n) begin
+      checker_clear_ctl <= 1'b0;
+      run_ctl           <= 1'b0;
+    end else begin
+      checker_clear_ctl <= train_checker_clear || run_checker_clear || errors_clear;
+      run_ctl           <= run_enable;
+    end
+  end
+
   // slip is quasi-static: training waits 16 words after every change, so a
   // slip that lands bit by bit costs at most one word.
   logic [3:0] slip_word;
@@ -287,7 +309,7 @@ module phy_ctrl #(parameter int PINS = 9) (
   logic       snapshot_request_word;
 
   sync2 #(.WIDTH(4)) u_slip_word (.clk(word_clk), .rst_n(word_rst_n), .d(slip), .q(slip_word));
-  sync2 u_run_word     (.clk(word_clk), .rst_n(word_rst_n), .d(run_enable),        .q(run_word));
+  sync2 u_run_word     (.clk(word_clk), .rst_n(word_rst_n), .d(run_ctl),           .q(run_word));
   sync2 u_clear_word   (.clk(word_clk), .rst_n(word_rst_n), .d(checker_clear_ctl), .q(checker_clear_word));
   sync2 u_request_word (.clk(word_clk), .rst_n(word_rst_n), .d(snapshot_request),  .q(snapshot_request_word));
 
@@ -305,6 +327,8 @@ module phy_ctrl #(parameter int PINS = 9) (
     .align_seen (align_seen_word)
   );
 
+  // rd_data leaves a register, because the decode after rx_word's register
+  // and the clock tree's latency leave it too little of word_clk's 6 ns.
   dbi_dec u_dbi_dec (
     .clk   (word_clk),
     .rst_n (word_rst_n),
@@ -315,11 +339,12 @@ module phy_ctrl #(parameter int PINS = 9) (
   // ---------------------------------------------------------------------------
   // PRBS7 checkers and their total, word_clk
   // ---------------------------------------------------------------------------
-  logic [PINS-1:0][4:0] word_errors;
-  logic [2:0][6:0]      part_errors;
-  logic [7:0]           lane_errors;
-  logic [16:0]          error_next;
-  logic [15:0]          error_total;
+  logic [PINS-1:0][1:0][3:0] half_errors;
+  logic [2:0][6:0]            part_next;
+  logic [2:0][6:0]            part_errors;
+  logic [7:0]                 lane_errors;
+  logic [16:0]                error_next;
+  logic [15:0]                error_total;
 
   for (genvar pin = 0; pin < PINS; pin++) begin : g_check
     prbs7_chk u_prbs7_chk (
@@ -327,7 +352,7 @@ module phy_ctrl #(parameter int PINS = 9) (
       .rst_n       (word_rst_n),
       .word        (rx_word[pin]),
       .clear       (checker_clear_word),
-      .word_errors (word_errors[pin])
+      .half_errors (half_errors[pin])
     );
   end
 
@@ -335,6 +360,12 @@ module phy_ctrl #(parameter int PINS = 9) (
   // then over the three parts. Each word's errors reach it three word_clk
   // cycles late, which the snapshot's handshake absorbs, and the clear
   // empties every stage.
+  for (genvar part = 0; part < 3; part++) begin : g_part
+    assign part_next[part] = 7'(half_errors[3 * part][0])     + 7'(half_errors[3 * part][1])
+                           + 7'(half_errors[3 * part + 1][0]) + 7'(half_errors[3 * part + 1][1])
+                           + 7'(half_errors[3 * part + 2][0]) + 7'(half_errors[3 * part + 2][1]);
+  end
+
   assign error_next = {1'b0, error_total} + {9'd0, lane_errors};
 
   always_ff @(posedge word_clk or negedge word_rst_n) begin
@@ -350,10 +381,7 @@ module phy_ctrl #(parameter int PINS = 9) (
         lane_errors <= '0;
         error_total <= '0;
       end else begin
-        for (int part = 0; part < 3; part++) begin
-          part_errors[part] <= 7'(word_errors[3 * part]) + 7'(word_errors[3 * part + 1])
-                             + 7'(word_errors[3 * part + 2]);
-        end
+        part_errors <= part_next;
         lane_errors <= 8'(part_errors[0]) + 8'(part_errors[1]) + 8'(part_errors[2]);
         error_total <= error_next[16] ? 16'hFFFF : error_next[15:0];
       end

@@ -22,31 +22,24 @@ module rx_gearbox #(
   logic [PINS-1:0]       pin_match;
   logic [2:0]            match_run;
 
-  // The older group is taken on the falling edge, where the demux holds it.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) older <= '0;
-    else        older <= group;
-  end
+  // The older group is taken on the falling edge, where the demux holds it,
+  // and both halves are taken again on the rising edge, so the slip has a
+  // whole word_clk cycle. These stages refill from the demux within two
+  // words and need no reset.
+  always_ff @(negedge clk) older <= group;
 
-  // slip select, previous word first
   for (genvar pin = 0; pin < PINS; pin++) begin : g_pin
-    always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n) current[pin] <= '0;
-      else        current[pin] <= {group[pin], older[pin]};
-    end
+    always_ff @(posedge clk) current[pin] <= {group[pin], older[pin]};
 
     assign shifted[pin]   = 16'({current[pin], previous[pin]} >> slip);
     assign pin_match[pin] = (word[pin] == ALIGN_WORD);
   end
 
+  always_ff @(posedge clk) previous <= current;
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      previous <= '0;
-      word     <= '0;
-    end else begin
-      previous <= current;
-      word     <= shifted;
-    end
+    if (!rst_n) word <= '0;
+    else        word <= shifted;
   end
 
   // alignment word on every pin, ALIGN_RUN words running
