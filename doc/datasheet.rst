@@ -214,7 +214,10 @@ sim signoff/lane.toml BENCH --corner C --schematic`, the extracted ones from
 the same benches without --schematic (runs of the tree of commit 3c72cfd,
 which the CI run in section 8 repeats). The schematic ring at ff runs at
 575 MHz at code 0, so it calibrates at code 1, its lock range runs past code
-0, and the logic ends that lane in train_fail.
+0, and the logic ends that lane in train_fail. The largest phase step in this
+table is the figure that the ilo bench printed then, an interpolation between
+phase-table rows, and margins are sampler A's alone. Section 11 gives the
+one-code step of the present bench.
 
 ==================================  =============  =============  =============  =============  =============  =============
 Bench figure                        tt schematic   tt extracted   ss schematic   ss extracted   ff schematic   ff extracted
@@ -240,7 +243,12 @@ with phy_ctrl on top. It runs in three clock domains: ctl_clk (the ring
 divided by 8 through phase_buf, so a tap change cannot glitch it), word_clk
 (clk_p divided by 8, which follows the tap) and strobe_div (the received
 strobe divided by 32). Reset is asserted asynchronously and released through
-a two-flop synchroniser in each domain.
+a two-flop synchroniser in each domain. The word domain is also held in reset
+while injection is off, unless the host holds the codes, because calibration
+walks the free ring up to 1.24 GHz at ff, past the period that word_clk is
+timed at. A held code outside the lock range with injection on likewise runs
+word_clk faster than it is timed, so the word domain's results are not
+defined there.
 
 The modules are listed below.
 
@@ -253,7 +261,7 @@ rx_gearbox   word_clk    older 8-bit group on the falling edge, newer on the ris
 dbi_enc      word_clk    DBI-dc per bit-time byte, DBI_n low when the byte is inverted
 dbi_dec      word_clk    inverse of dbi_enc
 prbs7_gen    word_clk    x^7 + x^6 + 1 on the transmit words while training
-prbs7_chk    word_clk    self-synchronising checker per pin, errors of each word
+prbs7_chk    word_clk    self-synchronising checker per pin, errors of each half word
 fll_cal      ctl_clk     4096-cycle count window, 7-step successive approximation,
                          code or code + 1, verify, retries across TIMEOUT windows
 lock_meter   ctl_clk     1024-cycle lock windows, lock-edge search by steps of 4 codes
@@ -279,6 +287,12 @@ through bin 0 and judges each bin in the cycle after it is read, counting the
 gap and the run length instead of subtracting indices. lock_meter and fll_cal
 register each window's comparisons before they decide, the lane's error total
 is summed over three word_clk stages, and rdata and busy leave registers.
+No register only copies another: the PRBS7 generator's word is decoded from
+its history, and the stages that remain (rx_gearbox's rising-edge copy and
+the DBI decoder's output) carry timing (failure note 14.3). Every output
+register and all control state keep an asynchronous reset, and only the
+gearbox's pipeline and eye_train's phase views, which refill from registers
+that are reset, have none. Nothing combinational enters a synchroniser.
 
 The sequencer moves through the states below. A failure returns to IDLE with
 its flag set. busy is high outside IDLE and RUN.
@@ -515,16 +529,32 @@ at the tap and code that the logic chose. The victim pin sends PRBS7 between
 two aggressors (PRBS9 and PRBS11) through the three-line interposer model,
 and the strobe runs through its own line, strobe_rx, the injection gate and
 the ring. The victim's far end carries its two samplers, clk_buf and two
-demux4, and the tap mux drives eight more clk_buf instances loaded like the
-victim's. The ring and its rail start from the locked state that the
+demux4. The tap mux drives a copy of clk_buf eight times as wide, built from
+the netlist because ngspice ignores m on an instance of a subcircuit of kit
+devices (failure note 11.1), and its outputs clock replicas of the other
+pins' samplers, eight times as wide, on each phase, whose inputs follow a
+far-end pad replica carrying the first aggressor's data. So VREF (1 kohm,
+50 pF) carries the kick of all eighteen samplers, as in the byte (failure
+note 11.2). The ring and its rail start from the locked state that the
 characterisation reached at the nearest code, and eight strobe periods pass
 before bits count. The lane fails its run if the sampling edge drifts by 0.02
 UI or more against the transmit clock over the compared bits.
 
-Margins are the distances from the sampling edge (sampler A's clk_local) to
-the eye edges at the sampler input, less setup on the left and hold on the
-right, both measured against clk_local at the same corner. The model's
-margins are taken the same way on the model's eye at the trained point.
+Before it simulates, the bench reads the netlist that it is given and fails
+unless all fourteen leaf blocks are defined there on kit devices alone and
+ilo_ring carries its extracted capacitors on every phase. The PRBS7 check
+aligns on the middle of the stream and then counts every bit of both demux
+streams in that serial order, and fails if fewer bits are compared than eight
+a demux word pair. The bit rate is eight bits over the mean period of the
+received clkdiv_a over the compared bits. slip_seen_high is 1 if the slip
+flag rose above vdd/2 after slip_clear fell, within the compared bits.
+
+Margins are the distances from each sampler's sampling edge (its own
+clk_local) to the eye edges at the sampler input, less setup on the left and
+hold on the right, both measured against clk_local at the same corner. The
+margin on each side is the worse of the two samplers, and the model agreement
+is taken on those worse figures. The model's margins are taken the same way
+on the model's eye at the trained point.
 
 ==========================================  ================  ================  ================
 Lane (extracted ring, jitter row model)     tt                ss                ff
@@ -751,9 +781,48 @@ S, least squares, UI                        -0.356            -0.276            
 linear estimate error, reset S / own S, UI  0.0096 / 0.0082   0.0987 / 0.0530   0.0139 / 0.0053
 ==========================================  ================  ================  ================
 
+The largest phase step is a step of exactly one code over the trainable
+codes. A DC sweep of the I-DAC alone, on the netlist under test, gives its
+current at all 128 codes with vring at each code's locked rail voltage, and
+every one-code current step is scaled by the phase per unit current between
+the two settled locked rows that bracket it. A step whose current or phase
+turns back counts by its magnitude. The bench re-runs each trainable limit
+and the code beside it with holds that must agree within 1.5 ps, because the
+lock walk decides its rows before the phase has settled near the limits
+(failure note 13.2). phase_step_pairs is the number of one-code steps
+measured. bench/phase_sweep.py, outside CI, steps every trainable code with
+settled holds and gave 0.0253 UI at tt (codes 22 to 23), 0.0180 UI at ss (47
+to 48) and 0.0354 UI at ff (9 to 10) on the tree of d2d3abf, with the phase
+falling monotonically at every corner. The bench's figure agrees at tt and ff
+and reads high at ss, where the steps next to code 50 are scaled from a walk
+row that had not settled.
+
+The I-DAC's DNL under mismatch comes from bench/idac_dnl.sp (the I-DAC alone
+at a fixed vring, all 128 codes), run with `signoff sim signoff/lane.toml
+idac_dnl --corner C --samples 30 --at vring=V` at each corner's locked rail,
+and scaled to phase by the per-code sweep's phase per unit current
+(`bench/ilo.py --mismatch`, tree of d2d3abf). The figures are from the
+schematic I-DAC over 30 mismatch samples.
+
+==============  ==========  ====================  ====================  ===================
+Corner          vring, V    worst DNL, LSB        worst step, UI        samples over
+                            (all codes)           (trainable codes)     0.04 UI
+==============  ==========  ====================  ====================  ===================
+tt              1.10        0.640 at 15 to 16     0.0308 at 23 to 24    0
+ss              1.24        0.622 at 15 to 16     0.0266 at 47 to 48    0
+ff              0.995       0.596 at 15 to 16     0.0460 at 15 to 16    3
+==============  ==========  ====================  ====================  ===================
+
+At ff three of the thirty samples step more than 0.04 UI at the 15 to 16
+thermometer carry (0.0460, 0.0407 and 0.0401 UI), where one code is 1.3 to
+1.6 % of 600 MHz. The nominal DNL is within 0.025 LSB. This is listed on
+signoff/pending (idac_mismatch_step).
+
 At ss the lock range turned asymmetric on the extracted ring and the phase
 against code bends, so the logic's straight-line estimate with the reset S
-is 0.099 UI off at its worst point. The lane at ss still trained 0.029 UI
+is 0.099 UI off at its worst point against the walk's rows. Against the
+settled per-code sweep it is within 0.0108, 0.0112 and 0.0171 UI at tt, ss
+and ff, so most of the ss figure is the walk's unsettled rows. The lane at ss still trained 0.029 UI
 from the eye centre, and the estimate's error is listed on signoff/pending
 (phase_estimate).
 

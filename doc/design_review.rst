@@ -317,9 +317,12 @@ signoff/pending.
        calibration at ff, and every synchroniser crossing was a full false
        path, one of them fed by a combinational OR.
      - moderate
-     - word_clk timed at 6 ns, each crossing bounded to one destination
-       period with no hold check, and every synchroniser fed from a
-       register.
+     - The word domain is held in reset while injection is off unless the
+       host holds the codes, word_clk is timed at 10 ns (the ring at
+       800 MHz, past the lock search's trial codes), each crossing is
+       bounded to one destination period with no hold check, and every
+       synchroniser is fed from a register. Timing word_clk at 6 ns was
+       tried and did not close in the routed layout.
      - locked flow rows (setup and hold slack at both corners with the
        tightened constraints, route violations).
    * - R29
@@ -358,6 +361,9 @@ signoff/pending.
        re-registered bits, a reset on every flip-flop and two sites of
        padding at 50 % utilisation.
      - moderate
-     - Re-registered stages removed, no reset on pure pipeline views,
-       utilisation raised with less padding.
+     - The PRBS7 generator's word register removed (144 bits; the gearbox
+       copy and the DBI decoder's output register carry timing and stay),
+       no reset on pure pipeline views, one site of padding at both
+       placements at 50 % utilisation. The flow still takes about 22
+       minutes on 4 cores, listed on signoff/pending (flow_time).
      - locked flow rows; the flow's wall time in the datasheet.

@@ -589,3 +589,21 @@ design now carries.
    after antenna repair. Cutting the padding and raising the utilisation did
    not shorten detailed route, and dense placements failed to route (note
    14.5).
+
+14.8 Word domain held in reset while injection is off
+   With the word domain at 6 ns still open in the routed layout (note 14.6),
+   the other fix for the fast word_clk was taken. The word domain's reset
+   synchroniser is now also asserted while inj_en is low, unless the host
+   holds the codes, through a ctl_clk register of inj_en or hold, so the
+   word domain never runs while calibration walks the free ring to
+   1.24 GHz. word_clk and the demux load are timed at 10 and 5 ns, the ring
+   at 800 MHz, a third above the strobe, which covers the unlocked trial
+   codes of the lock search just past the upper lock edge (at ff the edge
+   is 20.4 % above 600 MHz and a trial lies at most four codes of 1.3 to
+   1.6 % past it). A held code outside the lock range with injection on
+   still runs word_clk faster than that, which the datasheet states. The
+   reset test first failed because its outputs stayed at their reset
+   values with injection off, and passes with the codes held. The flow
+   then closed at both corners: setup +0.376 ns slow and +3.460 ns fast,
+   hold +0.108 and +0.073 ns, no route violation (flow bench on the tree of
+   5b6f163, 1309 s on 4 cores).
