@@ -348,32 +348,20 @@ Outcome slip_in_run() {
     return {quiet && s.lock_lost, std::string(quiet ? "" : "lock_lost before the slip, ") + flags(s)};
 }
 
-// The ring's free-running frequency moved 10 % up in run, past the lock edge
-Outcome ring_out_of_range() {
+// The ring's free-running frequency moved 10 % up in run, past the lock edge.
+// With slip_seen held low from reset, only the run window's count against
+// 1024 +- 2 can set lock_lost.
+Outcome ring_out_of_range(bool slip_seen_low) {
     constexpr long run_ctl_cycles = 3 * 4096;
     LinkHarness harness(synthetic_tables(narrow_corner()), 0);
+    if (slip_seen_low) harness.hold_slip_seen_low();
     const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
     harness.run_ctl_cycles(run_ctl_cycles);
     const bool quiet = trained.train_done && !harness.status().lock_lost;
     harness.scale_ring(1.1);
     harness.run_ctl_cycles(run_ctl_cycles);
     const LinkStatus s = harness.status();
-    return {quiet && s.lock_lost, std::string(quiet ? "" : "lock_lost before the move, ") + flags(s)};
-}
-
-// The same move with slip_seen held low from reset, so only the run window's
-// count against 1024 +- 2 can set lock_lost.
-Outcome ring_out_of_range_count_only() {
-    constexpr long run_ctl_cycles = 3 * 4096;
-    LinkHarness harness(synthetic_tables(narrow_corner()), 0);
-    harness.hold_slip_seen_low();
-    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
-    harness.run_ctl_cycles(run_ctl_cycles);
-    const bool quiet = trained.train_done && !harness.status().lock_lost;
-    harness.scale_ring(1.1);
-    harness.run_ctl_cycles(run_ctl_cycles);
-    const LinkStatus s = harness.status();
-    const bool held = !harness.slip_seen_driven_high();
+    const bool held = !slip_seen_low || !harness.slip_seen_driven_high();
     std::string detail = quiet ? "" : "lock_lost before the move, ";
     if (!held) detail += "slip_seen went high, ";
     return {quiet && held && s.lock_lost, detail + flags(s)};
@@ -450,8 +438,8 @@ Report bench(const Options& options) {
     for (int offset = 0; offset < 16; ++offset)
         run_case("align_word_offset_" + std::to_string(offset), [&] { return alignment(offset); });
     run_case("slip_in_run", slip_in_run);
-    run_case("ring_out_of_range_in_run", ring_out_of_range);
-    run_case("ring_out_of_range_slip_seen_low", ring_out_of_range_count_only);
+    run_case("ring_out_of_range_in_run", [] { return ring_out_of_range(false); });
+    run_case("ring_out_of_range_slip_seen_low", [] { return ring_out_of_range(true); });
 
     long failing_bytes = 0;
     run_case("dbi_all_bytes", [&] { return dbi(failing_bytes); });
