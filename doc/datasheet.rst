@@ -355,55 +355,58 @@ bench/flow.py reads the slack at each corner and the route violations from
 the flow's own reports. flow/constraint.sdc times the clocks below, each with
 input and output delays of 20 % of its period on its ports, a buf_4 driver, a
 10 fF load and a 5 % derate on cells and nets. Every synchroniser's first
-stage is a named false path, and the 16-bit checker snapshot, which its
-request and acknowledge hold still for two ctl_clk cycles, has a 6 ns maximum
-delay.
+stage is bounded to one period of its own clock, from the launching clock or
+port, with no hold check, and its input leaves a register. The 16-bit
+checker snapshot, which its request and acknowledge hold still for two
+ctl_clk cycles, has a 6 ns maximum delay, and the quasi-static slip select
+into the gearbox is a two-cycle path.
 
 ===========  ==========  ================================================================
 Clock        Period, ns  Why
 ===========  ==========  ================================================================
 ctl_clk      6.0         ring / 8 with the ring at 1.24 GHz during calibration at ff
-word_clk     11.0        clk_p / 8 with the locked ring 20 % above 600 MHz
-demux_load   5.5         virtual, the demux4 load clock that launches rx_bits, 20 % fast
+word_clk     10.0        clk_p / 8 with the ring at 800 MHz, past the lock search's
+                         unlocked trial codes; held in reset while injection is off
+demux_load   5.0         virtual, the demux4 load clock that launches rx_bits
 strobe_div   44.4        the received strobe / 32, 20 % fast
 ===========  ==========  ================================================================
 
-flow/config.mk keeps maj3 and or4 cells out of synthesis, because ABC maps
-with the typical Liberty, where they are quick, and they are two to three
-times slower at the slow corner (failure note 8.5). Placement pads each cell
-by two sites at global and one at detailed placement, so the router can
-reach every pin, and flow/fastroute.tcl leaves 80 % of met1 to pin access in
-global routing. Timing is repaired once, after global route, over all
-violating endpoints.
+Timing word_clk at the calibration's 6.46 ns was tried first and did not close
+in the routed layout (failure notes 14.2 to 14.6), so the word domain is held
+in reset while injection is off (section 6). flow/config.mk keeps maj3, or3
+and or4 cells out of synthesis, because ABC maps with the typical Liberty,
+where they are quick, and they are two to three times slower at the slow
+corner (failure note 8.5). Placement pads each cell by one site at global
+and at detailed placement at a utilisation of 50 %, global routing leaves
+most of met1 to pin access and a tenth of met2 to met5 in reserve
+(flow/fastroute.tcl), and timing is repaired once after global route, over
+all violating endpoints, with a 0.05 ns setup margin.
 
-The flow bench ran in the CI run of 423a366 and gave the figures below from
-the routed layout, at ss_100C_1v60 (slow) and ff_n40C_1v95 (fast).
+The flow bench ran in the CI run of commit f8c07c7 and gave the figures below
+from the routed layout, at ss_100C_1v60 (slow) and ff_n40C_1v95 (fast).
 
 ===================================  =============  ==================
-Flow figure                          Limit          CI run of 423a366
+Flow figure                          Limit          CI run of f8c07c7
 ===================================  =============  ==================
-setup slack, slow, ns                0 min          0.277
-hold slack, slow, ns                 0 min          0.132
-setup slack, fast, ns                0 min          3.513
-hold slack, fast, ns                 0 min          0.086
+setup slack, slow, ns                0 min          0.376
+hold slack, slow, ns                 0 min          0.108
+setup slack, fast, ns                0 min          3.460
+hold slack, fast, ns                 0 min          0.073
 detailed-route violations            0              0
-cells after synthesis                               11,739
-placed instances, flip-flops                        15,686, 2,383
-die area, utilisation                               240,904 um², 58 %
-wall time on 4 cores                 about 10 min   28 min 39 s
+cells after synthesis                               11,959
+flip-flops, instances besides fill                  2,304, 15,706
+wall time on 4 cores                 about 10 min   19 min 20 s
 ===================================  =============  ==================
 
-The worst setup path at the slow corner ends at lock_meter's low_code
-register (0.28 ns), and the worst hold check is the removal of a reset
-release (0.13 ns at the slow corner, 0.09 ns at the fast one). The flow took
-29 minutes with the rest of CI sharing the machine, against the 8 minutes of
-the architecture's bench table and the 10 minutes aimed at. Detailed route
-took 15.7 minutes of it (a first pass that leaves about 3,600 violations,
-mostly on met1, then repair passes and a second pass after antenna repair),
-global placement 3.6 minutes and global route with timing repair 3.7
-minutes. The same configuration gave the same slacks in the CI run of
-4736b57, in 26 minutes. The time is on signoff/pending with the
-attempts made (failure note 8.6).
+The flow took 19 min 20 s in CI with the benches sharing the machine, and
+21 min 49 s (1309 s) in the run of 5b6f163 outside CI, with a load average of
+0.4 to 3.2 from other work, against the 8 minutes of the architecture's bench
+table and the 10 minutes aimed at. Detailed route took 876 s of the latter (a
+first pass that leaves about 3,500 violations, then repair passes and a
+second pass after antenna repair) and global route with timing repair 152 s.
+Cutting the padding and raising the utilisation did not shorten detailed
+route, and denser placements failed to route (failure note 14.5). The time
+is on signoff/pending (flow_time).
 
 7. Link model
 =============
@@ -468,36 +471,38 @@ device noise                        none (ngspice devices are noiseless)
 8. Results
 ==========
 
-The table gives every row of the specification at each corner, from one run
-of `.ci/run` on a clean clone of commit 423a366 (`signoff run
-signoff/lane.toml` and `signoff run signoff/ring.toml`). The lane, ilo,
-model and ring benches simulate the extracted ring (Magic, capacitance to
-substrate and between nets) with every other block from its schematic,
-marked "extracted ring" below. The sampler figures are from the schematic,
-the jitter rows from the model, and the logic rows from the logic bench,
-which closes its loops around the model. A transistor lane run proves no low
-error rate, because ngspice's devices carry no noise in a transient run, so
-it gives its bit count. The logic's flow rows come from the flow bench in the
-same run, on the routed layout of phy_ctrl.
+The table gives every row of the specification and every project row at each
+corner, from one run of `.ci/run` on a clean clone of commit f8c07c7
+(`signoff run signoff/lane.toml` and `signoff run signoff/ring.toml`). The
+lane, ilo, model and ring benches simulate the extracted ring (Magic,
+capacitance to substrate and between nets) with every other block from its
+schematic, marked "extracted ring" below, and the lane bench proves that
+from the netlist it is given (netlist_leaf_blocks, ring_extracted). The
+sampler figures are from the schematic, the jitter rows from the model, and
+the logic rows from the logic bench, which closes its loops around the model.
+A transistor lane run proves no low error rate, because ngspice's devices
+carry no noise in a transient run, so it gives its bit count. The logic's
+flow rows come from the flow bench in the same run, on the routed layout of
+phy_ctrl.
 
 ======================================  ==============  ========  ========  ========  ==============
 Row                                     Limit           tt        ss        ff        Source
 ======================================  ==============  ========  ========  ========  ==============
 PRBS7 bit errors                        0               0         0         0         extracted ring
 PRBS7 bits compared                     127 min         136       136       136       extracted ring
-bit rate, Gb/s                          1.2 min         1.20      1.20      1.20      extracted ring
-margin left, UI                         0.2 min at ss   0.441     0.430     0.435     extracted ring
-margin right, UI                        0.2 min at ss   0.441     0.415     0.458     extracted ring
-eye width at the sampler input, UI      0.55 min at ss  0.949     0.928     0.945     extracted ring
+bit rate from clkdiv, Gb/s              1.2 min         1.20      1.20      1.20      extracted ring
+margin left, worse sampler, UI          0.2 min at ss   0.437     0.406     0.434     extracted ring
+margin right, worse sampler, UI         0.2 min at ss   0.443     0.436     0.456     extracted ring
+eye width at the sampler input, UI      0.55 min at ss  0.949     0.928     0.944     extracted ring
 quieter aggressor's edges               60 min          64        64        64        extracted ring
-model against transistor margin, %      20 max          1.0       1.8       4.1       extracted ring
-energy, pJ/bit                          10 max at tt    3.06      2.77      3.46      extracted ring
+model against transistor margin, %      20 max          1.4       2.0       3.8       extracted ring
+energy, pJ/bit                          10 max at tt    3.06      2.78      3.46      extracted ring
 ring at code 0, MHz                     480 max         296.6     238.9     384.0     extracted ring
 ring at code 127, MHz                   720 min         997.7     792.7     1238.9    extracted ring
 lock range below 600 MHz, %             8 min           19.9      13.6      20.4      extracted ring
 lock range above 600 MHz, %             8 min           20.7      17.6      20.4      extracted ring
-phase range, UI                         1.0 min         1.351     1.223     1.327     extracted ring
-largest phase step, UI                  0.04 max        0.0207    0.0304    0.0308    extracted ring
+phase range, UI                         1.0 min         1.351     1.225     1.328     extracted ring
+largest one-code phase step, UI         0.04 max        0.0258    0.0363    0.0355    extracted ring
 calibration error, %                    1 max           0.39      0.05      0.08      extracted ring
 ring phase spacing, UI (ring.toml)      0.01 max        0.0073    0.0067    0.0076    extracted ring
 PRBS7 errors at 1.6 Gb/s (stretch)      0               0                             extracted ring
@@ -505,20 +510,26 @@ jitter run errors (model)               0               0         0         0   
 jitter run bits (model)                 10^6 min        1000000   1000000   1000000   model
 channel loss at 600 MHz, dB             1.5 to 1.6      1.560     1.561     1.560     channel model
 pad capacitance, fF                     150 min         157.0     163.5     151.0     channel model
-sampler offset, worst of 30, mV         33 max          15.6                          schematic
-sampler offset, mean and 3 sigma, mV    33 max          23.1                          schematic
+sampler offset, worst of 30, mV         33 max          16.3                          schematic
+sampler offset, mean and 3 sigma, mV    33 max          23.9                          schematic
 logic: calibration converges            1               1                             logic bench
 logic: calibration times out            1               1                             logic bench
 logic: training centres                 1               1                             logic bench
 logic: DBI errors, bytes                0               0                             logic bench
 logic: unknown outputs after reset      0               0                             Icarus
+logic: cases missed (project row)       0               0                             logic bench
+leaf blocks on kit devices (project)    14 min          14        14        14        lane netlist
+ring extracted (project row)            1               1         1         1         lane netlist
+VREF kick, mV (project row)             5 max           1.87      1.61      2.19      extracted ring
+slip flag after clear (project row)     0               0         0         0         extracted ring
 ======================================  ==============  ========  ========  ========  ==============
 
 The ring configuration ended SIGNOFF PASS (zero DRC errors in the KLayout deck
 and Magic's rules, an LVS match, the phase-spacing row met at every corner,
 and its layout fault caught). The lane configuration ended SIGNOFF PASS, with
-all 37 rows met and its three faults caught. What stays open is outside the
-rows (section 15).
+all 42 rows met (the 37 locked rows and five project rows) and its three
+faults caught. The ilo bench printed phase_step_pairs of 32, 42 and 20 at tt,
+ss and ff. What stays open is outside the rows (section 15).
 
 9. Lane and timing margins
 ==========================
@@ -556,24 +567,34 @@ margin on each side is the worse of the two samplers, and the model agreement
 is taken on those worse figures. The model's margins are taken the same way
 on the model's eye at the trained point.
 
+The lane figures below are from the same CI run of commit f8c07c7, on the
+extracted ring, with the jitter run from the model.
+
 ==========================================  ================  ================  ================
 Lane (extracted ring, jitter row model)     tt                ss                ff
 ==========================================  ================  ================  ================
 calibration code (logic on the model)       36                61                18
 free-running frequency at that code, MHz    602.33            600.32            600.51
 lock edges, codes                           19 to 57          42 to 92          7 to 31
-trained tap, code                           3, 31             2, 62             1, 23
+trained tap, code                           3, 32             2, 65             0, 15
 bits compared, errors                       136, 0            136, 0            136, 0
-sampling-edge drift over the bits, UI       0.0079            0.0065            0.0050
-eye width at the sampler input, UI          0.949             0.928             0.945
-margin left, transistor / model, UI         0.441 / 0.446     0.430 / 0.438     0.435 / 0.453
-margin right, transistor / model, UI        0.441 / 0.444     0.415 / 0.418     0.458 / 0.449
-model against transistor, worse side, %     1.0               1.8               4.1
-trained point to eye centre, UI             0.027             0.029             0.033
+sampling-edge drift over the bits, UI       0.0070            0.0072            0.0058
+eye width at the sampler input, UI          0.949             0.928             0.944
+margin left, sampler A / B, UI              0.437 / 0.439     0.406 / 0.410     0.434 / 0.437
+margin right, sampler A / B, UI             0.445 / 0.443     0.440 / 0.436     0.459 / 0.456
+margin left, worse / model, UI              0.437 / 0.441     0.406 / 0.414     0.434 / 0.451
+margin right, worse / model, UI             0.443 / 0.449     0.436 / 0.442     0.456 / 0.451
+model against transistor, worse side, %     1.4               2.0               3.8
+trained point to eye centre, UI             0.031             0.054             0.034
 setup / hold against clk_local, ps          5.0 / 50.9        3.8 / 64.5        3.1 / 39.6
-far-end pad lowest / highest, V             -0.167 / 2.005    -0.145 / 1.876    -0.198 / 2.129
+far-end pad lowest / highest, V             -0.167 / 2.005    -0.144 / 1.876    -0.199 / 2.130
+VREF kick, whole run / at the edges, mV     1.87 / 0.68       1.61 / 0.67       2.19 / 0.70
+slip flag after clear                       0                 0                 0
 jitter run (model), errors in bits          0 in 1000000      0 in 1000000      0 in 1000000
 ==========================================  ================  ================  ================
+
+Sampler B sits 0.002 to 0.005 UI from sampler A's place, so the two
+samplers' margins differ by a few thousandths of a UI at every corner.
 
 The eye below folds the victim's far-end pad, the samplers' input, over the
 136 compared bits of the transistor lane at ss on the extracted ring, with
@@ -586,27 +607,28 @@ The stretch bench lane_1g6 runs the same lane at 1.6 Gb/s (an 800 MHz strobe,
 UI = 625 ps) at tt, with the rate set by LANE_BIT_RATE_GBPS=1.6: the blocks
 are characterised at that rate, the logic calibrates and trains on the model,
 and the transistor lane runs on its tap and code from the locked state
-(CI run of 423a366, extracted ring). Its row gates nothing.
+(CI run of f8c07c7, extracted ring). Its row gates nothing.
 
 ==========================================  ================
 Lane at 1.6 Gb/s (lane_1g6, tt)             Figure
 ==========================================  ================
 calibration code, free-running, MHz         73, 798.48
 lock edges, codes                           49 to 112
-trained tap, code                           2, 79
+trained tap, code                           2, 81
 bits compared, errors                       136, 0
-sampling-edge drift over the bits, UI       0.0096
-eye width at the sampler input, UI          0.931
-margin left / right, transistor, UI         0.414 / 0.428
-margin left / right, model, UI              0.431 / 0.423
-trained point to eye centre, UI             0.044
+sampling-edge drift over the bits, UI       0.0086
+eye width at the sampler input, UI          0.929
+margin left / right, worse sampler, UI      0.409 / 0.427
+margin left / right, model, UI              0.422 / 0.432
+trained point to eye centre, UI             0.048
+VREF kick, mV                               1.75
 energy, pJ/bit                              2.99
-lane bench CPU, s                           764
+lane bench CPU, s                           713
 ==========================================  ================
 
 The lock range at 800 MHz runs from -14.8 % to +18.3 %, and the phase rows
 taken soon after a pull-in at this rate are looser than at 1.2 Gb/s, so the
-phase table is uneven; the trained point still landed 0.044 UI from the
+phase table is uneven; the trained point still landed 0.048 UI from the
 transistor eye centre.
 
 The bathtub is the model's, at ss on the tables of the CI run of 423a366 (the
@@ -623,29 +645,32 @@ that jitter, not a measured rate.
 ==========
 
 Energy is integrated per block supply over the compared bits of the lane at
-tt, on the extracted ring, in the CI run of 423a366. Each pin's own blocks
-count in full, and the shared blocks (strobe driver, strobe receiver and
-injection gate, ring and I-DAC, tap mux, phase buffers, dividers and the slip
-detector) are divided over nine pins.
+tt, on the extracted ring, in the CI run of commit f8c07c7. Each pin's own
+blocks count in full, and the shared blocks (strobe driver, strobe receiver
+and injection gate, ring and I-DAC, tap mux, phase buffers, dividers and the
+slip detector) are divided over nine pins. The other pins' clock buffers and
+the replica samplers on VREF run from a supply of their own and are not
+counted, because each pin's own blocks stand for them.
 
 ====================================  ========  ========  ==============
 Block (tt, extracted ring)            Kind      pJ/bit    pJ/bit per pin
 ====================================  ========  ========  ==============
-victim pin's transmit chain           pin       1.421     1.421
-clock buffer                          pin       0.221     0.221
+victim pin's transmit chain           pin       1.422     1.422
+clock buffer                          pin       0.222     0.222
 two samplers                          pin       0.379     0.379
 two demux4                            pin       0.110     0.110
-strobe transmit chain                 shared    2.902     0.322
+strobe transmit chain                 shared    2.901     0.322
 strobe receiver and injection gate    shared    1.109     0.123
-I-DAC and ring                        shared    0.754     0.084
-tap mux                               shared    1.452     0.161
+I-DAC and ring                        shared    0.755     0.084
+tap mux                               shared    1.518     0.169
 phase buffers                         shared    1.681     0.187
 dividers and slip detector            shared    0.428     0.048
-total                                                     3.056
+total                                                     3.064
 ====================================  ========  ========  ==============
 
-The drawn ring's wire and the doubled I-DAC raised the ring and DAC share
-from 0.522 to 0.754 pJ/bit, 0.026 pJ/bit a pin.
+The tap mux's share rose from 1.452 to 1.518 pJ/bit once the spine carried a
+clock buffer eight times as wide for the other pins in place of a single
+one (failure note 11.1).
 
 11. Block results
 =================
@@ -762,9 +787,7 @@ across the lock range. linear_error is the worst distance of the measured
 phase from the logic's estimate with S at its reset value (-0.363 UI), and
 S is each corner's own least-squares value. The figures are from the ring
 and ilo benches of `signoff run signoff/lane.toml` in the CI run of commit
-423a366, on the extracted ring. The ring, the I-DAC and both decks are the
-same on the tree of dbcd7a5, and `signoff sim signoff/lane.toml ring
---corner tt` on the tree of 0084cf2 gave the same 296.6 and 997.7 MHz.
+f8c07c7, on the extracted ring.
 
 ==========================================  ================  ================  ================
 Ring and ilo benches (extracted ring)       tt                ss                ff
@@ -775,10 +798,13 @@ ctl_clk edges counted at code 127           4                 3                 
 calibration code, ilo bench                 36                61                18
 lock edges, codes                           19 to 57          42 to 92          7 to 31
 lock range below / above 600 MHz, %         19.9 / 20.7       13.6 / 17.6       20.4 / 20.4
-phase range over the trainable codes, UI    1.351             1.223             1.327
-largest phase step, UI                      0.0207            0.0304            0.0308
-S, least squares, UI                        -0.356            -0.276            -0.346
-linear estimate error, reset S / own S, UI  0.0096 / 0.0082   0.0987 / 0.0530   0.0139 / 0.0053
+phase range over the trainable codes, UI    1.351             1.225             1.328
+largest one-code phase step, UI             0.0258            0.0363            0.0355
+codes of that step                          22 to 23          47 to 48          9 to 10
+one-code steps measured                     32                42                20
+S, least squares, UI                        -0.356            -0.277            -0.347
+linear estimate error, reset S / own S, UI  0.0096 / 0.0081   0.0978 / 0.0525   0.0135 / 0.0058
+ilo bench CPU, s                            323               335               402
 ==========================================  ================  ================  ================
 
 The largest phase step is a step of exactly one code over the trainable
@@ -943,53 +969,59 @@ duty-cycle distortion at ss_0c, which the rebalanced pre-driver fixed
 ===================
 
 CPU time of one thread per bench and corner, as printed by each bench, from
-the same run as section 8. The benches shared the 8 cores with each other,
-with the flow's four threads and with other simulations on the machine, and
-the figures grow with that load.
+the same run as section 8. The benches shared the 8 cores with each other
+and with the flow's four threads, and the figures grow with that load.
 
 ==========  ==========  ========  ========  ========
 Bench       Budget, s   tt, s     ss, s     ff, s
 ==========  ==========  ========  ========  ========
-ilo         360         296       334       384
-model       360         341       375       430
-lane        1080        951       833       1231
-lane_1g6    1080        823
+ilo         360         323       335       402
+model       360         259       288       311
+lane        1080        793       714       954
+lane_1g6    1080        713
 ==========  ==========  ========  ========  ========
 
-At ff the three benches run over their budgets, and the model bench at ss
-too, on a loaded machine. The faster ring at ff costs more simulated cycles per nanosecond, and
-most of the time before the lane run goes to the lock search. This is on
-signoff/pending. The logic bench takes about 30 CPU s, the ring bench about
-30 s a corner, the sampler bench about 10 s a mismatch sample, and the
+The ilo bench runs over its budget at ff. The settled re-runs of the
+trainable limits, which the one-code phase step needs (section 11), add 60
+to 90 s a corner, and the faster ring at ff costs more simulated cycles per
+nanosecond. This is on signoff/pending (bench_cpu_ff). The logic bench takes
+about 30 CPU s, the ring bench about 30 s a corner, the sampler bench about
+10 s a mismatch sample, the I-DAC's DNL deck about 1.5 s a corner, and the
 ring_phases bench about 40 s a corner. `make layout` writes the ring's GDS in
-about 2 s, and DRC, LVS and extraction of the ring take about 15 s. The flow
-bench ran 29 min of wall time on its 4 threads (section 6.1).
+about 2 s, and DRC, LVS and extraction of the ring take about 15 s.
 
-The whole `.ci/run` of commit 423a366 took 50 min 14 s of wall time on 8
-cores (211 CPU minutes) on a clean clone, with up to three simulations of
-other work on the machine in its first 17 minutes. Of it, the project's tests
-took about 3 minutes, `signoff run signoff/ring.toml` about 1.5 minutes, and
-`signoff run signoff/lane.toml` spent 2228 s on the rows and 416 s on its
-three fault entries. The flow bench holds the run back: it took 29 minutes and
-started 8.5 minutes after the lane benches, so the rows ended with it.
-What was done to shorten it is in section 6.1 and on signoff/pending.
+The whole `.ci/run` of commit f8c07c7 took 38 min 13 s (2293 s) of wall time
+on 8 cores, on a clean clone beside a copy of the shared folder with an empty
+HOME and no other work on the machine. `signoff run signoff/lane.toml`
+spent 1644 s on its 42 rows and 233 s on its three fault entries, and
+`signoff run signoff/ring.toml` 72 s on its checks, which leaves about 6
+minutes for the packages, the build and the project's 305 tests. The flow bench (19 min 20 s) and the lane
+benches ran side by side, so the rows ended with the slowest lane bench. The
+time is over the 30 minutes aimed at and is on signoff/pending (ci_time).
 
 15. Open items
 ==============
 
 signoff/pending lists every row of the specification that is not met and
 every part, figure and fault that is open, with its reason and best figure,
-and CI prints it with every run. The open items are summarised below.
+and CI prints it with every run. No row of the specification is open. The
+open items are summarised below.
 
-=================  ===========================================================  ==============================
-Item               State                                                         Best figure
-=================  ===========================================================  ==============================
-flow_time          stock flow of phy_ctrl, detailed route most of it             28.7 min on 4 cores, aim 10
-ci_time            whole .ci/run, held back by the flow bench                    50 min 14 s on 8 cores, aim 30
-drift_case         make drift stopped in the lock search at 0 and at 105 °C     no margin-lost figure
-phase_estimate     linear estimate with the reset S, against the phase table     0.0096 / 0.0987 / 0.0139 UI
-                                                                                 at tt / ss / ff, budget 0.02
-sampler_aperture   hold of a high bit at ss                                      68.3 ps, budget 67 ps
-bench_cpu_ff       lane, model and ilo benches at ff on a loaded machine         lane 1231 s of 1080, model 430
-                                                                                 and ilo 384 s of 360
-=================  ===========================================================  ==============================
+==================  ===========================================================  ==============================
+Item                State                                                         Best figure
+==================  ===========================================================  ==============================
+flow_time           stock flow of phy_ctrl, detailed route most of it             19.3 min in CI, 21.8 min
+                                                                                  outside, on 4 cores, aim 10
+ci_time             whole .ci/run                                                 38 min 13 s on 8 cores, aim 30
+bench_cpu_ff        ilo bench at ff                                               402 s of 360
+drift_case          make drift stopped in the lock search at 0 and at 105 °C     no margin-lost figure
+phase_estimate      linear estimate with the reset S, against the phase table     0.0096 / 0.0978 / 0.0135 UI
+                                                                                  at tt / ss / ff, budget 0.02
+sampler_aperture    hold of a high bit at ss                                      68.3 ps, budget 67 ps
+idac_mismatch_step  one-code step of the I-DAC under mismatch at ff               0.0460 UI in 3 of 30 samples
+demux_setup_ss_0c   demux load window at the crossed corner ss_0c                 0.074 ns, budget 0.1 ns
+slip_margin         slip detector's distance from the sample's change             8.3 degrees at ss, aim 30
+review_skew         R22, training at every strobe-to-data skew                    not built
+review_supply       R23, I-DAC reference from a regulated node                    not built
+review_ring_layout  R32, ring shield tracks, replica dummies, locked spacing      not built
+==================  ===========================================================  ==============================

@@ -42,57 +42,65 @@ Verilated logic, with the measurement code, in `model/`.
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-423a366 (`signoff run signoff/ring.toml` and `signoff run
-signoff/lane.toml`, 50 min 14 s of wall time on 8 cores). The ring is drawn by a Magic script (`layout/`), and
-every lane, ilo, model and ring figure is simulated with the extracted ring
-and the other blocks' schematics, marked "extracted ring". The sampler
-figures come from the schematic, the jitter rows from the model, the logic
-rows from the logic bench and the flow rows from the routed layout of the
-logic. The datasheet (doc/datasheet.rst) has the
-full tables, the ring's layout and the schematic against the extracted ring.
+f8c07c7 (`signoff run signoff/ring.toml` and `signoff run
+signoff/lane.toml`, 38 min 13 s of wall time on 8 cores). The ring is drawn
+by a Magic script (`layout/`), and every lane, ilo, model and ring figure is
+simulated with the extracted ring and the other blocks' schematics, marked
+"extracted ring"; the lane bench reads the netlist it is given and fails
+unless that is so. The sampler figures come from the schematic, the jitter
+rows from the model, the logic rows from the logic bench and the flow rows
+from the routed layout of the logic. Margins are the worse of the pin's two
+samplers, and the phase step is the largest step of one code. The datasheet
+(doc/datasheet.rst) has the full tables, the ring's layout and the schematic
+against the extracted ring.
 
 | row | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | extracted ring |
 | PRBS7 bits compared | 127 min | 136 | 136 | 136 | extracted ring |
-| bit rate, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | extracted ring |
-| margin left, UI | 0.2 min at ss | 0.441 | 0.430 | 0.435 | extracted ring |
-| margin right, UI | 0.2 min at ss | 0.441 | 0.415 | 0.458 | extracted ring |
-| eye width at the sampler input, UI | 0.55 min at ss | 0.949 | 0.928 | 0.945 | extracted ring |
+| bit rate from the received clkdiv, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | extracted ring |
+| margin left, UI | 0.2 min at ss | 0.437 | 0.406 | 0.434 | extracted ring |
+| margin right, UI | 0.2 min at ss | 0.443 | 0.436 | 0.456 | extracted ring |
+| eye width at the sampler input, UI | 0.55 min at ss | 0.949 | 0.928 | 0.944 | extracted ring |
 | quieter aggressor's edges | 60 min | 64 | 64 | 64 | extracted ring |
-| model against transistor margin, % | 20 max | 1.0 | 1.8 | 4.1 | extracted ring |
-| energy, pJ/bit | 10 max at tt | 3.06 | 2.77 | 3.46 | extracted ring |
+| model against transistor margin, % | 20 max | 1.4 | 2.0 | 3.8 | extracted ring |
+| energy, pJ/bit | 10 max at tt | 3.06 | 2.78 | 3.46 | extracted ring |
 | ring at code 0, MHz | 480 max | 296.6 | 238.9 | 384.0 | extracted ring |
 | ring at code 127, MHz | 720 min | 997.7 | 792.7 | 1238.9 | extracted ring |
 | lock range below 600 MHz, % | 8 min | 19.9 | 13.6 | 20.4 | extracted ring |
 | lock range above 600 MHz, % | 8 min | 20.7 | 17.6 | 20.4 | extracted ring |
-| phase range, UI | 1.0 min | 1.351 | 1.223 | 1.327 | extracted ring |
-| largest phase step, UI | 0.04 max | 0.0207 | 0.0304 | 0.0308 | extracted ring |
+| phase range, UI | 1.0 min | 1.351 | 1.225 | 1.328 | extracted ring |
+| largest one-code phase step, UI | 0.04 max | 0.0258 | 0.0363 | 0.0355 | extracted ring |
 | calibration error, % | 1 max | 0.39 | 0.05 | 0.08 | extracted ring |
 | ring phase spacing, UI (ring.toml) | 0.01 max | 0.0073 | 0.0067 | 0.0076 | extracted ring |
 | ring DRC errors, LVS (ring.toml) | 0, match | 0, match | | | drawn ring |
 | PRBS7 errors at 1.6 Gb/s, of 136 bits (stretch) | 0 | 0 | | | extracted ring |
-| logic flow: setup slack slow / fast, ns | 0 min | 0.277 / 3.513 | | | routed logic |
-| logic flow: hold slack slow / fast, ns | 0 min | 0.132 / 0.086 | | | routed logic |
+| logic flow: setup slack slow / fast, ns | 0 min | 0.376 / 3.460 | | | routed logic |
+| logic flow: hold slack slow / fast, ns | 0 min | 0.108 / 0.073 | | | routed logic |
 | logic flow: route violations | 0 | 0 | | | routed logic |
 | jitter run errors (model) | 0 | 0 | 0 | 0 | model |
 | jitter run bits (model) | 10^6 min | 1000000 | 1000000 | 1000000 | model |
 | channel loss at 600 MHz, dB | 1.5 to 1.6 | 1.560 | 1.561 | 1.560 | channel model |
 | pad capacitance, fF | 150 min | 157.0 | 163.5 | 151.0 | channel model |
-| sampler offset, worst of 30 samples, mV | within 33 | 15.6 | | | schematic sampler bench |
-| sampler offset, mean and 3 sigma, mV | within 33 | 23.1 | | | schematic sampler bench |
+| sampler offset, worst of 30 samples, mV | within 33 | 16.3 | | | schematic sampler bench |
+| sampler offset, mean and 3 sigma, mV | within 33 | 23.9 | | | schematic sampler bench |
 | logic: calibration converges, times out, training centres | 1 each | 1, 1, 1 | | | logic bench on the model |
 | logic: DBI errors, unknown outputs after reset | 0 each | 0, 0 | | | logic bench, Icarus |
+| logic: cases missed (project row) | 0 | 0 | | | logic bench on the model |
+| leaf blocks on kit devices, ring extracted (project rows) | 14, 1 | 14, 1 | 14, 1 | 14, 1 | lane netlist |
+| VREF kick of 18 samplers, mV (project row) | 5 max | 1.87 | 1.61 | 2.19 | extracted ring |
+| slip flag after clear (project row) | 0 | 0 | 0 | 0 | extracted ring |
 
 A transistor lane run proves no low error rate. It gives its bit count, and
 ngspice's devices carry no noise in a transient run. The jitter row is an
 estimate of the model with 0.15 UI of sinusoidal jitter at 5 MHz and 3 ps rms
 of random jitter assumed on strobe and data. The logic's stock OpenROAD flow
-(`flow/`) closes at both corners with no route violation, and took 29 minutes
-on 4 cores in that run, against about 10 aimed at. The verdicts of the CI run
-were SIGNOFF PASS for the ring and SIGNOFF PASS for the lane, with all 37
-rows met and the three planted faults caught. The whole run took 50 minutes
-against the 30 aimed at, held back by the flow bench.
+(`flow/`) closes at both corners with no route violation, and took 19
+minutes on 4 cores in that run, against about 10 aimed at. The verdicts of
+the CI run were SIGNOFF PASS for the ring and SIGNOFF PASS for the lane, with
+all 42 rows met (37 of the specification and five of the project) and the
+three planted faults caught. The whole run took 38 minutes against the 30
+aimed at.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
