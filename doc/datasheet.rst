@@ -981,7 +981,11 @@ lane        1080        793       714       954
 lane_1g6    1080        713
 ==========  ==========  ========  ========  ========
 
-The ilo bench runs over its budget at ff. The settled re-runs of the
+A second CI run, of commit 6d39d1c (the logic bench's two ring-out-of-range
+cases folded into one function and the documents), gave the same figures and
+verdicts in 41 min 49 s, with the ilo, model and lane benches at 408, 383 and
+1083 CPU s at ff, so the model and lane benches at ff sit at their budgets
+too. The ilo bench runs over its budget at ff. The settled re-runs of the
 trainable limits, which the one-code phase step needs (section 11), add 60
 to 90 s a corner, and the faster ring at ff costs more simulated cycles per
 nanosecond. This is on signoff/pending (bench_cpu_ff). The logic bench takes
@@ -1013,7 +1017,7 @@ Item                State                                                       
 flow_time           stock flow of phy_ctrl, detailed route most of it             19.3 min in CI, 21.8 min
                                                                                   outside, on 4 cores, aim 10
 ci_time             whole .ci/run                                                 38 min 13 s on 8 cores, aim 30
-bench_cpu_ff        ilo bench at ff                                               402 s of 360
+bench_cpu_ff        ilo bench at ff, model and lane at ff on a slower run         402 s of 360
 drift_case          make drift stopped in the lock search at 0 and at 105 °C     no margin-lost figure
 phase_estimate      linear estimate with the reset S, against the phase table     0.0096 / 0.0978 / 0.0135 UI
                                                                                   at tt / ss / ff, budget 0.02
