@@ -327,8 +327,8 @@ module phy_ctrl #(parameter int PINS = 9) (
     .align_seen (align_seen_word)
   );
 
-  // rd_data leaves a register, because the decode after rx_word's register
-  // and the clock tree's latency leave it too little of word_clk's 6 ns.
+  // rd_data leaves a register, so that no decode sits between the clock
+  // tree's latency and the output budget.
   dbi_dec u_dbi_dec (
     .clk   (word_clk),
     .rst_n (word_rst_n),

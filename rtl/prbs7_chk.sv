@@ -36,8 +36,9 @@ module prbs7_chk (
   assign {history_next, wrong} = check_word(history, word);
 
   // Each half of the word is counted apart and the two are added with the
-  // lane's total, to keep the count inside word_clk's 6 ns. A zero word sets
-  // bit 0 of the low count instead of adding one, for the same reason.
+  // lane's total, which keeps the count short of one word_clk period. A zero
+  // word sets bit 0 of the low count instead of adding one, for the same
+  // reason.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history     <= '0;
