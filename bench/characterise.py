@@ -1152,6 +1152,7 @@ class Row:
         self.settled = settled
         self.decided_after = decided_after
         self.rail_v = rail_v                # mean ring rail over the last ring periods
+        self.held = False                   # held until two holds agree
 
     def healthy(self):
         """Locked with margin: it rang back or settled within LOCK_MIN_PERIODS + 2 periods."""
@@ -1354,42 +1355,92 @@ def trainable_limits(low, high, reach=TRAIN_REACH):
     return int(math.ceil(centre - reach * half - 1e-9)), int(math.floor(centre + reach * half + 1e-9))
 
 
-def table_rows(rows, delay_ps, centre_code, count=7, keep=()):
-    """The phase table: (code, phase_ui) of at most count settled rows, the phase monotonic.
+HOLD_AGREE_PS = 1.5                         # two holds this close have settled
+HOLD_MOST = 4
 
-    Phases are unwrapped from the row nearest the centre code. Going out from
-    there, a row whose phase turns back against the trend of the rows inside
-    it is left out; this only happens near a lock edge, where the phase
-    settles slowest. Of the rows that remain the outermost two and those at
-    the codes in keep are kept, and the rest are chosen to spread over the
-    range.
+
+def held_row(run, code, first):
+    """A row at code, held again until two successive rows agree within HOLD_AGREE_PS.
+
+    A row decided after a few periods can still ring by tens of picoseconds,
+    so it is not taken until a further hold at the same code reads the same.
+    """
+    rows = [first]
+    while len(rows) < HOLD_MOST:
+        row = run.trial(code, row=True)
+        if row is None:
+            raise SimError("the ring lost lock while held at code %d" % code)
+        rows.append(row)
+        if abs(rows[-1].ring_ps - rows[-2].ring_ps) < HOLD_AGREE_PS:
+            row.held = True
+            return row
+    raise SimError("the locked phase at code %d did not settle in %d holds: %s ps"
+                   % (code, HOLD_MOST, " ".join("%.1f" % r.ring_ps for r in rows)))
+
+
+def anchor_codes(low, high, cal_code):
+    """Codes held for the phase table: each trainable limit, the code inside it, and the calibrated code."""
+    first, last = trainable_limits(low, high)
+    if last - first < 3:
+        raise SimError("trainable codes %d to %d are too few for a phase table" % (first, last))
+    pairs = [(first, first + 1), (last, last - 1)]
+    if first + 1 < cal_code < last - 1:
+        pairs.append((cal_code,))
+    return pairs
+
+
+def anchor_rows(corner, rows, groups):
+    """Held rows at every code of groups, one run a group.
+
+    Each run starts from the locked state of the walk's row nearest the
+    group's first code and steps one code at a time through the group, so
+    every held row after the first comes from a small step.
+    """
+    found = []
+    for group in groups:
+        start = min(reversed(rows), key=lambda r: abs(r.code - group[0]))
+        run = LockRun(corner, "anchor_%d" % group[0], group[0], start.rail_v, state=start.ring_ic)
+        try:
+            for i, code in enumerate(group):
+                row = run.trial(code, row=True) if i > 0 else None
+                if row is None:
+                    row = run.pull_in(code)
+                if row is None:
+                    raise SimError("the ring does not hold lock at code %d" % code)
+                found.append(held_row(run, code, row))
+        finally:
+            run.close()
+    return found
+
+
+def per_code_phases(held, current_a, delay_ps, centre_code, low, high):
+    """(code, phase_ui) at every code from low to high, from held rows and the I-DAC's current.
+
+    Between two held rows the phase is taken linear in the DAC's output
+    current at the locked rail, so each code's own current step, carries
+    included, reaches the table. Outside the outermost held rows the pair
+    at that end carries on, which only the lock search's codes use.
     """
     by_code = {}
-    for row in rows:
-        if row.settled:
-            by_code[row.code] = row
+    for row in held:
+        by_code[row.code] = row
     ordered = [by_code[c] for c in sorted(by_code)]
     if len(ordered) < 2:
-        raise SimError("%d settled locked rows, too few for a phase table" % len(ordered))
+        raise SimError("%d held rows, too few for a phase table" % len(ordered))
     phases = unwrap_phases(ordered, delay_ps, centre_code)
-    middle = min(range(len(phases)), key=lambda i: abs(phases[i][0] - centre_code))
-    trend = 1.0 if phases[-1][1] > phases[0][1] else -1.0
-    kept = [phases[middle]]
-    for order in (range(middle + 1, len(phases)), range(middle - 1, -1, -1)):
-        previous = phases[middle]
-        for i in order:
-            code, phase = phases[i]
-            if (phase - previous[1]) * (code - previous[0]) * trend > 0.0:
-                kept.append(phases[i])
-                previous = phases[i]
-    kept.sort()
-    chosen = [kept[0], kept[-1]]
-    chosen += [p for p in kept if p[0] in keep and p not in chosen]
-    while len(chosen) < min(count, len(kept)):
-        best = max((p for p in kept if p not in chosen),
-                   key=lambda p: min(abs(p[0] - c[0]) for c in chosen))
-        chosen.append(best)
-    return sorted(chosen)
+    steps = [b[1] - a[1] for a, b in zip(phases, phases[1:])]
+    if any(step * steps[0] <= 0.0 for step in steps):
+        raise SimError("held phases do not move one way with code: %s"
+                       % " ".join("%d:%.4f" % cp for cp in phases))
+    table = []
+    for code in range(low, high + 1):
+        i = max(0, min(len(phases) - 2, sum(1 for c, _ in phases if c <= code) - 1))
+        (c0, p0), (c1, p1) = phases[i], phases[i + 1]
+        span = current_a[c1] - current_a[c0]
+        if span == 0.0:
+            raise SimError("equal DAC currents at held codes %d and %d" % (c0, c1))
+        table.append((code, p0 + (p1 - p0) * (current_a[code] - current_a[c0]) / span))
+    return table
 
 
 def lock_range(corner, points, rails, cal_code):
@@ -1397,8 +1448,9 @@ def lock_range(corner, points, rails, cal_code):
 
     The second side's first guess mirrors the first side's edge, a code inside
     it, and its walk starts by pulling the ring in half way there. Returns the
-    lowest and highest locked code, every locked row between them (at least
-    five settled where the range allows) and the trials.
+    lowest and highest locked code, every locked row between them and the
+    trials. The rows give the phase table its starting states and rails, not
+    its phases, because a walk decides a row before its phase has settled.
     """
     points = sorted(points.items())
     run = LockRun(corner, "lock", cal_code, interpolate(sorted(rails.items()), cal_code))
@@ -1424,22 +1476,6 @@ def lock_range(corner, points, rails, cal_code):
         down_rows += rows
 
         rows = [centre] + up_rows + down_rows
-        for _ in range(3):
-            codes = sorted({r.code for r in rows if r.settled})
-            gaps = [(b - a, (a + b) // 2) for a, b in zip(codes, codes[1:]) if b - a >= 2]
-            if len(codes) >= 5 or not gaps:
-                break
-            extra = run.pull_in(max(gaps)[1])
-            if extra is None:
-                raise SimError("code %d between locked codes does not lock" % max(gaps)[1])
-            rows.append(extra)
-        # The phase bends near each lock edge, so the steepest trainable step
-        # is measured at the trainable limits rather than read across the bend.
-        for code in trainable_limits(low.code, high.code):
-            if not any(r.code == code and r.settled for r in rows):
-                extra = run.pull_in(code)
-                if extra is not None:
-                    rows.append(extra)
         rows = [r for r in rows if low.code <= r.code <= high.code]
         return low.code, high.code, sorted(rows, key=lambda r: r.code), run.trials
     finally:
@@ -1522,6 +1558,12 @@ def dac_currents(corner, rails_v):
         if abs(value - rails_v[code]) > 1e-4:
             raise SimError("idac_current: vring %.4f V at code %d, %.4f V wanted" % (value, code, rails_v[code]))
     return dict(zip(codes, wave["current_a"]))
+
+
+def write_current_table(path, corner_name, rails_v, currents_a):
+    write_table(path, "I-DAC output current, vring at the locked rail, corner %s" % corner_name,
+                columns=["code", "vring_v", "current_ua"],
+                rows=[[code, rails_v[code], currents_a[code] * 1e6] for code in sorted(currents_a)])
 
 
 # ------------------------------------------------------------------------------
@@ -1744,6 +1786,8 @@ class Characterisation:
         self.lock_low = None
         self.lock_high = None
         self.rows = []                      # locked Rows, codes rising
+        self.held = []                      # held Rows of the phase table
+        self.current_a = {}                 # I-DAC current at each code, locked rail
         self.phases = []                    # (code, phase_ui) of the table, unwrapped
         self.taps_ui = []                   # offsets of taps 1..3
         self.delay_ps = None
@@ -1827,10 +1871,17 @@ def characterise_locked(corner, found, data=True):
     found.delay_ps = sampling_delay(corner, found.cal_code, found.rails[found.cal_code],
                                     1e6 / found.points[found.cal_code])
     watch.lap("sampling delay")
-    found.phases = table_rows(found.rows, found.delay_ps, found.cal_code,
-                              keep=trainable_limits(found.lock_low, found.lock_high))
-    if len(found.phases) < 5:
-        raise SimError("%d phase rows, five needed" % len(found.phases))
+
+    # phase at every code, from held rows and the DAC's current steps
+    found.held = anchor_rows(corner, found.rows, anchor_codes(found.lock_low, found.lock_high, found.cal_code))
+    found.rows = sorted(found.rows + found.held, key=lambda r: r.code)
+    watch.lap("held rows")
+    rails_v = locked_rails(found.held)
+    found.current_a = dac_currents(corner, rails_v)
+    write_current_table(tables / "idac_current.txt", corner.name, rails_v, found.current_a)
+    found.phases = per_code_phases(found.held, found.current_a, found.delay_ps, found.cal_code,
+                                   found.lock_low, found.lock_high)
+    watch.lap("DAC current")
     found.taps_ui = [sum(r.taps_ps[k] for r in found.rows) / len(found.rows) / UI_PS for k in range(TAPS - 1)]
     write_table(tables / "ring_phase.txt",
                 "sampler A's clk_local against time zero, tap 0, locked, corner %s" % corner.name,

@@ -52,72 +52,20 @@ def line_error(codes, phases, centre, half, span):
 # ------------------------------------------------------------------------------
 # Phase step of one code
 # ------------------------------------------------------------------------------
-# The lock walk's rows stand up to 14 codes apart, so the step of each single
-# code comes from the I-DAC's current at every code, scaled by the phase per
-# unit current between the two rows that bracket it. A step of either sign
+# The held rows stand up to 20 codes apart, so the step of each single code
+# comes from the I-DAC's current at every code, scaled by the phase per unit
+# current between the two held rows that bracket it. A step of either sign
 # counts by its magnitude.
-def write_current_table(path, corner_name, rails_v, currents_a):
-    ch.write_table(path, "I-DAC output current, vring at the locked rail, corner %s" % corner_name,
-                   columns=["code", "vring_v", "current_ua"],
-                   rows=[[code, rails_v[code], currents_a[code] * 1e6] for code in sorted(currents_a)])
-
-
-HOLD_AGREE_PS = 1.5                         # two holds this close have settled
-HOLD_MOST = 4
-
-
-def held_row(run, code, first):
-    """A row at code, held again until two successive rows agree within HOLD_AGREE_PS.
-
-    A row decided after a few periods can still ring by tens of picoseconds,
-    so it is not taken until a further hold at the same code reads the same.
-    """
-    rows = [first]
-    while len(rows) < HOLD_MOST:
-        row = run.trial(code, row=True)
-        if row is None:
-            raise ch.SimError("the ring lost lock while held at code %d" % code)
-        rows.append(row)
-        if abs(rows[-1].ring_ps - rows[-2].ring_ps) < HOLD_AGREE_PS:
-            return row
-    raise ch.SimError("the locked phase at code %d did not settle in %d holds: %s ps"
-                      % (code, HOLD_MOST, " ".join("%.1f" % r.ring_ps for r in rows)))
-
-
-def limit_rows(corner, rows, low, high):
-    """Settled rows at each trainable limit and at the code inside it, one code step apart.
-
-    The phase bends towards the lock edges, so the steepest step lies at a
-    trainable limit, where the walk's rows may be several codes apart. Each
-    pair is taken with an upward code step, from the locked state of the
-    walk's row nearest it. The lock criterion can read the slow start of a
-    phase that a code step moves as a beat, so a trial that reads unlocked
-    is pulled in again at the same code.
-    """
-    found = []
-    first, last = ch.trainable_limits(low, high)
-    for lower in (first, last - 1):
-        start = min(reversed(rows), key=lambda r: abs(r.code - lower))
-        run = ch.LockRun(corner, "limit_%d" % lower, lower, start.rail_v, state=start.ring_ic)
-        try:
-            for code in (lower, lower + 1):
-                row = run.trial(code, row=True) if code > lower else None
-                if row is None:
-                    row = run.pull_in(code)
-                if row is None:
-                    raise ch.SimError("the ring does not hold lock at code %d" % code)
-                found.append(held_row(run, code, row))
-        finally:
-            run.close()
-    return found
+HOLD_AGREE_PS = ch.HOLD_AGREE_PS
+held_row = ch.held_row
 
 
 def write_rows_table(path, corner_name, rows, delay_ps, centre_code):
-    """Every settled locked row: code, sampling-edge phase (UI) and mean rail (V)."""
+    """Every held locked row: code, sampling-edge phase (UI) and mean rail (V)."""
     by_code = {row.code: row for row in rows if row.settled}
     ordered = [by_code[code] for code in sorted(by_code)]
     phases = ch.unwrap_phases(ordered, delay_ps, centre_code)
-    ch.write_table(path, "settled locked rows, sampler A's clk_local, tap 0, corner %s" % corner_name,
+    ch.write_table(path, "held locked rows, sampler A's clk_local, tap 0, corner %s" % corner_name,
                    columns=["code", "phase_ui", "rail_v"],
                    rows=[[code, phase, row.rail_v] for (code, phase), row in zip(phases, ordered)])
 
@@ -132,7 +80,7 @@ def read_current_table(path):
 
 
 def read_rows_table(path):
-    """(code, phase_ui) of every settled locked row, codes rising."""
+    """(code, phase_ui) of every held locked row, codes rising."""
     _, rows = ch.read_table(path, columns=3, min_rows=2)
     for row in rows:
         if row[0] != int(row[0]) or not 0 <= row[0] <= ch.CODE_MAX:
@@ -251,10 +199,7 @@ def main():
 
     watch = ch.Stopwatch()
     tables = corner.tables()
-    rows = found.rows + limit_rows(corner, found.rows, found.lock_low, found.lock_high)
-    rails_v = ch.locked_rails(rows)
-    write_current_table(tables / "idac_current.txt", corner.name, rails_v, ch.dac_currents(corner, rails_v))
-    write_rows_table(tables / "ring_rows.txt", corner.name, rows, found.delay_ps, found.cal_code)
+    write_rows_table(tables / "ring_rows.txt", corner.name, found.held, found.delay_ps, found.cal_code)
     steps_found, steps = phase_steps(tables / "idac_current.txt", tables / "ring_rows.txt",
                                      found.lock_low, found.lock_high)
     figures.update(steps_found)

@@ -298,28 +298,47 @@ class Rows(unittest.TestCase):
             self.assertLess(p1, p0)
             self.assertLess(p0 - p1, 1.0)
 
-    def test_table_keeps_settled_monotonic_rows(self):
-        # the row at 50 never settled, and the one at 61 turns back against the trend
-        rows = [self.row(c, 2000.0 - 12.0 * c, settled=(c != 50)) for c in (16, 18, 27, 36, 47, 50, 58, 60)]
-        rows.append(self.row(61, 2000.0 - 12.0 * 60 + 3.0))
-        table = ch.table_rows(rows, 600.0, 36)
-        codes = [c for c, p in table]
-        self.assertEqual(codes[0], 16)
-        self.assertEqual(codes[-1], 60)
-        self.assertNotIn(50, codes)
-        self.assertEqual(len(codes), 7)
-        for (c0, p0), (c1, p1) in zip(table, table[1:]):
-            self.assertLess(p1, p0)
+    def held(self, code, phase_ui):
+        return self.row(code, phase_ui * ch.UI_PS)
 
-    def test_table_rising_phase_either_way(self):
-        rows = [self.row(c, 500.0 + 10.0 * c) for c in (20, 30, 40, 50, 60)]
-        rows.append(self.row(15, 500.0 + 10.0 * 30))
-        table = ch.table_rows(rows, 0.0, 40)
-        self.assertEqual([c for c, p in table], [20, 30, 40, 50, 60])
+    def carry_current(self):
+        # a carry at 15 to 16 that steps twice the unit current
+        return {c: 1e-6 * (c if c <= 15 else c + 1) for c in range(ch.CODE_MAX + 1)}
 
-    def test_too_few_rows_fail(self):
+    def test_per_code_table_follows_each_current_step(self):
+        current = self.carry_current()
+        held = [self.held(c, 1.5 - 0.01 * current[c] * 1e6) for c in (10, 11, 20, 29, 30)]
+        table = dict(ch.per_code_phases(held, current, 0.0, 20, 5, 35))
+        self.assertEqual(sorted(table), list(range(5, 36)))
+        self.assertAlmostEqual(table[16] - table[15], -0.02, places=9)
+        self.assertAlmostEqual(table[15] - table[14], -0.01, places=9)
+        self.assertAlmostEqual(table[20], 1.5 - 0.21, places=9)
+        # outside the held rows the end pair carries on
+        self.assertAlmostEqual(table[5], 1.5 - 0.05, places=9)
+        self.assertAlmostEqual(table[35], 1.5 - 0.36, places=9)
+
+    def test_per_code_table_in_any_row_order(self):
+        current = self.carry_current()
+        held = [self.held(c, 0.4 + 0.012 * current[c] * 1e6) for c in (30, 10, 20, 11)]
+        table = ch.per_code_phases(held, current, 0.0, 20, 10, 30)
+        forward = ch.per_code_phases(sorted(held, key=lambda r: r.code), current, 0.0, 20, 10, 30)
+        self.assertEqual(table, forward)
+        self.assertAlmostEqual(dict(table)[16] - dict(table)[15], 0.024, places=9)
+
+    def test_per_code_table_needs_one_way_phases(self):
+        current = self.carry_current()
+        held = [self.held(10, 1.0), self.held(20, 0.9), self.held(30, 0.95)]
         with self.assertRaises(ch.SimError):
-            ch.table_rows([self.row(30, 0.0)], 0.0, 30)
+            ch.per_code_phases(held, current, 0.0, 20, 10, 30)
+        with self.assertRaises(ch.SimError):
+            ch.per_code_phases([self.held(10, 1.0)], current, 0.0, 10, 10, 30)
+
+    def test_anchor_codes_at_limits_and_calibration(self):
+        self.assertEqual(ch.anchor_codes(42, 92, 61), [(46, 47), (88, 87), (61,)])
+        # a calibrated code beside a limit pair is not held twice
+        self.assertEqual(ch.anchor_codes(42, 92, 47), [(46, 47), (88, 87)])
+        with self.assertRaises(ch.SimError):
+            ch.anchor_codes(10, 13, 11)
 
 
 class FakeLock:

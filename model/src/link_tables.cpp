@@ -173,8 +173,8 @@ CornerTables CornerTables::read(const std::string& folder) {
         lock.fail("f_strobe_mhz is not the strobe of corner.txt");
     if (tables.lock_high_code <= tables.lock_low_code) lock.fail("lock_high_code is not above lock_low_code");
 
-    // locked phase
-    const TableFile phase(path("ring_phase.txt"), {{"tap1_ui", "tap2_ui", "tap3_ui"}, 2, 5, 7, true});
+    // locked phase, a row at every code of the lock range at most
+    const TableFile phase(path("ring_phase.txt"), {{"tap1_ui", "tap2_ui", "tap3_ui"}, 2, 5, max_code + 1, true});
     check_codes(phase, tables.lock_low_code, tables.lock_high_code);
     tables.ring_phase_ui = {phase.column(0), phase.column(1)};
     tables.tap_offset_ui[0] = 0.0;

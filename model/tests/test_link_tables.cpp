@@ -130,6 +130,19 @@ void garbled_rows() {
     }
 }
 
+// a row at every code of the lock range, as the characterisation writes it
+void reads_per_code_phase() {
+    TempDir folder;
+    copy_with(folder, "ring_phase.txt", [](std::string text) {
+        std::string rows = text.substr(0, text.find("  17  1.4624"));
+        for (int code = 16; code <= 61; ++code) rows += std::to_string(code) + "  " + std::to_string(1.5 - 0.016 * code) + "\n";
+        return rows;
+    });
+    const CornerTables tables = CornerTables::read(folder.file(""));
+    check(tables.ring_phase_ui.code.size() == 46, "46 rows, codes 16 to 61");
+    check_near(tables.ring_phase_ui.value[20], 1.5 - 0.016 * 36, 1e-6, "phase at code 36");
+}
+
 void link_model_refuses() {
     const ToolRun missing = run_tool("link_model", "--tables " + case_path("no_such_folder") + " --bits 100");
     check_refused(missing, "missing folder");
@@ -155,6 +168,7 @@ int main() {
     suite.run("link tables refuse a missing key", missing_key);
     suite.run("link tables refuse a strobe that the files do not share", strobe_agrees);
     suite.run("link tables refuse garbled rows with file and line", garbled_rows);
+    suite.run("link tables read a phase row at every code", reads_per_code_phase);
     suite.run("link_model refuses bad tables without figures", link_model_refuses);
     return suite.finish();
 }
