@@ -1192,6 +1192,12 @@ class LockRun:
             raise SimError("a lock trial at code %d needs a locked ring to step from" % code)
         return self.settle(code, LOCK_MAX_PERIODS, row=row)
 
+    def hold(self, code):
+        """Hold code for LOCK_MIN_PERIODS more periods and judge the phase there; a Row or None."""
+        if self.locked is None:
+            raise SimError("a hold at code %d needs a locked ring" % code)
+        return self.settle(code, LOCK_MIN_PERIODS)
+
     def settle(self, code, most, pull_in=False, row=False):
         """Hold code from now until the lock decision, and return a Row or None.
 
@@ -1367,12 +1373,12 @@ def held_row(run, code, first):
     """
     rows = [first]
     while len(rows) < HOLD_MOST:
-        row = run.trial(code, row=True)
+        row = run.hold(code)
         if row is None:
             raise SimError("the ring lost lock while held at code %d" % code)
         rows.append(row)
         if abs(rows[-1].ring_ps - rows[-2].ring_ps) < HOLD_AGREE_PS:
-            row.held = True
+            row.held = row.settled = True
             return row
     raise SimError("the locked phase at code %d did not settle in %d holds: %s ps"
                    % (code, HOLD_MOST, " ".join("%.1f" % r.ring_ps for r in rows)))

@@ -158,13 +158,14 @@ class HeldRows(unittest.TestCase):
         def __init__(self, phases):
             self.phases = list(phases)
 
-        def trial(self, code, row=False):
+        def hold(self, code):
             phase = self.phases.pop(0)
             return None if phase is None else Row(code, phase, 1.0)
 
     def test_hold_until_two_rows_agree(self):
         row = ilo.held_row(self.Run([120.0, 109.0, 108.2, 50.0]), 47, Row(47, 140.0, 1.0))
         self.assertEqual(row.ring_ps, 108.2)
+        self.assertTrue(row.held and row.settled)
 
     def test_first_row_that_agrees_is_kept(self):
         row = ilo.held_row(self.Run([140.5, 50.0]), 47, Row(47, 140.0, 1.0))
