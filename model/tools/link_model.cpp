@@ -3,6 +3,7 @@
 // =============================================================================
 #include <algorithm>
 #include <cstdio>
+#include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -10,6 +11,7 @@
 #include "link_bathtub.hpp"
 #include "link_eye.hpp"
 #include "link_harness.hpp"
+#include "link_skew.hpp"
 #include "tool.hpp"
 
 using namespace titratedstrobe;
@@ -18,12 +20,16 @@ namespace {
 
 const char* usage =
     "link_model --tables DIR [--bits N] [--sj-ui 0.15] [--sj-mhz 5] [--rj-ps 3] [--seed 1] "
-    "[--trace FILE] [--run-tables DIR2] [--word-offset 0..15] [--bathtub FILE] [--bathtub-bits 20000]";
+    "[--trace FILE] [--run-tables DIR2] [--word-offset 0..15] [--bathtub FILE] [--bathtub-bits 20000] "
+    "[--skew 0..1]\n"
+    "       link_model --tables DIR --skew-sweep FILE [--skew-points 32] [--word-offset 0..15]";
 
 const char* cal_only_usage = "link_model --tables DIR --cal-only";
 
-const std::vector<std::string> option_names = {"tables", "bits",       "sj-ui",       "sj-mhz",  "rj-ps",       "seed",
-                                               "trace",  "run-tables", "word-offset", "bathtub", "bathtub-bits"};
+const std::vector<std::string> option_names = {"tables",     "bits",        "sj-ui",   "sj-mhz",       "rj-ps",
+                                               "seed",       "trace",       "run-tables", "word-offset", "bathtub",
+                                               "bathtub-bits", "skew",      "skew-sweep", "skew-points"};
+const std::vector<std::string> sweep_option_names = {"tables", "skew-sweep", "skew-points", "word-offset"};
 
 constexpr long   training_limit_ctl_cycles = 1000000;
 constexpr long   calibration_limit_ctl_cycles = 1000000;
@@ -32,6 +38,8 @@ constexpr long   drift_settle_ctl_cycles = 4096;   // one run window of lock_met
 constexpr int    decisions_a_ctl_cycle = 16;       // two samplers, eight ring cycles
 constexpr long   jitter_settle_ctl_cycles = 64;    // far-end bits already sent, injection pull
 constexpr int    default_word_offset = 5;
+constexpr long   default_skew_points = 32;
+constexpr long   max_skew_points = 1024;
 
 // Settings held for less than a check (32 words of 16 bits on each sampler
 // pair) are passing states of the logic, such as the DAC's reset code while
@@ -59,18 +67,88 @@ SamplingMargins margins_at(const CornerModel& model, int tap, int code) {
     return sampling_margins(eye, model.sampler, model.channel.ui_ps(), model.sampling_ui(tap, code));
 }
 
-Report run(const Options& options) {
+// data late against the strobe, in UI of one bit
+double skew_option(const Options& options) {
+    if (!options.has("skew")) return 0.0;
+    const double skew_ui = options.number("skew");
+    if (skew_ui < 0.0 || skew_ui >= 1.0) throw UsageError("--skew must lie in [0, 1) UI");
+    return skew_ui;
+}
+
+long word_offset_option(const Options& options) {
+    const long word_offset = options.has("word-offset") ? options.integer("word-offset") : default_word_offset;
+    if (word_offset < 0 || word_offset > 15) throw UsageError("--word-offset must be 0 to 15");
+    return word_offset;
+}
+
+bool trained_well(const TrainingResult& result) { return result.finished && result.train_done && !result.train_fail; }
+
+// One training at each skew, the data moved late. The first trains from
+// reset; the others use RETRAIN from run, as a host would after the skew
+// moved, because calibration does not depend on the skew.
+Report run_skew_sweep(const Options& options) {
+    for (const std::string& name : option_names)
+        if (options.has(name) && std::find(sweep_option_names.begin(), sweep_option_names.end(), name) == sweep_option_names.end())
+            throw UsageError("--" + name + " is not taken with --skew-sweep");
+    const long points = options.has("skew-points") ? options.integer("skew-points") : default_skew_points;
+    if (points < 1 || points > max_skew_points) throw UsageError("--skew-points must be 1 to 1024");
+    const long word_offset = word_offset_option(options);
     const CornerTables tables = CornerTables::read(options.text("tables"));
-    const CornerTables run_tables = options.has("run-tables") ? CornerTables::read(options.text("run-tables")) : tables;
+
+    // the skew moves the sampling edge, not the eye
+    const CornerModel unskewed(tables);
+    const Eye eye = victim_eye(unskewed.channel, unskewed.sampler, eye_bits);
+    const double ui_ps = unskewed.channel.ui_ps();
+
+    std::vector<SkewPoint> swept;
+    std::unique_ptr<LinkHarness> harness;
+    bool finished = false;
+    for (const double skew_ui : sweep_skews_ui(static_cast<int>(points))) {
+        const CornerTables skewed = data_late(tables, skew_ui);
+        TrainingResult trained;
+        if (!harness || !finished) {
+            harness = std::make_unique<LinkHarness>(skewed, static_cast<int>(word_offset));
+            trained = start_and_train(*harness, training_limit_ctl_cycles);
+        } else {
+            harness->use_tables(skewed);
+            trained = retrain(*harness, training_limit_ctl_cycles);
+        }
+        finished = trained.finished;
+        const CornerModel& model = harness->model();
+        const SamplingMargins margins =
+            sampling_margins(eye, model.sampler, ui_ps, model.sampling_ui(trained.tap, trained.code));
+        swept.push_back(skew_point(skew_ui, trained_well(trained), trained.tap, trained.code, margins));
+    }
+    write_skew_table(options.text("skew-sweep"), swept);
+
+    // figures of a sweep with a failed training would hide that skew
+    const SkewSummary summary = summarise_skews(swept);
+    Report report;
+    report.add_count("skew_points", summary.points);
+    report.add_count("skew_train_failures", summary.failures);
+    if (summary.failures == 0) {
+        report.add("skew_centring_error_ui", summary.centring_error_ui);
+        report.add("skew_margin_ui", summary.margin_ui);
+        report.add("skew_worst_ui", summary.worst_skew_ui);
+    }
+    return report;
+}
+
+Report run(const Options& options) {
+    if (options.has("skew-sweep")) return run_skew_sweep(options);
+    if (options.has("skew-points")) throw UsageError("--skew-points needs --skew-sweep");
+    const double skew_ui = skew_option(options);
+    const CornerTables tables = data_late(CornerTables::read(options.text("tables")), skew_ui);
+    const CornerTables run_tables =
+        options.has("run-tables") ? data_late(CornerTables::read(options.text("run-tables")), skew_ui) : tables;
 
     const long bits = options.has("bits") ? options.integer("bits") : 1000000;
     const double sj_ui = options.number("sj-ui", 0.15);
     const double sj_mhz = options.number("sj-mhz", 5.0);
     const double rj_ps = options.number("rj-ps", 3.0);
     const long seed = options.has("seed") ? options.integer("seed") : 1;
-    const long word_offset = options.has("word-offset") ? options.integer("word-offset") : default_word_offset;
+    const long word_offset = word_offset_option(options);
     if (bits < 1) throw UsageError("--bits must be positive");
-    if (word_offset < 0 || word_offset > 15) throw UsageError("--word-offset must be 0 to 15");
     if (sj_ui < 0.0 || rj_ps < 0.0 || !(sj_mhz > 0.0)) throw UsageError("jitter must not be negative");
 
     BathtubSettings bathtub_settings;
@@ -108,6 +186,7 @@ Report run(const Options& options) {
         throw std::runtime_error("the victim gave too few decisions in the run");
 
     Report report;
+    if (options.has("skew")) report.add("skew_ui", skew_ui);
     report.add_count("cal_code", trained.cal_code);
     report.add_count("cal_count", trained.cal_count);
     report.add("cal_f_model_mhz", trained_model.ring.free_mhz(trained.cal_code));
