@@ -5,10 +5,12 @@
 """model and lane benches of titratedstrobe, command benches of the sign-off tool.
 
 `model` measures the blocks of the corner, runs the link model with the
-Verilated logic on their tables, checks the logic's calibration code on the
-transistor ring and prints the model's figures. `lane` goes on to run the
-whole transistor lane at the tap and code that the logic chose and compares
-the PRBS7 bits, the eye and the margins with the model.
+Verilated logic on their tables, sweeps the strobe-to-data skew over 1 UI on
+the model, checks the logic's calibration code on the transistor ring and
+prints the model's figures. `lane` goes on to run the whole transistor lane
+at the tap and code that the logic chose and compares the PRBS7 bits, the
+eye and the margins with the model. At ss the lane and the model run that
+it is compared with have the data late by the sweep's worst skew.
 """
 
 import math
@@ -33,6 +35,8 @@ MODEL_SJ_UI = 0.15
 MODEL_SJ_MHZ = 5.0
 MODEL_RJ_PS = 3.0
 MODEL_SEED = 1
+SKEW_POINTS = 32                            # strobe-to-data skews across 1 UI
+SKEW_LANE_CORNER = "ss"                     # the lane runs at the model's worst skew here
 DRIFT_LIMIT_UI = 0.02                       # the sampling edge's drift that proves lock
 DEMUX_BITS = 8                              # bits a clkdiv period, four in each demux
 SAMPLER_CLOCKS = (("a", ch.SAMPLING_CLOCK), ("b", "v(xpin.xsb.clk_local)"))
@@ -228,15 +232,53 @@ MODEL_COUNTS = ("cal_code", "cal_done", "cal_timeout", "lock_low_code", "lock_hi
                 "train_code", "train_done", "train_fail", "jtol_errors", "jtol_bits")
 
 
-def link_model(corner):
+def link_model(corner, skew_ui=0.0):
+    """Training and the jitter run, with the data skew_ui late against the strobe."""
     figures = ch.run_tool("link_model", [
         "--tables", corner.folder / "tables", "--bits", MODEL_BITS, "--sj-ui", MODEL_SJ_UI,
         "--sj-mhz", MODEL_SJ_MHZ, "--rj-ps", MODEL_RJ_PS, "--seed", MODEL_SEED,
-        "--trace", corner.folder / "training_trace.txt"])
-    missing = [k for k in MODEL_KEYS if k not in figures]
+        "--trace", corner.folder / "training_trace.txt", "--skew", skew_ui])
+    missing = [k for k in MODEL_KEYS + ("skew_ui",) if k not in figures]
     if missing:
         raise SimError("link_model printed no %s" % ", ".join(missing))
+    if abs(figures["skew_ui"] - skew_ui) > 1e-5:
+        raise SimError("link_model ran at a skew of %.5f UI, not %.5f" % (figures["skew_ui"], skew_ui))
     return figures
+
+
+SWEEP_KEYS = ("skew_centring_error_ui", "skew_margin_ui", "skew_worst_ui")
+
+
+def skew_sweep(corner):
+    """Training at SKEW_POINTS skews across 1 UI, with the table of each written beside the run."""
+    figures = ch.run_tool("link_model", [
+        "--tables", corner.folder / "tables", "--skew-sweep", corner.folder / "skew_sweep.txt",
+        "--skew-points", SKEW_POINTS])
+    return sweep_figures(figures)
+
+
+def sweep_figures(figures):
+    """The sweep's figures, checked: every point trained, or else only the count of failures."""
+    for key in ("skew_points", "skew_train_failures"):
+        if key not in figures:
+            raise SimError("link_model --skew-sweep printed no %s" % key)
+    if figures["skew_points"] != SKEW_POINTS:
+        raise SimError("the skew sweep ran %d points, not %d" % (figures["skew_points"], SKEW_POINTS))
+    if figures["skew_train_failures"] == 0:
+        missing = [k for k in SWEEP_KEYS if k not in figures]
+        if missing:
+            raise SimError("link_model --skew-sweep printed no %s" % ", ".join(missing))
+    return figures
+
+
+def lane_skew_ui(mode, corner_name, sweep):
+    """The skew that the lane runs at: the sweep's worst at SKEW_LANE_CORNER, else none."""
+    if mode != "lane" or corner_name != SKEW_LANE_CORNER:
+        return 0.0
+    if sweep["skew_train_failures"] != 0:
+        raise SimError("training failed at %d of the %d skews, so the lane has no worst skew to run at"
+                       % (sweep["skew_train_failures"], sweep["skew_points"]))
+    return sweep["skew_worst_ui"]
 
 
 def trained(model):
@@ -446,8 +488,22 @@ def main(argv):
     for key in ("offset_mv", "setup_ps", "hold_ps"):
         show("sampler_%s" % key, found.sampler[key])
 
+    # skew sweep on the model; at ss the lane runs at its worst skew
+    before = ch.children_cpu_s()
+    sweep = skew_sweep(corner)
+    show("skew_sweep_cpu_s", ch.children_cpu_s() - before)
+    show("skew_points", sweep["skew_points"], True)
+    show("skew_train_failures", sweep["skew_train_failures"], True)
+    for key in SWEEP_KEYS:
+        if key in sweep:
+            show(key, sweep[key])
+    if sweep["skew_train_failures"]:
+        print("lane: training failed at %d of the %d skews, so the sweep's centring error and margin were not "
+              "measured" % (sweep["skew_train_failures"], sweep["skew_points"]), file=sys.stderr)
+    skew_ui = lane_skew_ui(mode, corner.name, sweep)
+
     watch = ch.Stopwatch()
-    model = link_model(corner)
+    model = link_model(corner, skew_ui)
     watch.lap("link model")
     if not trained(model):
         # A ring that calibrates but cannot train reports its calibration row,
@@ -473,11 +529,12 @@ def main(argv):
         code, tap = int(model["train_code"]), int(model["train_tap"])
         start = found.row_nearest(code)
         print("lane: code %d tap %d, started from the locked state at code %d" % (code, tap, start.code))
-        # make margin moves the transmitted data against the strobe
+        show("lane_skew_ui", skew_ui)
+        # make margin moves the transmitted data further against the strobe
         shift_ui = float(os.environ.get("LANE_DATA_SHIFT_UI", "0"))
         if shift_ui:
             show("data_shift_ui", shift_ui)
-        result = lane_run(corner, code, tap, start.ring_ic, found.sampler, shift_ui * UI_PS)
+        result = lane_run(corner, code, tap, start.ring_ic, found.sampler, (skew_ui + shift_ui) * UI_PS)
         watch.lap("lane")
         result["margin_model_error_pct"] = model_error_pct(
             (model["model_margin_left_ui"], model["model_margin_right_ui"]),
