@@ -281,6 +281,14 @@ def lane_skew_ui(mode, corner_name, sweep):
     return sweep["skew_worst_ui"]
 
 
+SHIFT_VARIABLE = "LANE_DATA_SHIFT_UI"
+
+
+def data_shift_ps(skew_ui, environ):
+    """Transmitted data late against the strobe: the lane's skew plus make margin's shift, in ps."""
+    return (skew_ui + float(environ.get(SHIFT_VARIABLE, "0"))) * UI_PS
+
+
 def trained(model):
     return model["cal_done"] == 1 and model["train_done"] == 1 and model["train_fail"] == 0
 
@@ -530,11 +538,9 @@ def main(argv):
         start = found.row_nearest(code)
         print("lane: code %d tap %d, started from the locked state at code %d" % (code, tap, start.code))
         show("lane_skew_ui", skew_ui)
-        # make margin moves the transmitted data further against the strobe
-        shift_ui = float(os.environ.get("LANE_DATA_SHIFT_UI", "0"))
-        if shift_ui:
-            show("data_shift_ui", shift_ui)
-        result = lane_run(corner, code, tap, start.ring_ic, found.sampler, (skew_ui + shift_ui) * UI_PS)
+        if os.environ.get(SHIFT_VARIABLE):
+            show("data_shift_ui", float(os.environ[SHIFT_VARIABLE]))
+        result = lane_run(corner, code, tap, start.ring_ic, found.sampler, data_shift_ps(skew_ui, os.environ))
         watch.lap("lane")
         result["margin_model_error_pct"] = model_error_pct(
             (model["model_margin_left_ui"], model["model_margin_right_ui"]),
