@@ -26,9 +26,10 @@ const char* usage =
 
 const char* cal_only_usage = "link_model --tables DIR --cal-only";
 
-const std::vector<std::string> option_names = {"tables",     "bits",        "sj-ui",   "sj-mhz",       "rj-ps",
-                                               "seed",       "trace",       "run-tables", "word-offset", "bathtub",
-                                               "bathtub-bits", "skew",      "skew-sweep", "skew-points"};
+const std::vector<std::string> option_names = {"tables",     "bits",        "sj-ui",   "sj-mhz",
+                                               "rj-ps",      "seed",        "trace",   "run-tables",
+                                               "word-offset", "bathtub",    "bathtub-bits",
+                                               "skew",       "skew-sweep",  "skew-points"};
 const std::vector<std::string> sweep_option_names = {"tables", "skew-sweep", "skew-points", "word-offset"};
 
 constexpr long   training_limit_ctl_cycles = 1000000;
@@ -88,7 +89,7 @@ bool trained_well(const TrainingResult& result) { return result.finished && resu
 // moved, because calibration does not depend on the skew.
 Report run_skew_sweep(const Options& options) {
     for (const std::string& name : option_names)
-        if (options.has(name) && std::find(sweep_option_names.begin(), sweep_option_names.end(), name) == sweep_option_names.end())
+        if (options.has(name) && std::count(sweep_option_names.begin(), sweep_option_names.end(), name) == 0)
             throw UsageError("--" + name + " is not taken with --skew-sweep");
     const long points = options.has("skew-points") ? options.integer("skew-points") : default_skew_points;
     if (points < 1 || points > max_skew_points) throw UsageError("--skew-points must be 1 to 1024");
