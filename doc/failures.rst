@@ -607,3 +607,22 @@ design now carries.
    then closed at both corners: setup +0.376 ns slow and +3.460 ns fast,
    hold +0.108 and +0.073 ns, no route violation (flow bench on the tree of
    5b6f163, 1309 s on 4 cores).
+
+15. Strobe-to-data skew
+=======================
+
+15.1 Centring error across the skew (open)
+   Trained at each of 32 skews across 1 UI, the logic on the model lands up
+   to 0.0439, 0.0996 and 0.0458 UI from the eye centre at tt, ss and ff,
+   against the 0.03 UI of Architecture, section 4 (model bench on the tables
+   that each corner's run characterised, seven phase rows a corner). Two
+   causes add. Training centres the passing window, which is the eye less
+   setup and hold, and the sampler's hold exceeds its setup (tt: 50.9 and
+   5.0 ps, ss: 64.5 and 3.8 ps, ff: 39.6 and 3.1 ps), so balanced margins
+   sit 0.028, 0.036 and 0.022 UI before the eye centre at every skew. The
+   trained point then lies up to 0.063 UI from the window centre at ss (half
+   the largest difference of the two margins over the sweep), from the
+   straight-line estimate on the bent table and the one-code step, against
+   0.016 UI at tt and 0.024 UI at ff. At ss the worst skew, 0.875 UI, leaves
+   margins of 0.365 and 0.491 UI. The fix is R22's, a per-code table first,
+   then either the circuit route or an estimate that follows the shape.
