@@ -246,7 +246,7 @@ def link_model(corner, skew_ui=0.0):
     return figures
 
 
-SWEEP_KEYS = ("skew_centring_error_ui", "skew_margin_ui", "skew_worst_ui")
+SWEEP_KEYS = ("skew_centring_error_ui", "skew_eye_centre_error_ui", "skew_margin_ui", "skew_worst_ui")
 
 
 def skew_sweep(corner):

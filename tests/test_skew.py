@@ -14,7 +14,8 @@ import lane  # noqa: E402
 def sweep(failures=0, **extra):
     figures = {"skew_points": 32, "skew_train_failures": failures}
     if not failures:
-        figures.update(skew_centring_error_ui=0.04, skew_margin_ui=0.37, skew_worst_ui=0.84375)
+        figures.update(skew_centring_error_ui=0.04, skew_eye_centre_error_ui=0.07, skew_margin_ui=0.37,
+                       skew_worst_ui=0.84375)
     figures.update(extra)
     return figures
 

@@ -32,7 +32,9 @@ SkewPoint skew_point(double skew_ui, bool trained, int tap, int code, const Samp
     point.code = code;
     point.sampling_ui = margins.sampling_ui;
     point.eye_centre_ui = margins.eye_centre_ui;
-    point.error_ui = circular_distance_ui(margins.sampling_ui, margins.eye_centre_ui);
+    point.window_centre_ui = margins.window_centre_ui;
+    point.error_ui = circular_distance_ui(margins.sampling_ui, margins.window_centre_ui);
+    point.eye_error_ui = circular_distance_ui(margins.sampling_ui, margins.eye_centre_ui);
     point.margin_left_ui = margins.margin_left_ui;
     point.margin_right_ui = margins.margin_right_ui;
     return point;
@@ -49,6 +51,7 @@ SkewSummary summarise_skews(const std::vector<SkewPoint>& points) {
             continue;
         }
         summary.centring_error_ui = std::max(summary.centring_error_ui, point.error_ui);
+        summary.eye_centre_error_ui = std::max(summary.eye_centre_error_ui, point.eye_error_ui);
         const bool smaller = worst && point.margin_ui() < worst->margin_ui();
         const bool tied = worst && point.margin_ui() == worst->margin_ui() && point.error_ui > worst->error_ui;
         if (!worst || smaller || tied) worst = &point;
@@ -64,10 +67,13 @@ void write_skew_table(const std::string& path, const std::vector<SkewPoint>& poi
     std::FILE* file = std::fopen(path.c_str(), "w");
     if (!file) throw std::runtime_error(path + ": cannot write");
     std::fprintf(file, "# written by link_model --skew-sweep: data late by skew_ui, trained from each skew\n");
-    std::fprintf(file, "# skew_ui tap code phase_ui eye_centre_ui error_ui margin_left_ui margin_right_ui trained\n");
+    std::fprintf(file, "# error_ui from the window centre, the eye less setup and hold\n");
+    std::fprintf(file, "# skew_ui tap code phase_ui window_centre_ui error_ui margin_left_ui margin_right_ui trained "
+                       "eye_centre_ui\n");
     for (const SkewPoint& p : points)
-        std::fprintf(file, "%.5f %d %3d %.4f %.4f %.4f %.4f %.4f %d\n", p.skew_ui, p.tap, p.code, p.sampling_ui,
-                     p.eye_centre_ui, p.error_ui, p.margin_left_ui, p.margin_right_ui, p.trained ? 1 : 0);
+        std::fprintf(file, "%.5f %d %3d %.4f %.4f %.4f %.4f %.4f %d %.4f\n", p.skew_ui, p.tap, p.code, p.sampling_ui,
+                     p.window_centre_ui, p.error_ui, p.margin_left_ui, p.margin_right_ui, p.trained ? 1 : 0,
+                     p.eye_centre_ui);
     if (std::fclose(file) != 0) throw std::runtime_error(path + ": cannot write");
 }
 

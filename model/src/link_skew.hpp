@@ -25,9 +25,11 @@ struct SkewPoint {
     bool   trained = false;
     int    tap = 0;
     int    code = 0;
-    double sampling_ui = 0.0;  // against the data, modulo 1 UI
+    double sampling_ui = 0.0;       // against the data, modulo 1 UI
     double eye_centre_ui = 0.0;
-    double error_ui = 0.0;     // circular distance of the sampling edge from the eye centre
+    double window_centre_ui = 0.0;  // eye less setup and hold, where both margins are equal
+    double error_ui = 0.0;          // circular distance of the sampling edge from the window centre
+    double eye_error_ui = 0.0;      // and from the eye centre
     double margin_left_ui = 0.0;
     double margin_right_ui = 0.0;
 
@@ -41,6 +43,7 @@ struct SkewSummary {
     int    points = 0;
     int    failures = 0;          // skews with train_fail or no train_done
     double centring_error_ui = 0.0;
+    double eye_centre_error_ui = 0.0;  // worst distance from the eye centre itself
     double margin_ui = 0.0;       // smallest margin on either side
     double worst_skew_ui = 0.0;   // smallest margin, ties to the larger error
 };

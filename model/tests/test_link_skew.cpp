@@ -68,10 +68,30 @@ void linear_table_known_error() {
     const double aperture_ui = 10.0 / ui_ps;
     check_near(p.sampling_ui, 0.756, 1e-6, "sampling phase");
     check_near(p.eye_centre_ui, 0.075, 1e-9, "eye centre");
+    check_near(p.window_centre_ui, 0.075, 1e-9, "window centre, setup and hold equal");
     check_near(p.error_ui, 0.319, 1e-6, "centring error");
+    check_near(p.eye_error_ui, 0.319, 1e-6, "distance from the eye centre");
     check_near(p.margin_left_ui, 0.156 - aperture_ui, 1e-6, "left margin");
     check_near(p.margin_right_ui, 0.794 - aperture_ui, 1e-6, "right margin");
     check_near(p.margin_ui(), p.margin_left_ui, 1e-12, "smaller side");
+}
+
+// A hold 50 ps longer than the setup moves the window centre 25 ps (0.030 UI)
+// before the eye centre, to 0.045 UI, so the same point is 0.289 UI from it,
+// which is half the difference of the margins 0.144 and 0.722 UI.
+void window_centre_takes_setup_and_hold() {
+    CornerTables tables = data_late(CornerTables::read(case_path("tables_linear")), 0.25);
+    tables.setup_ps = 10.0;
+    tables.hold_ps = 60.0;
+    const CornerModel model(tables);
+    const Eye eye = eye_of({0.55, 0.57, 0.60});
+    const double ui_ps = tables.pulse.ui_ps;
+    const SkewPoint p =
+        skew_point(0.25, true, 1, 45, sampling_margins(eye, model.sampler, ui_ps, model.sampling_ui(1, 45)));
+    check_near(p.window_centre_ui, 0.075 - 25.0 / ui_ps, 1e-9, "window centre");
+    check_near(p.error_ui, 0.319 - 25.0 / ui_ps, 1e-6, "centring error from the window centre");
+    check_near(p.eye_error_ui, 0.319, 1e-6, "distance from the eye centre");
+    check_near(p.error_ui, (p.margin_right_ui - p.margin_left_ui) / 2.0, 1e-9, "half the margins' difference");
 }
 
 // The worst margin takes the smaller side of every skew, in either order,
@@ -148,7 +168,7 @@ void sweep_of_four() {
         std::istringstream fields(line);
         std::vector<double> row;
         for (double value; fields >> value;) row.push_back(value);
-        check(row.size() == 9, "nine columns: " + line);
+        check(row.size() == 10, "ten columns: " + line);
         rows.push_back(row);
     }
     check(rows.size() == 4, "four rows");
@@ -198,6 +218,7 @@ int main() {
     Suite suite;
     suite.run("late data moves the sampling edge earlier against the eye", late_data_sign);
     suite.run("linear table gives the known centring error and margins", linear_table_known_error);
+    suite.run("centring error taken from the window centre, setup and hold apart", window_centre_takes_setup_and_hold);
     suite.run("worst skew picked in either order, ties to the larger error", worst_pick);
     suite.run("failed training counted by the sweep", failure_counted);
     suite.run("sweep skews are k/N UI", skew_grid);

@@ -129,6 +129,7 @@ Report run_skew_sweep(const Options& options) {
     report.add_count("skew_train_failures", summary.failures);
     if (summary.failures == 0) {
         report.add("skew_centring_error_ui", summary.centring_error_ui);
+        report.add("skew_eye_centre_error_ui", summary.eye_centre_error_ui);
         report.add("skew_margin_ui", summary.margin_ui);
         report.add("skew_worst_ui", summary.worst_skew_ui);
     }
