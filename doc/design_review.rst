@@ -230,11 +230,11 @@ signoff/pending.
      - serious
      - The ilo bench takes every one-code step over the trainable codes from
        the I-DAC's output current at all 128 codes, at the locked rail
-       voltage, scaled by the measured phase per unit current between the
-       settled locked rows, and counts a reversal as a step. It prints
-       phase_step_pairs, the number of one-code steps measured, and re-runs
-       each trainable limit and the code beside it with settled holds,
-       because the lock walk's rows near the limits had not settled.
+       voltage, scaled by the measured phase per unit current between held
+       rows (each trainable limit, the code inside it and the calibrated
+       code, each held until two holds agree, because the lock walk's rows
+       had not settled), and counts a reversal as a step. It prints
+       phase_step_pairs, the number of one-code steps measured.
      - locked row phase_step at every corner (ilo bench); measurement tests
        tests/test_ilo.py; the I-DAC's DNL in phase terms from a 30-sample
        mismatch run of bench/idac_dnl.sp at ss and ff, in the datasheet.
@@ -263,11 +263,22 @@ signoff/pending.
        ss, and the ss transistor lane at the worst skew kept 0.360 UI on one
        side.
      - serious
-     - Not built yet: the skew sweep on the model, an estimate (or a
-       balanced injection) that follows the per-code table within 0.02 UI,
-       and the ss lane at the worst skew.
-     - not covered yet; listed on signoff/pending (review_skew and
-       phase_estimate).
+     - The characterisation holds the ring at each trainable limit, the
+       code inside it and the calibrated code until two holds agree, and
+       takes the phase at every code between them linear in the I-DAC's
+       current, so the table that the model trains on is per code. Against
+       one-code pulls at every code it is within 0.004 UI, and the logic's
+       straight-line estimate with its reset S is within 0.02 UI of it, so
+       the estimate was kept. The model bench trains at 32 skews across
+       1 UI and takes the centring error from the centre of the eye less
+       setup and hold, and the ss lane runs at the skew with the least
+       margin, trained on the model there.
+     - project rows phase_estimate (ilo bench), skew_training, skew_centring,
+       skew_margin (model bench), lane_margin_skew_left and
+       lane_margin_skew_right (ss lane at the worst skew); measurement tests
+       model/tests/test_link_skew.cpp, tests/test_skew.py and the per-code
+       table in tests/test_characterise.py; per-code pulls by
+       bench/phase_sweep.py at tt, ss and ff, outside CI.
    * - R23
      - 90 mV of 37.5 MHz ripple on every supply at tt moved the sampling
        edge 0.437 UI against the transmit clock and left a 0.590 UI eye at

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plots.py -- datasheet plots: channel, eye, training and bathtub
+# plots.py -- datasheet plots: channel, eye, training, bathtub, skew
 # ==============================================================================
 """Writes the datasheet's plots.
 
@@ -8,6 +8,7 @@
     plots.py eye EYE_CSV OUT [--title T] [--clock-ui X]  eye at the sampler input
     plots.py training TRACE OUT [--title T]              training sweep from link_model --trace
     plots.py bathtub FILE OUT [--title T]                margin scan from link_model --bathtub
+    plots.py skew tt=FILE ss=FILE ff=FILE OUT            skew sweeps from link_model --skew-sweep
 
 channel_loss.png comes from an AC run of the channel model made here. The eye
 folds the far-end victim waveform of a lane run, which is the samplers'
@@ -264,6 +265,60 @@ def bathtub(bathtub_path, out_path, title, floor=1e-18):
     fig.savefig(out_path)
 
 
+SKEW_COLUMNS = 10                           # columns of link_model --skew-sweep
+
+
+def read_skew_table(path):
+    """Rows (skew_ui, offset_ui, margin_left_ui, margin_right_ui) of a skew sweep.
+
+    offset_ui is the trained point less the window centre, wrapped to
+    +-0.5 UI, so that its sign shows which side the point fell.
+    """
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        words = text.split()
+        try:
+            if len(words) != SKEW_COLUMNS:
+                raise ValueError
+            skew, phase, centre, left, right, trained = (float(words[i]) for i in (0, 3, 4, 6, 7, 8))
+        except ValueError:
+            sys.exit(f"{path}:{number}: not a skew sweep line: {line.strip()}")
+        if trained != 1:
+            sys.exit(f"{path}:{number}: training failed at skew {skew:g} UI")
+        rows.append((skew, (phase - centre + 0.5) % 1.0 - 0.5, left, right))
+    if not rows:
+        sys.exit(f"{path}: no rows")
+    return rows
+
+
+def skew(tables, out_path, title):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, sharex=True)
+    colours = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+    for name, path in tables:
+        rows = read_skew_table(path)
+        colour = colours.get(name, "tab:grey")
+        skews = [r[0] for r in rows]
+        top.plot(skews, [r[1] for r in rows], marker="o", ms=3, lw=1.0, color=colour, label=name)
+        bottom.plot(skews, [r[2] for r in rows], lw=1.0, color=colour, label=f"{name} left")
+        bottom.plot(skews, [r[3] for r in rows], lw=1.0, ls="--", color=colour, label=f"{name} right")
+    for limit in (-0.03, 0.03):
+        top.axhline(limit, color="grey", lw=0.8, ls=":")
+    bottom.axhline(0.35, color="grey", lw=0.8, ls=":", label="0.35 UI")
+    top.set_ylabel("trained point less\nwindow centre (UI)")
+    bottom.set_ylabel("margin (UI)")
+    bottom.set_xlabel("data late against the strobe (UI)")
+    top.set_title(title)
+    top.legend(fontsize=7, ncol=3)
+    bottom.legend(fontsize=7, ncol=3, loc="lower center")
+    for ax in (top, bottom):
+        ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out_path)
+
+
 # ------------------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------------------
@@ -288,8 +343,17 @@ def main(argv):
     scan.add_argument("bathtub", help="file written by link_model --bathtub")
     scan.add_argument("out", help="PNG to write")
     scan.add_argument("--title", default="Bathtub about the trained point (model)")
+    sweep = commands.add_parser("skew", help="skew sweeps from link_model --skew-sweep")
+    sweep.add_argument("tables", nargs="+", help="CORNER=FILE, the skew_sweep.txt of each corner's model run")
+    sweep.add_argument("out", help="PNG to write")
+    sweep.add_argument("--title", default="Training at 32 strobe-to-data skews (model)")
     args = parser.parse_args(argv)
-    if args.plot == "eye":
+    if args.plot == "skew":
+        pairs = [item.split("=", 1) for item in args.tables]
+        if any(len(pair) != 2 for pair in pairs):
+            sys.exit("skew: give each table as CORNER=FILE")
+        skew(pairs, args.out, args.title)
+    elif args.plot == "eye":
         eye(args.eye, args.out, args.title, args.clock_ui)
     elif args.plot == "training":
         training(args.trace, args.out, args.title)
