@@ -627,27 +627,28 @@ design now carries.
    (skew_eye_centre_error_ui).
 
 15.2 Phase table bent by rows that had not settled
-   Measured from the window centre, the trained point still lay up to
-   0.016, 0.063 and 0.024 UI off at tt, ss and ff on the seven-row tables.
-   The ss table bent inside each half of the lock range (0.030, 0.0097,
-   0.0141 and 0.0038 UI a code over codes 46 to 50, 50 to 61, 61 to 75 and
-   75 to 88), which no straight estimate follows. One-code pulls through
-   the trainable codes, each code held until two holds agree within 1.5 ps
+   Measured from the window centre, the trained point still lay up to 0.016,
+   0.063 and 0.024 UI off at tt, ss and ff on the seven-row tables. The ss
+   table bent inside each half of the lock range (0.030, 0.0097, 0.0141 and
+   0.0038 UI a code over codes 46 to 50, 50 to 61, 61 to 75 and 75 to 88),
+   which no straight estimate follows. One-code pulls through the trainable
+   codes, each code held until two holds agree within 1.5 ps
    (bench/phase_sweep.py, outside CI, on the ilo runs of the tree of
    51cb117), show the phase nearly straight: the logic's estimate with its
-   reset S is within 0.0112 UI of them at ss and 0.0173 UI at ff, and the
-   largest trainable step is 0.0180 and 0.0357 UI. The bends came from the
-   lock walk's rows, decided after six to nine periods while the phase
-   still rang, which at ss put code 50 about 0.06 UI and code 88 0.12 UI
-   off their settled values. So neither the circuit route nor an estimate
-   that follows a shape was needed. The characterisation now holds the
-   ring at each trainable limit, the code inside it and the calibrated code
-   until two holds agree, and takes the phase at every code between them
+   reset S is within 0.0109, 0.0112 and 0.0173 UI of them at tt, ss and ff,
+   and the largest trainable step is 0.0238, 0.0180 and 0.0357 UI. The bends
+   came from the lock walk's rows, decided after six to nine periods while
+   the phase still rang, which at ss put code 50 about 0.06 UI and code 88
+   0.12 UI off their settled values. So neither the circuit route nor an
+   estimate that follows a shape was needed. The characterisation now holds
+   the ring at each trainable limit, the code inside it and the calibrated
+   code until two holds agree, and takes the phase at every code between them
    linear in the I-DAC's current at the locked rail. That table lies within
-   0.0037 UI of the pulls at ss and 0.0017 UI at ff. On it the unchanged
-   logic trains within 0.0188, 0.0174 and 0.0221 UI of the window centre
-   at every skew, with at least 0.426, 0.411 and 0.429 UI of margin (model
-   bench tables of the trees of 51cb117 at tt and ss and d3b3b04 at ff).
+   0.0046, 0.0041 and 0.0019 UI of the pulls at tt, ss and ff, once its
+   constant offset is taken off. On it the unchanged logic trains within
+   0.0188, 0.0174 and 0.0221 UI of the window centre at every skew, with at
+   least 0.426, 0.411 and 0.429 UI of margin (model bench tables of the trees
+   of 51cb117 at tt and ss and d3b3b04 at ff).
 
 15.3 Cost of the held rows
    The held rows first cost 106 to 167 CPU s a bench. Each confirming hold
