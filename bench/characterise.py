@@ -1356,17 +1356,13 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
         if run.locked is not last:
             # Near an edge a restarted ring, which runs free until the
             # strobe reaches the gate, may not pull in again, so only a row
-            # with margin is restarted. The restart's own settling says
-            # nothing of the margin, so the row it restarted from stands
-            # for the next step.
-            restarted = last.healthy()
-            if restarted:
+            # with margin is restarted.
+            if last.healthy():
                 run.restart(last)
             again = run.pull_in(last.code)
             if again is None:
                 raise SimError("the ring does not pull in again at locked code %d" % last.code)
-            if not restarted:
-                last = again
+            last = again
         if unlocked is None:
             if far is not None:
                 step = 2 if far(last.code) else 1

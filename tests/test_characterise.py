@@ -390,20 +390,6 @@ class Walk(unittest.TestCase):
         self.assertIn(("pull", 53), run.trials)
         self.assertEqual(run.trials.index(("restart", 53)) + 1, run.trials.index(("pull", 53)))
 
-    def test_restart_keeps_the_margin_of_its_row(self):
-        run = FakeLock(16, 60, 36)
-        pull_in = run.pull_in
-
-        def slow_pull_in(code):
-            found = pull_in(code)
-            found.decided_after = ch.LOCK_MAX_PERIODS
-            return found
-        run.pull_in = slow_pull_in
-        ch.walk_to_edge(run, 1, 70)
-        # the row at 53 locked with margin, so the search still bisects
-        after = run.trials[run.trials.index(("pull", 53)) + 1]
-        self.assertEqual(after, 61)
-
     def test_ring_beside_an_edge_pulled_in_from_the_beat(self):
         run = FakeLock(16, 60, 36)
         edge, rows = ch.walk_to_edge(run, 1, 50, fractions=(), far=lambda code: code < 70)
