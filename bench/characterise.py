@@ -1330,7 +1330,7 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
     way off (without far, while the ring holds with margin), and by one code
     after that. A beat after a step of more than one code leaves a code
     untried, so the ring is pulled in again at the last locked code, from that
-    row's own state where it locked with margin, and the search bisects. Returns the edge row and the
+    row's own state, and the search bisects. Returns the edge row and the
     locked rows met on the way.
     """
     last = run.locked
@@ -1354,11 +1354,7 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
         if unlocked is None and last.code in (0, CODE_MAX):
             return last, rows
         if run.locked is not last:
-            # Near an edge a restarted ring, which runs free until the
-            # strobe reaches the gate, may not pull in again, so only a row
-            # with margin is restarted.
-            if last.healthy():
-                run.restart(last)
+            run.restart(last)
             again = run.pull_in(last.code)
             if again is None:
                 raise SimError("the ring does not pull in again at locked code %d" % last.code)

@@ -390,13 +390,6 @@ class Walk(unittest.TestCase):
         self.assertIn(("pull", 53), run.trials)
         self.assertEqual(run.trials.index(("restart", 53)) + 1, run.trials.index(("pull", 53)))
 
-    def test_ring_beside_an_edge_pulled_in_from_the_beat(self):
-        run = FakeLock(16, 60, 36)
-        edge, rows = ch.walk_to_edge(run, 1, 50, fractions=(), far=lambda code: code < 70)
-        self.assertEqual(edge.code, 60)
-        self.assertIn(("pull", 60), run.trials)
-        self.assertNotIn(("restart", 60), run.trials)
-
     def test_far_codes_step_by_two_without_margin(self):
         run = FakeLock(30, 70, 40)
         run.make = lambda code: ch.Row(code, 0.0, [], {}, True, decided_after=ch.LOCK_MAX_PERIODS)
