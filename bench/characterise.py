@@ -1174,9 +1174,6 @@ class LockRun:
                              state=state or travelling_wave(corner.vdd, rail_v), options=options)
         self.session = Session(corner, name, text, LOCK_SAVES, "locked")
         self.corner = corner
-        self.name = name
-        self.options = options
-        self.restarts = 0
         self.code = code
         self.locked = None                  # the row whose end is the present state, if locked
         self.edge_ps = None                 # the present state's last ring edge, if locked
@@ -1184,21 +1181,6 @@ class LockRun:
 
     def close(self):
         self.session.close()
-
-    def restart(self, row):
-        """Go on from row's locked state in a new run, in place of the present state.
-
-        A ring that has beaten is pulled in again far sooner from a state it
-        held while locked than from the beat.
-        """
-        self.session.close()
-        self.restarts += 1
-        text = clock_netlist(self.corner, "locked ring from code %d" % row.code, row.code, strobe=True,
-                             state=row.ring_ic, options=self.options)
-        self.session = Session(self.corner, "%s_%d" % (self.name, self.restarts), text, LOCK_SAVES, "locked")
-        self.code = row.code
-        self.locked = None
-        self.edge_ps = None
 
     def pull_in(self, code):
         """Hold code until the ring converges from whatever state it is in; a Row or None."""
@@ -1323,15 +1305,14 @@ def edge_guess(points, centre, direction, percent=LOCK_GUESS_PCT):
 def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
     """Last locked code on one side, walking out from the present locked state.
 
-    Every locked trial is held until its phase has nearly settled, so that the
-    next step starts from a ring close to its locked state. The walk takes a
-    row at each of fractions of the way to the guessed edge and at the guess,
-    then steps on by two codes while far(code) says the edge is still some
-    way off (without far, while the ring holds with margin), and by one code
-    after that. A beat after a step of more than one code leaves a code
-    untried, so the ring is pulled in again at the last locked code, from that
-    row's own state, and the search bisects. Returns the edge row and the
-    locked rows met on the way.
+    Every locked trial is held until its phase is known well enough for a
+    table row, because the trainable range ends close to the edges. The walk
+    takes a row at each of fractions of the way to the guessed edge and at
+    the guess, then steps on by two codes while far(code) says the edge is
+    still some way off (without far, while the ring holds with margin), and
+    by one code after that. A beat after a step of more than one code leaves a code untried, so
+    the ring is pulled in again at the last locked code and the search
+    bisects. Returns the edge row and the locked rows met on the way.
     """
     last = run.locked
     rows, unlocked = [], None
@@ -1354,7 +1335,6 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
         if unlocked is None and last.code in (0, CODE_MAX):
             return last, rows
         if run.locked is not last:
-            run.restart(last)
             again = run.pull_in(last.code)
             if again is None:
                 raise SimError("the ring does not pull in again at locked code %d" % last.code)

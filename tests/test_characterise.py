@@ -360,10 +360,6 @@ class FakeLock:
         self.locked = self.make(code) if self.low <= code <= self.high else None
         return self.locked
 
-    def restart(self, row):
-        self.trials.append(("restart", row.code))
-        self.locked = None
-
     def pull_in(self, code):
         self.trials.append(("pull", code))
         self.locked = self.make(code) if self.low <= code <= self.high else None
@@ -385,10 +381,8 @@ class Walk(unittest.TestCase):
     def test_every_trial_steps_from_a_locked_ring(self):
         run = FakeLock(16, 60, 36)
         ch.walk_to_edge(run, 1, 70)
-        # the guess beats, so the ring is pulled in again at the row half way,
-        # from that row's own state
+        # the guess beats, so the ring is pulled in again at the row half way
         self.assertIn(("pull", 53), run.trials)
-        self.assertEqual(run.trials.index(("restart", 53)) + 1, run.trials.index(("pull", 53)))
 
     def test_far_codes_step_by_two_without_margin(self):
         run = FakeLock(30, 70, 40)
