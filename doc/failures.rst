@@ -653,8 +653,16 @@ design now carries.
 15.3 Cost of the held rows
    The held rows first cost 106 to 167 CPU s a bench. Each confirming hold
    now runs four periods and is judged there, rather than until the lock
-   criterion calls the phase settled, and after a beat the lock walk pulls
-   the ring in again from the last locked row's own state in a new run
-   rather than from the beat, which took 18 periods at ff and now takes
-   six. The ilo bench at ff went from 461 to 385 CPU s with the same lock
-   edges (7 and 31), on a machine loaded by other runs.
+   criterion calls the phase settled, which took the ilo bench's held rows
+   at ff from 167 to about 120 CPU s. A second saving was tried and taken
+   out. After a beat the lock walk pulled the ring in again from the last
+   locked row's own state in a new run rather than from the beat, which
+   took six periods at ff instead of 18. At ss the restarted ring beside
+   the upper edge (code 92) did not pull in at all, because it runs free
+   until the strobe reaches the injection gate. With restarts kept to rows
+   locked with margin, the walk at ss reached the lower edge by another
+   path, stepped from code 45 while its phase was still moving, read code
+   44 as a beat and put the edge at 45 instead of 42. With the lock centre
+   moved, the logic's estimate missed the phase table by 0.0265 UI (ilo
+   bench at ss, on the tree of 765c2af). The walk pulls in from the beat as
+   before.
