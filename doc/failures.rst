@@ -107,6 +107,48 @@ design now carries.
    reference with the victim's two samplers and the strobe receiver, and the
    byte's reference carries 5 pF of decoupling.
 
+2.5 Aperture over the budget at ss
+   The sampler_timing bench read an aperture of 68.3 ps at ss (setup 3.8 ps,
+   hold 64.5 ps) against the 0.08 UI (67 ps) of the block table. Both limits
+   were set by the 10 % push-out of a decided 1. With the pad at the rail the
+   input device pulls its drain down within 40 ps of the clk_local edge, so
+   a pad that is still rising at the edge, or falls soon after it, slows a 1
+   far more than a 0. The latch PMOS (2 um) and the latch resets (1 um)
+   loaded the latch nodes and fought their fall, and both are now 0.5 um.
+   The bench then reads setup 3.3 ps, hold 59.1 ps and an aperture of
+   62.4 ps at ss, 50.0 ps at tt and 38.1 ps at ff (schematic, tree of
+   28ed74c). A latch node now returns to 90 % of vdd 440 ps after clk_local
+   falls at ss, against 310 ps before.
+
+   The faster latch moved each of the 30 offset samples at tt by 0.125 to
+   0.375 mV with sigma unchanged at 5.7 mV, so the worst offset went from
+   16.3 to 16.7 mV and the mean plus three sigma from 23.9 to 24.2 mV. The
+   rx block bench at tt read 11.52 mV of kick on the input (11.47 mV
+   before), 6.34 mV on the reference (6.32 mV) and 6.81 fF on the clock
+   pin, unchanged.
+
+2.6 Aperture changes not kept
+   Each change below was run on the sampler_timing deck at ss and, where it
+   was a candidate, on the offset deck with the same 30 mismatch seeds at
+   tt, on the tree of bace473 with the sampler alone changed.
+
+   A 24 um tail in place of 12 um, with the 0.5 um latch PMOS, read setup
+   2.8 ps and hold 58.9 ps, an aperture of 61.7 ps. The tail's faster fall
+   kicked the pad harder: the rx block bench read 12.78 mV of input kick at
+   tt, and every offset sample moved by 0.5 to 1.1 mV (worst 17.2 mV, mean
+   plus three sigma 24.7 mV). The tail alone at 24 um gave 66.0 ps.
+
+   A 2 um latch NMOS in place of 3 um, with the 0.5 um latch PMOS, read
+   setup -0.4 ps and hold 57.7 ps, an aperture of 57.3 ps. Its own mismatch
+   refers to the input, and the first three offset samples moved by 0.9 to
+   1.4 mV, so it was not run further.
+
+   A local clock stage of 18 um PMOS and 9 um NMOS loaded clk_bar and read
+   69.2 ps. An 8 um tail read 69.9 ps. Set and clear inverters of 0.5 and
+   0.42 um (1 and 0.5 um) read 62.0 ps only because clk_local to q grew by
+   45 ps, which widens the push-out allowance, while the decision itself was
+   not faster.
+
 3. Strobe receiver and clock distribution
 =========================================
 
