@@ -125,7 +125,11 @@ design now carries.
    16.3 to 16.7 mV and the mean plus three sigma from 23.9 to 24.2 mV. The
    rx block bench at tt read 11.52 mV of kick on the input (11.47 mV
    before), 6.34 mV on the reference (6.32 mV) and 6.81 fF on the clock
-   pin, unchanged.
+   pin, unchanged. The lane at ss (extracted ring) read margins of 0.405 and
+   0.443 UI, an eye of 0.928 UI, 2.08 % between model and transistors and no
+   error in 136 bits, against 0.406, 0.436, 0.928 UI and 2.04 % on bace473.
+   The VREF kick rose from 1.606 to 1.625 mV over the compared bits and
+   from 0.674 to 0.721 mV at the sampling edges, against the 5 mV row.
 
 2.6 Aperture changes not kept
    Each change below was run on the sampler_timing deck at ss and, where it
