@@ -753,13 +753,14 @@ def clock_core(name, dropped):
     The dividers behind phase_buf and the tap mux load nothing that the ring or
     the sampling clock sees but their clock pins, and cost a fifth of a clock
     run, so their clock-pin capacitance stands in for them. The slip detector
-    likewise loads the strobe and the restored ph6 with its input pins alone,
-    and its pins stand in for it. With the
-    strobe receiver dropped as well, its outputs are held at the levels of a
-    quiet strobe.
+    likewise loads the divided strobe and ring with its input pins alone, and
+    its pins stand in for it on every divider output that is still driven.
+    With the strobe receiver dropped as well, its outputs are held at the
+    levels of a quiet strobe.
     """
     lines = (ROOT / "spice/levels/rx_clock.spice").read_text().splitlines()
     body, pins, inside, seen = [], {}, False, set()
+    detector_pins, undriven = [], set()
     for line in lines:
         words = line.split()
         if words[:2] == [".subckt", "rx_clock"]:
@@ -775,13 +776,15 @@ def clock_core(name, dropped):
                 for node in words[1:3]:
                     pins[node] = pins.get(node, 0) + 1
             elif words[0] in DETECTOR:
-                for node in words[1:4]:
-                    body.append("csd_%s %s vss %gf" % (node, node, SLIP_PIN_FF))
+                detector_pins += words[1:4]
+            if words[-1] == "div2":
+                undriven.update(words[3:5])
             continue
         body.append(line)
     missing = [d for d in dropped if d not in seen]
     if missing:
         raise SimError("rx_clock has no instance %s" % ", ".join(missing))
+    body += ["csd_%s %s vss %gf" % (node, node, SLIP_PIN_FF) for node in detector_pins if node not in undriven]
     internal = ("vss", "a1", "a1b", "u1", "u1b")
     for node, count in sorted(pins.items()):
         if node not in internal:
@@ -1152,6 +1155,7 @@ class Row:
         self.settled = settled
         self.decided_after = decided_after
         self.rail_v = rail_v                # mean ring rail over the last ring periods
+        self.detector_deg = None            # restored ph0 behind the received strobe, where measured
 
     def healthy(self):
         """Locked with margin: it rang back or settled within LOCK_MIN_PERIODS + 2 periods."""
@@ -1168,10 +1172,10 @@ class LockRun:
     state, and after a beat the ring is pulled in again at a known locked code.
     """
 
-    def __init__(self, corner, name, code, rail_v, options=LOCK_OPTIONS, state=None):
+    def __init__(self, corner, name, code, rail_v, options=LOCK_OPTIONS, state=None, saves=()):
         text = clock_netlist(corner, "locked ring from code %d" % code, code, strobe=True,
                              state=state or travelling_wave(corner.vdd, rail_v), options=options)
-        self.session = Session(corner, name, text, LOCK_SAVES, "locked")
+        self.session = Session(corner, name, text, LOCK_SAVES + list(saves), "locked")
         self.corner = corner
         self.code = code
         self.locked = None                  # the row whose end is the present state, if locked
@@ -1655,6 +1659,34 @@ def sampler_timing(corner):
         if name not in figures:
             raise SimError("sampler run printed no %s" % name)
     return {"offset_mv": offset["offset_mv"], "setup_ps": timing["setup_ps"], "hold_ps": timing["hold_ps"]}
+
+
+# ------------------------------------------------------------------------------
+# Slip detector
+# ------------------------------------------------------------------------------
+SLIP_DECK = ROOT / "bench/blocks/slip.sp"
+SLIP_CHANGE_WIDEST_DEG = 90.0               # a wider change is no single change point
+
+
+def slip_change(figures):
+    """Ends of the slip detector's change point (degrees) from the slip deck's figures."""
+    for name in ("change_low_deg", "change_high_deg"):
+        if name not in figures:
+            raise SimError("the slip deck printed no %s" % name)
+        if not math.isfinite(figures[name]):
+            raise SimError("the slip deck printed %s = %r" % (name, figures[name]))
+    low, high = figures["change_low_deg"], figures["change_high_deg"]
+    if not 0.0 <= high - low < SLIP_CHANGE_WIDEST_DEG:
+        raise SimError("the slip deck's change runs from %g to %g degrees" % (low, high))
+    return low, high
+
+
+def slip_detector(corner):
+    """The slip deck at this corner: the sample's change point and the flag on both slips."""
+    if not SLIP_DECK.is_file():
+        raise SimError("missing %s" % SLIP_DECK)
+    _, figures = run_spice(corner, "slip", corner_deck(corner, SLIP_DECK))
+    return slip_change(figures)
 
 
 # ------------------------------------------------------------------------------

@@ -1,19 +1,19 @@
 * ==============================================================================
-* slip_det.spice -- ring slip detector, strobe sampled by a ring phase
+* slip_det.spice -- ring slip detector, divided strobe sampled by divided ring
 * ==============================================================================
 
 .subckt slip_det strobe strobeb clk clear flag vdd vss
 * input buffers
 * One inverter on each input keeps the pins to one small gate each. The flop
 * then samples the inverted strobe, which the comparison below does not mind.
-xmpi1  sb1 strobe vdd vdd      sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum, the strobe also drives the injection gate
+xmpi1  sb1 strobe vdd vdd      sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum, strobe_half also clocks the logic's divider
 xmni1  sb1 strobe vss vss      sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ P twice N
-xmpc1  ckb clk vdd vdd         sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum, light load on the phase_buf leg
+xmpc1  ckb clk vdd vdd         sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum, light load on ring_half, which is ctl_clk's
 xmnc1  ckb clk vss vss         sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ P twice N
 xmpc2  ck ckb vdd vdd          sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum, 40 ps edges on four clock gates at ss
 xmnc2  ck ckb vss vss          sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ P twice N
 
-* strobeb load, the gate area on strobe again, so the receiver's complements stay balanced
+* strobeb load, the gate area on strobe again, so the divider's complements stay balanced
 xmpd   vdd strobeb vdd vdd     sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ PMOS gate area on strobe
 xmnd   vss strobeb vss vss     sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ NMOS gate area on strobe
 
@@ -47,7 +47,7 @@ xmnq2  q2b q2 vss vss          sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=
 * change, q1 xor q2
 * set is high for about half a period after the sample moves, and cannot glitch
 * while the sample stands still, because then no input of the gate switches.
-xmpx1a px1 q1 vdd vdd          sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum, set stays high 600 ps
+xmpx1a px1 q1 vdd vdd          sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum, set stays high a strobe period
 xmpx1b set q2b px1 vdd         sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum
 xmpx2a px2 q1b vdd vdd         sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum
 xmpx2b set q2 px2 vdd          sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ minimum

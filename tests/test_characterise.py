@@ -134,8 +134,14 @@ class Sources(unittest.TestCase):
         core = ch.clock_core("core", ch.DIVIDERS + ch.DETECTOR)
         self.assertNotIn("\nxslip ", core)
         self.assertNotIn("slip_clear", core)
-        for node in ("sp", "sn", "pslip"):
+        for node in ("strobe_half", "strobe_halfb"):
             self.assertIn("csd_%s %s vss %gf" % (node, node, ch.SLIP_PIN_FF), core)
+        # ring_half has no driver once xc1 is dropped, so it carries no pin
+        self.assertNotIn("csd_ring_half", core)
+        with_divider = ch.clock_core("core", ch.DETECTOR)
+        self.assertIn("csd_ring_half ring_half vss %gf" % ch.SLIP_PIN_FF, with_divider)
+        quiet = ch.clock_core("core", ch.DIVIDERS + ch.DETECTOR + ch.STROBE_RECEIVE)
+        self.assertNotIn("csd_", quiet)
 
     def test_clock_core_refuses_an_unknown_instance(self):
         with self.assertRaises(ch.SimError):

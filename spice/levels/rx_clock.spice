@@ -8,7 +8,7 @@
 
 * strobe receive and injection
 xsrx  pad vref sp sn vdd_srx vss strobe_rx
-cw_sp sp vss 5f                            $ wire, receiver to gate, divider and slip detector
+cw_sp sp vss 5f                            $ wire, receiver to gate and divider
 cw_sn sn vss 5f                            $ wire
 xinj  sp sn en injp injn vdd_srx vss inj_gate
 cw_ip injp vss 4f                          $ wire, gate to ring switches
@@ -31,22 +31,22 @@ xpb2  ph6 ph2 pslip vdd_pb vss phase_buf
 xpb3  ph3 ph7 pdum3 vdd_pb vss phase_buf
 cw_pc pclk vss 3f                          $ wire
 cd_p1 pdum1 vss 3f                         $ wire, dummy leg
-cw_ps pslip vss 3f                         $ wire
+cd_ps pslip vss 3f                         $ wire, dummy leg
 cd_p3 pdum3 vss 3f                         $ wire, dummy leg
-
-* slip detector, the received strobe sampled by restored ph6
-* Near the lock centre restored ph0 falls on the strobe's falling edge, where the
-* sample would toggle, so the third leg restores ph6 instead. Over the trainable
-* codes its rising edge lies 50 to 161 degrees after the strobe's at tt, 69 to
-* 191 at ss and 15 to 134 at ff, inside the span where the sample holds still.
-xslip sp sn pslip slip_clear slip_seen vdd_div vss slip_det
 
 * first stages of the ctl_clk and calibration dividers; phase_buf has one
 * output, so the first clkb is tied off
 xc1   pclk vss ring_half ring_halfb vdd_div vss div2
 xs1   sp sn strobe_half strobe_halfb vdd_div vss div2
 
-* demux load clocks, each from the opposite sampling phase
+* slip detector, strobe/2 sampled by ring/2
+* Both halves have a period of two strobe periods while locked, so the sample
+* stands still and changes only where restored ph0 crosses the strobe's rising
+* edge. A slipped ring cycle moves ring_half by half its period and always
+* flips the sample. Restored ph0 travels about 120 degrees over the trainable
+* codes and lies far from that one change point at every corner.
+xslip strobe_half strobe_halfb ring_half slip_clear slip_seen vdd_div vss slip_det
+
 xa1   clkn clkp a1 a1b vdd_div vss div2
 xa2   a1 a1b clkdiv_a a2b vdd_div vss div2
 xb1   clkp clkn u1 u1b vdd_div vss div2
