@@ -1,40 +1,45 @@
 slip detector block testbench
 * ==============================================================================
-* slip.sp -- slip detector window, flag locked, slipped and cleared
+* slip.sp -- slip detector change point, flag locked, slipped and cleared
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Timeline
 * ------------------------------------------------------------------------------
-* Event times count strobe periods from the first strobe rising edge, and the
-* clock's phase is its rising edge's delay behind the strobe's. While clear is
-* still high from the start, the phase sweeps down from 90 degrees and then up
-* from 90 degrees at 3 degrees a period, so the sample shows where it changes.
-* The clock then sits at 90 - 37 degrees, moves to 90 + 37 degrees as detune
-* moves a locked ring, gains one period, is cleared, and then loses one.
+* The detector samples strobe_half with ring_half, each from its own div2 as in
+* rx_clock, so both dividers' delays are in every figure. Event times count
+* strobe periods from the first strobe rising edge, and the clock's phase is
+* the delay of its rising edge behind the strobe's, both at their dividers'
+* clock pins, as restored ph0 and the received strobe are in rx_clock.
+* While clear is still high from the start, the phase sweeps up by a whole
+* period at 3 degrees a period and back down, so the sample shows where it
+* changes from either side. The clock then sits at the early phase, moves to
+* the late one as detune moves a locked ring, gains one period, is cleared,
+* and then loses one.
 .param per    = 1.66667n
 .param t0     = 1n                    $ first strobe source rising 50 % crossing
 .param edge   = 50p
-.param early  = 53                    $ locked clock phases, degrees
-.param late   = 127
-.param low    = -20                   $ ends of the sweeps
-.param high   = 220
-.param kdown  = 2                     $ sweep down from 90 degrees
-.param kback  = 39
-.param kup    = 41                    $ sweep up from 90 degrees
-.param kearly = 88                    $ at early from here
-.param kclr   = 90                    $ clear falls
-.param kmove  = 155                   $ from early to late
-.param kstay  = 163
-.param kgain  = 227                   $ the clock gains one period over nslip periods
+.param start  = 180                   $ sweep start, away from the change
+.param rate   = 3                     $ sweep, degrees a period
+.param early  = 100                   $ locked clock phases, degrees
+.param late   = 290
+.param kup    = 2                     $ sweep up from start
+.param nsweep = 120                   $ periods of each sweep
+.param ktop   = 124                   $ sweep down from start + 360
+.param kbase  = 246                   $ back at start
+.param kearly = 248                   $ at early from here
+.param kclr   = 250                   $ clear falls
+.param kmove  = 260                   $ from early to late
+.param kstay  = 272
+.param kgain  = 282                   $ the clock gains one period over nslip periods
 .param nslip  = 4
-.param kclr2  = 247                   $ second clear, 8 periods as one ctl_clk cycle
+.param kclr2  = 296                   $ second clear, 8 periods as one ctl_clk cycle
 .param nclr2  = 8
-.param kloss  = 287                   $ the clock loses one period over nslip periods
-.param kend   = 303
-.csparam per_c = {per}  t0_c = {t0}  vdd_c = {vdd}  edge_c = {edge}  early_c = {early}
-.csparam late_c = {late}  low_c = {low}  high_c = {high}  kdown_c = {kdown}  kback_c = {kback}
-.csparam kup_c = {kup}  kearly_c = {kearly}  kclr_c = {kclr}  kmove_c = {kmove}  kstay_c = {kstay}
+.param kloss  = 314                   $ the clock loses one period over nslip periods
+.param kend   = 330
+.csparam per_c = {per}  t0_c = {t0}  vdd_c = {vdd}  edge_c = {edge}  start_c = {start}  rate_c = {rate}
+.csparam early_c = {early}  late_c = {late}  kup_c = {kup}  nsweep_c = {nsweep}  ktop_c = {ktop}
+.csparam kbase_c = {kbase}  kearly_c = {kearly}  kclr_c = {kclr}  kmove_c = {kmove}  kstay_c = {kstay}
 .csparam kgain_c = {kgain}  nslip_c = {nslip}  kclr2_c = {kclr2}  nclr2_c = {nclr2}
 .csparam kloss_c = {kloss}  kend_c = {kend}
 
@@ -58,7 +63,7 @@ xsbip sb1 sbin vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0
 xsbin sb1 sbin 0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsbpp stbb sb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsbpn stbb sb1 0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_st stb  0 5f                                $ wire, receiver to gate, divider and detector
+cw_st stb  0 5f                                $ wire, receiver to gate and divider
 cw_sb stbb 0 5f                                $ wire
 
 * ------------------------------------------------------------------------------
@@ -69,15 +74,25 @@ cw_sb stbb 0 5f                                $ wire
 * the phase that the timeline gives at its own time, which is what a pulse
 * source gives with its delay stepped through the sweep period by period. A
 * bench inverter pair as in the ring bench, weaker than phase_buf's output
-* stage, then gives the detector a gate's edges and drive, so every phase below
-* is measured between the detector's own pins.
+* stage, then gives the divider a gate's edges and drive.
 vck   ckraw 0 pwl(0 0 1n 0)
 rck   ckraw cin 50
 xcip  c1  cin  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xcin  c1  cin  0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcpp  ck  c1   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xcpn  ck  c1   0   0   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_ck ck   0 3f                                $ wire, phase_buf leg to detector
+cw_ck ck   0 3f                                $ wire, phase_buf leg to divider
+
+* ------------------------------------------------------------------------------
+* Dividers
+* ------------------------------------------------------------------------------
+* As xs1 and xc1 in rx_clock, with the logic's divider stages as their pins.
+xdivs stb stbb shalf shalfb vdd 0 div2
+xdivc ck  0    rhalf rhalfb vdd 0 div2
+cl_sh  shalf  0 4f                             $ next div2 clock pin and wire
+cl_shb shalfb 0 4f                             $ its clkb pin and wire
+cl_rh  rhalf  0 4f                             $ next div2 clock pin and wire
+cl_rhb rhalfb 0 4f                             $ its clkb pin and wire
 
 * ------------------------------------------------------------------------------
 * Clear
@@ -88,10 +103,10 @@ vclr  clr  0 pwl(0 {vdd}
 + {t0+(kclr2+nclr2)*per-edge/2}  {vdd} {t0+(kclr2+nclr2)*per+edge/2}  0)
 
 * sense sources for the input charge, between each driver's wire and its pin
-vmst  stb  strobe  0
-vmsb  stbb strobeb 0
-vmck  ck   clk     0
-vmcl  clr  clear   0
+vmst  shalf  strobe  0
+vmsb  shalfb strobeb 0
+vmck  rhalf  clk     0
+vmcl  clr    clear   0
 
 * ------------------------------------------------------------------------------
 * Detector
@@ -110,34 +125,38 @@ let edge = edge_c
 * Clock source
 * ------------------------------------------------------------------------------
 * timeline corners, strobe periods and degrees
-let sk = vector(13)
-let sp = vector(13)
+let sk = vector(15)
+let sp = vector(15)
 let sk[0]  = 0
-let sp[0]  = 90
-let sk[1]  = kdown_c
-let sp[1]  = 90
-let sk[2]  = kback_c
-let sp[2]  = low_c
-let sk[3]  = kup_c
-let sp[3]  = 90
-let sk[4]  = kearly_c - 3
-let sp[4]  = high_c
-let sk[5]  = kearly_c
-let sp[5]  = early_c
-let sk[6]  = kmove_c
+let sp[0]  = start_c
+let sk[1]  = kup_c
+let sp[1]  = start_c
+let sk[2]  = kup_c + nsweep_c
+let sp[2]  = start_c + nsweep_c * rate_c
+let sk[3]  = ktop_c
+let sp[3]  = start_c + nsweep_c * rate_c
+let sk[4]  = ktop_c + nsweep_c
+let sp[4]  = start_c
+let sk[5]  = kbase_c
+let sp[5]  = start_c
+let sk[6]  = kearly_c
 let sp[6]  = early_c
-let sk[7]  = kstay_c
-let sp[7]  = late_c
-let sk[8]  = kgain_c
+let sk[7]  = kmove_c
+let sp[7]  = early_c
+let sk[8]  = kstay_c
 let sp[8]  = late_c
-let sk[9]  = kgain_c + nslip_c
-let sp[9]  = late_c - 360
-let sk[10] = kloss_c
-let sp[10] = late_c - 360
-let sk[11] = kloss_c + nslip_c
-let sp[11] = late_c
-let sk[12] = kend_c + 2
+let sk[9]  = kgain_c
+let sp[9]  = late_c
+let sk[10] = kgain_c + nslip_c
+let sp[10] = late_c + 360
+let sk[11] = kloss_c
+let sp[11] = late_c + 360
+let sk[12] = kloss_c + nslip_c
 let sp[12] = late_c
+let sk[13] = kend_c + 2
+let sp[13] = late_c
+let sk[14] = kend_c + 4
+let sp[14] = late_c
 
 * Each edge's centre solves x = k + phase(x) / 360 in strobe periods, by three
 * passes from phase(k), as the timeline moves at most 90 degrees a period.
@@ -153,7 +172,7 @@ while k < nper
     let pass = 0
     while pass < 3
       let j = 0
-      while j < 11 and sk[j + 1] <= x
+      while j < 13 and sk[j + 1] <= x
         let j = j + 1
       end
       let phase = sp[j] + (sp[j + 1] - sp[j]) * (x - sk[j]) / (sk[j + 1] - sk[j])
@@ -178,59 +197,106 @@ end
 alter @vck[pwl] = wave
 
 let tstop = t0 + kend_c * per
-tran 10p $&tstop
+tran 20p $&tstop
 
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-* strobe driver delay, source to pin
+* strobe driver delay, source to the divider's clock pin
 let fr = t0 - per / 4
 let tstb = -1
-meas tran tstb when v(strobe)=$&half rise=1 from=$&fr > /dev/null
+meas tran tstb when v(stb)=$&half rise=1 from=$&fr > /dev/null
 let dstb = tstb - t0
 
-* window, the phase between the pins of the last clock edge before the sample
-* first changes in each sweep, so each lies less than 3 degrees inside the true
-* edge. The edge that moved the sample is the first one after 0.9 periods
-* before the sample crossed, and the edge before it is the last one inside.
-let fr = t0 + kdown_c * per
-let tdown = -1
-meas tran tdown when v(xdet.q1)=$&half cross=1 from=$&fr > /dev/null
-let fr = tdown - 0.9 * per
-let tfire = -1
-meas tran tfire when v(clk)=$&half rise=1 from=$&fr > /dev/null
-let fr = tfire - 1.4 * per
-let tinside = -1
-meas tran tinside when v(clk)=$&half rise=1 from=$&fr > /dev/null
-let x = (tinside - t0 - dstb) / per
-let window_low_deg = (x - floor(x + 1 / 12)) * 360
-let down_fire_ok = 0
-let down_fire_ok = tfire lt tdown and tinside lt tfire - 0.5 * per
+* divider delays, clock pin to output, at the first locked period
+let fr = t0 + (kclr_c + 1 - 0.25) * per
+let tsh = -1
+meas tran tsh when v(shalf)=$&half rise=1 from=$&fr > /dev/null
+let tpin = -1
+let fr = tsh - 0.9 * per
+meas tran tpin when v(stb)=$&half rise=1 from=$&fr > /dev/null
+let strobe_div_ps = (tsh - tpin) * 1e12
+let fr = t0 + (kclr_c + 1 - 0.25) * per
+let trh = -1
+meas tran trh when v(rhalf)=$&half rise=1 from=$&fr > /dev/null
+let tpin = -1
+let fr = trh - 0.9 * per
+meas tran tpin when v(ck)=$&half rise=1 from=$&fr > /dev/null
+let ring_div_ps = (trh - tpin) * 1e12
 
-let fr = t0 + (kup_c + 1) * per
-let tup = -1
-meas tran tup when v(xdet.q1)=$&half cross=1 from=$&fr > /dev/null
-let fr = tup - 0.9 * per
-let tfire = -1
-meas tran tfire when v(clk)=$&half rise=1 from=$&fr > /dev/null
-let fr = tfire - 1.4 * per
-let tinside = -1
-meas tran tinside when v(clk)=$&half rise=1 from=$&fr > /dev/null
-let x = (tinside - t0 - dstb) / per
-let window_high_deg = (x - floor(x + 1 / 12)) * 360
-let up_fire_ok = 0
-let up_fire_ok = tfire lt tup and tinside lt tfire - 0.5 * per
+* Change point, from the clock edges that fed the ring_half edges on either
+* side of it in each sweep. A sample that changes more than once near the
+* point counts from its first change to its last. Each ring_half edge comes
+* from the clock edge less than 0.9 periods before it, and it moves the
+* sample less than 1.9 periods before the sample crosses.
+let sweeps = vector(4)
+let found_ok = 1
+let sweep = 0
+while sweep < 2
+  let fr = t0 + (kup_c + sweep * (ktop_c - kup_c)) * per
+  let to = fr + (nsweep_c + 1) * per
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when v(xdet.q1)=$&half cross=1 from=$&fr to=$&to > /dev/null
+  meas tran tlast when v(xdet.q1)=$&half cross=last from=$&fr to=$&to > /dev/null
+  if tfirst lt fr or tlast lt tfirst or tlast gt tfirst + 10 * per
+    let found_ok = 0
+  end
+  let fr = tfirst - 1.9 * per
+  let trfirst = -1
+  meas tran trfirst when v(rhalf)=$&half rise=1 from=$&fr > /dev/null
+  let fr = trfirst - 2.9 * per
+  let trinside = -1
+  meas tran trinside when v(rhalf)=$&half rise=1 from=$&fr > /dev/null
+  let fr = trinside - 0.9 * per
+  let tinside = -1
+  meas tran tinside when v(ck)=$&half rise=1 from=$&fr > /dev/null
+  let fr = tlast - 1.9 * per
+  let trfire = -1
+  meas tran trfire when v(rhalf)=$&half rise=1 from=$&fr > /dev/null
+  let fr = trfire - 0.9 * per
+  let tfire = -1
+  meas tran tfire when v(ck)=$&half rise=1 from=$&fr > /dev/null
+  if trinside lt trfirst - 2.5 * per or trinside gt trfirst - 1.5 * per or tinside gt trinside or tfire gt trfire
+    let found_ok = 0
+  end
+  let i = 2 * sweep
+  let x = (tinside - t0 - dstb) / per
+  let sweeps[$&i] = (x - floor(x)) * 360
+  let i = i + 1
+  let x = (tfire - t0 - dstb) / per
+  let sweeps[$&i] = (x - floor(x)) * 360
+  let sweep = sweep + 1
+end
 
-* locked phases between the pins, ten periods into each stay
-let k = kclr_c + 10
+* Each phase is unwrapped against the first, and the change spans all four.
+let change_low_deg = sweeps[0]
+let change_high_deg = sweeps[0]
+let i = 1
+while i < 4
+  let value = sweeps[$&i] - 360 * floor((sweeps[$&i] - sweeps[0]) / 360 + 0.5)
+  if value lt change_low_deg
+    let change_low_deg = value
+  end
+  if value gt change_high_deg
+    let change_high_deg = value
+  end
+  let i = i + 1
+end
+let shift = 360 * floor(change_low_deg / 360)
+let change_low_deg = change_low_deg - shift
+let change_high_deg = change_high_deg - shift
+
+* locked phases between the pins, five periods into each stay
+let k = kclr_c + 5
 let fr = t0 + (k + early_c / 360 - 0.25) * per
 let tearly = -1
-meas tran tearly when v(clk)=$&half rise=1 from=$&fr > /dev/null
+meas tran tearly when v(ck)=$&half rise=1 from=$&fr > /dev/null
 let locked_early_deg = ((tearly - t0 - dstb) / per - k) * 360
-let k = kstay_c + 10
+let k = kstay_c + 5
 let fr = t0 + (k + late_c / 360 - 0.25) * per
 let tlate = -1
-meas tran tlate when v(clk)=$&half rise=1 from=$&fr > /dev/null
+meas tran tlate when v(ck)=$&half rise=1 from=$&fr > /dev/null
 let locked_late_deg = ((tlate - t0 - dstb) / per - k) * 360
 
 * flag while locked, from a period after clear to the gain
@@ -268,33 +334,45 @@ let to = t0 + kend_c * per
 let flag_lost_min_v = -1
 meas tran flag_lost_min_v min v(flag) from=$&fr to=$&to > /dev/null
 
-* input charge over each rising edge, as a capacitance: 64 edges of each input
-* while the clock sits at its early phase, and the rising edge of the second clear
+* Input charge over each rising edge, as a capacitance: 16 rising edges of
+* each divided input while the clock sits at its late phase, and the rising
+* edge of the second clear.
 let q_stb  = 0
 let q_stbb = 0
 let q_ck   = 0
-let k = kclr_c + 1
-while k < kclr_c + 65
-  let fr = t0 + (k - 0.25) * per
-  let to = t0 + (k + 0.25) * per
-  meas tran qe integ i(vmst) from=$&fr to=$&to > /dev/null
+let fr = t0 + (kstay_c + 1) * per
+let count = 0
+while count < 16
+  let tedge = -1
+  meas tran tedge when v(strobe)=$&half rise=1 from=$&fr > /dev/null
+  let fr2 = tedge - 0.25 * per
+  let to2 = tedge + 0.25 * per
+  meas tran qe integ i(vmst) from=$&fr2 to=$&to2 > /dev/null
   let q_stb = q_stb + qe
-  let fr = fr + per / 2
-  let to = to + per / 2
-  meas tran qe integ i(vmsb) from=$&fr to=$&to > /dev/null
+  let tedgeb = -1
+  meas tran tedgeb when v(strobeb)=$&half rise=1 from=$&fr > /dev/null
+  let fr2 = tedgeb - 0.25 * per
+  let to2 = tedgeb + 0.25 * per
+  meas tran qe integ i(vmsb) from=$&fr2 to=$&to2 > /dev/null
   let q_stbb = q_stbb + qe
-  let fr = fr - per / 2 + per * early_c / 360
-  let to = to - per / 2 + per * early_c / 360
-  meas tran qe integ i(vmck) from=$&fr to=$&to > /dev/null
+  let tedgec = -1
+  meas tran tedgec when v(clk)=$&half rise=1 from=$&fr > /dev/null
+  let fr2 = tedgec - 0.25 * per
+  let to2 = tedgec + 0.25 * per
+  meas tran qe integ i(vmck) from=$&fr2 to=$&to2 > /dev/null
   let q_ck = q_ck + qe
-  let k = k + 1
+  if tedge lt fr or tedgeb lt fr or tedgec lt fr
+    let found_ok = 0
+  end
+  let fr = tedge + 0.5 * per
+  let count = count + 1
 end
 let fr = tclr - 0.25 * per
 let to = tclr + 0.25 * per
 meas tran q_clr integ i(vmcl) from=$&fr to=$&to > /dev/null
-let cin_strobe_ff  = q_stb / vd / 64 * 1e15
-let cin_strobeb_ff = q_stbb / vd / 64 * 1e15
-let cin_clk_ff     = q_ck / vd / 64 * 1e15
+let cin_strobe_ff  = q_stb / vd / 16 * 1e15
+let cin_strobeb_ff = q_stbb / vd / 16 * 1e15
+let cin_clk_ff     = q_ck / vd / 16 * 1e15
 let cin_clear_ff   = q_clr / vd * 1e15
 
 * A failed measure keeps the value set before it, so each is checked.
@@ -306,19 +384,21 @@ if tset < 0 or tfall < 0 or tset2 < 0
   echo "slip: the flag did not switch"
   quit 1
 end
-if tdown < t0 + kdown_c * per or tdown > t0 + kback_c * per or tup < t0 + kup_c * per or tup > t0 + (kearly_c - 3) * per
-  echo "slip: the sample did not change in both sweeps"
+if found_ok eq 0
+  echo "slip: the sample did not change once in each sweep"
   quit 1
 end
-if tstb lt t0 or tearly lt t0 or tlate lt t0 or down_fire_ok eq 0 or up_fire_ok eq 0
-  echo "slip: the clock edges at the window were not found"
+if tstb lt t0 or tearly lt t0 or tlate lt t0 or tsh lt t0 or trh lt t0
+  echo "slip: the clock edges were not found"
   quit 1
 end
 
-echo "window_low_deg = $&window_low_deg"
-echo "window_high_deg = $&window_high_deg"
+echo "change_low_deg = $&change_low_deg"
+echo "change_high_deg = $&change_high_deg"
 echo "locked_early_deg = $&locked_early_deg"
 echo "locked_late_deg = $&locked_late_deg"
+echo "strobe_div_ps = $&strobe_div_ps"
+echo "ring_div_ps = $&ring_div_ps"
 echo "flag_locked_max_v = $&flag_locked_max_v"
 echo "gain_set_ns = $&gain_set_ns"
 echo "flag_gained_min_v = $&flag_gained_min_v"
