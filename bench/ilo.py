@@ -9,6 +9,7 @@ phase of the sampling edge across the lock range, then prints the lock range
 against 600 MHz and the phase figures over the codes that training applies.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -84,6 +85,76 @@ def held_row(run, code, first):
                       % (code, HOLD_MOST, " ".join("%.1f" % r.ring_ps for r in rows)))
 
 
+# ------------------------------------------------------------------------------
+# Slip detector margin
+# ------------------------------------------------------------------------------
+# The detector samples strobe/2 with ring/2, so its sample changes once a
+# strobe period, where restored ph0 (pclk) crosses the received strobe's
+# rising edge (sp) by the slip deck's sweep. Each held limit row times pclk
+# against sp in rx_clock itself.
+DETECTOR_CLOCK = "v(xclk.pclk)"
+DETECTOR_STROBE = "v(xclk.sp)"
+DETECTOR_PERIODS = 4                        # strobe periods at the end of a held row
+
+
+def detector_phase_deg(wave, vdd, periods=DETECTOR_PERIODS):
+    """Restored ph0's rising edge behind the received strobe's, degrees in 0..360.
+
+    The mean over the rising edges of the last periods, each taken after the
+    latest strobe rising edge and unwrapped against the one before it.
+    """
+    for name in ("time", DETECTOR_CLOCK, DETECTOR_STROBE):
+        if name not in wave:
+            raise ch.SimError("no %s in the held row's wave" % name)
+    times = wave["time"]
+    period = ch.PERIOD_PS * 1e-12
+    strobe = ch.crossings(times, wave[DETECTOR_STROBE], vdd / 2.0, True)
+    clock = ch.crossings(times, wave[DETECTOR_CLOCK], vdd / 2.0, True, times[-1] - periods * period)
+    delays = ch.phases_against(clock, strobe, period)
+    if len(delays) < periods - 1:
+        raise ch.SimError("%d restored ph0 edges after a strobe edge in the last %d periods"
+                          % (len(delays), periods))
+    return (sum(delays) / len(delays) / period * 360.0) % 360.0
+
+
+def circular_distance_deg(a, b):
+    """Distance between two phases in degrees, the short way round."""
+    return abs((a - b + 180.0) % 360.0 - 180.0)
+
+
+def slip_margin_deg(limits_deg, change_low_deg, change_high_deg):
+    """Least distance (degrees) from the phases at the trainable limits to the change point.
+
+    The change spans change_low_deg to change_high_deg, so its half width is
+    taken off the distance to its centre; a phase inside it reads negative.
+    """
+    values = list(limits_deg) + [change_low_deg, change_high_deg]
+    if len(values) < 3 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise ValueError("slip margin from %r and %r to %r" % (limits_deg, change_low_deg, change_high_deg))
+    if change_high_deg < change_low_deg:
+        raise ValueError("change from %g to %g degrees runs backwards" % (change_low_deg, change_high_deg))
+    centre = (change_low_deg + change_high_deg) / 2.0
+    half = (change_high_deg - change_low_deg) / 2.0
+    return min(circular_distance_deg(phase, centre) for phase in limits_deg) - half
+
+
+def slip_figures(rows, low, high, change):
+    """slip_margin_deg and the phases it comes from, from the held limit rows and the change point."""
+    first, last = ch.trainable_limits(low, high)
+    phases = {row.code: row.detector_deg for row in rows if row.detector_deg is not None}
+    for code in (first, last):
+        if code not in phases:
+            raise ch.SimError("no restored ph0 phase at trainable limit %d" % code)
+    change_low, change_high = change
+    return {
+        "slip_margin_deg": slip_margin_deg([phases[first], phases[last]], change_low, change_high),
+        "slip_first_limit_deg": phases[first],
+        "slip_last_limit_deg": phases[last],
+        "slip_change_low_deg": change_low,
+        "slip_change_high_deg": change_high,
+    }
+
+
 def limit_rows(corner, rows, low, high):
     """Settled rows at each trainable limit and at the code inside it, one code step apart.
 
@@ -98,7 +169,8 @@ def limit_rows(corner, rows, low, high):
     first, last = ch.trainable_limits(low, high)
     for lower in (first, last - 1):
         start = min(reversed(rows), key=lambda r: abs(r.code - lower))
-        run = ch.LockRun(corner, "limit_%d" % lower, lower, start.rail_v, state=start.ring_ic)
+        run = ch.LockRun(corner, "limit_%d" % lower, lower, start.rail_v, state=start.ring_ic,
+                         saves=(DETECTOR_CLOCK, DETECTOR_STROBE))
         try:
             for code in (lower, lower + 1):
                 row = run.trial(code, row=True) if code > lower else None
@@ -107,6 +179,7 @@ def limit_rows(corner, rows, low, high):
                 if row is None:
                     raise ch.SimError("the ring does not hold lock at code %d" % code)
                 found.append(held_row(run, code, row))
+                found[-1].detector_deg = detector_phase_deg(run.session.wave(), corner.vdd)
         finally:
             run.close()
     return found
@@ -261,6 +334,8 @@ def main():
     ch.write_table(tables / "phase_steps.txt", "phase step from each code to the next, corner %s" % corner.name,
                    columns=["code", "step_ui"], rows=[[code, step] for code, step in steps])
     watch.lap("phase steps")
+    figures.update(slip_figures(rows, found.lock_low, found.lock_high, ch.slip_detector(corner)))
+    watch.lap("slip detector")
 
     print("cal_code = %d" % found.cal_code)
     print("lock_low_code = %d" % found.lock_low)
@@ -268,6 +343,9 @@ def main():
     for name in ("lock_below_pct", "lock_above_pct", "phase_range_ui", "phase_step_ui",
                  "phase_span_ui", "linear_error_ui", "linear_error_own_ui"):
         print("%s = %.4f" % (name, figures[name]))
+    for name in ("slip_margin_deg", "slip_first_limit_deg", "slip_last_limit_deg",
+                 "slip_change_low_deg", "slip_change_high_deg"):
+        print("%s = %.2f" % (name, figures[name]))
     print("phase_step_code = %d" % figures["phase_step_code"])
     print("phase_step_pairs = %d" % figures["phase_step_pairs"])
     print("ilo_cpu_s = %.0f" % (ch.children_cpu_s() - started))
