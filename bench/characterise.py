@@ -1664,29 +1664,35 @@ def sampler_timing(corner):
 # ------------------------------------------------------------------------------
 # Slip detector
 # ------------------------------------------------------------------------------
-SLIP_DECK = ROOT / "bench/blocks/slip.sp"
-SLIP_CHANGE_WIDEST_DEG = 90.0               # a wider change is no single change point
+SLIP_DECK = ROOT / "bench/slip_change.sp"
+SLIP_CHANGE_WIDEST_DEG = 30.0               # a wider change is no single change point
+SLIP_CHANGES = ("change1", "change2")
 
 
-def slip_change(figures):
-    """Ends of the slip detector's change point (degrees) from the slip deck's figures."""
-    for name in ("change_low_deg", "change_high_deg"):
-        if name not in figures:
-            raise SimError("the slip deck printed no %s" % name)
-        if not math.isfinite(figures[name]):
-            raise SimError("the slip deck printed %s = %r" % (name, figures[name]))
-    low, high = figures["change_low_deg"], figures["change_high_deg"]
-    if not 0.0 <= high - low < SLIP_CHANGE_WIDEST_DEG:
-        raise SimError("the slip deck's change runs from %g to %g degrees" % (low, high))
-    return low, high
+def slip_changes(figures):
+    """Both change points of the slip detector's sample, as (low, high) degrees, from the sweep's figures."""
+    found = []
+    for change in SLIP_CHANGES:
+        ends = []
+        for end in ("low", "high"):
+            name = "%s_%s_deg" % (change, end)
+            if name not in figures:
+                raise SimError("the slip sweep printed no %s" % name)
+            if not math.isfinite(figures[name]):
+                raise SimError("the slip sweep printed %s = %r" % (name, figures[name]))
+            ends.append(figures[name])
+        if not 0.0 <= ends[1] - ends[0] < SLIP_CHANGE_WIDEST_DEG:
+            raise SimError("the slip sweep's %s runs from %g to %g degrees" % (change, ends[0], ends[1]))
+        found.append(tuple(ends))
+    return found
 
 
 def slip_detector(corner):
-    """The slip deck at this corner: the sample's change point and the flag on both slips."""
+    """Both change points of the slip detector's sample at this corner, from its sweep deck."""
     if not SLIP_DECK.is_file():
         raise SimError("missing %s" % SLIP_DECK)
-    _, figures = run_spice(corner, "slip", corner_deck(corner, SLIP_DECK))
-    return slip_change(figures)
+    _, figures = run_spice(corner, "slip_change", corner_deck(corner, SLIP_DECK))
+    return slip_changes(figures)
 
 
 # ------------------------------------------------------------------------------

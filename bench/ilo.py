@@ -88,10 +88,12 @@ def held_row(run, code, first):
 # ------------------------------------------------------------------------------
 # Slip detector margin
 # ------------------------------------------------------------------------------
-# The detector samples strobe/2 with ring/2, so its sample changes once a
-# strobe period, where restored ph0 (pclk) crosses the received strobe's
-# rising edge (sp) by the slip deck's sweep. Each held limit row times pclk
-# against sp in rx_clock itself.
+# The detector samples strobe/2 with ring/2. Its sample changes where restored
+# ph0 (pclk) crosses the received strobe's rising edge (sp), at one of two
+# points a strobe period apart that the parity of the two dividers picks, as
+# ring_half then meets a rising or a falling edge of strobe_half. The slip
+# sweep finds both, and each held limit row times pclk against sp in
+# rx_clock itself.
 DETECTOR_CLOCK = "v(xclk.pclk)"
 DETECTOR_STROBE = "v(xclk.sp)"
 DETECTOR_PERIODS = 4                        # strobe periods at the end of a held row
@@ -122,37 +124,41 @@ def circular_distance_deg(a, b):
     return abs((a - b + 180.0) % 360.0 - 180.0)
 
 
-def slip_margin_deg(limits_deg, change_low_deg, change_high_deg):
-    """Least distance (degrees) from the phases at the trainable limits to the change point.
+def slip_margin_deg(limits_deg, changes):
+    """Least distance (degrees) from the phases at the trainable limits to either change point.
 
-    The change spans change_low_deg to change_high_deg, so its half width is
-    taken off the distance to its centre; a phase inside it reads negative.
+    Each change spans (low, high) degrees, so its half width is taken off the
+    distance to its centre; a phase inside a change reads negative.
     """
-    values = list(limits_deg) + [change_low_deg, change_high_deg]
-    if len(values) < 3 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
-        raise ValueError("slip margin from %r and %r to %r" % (limits_deg, change_low_deg, change_high_deg))
-    if change_high_deg < change_low_deg:
-        raise ValueError("change from %g to %g degrees runs backwards" % (change_low_deg, change_high_deg))
-    centre = (change_low_deg + change_high_deg) / 2.0
-    half = (change_high_deg - change_low_deg) / 2.0
-    return min(circular_distance_deg(phase, centre) for phase in limits_deg) - half
+    values = list(limits_deg) + [end for change in changes for end in change]
+    if (not limits_deg or not changes or any(len(change) != 2 for change in changes) or
+            not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values)):
+        raise ValueError("slip margin from %r to %r" % (limits_deg, changes))
+    margins = []
+    for low, high in changes:
+        if high < low:
+            raise ValueError("change from %g to %g degrees runs backwards" % (low, high))
+        centre, half = (low + high) / 2.0, (high - low) / 2.0
+        margins += [circular_distance_deg(phase, centre) - half for phase in limits_deg]
+    return min(margins)
 
 
-def slip_figures(rows, low, high, change):
-    """slip_margin_deg and the phases it comes from, from the held limit rows and the change point."""
+def slip_figures(rows, low, high, changes):
+    """slip_margin_deg and the phases it comes from, from the held limit rows and the change points."""
     first, last = ch.trainable_limits(low, high)
     phases = {row.code: row.detector_deg for row in rows if row.detector_deg is not None}
     for code in (first, last):
         if code not in phases:
             raise ch.SimError("no restored ph0 phase at trainable limit %d" % code)
-    change_low, change_high = change
-    return {
-        "slip_margin_deg": slip_margin_deg([phases[first], phases[last]], change_low, change_high),
+    figures = {
+        "slip_margin_deg": slip_margin_deg([phases[first], phases[last]], changes),
         "slip_first_limit_deg": phases[first],
         "slip_last_limit_deg": phases[last],
-        "slip_change_low_deg": change_low,
-        "slip_change_high_deg": change_high,
     }
+    for number, (change_low, change_high) in enumerate(changes, 1):
+        figures["slip_change%d_low_deg" % number] = change_low
+        figures["slip_change%d_high_deg" % number] = change_high
+    return figures
 
 
 def limit_rows(corner, rows, low, high):
@@ -343,8 +349,8 @@ def main():
     for name in ("lock_below_pct", "lock_above_pct", "phase_range_ui", "phase_step_ui",
                  "phase_span_ui", "linear_error_ui", "linear_error_own_ui"):
         print("%s = %.4f" % (name, figures[name]))
-    for name in ("slip_margin_deg", "slip_first_limit_deg", "slip_last_limit_deg",
-                 "slip_change_low_deg", "slip_change_high_deg"):
+    for name in ("slip_margin_deg", "slip_first_limit_deg", "slip_last_limit_deg", "slip_change1_low_deg",
+                 "slip_change1_high_deg", "slip_change2_low_deg", "slip_change2_high_deg"):
         print("%s = %.2f" % (name, figures[name]))
     print("phase_step_code = %d" % figures["phase_step_code"])
     print("phase_step_pairs = %d" % figures["phase_step_pairs"])

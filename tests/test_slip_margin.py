@@ -85,65 +85,79 @@ class DetectorPhase(unittest.TestCase):
 class Margin(unittest.TestCase):
     def test_known_answer(self):
         # centre 25, half width 5: 100 lies 75 away, 250 lies 135 the short way
-        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 250.0], 20.0, 30.0), 70.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 250.0], [(20.0, 30.0)]), 70.0)
 
     def test_worst_limit_in_either_order(self):
-        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 320.0], 20.0, 30.0), 60.0)
-        self.assertAlmostEqual(ilo.slip_margin_deg([320.0, 100.0], 20.0, 30.0), 60.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 320.0], [(20.0, 30.0)]), 60.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([320.0, 100.0], [(20.0, 30.0)]), 60.0)
+
+    def test_nearer_change_in_either_order(self):
+        # 100 lies 75 from the change at 25 and 90 from the one at 10
+        changes = [(20.0, 30.0), (5.0, 15.0)]
+        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 200.0], changes), 70.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 200.0], changes[::-1]), 70.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([200.0, 340.0], changes), 25.0)
 
     def test_width_is_taken_off(self):
-        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 200.0], 25.0, 25.0), 75.0)
-        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 200.0], 15.0, 35.0), 65.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 200.0], [(25.0, 25.0)]), 75.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([100.0, 200.0], [(15.0, 35.0)]), 65.0)
 
     def test_wrap_across_zero(self):
-        self.assertAlmostEqual(ilo.slip_margin_deg([40.0, 200.0], 355.0, 365.0), 35.0)
-        self.assertAlmostEqual(ilo.slip_margin_deg([330.0, 200.0], -5.0, 5.0), 25.0)
-        self.assertAlmostEqual(ilo.slip_margin_deg([-30.0, 200.0], 355.0, 365.0), 25.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([40.0, 200.0], [(355.0, 365.0)]), 35.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([330.0, 200.0], [(-5.0, 5.0)]), 25.0)
+        self.assertAlmostEqual(ilo.slip_margin_deg([-30.0, 200.0], [(355.0, 365.0)]), 25.0)
 
-    def test_phase_inside_the_change_reads_negative(self):
-        self.assertAlmostEqual(ilo.slip_margin_deg([27.0, 200.0], 20.0, 30.0), -3.0)
+    def test_phase_inside_a_change_reads_negative(self):
+        self.assertAlmostEqual(ilo.slip_margin_deg([27.0, 200.0], [(20.0, 30.0)]), -3.0)
 
     def test_garbled_input_fails(self):
-        for limits, low, high in (([], 20.0, 30.0), ([100.0, math.nan], 20.0, 30.0),
-                                  ([100.0, 200.0], 30.0, 20.0), ([100.0, "200"], 20.0, 30.0),
-                                  ([100.0, None], 20.0, 30.0), ([100.0, 200.0], math.inf, 30.0)):
-            with self.subTest(limits=limits, low=low, high=high):
+        for limits, changes in (([], [(20.0, 30.0)]), ([100.0, 200.0], []),
+                                ([100.0, math.nan], [(20.0, 30.0)]), ([100.0, 200.0], [(30.0, 20.0)]),
+                                ([100.0, "200"], [(20.0, 30.0)]), ([100.0, None], [(20.0, 30.0)]),
+                                ([100.0, 200.0], [(math.inf, 30.0)]), ([100.0, 200.0], [(20.0,)])):
+            with self.subTest(limits=limits, changes=changes):
                 with self.assertRaises(ValueError):
-                    ilo.slip_margin_deg(limits, low, high)
+                    ilo.slip_margin_deg(limits, changes)
 
 
 class Figures(unittest.TestCase):
     # lock edges 20 and 80 make the trainable limits 25 and 75
     ROWS = [Row(25, 120.0), Row(26, 125.0), Row(50, None), Row(74, 250.0), Row(75, 255.0)]
+    CHANGES = [(20.0, 30.0), (0.0, 10.0)]
 
     def test_limits_are_the_trainable_codes(self):
-        figures = ilo.slip_figures(self.ROWS, 20, 80, (20.0, 30.0))
+        figures = ilo.slip_figures(self.ROWS, 20, 80, self.CHANGES)
         self.assertEqual(figures["slip_first_limit_deg"], 120.0)
         self.assertEqual(figures["slip_last_limit_deg"], 255.0)
+        self.assertEqual(figures["slip_change2_high_deg"], 10.0)
+        # 120 lies 95 from the change centred at 25, less its half width
         self.assertAlmostEqual(figures["slip_margin_deg"], 90.0)
 
     def test_missing_limit_row_fails(self):
         with self.assertRaises(ch.SimError):
-            ilo.slip_figures(self.ROWS[:-1], 20, 80, (20.0, 30.0))
+            ilo.slip_figures(self.ROWS[:-1], 20, 80, self.CHANGES)
         with self.assertRaises(ch.SimError):
-            ilo.slip_figures([Row(25, None)] + self.ROWS[1:], 20, 80, (20.0, 30.0))
+            ilo.slip_figures([Row(25, None)] + self.ROWS[1:], 20, 80, self.CHANGES)
 
 
 # ------------------------------------------------------------------------------
 # Change point from the slip deck's figures
 # ------------------------------------------------------------------------------
 class Change(unittest.TestCase):
-    def test_reads_both_ends(self):
-        self.assertEqual(ch.slip_change({"change_low_deg": 24.6, "change_high_deg": 28.9}), (24.6, 28.9))
+    GOOD = {"change1_low_deg": 4.8, "change1_high_deg": 10.7, "change2_low_deg": 25.5, "change2_high_deg": 31.4}
+
+    def test_reads_both_changes(self):
+        self.assertEqual(ch.slip_changes(self.GOOD), [(4.8, 10.7), (25.5, 31.4)])
 
     def test_missing_or_garbled_fails(self):
-        for figures in ({"change_low_deg": 24.6}, {},
-                        {"change_low_deg": math.nan, "change_high_deg": 28.9},
-                        {"change_low_deg": 28.9, "change_high_deg": 24.6},
-                        {"change_low_deg": 0.0, "change_high_deg": 180.0}):
+        cases = [{}, dict(self.GOOD, change1_low_deg=math.nan), dict(self.GOOD, change2_low_deg=32.0),
+                 dict(self.GOOD, change1_high_deg=60.0)]
+        for name in self.GOOD:
+            cases.append({key: value for key, value in self.GOOD.items() if key != name})
+        for figures in cases:
             with self.subTest(figures=figures):
                 with self.assertRaises(ch.SimError):
-                    ch.slip_change(figures)
+                    ch.slip_changes(figures)
 
 
 if __name__ == "__main__":

@@ -11,34 +11,33 @@ slip detector block testbench
 * strobe periods from the first strobe rising edge, and the clock's phase is
 * the delay of its rising edge behind the strobe's, both at their dividers'
 * clock pins, as restored ph0 and the received strobe are in rx_clock.
-* While clear is still high from the start, the phase sweeps up by a whole
-* period at 3 degrees a period and back down, so the sample shows where it
-* changes from either side. The clock then sits at the early phase, moves to
-* the late one as detune moves a locked ring, gains one period, is cleared,
-* and then loses one.
+* While clear is still high from the start, the phase sweeps down by two
+* whole periods at 3 degrees a period, so the sample shows both points where
+* it changes. The clock then sits at the early phase, moves to the late one
+* as detune moves a locked ring, gains one period, is cleared, and then loses
+* one.
 .param per    = 1.66667n
 .param t0     = 1n                    $ first strobe source rising 50 % crossing
 .param edge   = 50p
-.param start  = 180                   $ sweep start, away from the change
+.param start  = 180                   $ sweep start and end, away from both changes
 .param rate   = 3                     $ sweep, degrees a period
 .param early  = 100                   $ locked clock phases, degrees
 .param late   = 290
-.param kup    = 2                     $ sweep up from start
-.param nsweep = 120                   $ periods of each sweep
-.param ktop   = 124                   $ sweep down from start + 360
-.param kbase  = 246                   $ back at start
-.param kearly = 248                   $ at early from here
-.param kclr   = 250                   $ clear falls
-.param kmove  = 260                   $ from early to late
-.param kstay  = 272
-.param kgain  = 282                   $ the clock gains one period over nslip periods
+.param kup    = 6                     $ sweep down from start + 720, the sample settled
+.param nsweep = 240                   $ periods of the sweep
+.param kbase  = 248                   $ back at start
+.param kearly = 250                   $ at early from here
+.param kclr   = 252                   $ clear falls
+.param kmove  = 262                   $ from early to late
+.param kstay  = 274
+.param kgain  = 284                   $ the clock gains one period over nslip periods
 .param nslip  = 4
-.param kclr2  = 296                   $ second clear, 8 periods as one ctl_clk cycle
+.param kclr2  = 298                   $ second clear, 8 periods as one ctl_clk cycle
 .param nclr2  = 8
-.param kloss  = 314                   $ the clock loses one period over nslip periods
-.param kend   = 330
+.param kloss  = 316                   $ the clock loses one period over nslip periods
+.param kend   = 332
 .csparam per_c = {per}  t0_c = {t0}  vdd_c = {vdd}  edge_c = {edge}  start_c = {start}  rate_c = {rate}
-.csparam early_c = {early}  late_c = {late}  kup_c = {kup}  nsweep_c = {nsweep}  ktop_c = {ktop}
+.csparam early_c = {early}  late_c = {late}  kup_c = {kup}  nsweep_c = {nsweep}
 .csparam kbase_c = {kbase}  kearly_c = {kearly}  kclr_c = {kclr}  kmove_c = {kmove}  kstay_c = {kstay}
 .csparam kgain_c = {kgain}  nslip_c = {nslip}  kclr2_c = {kclr2}  nclr2_c = {nclr2}
 .csparam kloss_c = {kloss}  kend_c = {kend}
@@ -125,38 +124,34 @@ let edge = edge_c
 * Clock source
 * ------------------------------------------------------------------------------
 * timeline corners, strobe periods and degrees
-let sk = vector(15)
-let sp = vector(15)
+let sk = vector(13)
+let sp = vector(13)
 let sk[0]  = 0
-let sp[0]  = start_c
+let sp[0]  = start_c + nsweep_c * rate_c
 let sk[1]  = kup_c
-let sp[1]  = start_c
+let sp[1]  = start_c + nsweep_c * rate_c
 let sk[2]  = kup_c + nsweep_c
-let sp[2]  = start_c + nsweep_c * rate_c
-let sk[3]  = ktop_c
-let sp[3]  = start_c + nsweep_c * rate_c
-let sk[4]  = ktop_c + nsweep_c
-let sp[4]  = start_c
-let sk[5]  = kbase_c
-let sp[5]  = start_c
-let sk[6]  = kearly_c
-let sp[6]  = early_c
-let sk[7]  = kmove_c
-let sp[7]  = early_c
-let sk[8]  = kstay_c
-let sp[8]  = late_c
-let sk[9]  = kgain_c
-let sp[9]  = late_c
-let sk[10] = kgain_c + nslip_c
-let sp[10] = late_c + 360
-let sk[11] = kloss_c
-let sp[11] = late_c + 360
-let sk[12] = kloss_c + nslip_c
+let sp[2]  = start_c
+let sk[3]  = kbase_c
+let sp[3]  = start_c
+let sk[4]  = kearly_c
+let sp[4]  = early_c
+let sk[5]  = kmove_c
+let sp[5]  = early_c
+let sk[6]  = kstay_c
+let sp[6]  = late_c
+let sk[7]  = kgain_c
+let sp[7]  = late_c
+let sk[8]  = kgain_c + nslip_c
+let sp[8]  = late_c + 360
+let sk[9]  = kloss_c
+let sp[9]  = late_c + 360
+let sk[10] = kloss_c + nslip_c
+let sp[10] = late_c
+let sk[11] = kend_c + 2
+let sp[11] = late_c
+let sk[12] = kend_c + 4
 let sp[12] = late_c
-let sk[13] = kend_c + 2
-let sp[13] = late_c
-let sk[14] = kend_c + 4
-let sp[14] = late_c
 
 * Each edge's centre solves x = k + phase(x) / 360 in strobe periods, by three
 * passes from phase(k), as the timeline moves at most 90 degrees a period.
@@ -172,7 +167,7 @@ while k < nper
     let pass = 0
     while pass < 3
       let j = 0
-      while j < 13 and sk[j + 1] <= x
+      while j < 11 and sk[j + 1] <= x
         let j = j + 1
       end
       let phase = sp[j] + (sp[j + 1] - sp[j]) * (x - sk[j]) / (sk[j + 1] - sk[j])
@@ -224,68 +219,71 @@ let fr = trh - 0.9 * per
 meas tran tpin when v(ck)=$&half rise=1 from=$&fr > /dev/null
 let ring_div_ps = (trh - tpin) * 1e12
 
-* Change point, from the clock edges that fed the ring_half edges on either
-* side of it in each sweep. A sample that changes more than once near the
-* point counts from its first change to its last. Each ring_half edge comes
-* from the clock edge less than 0.9 periods before it, and it moves the
-* sample less than 1.9 periods before the sample crosses.
-let sweeps = vector(4)
+* Change points, from the clock edges that fed the ring_half edges on either
+* side of each change. The sweep moves the clock by two periods, so ring_half
+* crosses one rising and one falling edge of strobe_half, whose delays differ,
+* and the sample changes twice. Each ring_half edge comes from the clock edge
+* less than 0.9 periods before it and moves the sample less than 1.9 periods
+* before the sample crosses.
+let fr = t0 + kup_c * per
+let to = t0 + (kup_c + nsweep_c + 1) * per
+let tc1 = -1
+let tc2 = -1
+let tclast = -1
+meas tran tc1 when v(xdet.q1)=$&half cross=1 from=$&fr to=$&to > /dev/null
+meas tran tc2 when v(xdet.q1)=$&half cross=2 from=$&fr to=$&to > /dev/null
+meas tran tclast when v(xdet.q1)=$&half cross=last from=$&fr to=$&to > /dev/null
 let found_ok = 1
-let sweep = 0
-while sweep < 2
-  let fr = t0 + (kup_c + sweep * (ktop_c - kup_c)) * per
-  let to = fr + (nsweep_c + 1) * per
-  let tfirst = -1
-  let tlast = -1
-  meas tran tfirst when v(xdet.q1)=$&half cross=1 from=$&fr to=$&to > /dev/null
-  meas tran tlast when v(xdet.q1)=$&half cross=last from=$&fr to=$&to > /dev/null
-  if tfirst lt fr or tlast lt tfirst or tlast gt tfirst + 10 * per
-    let found_ok = 0
+if tc1 lt fr or tc2 lt tc1 + 30 * per or tclast gt tc2 + 1e-12
+  let found_ok = 0
+end
+let changes = vector(4)
+let j = 0
+while j < 2
+  let tc = tc1
+  if j eq 1
+    let tc = tc2
   end
-  let fr = tfirst - 1.9 * per
-  let trfirst = -1
-  meas tran trfirst when v(rhalf)=$&half rise=1 from=$&fr > /dev/null
-  let fr = trfirst - 2.9 * per
-  let trinside = -1
-  meas tran trinside when v(rhalf)=$&half rise=1 from=$&fr > /dev/null
-  let fr = trinside - 0.9 * per
-  let tinside = -1
-  meas tran tinside when v(ck)=$&half rise=1 from=$&fr > /dev/null
-  let fr = tlast - 1.9 * per
+  let fr = tc - 1.9 * per
   let trfire = -1
   meas tran trfire when v(rhalf)=$&half rise=1 from=$&fr > /dev/null
   let fr = trfire - 0.9 * per
   let tfire = -1
   meas tran tfire when v(ck)=$&half rise=1 from=$&fr > /dev/null
-  if trinside lt trfirst - 2.5 * per or trinside gt trfirst - 1.5 * per or tinside gt trinside or tfire gt trfire
+  let fr = trfire - 2.9 * per
+  let trinside = -1
+  meas tran trinside when v(rhalf)=$&half rise=1 from=$&fr > /dev/null
+  let fr = trinside - 0.9 * per
+  let tinside = -1
+  meas tran tinside when v(ck)=$&half rise=1 from=$&fr > /dev/null
+  if trinside lt trfire - 2.5 * per or trinside gt trfire - 1.5 * per or tinside gt trinside or tfire gt trfire
     let found_ok = 0
   end
-  let i = 2 * sweep
   let x = (tinside - t0 - dstb) / per
-  let sweeps[$&i] = (x - floor(x)) * 360
-  let i = i + 1
+  let pinside = (x - floor(x)) * 360
   let x = (tfire - t0 - dstb) / per
-  let sweeps[$&i] = (x - floor(x)) * 360
-  let sweep = sweep + 1
-end
-
-* Each phase is unwrapped against the first, and the change spans all four.
-let change_low_deg = sweeps[0]
-let change_high_deg = sweeps[0]
-let i = 1
-while i < 4
-  let value = sweeps[$&i] - 360 * floor((sweeps[$&i] - sweeps[0]) / 360 + 0.5)
-  if value lt change_low_deg
-    let change_low_deg = value
+  let pfire = (x - floor(x)) * 360
+  let pfire = pfire - 360 * floor((pfire - pinside) / 360 + 0.5)
+  let low = pinside
+  let high = pfire
+  if pfire lt pinside
+    let low = pfire
+    let high = pinside
   end
-  if value gt change_high_deg
-    let change_high_deg = value
-  end
+  let shift = 360 * floor(low / 360)
+  let i = 2 * j
+  let changes[$&i] = low - shift
   let i = i + 1
+  let changes[$&i] = high - shift
+  let j = j + 1
 end
-let shift = 360 * floor(change_low_deg / 360)
-let change_low_deg = change_low_deg - shift
-let change_high_deg = change_high_deg - shift
+let change1_low_deg = changes[0]
+let change1_high_deg = changes[1]
+let change2_low_deg = changes[2]
+let change2_high_deg = changes[3]
+if change1_high_deg gt change1_low_deg + 30 or change2_high_deg gt change2_low_deg + 30
+  let found_ok = 0
+end
 
 * locked phases between the pins, five periods into each stay
 let k = kclr_c + 5
@@ -393,8 +391,10 @@ if tstb lt t0 or tearly lt t0 or tlate lt t0 or tsh lt t0 or trh lt t0
   quit 1
 end
 
-echo "change_low_deg = $&change_low_deg"
-echo "change_high_deg = $&change_high_deg"
+echo "change1_low_deg = $&change1_low_deg"
+echo "change1_high_deg = $&change1_high_deg"
+echo "change2_low_deg = $&change2_low_deg"
+echo "change2_high_deg = $&change2_high_deg"
 echo "locked_early_deg = $&locked_early_deg"
 echo "locked_late_deg = $&locked_late_deg"
 echo "strobe_div_ps = $&strobe_div_ps"
