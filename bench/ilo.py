@@ -88,12 +88,11 @@ def held_row(run, code, first):
 # ------------------------------------------------------------------------------
 # Slip detector margin
 # ------------------------------------------------------------------------------
-# The detector samples strobe/2 with ring/2. Its sample changes where restored
-# ph0 (pclk) crosses the received strobe's rising edge (sp), at one of two
-# points a strobe period apart that the parity of the two dividers picks, as
-# ring_half then meets a rising or a falling edge of strobe_half. The slip
-# sweep finds both, and each held limit row times pclk against sp in
-# rx_clock itself.
+# The detector samples strobe/2 with ring/2. Its sample changes near where
+# restored ph0 (pclk) crosses the received strobe's rising edge (sp), at one
+# of two points that the dividers' parity picks, as ring_half then meets a
+# rising or a falling edge of strobe_half. The slip sweep finds both, and
+# each held limit row times pclk against sp in rx_clock itself.
 DETECTOR_CLOCK = "v(xclk.pclk)"
 DETECTOR_STROBE = "v(xclk.sp)"
 DETECTOR_PERIODS = 4                        # strobe periods at the end of a held row

@@ -607,3 +607,52 @@ design now carries.
    then closed at both corners: setup +0.376 ns slow and +3.460 ns fast,
    hold +0.108 and +0.073 ns, no route violation (flow bench on the tree of
    5b6f163, 1309 s on 4 cores).
+
+15. Slip detector margin
+========================
+
+15.1 One undivided phase short of 30 degrees
+   Restored ph6 sampling the received strobe held still from 8.0 to 199.3
+   degrees at ss and from 5.5 to 187.8 at ff (slip block run on the tree of
+   dbcd7a5), because the sample changes at both strobe edges. Over the
+   trainable codes restored ph6 sat 69 to 191 degrees behind the strobe at
+   ss and 15 to 134 at ff, which left 8.3 and 9.5 degrees against the 30
+   that R24 asks for. The phase moves about 120 degrees over the trainable
+   codes and about 55 more between corners, so neither one phase nor a
+   choice between phases 45 degrees apart could keep 30 degrees at every
+   corner. The detector now samples strobe_half with ring_half, both from
+   the dividers that rx_clock already had. Both have twice the strobe
+   period, so the sample changes only near where restored ph0 crosses the
+   strobe's rising edge (note 15.2), and a slipped ring cycle moves
+   ring_half by half its period, which always flips the sample. Restored ph0 sits 142.8 to
+   251.4 degrees behind the strobe at tt, 172.5 to 280.6 at ss and 114.6 to
+   218.4 at ff at the trainable limits, and the nearer change point lies
+   111.4, 82.1 and 91.5 degrees away (ilo bench, schematic blocks).
+
+15.2 Second change point
+   The first sweep, one period up and back, found a single change at 25.5
+   to 32.0 degrees at tt, while a finer sweep from -2 degrees found it at
+   5.9 to 8.8. ring_half meets a rising edge of strobe_half at one of these
+   points and a falling edge at the other, and the two edges reach the flop
+   at different times (at tt strobe_half rose 171 ps and fell 230 ps after
+   the strobe's rising edge in the finer sweep). Which point applies is set
+   by the two dividers' parity at power-up and changes at every slip. The
+   sweeps now move the clock by two periods, which crosses both, and the
+   margin is taken to the nearer. At ss the two lie at 2.6 to 10.5 and 38.8
+   to 46.9 degrees.
+
+15.3 Start-up taken for a change
+   The two-period sweep first started two strobe periods into the run. The
+   sample was still settling from its initial state there, and its first
+   crossing was read as a change point, so the run failed its check of two
+   changes. The sweeps now start six periods in.
+
+15.4 Slip deck too long for the ilo bench
+   The ilo bench first ran the whole slip block deck for the change point,
+   65 to 71 CPU s a corner, which took the bench to 397, 408 and 512 CPU s
+   at tt, ss and ff against its 360 s budget. It now runs a deck of the
+   same circuit with only the two-period sweep at 4 degrees a period, 26 to
+   37 CPU s, and the bench took 357, 382 and 456 CPU s at tt, ss and ff. The
+   lock range took 215 CPU s of the last against 130 and 145 at tt and ss,
+   on a machine that other runs kept at a load of about 10, so ff still
+   sits over the budget (open).

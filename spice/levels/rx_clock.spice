@@ -41,10 +41,12 @@ xs1   sp sn strobe_half strobe_halfb vdd_div vss div2
 
 * slip detector, strobe/2 sampled by ring/2
 * Both halves have a period of two strobe periods while locked, so the sample
-* stands still and changes only where restored ph0 crosses the strobe's rising
-* edge. A slipped ring cycle moves ring_half by half its period and always
-* flips the sample. Restored ph0 travels about 120 degrees over the trainable
-* codes and lies far from that one change point at every corner.
+* stands still. It changes only near where restored ph0 crosses the strobe's
+* rising edge, at one of two points that the dividers' parity picks, because
+* strobe_half rises and falls with different delays. A slipped ring cycle
+* moves ring_half by half its period and always flips the sample. Restored
+* ph0 travels about 110 degrees over the trainable codes, at least 80
+* degrees from either point at every corner.
 xslip strobe_half strobe_halfb ring_half slip_clear slip_seen vdd_div vss slip_det
 
 xa1   clkn clkp a1 a1b vdd_div vss div2
