@@ -1,6 +1,6 @@
 slip detector change point sweep
 * ==============================================================================
-* slip_change.sp -- slip detector change point, one sweep each way
+* slip_change.sp -- slip detector change points, one two-period sweep
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -89,6 +89,7 @@ let edge = edge_c
 * ------------------------------------------------------------------------------
 * timeline corners, strobe periods and degrees
 let nsweep = ceil(sweep_c / rate_c)
+* sweep from six periods in, where the sample has settled
 let kup = 6
 let kend = kup + nsweep + 2
 let sk = vector(5)
