@@ -29,7 +29,7 @@ PIN_PHASE_TOLERANCE_DEG = 5.0               # the two bench drivers' skew
 MARGIN_MIN_DEG = 30.0                       # design review R24
 CHANGE_APART_MIN_DEG = 10.0                 # strobe_half's rising and falling delays differ
 
-# restored ph0 against the received strobe at the lower and upper trainable limits, ilo bench
+# restored ph0 against the received strobe at the lower and upper trainable limits, ilo bench on 7b35007
 LOCKED_DEG = {"tt": (251.4, 142.8), "ss": (280.6, 172.5), "ff": (218.4, 114.6)}
 
 
