@@ -753,13 +753,14 @@ def clock_core(name, dropped):
     The dividers behind phase_buf and the tap mux load nothing that the ring or
     the sampling clock sees but their clock pins, and cost a fifth of a clock
     run, so their clock-pin capacitance stands in for them. The slip detector
-    likewise loads the strobe and the restored ph6 with its input pins alone,
-    and its pins stand in for it. With the
-    strobe receiver dropped as well, its outputs are held at the levels of a
-    quiet strobe.
+    likewise loads the divided strobe and ring with its input pins alone, and
+    its pins stand in for it on every divider output that is still driven.
+    With the strobe receiver dropped as well, its outputs are held at the
+    levels of a quiet strobe.
     """
     lines = (ROOT / "spice/levels/rx_clock.spice").read_text().splitlines()
     body, pins, inside, seen = [], {}, False, set()
+    detector_pins, undriven = [], set()
     for line in lines:
         words = line.split()
         if words[:2] == [".subckt", "rx_clock"]:
@@ -775,13 +776,15 @@ def clock_core(name, dropped):
                 for node in words[1:3]:
                     pins[node] = pins.get(node, 0) + 1
             elif words[0] in DETECTOR:
-                for node in words[1:4]:
-                    body.append("csd_%s %s vss %gf" % (node, node, SLIP_PIN_FF))
+                detector_pins += words[1:4]
+            if words[-1] == "div2":
+                undriven.update(words[3:5])
             continue
         body.append(line)
     missing = [d for d in dropped if d not in seen]
     if missing:
         raise SimError("rx_clock has no instance %s" % ", ".join(missing))
+    body += ["csd_%s %s vss %gf" % (node, node, SLIP_PIN_FF) for node in detector_pins if node not in undriven]
     internal = ("vss", "a1", "a1b", "u1", "u1b")
     for node, count in sorted(pins.items()):
         if node not in internal:
@@ -1153,6 +1156,7 @@ class Row:
         self.decided_after = decided_after
         self.rail_v = rail_v                # mean ring rail over the last ring periods
         self.held = False                   # held until two holds agree
+        self.detector_deg = None            # restored ph0 behind the received strobe, where measured
 
     def healthy(self):
         """Locked with margin: it rang back or settled within LOCK_MIN_PERIODS + 2 periods."""
@@ -1169,10 +1173,10 @@ class LockRun:
     state, and after a beat the ring is pulled in again at a known locked code.
     """
 
-    def __init__(self, corner, name, code, rail_v, options=LOCK_OPTIONS, state=None):
+    def __init__(self, corner, name, code, rail_v, options=LOCK_OPTIONS, state=None, saves=()):
         text = clock_netlist(corner, "locked ring from code %d" % code, code, strobe=True,
                              state=state or travelling_wave(corner.vdd, rail_v), options=options)
-        self.session = Session(corner, name, text, LOCK_SAVES, "locked")
+        self.session = Session(corner, name, text, LOCK_SAVES + list(saves), "locked")
         self.corner = corner
         self.code = code
         self.locked = None                  # the row whose end is the present state, if locked
@@ -1395,17 +1399,47 @@ def anchor_codes(low, high, cal_code):
     return pairs
 
 
+# The slip detector samples strobe/2 with ring/2, so its sample changes near
+# where restored ph0 (pclk) crosses the received strobe's rising edge (sp).
+# Every held row times the one against the other in rx_clock itself.
+DETECTOR_CLOCK = "v(xclk.pclk)"
+DETECTOR_STROBE = "v(xclk.sp)"
+DETECTOR_PERIODS = 4                        # strobe periods at the end of a held row
+
+
+def detector_phase_deg(wave, vdd, periods=DETECTOR_PERIODS):
+    """Restored ph0's rising edge behind the received strobe's, degrees in 0..360.
+
+    The mean over the rising edges of the last periods, each taken after the
+    latest strobe rising edge and unwrapped against the one before it.
+    """
+    for name in ("time", DETECTOR_CLOCK, DETECTOR_STROBE):
+        if name not in wave:
+            raise SimError("no %s in the held row's wave" % name)
+    times = wave["time"]
+    period = PERIOD_PS * 1e-12
+    strobe = crossings(times, wave[DETECTOR_STROBE], vdd / 2.0, True)
+    clock = crossings(times, wave[DETECTOR_CLOCK], vdd / 2.0, True, times[-1] - periods * period)
+    delays = phases_against(clock, strobe, period)
+    if len(delays) < periods - 1:
+        raise SimError("%d restored ph0 edges after a strobe edge in the last %d periods"
+                       % (len(delays), periods))
+    return (sum(delays) / len(delays) / period * 360.0) % 360.0
+
+
 def anchor_rows(corner, rows, groups):
     """Held rows at every code of groups, one run a group.
 
     Each run starts from the locked state of the walk's row nearest the
     group's first code and steps one code at a time through the group, so
-    every held row after the first comes from a small step.
+    every held row after the first comes from a small step. Each held row
+    also carries the slip detector's clock phase (detector_deg).
     """
     found = []
     for group in groups:
         start = min(reversed(rows), key=lambda r: abs(r.code - group[0]))
-        run = LockRun(corner, "anchor_%d" % group[0], group[0], start.rail_v, state=start.ring_ic)
+        run = LockRun(corner, "anchor_%d" % group[0], group[0], start.rail_v, state=start.ring_ic,
+                      saves=(DETECTOR_CLOCK, DETECTOR_STROBE))
         try:
             for i, code in enumerate(group):
                 row = run.trial(code, row=True) if i > 0 else None
@@ -1414,6 +1448,7 @@ def anchor_rows(corner, rows, groups):
                 if row is None:
                     raise SimError("the ring does not hold lock at code %d" % code)
                 found.append(held_row(run, code, row))
+                found[-1].detector_deg = detector_phase_deg(run.session.wave(), corner.vdd)
         finally:
             run.close()
     return found
@@ -1703,6 +1738,40 @@ def sampler_timing(corner):
         if name not in figures:
             raise SimError("sampler run printed no %s" % name)
     return {"offset_mv": offset["offset_mv"], "setup_ps": timing["setup_ps"], "hold_ps": timing["hold_ps"]}
+
+
+# ------------------------------------------------------------------------------
+# Slip detector
+# ------------------------------------------------------------------------------
+SLIP_DECK = ROOT / "bench/slip_change.sp"
+SLIP_CHANGE_WIDEST_DEG = 30.0               # a wider change is no single change point
+SLIP_CHANGES = ("change1", "change2")
+
+
+def slip_changes(figures):
+    """Both change points of the slip detector's sample, as (low, high) degrees, from the sweep's figures."""
+    found = []
+    for change in SLIP_CHANGES:
+        ends = []
+        for end in ("low", "high"):
+            name = "%s_%s_deg" % (change, end)
+            if name not in figures:
+                raise SimError("the slip sweep printed no %s" % name)
+            if not math.isfinite(figures[name]):
+                raise SimError("the slip sweep printed %s = %r" % (name, figures[name]))
+            ends.append(figures[name])
+        if not 0.0 <= ends[1] - ends[0] < SLIP_CHANGE_WIDEST_DEG:
+            raise SimError("the slip sweep's %s runs from %g to %g degrees" % (change, ends[0], ends[1]))
+        found.append(tuple(ends))
+    return found
+
+
+def slip_detector(corner):
+    """Both change points of the slip detector's sample at this corner, from its sweep deck."""
+    if not SLIP_DECK.is_file():
+        raise SimError("missing %s" % SLIP_DECK)
+    _, figures = run_spice(corner, "slip_change", corner_deck(corner, SLIP_DECK))
+    return slip_changes(figures)
 
 
 # ------------------------------------------------------------------------------

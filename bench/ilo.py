@@ -9,6 +9,7 @@ phase of the sampling edge across the lock range, then prints the lock range
 against 600 MHz and the phase figures over the codes that training applies.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -156,6 +157,56 @@ def mismatch_steps(tables, nominal_path, sample_paths):
 
 
 # ------------------------------------------------------------------------------
+# Slip detector margin
+# ------------------------------------------------------------------------------
+# The detector samples strobe/2 with ring/2. Its sample changes near where
+# restored ph0 crosses the received strobe's rising edge, at one of two
+# points that the dividers' parity picks, as ring_half then meets a rising
+# or a falling edge of strobe_half. The slip sweep finds both, and the held
+# rows at the trainable limits give ph0's phase (characterise.anchor_rows).
+def circular_distance_deg(a, b):
+    """Distance between two phases in degrees, the short way round."""
+    return abs((a - b + 180.0) % 360.0 - 180.0)
+
+
+def slip_margin_deg(limits_deg, changes):
+    """Least distance (degrees) from the phases at the trainable limits to either change point.
+
+    Each change spans (low, high) degrees, so its half width is taken off the
+    distance to its centre; a phase inside a change reads negative.
+    """
+    values = list(limits_deg) + [end for change in changes for end in change]
+    if (not limits_deg or not changes or any(len(change) != 2 for change in changes) or
+            not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values)):
+        raise ValueError("slip margin from %r to %r" % (limits_deg, changes))
+    margins = []
+    for low, high in changes:
+        if high < low:
+            raise ValueError("change from %g to %g degrees runs backwards" % (low, high))
+        centre, half = (low + high) / 2.0, (high - low) / 2.0
+        margins += [circular_distance_deg(phase, centre) - half for phase in limits_deg]
+    return min(margins)
+
+
+def slip_figures(rows, low, high, changes):
+    """slip_margin_deg and the phases it comes from, from the held limit rows and the change points."""
+    first, last = ch.trainable_limits(low, high)
+    phases = {row.code: row.detector_deg for row in rows if row.detector_deg is not None}
+    for code in (first, last):
+        if code not in phases:
+            raise ch.SimError("no restored ph0 phase at trainable limit %d" % code)
+    figures = {
+        "slip_margin_deg": slip_margin_deg([phases[first], phases[last]], changes),
+        "slip_first_limit_deg": phases[first],
+        "slip_last_limit_deg": phases[last],
+    }
+    for number, (change_low, change_high) in enumerate(changes, 1):
+        figures["slip_change%d_low_deg" % number] = change_low
+        figures["slip_change%d_high_deg" % number] = change_high
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Lock range and phase figures
 # ------------------------------------------------------------------------------
 def ilo_figures(f_mhz, phase_ui, taps_ui, low, high, span_ui=SPAN_RESET_UI):
@@ -206,6 +257,8 @@ def main():
     ch.write_table(tables / "phase_steps.txt", "phase step from each code to the next, corner %s" % corner.name,
                    columns=["code", "step_ui"], rows=[[code, step] for code, step in steps])
     watch.lap("phase steps")
+    figures.update(slip_figures(found.held, found.lock_low, found.lock_high, ch.slip_detector(corner)))
+    watch.lap("slip detector")
 
     print("cal_code = %d" % found.cal_code)
     print("lock_low_code = %d" % found.lock_low)
@@ -213,6 +266,9 @@ def main():
     for name in ("lock_below_pct", "lock_above_pct", "phase_range_ui", "phase_step_ui",
                  "phase_span_ui", "linear_error_ui", "linear_error_own_ui"):
         print("%s = %.4f" % (name, figures[name]))
+    for name in ("slip_margin_deg", "slip_first_limit_deg", "slip_last_limit_deg", "slip_change1_low_deg",
+                 "slip_change1_high_deg", "slip_change2_low_deg", "slip_change2_high_deg"):
+        print("%s = %.2f" % (name, figures[name]))
     print("phase_step_code = %d" % figures["phase_step_code"])
     print("phase_step_pairs = %d" % figures["phase_step_pairs"])
     print("ilo_cpu_s = %.0f" % (ch.children_cpu_s() - started))
