@@ -370,7 +370,7 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
     # the slip detector's inputs are written for reading, and print no figure
     probes = (["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)"] + [clk for _, clk in SAMPLER_CLOCKS] +
               ["v(clkdiv_a)", "v(clkdiv_b)"] + bits +
-              ["v(xclk.sp)", "v(xclk.pslip)", "v(slip_clear)", "v(slip_seen)", "v(vref)"])
+              ["v(strobe_half)", "v(ring_half)", "v(slip_clear)", "v(slip_seen)", "v(vref)"])
     text, _ = lane_netlist(corner, code, tap, state, stop_ps, shift_ps)
     text += ch.batch_tail(stop_ps, probes, "lane.txt", measures, ["i(vdd_%s)" % n for n in names])
     folder, fig = ch.run_spice(corner, "lane", text)
