@@ -187,9 +187,9 @@ signoff/pending.
        with them while the 4096-cycle count stays at 1024.
      - moderate
      - A sticky slip flag (slip_seen) from a slip detector sets lock_lost in
-       run. The detector (slip_det) samples the received strobe on restored
-       ph6, because restored ph0 falls on the strobe's edge near the lock
-       centre, and compares each sample with the one before.
+       run. The detector (slip_det) samples the received strobe divided by
+       two on restored ph0 divided by two, and compares each sample with the
+       one before, so a slipped ring cycle flips the sample (R24).
      - logic bench case slip_in_run; block run bench/blocks/slip.sp at tt,
        ss and ff (tests/test_slip_bench.py); the lane carries the detector,
        and in a lane run at tt its flag stayed low over the compared bits.
@@ -291,12 +291,19 @@ signoff/pending.
      - The slip detector kept 7.4 degrees of margin at ss, its bench ran on
        ideal sources, and the lane printed nothing from slip_seen.
      - serious
-     - The lane prints slip_seen_high over the compared bits, and
-       bench/blocks/slip.sp drives the strobe and the clock through kit
-       inverter pairs. Widening the margin is not built yet.
-     - project row lane_slip at every corner; block run bench/blocks/slip.sp
-       at tt, ss and ff (tests/test_slip_bench.py); the margin is listed on
-       signoff/pending (slip_margin).
+     - The lane prints slip_seen_high over the compared bits. The detector
+       now samples strobe_half on ring_half (both dividers already there),
+       so its sample changes only near where restored ph0 crosses the
+       strobe's rising edge, at one of two points that the dividers' parity
+       picks, and a slipped ring cycle still flips it. bench/blocks/slip.sp
+       drives the detector through both dividers from kit-gate clocks, and
+       the ilo bench times restored ph0 against the strobe in the held rows
+       at both trainable limits and runs a sweep deck (bench/slip_change.sp)
+       for both change points.
+     - project rows lane_slip and slip_margin (ilo bench, at least 30
+       degrees) at every corner; block run bench/blocks/slip.sp at tt, ss
+       and ff with a slip each way (tests/test_slip_bench.py); measurement
+       tests tests/test_slip_margin.py.
    * - R25
      - The lane included $SIGNOFF_NETLIST as given, so a lost layout key
        would have put the schematic ring back with every row still labelled

@@ -24,9 +24,9 @@ detune of the ring places the sampling edge in the eye.
                                                                                                 |              |      ^ vring
                                                                                                 +- div2 x5     |    idac <- code[6:0]
                                                                                                    (/32)       +- tap_mux - clk_buf x9
-                                                                                                               +- phase_buf - div2 x3 (ctl_clk)
-                                                                                                               +- phase_buf (ph6) - slip_det <- strobe
-                                                                                                                                    -> slip_seen
+                                                                                                               +- phase_buf (ph0) - div2 -+- div2 x2 (ctl_clk)
+                                                                                                                                         +- slip_det <- strobe/2 (first div2 above)
+                                                                                                                                            -> slip_seen
                                                                    tap_mux clkp/clkn - div2 x2 (clkdiv, 150 MHz per demux)
 ```
 
