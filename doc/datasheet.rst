@@ -122,7 +122,7 @@ clk_buf       inp inn clkp clkn                           per-pin clock buffer t
 sampler       in ref clk q qb                             StrongARM with set-reset latch
 demux4        d clk clkdiv q0..q3                         1:4 demux, q0 the oldest bit
 div2          clk clkb q qb                               TSPC divide-by-2
-slip_det      strobe strobeb clk clear flag               strobe sampled by restored ph6, sticky flag
+slip_det      strobe strobeb clk clear flag               strobe/2 sampled on ring/2, sticky flag    
 ============  ==========================================  ===========================================
 
 The channel model (channel/interposer.spice) is a three-line coupled RLGC
@@ -716,45 +716,43 @@ clk_buf output skew, ps                         1.25    1.32    2.90    10
 div2 highest toggle frequency, GHz              5.6     4.0     5.6     1.4 at ff
 ==============================================  ======  ======  ======  ===============
 
-The slip detector's figures are from `make blocks BLOCKS=slip` at tt, ss and
-ff, on the schematic. Each strobe complement comes from a 600 MHz pulse
-source through a bench inverter pair of kit devices, as in the ring bench,
-and the clock comes from a source whose delay steps every period, through
-another such pair. Every phase is measured between the detector's pins. The
-clock first sweeps its phase against the strobe at 3 degrees a period while
-clear is high, to find where the sample changes, then sits near 53 and 127
-degrees (quadrature and 37 degrees either side) for 128 periods, gains one
-period over four, is cleared, and loses one. tests/test_slip_bench.py runs
-the deck at each corner.
+The slip detector samples the received strobe divided by two (strobe_half,
+from the first divider of the calibration chain) on restored ph0 divided by
+two (ring_half, from the first divider of the ctl_clk chain), and sets a
+sticky flag when a sample differs from the one before. While the ring is
+locked both run at half the strobe frequency, so the sample holds still
+wherever ph0 falls, except near the strobe's rising edge. A slipped ring
+cycle moves ring_half by half its period, which always flips the sample.
+strobe_half rises and falls at different delays after the strobe, so the
+sample changes at one of two points 20 to 36 degrees apart, picked by the
+two dividers' parity at start-up and swapped at every slip.
 
-==============================================  ============  ============  ============
-Slip detector (bench/blocks/slip.sp)            tt            ss            ff
-==============================================  ============  ============  ============
-sample holds still, clock after strobe, deg     5.3-193.6     8.0-199.3     5.5-187.8
-clock while locked, deg                         51.6, 125.6   51.3, 125.3   51.7, 125.7
-restored ph6 over the trainable codes, deg      50-161        69-191        15-134
-margin, nearest window end to ph6, deg          32.6          8.3           9.5
-margin, nearest window end to ph6, ps           151           38            44
-flag while locked, highest                      5.6 uV        12 uV         6.1 uV
-flag set after a gained period starts, ns       3.60          3.75          3.49
-flag set after a lost period starts, ns         3.47          3.63          3.37
-clear delay, ns                                 0.18          0.25          0.14
-input capacitance, strobe / clk, fF             1.61 / 1.63   1.62 / 1.62   1.68 / 1.65
-==============================================  ============  ============  ============
+The block figures are from `make blocks BLOCKS=slip` at tt, ss and ff, on
+the schematic (tree of 7b35007). The strobe and an undivided clock come
+from 600 MHz sources through bench inverter pairs of kit devices and then
+through the two div2 blocks into the detector. The clock first sweeps two
+strobe periods against the strobe at 3 degrees a period while clear is
+high, to find both change points, then sits at 100 and 290 degrees, gains
+one period, is cleared, and loses one. tests/test_slip_bench.py runs the
+deck at each corner.
 
-Restored ph0 moves about 70 degrees either side of its mean over the lock
-range, not 37, and near the lock centre its edge falls on the strobe's
-falling edge, where the sample would toggle. The third phase_buf leg in
-rx_clock, a dummy before, therefore restores ph6 for the detector, with every
-ring phase still carrying one leg's load. The ph6 phases over the trainable
-codes come from lock runs of rx_clock with the restore legs probed, made
-outside CI, for which no commit is recorded. The margin is the distance from
-those phases to the nearer end of the window. It is 8.3 degrees (38 ps) at
-ss, at the highest trainable code, and 9.5 degrees (44 ps) at ff, at the
-lowest. With ideal sources and the phase taken at the sources, the same deck
-gave 3.4 to 198.4 degrees at ss and 3.5 to 189.3 degrees at ff. At the lowest
-locked code at ss, outside the trainable codes, the sample does change.
-Widening the margin (design review R24) is not done.
+==============================================  ===============  ===============  ===============
+Slip detector (bench/blocks/slip.sp)            tt               ss               ff
+==============================================  ===============  ===============  ===============
+first change point, clock after strobe, deg     4.8 to 10.7      4.4 to 10.2      5.0 to 11.0
+second change point, clock after strobe, deg    25.5 to 31.4     37.0 to 43.0     19.8 to 25.6
+divider delay, strobe / ring, ps                172.0 / 167.2    223.6 / 219.9    137.6 / 133.2
+flag set after a gained / lost period, ns       6.82 / 5.70      7.03 / 5.91      6.64 / 5.79
+clear delay, ns                                 0.180            0.248            0.136
+==============================================  ===============  ===============  ===============
+
+The flag stayed below 23 uV while locked and after clear at every corner,
+and each of the detector's pins loads its driver with 1.39 to 1.75 fF.
+The margin row (slip_margin) comes from the ilo bench, which times
+restored ph0 against the received strobe in the held rows at both
+trainable limits and runs a short sweep deck of the same circuit
+(bench/slip_change.sp) at its corner for both change points. Its figures
+are in section 11.
 
 The sampler's setup and hold are measured by bench/sampler_timing.sp against
 clk_local, the sampler's own buffered clock, which is the node at which the
