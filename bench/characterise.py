@@ -1196,12 +1196,6 @@ class LockRun:
             raise SimError("a lock trial at code %d needs a locked ring to step from" % code)
         return self.settle(code, LOCK_MAX_PERIODS, row=row)
 
-    def hold(self, code):
-        """Hold code for LOCK_MIN_PERIODS more periods and judge the phase there; a Row or None."""
-        if self.locked is None:
-            raise SimError("a hold at code %d needs a locked ring" % code)
-        return self.settle(code, LOCK_MIN_PERIODS)
-
     def settle(self, code, most, pull_in=False, row=False):
         """Hold code from now until the lock decision, and return a Row or None.
 
@@ -1377,7 +1371,7 @@ def held_row(run, code, first):
     """
     rows = [first]
     while len(rows) < HOLD_MOST:
-        row = run.hold(code)
+        row = run.trial(code, row=True)
         if row is None:
             raise SimError("the ring lost lock while held at code %d" % code)
         rows.append(row)

@@ -697,11 +697,15 @@ design now carries.
    of 51cb117 at tt and ss and d3b3b04 at ff).
 
 15.3 Cost of the held rows
-   The held rows first cost 106 to 167 CPU s a bench. Each confirming hold
-   now runs four periods and is judged there, rather than until the lock
-   criterion calls the phase settled, which took the ilo bench's held rows
-   at ff from 167 to about 120 CPU s. A second saving was tried and taken
-   out. After a beat the lock walk pulled the ring in again from the last
+   The held rows cost 106 to 167 CPU s a bench, on top of the lock walk.
+   Two savings were tried and taken out. Each confirming hold first ran
+   four periods and was judged there, which took the ilo bench's held rows
+   at ff from 167 to about 120 CPU s. In the CI run of d536077 the hold
+   after the pull-in at code 46 at ss caught the phase still ringing back
+   (115.8, 118.4, 125.4, 131.8 ps), which over four periods looks like a
+   beat, and the ilo, model and lane benches at ss stopped. Each hold again
+   runs until the lock criterion calls the phase settled, or nine periods.
+   After a beat the lock walk also pulled the ring in again from the last
    locked row's own state in a new run rather than from the beat, which
    took six periods at ff instead of 18. At ss the restarted ring beside
    the upper edge (code 92) did not pull in at all, because it runs free
@@ -711,7 +715,7 @@ design now carries.
    44 as a beat and put the edge at 45 instead of 42. With the lock centre
    moved, the logic's estimate missed the phase table by 0.0265 UI (ilo
    bench at ss, on the tree of 765c2af). The walk pulls in from the beat as
-   before.
+   before. The benches' CPU is on signoff/pending (bench_cpu).
 
 16. Slip detector margin
 ========================
