@@ -1140,6 +1140,26 @@ def lock_decision(phases_ps, final=False, pull_in=False):
     return None
 
 
+def hold_decision(phases_ps, final=False):
+    """Locked, unlocked or not yet known, for a ring held at a code where it has locked.
+
+    The ring is known to lock here, so only a slip of half a ring cycle
+    reads as lost lock; a phase still ringing back from the pull-in, which
+    over a few periods can move one way as a beat does, is held on until it
+    settles or the hold ends.
+    """
+    if len(phases_ps) < 2:
+        if final:
+            raise ValueError("no phases to decide on")
+        return None
+    if max(abs(p - phases_ps[0]) for p in phases_ps) > SLIP_PS:
+        return ("unlocked", None)
+    settled = settled_phase(phases_ps)
+    if settled is not None:
+        return ("locked", settled)
+    return ("locked", locked_phase(phases_ps)) if final else None
+
+
 class Row:
     """A locked setting: code, ring phase against time zero (ps), tap offsets, ring state.
 
@@ -1196,7 +1216,13 @@ class LockRun:
             raise SimError("a lock trial at code %d needs a locked ring to step from" % code)
         return self.settle(code, LOCK_MAX_PERIODS, row=row)
 
-    def settle(self, code, most, pull_in=False, row=False):
+    def hold(self, code):
+        """Hold code from a locked state until the phase settles or LOCK_MAX_PERIODS pass; a Row or None."""
+        if self.locked is None:
+            raise SimError("a hold at code %d needs a locked ring" % code)
+        return self.settle(code, LOCK_MAX_PERIODS, held=True)
+
+    def settle(self, code, most, pull_in=False, row=False, held=False):
         """Hold code from now until the lock decision, and return a Row or None.
 
         Each pause falls ALIGN_PS after a ring edge, so a code step from a locked
@@ -1223,7 +1249,12 @@ class LockRun:
             phases, ring_edges, reference = self.ring_phases(wave, start_ps)
             judged = phases[skip:]
             final = len(judged) >= most
-            decision = lock_decision(judged, final, pull_in) if len(judged) >= 2 else None
+            if len(judged) < 2:
+                decision = None
+            elif held:
+                decision = hold_decision(judged, final)
+            else:
+                decision = lock_decision(judged, final, pull_in)
             if decision is not None and decision[0] == "locked":
                 if decided_after is None:
                     decided_after = len(judged)
@@ -1371,7 +1402,7 @@ def held_row(run, code, first):
     """
     rows = [first]
     while len(rows) < HOLD_MOST:
-        row = run.trial(code, row=True)
+        row = run.hold(code)
         if row is None:
             raise SimError("the ring lost lock while held at code %d" % code)
         rows.append(row)

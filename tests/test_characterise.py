@@ -285,6 +285,32 @@ class Calibration(unittest.TestCase):
         self.assertEqual(ch.edge_guess(points, 40, 1, 50.0), 100)
 
 
+class Holds(unittest.TestCase):
+    # a pull-in still ringing back at code 46 at ss, read as a beat by the lock criterion
+    RINGING = [115.8, 118.4, 125.4, 131.8]
+
+    def test_ringing_phase_is_held_on(self):
+        self.assertEqual(ch.lock_decision(self.RINGING), ("unlocked", None))
+        self.assertIsNone(ch.hold_decision(self.RINGING))
+        state, phase = ch.hold_decision(self.RINGING + [136.5, 137.7, 138.4, 137.6, 136.5], final=True)
+        self.assertEqual(state, "locked")
+        self.assertAlmostEqual(phase, 137.05, delta=1.5)
+
+    def test_settled_phase_is_taken(self):
+        state, phase = ch.hold_decision([135.6, 135.3, 135.4, 135.5])
+        self.assertEqual(state, "locked")
+        self.assertAlmostEqual(phase, 135.45, places=6)
+
+    def test_slip_of_half_a_cycle_is_lost_lock(self):
+        beat = [100.0 + 150.0 * k for k in range(8)]
+        self.assertEqual(ch.hold_decision(beat), ("unlocked", None))
+        self.assertEqual(ch.hold_decision([100.0 - 150.0 * k for k in range(8)]), ("unlocked", None))
+
+    def test_no_phase_to_decide_on(self):
+        with self.assertRaises(ValueError):
+            ch.hold_decision([120.0], final=True)
+
+
 class Rows(unittest.TestCase):
     def row(self, code, ring_ps, settled=True):
         return ch.Row(code, ring_ps, [200.0, 400.0, 600.0], {}, settled, decided_after=5)

@@ -158,7 +158,7 @@ class HeldRows(unittest.TestCase):
         def __init__(self, phases):
             self.phases = list(phases)
 
-        def trial(self, code, row=False):
+        def hold(self, code):
             phase = self.phases.pop(0)
             return None if phase is None else Row(code, phase, 1.0)
 
