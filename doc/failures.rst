@@ -697,25 +697,33 @@ design now carries.
    of 51cb117 at tt and ss and d3b3b04 at ff).
 
 15.3 Cost of the held rows
-   The held rows cost 106 to 167 CPU s a bench, on top of the lock walk.
-   Two savings were tried and taken out. Each confirming hold first ran
-   four periods and was judged there, which took the ilo bench's held rows
-   at ff from 167 to about 120 CPU s. In the CI run of d536077 the hold
-   after the pull-in at code 46 at ss caught the phase still ringing back
-   (115.8, 118.4, 125.4, 131.8 ps), which over four periods looks like a
-   beat, and the ilo, model and lane benches at ss stopped. Each hold again
-   runs until the lock criterion calls the phase settled, or nine periods.
-   After a beat the lock walk also pulled the ring in again from the last
-   locked row's own state in a new run rather than from the beat, which
-   took six periods at ff instead of 18. At ss the restarted ring beside
-   the upper edge (code 92) did not pull in at all, because it runs free
-   until the strobe reaches the injection gate. With restarts kept to rows
-   locked with margin, the walk at ss reached the lower edge by another
-   path, stepped from code 45 while its phase was still moving, read code
-   44 as a beat and put the edge at 45 instead of 42. With the lock centre
-   moved, the logic's estimate missed the phase table by 0.0265 UI (ilo
-   bench at ss, on the tree of 765c2af). The walk pulls in from the beat as
-   before. The benches' CPU is on signoff/pending (bench_cpu).
+   The held rows cost 106 to 167 CPU s a bench, on top of the lock walk. Each
+   confirming hold first ran four periods and was judged there, which took
+   the ilo bench's held rows at ff from 167 to about 120 CPU s. In the CI run
+   of d536077 the hold after the pull-in at code 46 at ss caught the phase
+   still ringing back (115.8, 118.4, 125.4, 131.8 ps), which the lock
+   criterion reads as a beat, and the ilo, model and lane benches at ss
+   stopped (and lane_1g6 at code 54 the same way). A hold that ran until the
+   criterion called the phase settled, as at first, read the same four
+   periods as a beat (ilo bench at ss on the tree of 95e3029), where the
+   pull-in now started 4 ps from where it had on the tree of 51cb117 (274.8
+   against 278.6 ps). A hold at a code where the ring has just locked now
+   reads lost lock only from a slip of half a ring cycle, and otherwise holds
+   on until the phase settles or nine periods pass; it cost 66 CPU s of held
+   rows at ss.
+
+   Another saving was tried and taken out. After a beat the lock walk pulled
+   the ring in again from the last locked row's own state in a new run rather
+   than from the beat, which took six periods at ff instead of 18. At ss the
+   restarted ring beside the upper edge (code 92) did not pull in at all,
+   because it runs free until the strobe reaches the injection gate. With
+   restarts kept to rows locked with margin, the walk at ss reached the lower
+   edge by another path, stepped from code 45 while its phase was still
+   moving, read code 44 as a beat and put the edge at 45 instead of 42. With
+   the lock centre moved, the logic's estimate missed the phase table by
+   0.0265 UI (ilo bench at ss, on the tree of 765c2af). The walk pulls in
+   from the beat as before. The benches' CPU is on signoff/pending
+   (bench_cpu).
 
 16. Slip detector margin
 ========================
