@@ -472,18 +472,20 @@ device noise                        none (ngspice devices are noiseless)
 ==========
 
 The table gives every row of the specification and every project row at each
-corner, from one run of `.ci/run` on a clean clone of commit f8c07c7
+corner, from one run of `.ci/run` on a clean clone of commit 3b4de90
 (`signoff run signoff/lane.toml` and `signoff run signoff/ring.toml`). The
 lane, ilo, model and ring benches simulate the extracted ring (Magic,
 capacitance to substrate and between nets) with every other block from its
 schematic, marked "extracted ring" below, and the lane bench proves that
 from the netlist it is given (netlist_leaf_blocks, ring_extracted). The
-sampler figures are from the schematic, the jitter rows from the model, and
-the logic rows from the logic bench, which closes its loops around the model.
-A transistor lane run proves no low error rate, because ngspice's devices
-carry no noise in a transient run, so it gives its bit count. The logic's
-flow rows come from the flow bench in the same run, on the routed layout of
-phy_ctrl.
+sampler figures are from the schematic, the jitter rows and the skew sweep
+from the model, and the logic rows from the logic bench, which closes its
+loops around the model. A transistor lane run proves no low error rate,
+because ngspice's devices carry no noise in a transient run, so it gives
+its bit count. The lane at ss runs at the skew with the least margin in the
+model's sweep (0.75 UI, section 9.1), so the ss rows are judged there. The
+logic's flow rows come from the flow bench in the same run, on the routed
+layout of phy_ctrl.
 
 ======================================  ==============  ========  ========  ========  ==============
 Row                                     Limit           tt        ss        ff        Source
@@ -491,27 +493,27 @@ Row                                     Limit           tt        ss        ff  
 PRBS7 bit errors                        0               0         0         0         extracted ring
 PRBS7 bits compared                     127 min         136       136       136       extracted ring
 bit rate from clkdiv, Gb/s              1.2 min         1.20      1.20      1.20      extracted ring
-margin left, worse sampler, UI          0.2 min at ss   0.437     0.406     0.434     extracted ring
-margin right, worse sampler, UI         0.2 min at ss   0.443     0.436     0.456     extracted ring
+margin left, worse sampler, UI          0.2 min at ss   0.435     0.399     0.433     extracted ring
+margin right, worse sampler, UI         0.2 min at ss   0.452     0.452     0.463     extracted ring
 eye width at the sampler input, UI      0.55 min at ss  0.949     0.928     0.944     extracted ring
 quieter aggressor's edges               60 min          64        64        64        extracted ring
-model against transistor margin, %      20 max          1.4       2.0       3.8       extracted ring
-energy, pJ/bit                          10 max at tt    3.06      2.78      3.46      extracted ring
+model against transistor margin, %      20 max          2.6       3.7       4.2       extracted ring
+energy, pJ/bit                          10 max at tt    3.05      2.76      3.45      extracted ring
 ring at code 0, MHz                     480 max         296.6     238.9     384.0     extracted ring
 ring at code 127, MHz                   720 min         997.7     792.7     1238.9    extracted ring
 lock range below 600 MHz, %             8 min           19.9      13.6      20.4      extracted ring
 lock range above 600 MHz, %             8 min           20.7      17.6      20.4      extracted ring
-phase range, UI                         1.0 min         1.351     1.225     1.328     extracted ring
-largest one-code phase step, UI         0.04 max        0.0258    0.0363    0.0355    extracted ring
-calibration error, %                    1 max           0.39      0.05      0.08      extracted ring
+phase range, UI                         1.0 min         1.351     1.347     1.323     extracted ring
+largest one-code phase step, UI         0.04 max        0.0250    0.0169    0.0347    extracted ring
+calibration error, %                    1 max           0.39      0.06      0.09      extracted ring
 ring phase spacing, UI (ring.toml)      0.01 max        0.0073    0.0067    0.0076    extracted ring
 PRBS7 errors at 1.6 Gb/s (stretch)      0               0                             extracted ring
 jitter run errors (model)               0               0         0         0         model
 jitter run bits (model)                 10^6 min        1000000   1000000   1000000   model
 channel loss at 600 MHz, dB             1.5 to 1.6      1.560     1.561     1.560     channel model
 pad capacitance, fF                     150 min         157.0     163.5     151.0     channel model
-sampler offset, worst of 30, mV         33 max          16.3                          schematic
-sampler offset, mean and 3 sigma, mV    33 max          23.9                          schematic
+sampler offset, worst of 30, mV         33 max          16.7                          schematic
+sampler offset, mean and 3 sigma, mV    33 max          24.2                          schematic
 logic: calibration converges            1               1                             logic bench
 logic: calibration times out            1               1                             logic bench
 logic: training centres                 1               1                             logic bench
@@ -520,14 +522,22 @@ logic: unknown outputs after reset      0               0                       
 logic: cases missed (project row)       0               0                             logic bench
 leaf blocks on kit devices (project)    14 min          14        14        14        lane netlist
 ring extracted (project row)            1               1         1         1         lane netlist
-VREF kick, mV (project row)             5 max           1.87      1.61      2.19      extracted ring
+VREF kick, mV (project row)             5 max           1.92      1.59      2.26      extracted ring
 slip flag after clear (project row)     0               0         0         0         extracted ring
+phase estimate error, UI (project)      0.02 max        0.0088    0.0098    0.0166    extracted ring
+skews that failed to train (project)    0               0         0         0         model
+skew centring error, UI (project)       0.03 max        0.0176    0.0180    0.0160    model
+worst margin over skews, UI (project)   0.35 min at ss            0.413               model
+margin left at worst skew (project)     0.35 min at ss            0.399               extracted ring
+margin right at worst skew (project)    0.35 min at ss            0.452               extracted ring
+sampler aperture, ps (project row)      67 max          50.0      62.4      38.1      schematic
+slip detector margin, deg (project)     30 min          111.5     82.0      91.5      extracted ring
 ======================================  ==============  ========  ========  ========  ==============
 
 The ring configuration ended SIGNOFF PASS (zero DRC errors in the KLayout deck
 and Magic's rules, an LVS match, the phase-spacing row met at every corner,
 and its layout fault caught). The lane configuration ended SIGNOFF PASS, with
-all 42 rows met (the 37 locked rows and five project rows) and its three
+all 50 rows met (the 37 locked rows and 13 project rows) and its three
 faults caught. The ilo bench printed phase_step_pairs of 32, 42 and 20 at tt,
 ss and ff. What stays open is outside the rows (section 15).
 
@@ -567,34 +577,42 @@ margin on each side is the worse of the two samplers, and the model agreement
 is taken on those worse figures. The model's margins are taken the same way
 on the model's eye at the trained point.
 
-The lane figures below are from the same CI run of commit f8c07c7, on the
-extracted ring, with the jitter run from the model.
+The lane figures below are from the same CI run of commit 3b4de90, on the
+extracted ring, with the jitter run from the model. The tt and ff lanes run
+with no skew and the ss lane with the data 0.75 UI late, the skew with the
+least margin in its own model sweep (section 9.1), trained on the model at
+that skew.
 
 ==========================================  ================  ================  ================
 Lane (extracted ring, jitter row model)     tt                ss                ff
 ==========================================  ================  ================  ================
+data late against the strobe, UI            0                 0.75              0
 calibration code (logic on the model)       36                61                18
-free-running frequency at that code, MHz    602.33            600.32            600.51
+free-running frequency at that code, MHz    602.33            600.33            600.52
 lock edges, codes                           19 to 57          42 to 92          7 to 31
-trained tap, code                           3, 32             2, 65             0, 15
+trained tap, code                           3, 32             1, 65             0, 15
 bits compared, errors                       136, 0            136, 0            136, 0
-sampling-edge drift over the bits, UI       0.0070            0.0072            0.0058
+sampling-edge drift over the bits, UI       0.0071            0.0064            0.0051
 eye width at the sampler input, UI          0.949             0.928             0.944
-margin left, sampler A / B, UI              0.437 / 0.439     0.406 / 0.410     0.434 / 0.437
-margin right, sampler A / B, UI             0.445 / 0.443     0.440 / 0.436     0.459 / 0.456
-margin left, worse / model, UI              0.437 / 0.441     0.406 / 0.414     0.434 / 0.451
-margin right, worse / model, UI             0.443 / 0.449     0.436 / 0.442     0.456 / 0.451
-model against transistor, worse side, %     1.4               2.0               3.8
-trained point to eye centre, UI             0.031             0.054             0.034
-setup / hold against clk_local, ps          5.0 / 50.9        3.8 / 64.5        3.1 / 39.6
-far-end pad lowest / highest, V             -0.167 / 2.005    -0.144 / 1.876    -0.199 / 2.130
-VREF kick, whole run / at the edges, mV     1.87 / 0.68       1.61 / 0.67       2.19 / 0.70
+margin left, sampler A / B, UI              0.435 / 0.437     0.399 / 0.402     0.433 / 0.435
+margin right, sampler A / B, UI             0.454 / 0.452     0.455 / 0.452     0.466 / 0.463
+margin left, worse / model, UI              0.435 / 0.446     0.399 / 0.413     0.433 / 0.451
+margin right, worse / model, UI             0.452 / 0.451     0.452 / 0.450     0.463 / 0.457
+model against transistor, worse side, %     2.6               3.7               4.2
+trained point to eye centre, UI             0.035             0.062             0.037
+setup / hold against clk_local, ps          4.0 / 46.0        3.3 / 59.1        2.1 / 36.0
+far-end pad lowest / highest, V             -0.168 / 2.006    -0.146 / 1.876    -0.198 / 2.130
+VREF kick, whole run / at the edges, mV     1.92 / 0.71       1.59 / 0.71       2.26 / 0.76
 slip flag after clear                       0                 0                 0
 jitter run (model), errors in bits          0 in 1000000      0 in 1000000      0 in 1000000
 ==========================================  ================  ================  ================
 
-Sampler B sits 0.002 to 0.005 UI from sampler A's place, so the two
-samplers' margins differ by a few thousandths of a UI at every corner.
+Sampler B sits 0.002 to 0.004 UI from sampler A's place, so the two
+samplers' margins differ by a few thousandths of a UI at every corner. The
+trained point's distance from the eye centre includes half the difference
+of hold and setup (0.020 to 0.033 UI), because training centres the eye
+less the sampler's aperture; at ss the two margins differ by 0.053 UI on
+transistors against 0.036 UI on the model.
 
 The eye below folds the victim's far-end pad, the samplers' input, over the
 136 compared bits of the transistor lane at ss on the extracted ring, with
@@ -607,29 +625,27 @@ The stretch bench lane_1g6 runs the same lane at 1.6 Gb/s (an 800 MHz strobe,
 UI = 625 ps) at tt, with the rate set by LANE_BIT_RATE_GBPS=1.6: the blocks
 are characterised at that rate, the logic calibrates and trains on the model,
 and the transistor lane runs on its tap and code from the locked state
-(CI run of f8c07c7, extracted ring). Its row gates nothing.
+(CI run of 3b4de90, extracted ring). Its row gates nothing.
 
 ==========================================  ================
 Lane at 1.6 Gb/s (lane_1g6, tt)             Figure
 ==========================================  ================
-calibration code, free-running, MHz         73, 798.48
+calibration code, free-running, MHz         73, 798.43
 lock edges, codes                           49 to 112
-trained tap, code                           2, 81
+trained tap, code                           2, 80
 bits compared, errors                       136, 0
-sampling-edge drift over the bits, UI       0.0086
-eye width at the sampler input, UI          0.929
-margin left / right, worse sampler, UI      0.409 / 0.427
-margin left / right, model, UI              0.422 / 0.432
-trained point to eye centre, UI             0.048
-VREF kick, mV                               1.75
-energy, pJ/bit                              2.99
-lane bench CPU, s                           713
+sampling-edge drift over the bits, UI       0.0084
+eye width at the sampler input, UI          0.930
+margin left / right, worse sampler, UI      0.418 / 0.428
+margin left / right, model, UI              0.434 / 0.430
+trained point to eye centre, UI             0.041
+VREF kick, mV                               1.79
+energy, pJ/bit                              2.98
+lane bench CPU, s                           810
 ==========================================  ================
 
-The lock range at 800 MHz runs from -14.8 % to +18.3 %, and the phase rows
-taken soon after a pull-in at this rate are looser than at 1.2 Gb/s, so the
-phase table is uneven; the trained point still landed 0.048 UI from the
-transistor eye centre.
+The lock range at 800 MHz runs from -14.8 % to +18.3 %, and the phase table
+comes from held rows and the I-DAC's current as at 1.2 Gb/s.
 
 The bathtub is the model's, at ss on the tables of the CI run of 423a366 (the
 lane bench at ss), stepping the
@@ -640,6 +656,82 @@ and data (`link_model --bathtub`, `doc/plots.py bathtub`). No step within
 that jitter, not a measured rate.
 
 .. image:: bathtub_ss.png
+
+9.1 Deskew at every skew
+------------------------
+
+The strobe-to-data skew of a byte can take any value, so training must
+centre the sampling point at every skew. The model bench, and the lane
+bench, which runs the same model before its transistor lane, moves the data
+late against the strobe by k/32 UI (k = 0 to 31) in the phase table that
+the logic trains on, lets the Verilated logic train at each skew (the
+first from reset, the others from a RETRAIN, as a host would) and takes
+the trained point's distance from the centre of the eye less setup and
+hold. That centre is where both margins are equal, and it is what training
+centres, because the passing window is the eye less the sampler's
+aperture. The distance from the eye centre itself is printed beside it and
+includes half the difference of hold and setup, which no training that
+balances the margins removes (failure note 15.1). The ss lane bench then
+runs the transistor lane at the skew with the least margin, trained on the
+model at that skew, so the locked ss rows are judged there. The figures
+below are from the CI run of 3b4de90, on the extracted ring.
+
+The table gives the sweep of each corner's model bench and the ss lane at
+its worst skew.
+
+==========================================  ================  ================  ================
+Skew sweep (model) and ss lane              tt                ss                ff
+==========================================  ================  ================  ================
+skews trained, of 32                        32                32                32
+centring error, worst, UI (0.03 max)        0.0176            0.0180            0.0160
+distance from the eye centre, worst, UI     0.0427            0.0515            0.0288
+margin, worst side and skew, UI             0.431             0.413             0.438
+skew with the least margin, UI              0.938             0.750             0.781
+sweep CPU, s                                27                26                14
+lane at that skew, margin left / right, UI                    0.399 / 0.452
+lane at that skew, bits compared, errors                      136, 0
+==========================================  ================  ================  ================
+
+The plot gives the trained point against the window centre and both
+margins at every skew and corner (`doc/plots.py skew` on the skew_sweep.txt
+of each corner's model bench in the same run). The point moves by up to
+half a one-code step as the skew walks across each tap's reach, and jumps
+back as training moves to the next tap.
+
+.. image:: skew.png
+
+The logic's estimate is unchanged: p = 0.25 t + S (d - d_c) / D_L, with S
+at its reset value (-0.363 UI) and d_c and D_L from the lock edges that
+training measures. It is judged against the phase at every code. The ilo,
+model and lane benches hold the ring at each trainable limit, the code
+inside it and the calibrated code until two holds agree, and take the
+phase at every code between them linear in the I-DAC's current at the
+locked rail (linear_error_ui below, the CI run of 3b4de90). One-code pulls through every
+trainable code, each held until two holds agree (bench/phase_sweep.py,
+outside CI, on the ilo runs of the tree of 51cb117), give the per-code
+phase against which both the bench's table and the estimate were checked.
+
+The table compares the bench's table and the estimate with the pulls. The
+bench's table is taken less its constant offset, which comes from the
+sampling delay that the pulls leave out.
+
+==========================================  ================  ================  ================
+Phase against code (extracted ring)         tt                ss                ff
+==========================================  ================  ================  ================
+trainable codes                             22 to 54          46 to 88          9 to 29
+estimate against the bench's table, UI      0.0088            0.0098            0.0166
+same with each corner's own S, UI           0.0078            0.0073            0.0066
+largest one-code step, bench, UI            0.0250            0.0169            0.0347
+largest one-code step, pulls, UI            0.0238            0.0180            0.0357
+estimate against the pulls, UI              0.0109            0.0112            0.0173
+bench's table against the pulls, UI         0.0046            0.0041            0.0019
+==========================================  ================  ================  ================
+
+The seven-row table of the lock walk bent inside each half of the lock
+range at ss, because its rows were decided before the phase had settled,
+and no straight estimate followed it (failure note 15.2). The per-code
+phase is nearly straight at every corner, so neither the injection nor the
+estimate had to change.
 
 10. Energy
 ==========
@@ -765,61 +857,69 @@ q. The figures are from `signoff sim signoff/lane.toml sampler_timing
 ==============================================  =========  =========  =========  ===============
 Sampler (bench/sampler_timing.sp)               tt         ss         ff         design budget
 ==============================================  =========  =========  =========  ===============
-setup against clk_local, ps                     5.0        3.8        3.1
-hold against clk_local, ps                      50.9       64.5       39.6
-aperture, setup plus hold, ps                   55.9       68.3       42.7       67 at ss
+setup against clk_local, ps                     4.0        3.3        2.1
+hold against clk_local, ps                      46.0       59.1       36.0
+aperture, setup plus hold, ps                   50.0       62.4       38.1       67
 clk pin to clk_local, ps                        66.4       84.6       53.5
 clk_local to q, rise and fall, ps               142, 147   189, 207   113, 109
 ==============================================  =========  =========  =========  ===============
 
-The aperture misses its design budget of 0.08 UI at ss by 1.3 ps, because
-the hold of a high bit reaches 64.5 ps. It is listed on signoff/pending
-(sampler_aperture). The margin rows, which take setup and hold off the eye,
-hold at ss.
+The setup, hold and aperture are from the sampler_timing bench of the CI run
+of 3b4de90, and the rest of the table from the tree of dbcd7a5, before the
+latch change (after it, clk_local to q read 185 and 194 ps at ss on the tree
+of 28ed74c). The latch
+PMOS and the latch resets were narrowed to 0.5 um, so the latch nodes fall
+faster, which took the aperture at ss from 68.3 to 62.4 ps, inside the 0.08
+UI of the block table (project row sampler_aperture, failure note 2.5). The
+offset rose by 0.1 to 0.4 mV in every sample, from kickback rather than
+mismatch. The hold at ff (36.0 ps) is 6 ps above the start of the deck's
+hold sweep, so a faster sampler would make the deck fail rather than read.
 
 The ring bench (bench/ring.sp) runs the I-DAC and ring loaded as in the lane,
 injection off, at code 0 and then code 127 in one stepped transient, and
 counts ctl_clk edges through phase_buf and three div2 stages. The ilo bench
-(bench/ilo.py) measures the lock edges with injection on and the phase table
-across the lock range. linear_error is the worst distance of the measured
-phase from the logic's estimate with S at its reset value (-0.363 UI), and
-S is each corner's own least-squares value. The figures are from the ring
-and ilo benches of `signoff run signoff/lane.toml` in the CI run of commit
-f8c07c7, on the extracted ring.
+(bench/ilo.py) measures the lock edges with injection on and the phase at
+every code of the lock range (section 9.1). linear_error is the worst
+distance of that phase from the logic's estimate with S at its reset value
+(-0.363 UI) over the trainable codes, and S is each corner's own
+least-squares value. The slip figures are the phases of restored ph0 behind
+the received strobe at the two trainable limits, in the held rows, and the
+slip detector's two change points from a sweep deck of the same circuit
+(bench/slip_change.sp). The figures are from the ring and ilo benches of
+`signoff run signoff/lane.toml` in the CI run of commit 3b4de90, on the
+extracted ring.
 
 ==========================================  ================  ================  ================
 Ring and ilo benches (extracted ring)       tt                ss                ff
 ==========================================  ================  ================  ================
 free-running at code 0, MHz                 296.6             238.9             384.0
 free-running at code 127, MHz               997.7             792.7             1238.9
-ctl_clk edges counted at code 127           4                 3                 6
 calibration code, ilo bench                 36                61                18
 lock edges, codes                           19 to 57          42 to 92          7 to 31
 lock range below / above 600 MHz, %         19.9 / 20.7       13.6 / 17.6       20.4 / 20.4
-phase range over the trainable codes, UI    1.351             1.225             1.328
-largest one-code phase step, UI             0.0258            0.0363            0.0355
-codes of that step                          22 to 23          47 to 48          9 to 10
+phase range over the trainable codes, UI    1.351             1.347             1.323
+largest one-code phase step, UI             0.0250            0.0169            0.0347
+codes of that step                          22 to 23          46 to 47          9 to 10
 one-code steps measured                     32                42                20
-S, least squares, UI                        -0.356            -0.277            -0.347
-linear estimate error, reset S / own S, UI  0.0096 / 0.0081   0.0978 / 0.0525   0.0135 / 0.0058
-ilo bench CPU, s                            323               335               402
+S, least squares, UI                        -0.355            -0.354            -0.343
+linear estimate error, reset S / own S, UI  0.0088 / 0.0078   0.0098 / 0.0073   0.0166 / 0.0066
+restored ph0 at the trainable limits, deg   251.2, 142.7      280.6, 172.4      218.5, 114.5
+slip change points, deg                     23.0-31.1,        38.8-46.9,        15.2-23.1,
+                                            2.8-10.8          2.6-10.5          3.2-11.0
+slip detector margin, deg                   111.5             82.0              91.5
+ilo bench CPU, s                            352               334               405
 ==========================================  ================  ================  ================
 
 The largest phase step is a step of exactly one code over the trainable
 codes. A DC sweep of the I-DAC alone, on the netlist under test, gives its
 current at all 128 codes with vring at each code's locked rail voltage, and
 every one-code current step is scaled by the phase per unit current between
-the two settled locked rows that bracket it. A step whose current or phase
-turns back counts by its magnitude. The bench re-runs each trainable limit
-and the code beside it with holds that must agree within 1.5 ps, because the
-lock walk decides its rows before the phase has settled near the limits
-(failure note 13.2). phase_step_pairs is the number of one-code steps
-measured. bench/phase_sweep.py, outside CI, steps every trainable code with
-settled holds and gave 0.0253 UI at tt (codes 22 to 23), 0.0180 UI at ss (47
-to 48) and 0.0354 UI at ff (9 to 10) on the tree of d2d3abf, with the phase
-falling monotonically at every corner. The bench's figure agrees at tt and ff
-and reads high at ss, where the steps next to code 50 are scaled from a walk
-row that had not settled.
+the two held rows that bracket it (each trainable limit, the code inside it
+and the calibrated code, each held until two holds agree within 1.5 ps). A
+step whose current or phase turns back counts by its magnitude.
+phase_step_pairs is the number of one-code steps measured. One-code pulls
+through every trainable code (bench/phase_sweep.py, outside CI) gave
+0.0238, 0.0180 and 0.0357 UI on the tree of 51cb117 (section 9.1).
 
 The I-DAC's DNL under mismatch comes from bench/idac_dnl.sp (the I-DAC alone
 at a fixed vring, all 128 codes), run with `signoff sim signoff/lane.toml
@@ -841,14 +941,6 @@ At ff three of the thirty samples step more than 0.04 UI at the 15 to 16
 thermometer carry (0.0460, 0.0407 and 0.0401 UI), where one code is 1.3 to
 1.6 % of 600 MHz. The nominal DNL is within 0.025 LSB. This is listed on
 signoff/pending (idac_mismatch_step).
-
-At ss the lock range turned asymmetric on the extracted ring and the phase
-against code bends, so the logic's straight-line estimate with the reset S
-is 0.099 UI off at its worst point against the walk's rows. Against the
-settled per-code sweep it is within 0.0108, 0.0112 and 0.0171 UI at tt, ss
-and ff, so most of the ss figure is the walk's unsettled rows. The lane at ss still trained 0.029 UI
-from the eye centre, and the estimate's error is listed on signoff/pending
-(phase_estimate).
 
 12. Longer runs
 ===============
@@ -973,33 +1065,32 @@ and with the flow's four threads, and the figures grow with that load.
 ==========  ==========  ========  ========  ========
 Bench       Budget, s   tt, s     ss, s     ff, s
 ==========  ==========  ========  ========  ========
-ilo         360         323       335       402
-model       360         259       288       311
-lane        1080        793       714       954
-lane_1g6    1080        713
+ilo         360         352       334       405
+model       360         397       392       477
+lane        1080        890       846       1103
+lane_1g6    1080        810
 ==========  ==========  ========  ========  ========
 
-A second CI run, of commit 6d39d1c (the logic bench's two ring-out-of-range
-cases folded into one function and the documents), gave the same figures and
-verdicts in 41 min 49 s, with the ilo, model and lane benches at 408, 383 and
-1083 CPU s at ff, so the model and lane benches at ff sit at their budgets
-too. The ilo bench runs over its budget at ff. The settled re-runs of the
-trainable limits, which the one-code phase step needs (section 11), add 60
-to 90 s a corner, and the faster ring at ff costs more simulated cycles per
-nanosecond. This is on signoff/pending (bench_cpu_ff). The logic bench takes
-about 30 CPU s, the ring bench about 30 s a corner, the sampler bench about
-10 s a mismatch sample, the I-DAC's DNL deck about 1.5 s a corner, and the
-ring_phases bench about 40 s a corner. `make layout` writes the ring's GDS in
-about 2 s, and DRC, LVS and extraction of the ring take about 15 s.
+The phase table at every code costs each of the ilo, model and lane benches
+its held rows (66 to 157 CPU s), the model and lane benches add the skew
+sweep (14 to 27 s) and the ilo bench the slip detector's sweep deck (23 to
+41 s). In the CI run of f8c07c7, before them, the ilo bench took 402 s at ff
+and the model bench 259 to 311 s. The model bench now runs over its budget
+at every corner, and the ilo and lane benches at ff. This is on
+signoff/pending (bench_cpu), with the savings tried (failure note 15.3). The
+logic bench takes about 30 CPU s, the ring bench about 30 s a corner, the
+sampler bench about 10 s a mismatch sample, and the ring_phases bench about
+40 s a corner. `make layout` writes the ring's GDS in about 2 s, and DRC,
+LVS and extraction of the ring take about 15 s.
 
-The whole `.ci/run` of commit f8c07c7 took 38 min 13 s (2293 s) of wall time
+The whole `.ci/run` of commit 3b4de90 took 42 min 27 s (2547 s) of wall time
 on 8 cores, on a clean clone beside a copy of the shared folder with an empty
 HOME and no other work on the machine. `signoff run signoff/lane.toml`
-spent 1644 s on its 42 rows and 233 s on its three fault entries, and
-`signoff run signoff/ring.toml` 72 s on its checks, which leaves about 6
-minutes for the packages, the build and the project's 305 tests. The flow bench (19 min 20 s) and the lane
-benches ran side by side, so the rows ended with the slowest lane bench. The
-time is over the 30 minutes aimed at and is on signoff/pending (ci_time).
+spent 1770 s on its 50 rows and 380 s on its three fault entries, and the
+project's 352 tests passed. The flow bench (21 min 43 s on four threads) and
+the lane benches ran side by side, so the rows ended with the slowest lane
+bench. The time is over the 30 minutes aimed at and is on signoff/pending
+(ci_time).
 
 15. Open items
 ==============
@@ -1012,18 +1103,13 @@ open items are summarised below.
 ==================  ===========================================================  ==============================
 Item                State                                                         Best figure
 ==================  ===========================================================  ==============================
-flow_time           stock flow of phy_ctrl, detailed route most of it             19.3 min in CI, 21.8 min
-                                                                                  outside, on 4 cores, aim 10
-ci_time             whole .ci/run                                                 38 min 13 s on 8 cores, aim 30
-bench_cpu_ff        ilo bench at ff, model and lane at ff on a slower run         402 s of 360
+flow_time           stock flow of phy_ctrl, detailed route most of it             21.7 min in CI, on 4 cores,
+                                                                                  aim 10
+ci_time             whole .ci/run                                                 42 min 27 s on 8 cores, aim 30
+bench_cpu           model bench at every corner, ilo and lane at ff               477 s of 360 (model at ff)
 drift_case          make drift stopped in the lock search at 0 and at 105 °C     no margin-lost figure
-phase_estimate      linear estimate with the reset S, against the phase table     0.0096 / 0.0978 / 0.0135 UI
-                                                                                  at tt / ss / ff, budget 0.02
-sampler_aperture    hold of a high bit at ss                                      68.3 ps, budget 67 ps
 idac_mismatch_step  one-code step of the I-DAC under mismatch at ff               0.0460 UI in 3 of 30 samples
 demux_setup_ss_0c   demux load window at the crossed corner ss_0c                 0.074 ns, budget 0.1 ns
-slip_margin         slip detector's distance from the sample's change             8.3 degrees at ss, aim 30
-review_skew         R22, training at every strobe-to-data skew                    not built
 review_supply       R23, I-DAC reference from a regulated node                    not built
 review_ring_layout  R32, ring shield tracks, replica dummies, locked spacing      not built
 ==================  ===========================================================  ==============================

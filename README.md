@@ -42,15 +42,17 @@ Verilated logic, with the measurement code, in `model/`.
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-f8c07c7 (`signoff run signoff/ring.toml` and `signoff run
-signoff/lane.toml`, 38 min 13 s of wall time on 8 cores). The ring is drawn
+3b4de90 (`signoff run signoff/ring.toml` and `signoff run
+signoff/lane.toml`, 42 min 27 s of wall time on 8 cores). The ring is drawn
 by a Magic script (`layout/`), and every lane, ilo, model and ring figure is
 simulated with the extracted ring and the other blocks' schematics, marked
 "extracted ring"; the lane bench reads the netlist it is given and fails
 unless that is so. The sampler figures come from the schematic, the jitter
 rows from the model, the logic rows from the logic bench and the flow rows
 from the routed layout of the logic. Margins are the worse of the pin's two
-samplers, and the phase step is the largest step of one code. The datasheet
+samplers, and the phase step is the largest step of one code. The ss lane
+runs with the data late by the skew at which the model's 32-point skew sweep
+left the least margin (0.75 UI). The datasheet
 (doc/datasheet.rst) has the full tables, the ring's layout and the schematic
 against the extracted ring.
 
@@ -59,19 +61,19 @@ against the extracted ring.
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | extracted ring |
 | PRBS7 bits compared | 127 min | 136 | 136 | 136 | extracted ring |
 | bit rate from the received clkdiv, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | extracted ring |
-| margin left, UI | 0.2 min at ss | 0.437 | 0.406 | 0.434 | extracted ring |
-| margin right, UI | 0.2 min at ss | 0.443 | 0.436 | 0.456 | extracted ring |
+| margin left, UI | 0.2 min at ss | 0.435 | 0.399 | 0.433 | extracted ring |
+| margin right, UI | 0.2 min at ss | 0.452 | 0.452 | 0.463 | extracted ring |
 | eye width at the sampler input, UI | 0.55 min at ss | 0.949 | 0.928 | 0.944 | extracted ring |
 | quieter aggressor's edges | 60 min | 64 | 64 | 64 | extracted ring |
-| model against transistor margin, % | 20 max | 1.4 | 2.0 | 3.8 | extracted ring |
-| energy, pJ/bit | 10 max at tt | 3.06 | 2.78 | 3.46 | extracted ring |
+| model against transistor margin, % | 20 max | 2.6 | 3.7 | 4.2 | extracted ring |
+| energy, pJ/bit | 10 max at tt | 3.05 | 2.76 | 3.45 | extracted ring |
 | ring at code 0, MHz | 480 max | 296.6 | 238.9 | 384.0 | extracted ring |
 | ring at code 127, MHz | 720 min | 997.7 | 792.7 | 1238.9 | extracted ring |
 | lock range below 600 MHz, % | 8 min | 19.9 | 13.6 | 20.4 | extracted ring |
 | lock range above 600 MHz, % | 8 min | 20.7 | 17.6 | 20.4 | extracted ring |
-| phase range, UI | 1.0 min | 1.351 | 1.225 | 1.328 | extracted ring |
-| largest one-code phase step, UI | 0.04 max | 0.0258 | 0.0363 | 0.0355 | extracted ring |
-| calibration error, % | 1 max | 0.39 | 0.05 | 0.08 | extracted ring |
+| phase range, UI | 1.0 min | 1.351 | 1.347 | 1.323 | extracted ring |
+| largest one-code phase step, UI | 0.04 max | 0.0250 | 0.0169 | 0.0347 | extracted ring |
+| calibration error, % | 1 max | 0.39 | 0.06 | 0.09 | extracted ring |
 | ring phase spacing, UI (ring.toml) | 0.01 max | 0.0073 | 0.0067 | 0.0076 | extracted ring |
 | ring DRC errors, LVS (ring.toml) | 0, match | 0, match | | | drawn ring |
 | PRBS7 errors at 1.6 Gb/s, of 136 bits (stretch) | 0 | 0 | | | extracted ring |
@@ -82,24 +84,31 @@ against the extracted ring.
 | jitter run bits (model) | 10^6 min | 1000000 | 1000000 | 1000000 | model |
 | channel loss at 600 MHz, dB | 1.5 to 1.6 | 1.560 | 1.561 | 1.560 | channel model |
 | pad capacitance, fF | 150 min | 157.0 | 163.5 | 151.0 | channel model |
-| sampler offset, worst of 30 samples, mV | within 33 | 16.3 | | | schematic sampler bench |
-| sampler offset, mean and 3 sigma, mV | within 33 | 23.9 | | | schematic sampler bench |
+| sampler offset, worst of 30 samples, mV | within 33 | 16.7 | | | schematic sampler bench |
+| sampler offset, mean and 3 sigma, mV | within 33 | 24.2 | | | schematic sampler bench |
 | logic: calibration converges, times out, training centres | 1 each | 1, 1, 1 | | | logic bench on the model |
 | logic: DBI errors, unknown outputs after reset | 0 each | 0, 0 | | | logic bench, Icarus |
 | logic: cases missed (project row) | 0 | 0 | | | logic bench on the model |
 | leaf blocks on kit devices, ring extracted (project rows) | 14, 1 | 14, 1 | 14, 1 | 14, 1 | lane netlist |
-| VREF kick of 18 samplers, mV (project row) | 5 max | 1.87 | 1.61 | 2.19 | extracted ring |
+| VREF kick of 18 samplers, mV (project row) | 5 max | 1.92 | 1.59 | 2.26 | extracted ring |
 | slip flag after clear (project row) | 0 | 0 | 0 | 0 | extracted ring |
+| phase estimate against the phase at every code, UI (project row) | 0.02 max | 0.0088 | 0.0098 | 0.0166 | extracted ring |
+| skew sweep: skews that failed to train (project row) | 0 | 0 | 0 | 0 | model |
+| skew sweep: centring error, UI (project row) | 0.03 max | 0.0176 | 0.0180 | 0.0160 | model |
+| skew sweep: worst margin, UI (project row) | 0.35 min at ss | | 0.413 | | model |
+| ss lane at the worst skew, margin left / right, UI (project rows) | 0.35 min | | 0.399 / 0.452 | | extracted ring |
+| sampler aperture, ps (project row) | 67 max | 50.0 | 62.4 | 38.1 | schematic sampler bench |
+| slip detector margin, degrees (project row) | 30 min | 111.5 | 82.0 | 91.5 | extracted ring |
 
 A transistor lane run proves no low error rate. It gives its bit count, and
 ngspice's devices carry no noise in a transient run. The jitter row is an
 estimate of the model with 0.15 UI of sinusoidal jitter at 5 MHz and 3 ps rms
 of random jitter assumed on strobe and data. The logic's stock OpenROAD flow
-(`flow/`) closes at both corners with no route violation, and took 19
+(`flow/`) closes at both corners with no route violation, and took 22
 minutes on 4 cores in that run, against about 10 aimed at. The verdicts of
 the CI run were SIGNOFF PASS for the ring and SIGNOFF PASS for the lane, with
-all 42 rows met (37 of the specification and five of the project) and the
-three planted faults caught. The whole run took 38 minutes against the 30
+all 50 rows met (37 of the specification and 13 of the project) and the
+three planted faults caught. The whole run took 42 minutes against the 30
 aimed at.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
