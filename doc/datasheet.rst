@@ -382,11 +382,12 @@ most of met1 to pin access and a tenth of met2 to met5 in reserve
 (flow/fastroute.tcl), and timing is repaired once after global route, over
 all violating endpoints, with a 0.05 ns setup margin.
 
-The flow bench ran in the CI run of commit f8c07c7 and gave the figures below
-from the routed layout, at ss_100C_1v60 (slow) and ff_n40C_1v95 (fast).
+The flow bench ran in the CI run of commit 3b4de90 and gave the figures below
+from the routed layout, at ss_100C_1v60 (slow) and ff_n40C_1v95 (fast). The
+cell and flip-flop counts are from the CI run of f8c07c7, on the same logic.
 
 ===================================  =============  ==================
-Flow figure                          Limit          CI run of f8c07c7
+Flow figure                          Limit          CI run of 3b4de90
 ===================================  =============  ==================
 setup slack, slow, ns                0 min          0.376
 hold slack, slow, ns                 0 min          0.108
@@ -395,11 +396,12 @@ hold slack, fast, ns                 0 min          0.073
 detailed-route violations            0              0
 cells after synthesis                               11,959
 flip-flops, instances besides fill                  2,304, 15,706
-wall time on 4 cores                 about 10 min   19 min 20 s
+wall time on 4 cores                 about 10 min   21 min 43 s
 ===================================  =============  ==================
 
-The flow took 19 min 20 s in CI with the benches sharing the machine, and
-21 min 49 s (1309 s) in the run of 5b6f163 outside CI, with a load average of
+The flow took 21 min 43 s in CI with the benches sharing the machine (19 min
+20 s in the CI run of f8c07c7), and 21 min 49 s (1309 s) in the run of
+5b6f163 outside CI, with a load average of
 0.4 to 3.2 from other work, against the 8 minutes of the architecture's bench
 table and the 10 minutes aimed at. Detailed route took 876 s of the latter (a
 first pass that leaves about 3,500 violations, then repair passes and a
@@ -616,8 +618,9 @@ transistors against 0.036 UI on the model.
 
 The eye below folds the victim's far-end pad, the samplers' input, over the
 136 compared bits of the transistor lane at ss on the extracted ring, with
-the trained sampling edge (clk_local of sampler A) at 0.381 UI against the
-transmit clock (CI run of 423a366, `doc/plots.py eye`).
+the data 0.75 UI late and the trained sampling edge (clk_local of sampler A)
+at 0.099 UI against the transmit clock (CI run of 3b4de90, `doc/plots.py
+eye`).
 
 .. image:: eye_ss.png
 
@@ -737,7 +740,7 @@ estimate had to change.
 ==========
 
 Energy is integrated per block supply over the compared bits of the lane at
-tt, on the extracted ring, in the CI run of commit f8c07c7. Each pin's own
+tt, on the extracted ring, in the CI run of commit 3b4de90. Each pin's own
 blocks count in full, and the shared blocks (strobe driver, strobe receiver
 and injection gate, ring and I-DAC, tap mux, phase buffers, dividers and the
 slip detector) are divided over nine pins. The other pins' clock buffers and
@@ -747,17 +750,17 @@ counted, because each pin's own blocks stand for them.
 ====================================  ========  ========  ==============
 Block (tt, extracted ring)            Kind      pJ/bit    pJ/bit per pin
 ====================================  ========  ========  ==============
-victim pin's transmit chain           pin       1.422     1.422
+victim pin's transmit chain           pin       1.421     1.421
 clock buffer                          pin       0.222     0.222
-two samplers                          pin       0.379     0.379
+two samplers                          pin       0.366     0.366
 two demux4                            pin       0.110     0.110
-strobe transmit chain                 shared    2.901     0.322
-strobe receiver and injection gate    shared    1.109     0.123
+strobe transmit chain                 shared    2.900     0.322
+strobe receiver and injection gate    shared    1.103     0.123
 I-DAC and ring                        shared    0.755     0.084
 tap mux                               shared    1.518     0.169
-phase buffers                         shared    1.681     0.187
-dividers and slip detector            shared    0.428     0.048
-total                                                     3.064
+phase buffers                         shared    1.678     0.186
+dividers and slip detector            shared    0.419     0.047
+total                                                     3.050
 ====================================  ========  ========  ==============
 
 The tap mux's share rose from 1.452 to 1.518 pJ/bit once the spine carried a
