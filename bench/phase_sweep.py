@@ -7,7 +7,7 @@ code until two holds agree, on the netlists of an ilo bench run folder.
 
     python3 bench/phase_sweep.py build/signoff/lane.sim.ilo/spec/ilo/ss 46 88
 
-It is not run in CI (about 9 CPU minutes at ss). It writes phase_sweep.txt
+It is not run in CI (8 to 12 CPU minutes a corner). It writes phase_sweep.txt
 (code, ring phase in UI against time zero, step from the previous code) in
 the run folder and prints the largest one-code step.
 """

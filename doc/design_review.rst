@@ -267,7 +267,7 @@ signoff/pending.
        code inside it and the calibrated code until two holds agree, and
        takes the phase at every code between them linear in the I-DAC's
        current, so the table that the model trains on is per code. Against
-       one-code pulls at every code it is within 0.004 UI, and the logic's
+       one-code pulls at every code it is within 0.005 UI, and the logic's
        straight-line estimate with its reset S is within 0.02 UI of it, so
        the estimate was kept. The model bench trains at 32 skews across
        1 UI and takes the centring error from the centre of the eye less
