@@ -709,14 +709,16 @@ training measures. It is judged against the phase at every code. The ilo,
 model and lane benches hold the ring at each trainable limit, the code
 inside it and the calibrated code until two holds agree, and take the
 phase at every code between them linear in the I-DAC's current at the
-locked rail (linear_error_ui below, the CI run of 3b4de90). One-code pulls through every
-trainable code, each held until two holds agree (bench/phase_sweep.py,
-outside CI, on the ilo runs of the tree of 51cb117), give the per-code
-phase against which both the bench's table and the estimate were checked.
+locked rail. One-code pulls through every trainable code, each held until
+two holds agree (bench/phase_sweep.py, outside CI, on the ilo runs of the
+tree of 51cb117), give the per-code phase against which both the bench's
+table and the estimate were checked.
 
-The table compares the bench's table and the estimate with the pulls. The
-bench's table is taken less its constant offset, which comes from the
-sampling delay that the pulls leave out.
+The table gives the estimate against the bench's table and the largest
+step from the CI run of 3b4de90, and the pulls against the estimate and
+against the bench's tables of the same ilo runs of 51cb117. The bench's
+table is taken less its constant offset, which comes from the sampling
+delay that the pulls leave out.
 
 ==========================================  ================  ================  ================
 Phase against code (extracted ring)         tt                ss                ff
