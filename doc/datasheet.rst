@@ -1082,7 +1082,10 @@ sweep (14 to 27 s) and the ilo bench the slip detector's sweep deck (23 to
 41 s). In the CI run of f8c07c7, before them, the ilo bench took 402 s at ff
 and the model bench 259 to 311 s. The model bench now runs over its budget
 at every corner, and the ilo and lane benches at ff. This is on
-signoff/pending (bench_cpu), with the savings tried (failure note 15.3). The
+signoff/pending (bench_cpu), with the savings tried (failure note 15.3). A
+second CI run, of commit 3489bbb (documents only since 3b4de90), gave the
+same figures and verdicts in 40 min 2 s, with the model bench at 342, 331
+and 460 CPU s, the ilo bench at 441 s and the lane bench at 1076 s at ff. The
 logic bench takes about 30 CPU s, the ring bench about 30 s a corner, the
 sampler bench about 10 s a mismatch sample, and the ring_phases bench about
 40 s a corner. `make layout` writes the ring's GDS in about 2 s, and DRC,
