@@ -555,6 +555,12 @@ def aitken(values):
     return x2
 
 
+def circular_distance(a, b, period=1.0):
+    """Distance between two phases the short way round a circle of period."""
+    d = abs(a - b) % period
+    return min(d, period - d)
+
+
 def interpolate(points, x):
     """Piecewise-linear value of sorted (x, y) points at x, inside their span."""
     if not points:

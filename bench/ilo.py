@@ -57,10 +57,6 @@ def line_error(codes, phases, centre, half, span):
 # comes from the I-DAC's current at every code, scaled by the phase per unit
 # current between the two held rows that bracket it. A step of either sign
 # counts by its magnitude.
-HOLD_AGREE_PS = ch.HOLD_AGREE_PS
-held_row = ch.held_row
-
-
 def write_rows_table(path, corner_name, rows, delay_ps, centre_code):
     """Every held locked row: code, sampling-edge phase (UI) and mean rail (V)."""
     by_code = {row.code: row for row in rows if row.settled}
@@ -164,11 +160,6 @@ def mismatch_steps(tables, nominal_path, sample_paths):
 # points that the dividers' parity picks, as ring_half then meets a rising
 # or a falling edge of strobe_half. The slip sweep finds both, and the held
 # rows at the trainable limits give ph0's phase (characterise.anchor_rows).
-def circular_distance_deg(a, b):
-    """Distance between two phases in degrees, the short way round."""
-    return abs((a - b + 180.0) % 360.0 - 180.0)
-
-
 def slip_margin_deg(limits_deg, changes):
     """Least distance (degrees) from the phases at the trainable limits to either change point.
 
@@ -184,7 +175,7 @@ def slip_margin_deg(limits_deg, changes):
         if high < low:
             raise ValueError("change from %g to %g degrees runs backwards" % (low, high))
         centre, half = (low + high) / 2.0, (high - low) / 2.0
-        margins += [circular_distance_deg(phase, centre) - half for phase in limits_deg]
+        margins += [ch.circular_distance(phase, centre, 360.0) - half for phase in limits_deg]
     return min(margins)
 
 

@@ -124,11 +124,6 @@ def sampled_kick_mv(times, values, instants, mean):
     return max(abs(ch.value_at(times, values, t) - mean) for t in instants) * 1e3
 
 
-def circular_distance(a, b, period=1.0):
-    d = abs(a - b) % period
-    return min(d, period - d)
-
-
 def cal_error_pct(f_mhz):
     return abs(f_mhz - ch.STROBE_MHZ) / ch.STROBE_MHZ * 100.0
 
@@ -407,7 +402,7 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
             # distances from the sampling edge to the eye edges, aperture not taken off
             result["sampling_left_ui"] = eye["margin_left_ui"]
             result["sampling_right_ui"] = eye["margin_right_ui"]
-            result["train_offset_ui"] = circular_distance(eye["clk_phase_ui"], eye["eye_centre_ui"])
+            result["train_offset_ui"] = ch.circular_distance(eye["clk_phase_ui"], eye["eye_centre_ui"])
     result["margin_left_ui"], result["margin_right_ui"] = worse_margins(per_sampler)
     edges = [ch.run_tool("eye_measure", [
         "--wave", wave_path, "--signal", pad, "--vref", corner.vdd / 2, "--ui-ps", UI_PS,

@@ -41,12 +41,12 @@ def sweep(corner, first, last):
         row = run.pull_in(first)
         if row is None:
             raise ch.SimError("the ring does not lock at code %d" % first)
-        found.append(ilo.held_row(run, first, row))
+        found.append(ch.held_row(run, first, row))
         for code in range(first + 1, last + 1):
             row = run.trial(code, row=True) or run.pull_in(code)
             if row is None:
                 raise ch.SimError("the ring does not hold lock at code %d" % code)
-            found.append(ilo.held_row(run, code, row))
+            found.append(ch.held_row(run, code, row))
     finally:
         run.close()
     return [(row.code, row.ring_ps) for row in found]

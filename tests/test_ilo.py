@@ -163,21 +163,21 @@ class HeldRows(unittest.TestCase):
             return None if phase is None else Row(code, phase, 1.0)
 
     def test_hold_until_two_rows_agree(self):
-        row = ilo.held_row(self.Run([120.0, 109.0, 108.2, 50.0]), 47, Row(47, 140.0, 1.0))
+        row = ch.held_row(self.Run([120.0, 109.0, 108.2, 50.0]), 47, Row(47, 140.0, 1.0))
         self.assertEqual(row.ring_ps, 108.2)
         self.assertTrue(row.held and row.settled)
 
     def test_first_row_that_agrees_is_kept(self):
-        row = ilo.held_row(self.Run([140.5, 50.0]), 47, Row(47, 140.0, 1.0))
+        row = ch.held_row(self.Run([140.5, 50.0]), 47, Row(47, 140.0, 1.0))
         self.assertEqual(row.ring_ps, 140.5)
 
     def test_ringing_phase_fails(self):
         with self.assertRaises(ch.SimError):
-            ilo.held_row(self.Run([120.0, 100.0, 80.0, 60.0]), 47, Row(47, 140.0, 1.0))
+            ch.held_row(self.Run([120.0, 100.0, 80.0, 60.0]), 47, Row(47, 140.0, 1.0))
 
     def test_lost_lock_fails(self):
         with self.assertRaises(ch.SimError):
-            ilo.held_row(self.Run([None]), 47, Row(47, 140.0, 1.0))
+            ch.held_row(self.Run([None]), 47, Row(47, 140.0, 1.0))
 
 
 class SweepCorner(Folder):

@@ -51,9 +51,12 @@ class Margins(unittest.TestCase):
             lane.model_error_pct((0.4, 0.4), (0.0, 0.4))
 
     def test_offset_from_the_eye_centre_is_circular(self):
-        self.assertAlmostEqual(lane.circular_distance(0.95, 0.05), 0.10)
-        self.assertAlmostEqual(lane.circular_distance(0.05, 0.95), 0.10)
-        self.assertAlmostEqual(lane.circular_distance(0.30, 0.55), 0.25)
+        self.assertAlmostEqual(ch.circular_distance(0.95, 0.05), 0.10)
+        self.assertAlmostEqual(ch.circular_distance(0.05, 0.95), 0.10)
+        self.assertAlmostEqual(ch.circular_distance(0.30, 0.55), 0.25)
+        # in degrees, across 0 both ways
+        self.assertAlmostEqual(ch.circular_distance(350.0, 10.0, 360.0), 20.0)
+        self.assertAlmostEqual(ch.circular_distance(10.0, 350.0, 360.0), 20.0)
 
     def test_calibration_error(self):
         self.assertAlmostEqual(lane.cal_error_pct(606.0), 1.0)

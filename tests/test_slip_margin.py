@@ -64,7 +64,7 @@ class DetectorPhase(unittest.TestCase):
             with self.subTest(offset=offset):
                 wave = held_wave(100e-12 + offset * PERIOD_S)
                 phase = ch.detector_phase_deg(wave, VDD)
-                self.assertLess(ilo.circular_distance_deg(phase, expected), 0.5)
+                self.assertLess(ch.circular_distance(phase, expected, 360.0), 0.5)
 
     def test_missing_vector_fails(self):
         wave = held_wave(300e-12)

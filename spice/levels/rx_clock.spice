@@ -27,11 +27,11 @@ cw_cn clkn vss 30f                         $ wire
 * fixed restore for ctl_clk, one leg per phase pair so every phase sees the same load
 xpb0  ph0 ph4 pclk vdd_pb vss phase_buf
 xpb1  ph1 ph5 pdum1 vdd_pb vss phase_buf
-xpb2  ph6 ph2 pslip vdd_pb vss phase_buf
+xpb2  ph6 ph2 pdum2 vdd_pb vss phase_buf
 xpb3  ph3 ph7 pdum3 vdd_pb vss phase_buf
 cw_pc pclk vss 3f                          $ wire
 cd_p1 pdum1 vss 3f                         $ wire, dummy leg
-cd_ps pslip vss 3f                         $ wire, dummy leg
+cd_p2 pdum2 vss 3f                         $ wire, dummy leg
 cd_p3 pdum3 vss 3f                         $ wire, dummy leg
 
 * first stages of the ctl_clk and calibration dividers; phase_buf has one
