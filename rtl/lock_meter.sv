@@ -22,7 +22,8 @@ module lock_meter #(
   output logic [6:0] high_code,
   output logic       finished,
   output logic       found,
-  output logic       lost
+  output logic       lost,
+  output logic       window_end
 );
   // ctl_clk is ring/8 and strobe_div is strobe/32, so a locked ring gives
   // one strobe_div edge every four ctl_clk cycles.
@@ -84,9 +85,11 @@ module lock_meter #(
       finished  <= 1'b0;
       found     <= 1'b0;
       lost      <= 1'b0;
+      window_end <= 1'b0;
     end else begin
-      finished <= 1'b0;
-      lost     <= run_enable && slip_seen;
+      finished   <= 1'b0;
+      lost       <= run_enable && slip_seen;
+      window_end <= 1'b0;
 
       case (state)
         IDLE: begin
@@ -201,9 +204,10 @@ module lock_meter #(
           if (!run_enable) begin
             state <= IDLE;
           end else if (cycle == RUN_LAST) begin
-            lost  <= run_bad || slip_seen;
-            cycle <= '0;
-            edges <= '0;
+            lost       <= run_bad || slip_seen;
+            window_end <= 1'b1;
+            cycle      <= '0;
+            edges      <= '0;
           end else begin
             cycle <= cycle + 13'd1;
           end

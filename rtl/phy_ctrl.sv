@@ -105,6 +105,8 @@ module phy_ctrl #(parameter int PINS = 9) (
   logic [3:0]  held_slip;
   logic [8:0]  span;
   logic [7:0]  timeout_windows;
+  logic [7:0]  retrain_interval;
+  logic        interval_restart;
   logic        errors_clear;
 
   logic        cal_start;
@@ -124,6 +126,7 @@ module phy_ctrl #(parameter int PINS = 9) (
   logic        lock_found;
   logic        run_enable;
   logic        lock_event;
+  logic        window_end;
 
   logic        train_start;
   logic        train_checker_clear;
@@ -140,37 +143,39 @@ module phy_ctrl #(parameter int PINS = 9) (
   logic        checker_clear_ctl;
 
   regs u_regs (
-    .clk             (ctl_clk),
-    .rst_n           (ctl_rst_n),
-    .addr            (addr),
-    .wdata           (wdata),
-    .we              (we),
-    .rdata           (rdata),
-    .start           (start),
-    .retrain         (retrain),
-    .cal_only        (cal_only),
-    .inj_off         (inj_off),
-    .hold            (hold),
-    .held_code       (held_code),
-    .held_tap        (held_tap),
-    .held_slip       (held_slip),
-    .span            (span),
-    .timeout_windows (timeout_windows),
-    .errors_clear    (errors_clear),
-    .cal_done        (cal_done),
-    .cal_timeout     (cal_timeout),
-    .no_strobe       (no_strobe),
-    .train_done      (train_done),
-    .train_fail      (train_fail),
-    .lock_lost       (lock_lost),
-    .busy            (busy),
-    .dac_code        (dac_code),
-    .tap             (tap),
-    .slip            (slip),
-    .cal_count       (cal_count),
-    .low_code        (low_code),
-    .high_code       (high_code),
-    .errors          (errors_ctl)
+    .clk              (ctl_clk),
+    .rst_n            (ctl_rst_n),
+    .addr             (addr),
+    .wdata            (wdata),
+    .we               (we),
+    .rdata            (rdata),
+    .start            (start),
+    .retrain          (retrain),
+    .cal_only         (cal_only),
+    .inj_off          (inj_off),
+    .hold             (hold),
+    .held_code        (held_code),
+    .held_tap         (held_tap),
+    .held_slip        (held_slip),
+    .span             (span),
+    .timeout_windows  (timeout_windows),
+    .retrain_interval (retrain_interval),
+    .interval_restart (interval_restart),
+    .errors_clear     (errors_clear),
+    .cal_done         (cal_done),
+    .cal_timeout      (cal_timeout),
+    .no_strobe        (no_strobe),
+    .train_done       (train_done),
+    .train_fail       (train_fail),
+    .lock_lost        (lock_lost),
+    .busy             (busy),
+    .dac_code         (dac_code),
+    .tap              (tap),
+    .slip             (slip),
+    .cal_count        (cal_count),
+    .low_code         (low_code),
+    .high_code        (high_code),
+    .errors           (errors_ctl)
   );
 
   fll_cal u_fll_cal (
@@ -200,7 +205,8 @@ module phy_ctrl #(parameter int PINS = 9) (
     .high_code   (high_code),
     .finished    (lock_finished),
     .found       (lock_found),
-    .lost        (lock_event)
+    .lost        (lock_event),
+    .window_end  (window_end)
   );
 
   eye_train u_eye_train (
@@ -224,51 +230,54 @@ module phy_ctrl #(parameter int PINS = 9) (
   );
 
   sequencer u_sequencer (
-    .clk             (ctl_clk),
-    .rst_n           (ctl_rst_n),
-    .start           (start),
-    .retrain         (retrain),
-    .cal_only        (cal_only),
-    .inj_off         (inj_off),
-    .hold            (hold),
-    .held_code       (held_code),
-    .held_tap        (held_tap),
-    .held_slip       (held_slip),
-    .cal_start       (cal_start),
-    .cal_finished    (cal_finished),
-    .cal_converged   (cal_converged),
-    .cal_timed_out   (cal_timed_out),
-    .cal_no_strobe   (cal_no_strobe),
-    .cal_code        (cal_code),
-    .lock_start      (lock_start),
-    .calibrated_code (calibrated_code),
-    .lock_finished   (lock_finished),
-    .lock_found      (lock_found),
-    .lock_code       (lock_code),
-    .run_enable      (run_enable),
-    .lock_event      (lock_event),
-    .train_start     (train_start),
-    .train_active    (train_active),
-    .train_finished  (train_finished),
-    .train_succeeded (train_succeeded),
-    .train_tap       (train_tap),
-    .train_code      (train_code),
-    .train_slip      (train_slip),
-    .train_pattern   (train_pattern),
-    .dac_code        (dac_code),
-    .inj_en          (inj_en),
-    .tap             (tap),
-    .slip            (slip),
-    .rx_pattern      (rx_pattern),
-    .slip_clear      (slip_clear),
-    .checker_clear   (run_checker_clear),
-    .cal_done        (cal_done),
-    .cal_timeout     (cal_timeout),
-    .no_strobe       (no_strobe),
-    .train_done      (train_done),
-    .train_fail      (train_fail),
-    .lock_lost       (lock_lost),
-    .busy            (busy)
+    .clk              (ctl_clk),
+    .rst_n            (ctl_rst_n),
+    .start            (start),
+    .retrain          (retrain),
+    .cal_only         (cal_only),
+    .inj_off          (inj_off),
+    .hold             (hold),
+    .held_code        (held_code),
+    .held_tap         (held_tap),
+    .held_slip        (held_slip),
+    .retrain_interval (retrain_interval),
+    .interval_restart (interval_restart),
+    .cal_start        (cal_start),
+    .cal_finished     (cal_finished),
+    .cal_converged    (cal_converged),
+    .cal_timed_out    (cal_timed_out),
+    .cal_no_strobe    (cal_no_strobe),
+    .cal_code         (cal_code),
+    .lock_start       (lock_start),
+    .calibrated_code  (calibrated_code),
+    .lock_finished    (lock_finished),
+    .lock_found       (lock_found),
+    .lock_code        (lock_code),
+    .run_enable       (run_enable),
+    .lock_event       (lock_event),
+    .window_end       (window_end),
+    .train_start      (train_start),
+    .train_active     (train_active),
+    .train_finished   (train_finished),
+    .train_succeeded  (train_succeeded),
+    .train_tap        (train_tap),
+    .train_code       (train_code),
+    .train_slip       (train_slip),
+    .train_pattern    (train_pattern),
+    .dac_code         (dac_code),
+    .inj_en           (inj_en),
+    .tap              (tap),
+    .slip             (slip),
+    .rx_pattern       (rx_pattern),
+    .slip_clear       (slip_clear),
+    .checker_clear    (run_checker_clear),
+    .cal_done         (cal_done),
+    .cal_timeout      (cal_timeout),
+    .no_strobe        (no_strobe),
+    .train_done       (train_done),
+    .train_fail       (train_fail),
+    .lock_lost        (lock_lost),
+    .busy             (busy)
   );
 
   always_ff @(posedge ctl_clk or negedge ctl_rst_n) begin

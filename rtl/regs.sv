@@ -25,6 +25,8 @@ module regs #(
   output logic [3:0]  held_slip,
   output logic [8:0]  span,
   output logic [7:0]  timeout_windows,
+  output logic [7:0]  retrain_interval,
+  output logic        interval_restart,
   output logic        errors_clear,
 
   // status
@@ -66,21 +68,24 @@ module regs #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      start           <= 1'b0;
-      retrain         <= 1'b0;
-      cal_only        <= 1'b0;
-      inj_off         <= 1'b0;
-      hold            <= 1'b0;
-      lock_view_span  <= 1'b0;
-      held_code       <= '0;
-      held_tap        <= '0;
-      held_slip       <= '0;
-      span            <= SPAN_RESET;
-      timeout_windows <= TIMEOUT_RESET;
-      clear_hold      <= '0;
+      start            <= 1'b0;
+      retrain          <= 1'b0;
+      cal_only         <= 1'b0;
+      inj_off          <= 1'b0;
+      hold             <= 1'b0;
+      lock_view_span   <= 1'b0;
+      held_code        <= '0;
+      held_tap         <= '0;
+      held_slip        <= '0;
+      span             <= SPAN_RESET;
+      timeout_windows  <= TIMEOUT_RESET;
+      retrain_interval <= '0;
+      interval_restart <= 1'b0;
+      clear_hold       <= '0;
     end else begin
-      start   <= we && addr == CTRL && wdata[START];
-      retrain <= we && addr == CTRL && wdata[RETRAIN];
+      start            <= we && addr == CTRL && wdata[START];
+      retrain          <= we && addr == CTRL && wdata[RETRAIN];
+      interval_restart <= we && addr == TIMEOUT;
       if (clear_hold != '0) clear_hold <= clear_hold - 3'd1;
 
       if (we) begin
@@ -98,7 +103,10 @@ module regs #(
           end
           LOCK:    span            <= wdata[8:0];
           ERRORS:  clear_hold      <= '1;
-          TIMEOUT: timeout_windows <= wdata[7:0];
+          TIMEOUT: begin
+            timeout_windows  <= wdata[7:0];
+            retrain_interval <= wdata[15:8];
+          end
           default: ;
         endcase
       end
@@ -122,7 +130,7 @@ module regs #(
         CAL_COUNT: rdata <= {3'd0, cal_count};
         LOCK:      rdata <= lock_view_span ? span_read : {1'b0, high_code, 1'b0, low_code};
         ERRORS:    rdata <= errors;
-        TIMEOUT:   rdata <= {8'd0, timeout_windows};
+        TIMEOUT:   rdata <= {retrain_interval, timeout_windows};
         default:   rdata <= '0;
       endcase
     end

@@ -2,8 +2,9 @@
 // sequencer.sv -- calibration, training and run sequence
 // =============================================================================
 module sequencer #(
-  parameter int LOCK_WAIT_CYCLES  = 256,
-  parameter int SLIP_GUARD_CYCLES = 8
+  parameter int LOCK_WAIT_CYCLES     = 256,
+  parameter int SLIP_GUARD_CYCLES    = 8,
+  parameter int RETRAIN_UNIT_WINDOWS = 256
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -17,6 +18,8 @@ module sequencer #(
   input  logic [6:0] held_code,
   input  logic [1:0] held_tap,
   input  logic [3:0] held_slip,
+  input  logic [7:0] retrain_interval,
+  input  logic       interval_restart,
 
   // calibration
   output logic       cal_start,
@@ -34,6 +37,7 @@ module sequencer #(
   input  logic [6:0] lock_code,
   output logic       run_enable,
   input  logic       lock_event,
+  input  logic       window_end,
 
   // training
   output logic       train_start,
@@ -65,6 +69,8 @@ module sequencer #(
 );
   localparam logic [8:0] LOCK_WAIT_LAST  = 9'(LOCK_WAIT_CYCLES - 1);
   localparam logic [8:0] SLIP_GUARD_LAST = 9'(SLIP_GUARD_CYCLES - 1);
+  localparam int         UNIT_BITS       = $clog2(RETRAIN_UNIT_WINDOWS);
+  localparam logic [UNIT_BITS-1:0] UNIT_LAST = UNIT_BITS'(RETRAIN_UNIT_WINDOWS - 1);
 
   typedef enum logic [2:0] {
     IDLE, CALIBRATE, LOCK_WAIT, LOCK_SEARCH, TRAIN, SLIP_CLEAR, RUN
@@ -74,6 +80,10 @@ module sequencer #(
   logic [8:0] cycle;
   logic [6:0] code_next;
   logic       injecting;
+
+  logic [UNIT_BITS-1:0] window_in_unit;
+  logic [7:0]           unit_in_interval;
+  logic                 interval_due;
 
   always_comb begin
     case (state)
@@ -208,7 +218,7 @@ module sequencer #(
             lock_lost   <= 1'b0;
             cal_start   <= 1'b1;
             state       <= CALIBRATE;
-          end else if (retrain) begin
+          end else if (retrain || interval_due) begin
             train_done <= 1'b0;
             train_fail <= 1'b0;
             lock_lost  <= 1'b0;
@@ -223,6 +233,33 @@ module sequencer #(
   end
 
   assign run_enable = (state == RUN);
+
+  // ---------------------------------------------------------------------------
+  // Retrain interval
+  // ---------------------------------------------------------------------------
+  // unit_in_interval numbers the unit in progress from 1, so the last unit is
+  // found by a compare with retrain_interval and no subtraction. The verdict
+  // is registered, so the retrain starts a cycle after window_end.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_in_unit   <= '0;
+      unit_in_interval <= 8'd1;
+      interval_due     <= 1'b0;
+    end else if (state != RUN || interval_restart) begin
+      window_in_unit   <= '0;
+      unit_in_interval <= 8'd1;
+      interval_due     <= 1'b0;
+    end else begin
+      interval_due <= window_end && retrain_interval != 8'd0 && window_in_unit == UNIT_LAST
+                   && unit_in_interval == retrain_interval;
+      if (window_end && window_in_unit == UNIT_LAST) begin
+        window_in_unit   <= '0;
+        unit_in_interval <= unit_in_interval + 8'd1;
+      end else if (window_end) begin
+        window_in_unit <= window_in_unit + UNIT_BITS'(1);
+      end
+    end
+  end
 
   // busy is a pin, so it leaves a register, a cycle after the state
   always_ff @(posedge clk or negedge rst_n) begin

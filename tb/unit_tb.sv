@@ -1,5 +1,5 @@
 // =============================================================================
-// unit_tb.sv -- directed tests of DBI, PRBS7 and the gearbox
+// unit_tb.sv -- directed tests of data path blocks and retrain interval
 // =============================================================================
 `timescale 1ns / 1ps
 
@@ -125,6 +125,185 @@ module unit_tb;
   end
 
   // ---------------------------------------------------------------------------
+  // Register block on the bus
+  // ---------------------------------------------------------------------------
+  localparam logic [2:0] TIMEOUT = 3'd7;
+  localparam logic [2:0] ERRORS  = 3'd6;
+
+  logic [2:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic        reg_we;
+  logic [15:0] reg_rdata;
+  logic [7:0]  timeout_windows;
+  logic [7:0]  retrain_interval;
+  logic        interval_restart;
+  int          restarts;
+
+  regs u_regs (
+    .clk              (clk),
+    .rst_n            (rst_n),
+    .addr             (reg_addr),
+    .wdata            (reg_wdata),
+    .we               (reg_we),
+    .rdata            (reg_rdata),
+    .start            (),
+    .retrain          (),
+    .cal_only         (),
+    .inj_off          (),
+    .hold             (),
+    .held_code        (),
+    .held_tap         (),
+    .held_slip        (),
+    .span             (),
+    .timeout_windows  (timeout_windows),
+    .retrain_interval (retrain_interval),
+    .interval_restart (interval_restart),
+    .errors_clear     (),
+    .cal_done         (1'b0),
+    .cal_timeout      (1'b0),
+    .no_strobe        (1'b0),
+    .train_done       (1'b0),
+    .train_fail       (1'b0),
+    .lock_lost        (1'b0),
+    .busy             (1'b0),
+    .dac_code         (7'd0),
+    .tap              (2'd0),
+    .slip             (4'd0),
+    .cal_count        (13'd0),
+    .low_code         (7'd0),
+    .high_code        (7'd0),
+    .errors           (16'd0)
+  );
+
+  always_ff @(posedge clk) if (interval_restart) restarts++;
+
+  task automatic write_register(input logic [2:0] address, input logic [15:0] value);
+    @(posedge clk);
+    #1;
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_we    = 1'b1;
+    @(posedge clk);
+    #1 reg_we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [15:0] value);
+    @(posedge clk);
+    #1 reg_addr = address;
+    @(posedge clk);
+    #1 value = reg_rdata;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequencer with every handshake answered at once
+  // ---------------------------------------------------------------------------
+  // A unit of 4 windows and a short lock wait keep each interval to a few
+  // hundred cycles. phy_ctrl keeps the defaults.
+  localparam int TEST_UNIT_WINDOWS = 4;
+
+  logic       seq_start;
+  logic       seq_retrain;
+  logic [7:0] seq_interval;
+  logic       seq_restart;
+  logic       window_end;
+  logic       run_enable;
+
+  sequencer #(.LOCK_WAIT_CYCLES(4), .RETRAIN_UNIT_WINDOWS(TEST_UNIT_WINDOWS)) u_sequencer (
+    .clk              (clk),
+    .rst_n            (rst_n),
+    .start            (seq_start),
+    .retrain          (seq_retrain),
+    .cal_only         (1'b0),
+    .inj_off          (1'b0),
+    .hold             (1'b0),
+    .held_code        (7'd0),
+    .held_tap         (2'd0),
+    .held_slip        (4'd0),
+    .retrain_interval (seq_interval),
+    .interval_restart (seq_restart),
+    .cal_start        (),
+    .cal_finished     (1'b1),
+    .cal_converged    (1'b1),
+    .cal_timed_out    (1'b0),
+    .cal_no_strobe    (1'b0),
+    .cal_code         (7'd40),
+    .lock_start       (),
+    .calibrated_code  (),
+    .lock_finished    (1'b1),
+    .lock_found       (1'b1),
+    .lock_code        (7'd40),
+    .run_enable       (run_enable),
+    .lock_event       (1'b0),
+    .window_end       (window_end),
+    .train_start      (),
+    .train_active     (1'b0),
+    .train_finished   (1'b1),
+    .train_succeeded  (1'b1),
+    .train_tap        (2'd0),
+    .train_code       (7'd40),
+    .train_slip       (4'd0),
+    .train_pattern    (2'd0),
+    .dac_code         (),
+    .inj_en           (),
+    .tap              (),
+    .slip             (),
+    .rx_pattern       (),
+    .slip_clear       (),
+    .checker_clear    (),
+    .cal_done         (),
+    .cal_timeout      (),
+    .no_strobe        (),
+    .train_done       (),
+    .train_fail       (),
+    .lock_lost        (),
+    .busy             ()
+  );
+
+  // A new N always comes with a restart, as a write of TIMEOUT gives it.
+  task automatic set_interval(input logic [7:0] value);
+    @(posedge clk);
+    #1;
+    seq_interval = value;
+    seq_restart  = 1'b1;
+    @(posedge clk);
+    #1 seq_restart = 1'b0;
+  endtask
+
+  task automatic restart_count();
+    @(posedge clk);
+    #1 seq_restart = 1'b1;
+    @(posedge clk);
+    #1 seq_restart = 1'b0;
+  endtask
+
+  task automatic host_retrain();
+    @(posedge clk);
+    #1 seq_retrain = 1'b1;
+    @(posedge clk);
+    #1 seq_retrain = 1'b0;
+  endtask
+
+  task automatic wait_for_run();
+    for (int cycle = 0; cycle < 100 && !run_enable; cycle++) @(posedge clk);
+    #1;
+  endtask
+
+  // Window ends every 8 cycles until run is left or `limit` windows have
+  // ended. Returns the windows that ended in run.
+  task automatic windows_in_run(input int limit, output int windows);
+    windows = 0;
+    while (run_enable && windows < limit) begin
+      repeat (7) @(posedge clk);
+      #1 window_end = 1'b1;
+      @(posedge clk);
+      #1 window_end = 1'b0;
+      windows++;
+      repeat (3) @(posedge clk);
+      #1;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Tests
   // ---------------------------------------------------------------------------
   int bad;
@@ -136,10 +315,21 @@ module unit_tb;
   logic [7:0]  value;
   logic [7:0]  back;
   logic        inverted;
+  logic [15:0] read_value;
+  int          windows;
 
   initial begin
-    failures   = 0;
-    rst_n      = 1'b0;
+    failures     = 0;
+    restarts     = 0;
+    reg_addr     = '0;
+    reg_wdata    = '0;
+    reg_we       = 1'b0;
+    seq_start    = 1'b0;
+    seq_retrain  = 1'b0;
+    seq_interval = '0;
+    seq_restart  = 1'b0;
+    window_end   = 1'b0;
+    rst_n        = 1'b0;
     data_flat  = '0;
     flip       = '0;
     chk_clear  = 1'b0;
@@ -268,6 +458,66 @@ module unit_tb;
       if ((run_words >= 4) != (s == 0)) bad++;
     end
     report("gearbox_align_word", bad, "alignment seen at a wrong slip or missed");
+
+    // TIMEOUT: reset value, then both bytes written and read back
+    bad = 0;
+    read_register(TIMEOUT, read_value);
+    if (read_value !== 16'h0018 || retrain_interval !== 8'd0) bad++;
+    write_register(TIMEOUT, 16'hA53C);
+    read_register(TIMEOUT, read_value);
+    if (read_value !== 16'hA53C) bad++;
+    if (retrain_interval !== 8'hA5 || timeout_windows !== 8'h3C) bad++;
+    report("timeout_retrain_interval", bad, "TIMEOUT reset value or read back wrong");
+
+    // Only a write of TIMEOUT restarts the interval's count, once per write
+    // the pulse is counted on the edge after the write's
+    bad = restarts == 1 ? 0 : 1;
+    write_register(ERRORS, 16'h0100);
+    repeat (2) @(posedge clk);
+    #1 if (restarts != 1) bad++;
+    write_register(TIMEOUT, 16'h0118);
+    repeat (2) @(posedge clk);
+    #1 if (restarts != 2) bad++;
+    report("timeout_write_restarts_count", bad, "restart pulse missing or extra");
+
+    // Interval N retrains after exactly N units of windows in run
+    @(posedge clk);
+    #1 seq_start = 1'b1;
+    @(posedge clk);
+    #1 seq_start = 1'b0;
+    wait_for_run();
+    bad = 0;
+    set_interval(8'd1);
+    windows_in_run(100, windows);
+    if (windows != TEST_UNIT_WINDOWS) bad++;
+    wait_for_run();
+    set_interval(8'd3);
+    windows_in_run(100, windows);
+    if (windows != 3 * TEST_UNIT_WINDOWS) bad++;
+    report("interval_windows", bad, "retrain not after N units of windows");
+
+    // N = 0 holds run past the 256 units at which the count wraps
+    wait_for_run();
+    set_interval(8'd0);
+    windows_in_run(260 * TEST_UNIT_WINDOWS, windows);
+    report("interval_off", run_enable ? 0 : 1, "retrained with N = 0");
+
+    // A new N and a host RETRAIN each restart the count
+    bad = 0;
+    set_interval(8'd2);
+    windows_in_run(2 * TEST_UNIT_WINDOWS - 1, windows);
+    if (!run_enable) bad++;
+    restart_count();
+    windows_in_run(100, windows);
+    if (windows != 2 * TEST_UNIT_WINDOWS) bad++;
+    wait_for_run();
+    windows_in_run(TEST_UNIT_WINDOWS + 1, windows);
+    host_retrain();
+    if (run_enable) bad++;
+    wait_for_run();
+    windows_in_run(100, windows);
+    if (windows != 2 * TEST_UNIT_WINDOWS) bad++;
+    report("interval_restart", bad, "count not restarted by a new N or RETRAIN");
 
     $display("%0d failed", failures);
     if (failures != 0) $fatal(1, "unit_tb: %0d failed", failures);
