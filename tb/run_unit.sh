@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run_unit.sh -- directed Icarus tests of the data path blocks
+# run_unit.sh -- directed Icarus tests of the logic blocks
 # ==============================================================================
 set -euo pipefail
 cd "$(dirname "$0")/.."

@@ -2,6 +2,7 @@
 // logic_bench.cpp -- fixed cases of the logic closed around the model
 // =============================================================================
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <functional>
 #include <set>
@@ -367,6 +368,110 @@ Outcome ring_out_of_range(bool slip_seen_low) {
     return {quiet && held && s.lock_lost, detail + flags(s)};
 }
 
+// -----------------------------------------------------------------------------
+// retrain interval
+// -----------------------------------------------------------------------------
+
+constexpr long run_window_ctl_cycles = 4096;
+constexpr long retrain_unit_windows = 256;
+constexpr int  timeout_reset_windows = 24;
+
+std::uint16_t timeout_register(int interval_units) {
+    return static_cast<std::uint16_t>(interval_units << 8 | timeout_reset_windows);
+}
+
+bool training_ended(const LinkStatus& s) { return s.train_done || s.train_fail || s.cal_timeout || s.no_strobe; }
+
+// Reset, TIMEOUT with the interval, CTRL.start and training. Returns whether
+// the TIMEOUT register read back as written and training ended in train_done.
+bool train_with_interval(LinkHarness& harness, int interval_units) {
+    harness.reset();
+    harness.write_register(reg_timeout, timeout_register(interval_units));
+    const bool read_back = harness.read_register(reg_timeout) == timeout_register(interval_units);
+    harness.write_register(reg_ctrl, ctrl_start);
+    const bool ended = harness.run_until(training_ended, training_limit_ctl_cycles);
+    return read_back && ended && harness.status().train_done;
+}
+
+// An interval of one unit: the logic leaves run by itself 256 run windows
+// after it entered run, aligns again to a word_clk moved shortly before,
+// and trains centred with lock kept throughout.
+Outcome retrain_interval_one() {
+    constexpr int  interval_units = 1;
+    constexpr long expected_cycles = interval_units * retrain_unit_windows * run_window_ctl_cycles;
+    constexpr long latency_limit_cycles = 8;
+    constexpr long moved_before_windows = 8;
+    constexpr int  first_offset = 5;
+    constexpr int  moved_offset = 12;
+
+    const SyntheticCorner corner = narrow_corner();
+    double window_centre_ui = 0.0;
+    const CornerTables tables = synthetic_tables(corner, window_centre_ui);
+    const std::vector<DataWord> words = counting_words(8, 91);
+    LinkHarness harness(tables, first_offset);
+
+    const bool trained = train_with_interval(harness, interval_units);
+    const long run_start = harness.ctl_cycles();
+    const TrainingResult first = read_training(harness);
+
+    bool lost = false;
+    auto left_run = [&](const LinkStatus& s) {
+        lost |= s.lock_lost;
+        return !s.train_done;
+    };
+    const long quiet_cycles = expected_cycles - moved_before_windows * run_window_ctl_cycles;
+    const bool early = trained && harness.run_until(left_run, quiet_cycles - (harness.ctl_cycles() - run_start));
+    harness.restart_word_clk(moved_offset);
+    const bool left = trained && !early && harness.run_until(left_run, 2 * moved_before_windows * run_window_ctl_cycles);
+    const long retrain_cycles = harness.ctl_cycles() - run_start;
+    const long leave_cycles = harness.ctl_cycles();
+
+    const bool ended = left && harness.run_until(training_ended, training_limit_ctl_cycles);
+    const long training_cycles = harness.ctl_cycles() - leave_cycles;
+    const TrainingResult second = read_training(harness);
+    const std::size_t bytes_lost = second.train_done ? lost_bytes(loop_back(harness, words), words).size() : 128;
+    harness.run_ctl_cycles(2 * run_window_ctl_cycles);
+    const LinkStatus s = harness.status();
+
+    const double sampling_ui = harness.model().sampling_ui(second.tap, second.code);
+    const double error_ui = circular_distance_ui(sampling_ui, window_centre_ui);
+    const bool on_time = retrain_cycles >= expected_cycles && retrain_cycles <= expected_cycles + latency_limit_cycles;
+    const bool edges = second.lock_low_code == corner.lock_low_code && second.lock_high_code == corner.lock_high_code;
+    const bool pass = trained && left && on_time && ended && second.train_done && !lost && !s.lock_lost &&
+                      s.train_done && bytes_lost == 0 && second.slip != first.slip && edges &&
+                      error_ui <= centring_limit_ui;
+
+    std::string detail = trained ? "" : "no first training, ";
+    if (early) detail += "left run early, ";
+    detail += format("left run after %.0f ctl_clk cycles (%.4f windows), retrained in %.0f cycles, ",
+                     static_cast<double>(retrain_cycles),
+                     static_cast<double>(retrain_cycles) / run_window_ctl_cycles, static_cast<double>(training_cycles));
+    detail += format("slip %.0f then %.0f, bytes lost %.0f, ", first.slip, second.slip, static_cast<double>(bytes_lost));
+    detail += format("tap %.0f code %.0f error %.3f UI, ", second.tap, second.code, error_ui);
+    detail += format("lock %.0f to %.0f, ", second.lock_low_code, second.lock_high_code);
+    return {pass, detail + (lost ? "lock_lost in run, " : "") + flags(s)};
+}
+
+// An interval of 0: run holds over the span of the case above and more.
+Outcome retrain_interval_off() {
+    constexpr long span_cycles = (retrain_unit_windows + 8) * run_window_ctl_cycles;
+    LinkHarness harness(synthetic_tables(narrow_corner()), 5);
+    const bool trained = train_with_interval(harness, 0);
+    bool lost = false;
+    const long run_start = harness.ctl_cycles();
+    const bool left = trained && harness.run_until(
+                                     [&](const LinkStatus& s) {
+                                         lost |= s.lock_lost;
+                                         return !s.train_done || s.busy;
+                                     },
+                                     span_cycles);
+    const LinkStatus s = harness.status();
+    std::string detail = trained ? "" : "no training, ";
+    detail += left ? "left run" : "held run";
+    detail += format(" for %.0f ctl_clk cycles, ", static_cast<double>(harness.ctl_cycles() - run_start));
+    return {trained && !left && !lost, detail + flags(s)};
+}
+
 // DBI-dc: all 256 byte values through the logic and the model, with no byte
 // on the wires having more than four of its nine lines low
 Outcome dbi(long& failing_bytes) {
@@ -440,6 +545,8 @@ Report bench(const Options& options) {
     run_case("slip_in_run", slip_in_run);
     run_case("ring_out_of_range_in_run", [] { return ring_out_of_range(false); });
     run_case("ring_out_of_range_slip_seen_low", [] { return ring_out_of_range(true); });
+    run_case("retrain_interval_one_unit", retrain_interval_one);
+    run_case("retrain_interval_off", retrain_interval_off);
 
     long failing_bytes = 0;
     run_case("dbi_all_bytes", [&] { return dbi(failing_bytes); });
