@@ -83,7 +83,8 @@ Address  Name       Fields
 5        LOCK       {hi[14:8], lo[6:0]} lock-edge codes, or S when CTRL[5] is set;
                     a write of [8:0] sets S
 6        ERRORS     PRBS7 errors summed over the pins, saturating; a write clears it
-7        TIMEOUT    [7:0] calibration window limit, reset 24
+7        TIMEOUT    [7:0] calibration window limit, reset 24; [15:8] retrain
+                    interval in units of 256 run windows, reset 0 (off)
 =======  =========  ==============================================================
 
 3. Operating corners
@@ -310,8 +311,29 @@ TRAIN        sweep of every tap and trainable code, centring, then word
              alignment; train_fail with no passing setting or no matching slip
 SLIP_CLEAR   pulses slip_clear and clears the checkers, 8-cycle guard
 RUN          train_done; lock_lost on a 4096-cycle count outside 1024 ± 2 or
-             on slip_seen
+             on slip_seen; LOCK_WAIT on RETRAIN or at the retrain interval
 ===========  ==================================================================
+
+In run the sequencer also retrains on its own when the retrain interval N in
+TIMEOUT[15:8] is not zero. It counts the lock meter's run windows, and after N
+units it takes the same path as a host RETRAIN, so the lock search and
+training start again from the calibrated code and the word alignment is
+repeated. A unit is 14.0 ms at the locked ctl_clk of 75 MHz, which gives
+intervals of 14.0 ms to 3.57 s. N = 0 turns the interval off. The count starts
+again each time run is entered (after every retrain, host or automatic) and at
+every write of TIMEOUT, so a new N is counted from its write. The unit is a
+sequencer parameter (RETRAIN_UNIT_WINDOWS), which phy_ctrl leaves at its
+default.
+
+Note that the lane carries the training patterns and no data while it
+retrains, with busy high and train_done low, so the host must expect a gap
+in traffic at every interval. On the logic bench's narrow lock range (codes
+44 to 54) the automatic retrain took 13,828 ctl_clk cycles (184 µs) from
+leaving run to train_done, in the retrain_interval_one_unit case on the
+model at b4c68b2. A wider lock range takes longer, because the lock search
+and the sweep cover more codes. An automatic retrain clears lock_lost as a
+host RETRAIN does, so a lock loss inside an interval stays flagged only
+until the next retrain.
 
 The timing of the loops is set by the parameters below.
 
