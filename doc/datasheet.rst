@@ -331,9 +331,9 @@ in traffic at every interval. On the logic bench's narrow lock range (codes
 44 to 54) the automatic retrain took 13,828 ctl_clk cycles (184 µs) from
 leaving run to train_done, in the retrain_interval_one_unit case on the
 model at b4c68b2. A wider lock range takes longer, because the lock search
-and the sweep cover more codes. An automatic retrain clears lock_lost as a
-host RETRAIN does, so a lock loss inside an interval stays flagged only
-until the next retrain.
+and the sweep cover more codes. A lost lock holds the automatic retrain
+off, so lock_lost stays set until the host has read it and issues RETRAIN or
+a new start (unit test interval_held_by_lock_lost in tb/unit_tb.sv).
 
 The timing of the loops is set by the parameters below.
 

@@ -218,7 +218,7 @@ module sequencer #(
             lock_lost   <= 1'b0;
             cal_start   <= 1'b1;
             state       <= CALIBRATE;
-          end else if (retrain || interval_due) begin
+          end else if (retrain || (interval_due && !lock_lost)) begin
             train_done <= 1'b0;
             train_fail <= 1'b0;
             lock_lost  <= 1'b0;
@@ -240,6 +240,8 @@ module sequencer #(
   // unit_in_interval numbers the unit in progress from 1, so the last unit is
   // found by a compare with retrain_interval and no subtraction. The verdict
   // is registered, so the retrain starts a cycle after window_end.
+  // A lost lock holds the automatic retrain off, so that lock_lost stays set
+  // until the host has read it and retrains or recalibrates.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       window_in_unit   <= '0;

@@ -207,6 +207,8 @@ module unit_tb;
   logic       seq_restart;
   logic       window_end;
   logic       run_enable;
+  logic       seq_lock_event;
+  logic       seq_lock_lost;
 
   sequencer #(.LOCK_WAIT_CYCLES(4), .RETRAIN_UNIT_WINDOWS(TEST_UNIT_WINDOWS)) u_sequencer (
     .clk              (clk),
@@ -233,7 +235,7 @@ module unit_tb;
     .lock_found       (1'b1),
     .lock_code        (7'd40),
     .run_enable       (run_enable),
-    .lock_event       (1'b0),
+    .lock_event       (seq_lock_event),
     .window_end       (window_end),
     .train_start      (),
     .train_active     (1'b0),
@@ -255,7 +257,7 @@ module unit_tb;
     .no_strobe        (),
     .train_done       (),
     .train_fail       (),
-    .lock_lost        (),
+    .lock_lost        (seq_lock_lost),
     .busy             ()
   );
 
@@ -329,6 +331,7 @@ module unit_tb;
     seq_interval = '0;
     seq_restart  = 1'b0;
     window_end   = 1'b0;
+    seq_lock_event = 1'b0;
     rst_n        = 1'b0;
     data_flat  = '0;
     flip       = '0;
@@ -518,6 +521,23 @@ module unit_tb;
     windows_in_run(100, windows);
     if (windows != 2 * TEST_UNIT_WINDOWS) bad++;
     report("interval_restart", bad, "count not restarted by a new N or RETRAIN");
+
+    // A lost lock in run holds the automatic retrain off until the host acts
+    bad = 0;
+    wait_for_run();
+    set_interval(8'd1);
+    @(posedge clk);
+    #1 seq_lock_event = 1'b1;
+    @(posedge clk);
+    #1 seq_lock_event = 1'b0;
+    windows_in_run(3 * TEST_UNIT_WINDOWS, windows);
+    if (!run_enable || !seq_lock_lost) bad++;
+    host_retrain();
+    if (run_enable || seq_lock_lost) bad++;
+    wait_for_run();
+    windows_in_run(100, windows);
+    if (windows != TEST_UNIT_WINDOWS) bad++;
+    report("interval_held_by_lock_lost", bad, "automatic retrain cleared a lost lock");
 
     $display("%0d failed", failures);
     if (failures != 0) $fatal(1, "unit_tb: %0d failed", failures);
