@@ -3,18 +3,75 @@
 * ==============================================================================
 
 .subckt idac b0 b1 b2 b3 b4 b5 b6 vring vdd vss
-* reference
-* The diode carries (vdd - Vsg)/R less Vsg/Rp. Its falling Vsg raises that by
-* about 12 % from 0 to 105 C, which cancels the ring's own slowing at a fixed
-* current, and the units run at low density to make the slope steep enough. The
-* pair in R is 4.8 to 1 so that its coefficients cancel. Note that ngspice applies
-* no temperature coefficient to the res_xhigh_po body, whose value is a
-* voltage-dependent expression, so simulated drift leans on res_high_po alone.
-xmref  pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78     $ 32 units, 85 uA at tt, quick recovery after a code step
-xrh    pbias rmid vss          sky130_fd_pr__res_high_po  w=0.69 l=22.3                                                        $ 11.3 kOhm, +0.5e-3/K
-xrx    rmid vss vss            sky130_fd_pr__res_xhigh_po w=0.69 l=0.735                                                       $ 2.4 kOhm, -2.5e-3/K, 4.8 to 1 with the above
-xrp    vdd pbias vdd           sky130_fd_pr__res_high_po  w=0.35 l=60                                                          $ 60 kOhm, a 9 uA bleed that steepens the slope
 
+* ------------------------------------------------------------------------------
+* Regulated reference
+* ------------------------------------------------------------------------------
+* A bandgap loop holds vreg near 1.32 V at tt, and the reference branch on vreg
+* carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 15 % from
+* 27 to 105 C, which cancels the ring's own slowing at a fixed current. vreg
+* falls a little with temperature by design, because a flat vreg this far below
+* vdd would make that rise too steep. The branch current is copied into xmref
+* through a long NMOS mirror, so the cells still mirror a diode on vdd.
+
+* bandgap core
+xq1    vss vss qe1             sky130_fd_pr__pnp_05v5_W3p40L3p40  m=1  mult=1                      $ unit emitter
+xq2    vss vss qe2             sky130_fd_pr__pnp_05v5_W3p40L3p40  m=8  mult=8                      $ eight units, 54 mV of dVbe at 27 C
+xr3    yb qe2 vss              sky130_fd_pr__res_high_po    w=0.35 l=27                             $ dVbe across it sets the core current
+xr2a   vbg xa vss              sky130_fd_pr__res_high_po    w=0.35 l=96                             $ PTAT share of vbg, with xr3
+xr2b   xa qe1 vss              sky130_fd_pr__res_high_po    w=0.35 l=15                             $ input tap, see below
+xr2c   vbg ya vss              sky130_fd_pr__res_high_po    w=0.35 l=96                             $ matched to xr2a
+xr2d   ya yb vss               sky130_fd_pr__res_high_po    w=0.35 l=15                             $ matched to xr2b
+xra    vreg vbg vss            sky130_fd_pr__res_high_po    w=0.35 l=35                             $ lifts vreg above vbg and sets its slope
+xrb    vbg vss vss             sky130_fd_pr__res_high_po    w=0.35 l=216                            $ divider current near 5 uA
+
+* error amplifier
+* The inputs are tapped 15 um above the emitters. Tapped higher, the input pair
+* left saturation when vreg overshot at start-up, and the loop held vreg at vdd.
+xai1   ad ya at vss            sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58      $ weak inversion, LVT for headroom at 105 C
+xai2   vp xa at vss            sky130_fd_pr__nfet_01v8_lvt  w=4    l=1    nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xal1   ad ad vdd vdd           sky130_fd_pr__pfet_01v8      w=2    l=2    nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror load
+xal2   vp ad vdd vdd           sky130_fd_pr__pfet_01v8      w=2    l=2    nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat    at tb vss vss           sky130_fd_pr__nfet_01v8      w=4    l=4    nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58      $ tail, twice the bias branch
+xatd   tb tb vss vss           sky130_fd_pr__nfet_01v8      w=2    l=4    nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt    vreg tb vss             sky130_fd_pr__res_high_po    w=0.35 l=200                            $ biased from vreg, so the amplifier waits for start-up
+
+* pass device and compensation
+* The gate of the pass device follows vdd through xcg, so its current and vreg
+* hold still under supply ripple well above the loop's bandwidth.
+xpass  vreg vp vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  nf=1  m=4  mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ weak inversion, 0.35 V of headroom at 1.71 V and 105 C
+xcg    vp vdd                  sky130_fd_pr__cap_mim_m3_1   w=14   l=14                             $ 0.4 pF, dominant pole, phase margin above 55 degrees
+xcl    vreg vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32                             $ 2 pF against the pass device's own ripple
+
+* start-up
+* With no current anywhere the amplifier is off and vp floats high. xsuk pulls
+* vp down until vreg passes about 0.8 V, so the zero state is no DC solution.
+xsup   su vss vdd vdd          sky130_fd_pr__pfet_01v8      w=0.42 l=10   nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 1 uA
+xsun   su vreg vss vss         sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ takes su low once vreg passes about 0.8 V
+xsuk   vp su vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, to limit the overshoot of vreg
+
+* reference branch
+* R is high-resistance poly alone. A res_xhigh_po segment would drift apart in
+* simulation and silicon, since ngspice applies no coefficient to its body, and
+* inside this loop the operating point settled with hundreds of volts across it,
+* where its voltage coefficient turns the resistance negative.
+xmreg  pref pref vreg vreg     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 8 units at the cells' density, about 21 uA at tt
+xrh    pref vss vss            sky130_fd_pr__res_high_po    w=0.69 l=55                             $ about 27 kOhm, puts code 64 near 750 MHz at tt
+xmcp   nd pref vreg vreg       sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ copy of xmreg into the NMOS mirror
+xnd    nd nd vss vss           sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ long, so pbias following vdd barely moves the copy
+xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=8  mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ four times xnd, about 85 uA into xmref
+xmref  pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=32 mult=32 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 32 units on vdd, mirrored by every cell
+
+* supply feed-forward
+* The cells' own output conductance raises their current as vdd rises. xrc
+* takes current from the reference diode in proportion to vdd to cancel that,
+* and xcc leads the path to keep the cancellation in phase at 37.5 MHz.
+xrc    vdd pref vss            sky130_fd_pr__res_high_po    w=0.35 l=105                            $ about 7 uA, flat ring frequency from 1.71 to 1.89 V
+xcc    vdd pref                sky130_fd_pr__cap_mim_m3_1   w=7.8  l=7.8                            $ 0.12 pF, least ring frequency ripple at 37.5 MHz
+
+* ------------------------------------------------------------------------------
+* Current cells
+* ------------------------------------------------------------------------------
 * offset cell, code 0 near 300 MHz at tt
 xmoff  vring pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78     $ 32 units, 94 uA at tt
 
