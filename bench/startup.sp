@@ -7,13 +7,13 @@ ring, I-DAC reference and ctl_clk from a supply ramp
 * Timing
 * ------------------------------------------------------------------------------
 * vdd ramps from 0 V over tramp, and nothing starts from an initial condition.
-* The I-DAC's regulator overshoots and settles within about 300 ns at ss, so
+* The I-DAC's regulator overshoots and settles within about 450 ns at ss, so
 * every count is taken over the last 40 ns, from tcount to tstop. The
 * regulated node is then compared with that of a second I-DAC held at the
 * final supply from its own operating point.
-.param    tramp  = 4n  tstop = 380n
+.param    tramp  = 4n  tstop = 500n
 .csparam  tstop  = {tstop}
-.csparam  tcount = 340n
+.csparam  tcount = 460n
 .csparam  vsup   = {vdd}
 
 vdd   vdd   0  pwl(0 0 {tramp} {vdd})

@@ -10,9 +10,9 @@
 * A bandgap loop holds vreg near 1.32 V at tt, and the reference branch on vreg
 * carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 15 % from
 * 27 to 105 C, which cancels the ring's own slowing at a fixed current. vreg
-* falls a little with temperature by design, because a flat vreg this far below
-* vdd would make that rise too steep. The branch current is copied into xmref
-* through a long NMOS mirror, so the cells still mirror a diode on vdd.
+* falls about 70 mV over that range by design, because a flat vreg this far
+* below vdd would make the rise too steep. The branch current is copied into
+* xmref through a long NMOS mirror, so the cells still mirror a diode on vdd.
 
 * bandgap core
 xq1    vss vss qe1             sky130_fd_pr__pnp_05v5_W3p40L3p40  m=1  mult=1                      $ unit emitter
@@ -39,7 +39,7 @@ xrt    vreg tb vss             sky130_fd_pr__res_high_po    w=0.35 l=200        
 * pass device and compensation
 * The gate of the pass device follows vdd through xcg, so its current and vreg
 * hold still under supply ripple well above the loop's bandwidth.
-xpass  vreg vp vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  nf=1  m=4  mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ weak inversion, 0.35 V of headroom at 1.71 V and 105 C
+xpass  vreg vp vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  nf=1  m=4  mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ weak inversion, 0.39 V of headroom at 1.71 V
 xcg    vp vdd                  sky130_fd_pr__cap_mim_m3_1   w=14   l=14                             $ 0.4 pF, dominant pole, phase margin above 55 degrees
 xcl    vreg vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32                             $ 2 pF against the pass device's own ripple
 
@@ -56,7 +56,7 @@ xsuk   vp su vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  
 * inside this loop the operating point settled with hundreds of volts across it,
 * where its voltage coefficient turns the resistance negative.
 xmreg  pref pref vreg vreg     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 8 units at the cells' density, about 21 uA at tt
-xrh    pref vss vss            sky130_fd_pr__res_high_po    w=0.69 l=55                             $ about 27 kOhm, puts code 64 near 750 MHz at tt
+xrh    pref vss vss            sky130_fd_pr__res_high_po    w=0.69 l=54.75                          $ about 26 kOhm, puts code 64 near 750 MHz at tt
 xmcp   nd pref vreg vreg       sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ copy of xmreg into the NMOS mirror
 xnd    nd nd vss vss           sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ long, so pbias following vdd barely moves the copy
 xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=8  mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ four times xnd, about 85 uA into xmref
@@ -66,7 +66,7 @@ xmref  pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  
 * The cells' own output conductance raises their current as vdd rises. xrc
 * takes current from the reference diode in proportion to vdd to cancel that,
 * and xcc leads the path to keep the cancellation in phase at 37.5 MHz.
-xrc    vdd pref vss            sky130_fd_pr__res_high_po    w=0.35 l=105                            $ about 7 uA, flat ring frequency from 1.71 to 1.89 V
+xrc    vdd pref vss            sky130_fd_pr__res_high_po    w=0.35 l=105                            $ about 9 uA, flat ring frequency from 1.71 to 1.89 V
 xcc    vdd pref                sky130_fd_pr__cap_mim_m3_1   w=7.8  l=7.8                            $ 0.12 pF, least ring frequency ripple at 37.5 MHz
 
 * ------------------------------------------------------------------------------
