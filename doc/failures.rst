@@ -773,3 +773,83 @@ design now carries.
    lock range took 215 CPU s of the last against 130 and 145 at tt and ss,
    on a machine that other runs kept at a load of about 10, so ff still
    sits over the budget (open).
+
+17. I-DAC reference supply
+==========================
+
+17.1 Reference bodies on vdd
+   The first reference branch on vreg kept the bodies of its diode and of
+   the copy on vdd. With 90 mV of 37.5 MHz ripple on vdd the body effect
+   moved the diode's Vsg by 31 mV peak to peak, against 0.5 mV once both
+   bodies sat on vreg in a well of their own (scratch deck of the I-DAC
+   alone into a fixed 1.1 V rail, code 64, tt, schematic).
+
+17.2 Temperature slope with a flat vreg
+   With vreg flat at 1.40 V the current at code 64 rose 21.6 % from 27 to
+   105 C, against about 15 % that holds the ring's frequency. The branch
+   sees 0.72 V of vreg - Vsg against 1.28 V of vdd - Vsg before, so the same
+   fall of Vsg is a larger share, and the ratio of the cells to xmref itself
+   rises 9 % over that range because the cells' drains sit higher than the
+   diode's. A divider above the bandgap core (xra, xrb) now makes vreg fall
+   about 70 mV from 27 to 105 C, and the bleed resistor is gone (drift
+   figures in section 11.1 of the datasheet).
+
+17.3 Operating point across res_xhigh_po
+   With the old pair's res_xhigh_po segment in the branch, 3 of 81 operating
+   points over corners, temperatures, supplies and codes settled with 114 V,
+   -105 V and 547 V across it and no current in the DAC. Its model scales
+   the body by a voltage term that turns negative beyond about 8 V, so those
+   points are solutions of the model, which the loop lets the solver reach.
+   A 5.73 by 5 um segment moved that voltage to about 37 V and cleared the
+   grid once, but the next retune found 547 V again. The resistor is now
+   res_high_po alone, so the coefficient that ngspice leaves out of the
+   res_xhigh_po body no longer applies, and the 81 points all settle.
+
+17.4 Start-up held at vdd
+   With the amplifier's inputs tapped 53 um above the emitters, vreg rose to
+   vdd at start-up and stayed there at tt, ss and ff in the DAC-only ramp.
+   At that vreg the taps sit near 1.2 V, the input pair's drains leave it
+   no headroom and the amplifier cannot pull vp back up. The taps are now
+   15 um above the emitters, and vreg settles at every corner.
+
+17.5 Start-up device outside the model
+   A start-up pull-up of 0.42 by 20 um stopped the ss operating point
+   (BSIM4 parameter check, Pclm negative). It is 0.42 by 10 um.
+
+17.6 Settling after start-up (open)
+   The start-up pulls vp down until vreg passes about 0.8 V, and because the
+   pass device runs in weak inversion vreg overshoots to about 1.74 V. The
+   amplifier then brings vp back at a few volts a microsecond, so vreg
+   settles about 250 ns after the ramp at tt and ff and 450 ns at ss.
+   Cutting xcl shortened that by about 100 ns but nearly doubled the ring's
+   frequency ripple under supply ripple (2.48 against 1.31 % amplitude at
+   code 64), and a weaker start-up, a clamp on vp and degenerated inputs did
+   not shorten it. The start-up deck therefore runs 500 ns, and it cost 239 s
+   at ss and 807 s at ff in scratch runs of the deck, against the 40 CPU s a
+   corner that it was planned at.
+
+17.7 Supply ripple floor of the cells
+   With an ideal reference, pbias held a fixed Vsg below vdd, the ring's
+   free-running frequency still moved 3.83 % over 1.71 to 1.89 V on the
+   I-DAC's supply and by 2.03 % amplitude under 90 mV of 37.5 MHz ripple,
+   against 10.80 % and 3.69 % with the old reference (scratch ring decks at
+   code 64, tt). That floor is the cells' own output conductance and
+   capacitance, which a regulated reference cannot remove. xrc feeds a
+   share of vdd into the reference diode to cancel the conductance at DC,
+   and xcc leads that path at 37.5 MHz. A resistor alone took the ripple
+   from 2.41 to 2.80 % amplitude, because the correction reaches pbias late
+   through the two mirrors.
+
+17.8 Lock walk past the upper edge at ss
+   With the reference resistor at 55 um and then at 54.5 um, the ilo bench
+   at ss failed with "the ring does not pull in again" at code 92 and then
+   91. Its walk steps two codes at a time while the ring is within 19 % of
+   the strobe, and the upper lock edge at ss lies near 17.6 %, so the walk
+   stepped from the last locked code to an unlocked one and then had to pull
+   the ring in again at a code that held lock from its neighbour (after 9
+   periods) but did not pull in from a beat within 30 periods. The two
+   lengths moved the codes by about one step each, which left the walk in
+   the same place. At 54.75 um the edge code pulled in again after 16
+   periods and the bench passed. The walk's two-code steps past an edge that
+   sits inside its 19 % remain a hazard for any change of the ring's
+   frequency table.
