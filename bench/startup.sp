@@ -88,7 +88,7 @@ xdacr vss vss vss vss vss vss vdd_r vring_r vdd_r vss idac
 * Measurements
 * ------------------------------------------------------------------------------
 * Counts are whole edges, so the looser tolerance and the 50 ps step cost them
-* nothing and run the deck in about a third of the time.
+* nothing and shorten a deck that runs the ring for 500 ns.
 .options klu reltol=2e-3
 
 .control

@@ -947,6 +947,125 @@ thermometer carry (0.0460, 0.0407 and 0.0401 UI), where one code is 1.3 to
 1.6 % of 600 MHz. The nominal DNL is within 0.025 LSB. This is listed on
 signoff/pending (idac_mismatch_step).
 
+11.1 I-DAC reference and start-up
+---------------------------------
+
+The I-DAC's reference branch runs from a regulated node, vreg. An 8-unit
+PMOS diode at the cells' current density carries (vreg - Vsg)/R through a
+res_high_po resistor, and a long NMOS mirror carries four times that current
+into the 32-unit diode on vdd that every cell mirrors. The cells therefore
+still see a diode on their own supply, while the current it carries no longer
+follows vdd. vreg comes from a bandgap loop of two vertical PNP branches (one
+and eight units), a five-transistor amplifier and a PMOS pass device from
+vdd. The pass device's gate is decoupled to vdd, so its current holds still
+under ripple above the loop's bandwidth. A divider above the bandgap core sets
+vreg and makes it fall about 70 mV from 27 to 105 °C, because the fall of Vsg
+alone would raise the current too steeply this far below vdd. The current
+still rises about 15 % over that range, which cancels the ring's own slowing
+at a fixed current as the old reference did. The resistor is res_high_po
+alone (failure note 17.3), so the temperature coefficient that ngspice leaves
+out of the res_xhigh_po body no longer bears on the drift. A resistor and a
+0.12 pF capacitor from vdd into the reference diode cancel the cells' own
+output conductance, which no reference can remove (failure note 17.7). While
+vreg is below about 0.8 V a start-up device pulls the pass device's gate
+down, so the zero-current state is no DC solution.
+
+The operating point below is from a scratch deck of the I-DAC alone (code
+36, the calibrated code at tt, vring held at 1.1 V), on the schematic I-DAC
+of commit ef348ae, each corner at its own temperature.
+
+======================================  ==========  ==========  ==========
+Operating point                         tt, 27 °C   ss, 105 °C  ff, 0 °C
+======================================  ==========  ==========  ==========
+vreg, V                                 1.316       1.240       1.344
+reference branch (xmreg), uA            20.6        17.5        26.0
+diode on vdd (xmref), uA                86.9        73.9        111.3
+pass device, uA                         53.9        46.3        66.8
+I-DAC supply at code 36, uA             451.9       379.4       588.4
+======================================  ==========  ==========  ==========
+
+The reference takes about 157 uA of the I-DAC's supply at tt, against
+95.5 uA for the old reference in the same deck.
+
+The supply figures below compare the old reference (commit 741bdb7) with the
+new one (commit ef348ae) at tt, on the schematic I-DAC. The I-DAC-alone
+figures are from scratch decks with vring held at 1.1 V and the code at 36.
+The ring figures are from scratch decks of the ring bench's circuit (extracted
+ring) at code 36 with injection off and only the I-DAC's supply moved or
+rippled, and the frequency ripple is the amplitude of a sine fitted at
+37.5 MHz to the period-by-period frequency over three ripple periods.
+
+===========================================================  ==========  ==========
+Supply rejection at tt                                       old         new
+===========================================================  ==========  ==========
+vreg, 1.71 to 1.89 V, mV                                     --          -4.9
+I-DAC output, 1.71 to 1.89 V, %                              19.9        0.26
+I-DAC output under 90 mV at 37.5 MHz, peak to peak, %        14.4        5.9
+ring frequency, 1.71 to 1.89 V on the I-DAC, %               11.12       0.15
+ring frequency under 90 mV at 37.5 MHz, amplitude, %         3.77        1.41
+===========================================================  ==========  ==========
+
+At DC the I-DAC's output and the ring's frequency move about 75 times less
+than before. Under ripple at 37.5 MHz they move 2.4 and 2.7 times less,
+short of the tenfold that design review R23 asks for. With an ideal reference
+(pbias held a fixed Vsg below vdd) the ring at code 36 still moved 3.59 %
+from 1.71 to 1.89 V and 2.02 % in amplitude under the ripple, from the cells'
+own output conductance and capacitance (failure note 17.7), so the tenfold at
+37.5 MHz needs a change to the cells as well. This is open.
+
+The drift below is the free-running frequency at a fixed code against its
+value at 27 °C, at tt, from scratch decks of the ring bench's circuit on the
+tree of commit ef348ae. With no res_xhigh_po in the I-DAC, the run with that
+body's temperature coefficient applied by hand is the same run.
+
+=====================  ===========  ==========  ==========
+Drift at a fixed code  f at 27 °C   0 °C        105 °C
+=====================  ===========  ==========  ==========
+code 36, old           600.8 MHz    -0.67 %     0.00 %
+code 36, new           601.2 MHz    -1.32 %     +0.76 %
+code 64, old           752.8 MHz    -0.22 %     -1.09 %
+code 64, new           753.2 MHz    -0.84 %     -0.15 %
+=====================  ===========  ==========  ==========
+
+The old rows are as ngspice simulates them, without the res_xhigh_po
+coefficient. The new reference meets the ± 1.5 % budget at both codes, with
+0.18 % left at 0 °C at the calibrated code. In scratch runs at codes 20 and
+110 (commit f599f2e, 0.45 % less reference current) it drifted -1.70 % and
++1.75 %, and -0.23 % and -2.15 %, so the budget holds over the middle of the
+range and not at its ends.
+
+The range and start-up rows below are from `signoff sim signoff/lane.toml
+BENCH --corner CORNER` on commit ef348ae, with the extracted ring. The
+start-up deck (bench/startup.sp) ramps vdd from 0 V in 4 ns with no initial
+condition, holds code 64 with injection off, and counts over 460 to 500 ns.
+vreg error is its distance from a second I-DAC held at the final supply from
+its own operating point.
+
+==========================================  ==========  ==========  ==========  ==========
+Range and start-up                          tt          ss          ff          limit
+==========================================  ==========  ==========  ==========  ==========
+free-running at code 0, MHz                 296.9       239.9       383.8       480 max
+free-running at code 127, MHz               999.8       795.2       1239.9      720 min
+ph0 - ph4 edges in the last 40 ns           60          49          76          16 min
+ctl_clk edges in the last 40 ns             7           6           10          2 min
+vreg error, mV                              0.20        1.28        0.012       5 max
+vreg peak after the ramp, V                 1.743       1.636       1.830
+==========================================  ==========  ==========  ==========  ==========
+
+The ilo bench at ss and ff and the model bench at ff were run once on commit
+ef348ae and met every row. At ss the ilo bench calibrated at code 60, locked
+from code 40 to 91 (14.9 and 17.6 % below and above 600 MHz) with a largest
+one-code step of 0.0204 UI, an estimate error of 0.0118 UI and a slip margin
+of 76.2 degrees. At ff it calibrated at code 18, locked from 7 to 31 (20.5
+and 20.3 %), with 0.0351 UI, 0.0169 UI and 91.7 degrees. The model bench at
+ff calibrated to within 0.033 % and counted 14 leaf blocks on kit devices.
+
+The regulator overshoots to near vdd after the ramp and settles about 250 ns
+later at tt and ff and 450 ns later at ss (failure note 17.6), so the
+start-up deck costs about 300 CPU s at tt and ss and 966 at ff (signoff sim
+on a loaded machine), against the 40 CPU s a corner it was planned at. This
+is open.
+
 12. Longer runs
 ===============
 

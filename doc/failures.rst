@@ -838,7 +838,19 @@ design now carries.
    share of vdd into the reference diode to cancel the conductance at DC,
    and xcc leads that path at 37.5 MHz. A resistor alone took the ripple
    from 2.41 to 2.80 % amplitude, because the correction reaches pbias late
-   through the two mirrors.
+   through the two mirrors, and xcc at 0.06, 0.12 and 0.24 pF gave 1.91,
+   1.72 and 3.05 % (scratch variants at code 64). At the calibrated code
+   the final I-DAC moves the ring 0.15 % over 1.71 to 1.89 V and 1.41 % in
+   amplitude under the ripple, against 11.12 and 3.77 % before, which is
+   2.7 times less at 37.5 MHz rather than the tenfold asked (open).
+
+17.9 Short-resistor fault
+   The planted fault that draws the reference resistor at a quarter of its
+   length no longer ends in a calibration timeout. With four times the
+   reference current the model bench's coarse f(code) transient at ff stops
+   without convergence, and the calibration row fails for want of a value.
+   At half the length the bench calibrated on code 2, so a smaller slip
+   would pass unseen.
 
 17.8 Lock walk past the upper edge at ss
    With the reference resistor at 55 um and then at 54.5 um, the ilo bench
