@@ -15,6 +15,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import xhigh_tc
+
 ROOT = Path(__file__).resolve().parent.parent
 BIN = ROOT / "build" / "bin"
 
@@ -213,6 +215,15 @@ class Corner:
             self.temp = float(env["SIGNOFF_TEMP"])
         except (KeyError, ValueError):
             raise SimError("SIGNOFF_VDD and SIGNOFF_TEMP must be set to numbers")
+
+        # res_xhigh_po body coefficient, applied by hand when asked for
+        try:
+            if xhigh_tc.enabled(env):
+                self.folder.mkdir(parents=True, exist_ok=True)
+                self.netlist = xhigh_tc.write_netlist(self.header, self.netlist, self.temp,
+                                                      self.folder / "netlist_xhigh_tc.spice", env)
+        except xhigh_tc.CoefficientError as err:
+            raise SimError(str(err))
 
     def includes(self):
         files = [self.header, self.netlist,
