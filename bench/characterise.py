@@ -368,6 +368,14 @@ class Session:
                 self.log.write("* gmin stepping: starting again from this deck's operating point\n")
                 self.close_process()
                 self.start(self.text + self.nodesets())
+                lines = self.command(begin, check=False)
+            # At 0 C the locked ring's start under its .ic still took gmin
+            # stepping from the plain operating point, so the last try sets
+            # its nodes from the transient's own first point.
+            if any("gmin stepping" in l for l in lines):
+                self.log.write("* gmin stepping: starting again from this deck's first transient point\n")
+                self.close_process()
+                self.start(self.text + self.nodesets(initial=True))
                 lines = self.command(begin)
             else:
                 self.check(lines)
@@ -382,13 +390,21 @@ class Session:
             self.log.flush()
             raise SimError("%s: %s" % (self.folder.name, "; ".join(bad[:3])))
 
-    def nodesets(self):
-        """The deck's operating point as .nodeset lines, less nodes that a source drives."""
-        folder = self.folder / "op"
+    def nodesets(self, initial=False):
+        """The deck's operating point as .nodeset lines, less nodes that a source drives.
+
+        With initial, the point is the transient's first, under the deck's .ic.
+        """
+        folder = self.folder / ("op_initial" if initial else "op")
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(SPICE_INIT)
-        body = re.sub(r"^\.ic .*$", "", self.text, flags=re.M)
-        (folder / "op.sp").write_text(body + ".control\nop\nwrnodev op.txt\n.endc\n.end\n")
+        if initial:
+            analysis = "tran %gp %gp" % (0.05 * self.step_ps, 0.1 * self.step_ps)
+            body = self.text
+        else:
+            analysis = "op"
+            body = re.sub(r"^\.ic .*$", "", self.text, flags=re.M)
+        (folder / "op.sp").write_text(body + ".control\n%s\nwrnodev op.txt\n.endc\n.end\n" % analysis)
         with open(folder / "op.log", "w") as log:
             subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         if not (folder / "op.txt").is_file():
@@ -1360,7 +1376,7 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
     the ring is pulled in again at the last locked code and the search
     bisects. Returns the edge row and the locked rows met on the way.
     """
-    last = run.locked
+    last = start = run.locked
     rows, unlocked = [], None
     span = guess - last.code
     targets = []
@@ -1383,7 +1399,7 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
         if run.locked is not last:
             again = run.pull_in(last.code)
             if again is None:
-                raise SimError("the ring does not pull in again at locked code %d" % last.code)
+                again = pull_in_inside(run, last, [start] + rows, direction)
             last = again
         if unlocked is None:
             if far is not None:
@@ -1399,6 +1415,27 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
         else:
             last = row
             rows.append(row)
+
+
+def pull_in_inside(run, last, rows, direction):
+    """A row at last.code, stepped to from a pull-in at the nearest healthy row inside it.
+
+    Beside a lock edge a beat can leave the phase so far from lock that the
+    ring creeps back for longer than LOCKIN_MAX_PERIODS (tt at 105 C, code
+    55), while a code that held lock with margin pulls in within a few
+    periods.
+    """
+    inside = [r for r in rows if (r.code - last.code) * direction < 0 and r.healthy()]
+    if not inside:
+        raise SimError("the ring does not pull in again at locked code %d, and no row inside it "
+                       "locked with margin" % last.code)
+    nearest = min(inside, key=lambda r: abs(r.code - last.code))
+    if run.pull_in(nearest.code) is None:
+        raise SimError("the ring does not pull in again at locked code %d or %d" % (last.code, nearest.code))
+    again = run.trial(last.code, row=True)
+    if again is None:
+        raise SimError("the ring pulled in at code %d but lost lock at code %d" % (nearest.code, last.code))
+    return again
 
 
 def trainable_limits(low, high, reach=TRAIN_REACH):

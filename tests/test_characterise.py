@@ -425,6 +425,29 @@ class Walk(unittest.TestCase):
         self.assertEqual(run.trials[:6], [50, 52, 54, 56, 58, 60])
         self.assertEqual(run.trials[6:], [61, 62, 63, 64, 65, 66, 67, 68, 69, 70, 71])
 
+    def test_edge_row_that_does_not_pull_in_is_reached_from_inside(self):
+        # tt at 105 C: after the beat at 57 the ring creeps back at 55 for
+        # longer than the pull-in allows, but pulls in at 53
+        run = FakeLock(30, 56, 36)
+        plain = run.pull_in
+
+        def pull_in(code):
+            if code == 55:
+                run.trials.append(("pull", code))
+                run.locked = None
+                return None
+            return plain(code)
+        run.pull_in = pull_in
+        edge, rows = ch.walk_to_edge(run, 1, 53, fractions=(), far=lambda code: code < 56)
+        self.assertEqual(edge.code, 56, run.trials)
+        self.assertEqual(run.trials, [53, 55, 57, ("pull", 55), ("pull", 53), 55, 56], run.trials)
+
+    def test_no_healthy_row_inside_fails(self):
+        run = FakeLock(30, 56, 55)
+        run.pull_in = lambda code: None
+        with self.assertRaises(ch.SimError):
+            ch.walk_to_edge(run, 1, 57, fractions=())
+
     def test_code_limit_ends_the_walk(self):
         run = FakeLock(0, 127, 64)
         self.assertEqual(ch.walk_to_edge(run, 1, 127)[0].code, 127)
