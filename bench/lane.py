@@ -27,6 +27,7 @@ from characterise import (PERIOD_PS, UI_PS, TX_CLOCK_START_PS, PRBS7_SEED, AGGRE
 # Run lengths, by count
 # ------------------------------------------------------------------------------
 LOCK_PERIODS = 8                            # strobe periods from the locked state before bits count
+DRIFT_LOCK_PERIODS = 20                     # the same, from a state locked at another temperature
 COMPARE_BITS = 136                          # bits simulated after lock
 LATENCY_PERIODS = 6                         # sampler, demux and divider pipeline
 CLEAR_PERIODS = 2                           # from the end of slip_clear to the compared bits
@@ -314,6 +315,34 @@ def calibration_check(corner, found, code):
 # ------------------------------------------------------------------------------
 # Transistor lane
 # ------------------------------------------------------------------------------
+RUN_TEMP_VARIABLE = "LANE_RUN_TEMP_C"
+TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.M | re.I)
+
+
+def run_corner(corner, environ):
+    """The corner that the lane runs at: this one, or at LANE_RUN_TEMP_C with the same codes.
+
+    Only the deck's .temp moves, and with DRIFT_XHIGH_TC the res_xhigh_po
+    bodies are rescaled for the run's temperature.
+    """
+    text = environ.get(RUN_TEMP_VARIABLE)
+    if not text:
+        return corner
+    temp_c = float(text)
+    if not -40.0 <= temp_c <= 150.0:
+        raise ValueError("%s = %r is no temperature in C" % (RUN_TEMP_VARIABLE, text))
+    header = open(corner.header).read()
+    if len(TEMP_LINE.findall(header)) != 1:
+        raise SimError("the header %s holds no single .temp line" % corner.header)
+    folder = corner.folder / "run_temp"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(TEMP_LINE.sub(".temp %g" % temp_c, header))
+    env = dict(environ)
+    env.update({"SIGNOFF_HEADER": str(path), "SIGNOFF_TEMP": "%g" % temp_c, "SIGNOFF_DIR": str(folder)})
+    return ch.Corner(env)
+
+
 def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0):
     """The lane: TX pins, channel, strobe path, ring, taps, the spine and the victim pin."""
     vdd = corner.vdd
@@ -350,7 +379,8 @@ def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0):
 
 def lane_times_ps():
     """Start of the compared bits, their length and the end of the lane run, in ps."""
-    lock_ps = TX_CLOCK_START_PS + LOCK_PERIODS * PERIOD_PS
+    periods = DRIFT_LOCK_PERIODS if os.environ.get(RUN_TEMP_VARIABLE) else LOCK_PERIODS
+    lock_ps = TX_CLOCK_START_PS + periods * PERIOD_PS
     compare_ps = COMPARE_BITS * UI_PS
     return lock_ps, compare_ps, lock_ps + compare_ps + LATENCY_PERIODS * PERIOD_PS
 
@@ -535,7 +565,11 @@ def main(argv):
         show("lane_skew_ui", skew_ui)
         if os.environ.get(SHIFT_VARIABLE):
             show("data_shift_ui", float(os.environ[SHIFT_VARIABLE]))
-        result = lane_run(corner, code, tap, start.ring_ic, found.sampler, data_shift_ps(skew_ui, os.environ))
+        running = run_corner(corner, os.environ)
+        if running is not corner:
+            show("run_temp_c", running.temp)
+            show("lock_periods", DRIFT_LOCK_PERIODS, True)
+        result = lane_run(running, code, tap, start.ring_ic, found.sampler, data_shift_ps(skew_ui, os.environ))
         watch.lap("lane")
         result["margin_model_error_pct"] = model_error_pct(
             (model["model_margin_left_ui"], model["model_margin_right_ui"]),

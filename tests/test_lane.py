@@ -285,5 +285,44 @@ class IloFigures(unittest.TestCase):
             ilo.ilo_figures(lambda c: 600.0, lambda c: 0.0, [0.25], 0, 12)
 
 
+class RunTemperature(unittest.TestCase):
+    def setUp(self):
+        import tempfile
+        self.folder = tempfile.TemporaryDirectory()
+        root = Path(self.folder.name)
+        (root / "header.spice").write_text(".param corner_factor=1\n.temp 105\n.param vdd=1.71\n")
+        (root / "cells.spice").write_text(".subckt one a\nr1 a 0 1k\n.ends one\n")
+        self.environ = {"SIGNOFF_HEADER": str(root / "header.spice"), "SIGNOFF_NETLIST": str(root / "cells.spice"),
+                        "SIGNOFF_DIR": str(root / "run"), "SIGNOFF_VDD": "1.71", "SIGNOFF_TEMP": "105",
+                        "SIGNOFF_CORNER": "ss"}
+        self.corner = ch.Corner(self.environ)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_unset_keeps_the_corner(self):
+        self.assertIs(lane.run_corner(self.corner, self.environ), self.corner)
+
+    def test_other_temperature_moves_only_the_temp_line(self):
+        environ = dict(self.environ, LANE_RUN_TEMP_C="0")
+        running = lane.run_corner(self.corner, environ)
+        self.assertEqual(running.temp, 0.0)
+        self.assertEqual(running.vdd, 1.71)
+        self.assertEqual(running.netlist, self.corner.netlist)
+        text = Path(running.header).read_text()
+        self.assertIn(".temp 0\n", text)
+        self.assertNotIn(".temp 105", text)
+        self.assertIn(".param vdd=1.71", text)
+        self.assertNotEqual(running.folder, self.corner.folder)
+
+    def test_garbled_temperature_or_header_fails(self):
+        for text in ("cold", "1000"):
+            with self.assertRaises(ValueError):
+                lane.run_corner(self.corner, dict(self.environ, LANE_RUN_TEMP_C=text))
+        Path(self.environ["SIGNOFF_HEADER"]).write_text(".param vdd=1.71\n")
+        with self.assertRaises(ch.SimError):
+            lane.run_corner(self.corner, dict(self.environ, LANE_RUN_TEMP_C="0"))
+
+
 if __name__ == "__main__":
     unittest.main()
