@@ -773,3 +773,35 @@ design now carries.
    lock range took 215 CPU s of the last against 130 and 145 at tt and ss,
    on a machine that other runs kept at a load of about 10, so ff still
    sits over the budget (open).
+
+19. Temperature drift
+=====================
+
+19.1 Pause at 0 C
+   make drift stopped at 0 C in the lock walk's first pause, at 9.3 ns, with
+   "Too many iterations without convergence" (model bench at tt, 0 C, on the
+   tree of 741bdb7). The locked ring's first transient point under its .ic
+   took gmin stepping even when the session started again from nodesets of
+   the deck's plain operating point, and a transient started that way cannot
+   be paused. A session that still takes gmin stepping now starts a third
+   time from nodesets of its own first transient point (a 2 ps batch
+   transient under the same .ic), which started without gmin stepping and
+   paused cleanly. Decks that start on the first or second try run as
+   before, so the CI corners are unchanged.
+
+19.2 No pull-in beside the edge at 105 C
+   At tt and 105 C the walk up found code 57 unlocked, and the ring held at
+   the last locked code, 55, crept back from 850 to 977 ps over the 30
+   periods of the pull-in, against its locked 1014 ps, so the search
+   stopped. The beat had left the phase far from lock, and beside the edge
+   the ring pulls back slowly. When that pull-in fails, the walk now pulls
+   the ring in at the nearest code inside that locked with margin (53),
+   steps back to the edge row and goes on. In the same run code 55 locked
+   again at 1014.1 ps and code 56 was the first unlocked.
+
+19.3 Rail still settling in the drift bench
+   The first ring_drift run at tt started each temperature from the
+   travelling wave at 0.45 vdd and timed two windows, which differed by up
+   to 0.23 %. Each run now starts at the rail that the code search read at
+   27 C and takes the third of three windows, and the last two agreed within
+   0.02 % at ss.
