@@ -950,11 +950,11 @@ signoff/pending (idac_mismatch_step).
 12. Longer runs
 ===============
 
-`make drift` runs the model bench at tt at 0 and 105 °C and trains the model
-on one temperature's tables and runs it on the other's. `make margin
-CORNER=ss` runs the transistor lane at the trained code with the transmitted
-data moved 0.2 UI early and then 0.2 UI late against the strobe, and counts
-the errors. Neither runs in CI.
+`make margin CORNER=ss` runs the transistor lane at the trained code with the
+transmitted data moved 0.2 UI early and then 0.2 UI late against the
+strobe, and counts the errors. `make drift` trains the model at one end of
+the temperature range and runs it at the other (section 12.1). Neither runs
+in CI.
 
 The margin run (`make margin CORNER=ss`, on the tree of commit e38441c) ran
 the transistor lane with the ring's schematic and the I-DAC before it was
@@ -974,16 +974,114 @@ Both moves of 0.2 UI left the lane error-free, and the margins moved by the
 0.2 UI applied, so the margin rows at ss were confirmed directly on that
 tree. The run has not been repeated on the extracted ring.
 
-The drift run (`make drift`, on the tree of commit 41799bd, with the
-extracted ring and the doubled I-DAC) gave no margin-lost figure. At 0 °C
-the model bench's lock-range transient stopped at 9.3 ns with ngspice's "Too
-many iterations without convergence", as it had on the tree of e38441c. At
-105 °C the lock walk found code 57 unlocked, and the ring then did not pull
-in again at code 55 within 30 periods, so the search stopped. An earlier run
-on the tree of e38441c, with the ring's schematic, calibrated to code 37 at
-105 °C and trained on tap 0, code 44, with model margins of 0.444 and 0.429
-UI. The drift case is listed on signoff/pending (drift_case).
+12.1 Drift and retrain
+----------------------
 
+The I-DAC's reference current rises with temperature and cancels most of
+the ring's slowing at a fixed code (section 4). What is left of the drift
+moves the locked phase, and so the trained sampling point, after training,
+and RETRAIN takes it back.
+
+ngspice applies no temperature coefficient to the res_xhigh_po body in the
+kit's combined models, because the body is a voltage-dependent expression.
+Every drift figure is therefore given twice, as simulated and with the
+kit's body coefficient applied by hand (bench/xhigh_tc.py). The body is
+rs (l - 0.0592) / weff, so each res_xhigh_po length is rewritten to
+(l - 0.0592) k + 0.0592 with k = 1 + tc1 (T - 25) + tc2 (T - 25)^2,
+tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 (models_resistors.spice of the
+kit, .model resbody). rs is the sheet value of the corner's res parameters.
+The heads keep the coefficient that ngspice already applies. With
+DRIFT_XHIGH_TC=1 the characterisation of the ilo, model and lane benches
+simulates the rewritten netlist, and CI never sets it. The factors at each
+end are given below.
+
+=======  ========  ===========  ===========
+Corner   rs, ohm   k at 0 °C    k at 105 °C
+=======  ========  ===========  ===========
+tt       2000      1.0634       0.8197
+ss       2300      1.0672       0.8077
+ff       1700      1.0597       0.8317
+=======  ========  ===========  ===========
+
+The ring_drift bench runs the free-running ring with its DAC and every lane
+load at one code, at 27, 0 and 105 °C, at the corner's process and supply,
+once as simulated and once with the coefficient. The code is the one nearest
+600 MHz at 27 °C as simulated, found by a short search from the corner's
+calibrated code of the last CI run (36, 61 and 18 at tt, ss and ff). Each
+frequency is the third of three count-based windows from a run started at
+the rail of that code. The rows ring_drift and ring_drift_tc hold the
+larger change from 27 °C within ± 1.5 % at every corner (Architecture,
+section 9). The table gives the runs on the tree of commit 4280b50 (tt and
+ff on 3f46995, the same bench), with the I-DAC's reference fed from vdd.
+
+==========================================  ================  ================  ================
+Ring at a fixed code (ring_drift)           tt                ss                ff
+==========================================  ================  ================  ================
+code                                        36                64                18
+as simulated, 27 °C, MHz                    602.37            598.33            599.47
+as simulated, 0 / 105 °C, %                 -0.69 / +0.05     -1.85 / +2.28     +0.18 / -0.54
+ring_drift, % (± 1.5)                       -0.69             +2.28             -0.54
+with the coefficient, 27 °C, MHz            602.62            598.65            599.69
+with the coefficient, 0 / 105 °C, %         -1.30 / +1.39     -2.52 / +3.72     -0.36 / +0.63
+ring_drift_tc, % (± 1.5)                    +1.39             +3.72             +0.63
+bench CPU, s                                123               117               138
+==========================================  ================  ================  ================
+
+At ss both rows miss. The ring runs faster hot at ss even as simulated, so
+the reference over-compensates there, and the coefficient adds 1.2 to 1.4 %
+at 105 °C at every corner, because it takes the body about a fifth below
+the value that ngspice simulates. At tt and ff both rows are met.
+
+AFTER_TEXT
+
+`make drift` (bench/drift.sh) runs the model bench at tt, ss and ff, each at
+its corner's supply and res corner, at 0 and 105 °C, as simulated and with
+the coefficient (twelve model-bench runs, `signoff sim ... model --corner X
+--at temp=0,105`). For each case the model is trained on the tables of one
+end and run on those of the other with the trained tap and code
+(`link_model --tables A --run-tables B`). The margin lost is the margin
+trained and run at the first end less the margin at the same setting on the
+second end's tables, on the worse side. Setup and hold are taken off as in
+the lane. A way that unlocks would count as the whole margin, and every way
+stayed locked with no errors in its 10^6-bit jitter run.
+
+The table gives the runs on the tree of commit 4280b50, with the I-DAC's
+reference fed from vdd. "tc" marks the runs with the coefficient, and the
+margin is the least of the two sides on the model.
+
+==========================================  ========  ========  ========  ========  ========  ========
+make drift (model), reference from vdd      tt        tt, tc    ss        ss, tc    ff        ff, tc
+==========================================  ========  ========  ========  ========  ========  ========
+calibrated code, 0 / 105 °C                 36 / 35   37 / 34   67 / 61   68 / 59   18 / 18   18 / 18
+lock edges at 0 °C, codes                   20 to 59  20 to 60  42 to     43 to     7 to 31   7 to 31
+                                                                106       108
+lock edges at 105 °C, codes                 20 to 55  20 to 53  42 to 92  39 to 89  8 to 30   8 to 29
+trained at 0 °C, tap and code               0, 46     0, 46     2, 73     2, 74     0, 15     0, 15
+trained at 105 °C, tap and code             3, 34     3, 33     2, 64     2, 62     0, 17     0, 17
+margin trained at 0 °C, UI                  0.442     0.434     0.442     0.442     0.451     0.449
+margin trained at 105 °C, UI                0.424     0.415     0.428     0.425     0.441     0.433
+lost from 0 to 105 °C, UI (0.1)             0.024     0.064     0.138     0.187     0.083     0.050
+lost from 105 to 0 °C, UI (0.1)             0.007     0.003     0.080     0.118     0.067     0.034
+==========================================  ========  ========  ========  ========  ========  ========
+
+Every way stayed locked at the other end. At ss the margin lost exceeds the
+0.1 UI budget both ways with the coefficient and from 0 to 105 °C as
+simulated. There the loss follows the ring's drift, about 0.03 UI for each
+1 % between 0 and 105 °C in the ring_drift runs (0.138 UI for 4.13 % as
+simulated, 0.187 UI for 6.24 % with the coefficient). At ff the ring drifts
+less than 1 %, and most of the loss comes from the eye centre, which moves
+from 0.067 to 0.112 UI on the model's tables from 0 to 105 °C, and from the
+sampling delay of the strobe path and clock tree (514 to 541 ps). The lock search now
+converges at both ends at every process (failure notes 19.1 and 19.2), and
+the model bench at ss at 105 °C and at ff at 0 °C, the corners of CI, gave
+the lock edges, calibrated codes and skew-sweep figures of the last CI run
+exactly, as did the ilo bench at ff (ilo bench at ff on the tree of
+3f46995: lock range -20.4 and +20.4 %, phase step 0.0347 UI, phase estimate
+0.0166 UI, slip margin 91.5 degrees).
+
+LANES
+
+RULE
 13. Crossed corners
 ===================
 
