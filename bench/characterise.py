@@ -217,11 +217,12 @@ class Corner:
             raise SimError("SIGNOFF_VDD and SIGNOFF_TEMP must be set to numbers")
 
         # res_xhigh_po body coefficient, applied by hand when asked for
+        self.xhigh_tc_devices = None
         try:
             if xhigh_tc.enabled(env):
                 self.folder.mkdir(parents=True, exist_ok=True)
-                self.netlist = xhigh_tc.write_netlist(self.header, self.netlist, self.temp,
-                                                      self.folder / "netlist_xhigh_tc.spice", env)
+                self.netlist, self.xhigh_tc_devices = xhigh_tc.write_netlist(
+                    self.header, self.netlist, self.temp, self.folder / "netlist_xhigh_tc.spice", env)
         except xhigh_tc.CoefficientError as err:
             raise SimError(str(err))
 

@@ -136,10 +136,16 @@ def main():
     show("code", code, True)
 
     # the ring at each temperature, as simulated and with the coefficient
-    f = {}
+    f, devices = {}, set()
     for coefficient in (False, True):
         for temp_c in TEMPS_C:
-            f[coefficient, temp_c] = free_mhz(corner_at(base, temp_c, coefficient, os.environ), code, rail_v)
+            corner = corner_at(base, temp_c, coefficient, os.environ)
+            if coefficient:
+                devices.add(corner.xhigh_tc_devices)
+            f[coefficient, temp_c] = free_mhz(corner, code, rail_v)
+    if len(devices) != 1:
+        raise ch.SimError("the coefficient reached %s res_xhigh_po at the three temperatures" % sorted(devices))
+    show("xhigh_tc_devices", devices.pop(), True)
     for coefficient, prefix in ((False, ""), (True, "tc_")):
         reference = f[coefficient, REFERENCE_C]
         others = [f[coefficient, t] for t in TEMPS_C if t != REFERENCE_C]

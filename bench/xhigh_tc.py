@@ -163,20 +163,34 @@ def rewrite(text, temp_c, rs_ohm, model):
     return "\n".join(out) + "\n", changed
 
 
+def mentions(text):
+    """Lines outside comments that name res_xhigh_po in any form."""
+    return [l for l in text.splitlines()
+            if not l.lstrip().startswith("*") and "res_xhigh_po" in strip_comment(l).lower()]
+
+
 def write_netlist(header_path, netlist_path, temp_c, out_path, environ=None):
-    """Write the rewritten netlist at temp_c for the header's res corner, and say what changed."""
+    """Write the rewritten netlist at temp_c for the header's res corner; returns (path, devices).
+
+    A netlist that names res_xhigh_po nowhere is written unchanged with no
+    devices, because the coefficient has nothing to act on. One that names it
+    in a form that rewrite does not take fails there.
+    """
     model = read_body_model(kit_folder(environ) / "models_resistors.spice")
     rs_ohm = sheet_ohm(header_path)
     try:
         text = Path(netlist_path).read_text()
     except OSError as err:
         raise CoefficientError("cannot read the netlist %s: %s" % (netlist_path, err))
-    rewritten, changed = rewrite(text, temp_c, rs_ohm, model)
+    if mentions(text):
+        rewritten, changed = rewrite(text, temp_c, rs_ohm, model)
+    else:
+        rewritten, changed = text, []
     Path(out_path).write_text("* %s bodies rescaled for %g C by bench/xhigh_tc.py from %s\n"
                               % (DEVICE, temp_c, netlist_path) + rewritten)
     print("xhigh_tc: %d %s at %g C, rs %g Ohm, tc1 %.4g, body x %.4f" % (
         len(changed), DEVICE, temp_c, rs_ohm, model.tc1(rs_ohm), model.scale(temp_c, rs_ohm)))
-    return str(out_path)
+    return str(out_path), len(changed)
 
 
 def enabled(environ=None):

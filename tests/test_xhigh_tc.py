@@ -70,6 +70,22 @@ class Rewrite(unittest.TestCase):
         with self.assertRaises(xhigh_tc.CoefficientError):
             xhigh_tc.rewrite((CASES / "xhigh_none.spice").read_text(), 105.0, 2000.0, self.model)
 
+    def test_netlist_that_names_no_device_is_left_as_it_is(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            header = folder / "header.spice"
+            header.write_text(header_text("nom", 105))
+            out = folder / "out.spice"
+            path, devices = xhigh_tc.write_netlist(header, CASES / "xhigh_none.spice", 105.0, out)
+            self.assertEqual(devices, 0)
+            self.assertTrue(out.read_text().endswith((CASES / "xhigh_none.spice").read_text()))
+
+    def test_device_named_in_a_form_not_taken_fails(self):
+        text = ".subckt pair a b\nxr a b b sky130_fd_pr__res_xhigh_po_0p69 l=0.735\n.ends pair\n"
+        self.assertEqual(len(xhigh_tc.mentions(text)), 1)
+        with self.assertRaises(xhigh_tc.CoefficientError):
+            xhigh_tc.rewrite(text, 105.0, 2000.0, self.model)
+
     def test_garbled_length_fails(self):
         with self.assertRaises(xhigh_tc.CoefficientError):
             xhigh_tc.rewrite((CASES / "xhigh_garbled.spice").read_text(), 105.0, 2000.0, self.model)
@@ -116,7 +132,8 @@ class Simulated(unittest.TestCase):
             netlist.write_text(".subckt probe a vss\nxr a vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=0.735\n"
                                ".ends probe\n")
             rewritten = folder / "rewritten.spice"
-            xhigh_tc.write_netlist(header, netlist, 105.0, rewritten)
+            _, devices = xhigh_tc.write_netlist(header, netlist, 105.0, rewritten)
+            self.assertEqual(devices, 1)
             deck = ("xhigh body at 105 C\n.include header.spice\n.include rewritten.spice\n"
                     "v1 a 0 0.1\nxr1 a 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=0.735\n"
                     "v2 b 0 0.1\nxr2 b 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=1.47\n"
