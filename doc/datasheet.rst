@@ -978,22 +978,24 @@ tree. The run has not been repeated on the extracted ring.
 ----------------------
 
 The I-DAC's reference current rises with temperature and cancels most of
-the ring's slowing at a fixed code (section 4). What is left of the drift
-moves the locked phase, and so the trained sampling point, after training,
-and RETRAIN takes it back.
+the ring's slowing at a fixed code. What is left of the drift moves the
+locked phase, and so the trained sampling point, after training, and
+RETRAIN takes it back.
 
 ngspice applies no temperature coefficient to the res_xhigh_po body in the
 kit's combined models, because the body is a voltage-dependent expression.
-Every drift figure is therefore given twice, as simulated and with the
-kit's body coefficient applied by hand (bench/xhigh_tc.py). The body is
+With the I-DAC's reference on vdd, whose resistor pair held a res_xhigh_po
+segment, every drift figure is therefore given twice, as simulated and with
+the kit's body coefficient applied by hand (bench/xhigh_tc.py). The body is
 rs (l - 0.0592) / weff, so each res_xhigh_po length is rewritten to
 (l - 0.0592) k + 0.0592 with k = 1 + tc1 (T - 25) + tc2 (T - 25)^2,
 tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 (models_resistors.spice of the
 kit, .model resbody). rs is the sheet value of the corner's res parameters.
 The heads keep the coefficient that ngspice already applies. With
 DRIFT_XHIGH_TC=1 the characterisation of the ilo, model and lane benches
-simulates the rewritten netlist, and CI never sets it. The factors at each
-end are given below.
+simulates the rewritten netlist, and CI never sets it. A netlist that names
+no res_xhigh_po is simulated unchanged, as with the regulated reference,
+which uses res_high_po alone. The factors at each end are given below.
 
 =======  ========  ===========  ===========
 Corner   rs, ohm   k at 0 °C    k at 105 °C
@@ -1011,11 +1013,12 @@ calibrated code of the last CI run (36, 61 and 18 at tt, ss and ff). Each
 frequency is the third of three count-based windows from a run started at
 the rail of that code. The rows ring_drift and ring_drift_tc hold the
 larger change from 27 °C within ± 1.5 % at every corner (Architecture,
-section 9). The table gives the runs on the tree of commit 4280b50 (tt and
-ff on 3f46995, the same bench), with the I-DAC's reference fed from vdd.
+section 9). The table gives the runs with the I-DAC's reference fed from
+vdd, on the tree of commit 4280b50 at ss and of 3f46995 at tt and ff, whose
+bench is the same.
 
 ==========================================  ================  ================  ================
-Ring at a fixed code (ring_drift)           tt                ss                ff
+Ring at a fixed code, reference from vdd    tt                ss                ff
 ==========================================  ================  ================  ================
 code                                        36                64                18
 as simulated, 27 °C, MHz                    602.37            598.33            599.47
@@ -1032,7 +1035,26 @@ the reference over-compensates there, and the coefficient adds 1.2 to 1.4 %
 at 105 °C at every corner, because it takes the body about a fifth below
 the value that ngspice simulates. At tt and ff both rows are met.
 
-AFTER_TEXT
+The regulated reference (merged from commit 1854624) holds no res_xhigh_po,
+so the coefficient has nothing to act on there (xhigh_tc_devices = 0), and
+both rows read the same figure. The table gives the runs on the tree of
+commit 423fb0c.
+
+==========================================  ================  ================  ================
+Ring at a fixed code, regulated reference   tt                ss                ff
+==========================================  ================  ================  ================
+code                                        36                65                18
+27 °C, MHz                                  602.84            599.72            602.30
+0 / 105 °C, %                               -1.35 / +0.81     -2.47 / +2.98     -0.34 / +0.36
+ring_drift and ring_drift_tc, % (± 1.5)     -1.35             +2.98             +0.36
+bench CPU, s                                137               132               129
+==========================================  ================  ================  ================
+
+With the regulated reference both rows are met at tt and ff and missed at
+ss, where the ring still runs faster hot (2.98 % at 105 °C) and slower
+cold (2.47 % at 0 °C) than at 27 °C. The ss reading is worse than with the
+reference on vdd as simulated, and better than it with the coefficient.
+The rows ring_drift and ring_drift_tc are open at ss.
 
 `make drift` (bench/drift.sh) runs the model bench at tt, ss and ff, each at
 its corner's supply and res corner, at 0 and 105 °C, as simulated and with
@@ -1043,26 +1065,25 @@ end and run on those of the other with the trained tap and code
 trained and run at the first end less the margin at the same setting on the
 second end's tables, on the worse side. Setup and hold are taken off as in
 the lane. A way that unlocks would count as the whole margin, and every way
-stayed locked with no errors in its 10^6-bit jitter run.
+below stayed locked with no errors in its 10^6-bit jitter run.
 
-The table gives the runs on the tree of commit 4280b50, with the I-DAC's
-reference fed from vdd. "tc" marks the runs with the coefficient, and the
-margin is the least of the two sides on the model.
+The first table gives the runs on the tree of commit 4280b50, with the
+I-DAC's reference fed from vdd. "tc" marks the runs with the coefficient,
+and the margin is the least of the two sides on the model.
 
-==========================================  ========  ========  ========  ========  ========  ========
-make drift (model), reference from vdd      tt        tt, tc    ss        ss, tc    ff        ff, tc
-==========================================  ========  ========  ========  ========  ========  ========
-calibrated code, 0 / 105 °C                 36 / 35   37 / 34   67 / 61   68 / 59   18 / 18   18 / 18
-lock edges at 0 °C, codes                   20 to 59  20 to 60  42 to     43 to     7 to 31   7 to 31
-                                                                106       108
-lock edges at 105 °C, codes                 20 to 55  20 to 53  42 to 92  39 to 89  8 to 30   8 to 29
-trained at 0 °C, tap and code               0, 46     0, 46     2, 73     2, 74     0, 15     0, 15
-trained at 105 °C, tap and code             3, 34     3, 33     2, 64     2, 62     0, 17     0, 17
-margin trained at 0 °C, UI                  0.442     0.434     0.442     0.442     0.451     0.449
-margin trained at 105 °C, UI                0.424     0.415     0.428     0.425     0.441     0.433
-lost from 0 to 105 °C, UI (0.1)             0.024     0.064     0.138     0.187     0.083     0.050
-lost from 105 to 0 °C, UI (0.1)             0.007     0.003     0.080     0.118     0.067     0.034
-==========================================  ========  ========  ========  ========  ========  ========
+==========================================  ==========  ==========  ==========  ==========  ==========  ==========
+make drift (model), reference from vdd      tt          tt, tc      ss          ss, tc      ff          ff, tc
+==========================================  ==========  ==========  ==========  ==========  ==========  ==========
+calibrated code, 0 / 105 °C                 36 / 35     37 / 34     67 / 61     68 / 59     18 / 18     18 / 18
+lock edges at 0 °C, codes                   20 to 59    20 to 60    42 to 106   43 to 108   7 to 31     7 to 31
+lock edges at 105 °C, codes                 20 to 55    20 to 53    42 to 92    39 to 89    8 to 30     8 to 29
+trained at 0 °C, tap and code               0, 46       0, 46       2, 73       2, 74       0, 15       0, 15
+trained at 105 °C, tap and code             3, 34       3, 33       2, 64       2, 62       0, 17       0, 17
+margin trained at 0 °C, UI                  0.442       0.434       0.442       0.442       0.451       0.449
+margin trained at 105 °C, UI                0.424       0.415       0.428       0.425       0.441       0.433
+lost from 0 to 105 °C, UI (0.1)             0.024       0.064       0.138       0.187       0.083       0.050
+lost from 105 to 0 °C, UI (0.1)             0.007       0.003       0.080       0.118       0.067       0.034
+==========================================  ==========  ==========  ==========  ==========  ==========  ==========
 
 Every way stayed locked at the other end. At ss the margin lost exceeds the
 0.1 UI budget both ways with the coefficient and from 0 to 105 °C as
@@ -1071,17 +1092,100 @@ simulated. There the loss follows the ring's drift, about 0.03 UI for each
 simulated, 0.187 UI for 6.24 % with the coefficient). At ff the ring drifts
 less than 1 %, and most of the loss comes from the eye centre, which moves
 from 0.067 to 0.112 UI on the model's tables from 0 to 105 °C, and from the
-sampling delay of the strobe path and clock tree (514 to 541 ps). The lock search now
-converges at both ends at every process (failure notes 19.1 and 19.2), and
+sampling delay of the strobe path and clock tree (514 to 541 ps).
+
+The lock search now converges at both ends at every process (failure notes
+19.1 and 19.2), and
 the model bench at ss at 105 °C and at ff at 0 °C, the corners of CI, gave
 the lock edges, calibrated codes and skew-sweep figures of the last CI run
 exactly, as did the ilo bench at ff (ilo bench at ff on the tree of
 3f46995: lock range -20.4 and +20.4 %, phase step 0.0347 UI, phase estimate
 0.0166 UI, slip margin 91.5 degrees).
 
-LANES
+With the regulated reference the runs were made as simulated only, on the
+tree of commit 423fb0c, because with no res_xhigh_po in the netlist the
+runs with the coefficient simulate the same decks.
 
-RULE
+==========================================  ==============  ==============  ==============
+make drift (model), regulated reference     tt              ss              ff
+==========================================  ==============  ==============  ==============
+calibrated code, 0 / 105 °C                 37 / 35         69 / 60         18 / 17
+lock edges at 0 °C, codes                   20 to 60        44 to 109       7 to 31
+lock edges at 105 °C, codes                 20 to 54        40 to 91        8 to 29
+trained at 0 °C, tap and code               0, 46           2, 74           0, 15
+trained at 105 °C, tap and code             3, 32           2, 64           0, 16
+margin trained at 0 °C, UI                  0.434           0.450           0.452
+margin trained at 105 °C, UI                0.429           0.424           0.438
+lost from 0 to 105 °C, UI (0.1)             0.052           0.164           0.054
+lost from 105 to 0 °C, UI (0.1)             -0.011          0.102           0.040
+==========================================  ==============  ==============  ==============
+
+The worst margin lost is 0.164 UI, from 0 to 105 °C at ss, against the
+0.1 UI budget of Architecture, section 9, and from 105 to 0 °C at ss it is
+0.102 UI. At ss the loss is again 0.030 UI for each 1 % of the ring's drift
+(5.45 % from 0 to 105 °C). At tt the eye at 0 °C is wider than at 105 °C,
+so going back to 0 °C gains margin on both sides. The model benches cost
+368 to 622 CPU s each.
+
+The transistor lane was run once at each of two corners with
+LANE_RUN_TEMP_C set: the bench characterises the blocks and trains the logic
+on the model at the corner's own temperature, and then runs the transistor
+lane on the same tap and code with only the deck's .temp moved. The ring
+starts from the state locked at the training temperature, and the lane
+waits 20 strobe periods instead of 8 before bits count, so that the ring
+pulls in at the new temperature. The ss lane runs at the model's worst
+skew, as in CI. The model's margins beside them are those at the training
+temperature, so the model agreement printed by the lane is not the
+agreement row here, and the loss is read against them. Both lanes ran as
+simulated, with the reference on vdd (tree of 3f46995) and with the
+regulated reference (tree of 350d0da). A lane with the coefficient was not
+run, because the regulated reference holds no res_xhigh_po.
+
+==========================================  ==============  ==============  ==============  ==============
+Transistor drift lane                       ss, vdd ref     ss, regulated   ff, vdd ref     ff, regulated
+==========================================  ==============  ==============  ==============  ==============
+trained at, run at, °C                      105, 0          105, 0          0, 105          0, 105
+calibrated code, lock edges                 61, 42 to 92    60, 40 to 91    18, 7 to 31     18, 7 to 31
+trained tap, code                           1, 65           1, 58           0, 15           0, 15
+data late against the strobe, UI            0.750           0.844           0               0
+bits compared, errors                       136, 0          136, 0          136, 0          136, 0
+margin left / right, worse sampler, UI      0.503 / 0.352   0.507 / 0.346   0.508 / 0.386   0.482 / 0.411
+model at the training temperature, UI       0.413 / 0.450   0.415 / 0.448   0.451 / 0.457   0.452 / 0.456
+margin lost, worse side, UI                 0.098           0.102           0.071           0.045
+sampling-edge drift over the bits, UI       0.0062          0.0065          0.0072          0.0058
+slip flag after clear                       0               0               0               0
+lane bench CPU, s                           846             986             982             1062
+==========================================  ==============  ==============  ==============  ==============
+
+Every drift lane was error-free over its 136 bits and locked within the
+0.02 UI drift of the lock proof, so 20 periods were enough for the ring to
+pull in from the state locked at the other end. In every lane the right
+margin shrank and the left one grew, and the worse side kept at least
+0.346 UI. Each lane's loss lies within 0.02 UI of the model's loss the same
+way in make drift (0.080 and 0.102 UI at ss, 0.083 and 0.054 UI at ff,
+reference on vdd and regulated), although the ss lane runs at another skew
+and code than the model bench.
+
+RETRAIN restores the trained point, so the retrain rule is the temperature
+change after which the margin lost reaches the 0.1 UI budget. The runs give
+the loss at the two ends only. It is taken to grow with the ring's
+free-running drift at a fixed code, as it does at ss, and that drift is not
+linear in temperature. At ss with the regulated reference the ring moves
+2.47 % from 0 to 27 °C and 2.98 % from 27 to 105 °C, so below 27 °C one
+degree moves it 1.76 times as much as the mean degree over the range. The
+worst loss per degree is then 0.164 UI / 105 °C × 1.76 = 0.0028 UI/°C, and
+the budget is spent after 36 °C. The same reading of the runs with the
+reference on vdd and the coefficient gives 0.187 UI, a factor of 1.57 and
+36 °C.
+
+RETRAIN must therefore be issued before the die temperature has moved
+35 °C from that of the last training. The host sets the RETRAIN interval
+field of the TIMEOUT register, which retrains every N × 256 lock-meter
+windows, so that this interval is shorter than the time the die can take to
+move 35 °C. Above 27 °C alone the ss loss is 0.0012 UI/°C and the budget
+would last 87 °C, and at tt and ff, where the loss over the whole range is
+at most 0.054 UI, no retrain is needed for temperature alone.
+
 13. Crossed corners
 ===================
 

@@ -885,3 +885,37 @@ design now carries.
    to 0.23 %. Each run now starts at the rail that the code search read at
    27 C and takes the third of three windows, and the last two agreed within
    0.02 % at ss.
+
+19.4 Drift at ss with the reference on vdd
+   With the I-DAC's reference fed from vdd, the ring at ss at code 64 ran
+   1.85 % slow at 0 C and 2.28 % fast at 105 C against 27 C as simulated,
+   and -2.52 and +3.72 % with the res_xhigh_po coefficient, against the
+   1.5 % budget (ring_drift at ss, tree of 4280b50). Trained at 0 C and run
+   at 105 C, the model at ss lost 0.138 UI as simulated and 0.187 UI with
+   the coefficient, against 0.1 UI (make drift, same tree). The reference
+   over-compensated the ring's slowing at ss, and the coefficient, which
+   takes the res_xhigh_po body about a fifth low at 105 C, added to that.
+   The reference is now fed from the regulated node with res_high_po alone
+   (notes 17.2 and 17.3), and the figures after it are in section 12.1 of
+   the datasheet.
+
+19.5 Coefficient run with no res_xhigh_po
+   xhigh_tc.py first refused every netlist without a res_xhigh_po instance,
+   so that a device it could not parse would not pass as none. The I-DAC's
+   reference now uses res_high_po alone, so every run with the coefficient
+   would have stopped. A netlist that names res_xhigh_po nowhere outside
+   comments is now left as it is and reported with no devices (ring_drift
+   prints xhigh_tc_devices), and one that names it in any form that the
+   rewrite does not take still fails.
+
+19.6 Drift at ss with the regulated reference (open)
+   With the reference on the regulated node the ring at ss at code 65 runs
+   2.47 % slow at 0 C and 2.98 % fast at 105 C against 27 C (ring_drift at
+   ss, tree of 423fb0c), so ring_drift and ring_drift_tc, which read the
+   same figure with no res_xhigh_po left, miss the 1.5 % budget there, while
+   tt (-1.35 %) and ff (+0.36 %) meet it. Trained at 0 C and run at 105 C
+   the model at ss loses 0.164 UI, and 0.102 UI the other way (make drift,
+   same tree), against 0.1 UI. The reference's rise with temperature, set
+   at tt, still outruns the ring's slowing at ss. No change was made here,
+   and the retrain rule of the datasheet (35 C) keeps the loss within the
+   budget in operation.
