@@ -865,3 +865,69 @@ design now carries.
    periods and the bench passed. The walk's two-code steps past an edge that
    sits inside its 19 % remain a hazard for any change of the ring's
    frequency table.
+
+19. Temperature drift
+=====================
+
+19.1 Pause at 0 C
+   make drift stopped at 0 C in the lock walk's first pause, at 9.3 ns, with
+   "Too many iterations without convergence" (model bench at tt, 0 C, on the
+   tree of 741bdb7). The locked ring's first transient point under its .ic
+   took gmin stepping even when the session started again from nodesets of
+   the deck's plain operating point, and a transient started that way cannot
+   be paused. A session that still takes gmin stepping now starts a third
+   time from nodesets of its own first transient point (a 2 ps batch
+   transient under the same .ic), which started without gmin stepping and
+   paused cleanly. Decks that start on the first or second try run as
+   before, so the CI corners are unchanged.
+
+19.2 No pull-in beside the edge at 105 C
+   At tt and 105 C the walk up found code 57 unlocked, and the ring held at
+   the last locked code, 55, crept back from 850 to 977 ps over the 30
+   periods of the pull-in, against its locked 1014 ps, so the search
+   stopped. The beat had left the phase far from lock, and beside the edge
+   the ring pulls back slowly. When that pull-in fails, the walk now pulls
+   the ring in at the nearest code inside that locked with margin (53),
+   steps back to the edge row and goes on. In the same run code 55 locked
+   again at 1014.1 ps and code 56 was the first unlocked.
+
+19.3 Rail still settling in the drift bench
+   The first ring_drift run at tt started each temperature from the
+   travelling wave at 0.45 vdd and timed two windows, which differed by up
+   to 0.23 %. Each run now starts at the rail that the code search read at
+   27 C and takes the third of three windows, and the last two agreed within
+   0.02 % at ss.
+
+19.4 Drift at ss with the reference on vdd
+   With the I-DAC's reference fed from vdd, the ring at ss at code 64 ran
+   1.85 % slow at 0 C and 2.28 % fast at 105 C against 27 C as simulated,
+   and -2.52 and +3.72 % with the res_xhigh_po coefficient, against the
+   1.5 % budget (ring_drift at ss, tree of 4280b50). Trained at 0 C and run
+   at 105 C, the model at ss lost 0.138 UI as simulated and 0.187 UI with
+   the coefficient, against 0.1 UI (make drift, same tree). The reference
+   over-compensated the ring's slowing at ss, and the coefficient, which
+   takes the res_xhigh_po body about a fifth low at 105 C, added to that.
+   The reference is now fed from the regulated node with res_high_po alone
+   (notes 17.2 and 17.3), and the figures after it are in section 12.1 of
+   the datasheet.
+
+19.5 Coefficient run with no res_xhigh_po
+   xhigh_tc.py first refused every netlist without a res_xhigh_po instance,
+   so that a device it could not parse would not pass as none. The I-DAC's
+   reference now uses res_high_po alone, so every run with the coefficient
+   would have stopped. A netlist that names res_xhigh_po nowhere outside
+   comments is now left as it is and reported with no devices (ring_drift
+   prints xhigh_tc_devices), and one that names it in any form that the
+   rewrite does not take still fails.
+
+19.6 Drift at ss with the regulated reference (open)
+   With the reference on the regulated node the ring at ss at code 65 runs
+   2.47 % slow at 0 C and 2.98 % fast at 105 C against 27 C (ring_drift at
+   ss, tree of 423fb0c), so ring_drift and ring_drift_tc, which read the
+   same figure with no res_xhigh_po left, miss the 1.5 % budget there, while
+   tt (-1.35 %) and ff (+0.36 %) meet it. Trained at 0 C and run at 105 C
+   the model at ss loses 0.164 UI, and 0.102 UI the other way (make drift,
+   same tree), against 0.1 UI. The reference's rise with temperature, set
+   at tt, still outruns the ring's slowing at ss. No change was made here,
+   and the retrain rule of the datasheet (35 C) keeps the loss within the
+   budget in operation.
