@@ -1062,9 +1062,9 @@ ff calibrated to within 0.033 % and counted 14 leaf blocks on kit devices.
 
 The regulator overshoots to near vdd after the ramp and settles about 250 ns
 later at tt and ff and 450 ns later at ss (failure note 17.6), so the
-start-up deck costs about 300 CPU s at tt and ss and 966 at ff (signoff sim
-on a loaded machine), against the 40 CPU s a corner it was planned at. This
-is open.
+start-up deck costs about 300 CPU s at tt and ss and 966 and 1166 s at ff in
+two signoff sim runs on a loaded machine, against the 40 CPU s a corner it was
+planned at. This is open.
 
 12. Longer runs
 ===============
