@@ -578,10 +578,15 @@ def interpolate(points, x):
 # ------------------------------------------------------------------------------
 PIN_SUPPLIES = ("tx", "cb", "sa", "dm")                 # one pin's own blocks
 SHARED_SUPPLIES = ("txs", "srx", "dac", "tap", "pb", "div")  # shared by the nine pins
+RIPPLE_MHZ = 37.5                           # supply ripple, 16 strobe periods at 1.2 Gb/s
 
 
-def supplies(names=PIN_SUPPLIES + SHARED_SUPPLIES + ("dummy", "io")):
-    return "".join("vdd_%s vdd_%s 0 {vdd}\n" % (n, n) for n in names)
+def supplies(names=PIN_SUPPLIES + SHARED_SUPPLIES + ("dummy", "io"), ripple_mv=0.0, rippled=None):
+    """One source a supply; those in rippled (every one by default) carry ripple_mv of sine, in one phase."""
+    rippled = names if rippled is None else rippled
+    ripple = "DC {vdd} SIN({vdd} %gm %gmeg)" % (ripple_mv, RIPPLE_MHZ)
+    return "".join("vdd_%s vdd_%s 0 %s\n" % (n, n, ripple if ripple_mv and n in rippled else "{vdd}")
+                   for n in names)
 
 
 def vref_source(vdd):

@@ -40,6 +40,12 @@ SKEW_LANE_CORNER = "ss"                     # the lane runs at the model's worst
 DRIFT_LIMIT_UI = 0.02                       # the sampling edge's drift that proves lock
 DEMUX_BITS = 8                              # bits a clkdiv period, four in each demux
 SAMPLER_CLOCKS = (("a", ch.SAMPLING_CLOCK), ("b", "v(xpin.xsb.clk_local)"))
+RIPPLE_VARIABLE = "LANE_RIPPLE_MV"
+RIPPLED_VARIABLE = "LANE_RIPPLE_SUPPLIES"
+RIPPLE_FIGURES = {"eye_width_ui": "ripple_eye_ui", "margin_left_ui": "ripple_margin_left_ui",
+                  "margin_right_ui": "ripple_margin_right_ui", "sampling_left_ui": "ripple_sampling_left_ui",
+                  "sampling_right_ui": "ripple_sampling_right_ui", "edge_move_ui": "ripple_edge_move_ui",
+                  "lock_drift_ui": "ripple_lock_drift_ui"}
 
 LANE_OPTIONS = ch.FAST_OPTIONS
 
@@ -122,6 +128,28 @@ def sampled_kick_mv(times, values, instants, mean):
     if not instants:
         raise SimError("no sampling instants to read VREF at")
     return max(abs(ch.value_at(times, values, t) - mean) for t in instants) * 1e3
+
+
+def ripple_setting(environ):
+    """Ripple amplitude in mV and the rippled supplies, from LANE_RIPPLE_MV and LANE_RIPPLE_SUPPLIES."""
+    names = ch.PIN_SUPPLIES + ch.SHARED_SUPPLIES + ("dummy", "io")
+    text = environ.get(RIPPLE_VARIABLE)
+    if text is None:
+        if environ.get(RIPPLED_VARIABLE):
+            raise ValueError("%s is set without %s" % (RIPPLED_VARIABLE, RIPPLE_VARIABLE))
+        return 0.0, names
+    try:
+        ripple_mv = float(text)
+    except ValueError:
+        ripple_mv = math.nan
+    if not (math.isfinite(ripple_mv) and ripple_mv > 0.0):
+        raise ValueError("%s = %r is not a ripple amplitude in mV" % (RIPPLE_VARIABLE, text))
+    chosen = [n.strip() for n in environ.get(RIPPLED_VARIABLE, ",".join(names)).split(",") if n.strip()]
+    unknown = [n for n in chosen if n not in names]
+    if not chosen or unknown:
+        raise ValueError("%s = %r names no supply of the lane (%s)"
+                         % (RIPPLED_VARIABLE, environ.get(RIPPLED_VARIABLE), ", ".join(names)))
+    return ripple_mv, tuple(chosen)
 
 
 def cal_error_pct(f_mhz):
@@ -314,15 +342,15 @@ def calibration_check(corner, found, code):
 # ------------------------------------------------------------------------------
 # Transistor lane
 # ------------------------------------------------------------------------------
-def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0):
+def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0, ripple=(0.0, None)):
     """The lane: TX pins, channel, strobe path, ring, taps, the spine and the victim pin."""
     vdd = corner.vdd
     nbits = int(stop_ps / UI_PS) + 8
     victim = ch.prbs7(nbits)
     aggr_a = ch.lfsr_bits(AGGRESSOR_A[0], AGGRESSOR_A[1], AGGRESSOR_A[2], nbits)
     aggr_b = ch.lfsr_bits(AGGRESSOR_B[0], AGGRESSOR_B[1], AGGRESSOR_B[2], nbits)
-    text = ("transistor lane, code %d tap %d\n" % (code, tap) + corner.includes() + ch.supplies() +
-            ch.vref_source(vdd) + ch.tx_clock(vdd))
+    text = ("transistor lane, code %d tap %d\n" % (code, tap) + corner.includes() +
+            ch.supplies(ripple_mv=ripple[0], rippled=ripple[1]) + ch.vref_source(vdd) + ch.tx_clock(vdd))
 
     # victim between two aggressors, on a clock of their own when moved
     clock = "txck txckb"
@@ -355,7 +383,7 @@ def lane_times_ps():
     return lock_ps, compare_ps, lock_ps + compare_ps + LATENCY_PERIODS * PERIOD_PS
 
 
-def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
+def lane_run(corner, code, tap, state, sampler, shift_ps=0.0, ripple=(0.0, None)):
     lock_ps, compare_ps, stop_ps = lane_times_ps()
     names = ch.PIN_SUPPLIES + ch.SHARED_SUPPLIES
     measures = "".join(
@@ -366,7 +394,7 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
     probes = (["v(txck)", "v(rpv)", "v(rpa)", "v(rpb)"] + [clk for _, clk in SAMPLER_CLOCKS] +
               ["v(clkdiv_a)", "v(clkdiv_b)"] + bits +
               ["v(strobe_half)", "v(ring_half)", "v(slip_clear)", "v(slip_seen)", "v(vref)"])
-    text, _ = lane_netlist(corner, code, tap, state, stop_ps, shift_ps)
+    text, _ = lane_netlist(corner, code, tap, state, stop_ps, shift_ps, ripple)
     text += ch.batch_tail(stop_ps, probes, "lane.txt", measures, ["i(vdd_%s)" % n for n in names])
     folder, fig = ch.run_spice(corner, "lane", text)
     wave_path = folder / "lane.txt"
@@ -409,6 +437,19 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0):
         "--ref", "v(txck)", "--vdd", corner.vdd] + window)["crossings"]
         for pad in ("v(rpa)", "v(rpb)")]
     result["aggressor_edges"] = min(edges)
+
+    # under ripple, the eye as each sampler's own clock sees it
+    if ripple[0]:
+        folded = ch.run_tool("sampler_eye", [
+            "--wave", wave_path, "--signal", "v(rpv)", "--vref", "v(vref)",
+            "--clk", ",".join(clk for _, clk in SAMPLER_CLOCKS), "--ref", "v(txck)", "--ui-ps", UI_PS,
+            "--vdd", corner.vdd, "--setup-ps", sampler["setup_ps"], "--hold-ps", sampler["hold_ps"],
+            "--period-ns", 1e3 / ch.RIPPLE_MHZ] + window)
+        missing = [k for k in RIPPLE_FIGURES if k not in folded]
+        if missing:
+            raise SimError("sampler_eye printed no %s" % ", ".join(missing))
+        for key, name in RIPPLE_FIGURES.items():
+            result[name] = folded[key]
 
     # lock proof and far-end pad extremes over the compared bits
     wave = ch.read_wave(wave_path)
@@ -456,6 +497,7 @@ def main(argv):
         print("usage: [%s=1.6] lane.py model|lane" % ch.RATE_VARIABLE, file=sys.stderr)
         return 2
     corner = ch.Corner()
+    ripple = ripple_setting(os.environ)
     started = ch.children_cpu_s()
 
     # the netlist must hold every leaf block on kit devices, the ring extracted
@@ -535,14 +577,30 @@ def main(argv):
         show("lane_skew_ui", skew_ui)
         if os.environ.get(SHIFT_VARIABLE):
             show("data_shift_ui", float(os.environ[SHIFT_VARIABLE]))
-        result = lane_run(corner, code, tap, start.ring_ic, found.sampler, data_shift_ps(skew_ui, os.environ))
+        if ripple[0]:
+            show("ripple_mv", ripple[0])
+            show("ripple_mhz", ch.RIPPLE_MHZ)
+            print("lane: %g mV of ripple on vdd_%s" % (ripple[0], ", vdd_".join(ripple[1])))
+        result = lane_run(corner, code, tap, start.ring_ic, found.sampler, data_shift_ps(skew_ui, os.environ),
+                          ripple)
         watch.lap("lane")
-        result["margin_model_error_pct"] = model_error_pct(
-            (model["model_margin_left_ui"], model["model_margin_right_ui"]),
-            (result["margin_left_ui"], result["margin_right_ui"]))
+        if not ripple[0]:
+            result["margin_model_error_pct"] = model_error_pct(
+                (model["model_margin_left_ui"], model["model_margin_right_ui"]),
+                (result["margin_left_ui"], result["margin_right_ui"]))
         for key in sorted(result):
             show(key, result[key], key in COUNTS)
-        if result["lock_drift_ui"] >= DRIFT_LIMIT_UI:
+
+        # Under ripple the edge moves within each ripple period by design, so
+        # lock is proven from whole periods at both ends of the compared bits.
+        if ripple[0]:
+            show("ripple_bits", result["bits_checked"], True)
+            show("ripple_bit_errors", result["bit_errors"], True)
+            if result["ripple_lock_drift_ui"] > DRIFT_LIMIT_UI:
+                show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
+                raise SimError("the sampling edge's mean phase moved %.4f UI from the first ripple period to the "
+                               "last, so the ring was not locked" % result["ripple_lock_drift_ui"])
+        elif result["lock_drift_ui"] >= DRIFT_LIMIT_UI:
             show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
             raise SimError("the sampling edge drifted %.4f UI over the compared bits, so the ring was not "
                            "locked" % result["lock_drift_ui"])
