@@ -738,6 +738,94 @@ and no straight estimate followed it (failure note 15.2). The per-code
 phase is nearly straight at every corner, so neither the injection nor the
 estimate had to change.
 
+9.2 Supply ripple
+-----------------
+
+The ripple bench (bench `lane_ripple`, `env LANE_RIPPLE_MV=90 python3
+bench/lane.py lane`) runs at tt only. It measures the blocks and trains on
+the model without ripple exactly as the lane bench does, so the lane runs at
+the tap and code that the logic chose there. The transistor lane then starts
+from the locked state with a sine of 90 mV amplitude at 37.5 MHz (16 strobe
+periods) on every vdd_* source of the lane deck, all in one phase, so every
+supply swings from 1.71 to 1.89 V, the specification's range. The compared
+bits (136) span 4.25 ripple periods. LANE_RIPPLE_SUPPLIES can name a subset
+of the sources for the shares below.
+
+The table lists what carries ripple in the ripple bench.
+
+==================================================  ==========================================
+Source                                              Ripple
+==================================================  ==========================================
+vdd_tx, vdd_cb, vdd_sa, vdd_dm (victim pin)         90 mV, 37.5 MHz
+vdd_txs, vdd_srx, vdd_dac, vdd_tap, vdd_pb, vdd_div 90 mV, 37.5 MHz
+vdd_dummy (aggressors, other clk_buf, replicas)     90 mV, 37.5 MHz
+vdd_io (pad ESD rail)                               90 mV, 37.5 MHz
+VREF (own source, 1 kohm, 50 pF)                    none
+transmit clock, data and the logic's static bits    none
+==================================================  ==========================================
+
+The ring's edge moves within each ripple period by design, so the lane's
+own lock proof (drift over all the compared bits under 0.02 UI) does not
+apply and is not judged. The ripple bench proves lock instead from the mean
+phase of the sampling edge against the transmit clock over the first and
+over the last ripple period of the compared bits, which must differ by no
+more than 0.02 UI, or the run fails. A ring 0.2 % off frequency moves about
+0.2 UI between those periods. Because the sampler sees its own clock, the
+margins are taken with the eye at the sampler input (v(rpv) against VREF)
+folded against each sampler's own clk_local edges, each data crossing
+against its nearest edge (build/bin/sampler_eye). Setup is taken off on the
+left and hold on the right, as in the lane, and the worse sampler on each
+side is reported. The peak-to-peak movement of the sampling edge against the
+transmit clock over the compared bits is printed beside them. The rows are
+ripple_margin_left and ripple_margin_right (at least 0.30 UI, the supply
+rejection budget of Architecture, section 9), ripple_bit_errors (0),
+ripple_bits (at least 127) and ripple_lock (at most 0.02 UI).
+
+The table gives the lane at tt with and without ripple, on the extracted
+ring, from `signoff sim signoff/lane.toml lane_ripple --corner tt` on the
+tree of commit 6f70cd7 (I-DAC reference from vdd). The column without
+ripple is the same lane deck with every source steady, run by ngspice in a
+folder of its own and measured by the same tools.
+
+==========================================  ================  ================
+Lane at tt (extracted ring)                 no ripple         90 mV ripple
+==========================================  ================  ================
+calibration code, trained tap and code      36, 3, 32         36, 3, 32
+bits compared, errors                       136, 0            136, 0
+sampling edge movement, peak to peak, UI    0.007             0.442
+first to last ripple period, UI             0.0002            0.0002
+eye folded against clk_local, UI            0.947             0.604
+sampling edge to eye edges, UI              0.441 / 0.505     0.277 / 0.326
+margin left / right, worse sampler, UI      0.436 / 0.450     0.273 / 0.271
+setup / hold against clk_local, ps          4.0 / 46.0        4.0 / 46.0
+lane bench CPU, s                                             841
+==========================================  ================  ================
+
+Each share below is the same lane deck with the sine left on the named
+sources only, as LANE_RIPPLE_SUPPLIES sets them, run by ngspice in a folder
+of its own and measured by sampler_eye and prbs_check with the bench's
+arguments (tt, extracted ring, tree of commit 6f70cd7). Every share ran
+error-free over 136 bits, and none moved the mean phase by more than 0.001
+UI between the first and the last ripple period. The shares do not add,
+because the strobe's and the data's transmit chains move the same way.
+
+The table gives the share of each group of supplies.
+
+==========================================  ==========  ==========  ===============
+Sources with ripple (I-DAC from vdd)        edge, UI    eye, UI     margin L / R, UI
+==========================================  ==========  ==========  ===============
+none                                        0.007       0.947       0.436 / 0.450
+vdd_dac (I-DAC reference and mirrors)       0.167       0.797       0.356 / 0.380
+vdd_srx, vdd_tap, vdd_pb, vdd_div           0.159       0.801       0.369 / 0.372
+vdd_cb (the victim's clk_buf)               0.030       0.930       0.427 / 0.442
+vdd_sa, vdd_dm (samplers and demux4)        0.008       0.945       0.435 / 0.449
+vdd_txs (strobe transmit chain)             0.113       0.848       0.387 / 0.400
+vdd_tx, vdd_dummy, vdd_io (data side)       0.008       0.869       0.391 / 0.416
+vdd_tx, vdd_txs, vdd_dummy, vdd_io          0.113       0.894       0.417 / 0.416
+every source but vdd_dac                    0.285       0.764       0.348 / 0.356
+every source                                0.442       0.604       0.273 / 0.271
+==========================================  ==========  ==========  ===============
+
 10. Energy
 ==========
 
