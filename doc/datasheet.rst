@@ -817,6 +817,8 @@ Sources with ripple (I-DAC from vdd)        edge, UI    eye, UI     margin L / R
 none                                        0.007       0.947       0.436 / 0.450
 vdd_dac (I-DAC reference and mirrors)       0.167       0.797       0.356 / 0.380
 vdd_srx, vdd_tap, vdd_pb, vdd_div           0.159       0.801       0.369 / 0.372
+vdd_srx (strobe receiver, injection gate)   0.055       0.907       0.412 / 0.433
+vdd_tap, vdd_pb (tap mux, phase buffers)    0.111       0.851       0.392 / 0.398
 vdd_cb (the victim's clk_buf)               0.030       0.930       0.427 / 0.442
 vdd_sa, vdd_dm (samplers and demux4)        0.008       0.945       0.435 / 0.449
 vdd_txs (strobe transmit chain)             0.113       0.848       0.387 / 0.400
