@@ -743,26 +743,26 @@ estimate had to change.
 
 The ripple bench (bench `lane_ripple`, `env LANE_RIPPLE_MV=90 python3
 bench/lane.py lane`) runs at tt only. It measures the blocks and trains on
-the model without ripple exactly as the lane bench does, so the lane runs at
-the tap and code that the logic chose there. The transistor lane then starts
+the model without ripple as the lane bench does, so the lane runs at the tap
+and code that the logic chose there. The transistor lane then starts
 from the locked state with a sine of 90 mV amplitude at 37.5 MHz (16 strobe
 periods) on every vdd_* source of the lane deck, all in one phase, so every
 supply swings from 1.71 to 1.89 V, the specification's range. The compared
-bits (136) span 4.25 ripple periods. LANE_RIPPLE_SUPPLIES can name a subset
-of the sources for the shares below.
+bits (136) span 4.25 ripple periods. Outside the bench, which clears it,
+LANE_RIPPLE_SUPPLIES can name a subset of the sources.
 
 The table lists what carries ripple in the ripple bench.
 
-==================================================  ==========================================
-Source                                              Ripple
-==================================================  ==========================================
-vdd_tx, vdd_cb, vdd_sa, vdd_dm (victim pin)         90 mV, 37.5 MHz
-vdd_txs, vdd_srx, vdd_dac, vdd_tap, vdd_pb, vdd_div 90 mV, 37.5 MHz
-vdd_dummy (aggressors, other clk_buf, replicas)     90 mV, 37.5 MHz
-vdd_io (pad ESD rail)                               90 mV, 37.5 MHz
-VREF (own source, 1 kohm, 50 pF)                    none
-transmit clock, data and the logic's static bits    none
-==================================================  ==========================================
+=====================================================  ================
+Source                                                 Ripple
+=====================================================  ================
+vdd_tx, vdd_cb, vdd_sa, vdd_dm (victim pin)            90 mV, 37.5 MHz
+vdd_txs, vdd_srx, vdd_dac, vdd_tap, vdd_pb, vdd_div    90 mV, 37.5 MHz
+vdd_dummy (aggressors, other clk_buf, replicas)        90 mV, 37.5 MHz
+vdd_io (pad ESD rail)                                  90 mV, 37.5 MHz
+VREF (own source, 1 kohm, 50 pF)                       none
+transmit clock, data and the logic's static bits       none
+=====================================================  ================
 
 The ring's edge moves within each ripple period by design, so the lane's
 own lock proof (drift over all the compared bits under 0.02 UI) does not
