@@ -853,3 +853,30 @@ design now carries.
    periods and the bench passed. The walk's two-code steps past an edge that
    sits inside its 19 % remain a hazard for any change of the ring's
    frequency table.
+
+18. Supply ripple
+=================
+
+18.1 Locked phase followed the I-DAC's supply
+   With 90 mV of 37.5 MHz ripple on every supply at tt, the lane with the
+   I-DAC reference on vdd was error-free over 136 bits, but its sampling
+   edge moved 0.442 UI against the transmit clock. With the eye folded
+   against each sampler's clk_local it closed from 0.947 to 0.604 UI and
+   left margins of 0.273 and 0.271 UI against the 0.30 UI budget
+   (lane_ripple at tt, tree of 6f70cd7). The reference current
+   (vdd - Vsg)/R follows vdd, and the lock turns the ring's change of
+   free-running frequency into phase. Ripple on vdd_dac alone moved the
+   edge 0.167 UI. The reference now runs from a regulated node (note 17),
+   which took the vdd_dac share to 0.062 UI and gave margins of 0.348 and
+   0.348 UI with the edge moving 0.295 UI (tree of e8ddd42). Most of what
+   is left comes from the clock path and the strobe's transmit chain.
+
+18.2 ss ripple case stopped in the lock walk
+   The ss case with 45 mV about 1.755 V ran on the tree of 82a5a3a (I-DAC
+   reference on vdd) and gave margins of 0.303 and 0.355 UI. On the tree
+   of e8ddd42 it stopped in the characterisation before the lane ran,
+   because the lock walk stepped from code 92, locked after 9 periods, to
+   code 94, and the ring did not pull in again at 92 within 30 periods.
+   This is the hazard of note 17.8 at a supply 45 mV above the ss corner.
+   The walk was not changed here, so the ss figure after the regulated
+   reference is open.
