@@ -782,34 +782,41 @@ rejection budget of Architecture, section 9), ripple_bit_errors (0),
 ripple_bits (at least 127) and ripple_lock (at most 0.02 UI).
 
 The table gives the lane at tt with and without ripple, on the extracted
-ring, from `signoff sim signoff/lane.toml lane_ripple --corner tt` on the
-tree of commit 6f70cd7 (I-DAC reference from vdd). The column without
-ripple is the same lane deck with every source steady, run by ngspice in a
-folder of its own and measured by the same tools.
+ring, from `signoff sim signoff/lane.toml lane_ripple --corner tt`. The
+I-DAC reference ran from vdd on the tree of commit 6f70cd7 and from its
+regulated node on the tree of e8ddd42. Both trees calibrate and train to the
+same codes. The columns without ripple are the same lane decks with every
+source steady, run by ngspice in a folder of their own and measured by the
+same tools.
 
-==========================================  ================  ================
-Lane at tt (extracted ring)                 no ripple         90 mV ripple
-==========================================  ================  ================
-calibration code, trained tap and code      36, 3, 32         36, 3, 32
-bits compared, errors                       136, 0            136, 0
-sampling edge movement, peak to peak, UI    0.007             0.442
-first to last ripple period, UI             0.0002            0.0002
-eye folded against clk_local, UI            0.947             0.604
-sampling edge to eye edges, UI              0.441 / 0.505     0.277 / 0.326
-margin left / right, worse sampler, UI      0.436 / 0.450     0.273 / 0.271
-setup / hold against clk_local, ps          4.0 / 46.0        4.0 / 46.0
-lane bench CPU, s                                             841
-==========================================  ================  ================
+==========================================  ==============  ==============  ==============  ==============
+Lane at tt (extracted ring)                 6f70cd7 steady  6f70cd7 90 mV   e8ddd42 steady  e8ddd42 90 mV
+==========================================  ==============  ==============  ==============  ==============
+calibration code, trained tap and code      36, 3, 32       36, 3, 32       36, 3, 32       36, 3, 32
+bits compared, errors                       136, 0          136, 0          136, 0          136, 0
+sampling edge movement, peak to peak, UI    0.007           0.442           0.008           0.295
+first to last ripple period, UI             0.0002          0.0002          0.0002          0.0005
+eye folded against clk_local, UI            0.947           0.604           0.947           0.756
+sampling edge to eye edges, UI              0.441 / 0.505   0.277 / 0.326   0.439 / 0.507   0.353 / 0.403
+margin left / right, worse sampler, UI      0.436 / 0.450   0.273 / 0.271   0.434 / 0.452   0.348 / 0.348
+setup / hold against clk_local, ps          4.0 / 46.0      4.0 / 46.0      4.0 / 46.0      4.0 / 46.0
+lane bench CPU, s                                           841                             872
+==========================================  ==============  ==============  ==============  ==============
+
+With the regulated reference every ripple row is met at tt. The lane bench's
+own figures against the transmit clock (its lock drift of 0.295 UI among
+them) are printed by the ripple bench but judged by no row.
 
 Each share below is the same lane deck with the sine left on the named
 sources only, as LANE_RIPPLE_SUPPLIES sets them, run by ngspice in a folder
 of its own and measured by sampler_eye and prbs_check with the bench's
-arguments (tt, extracted ring, tree of commit 6f70cd7). Every share ran
-error-free over 136 bits, and none moved the mean phase by more than 0.001
-UI between the first and the last ripple period. The shares do not add,
-because the strobe's and the data's transmit chains move the same way.
+arguments (tt, extracted ring). Every share ran error-free over 136 bits,
+and none moved the mean phase by more than 0.001 UI between the first and
+the last ripple period. The shares do not add, because the strobe's and the
+data's transmit chains move the same way.
 
-The table gives the share of each group of supplies.
+The table gives the share of each group of supplies on the tree of commit
+6f70cd7, with the I-DAC reference on vdd.
 
 ==========================================  ==========  ==========  ===============
 Sources with ripple (I-DAC from vdd)        edge, UI    eye, UI     margin L / R, UI
@@ -827,6 +834,50 @@ vdd_tx, vdd_txs, vdd_dummy, vdd_io          0.113       0.894       0.417 / 0.41
 every source but vdd_dac                    0.285       0.764       0.348 / 0.356
 every source                                0.442       0.604       0.273 / 0.271
 ==========================================  ==========  ==========  ===============
+
+The table gives the shares on the tree of commit e8ddd42, with the I-DAC
+reference on its regulated node. The supplies other than vdd_dac feed the
+same blocks as before.
+
+==========================================  ==========  ==========  ===============
+Sources with ripple (regulated I-DAC)       edge, UI    eye, UI     margin L / R, UI
+==========================================  ==========  ==========  ===============
+none                                        0.008       0.947       0.434 / 0.452
+vdd_dac (I-DAC reference and mirrors)       0.062       0.908       0.419 / 0.427
+vdd_srx, vdd_tap, vdd_pb, vdd_div, vdd_cb   0.179       0.783       0.357 / 0.363
+vdd_tx, vdd_txs, vdd_dummy, vdd_io          0.113       0.891       0.415 / 0.416
+every source                                0.295       0.756       0.348 / 0.348
+==========================================  ==========  ==========  ===============
+
+The regulated reference leaves about a third of the I-DAC's share, from the
+cells' own output conductance on vdd (failure note 17.7). The clock path from
+the strobe receiver to clk_buf is now the largest share, and the tap mux with
+the phase buffers carries most of it.
+
+The ss case ran once, outside CI, in a run folder of its own with the same
+script (`env LANE_RIPPLE_MV=45 python3 bench/lane.py lane` with the signoff
+header of ss at 1.755 V), so that 45 mV of ripple about 1.755 V stays inside
+1.71 to 1.89 V. Like the ss lane it runs at the model's worst skew. On the
+tree of commit 82a5a3a (I-DAC reference on vdd) the logic calibrated at
+code 57 and trained at tap 1 and code 56 with the data 0.75 UI late, and the
+lane gave the figures below. On the tree of e8ddd42 the run stopped in the
+characterisation's lock walk, which did not pull the ring in again at code
+92 near the upper lock edge (failure note 18.2), so the ss figure with the
+regulated reference was not measured. The ilo bench at the ss corner itself (1.71 V) passed its lock
+walk on that tree (`signoff sim signoff/lane.toml ilo --corner ss`).
+
+==========================================  ================
+ss, 45 mV about 1.755 V (tree 82a5a3a)      Figure
+==========================================  ================
+bits compared, errors                       136, 0
+sampling edge movement, peak to peak, UI    0.256
+first to last ripple period, UI             0.0004
+eye folded against clk_local, UI            0.736
+sampling edge to eye edges, UI              0.307 / 0.424
+margin left / right, worse sampler, UI      0.303 / 0.355
+setup / hold against clk_local, ps          3.0 / 56.9
+lane bench CPU, s                           735
+==========================================  ================
 
 10. Energy
 ==========
