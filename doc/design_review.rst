@@ -284,9 +284,25 @@ signoff/pending.
        edge 0.437 UI against the transmit clock and left a 0.590 UI eye at
        the sampler, because the I-DAC reference current follows vdd.
      - serious
-     - Not built yet: the reference resistor fed from a regulated node, with
-       a start-up deck and a ripple lane.
-     - not covered yet; listed on signoff/pending (review_supply).
+     - The I-DAC's reference branch carries (vreg - Vsg)/R from vreg, a node
+       regulated by a bandgap loop inside idac.spice, and its current
+       reaches the vdd-sourced diode that the cells mirror through a long
+       NMOS mirror. A small feed from vdd into the reference diode cancels
+       the cells' own output conductance. A start-up device makes the zero
+       state no DC solution, and bench/startup.sp ramps vdd from 0 V with no
+       .ic and counts the ring's and ctl_clk's edges at every corner. The
+       lane_ripple bench runs the transistor lane at tt with 90 mV of
+       37.5 MHz on every vdd_* source, folds the eye at the sampler against
+       each sampler's own clk_local and proves lock from the mean phase of
+       the first and last ripple period.
+     - project rows ripple_margin_left, ripple_margin_right,
+       ripple_bit_errors, ripple_bits and ripple_lock (lane_ripple at tt),
+       startup_ring_toggles, startup_ctl_clk_toggles and startup_vreg (every
+       corner), with the DAC range rows ring_low and ring_high; measurement
+       tests model/tests/test_sampler_eye.cpp, tests/test_ripple.py and
+       tests/test_startup_bench.py; the ss case with 45 mV about 1.755 V
+       and the ripple shares by supply group, outside CI (datasheet
+       section 9.2).
    * - R24
      - The slip detector kept 7.4 degrees of margin at ss, its bench ran on
        ideal sources, and the lane printed nothing from slip_seen.
@@ -357,8 +373,23 @@ signoff/pending.
      - make drift stopped without a figure, so the margin lost to
        temperature after training is unknown.
      - moderate
-     - Not built yet.
-     - not covered yet; listed on signoff/pending (drift_case).
+     - The lock search converges at 0 and 105 C (a third start of a paused
+       session from its own first transient point, and a pull-in from a
+       healthy code inside an edge that does not pull in after a beat).
+       make drift runs the model bench at tt, ss and ff at both ends, as
+       simulated and with the res_xhigh_po body's coefficient applied by
+       hand (bench/xhigh_tc.py), trains on one end and runs on the other
+       both ways. The lane can run its transistors at another temperature
+       than it trained at (LANE_RUN_TEMP_C). The logic retrains on its own
+       every N units of 256 run windows (TIMEOUT[15:8]), held off while
+       lock_lost is set, and the datasheet gives the retrain rule in C.
+     - project rows ring_drift and ring_drift_tc (ring_drift bench, every
+       corner); logic bench cases retrain_interval_one_unit and
+       retrain_interval_off (logic_cases); unit tests in tb/unit_tb.sv;
+       tests/test_xhigh_tc.py, tests/test_ring_drift.py and the walk and
+       run-temperature tests in tests/test_characterise.py and
+       tests/test_lane.py; make drift and the two transistor drift lanes,
+       outside CI (datasheet section 12.1).
    * - R31
      - The crossed-corner table predated the drawn ring and the doubled
        I-DAC, named no run and ran the schematic ring.
