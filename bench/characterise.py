@@ -1405,8 +1405,13 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
         if run.locked is not last:
             again = run.pull_in(last.code)
             if again is None:
-                again = pull_in_inside(run, last, [start] + rows, direction)
+                again, lost = pull_in_inside(run, last, [start] + rows, direction)
+                if lost is not None:
+                    unlocked = lost
+                    rows = [r for r in rows if (r.code - lost) * direction < 0]
             last = again
+            if unlocked is not None and last.code + direction == unlocked:
+                return last, rows
         if unlocked is None:
             if far is not None:
                 step = 2 if far(last.code) else 1
@@ -1424,24 +1429,31 @@ def walk_to_edge(run, direction, guess, fractions=ROW_FRACTIONS, far=None):
 
 
 def pull_in_inside(run, last, rows, direction):
-    """A row at last.code, stepped to from a pull-in at the nearest healthy row inside it.
+    """The ring stepped back out to last.code, one code at a time, from a pull-in inside it.
 
     Beside a lock edge a beat can leave the phase so far from lock that the
     ring creeps back for longer than LOCKIN_MAX_PERIODS (tt at 105 C, code
     55), while a code that held lock with margin pulls in within a few
-    periods.
+    periods. From there the ring is stepped out by single codes, as the
+    logic's lock search steps, because a code that held after a step of two
+    can lose lock after a longer one (ss at 1.755 V, code 92). Returns the
+    last locked row and the first code that lost lock, or None when last.code
+    held again.
     """
     inside = [r for r in rows if (r.code - last.code) * direction < 0 and r.healthy()]
     if not inside:
         raise SimError("the ring does not pull in again at locked code %d, and no row inside it "
                        "locked with margin" % last.code)
     nearest = min(inside, key=lambda r: abs(r.code - last.code))
-    if run.pull_in(nearest.code) is None:
+    row = run.pull_in(nearest.code)
+    if row is None:
         raise SimError("the ring does not pull in again at locked code %d or %d" % (last.code, nearest.code))
-    again = run.trial(last.code, row=True)
-    if again is None:
-        raise SimError("the ring pulled in at code %d but lost lock at code %d" % (nearest.code, last.code))
-    return again
+    for code in range(nearest.code + direction, last.code + direction, direction):
+        again = run.trial(code, row=True)
+        if again is None:
+            return row, code
+        row = again
+    return row, None
 
 
 def trainable_limits(low, high, reach=TRAIN_REACH):

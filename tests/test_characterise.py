@@ -440,7 +440,44 @@ class Walk(unittest.TestCase):
         run.pull_in = pull_in
         edge, rows = ch.walk_to_edge(run, 1, 53, fractions=(), far=lambda code: code < 56)
         self.assertEqual(edge.code, 56, run.trials)
-        self.assertEqual(run.trials, [53, 55, 57, ("pull", 55), ("pull", 53), 55, 56], run.trials)
+        self.assertEqual(run.trials, [53, 55, 57, ("pull", 55), ("pull", 53), 54, 55, 56], run.trials)
+
+    def marginal_edge(self, holds_from_inside):
+        # ss at 1.755 V: code 92 holds after a step of two from 90 but does
+        # not pull in after the beat at 94
+        run = FakeLock(40, 91, 86)
+        plain_trial, plain_pull = run.trial, run.pull_in
+
+        def trial(code, row=False):
+            if code == 92:
+                came_from = run.locked.code if run.locked is not None else None
+                run.trials.append(code)
+                ok = came_from == 90 or (holds_from_inside and came_from == 91)
+                run.locked = run.make(code) if ok else None
+                return run.locked
+            return plain_trial(code, row)
+
+        def pull_in(code):
+            if code == 92:
+                run.trials.append(("pull", code))
+                run.locked = None
+                return None
+            return plain_pull(code)
+        run.trial, run.pull_in = trial, pull_in
+        return run
+
+    def test_marginal_edge_code_that_holds_again_from_single_steps(self):
+        run = self.marginal_edge(True)
+        edge, rows = ch.walk_to_edge(run, 1, 88, fractions=(), far=lambda code: code < 94)
+        self.assertEqual(edge.code, 92, run.trials)
+        self.assertEqual(run.trials[-7:], [("pull", 92), ("pull", 88), 89, 90, 91, 92, 93], run.trials)
+
+    def test_marginal_edge_code_lost_from_single_steps_is_the_edge(self):
+        run = self.marginal_edge(False)
+        edge, rows = ch.walk_to_edge(run, 1, 88, fractions=(), far=lambda code: code < 94)
+        self.assertEqual(edge.code, 91, run.trials)
+        self.assertEqual(run.trials[-6:], [("pull", 92), ("pull", 88), 89, 90, 91, 92], run.trials)
+        self.assertTrue(all(r.code < 92 for r in rows), [r.code for r in rows])
 
     def test_no_healthy_row_inside_fails(self):
         run = FakeLock(30, 56, 55)
