@@ -876,30 +876,35 @@ cells' own output conductance on vdd (failure note 17.7). The clock path from
 the strobe receiver to clk_buf is now the largest share, and the tap mux with
 the phase buffers carries most of it.
 
-The ss case ran once, outside CI, in a run folder of its own with the same
-script (`env LANE_RIPPLE_MV=45 python3 bench/lane.py lane` with the signoff
-header of ss at 1.755 V), so that 45 mV of ripple about 1.755 V stays inside
-1.71 to 1.89 V. Like the ss lane it runs at the model's worst skew. On the
-tree of commit 82a5a3a (I-DAC reference on vdd) the logic calibrated at
-code 57 and trained at tap 1 and code 56 with the data 0.75 UI late, and the
-lane gave the figures below. On the tree of e8ddd42 the run stopped in the
+The ss case ran once, outside CI, so that 45 mV of ripple about 1.755 V
+stays inside 1.71 to 1.89 V. Like the ss lane it runs at the model's worst
+skew. With the I-DAC reference on vdd (tree of commit 82a5a3a) it ran in a
+run folder of its own with the same script (`env LANE_RIPPLE_MV=45 python3
+bench/lane.py lane` under the signoff header of ss at 1.755 V); the logic
+calibrated at code 57 and trained at tap 1 and code 56 with the data 0.75 UI
+late. With the regulated reference it first stopped in the
 characterisation's lock walk, which did not pull the ring in again at code
-92 near the upper lock edge (failure note 18.2), so the ss figure with the
-regulated reference was not measured. The ilo bench at the ss corner itself (1.71 V) passed its lock
-walk on that tree (`signoff sim signoff/lane.toml ilo --corner ss`).
+92 near the upper lock edge (failure note 18.2). After the walk was mended
+(note 18.3) it ran as `LANE_RIPPLE_MV=45 signoff sim signoff/lane.toml lane
+--corner ss --at vdd=1.755` on the tree of commit 450ea05; the logic
+calibrated at code 60, found the lock edges at codes 40 and 92 and trained
+at tap 1 and code 68 with the data 0.625 UI late, the model's worst skew
+there. That run also judged the lane's own rows at 1.755 V, of which the bit
+rate from clkdiv (1.1999 Gb/s under ripple) and the model agreement (not
+printed under ripple) do not apply to a rippled lane.
 
-==========================================  ================
-ss, 45 mV about 1.755 V (tree 82a5a3a)      Figure
-==========================================  ================
-bits compared, errors                       136, 0
-sampling edge movement, peak to peak, UI    0.256
-first to last ripple period, UI             0.0004
-eye folded against clk_local, UI            0.736
-sampling edge to eye edges, UI              0.307 / 0.424
-margin left / right, worse sampler, UI      0.303 / 0.355
-setup / hold against clk_local, ps          3.0 / 56.9
-lane bench CPU, s                           735
-==========================================  ================
+==========================================  ================  ================
+ss, 45 mV about 1.755 V                     82a5a3a, vdd      450ea05, vreg
+==========================================  ================  ================
+bits compared, errors                       136, 0            136, 0
+sampling edge movement, peak to peak, UI    0.256             0.188
+first to last ripple period, UI             0.0004            0.0045
+eye folded against clk_local, UI            0.736             0.816
+sampling edge to eye edges, UI              0.307 / 0.424     0.357 / 0.459
+margin left / right, worse sampler, UI      0.303 / 0.355     0.353 / 0.390
+setup / hold against clk_local, ps          3.0 / 56.9        3.0 / 56.9
+lane bench CPU, s                           735               1155
+==========================================  ================  ================
 
 10. Energy
 ==========

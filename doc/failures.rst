@@ -890,8 +890,17 @@ design now carries.
    because the lock walk stepped from code 92, locked after 9 periods, to
    code 94, and the ring did not pull in again at 92 within 30 periods.
    This is the hazard of note 17.8 at a supply 45 mV above the ss corner.
-   The walk was not changed here, so the ss figure after the regulated
-   reference is open.
+   The walk was then mended (note 18.3).
+
+18.3 Single steps back out to the edge
+   After the beat at code 94, the ring pulled in at code 88, the nearest
+   code inside that held lock with margin, and lost lock when it was
+   stepped four codes straight to 92. The walk now steps the ring back out
+   from such a pull-in one code at a time, as the logic's lock search
+   steps, and a code that loses lock on the way is taken as the first
+   unlocked one. The ss case at 1.755 V then found the upper lock edge at
+   code 92 and ran (tree of commit 450ea05, datasheet section 9.2). The CI
+   corners do not reach this path.
 
 19. Temperature drift
 =====================
