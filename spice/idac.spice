@@ -7,16 +7,12 @@
 * ------------------------------------------------------------------------------
 * Regulated reference
 * ------------------------------------------------------------------------------
-* A bandgap loop holds vreg near 1.51 V at tt, and the reference branch on vreg
-* carries (vreg - Vsg)/R. Its falling Vsg raises the ring's current by about
-* 11 % from 27 to 105 C at tt, which cancels the ring's own slowing at a fixed
-* current. vreg falls about 60 mV over that range by design, because a flat
-* vreg would make the rise too steep. The branch current is copied into xmref
-* through a long NMOS mirror, so the cells still mirror a diode on vdd.
-*
-* The rise is steeper at ss, where Vsg takes a larger share of vreg, so vreg is
-* set high and R is generic poly, whose larger temperature coefficient trims
-* the rise at every corner without moving the current at 27 C.
+* A bandgap loop holds vreg near 1.32 V at tt, and the reference branch on vreg
+* carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 15 % from
+* 27 to 105 C, which cancels the ring's own slowing at a fixed current. vreg
+* falls about 70 mV over that range by design, because a flat vreg this far
+* below vdd would make the rise too steep. The branch current is copied into
+* xmref through a long NMOS mirror, so the cells still mirror a diode on vdd.
 
 * bandgap core
 xq1    vss vss qe1             sky130_fd_pr__pnp_05v5_W3p40L3p40  m=1  mult=1                      $ unit emitter
@@ -26,7 +22,7 @@ xr2a   vbg xa vss              sky130_fd_pr__res_high_po    w=0.35 l=96         
 xr2b   xa qe1 vss              sky130_fd_pr__res_high_po    w=0.35 l=15                             $ input tap, see below
 xr2c   vbg ya vss              sky130_fd_pr__res_high_po    w=0.35 l=96                             $ matched to xr2a
 xr2d   ya yb vss               sky130_fd_pr__res_high_po    w=0.35 l=15                             $ matched to xr2b
-xra    vreg vbg vss            sky130_fd_pr__res_high_po    w=0.35 l=55                             $ lifts vreg above vbg and sets its slope
+xra    vreg vbg vss            sky130_fd_pr__res_high_po    w=0.35 l=35                             $ lifts vreg above vbg and sets its slope
 xrb    vbg vss vss             sky130_fd_pr__res_high_po    w=0.35 l=216                            $ divider current near 5 uA
 
 * error amplifier
@@ -43,7 +39,7 @@ xrt    vreg tb vss             sky130_fd_pr__res_high_po    w=0.35 l=200        
 * pass device and compensation
 * The gate of the pass device follows vdd through xcg, so its current and vreg
 * hold still under supply ripple well above the loop's bandwidth.
-xpass  vreg vp vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  nf=1  m=4  mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 0.19 V of headroom at ss, 1.71 V and 0 C
+xpass  vreg vp vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  nf=1  m=4  mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ weak inversion, 0.39 V of headroom at 1.71 V
 xcg    vp vdd                  sky130_fd_pr__cap_mim_m3_1   w=14   l=14                             $ 0.4 pF, dominant pole, phase margin above 55 degrees
 xcl    vreg vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32                             $ 2 pF against the pass device's own ripple
 
@@ -55,15 +51,15 @@ xsun   su vreg vss vss         sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  
 xsuk   vp su vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, to limit the overshoot of vreg
 
 * reference branch
-* R holds no res_xhigh_po. A res_xhigh_po segment would drift apart in
+* R is high-resistance poly alone. A res_xhigh_po segment would drift apart in
 * simulation and silicon, since ngspice applies no coefficient to its body, and
 * inside this loop the operating point settled with hundreds of volts across it,
 * where its voltage coefficient turns the resistance negative.
-xmreg  pref pref vreg vreg     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 8 units at the cells' density, about 20 uA at tt
-xrh    pref vss                sky130_fd_pr__res_generic_po w=0.5  l=331                            $ about 36 kOhm, puts code 36 near 610 MHz at tt
+xmreg  pref pref vreg vreg     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 8 units at the cells' density, about 21 uA at tt
+xrh    pref vss vss            sky130_fd_pr__res_high_po    w=0.69 l=54.75                          $ about 26 kOhm, puts code 64 near 750 MHz at tt
 xmcp   nd pref vreg vreg       sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ copy of xmreg into the NMOS mirror
 xnd    nd nd vss vss           sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ long, so pbias following vdd barely moves the copy
-xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=8  mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ four times xnd, about 89 uA into xmref
+xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=8  mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ four times xnd, about 85 uA into xmref
 xmref  pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=32 mult=32 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 32 units on vdd, mirrored by every cell
 
 * supply feed-forward
