@@ -931,3 +931,49 @@ design now carries.
    at tt, still outruns the ring's slowing at ss. No change was made here,
    and the retrain rule of the datasheet (35 C) keeps the loss within the
    budget in operation.
+
+19.7 Drift at ss, third attempt (open)
+   Scratch decks of the ring_drift circuit at codes 36, 65 and 18 (tt, ss,
+   ff, tree of bb0dc97, schematic I-DAC and extracted ring) traced the ss
+   drift of note 19.6 to the reference and not to the regulator. vreg held
+   within 6 mV of its tt value at every temperature, and at ss, 1.71 V and
+   0 C the pass device kept 0.38 V. With the DAC replaced by an ideal current
+   at its 27 C value the ring moved +2.28 / -6.77 % at 0 / 105 C at tt,
+   +1.98 / -5.94 % at ss and +2.60 / -7.91 % at ff, so the ring itself slows
+   least at ss. The DAC's current into the ring moved -5.61 / +13.96 % at
+   tt, -6.93 / +16.75 % at ss and -4.56 / +15.20 % at ff, and the frequency
+   follows about the 0.61 power of the current. At ss the branch copy rose
+   12.9 % from 27 to 105 C against 10.6 % at tt, because Vsg takes a larger
+   share of vreg there (0.72 V of vreg - Vsg against 0.79 V) and xrc's share
+   of the branch is larger (0.53 against 0.46). The cells' ratio to xmref
+   rose 5.1 % against 3.8 %, because the ss rail leaves them less headroom.
+   A change of slope alone cannot meet the budget, since ss needs at least
+   590 ppm/K less current slope below 27 C and ff allows at most 390 ppm/K
+   less above it. Scaling the whole rise by one factor meets every corner
+   only between 0.77 and 0.80 of the present rise, and xrc cannot be cut,
+   because its share sets the DC supply cancellation.
+
+   xra was set to 55 um, which lifts vreg from 1.32 to 1.51 V at tt, so Vsg
+   takes a smaller share of vreg and most of all at ss. xrh was drawn as
+   res_generic_po of about 36 kOhm, whose temperature coefficient (0.89e-3
+   per K against 0.51e-3 for the res_high_po body) trims the rise at every
+   corner with the current at 27 C nearly unchanged (commit 6b6b707).
+   ring_drift then read -0.42 / -0.96 % at tt (code 34), -1.29 / +1.18 % at
+   ss (code 68) and +0.47 / -1.09 % at ff (code 16), and the ring bench at
+   ss gave 229.9 and 779.6 MHz at codes 0 and 127. In the scratch decks at
+   code 36, tt, the ring moved -0.08 % over 1.71 to 1.89 V on the I-DAC
+   against +0.15 % before, and its 37.5 MHz ripple amplitude was unchanged
+   (0.718 % in both, in this deck, which reads lower than the ring bench's
+   circuit of note 17.7).
+
+   The startup bench at ss failed, with startup_vreg at 27.9 mV against
+   5 mV and vreg at 1.455 V over the 460 to 500 ns window. In an I-DAC-only
+   ramp at ss vreg was still 10 mV high at 500 ns and within 0.2 mV at
+   700 ns, against settled by 460 ns before. The pass device keeps about
+   0.27 V at 105 C and 1.71 V, against 0.47 V before, and the loop recovers
+   from the overshoot more slowly there. A 0.2 pF xcg settled within 3.7 mV
+   in that window but undershot, and a pass device of twice the width did
+   not help. The circuit was reverted to that of bb0dc97 (commit 08b304c),
+   so the rows stay open at ss. The drift at ss wants vreg high, and the
+   start-up window wants headroom above it at 1.71 V, and no value tried
+   here met both.
