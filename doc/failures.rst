@@ -960,7 +960,10 @@ design now carries.
    corner with the current at 27 C nearly unchanged (commit 6b6b707).
    ring_drift then read -0.42 / -0.96 % at tt (code 34), -1.29 / +1.18 % at
    ss (code 68) and +0.47 / -1.09 % at ff (code 16), and the ring bench at
-   ss gave 229.9 and 779.6 MHz at codes 0 and 127. In the scratch decks at
+   ss gave 229.9 and 779.6 MHz at codes 0 and 127 (397.5 and 1267 MHz at
+   ff). The ilo bench at ss met its rows (code 66, lock range -14.6 and
+   +17.5 %, phase step 0.0178 UI), and the model bench at ff calibrated
+   within 0.20 %. In the scratch decks at
    code 36, tt, the ring moved -0.08 % over 1.71 to 1.89 V on the I-DAC
    against +0.15 % before, and its 37.5 MHz ripple amplitude was unchanged
    (0.718 % in both, in this deck, which reads lower than the ring bench's
@@ -972,8 +975,8 @@ design now carries.
    700 ns, against settled by 460 ns before. The pass device keeps about
    0.27 V at 105 C and 1.71 V, against 0.47 V before, and the loop recovers
    from the overshoot more slowly there. A 0.2 pF xcg settled within 3.7 mV
-   in that window but undershot, and a pass device of twice the width did
-   not help. The circuit was reverted to that of bb0dc97 (commit 08b304c),
+   in that window but undershot, with the ripple amplitude at 0.703 %, and a
+   pass device of twice the width did not help. The circuit was reverted to that of bb0dc97 (commit 08b304c),
    so the rows stay open at ss. The drift at ss wants vreg high, and the
    start-up window wants headroom above it at 1.71 V, and no value tried
    here met both.
