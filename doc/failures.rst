@@ -963,11 +963,10 @@ design now carries.
    ss gave 229.9 and 779.6 MHz at codes 0 and 127 (397.5 and 1267 MHz at
    ff). The ilo bench at ss met its rows (code 66, lock range -14.6 and
    +17.5 %, phase step 0.0178 UI), and the model bench at ff calibrated
-   within 0.20 %. In the scratch decks at
-   code 36, tt, the ring moved -0.08 % over 1.71 to 1.89 V on the I-DAC
-   against +0.15 % before, and its 37.5 MHz ripple amplitude was unchanged
-   (0.718 % in both, in this deck, which reads lower than the ring bench's
-   circuit of note 17.7).
+   within 0.20 %. In the scratch decks at code 36, tt, the ring moved
+   -0.08 % over 1.71 to 1.89 V on the I-DAC against +0.15 % before, and its
+   37.5 MHz ripple amplitude was unchanged (0.718 % in both, in this deck,
+   which reads lower than the ring bench's circuit of note 17.7).
 
    The startup bench at ss failed, with startup_vreg at 27.9 mV against
    5 mV and vreg at 1.455 V over the 460 to 500 ns window. In an I-DAC-only
@@ -976,7 +975,7 @@ design now carries.
    0.27 V at 105 C and 1.71 V, against 0.47 V before, and the loop recovers
    from the overshoot more slowly there. A 0.2 pF xcg settled within 3.7 mV
    in that window but undershot, with the ripple amplitude at 0.703 %, and a
-   pass device of twice the width did not help. The circuit was reverted to that of bb0dc97 (commit 08b304c),
-   so the rows stay open at ss. The drift at ss wants vreg high, and the
-   start-up window wants headroom above it at 1.71 V, and no value tried
-   here met both.
+   pass device of twice the width did not help. The circuit was reverted
+   to that of bb0dc97 (commit 08b304c), so the rows stay open at ss. The
+   drift at ss wants vreg high, the start-up window wants headroom above it
+   at 1.71 V, and no value tried here met both.
