@@ -496,7 +496,7 @@ device noise                        none (ngspice devices are noiseless)
 ==========
 
 The table gives every row of the specification and every project row at each
-corner, from one run of `.ci/run` on a clean clone of commit 3b4de90
+corner, from one run of `.ci/run` on a clean clone of commit 795abb2
 (`signoff run signoff/lane.toml` and `signoff run signoff/ring.toml`). The
 lane, ilo, model and ring benches simulate the extracted ring (Magic,
 capacitance to substrate and between nets) with every other block from its
@@ -507,7 +507,7 @@ from the model, and the logic rows from the logic bench, which closes its
 loops around the model. A transistor lane run proves no low error rate,
 because ngspice's devices carry no noise in a transient run, so it gives
 its bit count. The lane at ss runs at the skew with the least margin in the
-model's sweep (0.75 UI, section 9.1), so the ss rows are judged there. The
+model's sweep (0.84 UI, section 9.1), so the ss rows are judged there. The
 logic's flow rows come from the flow bench in the same run, on the routed
 layout of phy_ctrl.
 
@@ -517,19 +517,19 @@ Row                                     Limit           tt        ss        ff  
 PRBS7 bit errors                        0               0         0         0         extracted ring
 PRBS7 bits compared                     127 min         136       136       136       extracted ring
 bit rate from clkdiv, Gb/s              1.2 min         1.20      1.20      1.20      extracted ring
-margin left, worse sampler, UI          0.2 min at ss   0.435     0.399     0.433     extracted ring
-margin right, worse sampler, UI         0.2 min at ss   0.452     0.452     0.463     extracted ring
-eye width at the sampler input, UI      0.55 min at ss  0.949     0.928     0.944     extracted ring
+margin left, worse sampler, UI          0.2 min at ss   0.433     0.398     0.434     extracted ring
+margin right, worse sampler, UI         0.2 min at ss   0.453     0.452     0.462     extracted ring
+eye width at the sampler input, UI      0.55 min at ss  0.948     0.928     0.944     extracted ring
 quieter aggressor's edges               60 min          64        64        64        extracted ring
-model against transistor margin, %      20 max          2.6       3.7       4.2       extracted ring
-energy, pJ/bit                          10 max at tt    3.05      2.76      3.45      extracted ring
-ring at code 0, MHz                     480 max         296.6     238.9     384.0     extracted ring
-ring at code 127, MHz                   720 min         997.7     792.7     1238.9    extracted ring
-lock range below 600 MHz, %             8 min           19.9      13.6      20.4      extracted ring
-lock range above 600 MHz, %             8 min           20.7      17.6      20.4      extracted ring
-phase range, UI                         1.0 min         1.351     1.347     1.323     extracted ring
-largest one-code phase step, UI         0.04 max        0.0250    0.0169    0.0347    extracted ring
-calibration error, %                    1 max           0.39      0.06      0.09      extracted ring
+model against transistor margin, %      20 max          2.7       4.4       4.1       extracted ring
+energy, pJ/bit                          10 max at tt    3.06      2.77      3.46      extracted ring
+ring at code 0, MHz                     480 max         296.9     239.9     383.8     extracted ring
+ring at code 127, MHz                   720 min         999.8     795.2     1239.9    extracted ring
+lock range below 600 MHz, %             8 min           19.9      14.9      20.5      extracted ring
+lock range above 600 MHz, %             8 min           20.8      17.6      20.3      extracted ring
+phase range, UI                         1.0 min         1.351     1.375     1.323     extracted ring
+largest one-code phase step, UI         0.04 max        0.0254    0.0204    0.0351    extracted ring
+calibration error, %                    1 max           0.46      0.26      0.03      extracted ring
 ring phase spacing, UI (ring.toml)      0.01 max        0.0073    0.0067    0.0076    extracted ring
 PRBS7 errors at 1.6 Gb/s (stretch)      0               0                             extracted ring
 jitter run errors (model)               0               0         0         0         model
@@ -546,24 +546,34 @@ logic: unknown outputs after reset      0               0                       
 logic: cases missed (project row)       0               0                             logic bench
 leaf blocks on kit devices (project)    14 min          14        14        14        lane netlist
 ring extracted (project row)            1               1         1         1         lane netlist
-VREF kick, mV (project row)             5 max           1.92      1.59      2.26      extracted ring
+VREF kick, mV (project row)             5 max           1.93      1.62      2.25      extracted ring
 slip flag after clear (project row)     0               0         0         0         extracted ring
-phase estimate error, UI (project)      0.02 max        0.0088    0.0098    0.0166    extracted ring
+phase estimate error, UI (project)      0.02 max        0.0085    0.0118    0.0169    extracted ring
 skews that failed to train (project)    0               0         0         0         model
-skew centring error, UI (project)       0.03 max        0.0176    0.0180    0.0160    model
-worst margin over skews, UI (project)   0.35 min at ss            0.413               model
-margin left at worst skew (project)     0.35 min at ss            0.399               extracted ring
+skew centring error, UI (project)       0.03 max        0.0129    0.0164    0.0172    model
+worst margin over skews, UI (project)   0.35 min at ss            0.415               model
+margin left at worst skew (project)     0.35 min at ss            0.398               extracted ring
 margin right at worst skew (project)    0.35 min at ss            0.452               extracted ring
 sampler aperture, ps (project row)      67 max          50.0      62.4      38.1      schematic
-slip detector margin, deg (project)     30 min          111.5     82.0      91.5      extracted ring
+slip detector margin, deg (project)     30 min          111.3     76.2      91.7      extracted ring
+ring drift 0 to 105 °C, % (project)     ± 1.5           -1.35     +2.98     +0.36     extracted ring
+ring drift, coefficient by hand (proj)  ± 1.5           -1.35     +2.98     +0.36     extracted ring
+ripple margin left, UI (project)        0.30 min at tt  0.348                         extracted ring
+ripple margin right, UI (project)       0.30 min at tt  0.348                         extracted ring
+ripple errors, bits (project)           0, 127 min      0, 136                        extracted ring
+ripple lock, UI (project)               0.02 max at tt  0.0005                        extracted ring
+start-up ring edges in 40 ns (project)  16 min          60        49        76        extracted ring
+start-up ctl_clk edges (project)        2 min           7         6         10        extracted ring
+start-up vreg error, mV (project)       5 max           0.20      1.28      0.012     extracted ring
 ======================================  ==============  ========  ========  ========  ==============
 
 The ring configuration ended SIGNOFF PASS (zero DRC errors in the KLayout deck
 and Magic's rules, an LVS match, the phase-spacing row met at every corner,
-and its layout fault caught). The lane configuration ended SIGNOFF PASS, with
-all 50 rows met (the 37 locked rows and 13 project rows) and its three
-faults caught. The ilo bench printed phase_step_pairs of 32, 42 and 20 at tt,
-ss and ff. What stays open is outside the rows (section 15).
+and its layout fault caught). The lane configuration ended SIGNOFF OPEN:
+58 of its 60 rows were met (the 37 locked rows and 21 of the 23 project
+rows), and the two that were not, ring_drift and ring_drift_tc at ss, are on
+signoff/pending with three attempts (section 12.1). Its three faults were
+caught. What else stays open is outside the rows (section 15).
 
 9. Lane and timing margins
 ==========================
@@ -1342,7 +1352,12 @@ With the regulated reference both rows are met at tt and ff and missed at
 ss, where the ring still runs faster hot (2.98 % at 105 °C) and slower
 cold (2.47 % at 0 °C) than at 27 °C. The ss reading is worse than with the
 reference on vdd as simulated, and better than it with the coefficient.
-The rows ring_drift and ring_drift_tc are open at ss.
+A third attempt lifted vreg to 1.51 V with a generic-poly branch resistor
+and met both rows at every corner (-1.29 / +1.18 % at ss), but its
+regulator no longer settled inside the start-up deck's window at ss
+(startup_vreg 27.9 mV against 5 mV), so it was reverted (failure note
+19.7). The rows ring_drift and ring_drift_tc are listed on signoff/pending
+at ss with the three attempts.
 
 `make drift` (bench/drift.sh) runs the model bench at tt, ss and ff, each at
 its corner's supply and res corner, at 0 and 105 °C, as simulated and with
@@ -1410,7 +1425,7 @@ lost from 105 to 0 °C, UI (0.1)             -0.011          0.102           0.0
 
 The worst margin lost is 0.164 UI, from 0 to 105 °C at ss, against the
 0.1 UI budget of Architecture, section 9, and from 105 to 0 °C at ss it is
-0.102 UI. At ss the loss is again 0.030 UI for each 1 % of the ring's drift
+0.102 UI. This is listed on signoff/pending (drift_margin_ss). At ss the loss is again 0.030 UI for each 1 % of the ring's drift
 (5.45 % from 0 to 105 °C). At tt the eye at 0 °C is wider than at 105 °C,
 so going back to 0 °C gains margin on both sides. The model benches cost
 368 to 622 CPU s each.
@@ -1468,9 +1483,9 @@ reference on vdd and the coefficient gives 0.187 UI, a factor of 1.57 and
 
 RETRAIN must therefore be issued before the die temperature has moved
 35 °C from that of the last training. The host sets the RETRAIN interval
-field of the TIMEOUT register, which retrains every N × 256 lock-meter
-windows, so that this interval is shorter than the time the die can take to
-move 35 °C. Above 27 °C alone the ss loss is 0.0012 UI/°C and the budget
+field of the TIMEOUT register, which retrains every N units of 256 run
+windows (14.0 ms a unit at the locked ctl_clk, section 6), so that this
+interval is shorter than the time the die can take to move 35 °C. Above 27 °C alone the ss loss is 0.0012 UI/°C and the budget
 would last 87 °C, and at tt and ff, where the loss over the whole range is
 at most 0.054 UI, no retrain is needed for temperature alone.
 
@@ -1557,57 +1572,61 @@ CPU time of one thread per bench and corner, as printed by each bench, from
 the same run as section 8. The benches shared the 8 cores with each other
 and with the flow's four threads, and the figures grow with that load.
 
-==========  ==========  ========  ========  ========
-Bench       Budget, s   tt, s     ss, s     ff, s
-==========  ==========  ========  ========  ========
-ilo         360         352       334       405
-model       360         397       392       477
-lane        1080        890       846       1103
-lane_1g6    1080        810
-==========  ==========  ========  ========  ========
+============  ==========  ========  ========  ========
+Bench         Budget, s   tt, s     ss, s     ff, s
+============  ==========  ========  ========  ========
+ilo           360         500       614       632
+model         360         519       568       525
+lane          1080        1119      1144      1404
+lane_1g6      1080        1143
+lane_ripple   1080        1174
+ring_drift                116       95        131
+============  ==========  ========  ========  ========
 
-The phase table at every code costs each of the ilo, model and lane benches
-its held rows (66 to 157 CPU s), the model and lane benches add the skew
-sweep (14 to 27 s) and the ilo bench the slip detector's sweep deck (23 to
-41 s). In the CI run of f8c07c7, before them, the ilo bench took 402 s at ff
-and the model bench 259 to 311 s. The model bench now runs over its budget
-at every corner, and the ilo and lane benches at ff. This is on
-signoff/pending (bench_cpu), with the savings tried (failure note 15.3). A
-second CI run, of commit 3489bbb (documents only since 3b4de90), gave the
-same figures and verdicts in 40 min 2 s, with the model bench at 342, 331
-and 460 CPU s, the ilo bench at 441 s and the lane bench at 1076 s at ff. The
-logic bench takes about 30 CPU s, the ring bench about 30 s a corner, the
-sampler bench about 10 s a mismatch sample, and the ring_phases bench about
-40 s a corner. `make layout` writes the ring's GDS in about 2 s, and DRC,
-LVS and extraction of the ring take about 15 s.
+Every lane bench, and the ilo and model benches at every corner, ran over
+budget in this run, about 25 to 85 % above the figures of the CI run of
+3b4de90 (ilo 352, 334 and 405 s, model 397, 392 and 477 s, lane 890, 846
+and 1103 s), with more benches side by side. The regulated I-DAC reference
+also lengthened the ss lock search (the ilo bench at ss took 566 to 572 s in
+runs outside CI). The start-up deck prints no CPU figure, and its runs took
+8.7, 6.2 and 22.2 min of wall time at tt, ss and ff, because the regulator
+settles 250 to 450 ns after the ramp and the deck runs the ring for 500 ns
+(failure note 17.6). This is on signoff/pending (bench_cpu). The logic
+bench takes about 80 CPU s with the retrain interval's cases, the ring bench
+about 30 s a corner, the sampler bench about 10 s a mismatch sample, and the
+ring_phases bench about 40 s a corner. `make layout` writes the ring's GDS
+in about 2 s, and DRC, LVS and extraction of the ring take about 15 s.
 
-The whole `.ci/run` of commit 3b4de90 took 42 min 27 s (2547 s) of wall time
-on 8 cores, on a clean clone beside a copy of the shared folder with an empty
-HOME and no other work on the machine. `signoff run signoff/lane.toml`
-spent 1770 s on its 50 rows and 380 s on its three fault entries, and the
-project's 352 tests passed. The flow bench (21 min 43 s on four threads) and
-the lane benches ran side by side, so the rows ended with the slowest lane
-bench. The time is over the 30 minutes aimed at and is on signoff/pending
-(ci_time).
+The whole `.ci/run` of commit 795abb2 took 56 min 52 s (3412 s) of wall time
+on 8 cores, on a clean clone beside a copy of the shared folder with an
+empty HOME and no other work on the machine. `signoff run signoff/lane.toml`
+spent 2535 s on its 60 rows and 378 s on its three fault entries, and the
+project's 406 tests passed. The flow bench (25 min 25 s on four threads),
+the start-up decks and the lane benches ran side by side, and the rows ended
+with the start-up deck at ff and the ripple lane. The time is over the 30
+minutes aimed at and is on signoff/pending (ci_time).
 
 15. Open items
 ==============
 
-signoff/pending lists every row of the specification that is not met and
-every part, figure and fault that is open, with its reason and best figure,
-and CI prints it with every run. No row of the specification is open. The
-open items are summarised below.
+signoff/pending lists every row that is not met and every part, figure and
+fault that is open, with its reason and best figure, and CI prints it with
+every run. No row of the specification is open. Two project rows are open
+at ss, ring_drift and ring_drift_tc, which read the same figure now that the
+I-DAC holds no res_xhigh_po. The open items are summarised below.
 
 ==================  ===========================================================  ==============================
 Item                State                                                         Best figure
 ==================  ===========================================================  ==============================
-flow_time           stock flow of phy_ctrl, detailed route most of it             21.7 min in CI, on 4 cores,
-                                                                                  aim 10
-ci_time             whole .ci/run                                                 42 min 27 s on 8 cores, aim 30
-bench_cpu           model bench at every corner, ilo and lane at ff               477 s of 360 (model at ff)
-drift_case          make drift stopped in the lock search at 0 and at 105 °C     no margin-lost figure
+ring_drift          free-running drift at a fixed code at ss, three attempts     +2.98 % at 105 °C, -2.47 % at
+                                                                                  0 °C, budget 1.5 %
+ring_drift_tc       the same figure with the res_xhigh_po coefficient by hand    as ring_drift
+drift_margin_ss     margin lost at ss from 0 to 105 °C after training (model)    0.164 UI, budget 0.1 UI
+flow_time           stock flow of phy_ctrl, detailed route most of it             25.4 min in CI, on 4
+                                                                                  cores, aim 10
+ci_time             whole .ci/run                                                 56 min 52 s on 8 cores, aim 30
+bench_cpu           ilo, model and lane benches, start-up deck                    lane 1404 s of 1080 at ff
 idac_mismatch_step  one-code step of the I-DAC under mismatch at ff               0.0460 UI in 3 of 30 samples
 demux_setup_ss_0c   demux load window at the crossed corner ss_0c                 0.074 ns, budget 0.1 ns
-review_supply       R23, I-DAC reference from a regulated node                    not built
 review_ring_layout  R32, ring shield tracks, replica dummies, locked spacing      not built
 ==================  ===========================================================  ==============================
