@@ -606,10 +606,11 @@ def interpolate(points, x):
 # ------------------------------------------------------------------------------
 PIN_SUPPLIES = ("tx", "cb", "sa", "dm")                 # one pin's own blocks
 SHARED_SUPPLIES = ("txs", "srx", "dac", "tap", "pb", "div")  # shared by the nine pins
+LANE_SUPPLIES = PIN_SUPPLIES + SHARED_SUPPLIES + ("dummy", "io")  # every source of the lane deck
 RIPPLE_MHZ = 37.5                           # supply ripple, 16 strobe periods at 1.2 Gb/s
 
 
-def supplies(names=PIN_SUPPLIES + SHARED_SUPPLIES + ("dummy", "io"), ripple_mv=0.0, rippled=None):
+def supplies(names=LANE_SUPPLIES, ripple_mv=0.0, rippled=None):
     """One source a supply; those in rippled (every one by default) carry ripple_mv of sine, in one phase."""
     rippled = names if rippled is None else rippled
     ripple = "DC {vdd} SIN({vdd} %gm %gmeg)" % (ripple_mv, RIPPLE_MHZ)

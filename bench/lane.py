@@ -133,7 +133,7 @@ def sampled_kick_mv(times, values, instants, mean):
 
 def ripple_setting(environ):
     """Ripple amplitude in mV and the rippled supplies, from LANE_RIPPLE_MV and LANE_RIPPLE_SUPPLIES."""
-    names = ch.PIN_SUPPLIES + ch.SHARED_SUPPLIES + ("dummy", "io")
+    names = ch.LANE_SUPPLIES
     text = environ.get(RIPPLE_VARIABLE)
     if text is None:
         if environ.get(RIPPLED_VARIABLE):

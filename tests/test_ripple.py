@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import characterise as ch  # noqa: E402
 import lane  # noqa: E402
 
-EVERY_SUPPLY = ch.PIN_SUPPLIES + ch.SHARED_SUPPLIES + ("dummy", "io")
+EVERY_SUPPLY = ch.LANE_SUPPLIES
 
 
 def source_lines(text):
