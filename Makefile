@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all model layout flow rtl logic lane ring sampler channel check test clean blocks crossed drift margin
+.PHONY: FORCE all model layout flow rtl logic lane ring sampler channel check test clean blocks crossed drift margin
 
 all: model layout
 
@@ -15,14 +15,21 @@ model:
 	$(MAKE) -C model
 
 # ------------------------------------------------------------------------------
-# Drawn ring, written by Magic from the kit's device generators
+# Drawn blocks, written by Magic from the kit's device generators
 # ------------------------------------------------------------------------------
-layout:
+LAYOUT_CELLS ?= ilo_ring
+MAGIC_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# Always redrawn, because a planted fault patches a copy of the script.
+build/gds/%.gds: layout/%.tcl FORCE
 	mkdir -p build/gds
-	rm -f build/gds/ilo_ring.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/ilo_ring.tcl > build/gds/ilo_ring.log 2>&1 < /dev/null
-	test -s build/gds/ilo_ring.gds || { tail -n 20 build/gds/ilo_ring.log; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl > build/gds/$*.log 2>&1 < /dev/null
+	test -s $@ || { tail -n 20 build/gds/$*.log; exit 1; }
+
+FORCE:
 
 # ------------------------------------------------------------------------------
 # Logic: lint, synthesis, reset test and unit tests, then the logic bench
