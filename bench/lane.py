@@ -163,6 +163,14 @@ def cal_error_pct(f_mhz):
 KIT_PREFIX = "sky130_fd_pr__"
 RING = "ilo_ring"
 RING_PHASE_NETS = ["ph%d" % k for k in range(2 * ch.TAPS)]
+
+# Each drawn block and the nets that its extraction loads and its schematic
+# leaves bare.
+DRAWN_NETS = {
+    RING:      RING_PHASE_NETS,
+    "sampler": ["in", "ref", "clk", "q", "qb"],
+    "tap_mux": RING_PHASE_NETS + ["clkp", "clkn"],
+}
 ASSIGNMENT = re.compile(r"\s*\w+\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
 
 
@@ -232,17 +240,26 @@ def kit_only(body):
     return bool(body)
 
 
+def capacitor_nets(body):
+    nets = set()
+    for line in body:
+        if line[0].lower() == "c":
+            nets.update(line.split()[1:3])
+    return nets
+
+
 def netlist_proof(path, cells):
-    """Leaf blocks defined once on kit devices only, and whether the ring carries extracted capacitors."""
+    """Leaf blocks on kit devices only, and which drawn blocks carry extracted capacitors.
+
+    Returns the count of leaf blocks defined once on kit devices, 1 when the
+    ring carries its extracted capacitors, the count of drawn blocks that do,
+    and the cells that are missing or not on kit devices.
+    """
     subckts = read_subckts(path)
     present = [c for c in cells if len(subckts.get(c, [])) == 1 and kit_only(subckts[c][0])]
-    ring_nets = set()
-    if RING in present:
-        for line in subckts[RING][0]:
-            if line[0].lower() == "c":
-                ring_nets.update(line.split()[1:3])
-    extracted = 1 if RING in present and all(n in ring_nets for n in RING_PHASE_NETS) else 0
-    return len(present), extracted, [c for c in cells if c not in present]
+    extracted = [c for c, nets in DRAWN_NETS.items()
+                 if c in present and set(nets) <= capacitor_nets(subckts[c][0])]
+    return len(present), int(RING in extracted), len(extracted), [c for c in cells if c not in present]
 
 
 # ------------------------------------------------------------------------------
@@ -530,14 +547,15 @@ def main(argv):
     ripple = ripple_setting(os.environ)
     started = ch.children_cpu_s()
 
-    # the netlist must hold every leaf block on kit devices, the ring extracted
-    blocks, extracted, short = netlist_proof(corner.netlist, library_cells())
+    # the netlist must hold every leaf block on kit devices, the drawn ones extracted
+    blocks, ring, drawn, short = netlist_proof(corner.netlist, library_cells())
     show("netlist_leaf_blocks", blocks, True)
-    show("ring_extracted", extracted, True)
-    if short or not extracted:
-        raise SimError("the netlist %s lacks %s on kit devices%s" % (
-            corner.netlist, ", ".join(short) or "nothing",
-            "" if extracted else ", and ilo_ring carries no extracted capacitors"))
+    show("ring_extracted", ring, True)
+    show("drawn_extracted", drawn, True)
+    if short or drawn < len(DRAWN_NETS):
+        raise SimError("the netlist %s lacks %s on kit devices, and %d of the %d drawn blocks (%s) carry "
+                       "extracted capacitors" % (corner.netlist, ", ".join(short) or "nothing", drawn,
+                                                 len(DRAWN_NETS), ", ".join(DRAWN_NETS)))
 
     # The logic calibrates on the f(code) table first, so a ring that cannot
     # be calibrated still reports its calibration row before lock is needed.

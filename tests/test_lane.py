@@ -196,16 +196,22 @@ class NetlistProof(unittest.TestCase):
         self.assertEqual(len(self.cells), 14)
 
     def test_complete_netlist(self):
-        self.assertEqual(self.proof("netlist_complete.spice"), (14, 1, []))
+        self.assertEqual(self.proof("netlist_complete.spice"), (14, 1, 3, []))
 
     def test_missing_block(self):
-        self.assertEqual(self.proof("netlist_missing_block.spice"), (13, 1, ["demux4"]))
+        self.assertEqual(self.proof("netlist_missing_block.spice"), (13, 1, 3, ["demux4"]))
 
     def test_behavioural_source(self):
-        self.assertEqual(self.proof("netlist_behavioural.spice"), (13, 1, ["div2"]))
+        self.assertEqual(self.proof("netlist_behavioural.spice"), (13, 1, 3, ["div2"]))
 
     def test_schematic_ring(self):
-        self.assertEqual(self.proof("netlist_schematic_ring.spice"), (14, 0, []))
+        self.assertEqual(self.proof("netlist_schematic_ring.spice"), (14, 0, 2, []))
+
+    def test_schematic_sampler_with_an_inner_wire_capacitor(self):
+        self.assertEqual(self.proof("netlist_schematic_sampler.spice"), (14, 1, 2, []))
+
+    def test_drawn_block_with_one_port_bare(self):
+        self.assertEqual(self.proof("netlist_partial_tap_mux.spice"), (14, 1, 2, []))
 
     def test_missing_or_unreadable_file_fails(self):
         for name in ("no_such_netlist.spice", "netlist_unterminated.spice", "wave_garbled.txt"):
@@ -218,7 +224,7 @@ class ScaledCell(unittest.TestCase):
         text = ch.scaled_cell(CASES / "netlist_complete.spice", "sampler", 8)
         self.assertIn(".subckt sampler_x8 in ref clk q qb vdd vss", text)
         self.assertIn("xin q in tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=32", text)
-        self.assertIn("cw_lin q vss 8e-15", text)
+        self.assertIn("Cw1 in ref 1.2e-15", text)
         self.assertTrue(text.rstrip().endswith(".ends sampler_x8"))
 
     def test_other_devices_fail(self):

@@ -42,6 +42,16 @@ xcap vring vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .subckt tap_mux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 clkp clkn vdd vss
 xm0 clkp ph0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 xm1 clkn ph4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+Cw0 ph0 vss 3.1e-15
+Cw1 ph1 vss 3.1e-15
+Cw2 ph2 vss 3.1e-15
+Cw3 ph3 vss 3.1e-15
+Cw4 ph4 vss 3.1e-15
+Cw5 ph5 vss 3.1e-15
+Cw6 ph6 vss 3.1e-15
+Cw7 ph7 vss 3.1e-15
+Cw8 clkp vss 9e-15
+Cw9 clkn vss 9e-15
 .ends tap_mux
 
 .subckt phase_buf inp inn clk vdd vss
@@ -56,7 +66,12 @@ xm1 clkn inn vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1
 .subckt sampler in ref clk q qb vdd vss
 xin q in tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=4
 xref qb ref tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=4
-cw_lin q vss 1f
+Cw0 in vss 1.2e-15
+Cw1 in ref 1.5e-16
+Cw2 ref vss 1.2e-15
+Cw3 clk vss 2.5e-15
+Cw4 q vss 1e-15
+Cw5 qb vss 1e-15
 .ends sampler
 
 .subckt demux4 d clk clkdiv q0 q1 q2 q3 vdd vss
