@@ -7,12 +7,14 @@
 # Eight identical phase columns (ph0 to ph7, left to right) sit between the
 # vring rail on top and the vss rail below. Each column holds the main and
 # keeper PMOS over the main and keeper NMOS, and under the vss rail the two
-# gates that the phase of that column drives: the injection pair in columns 0
-# and 4 and a dummy pair of the same sizes elsewhere. The eight phases run as
-# met3 tracks of one length across every column, so each phase carries the same
-# wire, the same crossings and the same gate area. The decoupling MIM sits to
-# the left of the columns, the current mirror that feeds the injection switches
-# to the right, beside the end of the vring rail.
+# gates that the phase of that column drives, each over its series switch: the
+# injection stacks in columns 0 and 4 and replica stacks elsewhere, whose
+# switches are held off at vss. The eight phases run as met3 tracks of one
+# length across every column, each between two vss shield tracks, so each
+# phase carries the same wire, the same crossings, the same neighbours and the
+# same gate stack. The decoupling MIM sits to the left of the columns, the
+# current mirror that feeds the injection switches to the right, beside the end
+# of the vring rail.
 
 set out "build/gds/ilo_ring.gds"
 file mkdir [file dirname $out]
@@ -106,13 +108,6 @@ proc vrun {x y1 y2} {
     rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-# tie both diffusions of a dummy to its own tap ring in local interconnect
-proc tie_dummy {d} {
-    set ym [expr {([dict get $d dbot] + [dict get $d dtop]) / 2.0}]
-    rect li [dict get $d rleft] [expr {$ym - 0.2}] [expr {[dict get $d left] + 0.085}] [expr {$ym + 0.2}]
-    rect li [expr {[dict get $d right] - 0.085}] [expr {$ym - 0.2}] [dict get $d rright] [expr {$ym + 0.2}]
-}
-
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
@@ -121,10 +116,11 @@ set pitch     4.5        ;# column pitch
 set columns   8
 set y_slot_a  -3.63      ;# origin of the 1.9 um phase gate, ring top under the vss rail
 set y_slot_b  -3.33      ;# origin of the 1.6 um phase gate
-set y_switch  -8.7       ;# origin of the injection switches
+set y_switch  -8.7       ;# origin of the series switches
 set track_y0  3.945      ;# ph0 track centre
-set track_dy  1.2        ;# 0.3 um met3 at 0.9 um spacing, against phase-to-phase coupling
-set y_pmos    [expr {$track_y0 + 7 * $track_dy + 0.855}]   ;# origin of the main PMOS, n-well 0.4 um over ph7
+set track_dy  1.4        ;# 0.3 um met3, a vss shield midway, via pads 0.34 um clear of it
+set y_shield  [expr {$track_y0 + 7.5 * $track_dy}]         ;# top shield centre
+set y_pmos    [expr {$y_shield + 0.855}]                   ;# origin of the main PMOS, n-well 0.4 um over the top shield
 set out_dx    3.85       ;# output riser, right of the keeper
 set x_end     [expr {$columns * $pitch}]
 
@@ -198,8 +194,6 @@ for {set k 0} {$k < $columns} {incr k} {
     } else {
         set na [fet xda$k sky130_fd_pr__nfet_01v8 1.9 0.15 [expr {$x + 0.1}] $y_slot_a bottom top]
         set nb [fet xdb$k sky130_fd_pr__nfet_01v8 1.6 0.15 [expr {$x + 2.35}] $y_slot_b bottom top]
-        tie_dummy $na
-        tie_dummy $nb
     }
     set ga [dict get $na gx]
     set gb [dict get $nb gx]
@@ -210,17 +204,29 @@ for {set k 0} {$k < $columns} {incr k} {
 }
 
 # ------------------------------------------------------------------------------
-# Injection switches under columns 0 and 4
+# Series switches under every column
 # ------------------------------------------------------------------------------
 #
 # The phase gate's left diffusion is its source (ns, nf) and runs straight down
 # to the switch under it, the right one is its drain (vring, nfeed) and runs on
-# down to its line. Each switch's right diffusion goes to vss.
+# down to its line. Each switch's right diffusion goes to vss. The switches of
+# columns 0 and 4 take the injection lines. The others tie their gates to their
+# own tap rings, so their stacks load vring and nfeed as the injection stacks
+# do and pass no current.
 
-foreach {k gate_s gate_f} {0 injp injn 4 injn injp} {
+set switch_gates {0 {injp injn} 4 {injn injp}}
+for {set k 0} {$k < $columns} {incr k} {
     set x [expr {$k * $pitch}]
-    set ss [fet xss$k sky130_fd_pr__nfet_01v8 2 0.15 [expr {$x + 0.1}]  $y_switch top bottom]
-    set sf [fet xsf$k sky130_fd_pr__nfet_01v8 2 0.15 [expr {$x + 2.35}] $y_switch top bottom]
+    if {[dict exists $switch_gates $k]} {
+        lassign [dict get $switch_gates $k] gate_s gate_f
+        set ss [fet xss$k sky130_fd_pr__nfet_01v8 2 0.15 [expr {$x + 0.1}]  $y_switch top bottom]
+        set sf [fet xsf$k sky130_fd_pr__nfet_01v8 2 0.15 [expr {$x + 2.35}] $y_switch top bottom]
+    } else {
+        set gate_s vss
+        set gate_f vss
+        set ss [fet xdsa$k sky130_fd_pr__nfet_01v8 2 0.15 [expr {$x + 0.1}]  $y_switch top bottom]
+        set sf [fet xdsb$k sky130_fd_pr__nfet_01v8 2 0.15 [expr {$x + 2.35}] $y_switch top bottom]
+    }
     set ns_x [expr {$x + 0.1 + 0.57}]
     set vr_x [expr {$x + 0.1 + 1.01}]
     set nf_x [expr {$x + 2.35 + 0.57}]
@@ -249,11 +255,15 @@ foreach {k gate_s gate_f} {0 injp injn 4 injn injp} {
     via1 [expr {$x + 2.2}] -0.35
     vrun [expr {$x + 2.2}] -8.83 -0.22
 
-    # switch gates: one straight up to the injn line, one hopped in met2 over it
+    # switch gates: one straight up to the injn line, one hopped in met2 over
+    # it, or both up to the top of their rings
     foreach {d line} [list $ss $gate_s $sf $gate_f] {
         set gx [dict get $d gx]
         set gy [dict get $d gy]
-        if {$line eq "injn"} {
+        if {$line eq "vss"} {
+            rect li [expr {$gx - 0.085}] $gy [expr {$gx + 0.085}] [dict get $d rtop]
+            rect m1 [expr {$gx - 0.115}] $gy [expr {$gx + 0.115}] [dict get $d rtop]
+        } elseif {$line eq "injn"} {
             rect m1 [expr {$gx - 0.115}] $gy [expr {$gx + 0.115}] $y_inj_n
         } else {
             set hop [expr {$d eq $ss ? $x + 1.7 : $x + 3.9}]
@@ -273,13 +283,24 @@ rect m1 0.5 [expr {$y_inj_p - 0.115}] [expr {$x_end + 0.5}] [expr {$y_inj_p + 0.
 rect m1 0.5 [expr {$y_inj_n - 0.115}] [expr {$x_end + 0.5}] [expr {$y_inj_n + 0.115}]
 
 # ------------------------------------------------------------------------------
-# Phase tracks
+# Phase tracks and their shields
 # ------------------------------------------------------------------------------
+#
+# Without the shields the end tracks had one phase neighbour and the others
+# two, and ph0 ran beside the NMOS wiring, which left ph0 with 30 % more wire
+# to vss than ph4. Each track now sees vss on both sides.
 
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$track_y0 + $k * $track_dy}]
     rect m3 -0.6 [expr {$y - 0.15}] [expr {$x_end + 0.6}] [expr {$y + 0.15}]
 }
+
+# shields, joined on the left to the MIM's bottom plate
+for {set k 0} {$k <= 8} {incr k} {
+    set y [expr {$track_y0 + ($k - 0.5) * $track_dy}]
+    rect m3 -1.94 [expr {$y - 0.15}] [expr {$x_end + 0.6}] [expr {$y + 0.15}]
+}
+rect m3 -1.94 0 -1.64 [expr {$y_shield + 0.15}]
 
 # ------------------------------------------------------------------------------
 # Injection feed mirror
@@ -335,7 +356,7 @@ via3 -0.8 $y_rail
 via2 -0.8 $y_rail
 rect m4 [expr {$xc + 15}] -9.8 -4.0 -7.5
 rect m4 [expr {$xc + 15}] -9.8 -1.2 -9.2
-rect m3 -1.8 [expr {$y_vring_b - 0.15}] [expr {4 * $pitch + 1.31}] [expr {$y_vring_b + 0.15}]
+rect m3 -1.8 [expr {$y_vring_b - 0.15}] [expr {($columns - 1) * $pitch + 1.31}] [expr {$y_vring_b + 0.15}]
 via3 -1.5 $y_vring_b
 
 # ------------------------------------------------------------------------------

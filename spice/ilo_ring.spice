@@ -64,20 +64,33 @@ xsf0   nf0 injn vss vss        sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1 
 xmfd   nfeed nfeed vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ LVT, keeps the feed devices saturated at ss
 xmfo   vring nfeed vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ as the diode, feed and drain balanced at ss
 
-* dummy gates, the same pair of sizes as the injection devices, so every
-* phase carries the same gate area and the same layout around it
-xda1   vss ph1 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38             $ as xgs0
-xdb1   vss ph1 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78             $ as xgf0
-xda2   vss ph2 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
-xdb2   vss ph2 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
-xda3   vss ph3 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
-xdb3   vss ph3 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
-xda5   vss ph5 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
-xdb5   vss ph5 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
-xda6   vss ph6 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
-xdb6   vss ph6 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
-xda7   vss ph7 vss vss         sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
-xdb7   vss ph7 vss vss         sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+* replica stacks on the other phases, the injection stacks with their
+* switches held off, so every phase drives the same gate, the same series
+* node and the same drain rail, and no current flows
+xda1   vring ph1 ns1 vss       sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38             $ as xgs0
+xdsa1  ns1 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ as xss0, held off
+xdb1   nfeed ph1 nf1 vss       sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78             $ as xgf0
+xdsb1  nf1 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ as xsf0, held off
+xda2   vring ph2 ns2 vss       sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdsa2  ns2 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdb2   nfeed ph2 nf2 vss       sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdsb2  nf2 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xda3   vring ph3 ns3 vss       sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdsa3  ns3 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdb3   nfeed ph3 nf3 vss       sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdsb3  nf3 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xda5   vring ph5 ns5 vss       sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdsa5  ns5 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdb5   nfeed ph5 nf5 vss       sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdsb5  nf5 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xda6   vring ph6 ns6 vss       sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdsa6  ns6 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdb6   nfeed ph6 nf6 vss       sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdsb6  nf6 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xda7   vring ph7 ns7 vss       sky130_fd_pr__nfet_01v8      w=1.9   l=0.15 nf=1  ad=0.551 as=0.551 pd=4.38 ps=4.38
+xdsa7  ns7 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdb7   nfeed ph7 nf7 vss       sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
+xdsb7  nf7 vss vss vss         sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * rail decoupling
 xcr    vring vss               sky130_fd_pr__cap_mim_m3_1 w=23 l=23                                                            $ 1 pF, injection ripple under 30 mV

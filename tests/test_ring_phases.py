@@ -1,10 +1,10 @@
 # ==============================================================================
 # test_ring_phases.py -- phase spacing measurement of the ring bench
 # ==============================================================================
-import math
 import sys
 import unittest
 from pathlib import Path
+from types import SimpleNamespace
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import characterise as ch  # noqa: E402
@@ -93,6 +93,73 @@ class SpacingTest(unittest.TestCase):
     def test_worst_of_nothing_fails(self):
         with self.assertRaises(ValueError):
             rp.worst([])
+
+
+class LockedCodeTest(unittest.TestCase):
+    FREQUENCIES = {24: 500.0, 64: 700.0, 104: 900.0}
+
+    def test_code_between_measured_codes(self):
+        self.assertEqual(rp.code_near(self.FREQUENCIES, 600.0), 44)
+        self.assertEqual(rp.code_near(self.FREQUENCIES, 800.0), 84)
+        self.assertEqual(rp.code_near({104: 900.0, 24: 500.0, 64: 700.0}, 600.0), 44)
+
+    def test_code_beyond_the_ends(self):
+        self.assertEqual(rp.code_near(self.FREQUENCIES, 450.0), 14)
+        self.assertEqual(rp.code_near(self.FREQUENCIES, 1000.0), 124)
+        self.assertEqual(rp.code_near(self.FREQUENCIES, 200.0), 0)
+        self.assertEqual(rp.code_near(self.FREQUENCIES, 1500.0), 127)
+
+    def test_frequency_that_falls_fails(self):
+        with self.assertRaises(ch.SimError):
+            rp.code_near({24: 500.0, 64: 480.0, 104: 900.0}, 600.0)
+        with self.assertRaises(ch.SimError):
+            rp.code_near({24: 500.0, 64: float("nan"), 104: 900.0}, 600.0)
+
+    def test_one_code_fails(self):
+        with self.assertRaises(ValueError):
+            rp.code_near({64: 700.0}, 600.0)
+        with self.assertRaises(ValueError):
+            rp.code_near({}, 600.0)
+
+
+class LockCheckTest(unittest.TestCase):
+    def test_locked_ring_passes(self):
+        rp.check_locked(600.0, 600.0)
+        rp.check_locked(600.3, 600.0)
+        rp.check_locked(599.7, 600.0)
+
+    def test_ring_off_the_strobe_fails(self):
+        for f_mhz in (601.0, 599.0, 300.0, 1200.0, float("nan")):
+            with self.assertRaises(ch.SimError):
+                rp.check_locked(f_mhz, 600.0)
+
+
+class WorseTest(unittest.TestCase):
+    def test_worse_in_both_orders(self):
+        self.assertEqual(rp.worse(0.004, 0.009), 0.009)
+        self.assertEqual(rp.worse(0.009, 0.004), 0.009)
+
+    def test_garbled_spacing_fails(self):
+        for bad in (-0.001, float("nan"), float("inf")):
+            with self.assertRaises(ValueError):
+                rp.worse(bad, 0.004)
+            with self.assertRaises(ValueError):
+                rp.worse(0.004, bad)
+
+
+class LockedDeckTest(unittest.TestCase):
+    def test_strobe_complements_and_code(self):
+        corner = SimpleNamespace(vdd=1.8, header="models.spice", netlist="ring.spice")
+        text = rp.locked_netlist(corner, 44)
+        lines = {line.split()[0]: line for line in text.splitlines() if line.split()}
+        period = "%gp" % ch.PERIOD_PS
+        self.assertIn("pulse(0 1.8 0 ", lines["vsp"])
+        self.assertIn("pulse(1.8 0 0 ", lines["vsn"])
+        self.assertTrue(lines["vsp"].endswith(period + ")"))
+        self.assertTrue(lines["vsn"].endswith(period + ")"))
+        self.assertEqual(lines["ven"].split()[4], "1.8")
+        levels = [lines["vb%d" % bit].split()[4] for bit in range(7)]
+        self.assertEqual(levels, ["0", "0", "1.8", "1.8", "0", "1.8", "0"])
 
 
 if __name__ == "__main__":
