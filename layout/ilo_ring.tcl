@@ -286,9 +286,8 @@ rect m1 0.5 [expr {$y_inj_n - 0.115}] [expr {$x_end + 0.5}] [expr {$y_inj_n + 0.
 # Phase tracks and their shields
 # ------------------------------------------------------------------------------
 #
-# Without the shields the end tracks had one phase neighbour and the others
-# two, and ph0 ran beside the NMOS wiring, which left ph0 with 30 % more wire
-# to vss than ph4. Each track now sees vss on both sides.
+# A vss shield runs on each side of every track, so the end tracks have the
+# same neighbours as the others and every phase the same capacitance to vss.
 
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$track_y0 + $k * $track_dy}]
@@ -310,9 +309,10 @@ rect m3 -1.94 0 -1.64 [expr {$y_shield + 0.15}]
 # the ring rail next to the columns. Its n-well is vdd, apart from the ring's.
 
 set xm 37.4
-set ym [expr {$y_pmos - 4.0}]
-set md [fet xmfd sky130_fd_pr__pfet_01v8_lvt 8 0.5 $xm $ym bottom top]
-set mo [fet xmfo sky130_fd_pr__pfet_01v8_lvt 8 0.5 [expr {$xm + 2.4}] $ym bottom top]
+set w_mirror 16
+set ym [expr {$y_pmos + 4.0 - $w_mirror}]
+set md [fet xmfd sky130_fd_pr__pfet_01v8_lvt $w_mirror 0.5 $xm $ym bottom top]
+set mo [fet xmfo sky130_fd_pr__pfet_01v8_lvt $w_mirror 0.5 [expr {$xm + 2.4}] $ym bottom top]
 rect nwell [expr {$xm - 0.265}] [expr {$ym - 0.265}] [expr {[dict get $mo rright] + 0.18}] [expr {$y_pmos + 5.575}]
 strip [dict get $md left] [dict get $md dtop] [expr {$y_rail - 0.3}]
 strip [dict get $mo left] [dict get $mo dtop] [expr {$y_rail - 0.3}]
