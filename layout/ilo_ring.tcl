@@ -309,7 +309,7 @@ rect m3 -1.94 0 -1.64 [expr {$y_shield + 0.15}]
 # the ring rail next to the columns. Its n-well is vdd, apart from the ring's.
 
 set xm 37.4
-set w_mirror 16
+set w_mirror 16         ;# output saturated under the locked rail at ss
 set ym [expr {$y_pmos + 4.0 - $w_mirror}]
 set md [fet xmfd sky130_fd_pr__pfet_01v8_lvt $w_mirror 0.5 $xm $ym bottom top]
 set mo [fet xmfo sky130_fd_pr__pfet_01v8_lvt $w_mirror 0.5 [expr {$xm + 2.4}] $ym bottom top]

@@ -62,7 +62,7 @@ xsf4   nf4 injp vss vss        sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1 
 xgf0   nfeed ph0 nf0 vss       sky130_fd_pr__nfet_01v8      w=1.6   l=0.15 nf=1  ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsf0   nf0 injn vss vss        sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfd   nfeed nfeed vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58             $ LVT, keeps the feed devices saturated at ss
-xmfo   vring nfeed vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58             $ as the diode, feed and drain balanced at ss
+xmfo   vring nfeed vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  nf=1  ad=4.64 as=4.64 pd=32.58 ps=32.58             $ as the diode, 16 um to stay saturated under the 1.31 V locked rail at ss
 
 * replica stacks on the other phases, the injection stacks with their
 * switches held off, so every phase drives the same gate, the same series
