@@ -5,7 +5,7 @@ tap mux spacing against ideal ring phases
 
 .param ui     = 833.33p
 .param per    = {2*ui}
-.param nwin   = 5                     $ ring periods per tap
+.param nwin   = 6                     $ ring periods per tap
 .param nskip  = 2                     $ periods left to settle after a select change
 .param tph0   = 200p                  $ start of the ph0 rising edge
 .csparam vdd_c = {vdd}  per_c = {per}  ui_c = {ui}  nwin_c = {nwin}  nskip_c = {nskip}
@@ -56,7 +56,7 @@ cw_cn clkn 0 30f                             $ wire
 cb_cp clkp 0 36f                             $ nine clk_buf inputs
 cb_cn clkn 0 36f                             $ nine clk_buf inputs
 
-.tran 1p {4*tsw} 0 10p
+.tran 1p {4*tsw + per} 0 10p
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -64,13 +64,14 @@ cb_cn clkn 0 36f                             $ nine clk_buf inputs
 * In the window of tap k, each rising mid-supply crossing of clkp is timed
 * against the ideal rising mid-swing crossing of ph(k), and of clkn against
 * ph(k+4), modulo one period. A tap's delay is the mean over the periods left
-* after settling.
+* after settling, less the last, whose clkn edge and clkp fall would reach into
+* the next select change.
 .control
 run
 let vh    = vdd_c / 2
 let per   = per_c
 let ui    = ui_c
-let nmeas = nwin_c - nskip_c
+let nmeas = nwin_c - nskip_c - 1
 let dp    = vector(4)
 let dn    = vector(4)
 let duty  = vector(4)

@@ -99,15 +99,19 @@ proc fet {name model w l x y gate body} {
 set pitch     2.5        ;# device pitch in a row; NMOS sit half a pitch right
 set leg_pitch 35.0
 set x0        12.0       ;# origin of leg 0
-set x_bundle  3.5        ;# left end of the phase tracks and select lines
+set x_bundle  3.5        ;# left end of the select lines
 set x_res     1.0        ;# bias resistor
-set x_right   151.5      ;# right end of the phase tracks and select lines
+set x_right   151.5      ;# right end of the select lines
 set x_join    152.0      ;# rail joint between the legs and the restore
 set axis      166.5      ;# mirror axis of the restore halves
 
-set y_p       15.2       ;# PMOS origin, gates at the bottom
+set y_p       19.0       ;# PMOS origin, gates at the bottom
 set y_m0      0.9        ;# lowest gate track
 set dy        0.8        ;# met3 track pitch
+set y_ph0     8.3        ;# bottom phase shield
+set dy_ph     1.2        ;# phase track pitch, 0.3 um tracks 0.9 um apart
+set x_ph0     [expr {$x0 + 0.3}]                    ;# phase tracks span every leg
+set x_ph1     [expr {$x0 + 3 * $leg_pitch + 34.0}]
 set y_t0      [expr {$y_p + 1.7}]   ;# lowest PMOS drain track
 set y_b       -1.0       ;# NMOS drain track
 
@@ -116,7 +120,7 @@ set y_vdd_r   [expr {$y_p + 13.2}]  ;# bottom of the restore's vdd rail
 set y_vss     -2.4                  ;# top of the legs' vss rail
 set y_vss_r   -6.4                  ;# top of the restore's vss rail
 
-# gate band, bottom to top
+# gate band, bottom to top, and drain band over the PMOS
 set t_en      0
 set t_enb     1
 set t_local2  2
@@ -128,8 +132,16 @@ set t_s0      7
 set t_pbias   8
 set t_shield0 9
 set t_shield1 18
+set j_busp    5          ;# bus over the vdd rail, above every leg's drain strips
+set j_shield  6
+set j_busn    7
 
-proc ym {t} { return [expr {$::y_m0 + $t * $::dy}] }
+proc ym {t} {
+    if {$t >= $::t_shield0} {
+        return [expr {$::y_ph0 + ($t - $::t_shield0) * $::dy_ph}]
+    }
+    return [expr {$::y_m0 + $t * $::dy}]
+}
 proc yt {j} { return [expr {$::y_t0 + $j * $::dy}] }
 
 # phase k on gate track 17 - k, ph0 on top
@@ -254,9 +266,9 @@ proc diode {d side} {
 }
 
 # met3 track between two cut centres, as tall as a via2 pad so that no
-# notch opens between two cuts on one track
-proc track {y x1 x2} {
-    rect m3 [expr {min($x1, $x2) - 0.25}] [expr {$y - 0.21}] [expr {max($x1, $x2) + 0.25}] [expr {$y + 0.21}]
+# notch opens between two cuts on one track; a phase track is 0.3 um
+proc track {y x1 x2 {h 0.42}} {
+    rect m3 [expr {min($x1, $x2) - 0.25}] [expr {$y - $h / 2.0}] [expr {max($x1, $x2) + 0.25}] [expr {$y + $h / 2.0}]
 }
 
 # met4 stitch through the tracks at each y
@@ -286,7 +298,7 @@ rect nwell [expr {$axis - 12.6}] [expr {$y_p - 0.265}] [expr {$axis + 12.6}] [ex
 # ------------------------------------------------------------------------------
 
 for {set t $t_shield0} {$t <= $t_shield1} {incr t} {
-    track [ym $t] $x_bundle $x_right
+    track [ym $t] $x_ph0 $x_ph1 0.3
 }
 foreach t [list $t_s0 $t_s1] {
     track [ym $t] $x_bundle $x_right
@@ -294,15 +306,21 @@ foreach t [list $t_s0 $t_s1] {
 track [ym $t_s0b] [expr {$x0 - 3.3}] $x_right
 track [ym $t_s1b] [expr {$x0 - 0.85}] $x_right
 
-# shields to vss at the left end
-set xs [expr {$x_bundle + 0.9}]
+# phase shields to vss in leg 0, clear of its stitches
+set xs [expr {$x0 + 12.0}]
 via1 $xs [expr {$y_vss - 0.275}]
 via2 $xs [expr {$y_vss - 0.275}]
 stitch $xs [list [expr {$y_vss - 0.275}] [ym $t_shield0] [ym $t_shield1]]
 
-# bus to the restore, both ends alike
-track [yt 2] [expr {$x0 + 0.3}] [expr {$axis + 2.6}]
-track [yt 3] [expr {$x0 + 0.3}] [expr {$axis + 2.6}]
+# bus to the restore, both ends alike, 0.3 um wide with a vss shield between
+# the two halves, which would otherwise couple as a Miller load
+track [yt $j_busp] [expr {$x0 + 0.3}] [expr {$axis + 2.6}] 0.3
+track [yt $j_busn] [expr {$x0 + 0.3}] [expr {$axis + 2.6}] 0.3
+track [yt $j_shield] $x_bundle [expr {$axis + 2.6}] 0.3
+set xs [expr {$x_bundle + 0.9}]
+via1 $xs [expr {$y_vss - 0.275}]
+via2 $xs [expr {$y_vss - 0.275}]
+stitch $xs [list [expr {$y_vss - 0.275}] [yt $j_shield]]
 
 # ------------------------------------------------------------------------------
 # Bias reference
@@ -452,14 +470,14 @@ for {set k 0} {$k < 4} {incr k} {
     gstub $n12 [ym $t_en]
 
     # drains
-    dstub $c0  L [yt 2]
+    dstub $c0  L [yt $j_busp]
     dstub $c2  R [yt 0]
     dstub $c4  L [yt 0]
     dstub $c5  L [yt 1]
     dstub_jog $c6 L [expr {$x + 14.715}] [yt 1]
     dstub $c6  R [yt 0]
     dstub $c8  L [yt 0]
-    dstub $c10 R [yt 3]
+    dstub $c10 R [yt $j_busn]
     dstub $c12 R [yt 0]
     dstub $c13 R [yt 0]
     foreach {d side} [list $n0 L $n2 R $n4 L $n5 R $n7 L $n9 R $n10 L $n11 R $n12 R] {
@@ -470,22 +488,22 @@ for {set k 0} {$k < 4} {incr k} {
     # (TP and TN are the busp and busn tracks, which run the whole block)
     track [yt 1] [expr {$x + 13.07}] [expr {$x + 14.715}]
     foreach {xst spans} {
-        1.2  {TP - B 1.82}
-        4.9  {T0 6.01 M2 3.29 B 7.26}
+        0.6  {TP - B 1.82}
+        6.6  {T0 6.01 M2 3.29 B 7.26}
         9.0  {M2 8.29 B 11.82}
         9.9  {T0 10.57 M3 7.04 M3 14.54}
         15.5 {M3 18.29 B 14.76}
         16.7 {T0 16.01 M2 12.04 M2 17.04}
-        21.3 {T0 20.57 M2 22.04 M2 23.29 B 19.32}
-        25.4 {TN - B 24.76}
+        20.0 {T0 20.57 M2 22.04 M2 23.29 B 19.32}
+        25.9 {TN - B 24.76}
         30.3 {T0 31.01 M0 2.04 M0 33.29 B 26.82 B 29.76}
         32.9 {T0 33.51 M1 0.79 M1 25.79 B 32.26}
     } {
         set ys {}
         foreach {band end} $spans {
             switch -glob $band {
-                TP { set y [yt 2] }
-                TN { set y [yt 3] }
+                TP { set y [yt $j_busp] }
+                TN { set y [yt $j_busn] }
                 T* { set y [yt [string range $band 1 end]] }
                 M* { set y [ym [string range $band 1 end]] }
                 B  { set y $y_b }
@@ -496,6 +514,14 @@ for {set k 0} {$k < 4} {incr k} {
             }
         }
         stitch [expr {$x + $xst}] $ys
+    }
+
+    # vss fences between each bus stitch and the output stitch beside it, so
+    # that the outputs of the legs not selected do not couple into the bus
+    foreach xf {3.0 23.0} {
+        set xa [expr {$x + $xf}]
+        rect m4 [expr {$xa - 0.15}] [expr {$y_b - 0.5}] [expr {$xa + 0.15}] [expr {[yt $j_shield] + 0.23}]
+        via3 $xa [yt $j_shield]
     }
 }
 
@@ -517,10 +543,9 @@ proc ax {s d} { return [expr {$::axis + $s * $d}] }
 proc half_pfet {name w d s} { return [pfet $name $w 0.15 [expr {[ax $s $d] - 0.79}]] }
 proc half_nfet {name w d s} { return [nfet $name $w 0.15 [expr {[ax $s $d] - 0.79}]] }
 
-foreach {s bus_track r1 rx r2 ry r3} {
-    -1 2 rp1 xn rp2 yn rp3
-    1  3 rn1 xp rn2 yp rn3
-} {
+foreach {s bus_track r1 rx r2 ry r3} [list \
+    -1 $j_busp rp1 xn rp2 yn rp3 \
+    1  $j_busn rn1 xp rn2 yp rn3] {
     set inner [expr {$s < 0 ? "R" : "L"}]
     set outer [expr {$s < 0 ? "L" : "R"}]
     set t_own1   [expr {$s < 0 ? 1 : 2}]
@@ -578,11 +603,11 @@ proc pin {name layer x1 y1 x2 y2} {
 
 for {set k 0} {$k < 8} {incr k} {
     set y [ym [t_phase $k]]
-    pin ph$k m3 [expr {$x_bundle - 0.25}] [expr {$y - 0.15}] [expr {$x_bundle + 0.3}] [expr {$y + 0.15}]
+    pin ph$k m3 [expr {$x_ph0 - 0.25}] [expr {$y - 0.15}] [expr {$x_ph0 + 0.3}] [expr {$y + 0.15}]
 }
 foreach {name t} [list s0 $t_s0 s1 $t_s1] {
     set y [ym $t]
-    pin $name m3 [expr {$x_bundle - 0.25}] [expr {$y - 0.15}] [expr {$x_bundle + 0.3}] [expr {$y + 0.15}]
+    pin $name m3 [expr {$x_bundle - 0.25}] [expr {$y - 0.21}] [expr {$x_bundle + 0.3}] [expr {$y + 0.21}]
 }
 foreach {name s} {clkp -1 clkn 1} {
     set xc [ax $s 12.0]
