@@ -5,8 +5,8 @@ tap mux spacing against ideal ring phases
 
 .param ui     = 833.33p
 .param per    = {2*ui}
-.param nwin   = 6                     $ ring periods per tap
-.param nskip  = 2                     $ periods left to settle after a select change
+.param nwin   = 8                     $ ring periods per tap
+.param nskip  = 4                     $ periods left to settle; ss needs three
 .param tph0   = 200p                  $ start of the ph0 rising edge
 .csparam vdd_c = {vdd}  per_c = {per}  ui_c = {ui}  nwin_c = {nwin}  nskip_c = {nskip}
 
