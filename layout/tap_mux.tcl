@@ -4,19 +4,32 @@
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tap_mux.tcl
 #
-# One PMOS row over one NMOS row runs the width of the block, every device in
-# its own tap ring. The four legs stand side by side (leg 0 at the left), each
-# with its own select decode at its right end, and the restore chain sits to
-# the right of leg 3, its clkp and clkn halves mirror images about one axis.
-# The bias reference and the two select inverters are at the left end.
+# The four legs are columns 10 um wide side by side, leg 0 at the left, each
+# drawn by one loop body and stacked in five tiers. From the bottom up:
 #
-# Wiring is in three bands of met3 tracks: over the PMOS row for PMOS drains,
-# between the rows for gates, and over the NMOS row for NMOS drains. Each
-# terminal reaches its track through a short met2 stub, and a net that needs
-# two bands is joined by a met4 stitch. The eight ring phases are met3 tracks
-# of one length at the top of the gate band, between two vss shields, and
-# every wire that crosses them crosses all ten, so each phase carries the same
-# wire, the same crossings and the same gate area.
+#   tier 0   the input pair, over the band of phase tracks
+#   tier 2   the mirror feeds and the tail
+#   tier 1   the diode loads, sinks, mirror diodes and sources
+#   tier 3   the two tristate stacks, under the busp and busn tracks
+#   tier 4   the select decode
+#
+# Every tier but the first is one NMOS row under one PMOS row, with a band of
+# met3 gate tracks between them and a met3 drain band beside each row. A net
+# that leaves its band climbs a met4 spine at its own place in the column.
+# The restore chain sits to the right of the legs, in the frame of tier 3, so
+# that the bus tracks run straight into it.
+#
+# The eight inputs of the four legs sit together in tier 0, so each phase
+# track spans only the four pairs (34 um, against 139 um when each leg carried
+# its own inputs and decode). The tracks lie at the ring's own 1.2 um pitch,
+# with no shield beside any phase. A vss track of the same length closes each
+# end of the bundle, so that ph0 and ph7 see a neighbour as the others do.
+# Every riser crosses the whole bundle, so every phase carries the same wire,
+# the same crossings and the same gate area.
+#
+# Narrow legs keep the bus short. It runs on two 0.3 um met3 tracks 2.4 um
+# apart above the tristates, where no leg output passes under it, and the
+# decode and its static spines are the only wires that cross it.
 
 set out "build/gds/tap_mux.gds"
 file mkdir [file dirname $out]
@@ -87,65 +100,36 @@ proc fet {name model w l x y gate body} {
         set gy   [expr {$dtop + ($pmos ? 0.32 : 0.275)}]
         set rtop [expr {$dtop + ($pmos ? 0.92 : 0.87)}]
     }
-    return [dict create left $left right $right gx $gx gy $gy w $w l $l \
+    return [dict create pmos $pmos left $left right $right gx $gx gy $gy w $w l $l \
                 dbot $dbot dtop $dtop rbot [expr {$y - 0.085}] rtop $rtop \
                 rleft [expr {$x - 0.085}] rright [expr {$right + 0.655}]]
 }
 
 # ------------------------------------------------------------------------------
-# Floorplan
+# Tiers
 # ------------------------------------------------------------------------------
+#
+# A tier is set by the top of its NMOS diffusion (yn), its number of gate
+# tracks and its widest NMOS and PMOS. The procs below draw in the current
+# tier. Gate tracks and drain tracks are at a 0.8 um pitch.
 
-set pitch     2.5        ;# device pitch in a row; NMOS sit half a pitch right
-set leg_pitch 35.0
-set x0        12.0       ;# origin of leg 0
-set x_bundle  3.5        ;# left end of the select lines
-set x_res     1.0        ;# bias resistor
-set x_right   151.5      ;# right end of the select lines
-set x_join    152.0      ;# rail joint between the legs and the restore
-set axis      166.5      ;# mirror axis of the restore halves
-
-set y_p       19.0       ;# PMOS origin, gates at the bottom
-set y_m0      0.9        ;# lowest gate track
-set dy        0.8        ;# met3 track pitch
-set y_ph0     8.3        ;# bottom phase shield
-set dy_ph     1.2        ;# phase track pitch, 0.3 um tracks 0.9 um apart
-set x_ph0     [expr {$x0 + 0.3}]                    ;# phase tracks span every leg
-set x_ph1     [expr {$x0 + 3 * $leg_pitch + 34.0}]
-set y_t0      [expr {$y_p + 1.7}]   ;# lowest PMOS drain track
-set y_b       -1.0       ;# NMOS drain track
-
-set y_vdd     [expr {$y_p + 5.2}]   ;# bottom of the legs' vdd rail
-set y_vdd_r   [expr {$y_p + 13.2}]  ;# bottom of the restore's vdd rail
-set y_vss     -2.4                  ;# top of the legs' vss rail
-set y_vss_r   -6.4                  ;# top of the restore's vss rail
-
-# gate band, bottom to top, and drain band over the PMOS
-set t_en      0
-set t_enb     1
-set t_local2  2
-set t_local3  3
-set t_s1b     4
-set t_s1      5
-set t_s0b     6
-set t_s0      7
-set t_pbias   8
-set t_shield0 9
-set t_shield1 18
-set j_busp    5          ;# bus over the vdd rail, above every leg's drain strips
-set j_shield  6
-set j_busn    7
-
-proc ym {t} {
-    if {$t >= $::t_shield0} {
-        return [expr {$::y_ph0 + ($t - $::t_shield0) * $::dy_ph}]
-    }
-    return [expr {$::y_m0 + $t * $::dy}]
+proc tier {yn ng wn wp} {
+    set ::yn    $yn
+    set ::ym0   [expr {$yn + 0.9}]
+    set ::yp    [expr {$yn + 0.9 + 0.8 * ($ng - 1) + 1.1}]
+    set ::yt0   [expr {$::yp + 1.7}]
+    set ::yb0   [expr {$yn - 1.0}]
+    set ::y_vss [expr {$yn - $wn - 0.4}]             ;# top of the vss rail
+    set ::y_vdd [expr {$::yp + 0.835 + $wp + 0.365}] ;# bottom of the vdd rail
 }
-proc yt {j} { return [expr {$::y_t0 + $j * $::dy}] }
+proc ym {t} { return [expr {$::ym0 + 0.8 * $t}] }
+proc yt {j} { return [expr {$::yt0 + 0.8 * $j}] }
+proc yb {j} { return [expr {$::yb0 - 0.8 * $j}] }
 
-# phase k on gate track 17 - k, ph0 on top
-proc t_phase {k} { return [expr {17 - $k}] }
+# lowest NMOS diffusion top that clears a tier whose highest drawing is at top
+proc next_yn {top nb wn} {
+    return [expr {$top + 0.8 + max(1.0 + 0.8 * ($nb - 1) + 0.21, $wn + 0.95)}]
+}
 
 # ------------------------------------------------------------------------------
 # Device and wiring procs
@@ -153,15 +137,15 @@ proc t_phase {k} { return [expr {17 - $k}] }
 
 # PMOS in the row: gate at the bottom, body metal at the top
 proc pfet {name w l x} {
-    return [fet $name sky130_fd_pr__pfet_01v8 $w $l $x $::y_p bottom top]
+    return [fet $name sky130_fd_pr__pfet_01v8 $w $l $x $::yp bottom top]
 }
 
-# NMOS in the row: diffusion tops aligned at y = 0, gate at the top
+# NMOS in the row: diffusion tops aligned at yn, gate at the top
 proc nfet {name w l x} {
-    return [fet $name sky130_fd_pr__nfet_01v8 $w $l $x [expr {-0.475 - $w}] top bottom]
+    return [fet $name sky130_fd_pr__nfet_01v8 $w $l $x [expr {$::yn - 0.475 - $w}] top bottom]
 }
 
-proc is_pmos {d} { return [expr {[dict get $d gy] > 5.0}] }
+proc is_pmos {d} { return [dict get $d pmos] }
 
 proc strip_x {d side} {
     return [dict get $d [expr {$side eq "L" ? "left" : "right"}]]
@@ -201,16 +185,6 @@ proc dstub {d side y} {
     via2 $x $y
 }
 
-# the same, run sideways in met2 to xj first, clear of the neighbouring strip
-proc dstub_jog {d side xj y} {
-    set x [strip_x $d $side]
-    set yv [expr {[dict get $d dbot] + min(0.3, [dict get $d w] / 2.0)}]
-    via1 $x $yv
-    rect m2 [expr {min($x, $xj) - 0.13}] [expr {$yv - 0.16}] [expr {max($x, $xj) + 0.13}] [expr {$yv + 0.16}]
-    rect m2 [expr {$xj - 0.13}] $yv [expr {$xj + 0.13}] $y
-    via2 $xj $y
-}
-
 # gate contact to a met3 track at y; the cut sits off the diffusion side
 proc gstub {d y} {
     set x [dict get $d gx]
@@ -220,22 +194,13 @@ proc gstub {d y} {
     via2 $x $y
 }
 
-# gate contact run down past the bottom shield, cut onto the phase track at y
-proc riser {d y} {
-    set x [dict get $d gx]
-    set yv [expr {[dict get $d gy] - 0.03}]
-    set yend [expr {[ym $::t_shield0] - 0.35}]
-    via1 $x $yv
-    rect m2 [expr {$x - 0.13}] $yend [expr {$x + 0.13}] $yv
-    via2 $x $y
-}
-
 # first metal across the gap between two neighbouring diffusion strips
 proc link {d1 side1 d2 side2} {
     set ylo [expr {max([dict get $d1 dbot], [dict get $d2 dbot])}]
     set yhi [expr {min([dict get $d1 dtop], [dict get $d2 dtop])}]
     set y [expr {($ylo + $yhi) / 2.0}]
     rect m1 [strip_x $d1 $side1] [expr {$y - 0.115}] [strip_x $d2 $side2] [expr {$y + 0.115}]
+    return $y
 }
 
 # first metal between the gate contacts of two neighbours
@@ -266,12 +231,12 @@ proc diode {d side} {
 }
 
 # met3 track between two cut centres, as tall as a via2 pad so that no
-# notch opens between two cuts on one track; a phase track is 0.3 um
+# notch opens between two cuts on one track
 proc track {y x1 x2 {h 0.42}} {
     rect m3 [expr {min($x1, $x2) - 0.25}] [expr {$y - $h / 2.0}] [expr {max($x1, $x2) + 0.25}] [expr {$y + $h / 2.0}]
 }
 
-# met4 stitch through the tracks at each y
+# met4 spine through the tracks at each y
 proc stitch {x ys} {
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
@@ -279,251 +244,330 @@ proc stitch {x ys} {
     foreach y $ys { via3 $x $y }
 }
 
-# ------------------------------------------------------------------------------
-# Rails and wells
-# ------------------------------------------------------------------------------
-
-rect m1 $x_res [expr {$y_vss - 0.55}] [expr {$x_join + 0.25}] $y_vss
-rect m1 [expr {$x_bundle - 4.0}] $y_vdd [expr {$x_join + 0.25}] [expr {$y_vdd + 0.55}]
-rect m1 [expr {$x_join - 0.25}] [expr {$y_vss_r - 0.55}] [expr {$axis + 13.7}] $y_vss_r
-rect m1 [expr {$x_join - 0.25}] $y_vdd_r [expr {$axis + 12.6}] [expr {$y_vdd_r + 0.55}]
-rect m1 [expr {$x_join - 0.25}] [expr {$y_vss_r - 0.55}] [expr {$x_join + 0.25}] $y_vss
-rect m1 [expr {$x_join - 0.25}] $y_vdd [expr {$x_join + 0.25}] [expr {$y_vdd_r + 0.55}]
-
-rect nwell [expr {$x0 - 7.8}] [expr {$y_p - 0.265}] [expr {$axis + 12.6}] [expr {$y_vdd + 0.6}]
-rect nwell [expr {$axis - 12.6}] [expr {$y_p - 0.265}] [expr {$axis + 12.6}] [expr {$y_vdd_r + 0.6}]
-
-# ------------------------------------------------------------------------------
-# Phase tracks, shields and select lines
-# ------------------------------------------------------------------------------
-
-for {set t $t_shield0} {$t <= $t_shield1} {incr t} {
-    track [ym $t] $x_ph0 $x_ph1 0.3
+# a local net: met3 tracks at each y from its spine at xs to every x listed
+# for that y, then the spine through them
+proc net {xs spans} {
+    set ys {}
+    foreach {y ends} $spans {
+        set all [concat [list $xs] $ends]
+        track $y [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]
+        if {[lsearch $ys $y] < 0} { lappend ys $y }
+    }
+    stitch $xs $ys
 }
-foreach t [list $t_s0 $t_s1] {
-    track [ym $t] $x_bundle $x_right
-}
-track [ym $t_s0b] [expr {$x0 - 3.3}] $x_right
-track [ym $t_s1b] [expr {$x0 - 0.85}] $x_right
-
-# phase shields to vss in leg 0, clear of its stitches
-set xs [expr {$x0 + 12.0}]
-via1 $xs [expr {$y_vss - 0.275}]
-via2 $xs [expr {$y_vss - 0.275}]
-stitch $xs [list [expr {$y_vss - 0.275}] [ym $t_shield0] [ym $t_shield1]]
-
-# bus to the restore, both ends alike, 0.3 um wide with a vss shield between
-# the two halves, which would otherwise couple as a Miller load
-track [yt $j_busp] [expr {$x0 + 0.3}] [expr {$axis + 2.6}] 0.3
-track [yt $j_busn] [expr {$x0 + 0.3}] [expr {$axis + 2.6}] 0.3
-track [yt $j_shield] $x_bundle [expr {$axis + 2.6}] 0.3
-set xs [expr {$x_bundle + 0.9}]
-via1 $xs [expr {$y_vss - 0.275}]
-via2 $xs [expr {$y_vss - 0.275}]
-stitch $xs [list [expr {$y_vss - 0.275}] [yt $j_shield]]
 
 # ------------------------------------------------------------------------------
-# Bias reference
+# Floorplan
+# ------------------------------------------------------------------------------
+
+set leg_pitch 10.0
+set x0        0.6        ;# origin of leg 0
+set x_edge    0.0        ;# left edge, where the phase pins sit
+set x_vss     [expr {$x0 + 4 * $leg_pitch + 0.8}]   ;# met2 vss strap
+set x_vdd     [expr {$x0 + 4 * $leg_pitch + 2.0}]   ;# met1 vdd strap
+set axis      [expr {$x_vdd + 14.3}]                 ;# mirror axis of the restore halves
+
+# phase band: ph(k) at y_ph + 1.2 k, a vss track below ph0 and above ph7
+set dy_ph     1.2
+set y_ph      1.2
+set x_ph1     [expr {$x0 + 3 * $leg_pitch + 3.29}]  ;# last riser
+
+# spines, as offsets in a leg
+array set spine {
+    dp   0.4   tail 1.2   op   2.0   mp   2.8   dn   3.6   en   4.4
+    mn   5.2   on   6.8   enb  7.6   busp 0.57  busn 8.51  inv  9.2
+}
+
+# tier frames, bottom up: NMOS diffusion top, gate tracks, widest NMOS and PMOS
+proc frame {name yn ng wn wp top_extra} {
+    upvar #0 $name t
+    tier $yn $ng $wn $wp
+    array set t [list args [list $yn $ng $wn $wp] yn $yn yp $::yp y_vss $::y_vss y_vdd $::y_vdd \
+                     top [expr {max($::y_vdd + 0.6, $::yt0 + $top_extra)}]]
+}
+proc use {name} {
+    upvar #0 $name t
+    tier {*}$t(args)
+}
+
+set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
+frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 1.05
+frame T2 [next_yn $T0(top) 1 1]    3 1    4    0.25
+frame T1 [next_yn $T2(top) 1 2]    4 2    4    0.25
+frame T3 [next_yn $T1(top) 1 1]    5 1    2    3.45
+frame T4 [next_yn $T3(top) 1 0.42] 5 0.42 1.68 0.25
+
+# ------------------------------------------------------------------------------
+# Rails, straps and wells
 # ------------------------------------------------------------------------------
 #
-# xrbias and xmpb set pbias for the four tails. They stay apart from the legs
-# so that the tails can later take their bias from a regulated node.
+# Each tier has its own rails across the legs. The vdd rails end on a met1
+# strap, and the vss rails stop short of it on a met2 strap, which steps over
+# the vdd rails.
 
-set y_res -2.6
-box ${x_res}um ${y_res}um ${x_res}um ${y_res}um
-set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-dict set p w 0.35
-dict set p l 10
-dict set p viagb 100
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrbias {*}$p
+set y_vdd_r   [expr {$T3(yp) + 13.2}]                ;# bottom of the restore's vdd rail
+set y_vss_r   [expr {$T3(yn) - 6.4}]                 ;# top of the restore's vss rail
+set y_top_vdd [expr {max($T4(y_vdd), $y_vdd_r) + 0.55}]
+rect m1 [expr {$x_vdd - 0.25}] $T0(y_vdd) [expr {$x_vdd + 0.25}] $y_top_vdd
+rect m2 [expr {$x_vss - 0.2}] [expr {$y_ph - $dy_ph - 0.2}] [expr {$x_vss + 0.2}] $T4(y_vss)
 
-set xr [expr {$x_res + 0.74}]
-rect m1 [expr {$xr - 0.125}] [expr {$y_vss - 0.05}] [expr {$xr + 0.125}] [expr {$y_res + 0.7}]
-via1 $xr [expr {$y_res + 13.0}]
-rect m2 [expr {$xr - 0.13}] [ym $t_pbias] [expr {$xr + 0.13}] [expr {$y_res + 13.0}]
-via2 $xr [ym $t_pbias]
-track [ym $t_pbias] $xr [expr {$x0 + 3 * $leg_pitch + 13.465}]
-
-set mpb [pfet xmpb 2 0.5 [expr {$x0 - 7.5}]]
-to_rail $mpb R $y_vdd
-diode $mpb L
-gstub $mpb [ym $t_pbias]
+foreach name {T0 T2 T1 T3 T4} {
+    array set f [array get $name]
+    rect m1 [expr {$x0 - 0.3}] $f(y_vdd) [expr {$x_vdd + 0.25}] [expr {$f(y_vdd) + 0.55}]
+    rect nwell [expr {$x0 - 0.35}] [expr {$f(yp) - 0.265}] [expr {$x0 + 4 * $leg_pitch - 0.3}] [expr {$f(y_vdd) + 0.6}]
+    if {$name ne "T0"} {
+        rect m1 [expr {$x0 - 0.3}] [expr {$f(y_vss) - 0.55}] [expr {$x_vss + 0.2}] $f(y_vss)
+        via1 $x_vss [expr {$f(y_vss) - 0.275}]
+    }
+}
 
 # ------------------------------------------------------------------------------
-# Select inverters
+# Phase tracks
 # ------------------------------------------------------------------------------
+#
+# Both end tracks run on to the vss strap. Only the ends beyond the last riser
+# differ from the phase tracks, and no phase runs beside them there.
 
-set ps0 [pfet xmps0b 0.84 0.15 [expr {$x0 - 5.0}]]
-set ns0 [nfet xmns0b 0.42 0.15 [expr {$x0 - 3.75}]]
-set ps1 [pfet xmps1b 0.84 0.15 [expr {$x0 - 2.5}]]
-set ns1 [nfet xmns1b 0.42 0.15 [expr {$x0 - 1.25}]]
-foreach {pd nd tin tout xst} [list $ps0 $ns0 $t_s0 $t_s0b [expr {$x0 - 3.3}] \
-                                   $ps1 $ns1 $t_s1 $t_s1b [expr {$x0 - 0.85}]] {
-    to_rail $pd L $y_vdd
-    to_rail $nd L $y_vss
-    gstub $pd [ym $tin]
-    gstub $nd [ym $tin]
-    dstub $pd R [yt 0]
-    dstub $nd R $y_b
-    track [yt 0] [strip_x $pd R] $xst
-    track $y_b $xst [strip_x $nd R]
-    stitch $xst [list [yt 0] [ym $tout] $y_b]
+for {set k 0} {$k < 8} {incr k} {
+    track [expr {$y_ph + $k * $dy_ph}] [expr {$x_edge + 0.25}] $x_ph1 0.3
+}
+foreach y [list [expr {$y_ph - $dy_ph}] $y_top_ph] {
+    track $y [expr {$x_edge + 0.25}] $x_vss 0.3
+    via2 $x_vss $y
+}
+
+# gate contact run down past the lowest end track, cut onto the phase track at y
+proc riser {d y} {
+    set x [dict get $d gx]
+    set yv [expr {[dict get $d gy] - 0.03}]
+    set yend [expr {$::y_ph - $::dy_ph - 0.35}]
+    via1 $x $yv
+    rect m2 [expr {$x - 0.13}] $yend [expr {$x + 0.13}] $yv
+    via2 $x $y
 }
 
 # ------------------------------------------------------------------------------
 # Legs
 # ------------------------------------------------------------------------------
 #
-# Leg k compares ph(k) with ph(k+4). Its PMOS row, left to right: the busp
-# tristate pair, the busp source, the mp mirror diode, the ph(k) input, the
-# tail, the ph(k+4) input, the mn mirror diode, the busn source, the busn
-# tristate pair, then the select NOR2 and its inverter. The NMOS row under it
-# holds the tristate pulls, sinks, diode loads and mirror feeds in the same
-# order. Every leg is drawn by this one body and differs only in the phase
-# tracks its inputs drop onto and in the select lines of its decode.
+# Leg k compares ph(k) with ph(k+4). Every leg is drawn by this one body and
+# differs only in the phase tracks its inputs drop onto and in the select
+# tracks of its decode. NMOS sit half a device pitch right of the PMOS.
+
+proc px {x i} { return [expr {$x + 2.5 * $i}] }
+proc nx {x i} { return [expr {$x + 1.25 + 2.5 * $i}] }
 
 for {set k 0} {$k < 4} {incr k} {
     set x [expr {$x0 + $k * $leg_pitch}]
-    set t_sa [expr {$k & 1 ? $t_s0b : $t_s0}]
-    set t_sb [expr {$k & 2 ? $t_s1b : $t_s1}]
+    foreach {name off} [array get spine] { set at($name) [expr {$x + $off}] }
 
-    # PMOS row
-    set c0  [pfet xmptp${k}b 2    0.15 [expr {$x + 0.0}]]
-    set c1  [pfet xmptp${k}a 2    0.15 [expr {$x + 2.5}]]
-    set c2  [pfet xmup$k     4    0.15 [expr {$x + 5.0}]]
-    set c3  [pfet xmmp$k     2    0.15 [expr {$x + 7.5}]]
-    set c4  [pfet xmip$k     2    0.15 [expr {$x + 10.0}]]
-    set c5  [pfet xmt$k      4    0.5  [expr {$x + 12.5}]]
-    set c6  [pfet xmin$k     2    0.15 [expr {$x + 15.0}]]
-    set c7  [pfet xmmn$k     2    0.15 [expr {$x + 17.5}]]
-    set c8  [pfet xmun$k     4    0.15 [expr {$x + 20.0}]]
-    set c9  [pfet xmptn${k}a 2    0.15 [expr {$x + 22.5}]]
-    set c10 [pfet xmptn${k}b 2    0.15 [expr {$x + 25.0}]]
-    set c11 [pfet xmpe${k}a  1.68 0.15 [expr {$x + 27.5}]]
-    set c12 [pfet xmpe${k}b  1.68 0.15 [expr {$x + 30.0}]]
-    set c13 [pfet xmpeb$k    0.84 0.15 [expr {$x + 32.5}]]
+    # tier 0: input pair, sources joined in met1
+    use T0
+    set ip [pfet xmip$k 2 0.15 [px $x 0]]
+    set in [pfet xmin$k 2 0.15 [px $x 1]]
+    body_tie $ip $y_vdd
+    body_tie $in $y_vdd
+    set y_tail [link $ip R $in L]
+    set x_tail [expr {([strip_x $ip R] + [strip_x $in L]) / 2.0}]
+    via1 $x_tail $y_tail
+    rect m2 [expr {$x_tail - 0.13}] $y_tail [expr {$x_tail + 0.13}] [yt 1]
+    via2 $x_tail [yt 1]
+    dstub $ip L [yt 0]
+    dstub $in R [yt 0]
+    riser $ip [expr {$y_ph + $k * $dy_ph}]
+    riser $in [expr {$y_ph + ($k + 4) * $dy_ph}]
+    set y0_dp   [yt 0]
+    set y0_dn   [yt 0]
+    set y0_tail [yt 1]
+    set x0_dp   [strip_x $ip L]
+    set x0_dn   [strip_x $in R]
 
-    # NMOS row
-    set n0  [nfet xmntp${k}b 1    0.15 [expr {$x + 1.25}]]
-    set n1  [nfet xmntp${k}a 1    0.15 [expr {$x + 3.75}]]
-    set n2  [nfet xmsp$k     2    0.15 [expr {$x + 6.25}]]
-    set n3  [nfet xmdp$k     1    0.15 [expr {$x + 8.75}]]
-    set n4  [nfet xmfp$k     1    0.15 [expr {$x + 11.25}]]
-    set n5  [nfet xmfn$k     1    0.15 [expr {$x + 13.75}]]
-    set n6  [nfet xmdn$k     1    0.15 [expr {$x + 16.25}]]
-    set n7  [nfet xmsn$k     2    0.15 [expr {$x + 18.75}]]
-    set n8  [nfet xmntn${k}a 1    0.15 [expr {$x + 21.25}]]
-    set n9  [nfet xmntn${k}b 1    0.15 [expr {$x + 23.75}]]
-    set n10 [nfet xmne${k}a  0.42 0.15 [expr {$x + 26.25}]]
-    set n11 [nfet xmne${k}b  0.42 0.15 [expr {$x + 28.75}]]
-    set n12 [nfet xmneb$k    0.42 0.15 [expr {$x + 31.25}]]
+    # tier 2: mirror feeds and tail
+    use T2
+    set fp [nfet xmfp$k 1 0.15 [nx $x 0]]
+    set fn [nfet xmfn$k 1 0.15 [nx $x 1]]
+    set tl [pfet xmt$k  4 0.5  [px $x 2]]
+    to_rail $fp R $y_vss
+    to_rail $fn L $y_vss
+    to_rail $tl R $y_vdd
+    dstub $fp L [yb 0]
+    dstub $fn R [yb 0]
+    dstub $tl L [yt 0]
+    gstub $fp [ym 0]
+    gstub $fn [ym 1]
+    gstub $tl [ym 2]
+    net $at(tail) [list $y0_tail $x_tail [yt 0] [strip_x $tl L]]
+    set y2_dn [ym 0]
+    set y2_dp [ym 1]
+    set x2_dn [dict get $fp gx]
+    set x2_dp [dict get $fn gx]
+    set y2_mp [yb 0]
+    set y2_mn [yb 0]
+    set x2_mp [strip_x $fp L]
+    set x2_mn [strip_x $fn R]
 
-    # sources, bodies, series nodes and diodes
-    foreach {d side} [list $c1 R $c2 L $c3 L $c5 R $c7 R $c8 R $c9 L $c11 L $c13 L] {
-        to_rail $d $side $y_vdd
-    }
-    foreach {d side} [list $n1 R $n2 L $n3 L $n4 R $n5 L $n6 R $n7 R $n8 L $n10 R $n11 L $n12 L] {
-        to_rail $d $side $y_vss
-    }
-    foreach d [list $c0 $c4 $c6 $c10 $c12] { body_tie $d $y_vdd }
-    foreach d [list $n0 $n9] { body_tie $d $y_vss }
+    # tier 1: sinks and diode loads under sources and mirror diodes
+    use T1
+    set up [pfet xmup$k 4 0.15 [px $x 0]]
+    set mp [pfet xmmp$k 2 0.15 [px $x 1]]
+    set mn [pfet xmmn$k 2 0.15 [px $x 2]]
+    set un [pfet xmun$k 4 0.15 [px $x 3]]
+    set sp  [nfet xmsp$k 2 0.15 [nx $x 0]]
+    set dp  [nfet xmdp$k 1 0.15 [nx $x 1]]
+    set dn  [nfet xmdn$k 1 0.15 [nx $x 2]]
+    set sn  [nfet xmsn$k 2 0.15 [nx $x 3]]
+    foreach {d side} [list $up L $mp L $mn R $un R] { to_rail $d $side $y_vdd }
+    foreach {d side} [list $sp L $dp L $dn R $sn R] { to_rail $d $side $y_vss }
+    glink $up $mp
+    glink $mn $un
+    glink $sp $dp
+    glink $dn $sn
+    diode $mp R
+    diode $mn L
+    diode $dp R
+    diode $dn L
+    gstub $dp [ym 0]
+    gstub $dn [ym 1]
+    gstub $mn [ym 2]
+    gstub $mp [ym 3]
+    dstub $up  R [yt 0]
+    dstub $un  L [yt 0]
+    dstub $sp R [yb 0]
+    dstub $sn  L [yb 0]
+    net $at(dp) [list $y0_dp $x0_dp $y2_dp $x2_dp [ym 0] [dict get $dp gx]]
+    net $at(dn) [list $y0_dn $x0_dn $y2_dn $x2_dn [ym 1] [dict get $dn gx]]
+    net $at(mp) [list $y2_mp $x2_mp [ym 3] [dict get $mp gx]]
+    net $at(mn) [list $y2_mn $x2_mn [ym 2] [dict get $mn gx]]
+    set y1_op [list [yt 0] [strip_x $up R] [yb 0] [strip_x $sp R]]
+    set y1_on [list [yt 0] [strip_x $un L] [yb 0] [strip_x $sn L]]
+
+    # tier 3: tristate stacks, enable next to the bus
+    use T3
+    set c0 [pfet xmptp${k}b 2 0.15 [px $x 0]]
+    set c1 [pfet xmptp${k}a 2 0.15 [px $x 1]]
+    set c2 [pfet xmptn${k}a 2 0.15 [px $x 2]]
+    set c3 [pfet xmptn${k}b 2 0.15 [px $x 3]]
+    set n0 [nfet xmntp${k}b 1 0.15 [nx $x 0]]
+    set n1 [nfet xmntp${k}a 1 0.15 [nx $x 1]]
+    set n2 [nfet xmntn${k}a 1 0.15 [nx $x 2]]
+    set n3 [nfet xmntn${k}b 1 0.15 [nx $x 3]]
+    to_rail $c1 R $y_vdd
+    to_rail $c2 L $y_vdd
+    to_rail $n1 R $y_vss
+    to_rail $n2 L $y_vss
+    foreach d [list $c0 $c3] { body_tie $d $y_vdd }
+    foreach d [list $n0 $n3] { body_tie $d $y_vss }
     link $c0 R $c1 L
-    link $c9 R $c10 L
-    link $c11 R $c12 L
-    link $c4 R $c5 L
+    link $c2 R $c3 L
     link $n0 R $n1 L
-    link $n8 R $n9 L
-    glink $c2 $c3
-    glink $c7 $c8
-    glink $n2 $n3
-    glink $n6 $n7
-    diode $c3 R
-    diode $c7 L
-    diode $n3 R
-    diode $n6 L
+    link $n2 R $n3 L
+    gstub $n0 [ym 0]
+    gstub $n3 [ym 0]
+    gstub $c1 [ym 1]
+    gstub $n1 [ym 1]
+    gstub $c2 [ym 1]
+    gstub $n2 [ym 1]
+    gstub $c0 [ym 2]
+    gstub $c3 [ym 2]
+    dstub $c0 L [yt 1]
+    dstub $c3 R [yt 4]
+    dstub $n0 L [yb 0]
+    dstub $n3 R [yb 0]
+    net $at(op) [concat $y1_op [list [ym 1] [list [dict get $c1 gx] [dict get $n1 gx]]]]
+    net $at(on) [concat $y1_on [list [ym 1] [list [dict get $c2 gx] [dict get $n2 gx]]]]
+    net $at(busp) [list [yb 0] [strip_x $n0 L] [yt 1] {}]
+    net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 4] {}]
+    set y3_en  [list [ym 0] [list [dict get $n0 gx] [dict get $n3 gx]]]
+    set y3_enb [list [ym 2] [list [dict get $c0 gx] [dict get $c3 gx]]]
 
-    # phase inputs
-    riser $c4 [ym [t_phase $k]]
-    riser $c6 [ym [t_phase [expr {$k + 4}]]]
-
-    # gates
-    gstub $c0  [ym $t_enb]
-    gstub $c1  [ym $t_local2]
-    gstub $c3  [ym $t_local2]
-    gstub $c5  [ym $t_pbias]
-    gstub $c7  [ym $t_local3]
-    gstub $c9  [ym $t_local2]
-    gstub $c10 [ym $t_enb]
-    gstub $c11 [ym $t_sa]
-    gstub $c12 [ym $t_sb]
-    gstub $c13 [ym $t_en]
-    gstub $n0  [ym $t_en]
-    gstub $n1  [ym $t_local2]
-    gstub $n2  [ym $t_local3]
-    gstub $n4  [ym $t_local2]
-    gstub $n5  [ym $t_local3]
-    gstub $n6  [ym $t_local2]
-    gstub $n8  [ym $t_local2]
-    gstub $n9  [ym $t_en]
-    gstub $n10 [ym $t_sa]
-    gstub $n11 [ym $t_sb]
-    gstub $n12 [ym $t_en]
-
-    # drains
-    dstub $c0  L [yt $j_busp]
-    dstub $c2  R [yt 0]
-    dstub $c4  L [yt 0]
-    dstub $c5  L [yt 1]
-    dstub_jog $c6 L [expr {$x + 14.715}] [yt 1]
-    dstub $c6  R [yt 0]
-    dstub $c8  L [yt 0]
-    dstub $c10 R [yt $j_busn]
-    dstub $c12 R [yt 0]
-    dstub $c13 R [yt 0]
-    foreach {d side} [list $n0 L $n2 R $n4 L $n5 R $n7 L $n9 R $n10 L $n11 R $n12 R] {
-        dstub $d $side $y_b
-    }
-
-    # tail, then each stitch: its x, and for each band the far end of its track
-    # (TP and TN are the busp and busn tracks, which run the whole block)
-    track [yt 1] [expr {$x + 13.07}] [expr {$x + 14.715}]
-    foreach {xst spans} {
-        0.6  {TP - B 1.82}
-        6.6  {T0 6.01 M2 3.29 B 7.26}
-        9.0  {M2 8.29 B 11.82}
-        9.9  {T0 10.57 M3 7.04 M3 14.54}
-        15.5 {M3 18.29 B 14.76}
-        16.7 {T0 16.01 M2 12.04 M2 17.04}
-        20.0 {T0 20.57 M2 22.04 M2 23.29 B 19.32}
-        25.9 {TN - B 24.76}
-        30.3 {T0 31.01 M0 2.04 M0 33.29 B 26.82 B 29.76}
-        32.9 {T0 33.51 M1 0.79 M1 25.79 B 32.26}
-    } {
-        set ys {}
-        foreach {band end} $spans {
-            switch -glob $band {
-                TP { set y [yt $j_busp] }
-                TN { set y [yt $j_busn] }
-                T* { set y [yt [string range $band 1 end]] }
-                M* { set y [ym [string range $band 1 end]] }
-                B  { set y $y_b }
-            }
-            if {[lsearch $ys $y] < 0} { lappend ys $y }
-            if {$end ne "-"} {
-                track $y [expr {$x + $xst}] [expr {$x + $end}]
-            }
-        }
-        stitch [expr {$x + $xst}] $ys
-    }
-
-    # vss fences between each bus stitch and the output stitch beside it, so
-    # that the outputs of the legs not selected do not couple into the bus
-    foreach xf {3.0 23.0} {
-        set xa [expr {$x + $xf}]
-        rect m4 [expr {$xa - 0.15}] [expr {$y_b - 0.5}] [expr {$xa + 0.15}] [expr {[yt $j_shield] + 0.23}]
-        via3 $xa [yt $j_shield]
-    }
+    # tier 4: select decode, a NOR2 and its inverter
+    use T4
+    set t_sa [ym [expr {$k & 1 ? 1 : 0}]]
+    set t_sb [ym [expr {$k & 2 ? 3 : 2}]]
+    set pa [pfet xmpe${k}a 1.68 0.15 [px $x 0]]
+    set pb [pfet xmpe${k}b 1.68 0.15 [px $x 1]]
+    set pi [pfet xmpeb$k   0.84 0.15 [px $x 2]]
+    set na [nfet xmne${k}a 0.42 0.15 [nx $x 0]]
+    set nb [nfet xmne${k}b 0.42 0.15 [nx $x 1]]
+    set ni [nfet xmneb$k   0.42 0.15 [nx $x 2]]
+    to_rail $pa L $y_vdd
+    to_rail $pi L $y_vdd
+    to_rail $na R $y_vss
+    to_rail $nb L $y_vss
+    to_rail $ni L $y_vss
+    body_tie $pb $y_vdd
+    link $pa R $pb L
+    gstub $pa $t_sa
+    gstub $na $t_sa
+    gstub $pb $t_sb
+    gstub $nb $t_sb
+    gstub $pi [ym 4]
+    gstub $ni [ym 4]
+    dstub $pb R [yt 0]
+    dstub $pi R [yt 0]
+    dstub $na L [yb 0]
+    dstub $nb R [yb 0]
+    dstub $ni R [yb 0]
+    net $at(en) [concat $y3_en [list [yt 0] [strip_x $pb R] [yb 0] [list [strip_x $na L] [strip_x $nb R]] \
+                                   [ym 4] [list [dict get $pi gx] [dict get $ni gx]]]]
+    net $at(enb) [concat $y3_enb [list [yt 0] [strip_x $pi R] [yb 0] [strip_x $ni R]]]
 }
+
+# ------------------------------------------------------------------------------
+# Bus, select lines and bias
+# ------------------------------------------------------------------------------
+#
+# busp and busn are 0.3 um met3 tracks 2.4 um apart, both ending alike past
+# the axis of the restore.
+
+use T3
+track [yt 1] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
+track [yt 4] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
+
+# select lines, s0 s0b s1 s1b from the bottom; each inverter sits in the spare
+# slot of the decode of leg 0 or 1
+use T4
+set x_sel [expr {$x0 + 3 * $leg_pitch + 4.54}]
+for {set i 0} {$i < 4} {incr i} {
+    track [ym $i] [expr {$x_edge + 0.25}] $x_sel
+}
+foreach {i t_in t_out} {0 0 1  1 2 3} {
+    set x [expr {$x0 + $i * $leg_pitch}]
+    set pd [pfet xmps${i}b 0.84 0.15 [px $x 3]]
+    set nd [nfet xmns${i}b 0.42 0.15 [nx $x 3]]
+    to_rail $pd L $y_vdd
+    to_rail $nd L $y_vss
+    gstub $pd [ym $t_in]
+    gstub $nd [ym $t_in]
+    dstub $pd R [yt 0]
+    dstub $nd R [yb 0]
+    net [expr {$x + $spine(inv)}] [list [yt 0] [strip_x $pd R] [yb 0] [strip_x $nd R] [ym $t_out] {}]
+}
+
+# bias reference: the diode in the spare slot of leg 0's tail tier, the
+# resistor to the right of the straps
+use T2
+set mpb [pfet xmpb 2 0.5 [px $x0 3]]
+to_rail $mpb R $y_vdd
+diode $mpb L
+gstub $mpb [ym 2]
+
+set x_res [expr {$x_vdd + 1.0}]
+set y_res [expr {[ym 2] - 13.5}]
+set xr    [expr {$x_res + 0.74}]
+track [ym 2] [expr {$x0 + 5.965}] $xr
+box ${x_res}um ${y_res}um ${x_res}um ${y_res}um
+set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+dict set p w 0.35
+dict set p l 10
+dict set p viagb 100
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrbias {*}$p
+via1 $xr [expr {$y_res + 13.0}]
+rect m2 [expr {$xr - 0.13}] [expr {$y_res + 13.0}] [expr {$xr + 0.13}] [ym 2]
+via2 $xr [ym 2]
+rect m1 [expr {$xr - 0.13}] [expr {$y_res - 0.56}] [expr {$xr + 0.13}] [expr {$y_res + 0.7}]
+via1 $xr [expr {$y_res - 0.4}]
+rect m2 [expr {$x_vss - 0.2}] [expr {$y_res - 0.56}] [expr {$xr + 0.13}] [expr {$y_res - 0.24}]
 
 # ------------------------------------------------------------------------------
 # Restore chain and duty-cycle pairs
@@ -537,6 +581,14 @@ for {set k 0} {$k < 4} {incr k} {
 # apart. Only the gate tracks of the two cross-coupled nets differ between the
 # halves, because their spans cross the axis.
 
+use T3
+set pitch 2.5
+rect m1 [expr {$x_vdd - 0.25}] $y_vdd_r [expr {$axis + 12.6}] [expr {$y_vdd_r + 0.55}]
+rect m1 [expr {$x_vdd + 0.5}] [expr {$y_vss_r - 0.55}] [expr {$axis + 13.7}] $y_vss_r
+via1 [expr {$x_vdd + 0.75}] [expr {$y_vss_r - 0.275}]
+rect m2 [expr {$x_vss - 0.2}] [expr {$y_vss_r - 0.435}] [expr {$x_vdd + 0.88}] [expr {$y_vss_r - 0.115}]
+rect nwell [expr {$axis - 12.6}] [expr {$T3(yp) - 0.265}] [expr {$axis + 12.6}] [expr {$y_vdd_r + 0.6}]
+
 proc ax {s d} { return [expr {$::axis + $s * $d}] }
 
 # device with its gate at distance d from the axis on side s
@@ -544,8 +596,8 @@ proc half_pfet {name w d s} { return [pfet $name $w 0.15 [expr {[ax $s $d] - 0.7
 proc half_nfet {name w d s} { return [nfet $name $w 0.15 [expr {[ax $s $d] - 0.79}]] }
 
 foreach {s bus_track r1 rx r2 ry r3} [list \
-    -1 $j_busp rp1 xn rp2 yn rp3 \
-    1  $j_busn rn1 xp rn2 yp rn3] {
+    -1 1 rp1 xn rp2 yn rp3 \
+    1  4 rn1 xp rn2 yp rn3] {
     set inner [expr {$s < 0 ? "R" : "L"}]
     set outer [expr {$s < 0 ? "L" : "R"}]
     set t_own1   [expr {$s < 0 ? 1 : 2}]
@@ -568,7 +620,7 @@ foreach {s bus_track r1 rx r2 ry r3} [list \
         gstub $pd [ym $t_gate]
         gstub $nd [ym $t_gate]
         dstub $pd $outer [yt 0]
-        dstub $nd $outer $y_b
+        dstub $nd $outer [yb 0]
     }
 
     # bus down to the first inverter
@@ -577,18 +629,18 @@ foreach {s bus_track r1 rx r2 ry r3} [list \
 
     # first and second outputs, with the far half's cross-coupled gates
     track [yt 0] [ax $s 1.72] [ax $s 4.22]
-    track $y_b [ax $s 2.97] [ax $s 5.47]
+    track [yb 0] [ax $s 2.97] [ax $s 5.47]
     track [ym $t_own1] [ax $s -5.25] [ax $s 7.75]
-    stitch [ax $s 3.4] [list [yt 0] [ym $t_own1] $y_b]
+    stitch [ax $s 3.4] [list [yt 0] [ym $t_own1] [yb 0]]
     track [yt 0] [ax $s 6.72] [ax $s 9.22]
-    track $y_b [ax $s 7.97] [ax $s 10.47]
+    track [yb 0] [ax $s 7.97] [ax $s 10.47]
     track [ym $t_own2] [ax $s -10.25] [ax $s 12.75]
-    stitch [ax $s 8.5] [list [yt 0] [ym $t_own2] $y_b]
+    stitch [ax $s 8.5] [list [yt 0] [ym $t_own2] [yb 0]]
 
     # clock output
     track [yt 0] [ax $s 11.72] [ax $s 12.3]
-    track $y_b [ax $s 12.3] [ax $s 12.97]
-    stitch [ax $s 12.3] [list [yt 0] $y_b]
+    track [yb 0] [ax $s 12.3] [ax $s 12.97]
+    stitch [ax $s 12.3] [list [yt 0] [yb 0]]
 }
 
 # ------------------------------------------------------------------------------
@@ -602,19 +654,21 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 for {set k 0} {$k < 8} {incr k} {
-    set y [ym [t_phase $k]]
-    pin ph$k m3 [expr {$x_ph0 - 0.25}] [expr {$y - 0.15}] [expr {$x_ph0 + 0.3}] [expr {$y + 0.15}]
+    set y [expr {$y_ph + $k * $dy_ph}]
+    pin ph$k m3 $x_edge [expr {$y - 0.15}] [expr {$x_edge + 0.55}] [expr {$y + 0.15}]
 }
-foreach {name t} [list s0 $t_s0 s1 $t_s1] {
+use T4
+foreach {name t} {s0 0 s1 2} {
     set y [ym $t]
-    pin $name m3 [expr {$x_bundle - 0.25}] [expr {$y - 0.21}] [expr {$x_bundle + 0.3}] [expr {$y + 0.21}]
+    pin $name m3 $x_edge [expr {$y - 0.21}] [expr {$x_edge + 0.55}] [expr {$y + 0.21}]
 }
+use T3
 foreach {name s} {clkp -1 clkn 1} {
     set xc [ax $s 12.0]
     pin $name m3 [expr {$xc - 0.2}] [expr {[yt 0] - 0.15}] [expr {$xc + 0.2}] [expr {[yt 0] + 0.15}]
 }
-pin vdd m1 [expr {$x_bundle - 3.5}] $y_vdd [expr {$x_bundle - 2.5}] [expr {$y_vdd + 0.55}]
-pin vss m1 [expr {$x_res + 2.0}] [expr {$y_vss - 0.55}] [expr {$x_res + 3.0}] $y_vss
+pin vdd m1 [expr {$x_vdd - 0.25}] [expr {$y_top_vdd - 1.0}] [expr {$x_vdd + 0.25}] [expr {$y_top_vdd - 0.5}]
+pin vss m2 [expr {$x_vss - 0.2}] [expr {$T4(y_vss) - 1.0}] [expr {$x_vss + 0.2}] [expr {$T4(y_vss) - 0.5}]
 
 # ------------------------------------------------------------------------------
 # Output
