@@ -260,22 +260,23 @@ proc net {xs spans} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-set leg_pitch 10.0
-set x0        0.6        ;# origin of leg 0
+set dev_pitch 2.1        ;# device pitch in a row; rings 0.35 um apart
+set leg_pitch [expr {4 * $dev_pitch}]
+set x0        0.45       ;# origin of leg 0
 set x_edge    0.0        ;# left edge, where the phase pins sit
-set x_vss     [expr {$x0 + 4 * $leg_pitch + 0.8}]   ;# met2 vss strap
-set x_vdd     [expr {$x0 + 4 * $leg_pitch + 2.0}]   ;# met1 vdd strap
+set x_vss     [expr {$x0 + 4 * $leg_pitch + 1.0}]   ;# met2 vss strap
+set x_vdd     [expr {$x0 + 4 * $leg_pitch + 2.2}]   ;# met1 vdd strap
 set axis      [expr {$x_vdd + 14.3}]                 ;# mirror axis of the restore halves
 
 # phase band: ph(k) at y_ph + 1.2 k, a vss track below ph0 and above ph7
 set dy_ph     1.2
 set y_ph      1.2
-set x_ph1     [expr {$x0 + 3 * $leg_pitch + 3.29}]  ;# last riser
+set x_ph1     [expr {$x0 + 3 * $leg_pitch + $dev_pitch + 0.79}]  ;# last riser
 
 # spines, as offsets in a leg
 array set spine {
-    dp   0.4   tail 1.2   op   2.0   mp   2.8   dn   3.6   en   4.4
-    mn   5.2   on   6.8   enb  7.6   busp 0.57  busn 8.51  inv  9.2
+    dp   0.4   tail 1.2   op   2.0   mp   2.8   dn   3.6   en   3.6
+    mn   4.4   on   5.2   enb  6.0   busp 0.57  busn 7.31  inv  7.6
 }
 
 # tier frames, bottom up: NMOS diffusion top, gate tracks, widest NMOS and PMOS
@@ -294,7 +295,7 @@ set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
 frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 1.05
 frame T2 [next_yn $T0(top) 1 1]    3 1    4    0.25
 frame T1 [next_yn $T2(top) 1 2]    4 2    4    0.25
-frame T3 [next_yn $T1(top) 1 1]    5 1    2    3.45
+frame T3 [next_yn $T1(top) 2 1]    5 1    2    3.45
 frame T4 [next_yn $T3(top) 1 0.42] 5 0.42 1.68 0.25
 
 # ------------------------------------------------------------------------------
@@ -336,11 +337,11 @@ foreach y [list [expr {$y_ph - $dy_ph}] $y_top_ph] {
     via2 $x_vss $y
 }
 
-# gate contact run down past the lowest end track, cut onto the phase track at y
+# gate contact run down past ph0, cut onto the phase track at y
 proc riser {d y} {
     set x [dict get $d gx]
     set yv [expr {[dict get $d gy] - 0.03}]
-    set yend [expr {$::y_ph - $::dy_ph - 0.35}]
+    set yend [expr {$::y_ph - 0.35}]
     via1 $x $yv
     rect m2 [expr {$x - 0.13}] $yend [expr {$x + 0.13}] $yv
     via2 $x $y
@@ -354,8 +355,8 @@ proc riser {d y} {
 # differs only in the phase tracks its inputs drop onto and in the select
 # tracks of its decode. NMOS sit half a device pitch right of the PMOS.
 
-proc px {x i} { return [expr {$x + 2.5 * $i}] }
-proc nx {x i} { return [expr {$x + 1.25 + 2.5 * $i}] }
+proc px {x i} { return [expr {$x + $::dev_pitch * $i}] }
+proc nx {x i} { return [expr {$x + $::dev_pitch * ($i + 0.5)}] }
 
 for {set k 0} {$k < 4} {incr k} {
     set x [expr {$x0 + $k * $leg_pitch}]
@@ -386,7 +387,7 @@ for {set k 0} {$k < 4} {incr k} {
     use T2
     set fp [nfet xmfp$k 1 0.15 [nx $x 0]]
     set fn [nfet xmfn$k 1 0.15 [nx $x 1]]
-    set tl [pfet xmt$k  4 0.5  [px $x 2]]
+    set tl [pfet xmt$k  4 0.5  [px $x 1]]
     to_rail $fp R $y_vss
     to_rail $fn L $y_vss
     to_rail $tl R $y_vdd
@@ -471,11 +472,11 @@ for {set k 0} {$k < 4} {incr k} {
     gstub $c3 [ym 2]
     dstub $c0 L [yt 1]
     dstub $c3 R [yt 4]
-    dstub $n0 L [yb 0]
+    dstub $n0 L [yb 1]
     dstub $n3 R [yb 0]
     net $at(op) [concat $y1_op [list [ym 1] [list [dict get $c1 gx] [dict get $n1 gx]]]]
     net $at(on) [concat $y1_on [list [ym 1] [list [dict get $c2 gx] [dict get $n2 gx]]]]
-    net $at(busp) [list [yb 0] [strip_x $n0 L] [yt 1] {}]
+    net $at(busp) [list [yb 1] [strip_x $n0 L] [yt 1] {}]
     net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 4] {}]
     set y3_en  [list [ym 0] [list [dict get $n0 gx] [dict get $n3 gx]]]
     set y3_enb [list [ym 2] [list [dict get $c0 gx] [dict get $c3 gx]]]
@@ -527,7 +528,7 @@ track [yt 4] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
 # select lines, s0 s0b s1 s1b from the bottom; each inverter sits in the spare
 # slot of the decode of leg 0 or 1
 use T4
-set x_sel [expr {$x0 + 3 * $leg_pitch + 4.54}]
+set x_sel [expr {$x0 + 3 * $leg_pitch + 1.5 * $dev_pitch + 0.79}]
 for {set i 0} {$i < 4} {incr i} {
     track [ym $i] [expr {$x_edge + 0.25}] $x_sel
 }
@@ -555,7 +556,7 @@ gstub $mpb [ym 2]
 set x_res [expr {$x_vdd + 1.0}]
 set y_res [expr {[ym 2] - 13.5}]
 set xr    [expr {$x_res + 0.74}]
-track [ym 2] [expr {$x0 + 5.965}] $xr
+track [ym 2] [expr {$x0 + $dev_pitch + 0.965}] $xr
 box ${x_res}um ${y_res}um ${x_res}um ${y_res}um
 set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set p w 0.35
