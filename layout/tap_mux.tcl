@@ -275,8 +275,8 @@ set x_ph1     [expr {$x0 + 3 * $leg_pitch + $dev_pitch + 0.79}]  ;# last riser
 
 # spines, as offsets in a leg
 array set spine {
-    dp   0.4   tail 1.2   op   2.0   mp   2.8   dn   3.6   en   3.6
-    mn   4.4   on   5.2   enb  6.0   busp 0.57  busn 7.31  inv  7.6
+    dp   0.4   tail 1.2   en   1.37  op   2.4   mp   3.2   dn   4.0
+    mn   4.8   on   5.6   enb  6.4   busp 0.57  busn 7.31  inv  7.6
 }
 
 # tier frames, bottom up: NMOS diffusion top, gate tracks, widest NMOS and PMOS
