@@ -295,7 +295,7 @@ set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
 frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 1.05
 frame T2 [next_yn $T0(top) 1 1]    3 1    4    0.25
 frame T1 [next_yn $T2(top) 1 2]    4 2    4    0.25
-frame T3 [next_yn $T1(top) 2 1]    5 1    2    3.45
+frame T3 [next_yn $T1(top) 2 2]    5 2    4    6.65
 frame T4 [next_yn $T3(top) 1 0.42] 5 0.42 1.68 0.25
 
 # ------------------------------------------------------------------------------
@@ -444,14 +444,14 @@ for {set k 0} {$k < 4} {incr k} {
 
     # tier 3: tristate stacks, enable next to the bus
     use T3
-    set c0 [pfet xmptp${k}b 2 0.15 [px $x 0]]
-    set c1 [pfet xmptp${k}a 2 0.15 [px $x 1]]
-    set c2 [pfet xmptn${k}a 2 0.15 [px $x 2]]
-    set c3 [pfet xmptn${k}b 2 0.15 [px $x 3]]
-    set n0 [nfet xmntp${k}b 1 0.15 [nx $x 0]]
-    set n1 [nfet xmntp${k}a 1 0.15 [nx $x 1]]
-    set n2 [nfet xmntn${k}a 1 0.15 [nx $x 2]]
-    set n3 [nfet xmntn${k}b 1 0.15 [nx $x 3]]
+    set c0 [pfet xmptp${k}b 4 0.15 [px $x 0]]
+    set c1 [pfet xmptp${k}a 4 0.15 [px $x 1]]
+    set c2 [pfet xmptn${k}a 4 0.15 [px $x 2]]
+    set c3 [pfet xmptn${k}b 4 0.15 [px $x 3]]
+    set n0 [nfet xmntp${k}b 2 0.15 [nx $x 0]]
+    set n1 [nfet xmntp${k}a 2 0.15 [nx $x 1]]
+    set n2 [nfet xmntn${k}a 2 0.15 [nx $x 2]]
+    set n3 [nfet xmntn${k}b 2 0.15 [nx $x 3]]
     to_rail $c1 R $y_vdd
     to_rail $c2 L $y_vdd
     to_rail $n1 R $y_vss
@@ -470,14 +470,14 @@ for {set k 0} {$k < 4} {incr k} {
     gstub $n2 [ym 1]
     gstub $c0 [ym 2]
     gstub $c3 [ym 2]
-    dstub $c0 L [yt 1]
-    dstub $c3 R [yt 4]
+    dstub $c0 L [yt 5]
+    dstub $c3 R [yt 8]
     dstub $n0 L [yb 1]
     dstub $n3 R [yb 0]
     net $at(op) [concat $y1_op [list [ym 1] [list [dict get $c1 gx] [dict get $n1 gx]]]]
     net $at(on) [concat $y1_on [list [ym 1] [list [dict get $c2 gx] [dict get $n2 gx]]]]
-    net $at(busp) [list [yb 1] [strip_x $n0 L] [yt 1] {}]
-    net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 4] {}]
+    net $at(busp) [list [yb 1] [strip_x $n0 L] [yt 5] {}]
+    net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 8] {}]
     set y3_en  [list [ym 0] [list [dict get $n0 gx] [dict get $n3 gx]]]
     set y3_enb [list [ym 2] [list [dict get $c0 gx] [dict get $c3 gx]]]
 
@@ -522,8 +522,8 @@ for {set k 0} {$k < 4} {incr k} {
 # the axis of the restore.
 
 use T3
-track [yt 1] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
-track [yt 4] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
+track [yt 5] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
+track [yt 8] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
 
 # select lines, s0 s0b s1 s1b from the bottom; each inverter sits in the spare
 # slot of the decode of leg 0 or 1
@@ -597,8 +597,8 @@ proc half_pfet {name w d s} { return [pfet $name $w 0.15 [expr {[ax $s $d] - 0.7
 proc half_nfet {name w d s} { return [nfet $name $w 0.15 [expr {[ax $s $d] - 0.79}]] }
 
 foreach {s bus_track r1 rx r2 ry r3} [list \
-    -1 1 rp1 xn rp2 yn rp3 \
-    1  4 rn1 xp rn2 yp rn3] {
+    -1 5 rp1 xn rp2 yn rp3 \
+    1  8 rn1 xp rn2 yp rn3] {
     set inner [expr {$s < 0 ? "R" : "L"}]
     set outer [expr {$s < 0 ? "L" : "R"}]
     set t_own1   [expr {$s < 0 ? 1 : 2}]

@@ -53,14 +53,14 @@ xmmp0  mp0 mp0 vdd vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=
 xmmn0  mn0 mn0 vdd vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ twin mirror diode
 xmup0  op0 mp0 vdd vdd         sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 source pulls the output high
 xmun0  on0 mn0 vdd vdd         sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ twin source
-xmptp0a tp0u op0 vdd vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ stack of two, as strong as a 1/0.5 inverter
-xmptp0b busp enb0 tp0u vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
-xmntp0b busp en0 tp0d vss      sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable next to the bus
-xmntp0a tp0d op0 vss vss       sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the PMOS width
-xmptn0a tn0u on0 vdd vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ stack of two, as strong as a 1/0.5 inverter
-xmptn0b busn enb0 tn0u vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
-xmntn0b busn en0 tn0d vss      sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable next to the bus
-xmntn0a tn0d on0 vss vss       sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the PMOS width
+xmptp0a tp0u op0 vdd vdd       sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ stack of two, as strong as a 2/1 inverter, drives the bus wire
+xmptp0b busp enb0 tp0u vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ enable next to the bus
+xmntp0b busp en0 tp0d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
+xmntp0a tp0d op0 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
+xmptn0a tn0u on0 vdd vdd       sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ stack of two, as strong as a 2/1 inverter, drives the bus wire
+xmptn0b busn enb0 tn0u vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ enable next to the bus
+xmntn0b busn en0 tn0d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
+xmntn0a tn0d on0 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
 
 * leg 1, ph1 against ph5
 xmt1   tail1 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of the reference, 58 uA at tt
@@ -76,14 +76,14 @@ xmmp1  mp1 mp1 vdd vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=
 xmmn1  mn1 mn1 vdd vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ twin mirror diode
 xmup1  op1 mp1 vdd vdd         sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 source pulls the output high
 xmun1  on1 mn1 vdd vdd         sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ twin source
-xmptp1a tp1u op1 vdd vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ stack of two, as strong as a 1/0.5 inverter
-xmptp1b busp enb1 tp1u vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
-xmntp1b busp en1 tp1d vss      sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable next to the bus
-xmntp1a tp1d op1 vss vss       sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the PMOS width
-xmptn1a tn1u on1 vdd vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ stack of two, as strong as a 1/0.5 inverter
-xmptn1b busn enb1 tn1u vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
-xmntn1b busn en1 tn1d vss      sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable next to the bus
-xmntn1a tn1d on1 vss vss       sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the PMOS width
+xmptp1a tp1u op1 vdd vdd       sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ stack of two, as strong as a 2/1 inverter, drives the bus wire
+xmptp1b busp enb1 tp1u vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ enable next to the bus
+xmntp1b busp en1 tp1d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
+xmntp1a tp1d op1 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
+xmptn1a tn1u on1 vdd vdd       sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ stack of two, as strong as a 2/1 inverter, drives the bus wire
+xmptn1b busn enb1 tn1u vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ enable next to the bus
+xmntn1b busn en1 tn1d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
+xmntn1a tn1d on1 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
 
 * leg 2, ph2 against ph6
 xmt2   tail2 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of the reference, 58 uA at tt
@@ -99,14 +99,14 @@ xmmp2  mp2 mp2 vdd vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=
 xmmn2  mn2 mn2 vdd vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ twin mirror diode
 xmup2  op2 mp2 vdd vdd         sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 source pulls the output high
 xmun2  on2 mn2 vdd vdd         sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ twin source
-xmptp2a tp2u op2 vdd vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ stack of two, as strong as a 1/0.5 inverter
-xmptp2b busp enb2 tp2u vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
-xmntp2b busp en2 tp2d vss      sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable next to the bus
-xmntp2a tp2d op2 vss vss       sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the PMOS width
-xmptn2a tn2u on2 vdd vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ stack of two, as strong as a 1/0.5 inverter
-xmptn2b busn enb2 tn2u vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
-xmntn2b busn en2 tn2d vss      sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable next to the bus
-xmntn2a tn2d on2 vss vss       sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the PMOS width
+xmptp2a tp2u op2 vdd vdd       sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ stack of two, as strong as a 2/1 inverter, drives the bus wire
+xmptp2b busp enb2 tp2u vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ enable next to the bus
+xmntp2b busp en2 tp2d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
+xmntp2a tp2d op2 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
+xmptn2a tn2u on2 vdd vdd       sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ stack of two, as strong as a 2/1 inverter, drives the bus wire
+xmptn2b busn enb2 tn2u vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ enable next to the bus
+xmntn2b busn en2 tn2d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
+xmntn2a tn2d on2 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
 
 * leg 3, ph3 against ph7
 xmt3   tail3 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of the reference, 58 uA at tt
@@ -122,14 +122,14 @@ xmmp3  mp3 mp3 vdd vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=
 xmmn3  mn3 mn3 vdd vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ twin mirror diode
 xmup3  op3 mp3 vdd vdd         sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 source pulls the output high
 xmun3  on3 mn3 vdd vdd         sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ twin source
-xmptp3a tp3u op3 vdd vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ stack of two, as strong as a 1/0.5 inverter
-xmptp3b busp enb3 tp3u vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
-xmntp3b busp en3 tp3d vss      sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable next to the bus
-xmntp3a tp3d op3 vss vss       sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the PMOS width
-xmptn3a tn3u on3 vdd vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ stack of two, as strong as a 1/0.5 inverter
-xmptn3b busn enb3 tn3u vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
-xmntn3b busn en3 tn3d vss      sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ enable next to the bus
-xmntn3a tn3d on3 vss vss       sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ half the PMOS width
+xmptp3a tp3u op3 vdd vdd       sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ stack of two, as strong as a 2/1 inverter, drives the bus wire
+xmptp3b busp enb3 tp3u vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ enable next to the bus
+xmntp3b busp en3 tp3d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
+xmntp3a tp3d op3 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
+xmptn3a tn3u on3 vdd vdd       sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ stack of two, as strong as a 2/1 inverter, drives the bus wire
+xmptn3b busn enb3 tn3u vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ enable next to the bus
+xmntn3b busn en3 tn3d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ enable next to the bus
+xmntn3a tn3d on3 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
 
 * full-swing restore
 xmprp1 rp1 busp vdd vdd        sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ light load on the bus
