@@ -337,13 +337,14 @@ foreach y [list [expr {$y_ph - $dy_ph}] $y_top_ph] {
     via2 $x_vss $y
 }
 
-# gate contact run down past ph0, cut onto the phase track at y
+# gate contact run down past ph0, cut onto the phase track at y; the riser
+# is of minimum width, because it crosses every phase track
 proc riser {d y} {
     set x [dict get $d gx]
     set yv [expr {[dict get $d gy] - 0.03}]
     set yend [expr {$::y_ph - 0.35}]
     via1 $x $yv
-    rect m2 [expr {$x - 0.13}] $yend [expr {$x + 0.13}] $yv
+    rect m2 [expr {$x - 0.07}] $yend [expr {$x + 0.07}] $yv
     via2 $x $y
 }
 
