@@ -4,12 +4,12 @@
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tap_mux.tcl
 #
-# The four legs are columns 10 um wide side by side, leg 0 at the left, each
+# The four legs are columns 8.4 um wide side by side, leg 0 at the left, each
 # drawn by one loop body and stacked in five tiers. From the bottom up:
 #
 #   tier 0   the input pair, over the band of phase tracks
-#   tier 2   the mirror feeds and the tail
-#   tier 1   the diode loads, sinks, mirror diodes and sources
+#   tier 1   the mirror feeds and the tail
+#   tier 2   the diode loads, sinks, mirror diodes and sources
 #   tier 3   the two tristate stacks, under the busp and busn tracks
 #   tier 4   the select decode
 #
@@ -20,16 +20,18 @@
 # that the bus tracks run straight into it.
 #
 # The eight inputs of the four legs sit together in tier 0, so each phase
-# track spans only the four pairs (34 um, against 139 um when each leg carried
+# track spans only the four pairs (29 um, against 139 um when each leg carried
 # its own inputs and decode). The tracks lie at the ring's own 1.2 um pitch,
 # with no shield beside any phase. A vss track of the same length closes each
 # end of the bundle, so that ph0 and ph7 see a neighbour as the others do.
-# Every riser crosses the whole bundle, so every phase carries the same wire,
-# the same crossings and the same gate area.
+# Every riser crosses all eight phase tracks, so every phase carries the same
+# wire, the same crossings and the same gate area.
 #
 # Narrow legs keep the bus short. It runs on two 0.3 um met3 tracks 2.4 um
-# apart above the tristates, where no leg output passes under it, and the
-# decode and its static spines are the only wires that cross it.
+# apart, over the vdd rail of the tristates, where no leg output passes under
+# it. Only static decode wires and the bus spines cross it. The en spine runs
+# between the busp and op spines, because op of the legs not selected, coupled
+# into busp, shows as tap spacing.
 
 set out "build/gds/tap_mux.gds"
 file mkdir [file dirname $out]
@@ -293,9 +295,9 @@ proc use {name} {
 
 set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
 frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 1.05
-frame T2 [next_yn $T0(top) 1 1]    3 1    4    0.25
-frame T1 [next_yn $T2(top) 1 2]    4 2    4    0.25
-frame T3 [next_yn $T1(top) 2 2]    5 2    4    6.65
+frame T1 [next_yn $T0(top) 1 1]    3 1    4    0.25
+frame T2 [next_yn $T1(top) 1 2]    4 2    4    0.25
+frame T3 [next_yn $T2(top) 2 2]    5 2    4    6.65
 frame T4 [next_yn $T3(top) 1 0.42] 5 0.42 1.68 0.25
 
 # ------------------------------------------------------------------------------
@@ -312,7 +314,7 @@ set y_top_vdd [expr {max($T4(y_vdd), $y_vdd_r) + 0.55}]
 rect m1 [expr {$x_vdd - 0.25}] $T0(y_vdd) [expr {$x_vdd + 0.25}] $y_top_vdd
 rect m2 [expr {$x_vss - 0.2}] [expr {$y_ph - $dy_ph - 0.2}] [expr {$x_vss + 0.2}] $T4(y_vss)
 
-foreach name {T0 T2 T1 T3 T4} {
+foreach name {T0 T1 T2 T3 T4} {
     array set f [array get $name]
     rect m1 [expr {$x0 - 0.3}] $f(y_vdd) [expr {$x_vdd + 0.25}] [expr {$f(y_vdd) + 0.55}]
     rect nwell [expr {$x0 - 0.35}] [expr {$f(yp) - 0.265}] [expr {$x0 + 4 * $leg_pitch - 0.3}] [expr {$f(y_vdd) + 0.6}]
@@ -384,8 +386,8 @@ for {set k 0} {$k < 4} {incr k} {
     set x0_dp   [strip_x $ip L]
     set x0_dn   [strip_x $in R]
 
-    # tier 2: mirror feeds and tail
-    use T2
+    # tier 1: mirror feeds and tail
+    use T1
     set fp [nfet xmfp$k 1 0.15 [nx $x 0]]
     set fn [nfet xmfn$k 1 0.15 [nx $x 1]]
     set tl [pfet xmt$k  4 0.5  [px $x 1]]
@@ -399,17 +401,17 @@ for {set k 0} {$k < 4} {incr k} {
     gstub $fn [ym 1]
     gstub $tl [ym 2]
     net $at(tail) [list $y0_tail $x_tail [yt 0] [strip_x $tl L]]
-    set y2_dn [ym 0]
-    set y2_dp [ym 1]
-    set x2_dn [dict get $fp gx]
-    set x2_dp [dict get $fn gx]
-    set y2_mp [yb 0]
-    set y2_mn [yb 0]
-    set x2_mp [strip_x $fp L]
-    set x2_mn [strip_x $fn R]
+    set y1_dn [ym 0]
+    set y1_dp [ym 1]
+    set x1_dn [dict get $fp gx]
+    set x1_dp [dict get $fn gx]
+    set y1_mp [yb 0]
+    set y1_mn [yb 0]
+    set x1_mp [strip_x $fp L]
+    set x1_mn [strip_x $fn R]
 
-    # tier 1: sinks and diode loads under sources and mirror diodes
-    use T1
+    # tier 2: sinks and diode loads under sources and mirror diodes
+    use T2
     set up [pfet xmup$k 4 0.15 [px $x 0]]
     set mp [pfet xmmp$k 2 0.15 [px $x 1]]
     set mn [pfet xmmn$k 2 0.15 [px $x 2]]
@@ -436,12 +438,12 @@ for {set k 0} {$k < 4} {incr k} {
     dstub $un  L [yt 0]
     dstub $sp R [yb 0]
     dstub $sn  L [yb 0]
-    net $at(dp) [list $y0_dp $x0_dp $y2_dp $x2_dp [ym 0] [dict get $dp gx]]
-    net $at(dn) [list $y0_dn $x0_dn $y2_dn $x2_dn [ym 1] [dict get $dn gx]]
-    net $at(mp) [list $y2_mp $x2_mp [ym 3] [dict get $mp gx]]
-    net $at(mn) [list $y2_mn $x2_mn [ym 2] [dict get $mn gx]]
-    set y1_op [list [yt 0] [strip_x $up R] [yb 0] [strip_x $sp R]]
-    set y1_on [list [yt 0] [strip_x $un L] [yb 0] [strip_x $sn L]]
+    net $at(dp) [list $y0_dp $x0_dp $y1_dp $x1_dp [ym 0] [dict get $dp gx]]
+    net $at(dn) [list $y0_dn $x0_dn $y1_dn $x1_dn [ym 1] [dict get $dn gx]]
+    net $at(mp) [list $y1_mp $x1_mp [ym 3] [dict get $mp gx]]
+    net $at(mn) [list $y1_mn $x1_mn [ym 2] [dict get $mn gx]]
+    set y2_op [list [yt 0] [strip_x $up R] [yb 0] [strip_x $sp R]]
+    set y2_on [list [yt 0] [strip_x $un L] [yb 0] [strip_x $sn L]]
 
     # tier 3: tristate stacks, enable next to the bus
     use T3
@@ -475,8 +477,8 @@ for {set k 0} {$k < 4} {incr k} {
     dstub $c3 R [yt 8]
     dstub $n0 L [yb 1]
     dstub $n3 R [yb 0]
-    net $at(op) [concat $y1_op [list [ym 1] [list [dict get $c1 gx] [dict get $n1 gx]]]]
-    net $at(on) [concat $y1_on [list [ym 1] [list [dict get $c2 gx] [dict get $n2 gx]]]]
+    net $at(op) [concat $y2_op [list [ym 1] [list [dict get $c1 gx] [dict get $n1 gx]]]]
+    net $at(on) [concat $y2_on [list [ym 1] [list [dict get $c2 gx] [dict get $n2 gx]]]]
     net $at(busp) [list [yb 1] [strip_x $n0 L] [yt 5] {}]
     net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 8] {}]
     set y3_en  [list [ym 0] [list [dict get $n0 gx] [dict get $n3 gx]]]
@@ -548,7 +550,7 @@ foreach {i t_in t_out} {0 0 1  1 2 3} {
 
 # bias reference: the diode in the spare slot of leg 0's tail tier, the
 # resistor to the right of the straps
-use T2
+use T1
 set mpb [pfet xmpb 2 0.5 [px $x0 3]]
 to_rail $mpb R $y_vdd
 diode $mpb L
