@@ -1015,3 +1015,47 @@ design now carries.
    to that of bb0dc97 (commit 08b304c), so the rows stay open at ss. The
    drift at ss wants vreg high, the start-up window wants headroom above it
    at 1.71 V, and no value tried here met both.
+
+20. Drawn ring repairs
+======================
+
+20.1 Shielded ring too slow for the feed mirror at ss
+   Shields between all phase tracks turned each track's coupling to its
+   45 degree neighbours, which move with it, into coupling to vss. The wire
+   on each phase grew from 16 to 20 fF and the ring ran about 9 % slower at
+   a fixed code (ring bench, code 127 at ss, 795 to 727 MHz). At 600 MHz
+   the ss rail rose to 1.31 V, and the 8/0.5 feed mirror's output lost its
+   headroom: lock_below at ss fell from 14.9 to 6.8 % and the phase
+   estimate error rose to 0.050 UI. Both mirror devices were doubled to
+   16/0.5, which gave back 14.4 % and 0.0113 UI. The headroom cause is
+   inferred from the rail voltage and the recovery, and the mirror's
+   operating point was not probed.
+
+20.2 Shields beside the end tracks only
+   Shields beside ph0 and ph7 alone kept the frequency (760 MHz at code 64
+   at tt), but the free-running spacing at tt rose to 0.0094 UI with the
+   shield 0.9 um from the track and to 0.0085 UI at 2.1 um. The end tracks
+   still lack one moving neighbour, and a fixed shield does not load them
+   in the same way. The shields between all tracks were kept (0.0019 UI).
+
+20.3 Replica switch gate under the first-metal minimum area
+   A replica switch whose gate contact was tied to its tap ring in local
+   interconnect alone left the contact's met1 pad under 0.083 um² (met1.6,
+   36 errors). A met1 strap beside the local interconnect now runs up to
+   the ring.
+
+20.4 Shield strap beside the MIM plate
+   A separate met3 strap that tied the shields to the vss rail ran 0.29 um
+   from the MIM's bottom plate (met3.2, and met3.3d, which asks 0.4 um
+   beside metal wider than 3 um). The shields now join the bottom plate,
+   which is vss.
+
+20.5 I-DAC full scale against the slower ring
+   The shielded ring gave 727 MHz at code 127 at ss, 1 % above the 720 MHz
+   row. xnm's ratio to xnd was raised from 4 to 4.5, so every cell carries
+   12.5 % more current, and code 127 rose only to 746.6 MHz at ss and
+   949.3 MHz at tt (ring bench, schematic tap mux). At the top code the
+   cells run out of headroom under the ss rail, so the frequency there
+   follows the current far less than the 0.61 power seen lower in the
+   range. The ilo bench at ss then calibrated at code 67 with the lock
+   range from code 48 to 100 (12.2 % below, 15.8 % above).

@@ -59,7 +59,7 @@ xmreg  pref pref vreg vreg     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  
 xrh    pref vss vss            sky130_fd_pr__res_high_po    w=0.69 l=54.75                          $ about 26 kOhm, puts code 64 near 750 MHz at tt
 xmcp   nd pref vreg vreg       sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ copy of xmreg into the NMOS mirror
 xnd    nd nd vss vss           sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ long, so pbias following vdd barely moves the copy
-xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=8  mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ four times xnd, about 85 uA into xmref
+xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=9  mult=9  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 4.5 times xnd, about 96 uA into xmref, sets the full scale
 xmref  pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=32 mult=32 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 32 units on vdd, mirrored by every cell
 
 * supply feed-forward
@@ -78,7 +78,9 @@ xmoff  vring pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1 
 * binary cells, weights 1 to 8
 * An LSB is two units. The drawn ring carries about 16 fF of wire on each phase,
 * which slowed it by a quarter at code 127, so every cell was doubled to bring
-* the top of the range back above 720 MHz at ss.
+* the top of the range back above 720 MHz at ss. The shields between its phase
+* tracks and the drawn tap mux slowed it by about a tenth more, which xnm's
+* ratio of 4.5 to xnd, up from 4, gives back in every cell at once.
 * Each switch is sized with its weight, so every cell sees the same drop.
 xmb0   db0 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=2   mult=2   ad=1.624 as=1.624 pd=11.78 ps=11.78           $ unit of 2.9 uA at tt, W/L of 8 for a steep Vsg slope
 xsb0   vring sb0 db0 vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ LVT, on with its gate at 0 V and vring as low as 0.6 V
