@@ -83,13 +83,13 @@ xmoff  vring pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1 
 * ratio of 4.5 to xnd, up from 4, gives back in every cell at once.
 * Each switch is sized with its weight, so every cell sees the same drop.
 xmb0   db0 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=2   mult=2   ad=1.624 as=1.624 pd=11.78 ps=11.78           $ unit of 2.9 uA at tt, W/L of 8 for a steep Vsg slope
-xsb0   vring sb0 db0 vdd       sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=0.35 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ LVT, on with its gate at 0 V and vring as low as 0.6 V
+xsb0   vring sb0 db0 vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.68  l=0.35 nf=1  ad=0.4872 as=0.4872 pd=3.94 ps=3.94           $ LVT, on with its gate at 0 V and vring as low as 0.6 V
 xmb1   db1 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=4   mult=4   ad=1.624 as=1.624 pd=11.78 ps=11.78
-xsb1   vring sb1 db1 vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb1   vring sb1 db1 vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb2   db2 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=8   mult=8   ad=1.624 as=1.624 pd=11.78 ps=11.78
-xsb2   vring sb2 db2 vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb2   vring sb2 db2 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb3   db3 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=16  mult=16  ad=1.624 as=1.624 pd=11.78 ps=11.78
-xsb3   vring sb3 db3 vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35 nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb3   vring sb3 db3 vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
 xib0p  sb0 b0 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26           $ static code, minimum inverter
 xib0n  sb0 b0 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xib1p  sb1 b1 vdd vdd          sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -101,19 +101,19 @@ xib3n  sb3 b3 vss vss          sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 nf=1 
 
 * thermometer cells, 32 units each
 xmt1   dt1 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78
-xst1   vring st1 dt1 vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58               $ weight 16, 0.25 um of switch per unit
+xst1   vring st1 dt1 vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35 nf=1  ad=4.64 as=4.64 pd=33.16 ps=33.16               $ weight 16, 0.5 um of switch per unit, so the top code keeps its headroom at ss
 xmt2   dt2 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78
-xst2   vring st2 dt2 vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xst2   vring st2 dt2 vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35 nf=1  ad=4.64 as=4.64 pd=33.16 ps=33.16
 xmt3   dt3 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78
-xst3   vring st3 dt3 vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xst3   vring st3 dt3 vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35 nf=1  ad=4.64 as=4.64 pd=33.16 ps=33.16
 xmt4   dt4 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78
-xst4   vring st4 dt4 vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xst4   vring st4 dt4 vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35 nf=1  ad=4.64 as=4.64 pd=33.16 ps=33.16
 xmt5   dt5 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78
-xst5   vring st5 dt5 vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xst5   vring st5 dt5 vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35 nf=1  ad=4.64 as=4.64 pd=33.16 ps=33.16
 xmt6   dt6 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78
-xst6   vring st6 dt6 vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xst6   vring st6 dt6 vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35 nf=1  ad=4.64 as=4.64 pd=33.16 ps=33.16
 xmt7   dt7 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78
-xst7   vring st7 dt7 vdd       sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35 nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xst7   vring st7 dt7 vdd       sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35 nf=1  ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * thermometer decoder, st_k low when b6..b4 >= k
 * st1 = nor3(b6, b5, b4)
