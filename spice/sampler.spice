@@ -29,8 +29,6 @@ xnlat_in  latch_in  latch_ref drain_in  vss  sky130_fd_pr__nfet_01v8     w=3    
 xnlat_ref latch_ref latch_in  drain_ref vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=2 ad=0.435  as=0.87   pd=3.58  ps=7.16
 xplat_in  latch_in  latch_ref vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ weak, so it barely slows the falling node, 3.5 ps off the hold at ss
 xplat_ref latch_ref latch_in  vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58
-cw_lin    latch_in  vss       1f                                                                                                   $ wire
-cw_lref   latch_ref vss       1f                                                                                                   $ wire
 
 * reset while clk is low
 xrst_lin  latch_in  clk_local vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ light load on the latch node, restores it to 90 % 440 ps after clk_local falls at ss
