@@ -17,12 +17,13 @@ sampler setup and hold against its local clock
 * then 0) for the nominal delays. From edge 3 on, each group of four edges tests
 * setup of a rising and of a falling step, then hold of a high and of a low bit.
 * Every group moves its tested data edges one step closer to clk_local, so one
-* transient sweeps setup from 20 to -12 ps and hold from 78 to 30 ps. A limit
-* outside that window makes the measurement fail rather than clip. The control
-* section sets the values below.
+* transient sweeps setup from 40 to -36 ps and hold from 144 to 30 ps, wide
+* enough for the extracted sampler's hold at ss. A limit outside that window
+* makes the measurement fail rather than clip. The control section sets the
+* values below.
 .param tcyc  = 1.6667n  tstart = 0.3n   tedge  = 100p
 .param dclk  = 0.2n     ddata  = 0.08n
-.param setup_first = 20p  setup_step = 4p  hold_first = 78p  hold_step = 6p
+.param setup_first = 40p  setup_step = 4p  hold_first = 144p  hold_step = 6p
 
 vdd   vdd  0 {vdd}
 
@@ -74,10 +75,10 @@ cw_qb qb   0 4f                                                     $ wire and a
 * sweep plan
 let period      = 1.6667e-9
 let start       = 0.3e-9
-let groups      = 9
-let setup_first = 20e-12
+let groups      = 20
+let setup_first = 40e-12
 let setup_step  = 4e-12
-let hold_first  = 78e-12
+let hold_first  = 144e-12
 let hold_step   = 6e-12
 
 * clock and data path delays at this corner

@@ -49,15 +49,17 @@ proc strip {x y1 y2} {
     rect m1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
 }
 
-# A single-finger transistor from the kit's generator with its origin at
-# (x, y), the poly contact on top and first metal on the left side of its tap
-# ring. The returned dict holds the centres of the body strip, the two
-# diffusion strips and the gate contact, and the diffusion and ring extents.
-proc fet {name model w l x y} {
+# A transistor of one or two fingers from the kit's generator with its origin
+# at (x, y), the poly contacts on top and first metal on the left side of its
+# tap ring. Two fingers share their drain in the middle strip and get one gate
+# bar. The returned dict holds the centres of the body strip, the outer
+# diffusion strips (left, right), the middle strip (mid) and the gate, and the
+# diffusion and ring extents.
+proc fet {name model w l x y {nf 1}} {
     set p [sky130::${model}_defaults]
     dict set p w $w
     dict set p l $l
-    dict set p nf 1
+    dict set p nf $nf
     dict set p topc  1
     dict set p botc  0
     dict set p viagt 0
@@ -67,19 +69,29 @@ proc fet {name model w l x y} {
     magic::gencell sky130::$model $name {*}$p
 
     set pmos  [string match "*pfet*" $model]
+    set pitch [expr {$l + 0.29}]
     set left  [expr {$x + 0.57}]
-    set right [expr {$x + 0.86 + $l}]
+    set right [expr {$left + $nf * $pitch}]
+    set mid   [expr {$left + $pitch}]
     set dbot  [expr {$y + 0.475}]
     set dtop  [expr {$dbot + $w}]
-    return [dict create body $x left $left right $right gx [expr {($left + $right) / 2.0}] \
-                gy [expr {$dtop + ($pmos ? 0.32 : 0.275)}] dbot $dbot dtop $dtop \
-                rleft [expr {$x - 0.085}] rright [expr {$right + 0.655}] \
+    set gy    [expr {$dtop + ($pmos ? 0.32 : 0.275)}]
+    if {$nf == 2} {
+        set g1 [expr {$left + $pitch / 2.0}]
+        set g2 [expr {$mid + $pitch / 2.0}]
+        rect m1 [expr {$g1 - 0.145}] [expr {$gy - 0.115}] [expr {$g2 + 0.145}] [expr {$gy + 0.115}]
+        set gx $mid
+    } else {
+        set gx [expr {($left + $right) / 2.0}]
+    }
+    return [dict create body $x left $left right $right mid $mid gx $gx gy $gy \
+                dbot $dbot dtop $dtop rleft [expr {$x - 0.085}] rright [expr {$right + 0.655}] \
                 rbot [expr {$y - 0.085}] rtop [expr {$dtop + ($pmos ? 0.92 : 0.87)}]]
 }
 
-# ring width of a single finger, tap to tap
-proc fet_width {l} {
-    return [expr {1.75 + $l - 0.15}]
+# ring width, tap to tap
+proc fet_width {l nf} {
+    return [expr {1.31 + $nf * ($l + 0.29)}]
 }
 
 # ------------------------------------------------------------------------------
@@ -175,14 +187,17 @@ proc draw_tracks {} {
 # Rows
 # ------------------------------------------------------------------------------
 #
-# A row is a list of fingers {name model w l source gate drain}, placed left
-# to right from x0 with a gap between rings. A finger left of the axis has its
-# source on its left strip, one right of it on its right strip, so the row
-# mirrors. A finger named xd* is a dummy: every terminal is tied to its ring in
-# first metal and only its body reaches the channel. The body strip and the
-# sources and drains drop into the channel below (dch), the gates rise into
-# the one above (gch). dstubs and gstubs map a net to the track that its drops
-# or rises are carried on to, so that mirrored nets cross the same tracks.
+# A row is a list of fingers {name model w l source gate drain nf}, placed
+# left to right from x0 with a gap between rings. A single finger left of the
+# axis has its source on its left strip, one right of it on its right strip,
+# so the row mirrors. A two-finger device has its sources outside and its
+# drain in the middle. A finger named xd* is a dummy: every terminal is tied
+# to its ring in first metal and only its body reaches the channel. The body
+# strip and the sources and drains drop into the channel below (dch), the
+# gates rise into the one above (gch). dstubs and gstubs map a net to the
+# track that its drops or rises are carried on to, so that mirrored nets cross
+# the same tracks. lifts maps a drain net to a channel above the row, which
+# the middle strip reaches in third metal straight over the gates.
 
 set ring_gap 0.5
 
@@ -190,7 +205,8 @@ proc row_width {fingers} {
     global ring_gap
     set total 0
     foreach f $fingers {
-        set total [expr {$total + [fet_width [lindex $f 3]] + $ring_gap}]
+        set nf [expr {[llength $f] > 7 ? [lindex $f 7] : 1}]
+        set total [expr {$total + [fet_width [lindex $f 3] $nf] + $ring_gap}]
     }
     return [expr {$total - $ring_gap}]
 }
@@ -203,40 +219,60 @@ proc tie_dummy {d} {
     rect m1 [expr {$xb - 0.115}] [expr {$gy - 0.115}] [expr {[dict get $d gx] + 0.145}] [expr {$gy + 0.115}]
 }
 
-proc place_row {fingers x0 y body_net dch gch dstubs gstubs} {
+proc stub_end {stubs chan net} {
+    global track_y
+    if {[dict exists $stubs $net]} {
+        return $track_y($chan,[dict get $stubs $net])
+    }
+    return ""
+}
+
+proc place_row {fingers x0 y body_net dch gch dstubs gstubs lifts} {
     global ring_gap track_y
     set x $x0
-    set top -1e9
     set placed {}
     foreach f $fingers {
-        lassign $f name model w l source gate drain
-        set d [fet $name $model $w $l [expr {$x + 0.085}] $y]
-        set top [expr {max($top, [dict get $d rtop])}]
+        lassign $f name model w l source gate drain nf
+        if {$nf eq ""} {
+            set nf 1
+        }
+        set d [fet $name $model $w $l [expr {$x + 0.085}] $y $nf]
+        dict set d nf $nf
         lappend placed $name $d
         set x [expr {[dict get $d rright] + $ring_gap}]
     }
     foreach f $fingers {
         lassign $f name model w l source gate drain
         set d [dict get $placed $name]
-        set ring_y [expr {[dict get $d rbot] + 0.11}]
-        drop $dch $body_net [dict get $d body] $ring_y
+        drop $dch $body_net [dict get $d body] [expr {[dict get $d rbot] + 0.11}]
         if {[string match "xd*" $name]} {
             tie_dummy $d
             continue
         }
-        if {[dict get $d gx] < 0} {
-            set nets [list $source $drain]
+        if {[dict get $d nf] == 2} {
+            set strips [list left $source right $source mid $drain]
+        } elseif {[dict get $d gx] < 0} {
+            set strips [list left $source right $drain]
         } else {
-            set nets [list $drain $source]
+            set strips [list left $drain right $source]
         }
-        foreach side {left right} net $nets {
-            set y_end [expr {[dict exists $dstubs $net] ? $track_y($dch,[dict get $dstubs $net]) : ""}]
-            drop $dch $net [dict get $d $side] [dict get $d dbot] $y_end
+        foreach {side net} $strips {
+            set xs [dict get $d $side]
+            if {[dict exists $lifts $net]} {
+                set chan [dict get $lifts $net]
+                set ym [expr {([dict get $d dbot] + [dict get $d dtop]) / 2.0}]
+                via1 $xs $ym
+                via2 $xs $ym
+                set yt $track_y($chan,$net)
+                via2 $xs $yt
+                rect m3 [expr {$xs - 0.15}] [expr {$ym - 0.21}] [expr {$xs + 0.15}] [expr {$yt + 0.21}]
+                reach $chan $net $xs
+            } else {
+                drop $dch $net $xs [dict get $d dbot] [stub_end $dstubs $dch $net]
+            }
         }
-        set y_end [expr {[dict exists $gstubs $gate] ? $track_y($gch,[dict get $gstubs $gate]) : ""}]
-        drop $gch $gate [dict get $d gx] [dict get $d gy] $y_end
+        drop $gch $gate [dict get $d gx] [dict get $d gy] [stub_end $gstubs $gch $gate]
     }
-    return [dict create top $top placed $placed]
 }
 
 # ------------------------------------------------------------------------------
@@ -254,36 +290,40 @@ for {set k 0} {$k < 6} {incr k} {
 }
 lappend row_tail [list xdt1 $n 2 0.15 vss vss vss]
 
-# input pair, A B B A A B B A between dummies
-set row_pair [list [list xdp0 $nl 2 0.3 vss vss vss]]
-foreach {k side} {0 in 0 ref 1 ref 1 in 2 in 2 ref 3 ref 3 in} {
-    if {$side eq "in"} {
-        lappend row_pair [list xin_$k $nl 2 0.3 tail in drain_in]
-    } else {
-        lappend row_pair [list xref_$k $nl 2 0.3 tail ref drain_ref]
-    }
-}
-lappend row_pair [list xdp1 $nl 2 0.3 vss vss vss]
+# input pair, A B B A in two-finger devices between dummies
+set row_pair [list \
+    [list xdp0   $nl 2 0.3 vss  vss vss] \
+    [list xin_0  $nl 2 0.3 tail in  drain_in  2] \
+    [list xref_0 $nl 2 0.3 tail ref drain_ref 2] \
+    [list xref_1 $nl 2 0.3 tail ref drain_ref 2] \
+    [list xin_1  $nl 2 0.3 tail in  drain_in  2] \
+    [list xdp1   $nl 2 0.3 vss  vss vss]]
 
-# NMOS latch, A B B A between dummies
+# NMOS latch, A B B A between dummies, with the set and clear inverters'
+# NMOS at the ends
 set row_nlat [list \
+    [list xset_n    $n 0.5 0.15 vss       latch_in  set] \
     [list xdn0      $n 1.5 0.15 vss       vss       vss] \
     [list xnlat_in0 $n 1.5 0.15 drain_in  latch_ref latch_in] \
     [list xnlat_rf0 $n 1.5 0.15 drain_ref latch_in  latch_ref] \
     [list xnlat_rf1 $n 1.5 0.15 drain_ref latch_in  latch_ref] \
     [list xnlat_in1 $n 1.5 0.15 drain_in  latch_ref latch_in] \
-    [list xdn1      $n 1.5 0.15 vss       vss       vss]]
+    [list xdn1      $n 1.5 0.15 vss       vss       vss] \
+    [list xclr_n    $n 0.5 0.15 vss       latch_ref clear]]
 
-# resets outside, PMOS latch pair inside between dummies
+# resets outside, PMOS latch pair inside between dummies, with the set and
+# clear inverters' PMOS at the ends
 set row_plat [list \
+    [list xset_p    $p 1   0.15 vdd latch_in  set] \
     [list xrst_din  $p 1   0.15 vdd clk_local drain_in] \
-    [list xrst_lin  $p 0.5 0.15 vdd clk_local latch_in] \
+    [list xrst_lin  $p 1.5 0.15 vdd clk_local latch_in] \
     [list xdl0      $p 0.5 0.15 vdd vdd       vdd] \
     [list xplat_in  $p 0.5 0.15 vdd latch_ref latch_in] \
     [list xplat_ref $p 0.5 0.15 vdd latch_in  latch_ref] \
     [list xdl1      $p 0.5 0.15 vdd vdd       vdd] \
-    [list xrst_lref $p 0.5 0.15 vdd clk_local latch_ref] \
-    [list xrst_dref $p 1   0.15 vdd clk_local drain_ref]]
+    [list xrst_lref $p 1.5 0.15 vdd clk_local latch_ref] \
+    [list xrst_dref $p 1   0.15 vdd clk_local drain_ref] \
+    [list xclr_p    $p 1   0.15 vdd latch_ref clear]]
 
 # clock buffer and output latch, PMOS
 set clock_p [list [list xclk1_p $p 2 0.15 vdd clk clk_bar]]
@@ -291,14 +331,12 @@ for {set k 0} {$k < 4} {incr k} {
     lappend clock_p [list xclk2_p$k $p 3 0.15 vdd clk_bar clk_local]
 }
 set out_p [list \
-    [list xset_p   $p 1    0.15 vdd latch_in  set] \
     [list xsetb_p  $p 1    0.15 vdd set       set_bar] \
     [list xq_up    $p 2    0.15 vdd set_bar   q] \
     [list xkeep_qp $p 0.42 0.3  vdd qb        q] \
     [list xkeep_bp $p 0.42 0.3  vdd q         qb] \
     [list xqb_up   $p 2    0.15 vdd clear_bar qb] \
-    [list xclrb_p  $p 1    0.15 vdd clear     clear_bar] \
-    [list xclr_p   $p 1    0.15 vdd latch_ref clear]]
+    [list xclrb_p  $p 1    0.15 vdd clear     clear_bar]]
 
 # clock buffer and output latch, NMOS
 set clock_n {}
@@ -309,25 +347,25 @@ for {set k 0} {$k < 3} {incr k} {
     lappend clock_n [list xclk2_n$k $n 2 0.15 vss clk_bar clk_local]
 }
 set out_n [list \
-    [list xset_n   $n 0.5  0.15 vss latch_in  set] \
     [list xsetb_n  $n 0.5  0.15 vss set       set_bar] \
     [list xq_down  $n 1.5  0.15 vss clear     q] \
     [list xkeep_qn $n 0.42 0.3  vss qb        q] \
     [list xkeep_bn $n 0.42 0.3  vss q         qb] \
     [list xqb_down $n 1.5  0.15 vss set       qb] \
-    [list xclrb_n  $n 0.5  0.15 vss clear     clear_bar] \
-    [list xclr_n   $n 0.5  0.15 vss latch_ref clear]]
+    [list xclrb_n  $n 0.5  0.15 vss clear     clear_bar]]
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-set x_vss   -22.5        ;# vss spine
-set x_vdd    13.5        ;# vdd spine
-set x_port   12.0        ;# in and ref track ends
-set x_tail    2.0        ;# tail risers, mirrored
-set x_drain   9.0        ;# drain risers, mirrored
-set x_latch   7.0        ;# latch risers, mirrored
+set x_vss   -19.8        ;# vss spine
+set x_vdd    11.8        ;# vdd spine
+set x_port    5.0        ;# in and ref track ends
+set x_tail    3.0        ;# tail risers, mirrored
+set x_drain   7.0        ;# drain risers, mirrored
+set x_shield  8.0        ;# vss_shield ties, mirrored
+set x_latch   6.0        ;# latch risers, mirrored
+set x_set     9.3        ;# set and clear risers, mirrored
 set x_clock  -1.0        ;# space between the clock buffer and the output latch
 set gap_channel 0.7      ;# gate channel to the next diffusion channel
 set gap_row     0.75     ;# nearest diffusion track to the ring origin
@@ -335,7 +373,7 @@ set gap_row     0.75     ;# nearest diffusion track to the ring origin
 # A row of one or more groups {fingers x0}, with its diffusion channel under
 # it and its gate channel over it. Returns the ring origin and the top of the
 # tallest ring.
-proc stack_row {groups body_net dch dnets gch gnets {dstubs {}} {gstubs {}}} {
+proc stack_row {groups body_net dch dnets gch gnets {dstubs {}} {gstubs {}} {lifts {}}} {
     global y_cursor gap_channel gap_row pitch_track
     set y_near [expr {$y_cursor + $gap_channel + ([llength $dnets] - 1) * $pitch_track}]
     channel $dch $dnets $y_near -1
@@ -351,7 +389,7 @@ proc stack_row {groups body_net dch dnets gch gnets {dstubs {}} {gstubs {}}} {
     set y_cursor [channel $gch $gnets [expr {$top + 0.55}] 1]
     foreach group $groups {
         lassign $group fingers x0
-        place_row $fingers $x0 $y_row $body_net $dch $gch $dstubs $gstubs
+        place_row $fingers $x0 $y_row $body_net $dch $gch $dstubs $gstubs $lifts
     }
     return [list $y_row $top]
 }
@@ -360,35 +398,42 @@ proc centred {fingers} {
     return [list [list $fingers [expr {-[row_width $fingers] / 2.0}]]]
 }
 
+# The input pair's drains are lifted straight into the NMOS latch's channel,
+# so the row above defines the drain channel before the pair is placed. Each
+# drain and latch track there has the same kind of neighbour on each side,
+# with vss_shield between the two drains.
 set y_cursor [expr {-$gap_channel}]
 
 lassign [stack_row [centred $row_tail] vss d1 {tail vss} g1 {clk_local}] y_row1 top_row1
 
-# Each drain and latch track has the same kind of neighbour on each side,
-# and shields (tail_shield, vss_shield) fill the places where one would lack
-# it.
-lassign [stack_row [centred $row_pair] vss \
-    d2 {tail drain_in drain_ref tail_shield vss} g2 {in ref} \
-    {drain_in drain_ref} {in ref}] y_row2 top_row2
+set y_save $y_cursor
+set y_pair_top [expr {$y_cursor + $gap_channel + $pitch_track + $gap_row + 0.475 + 2 + 0.87}]
+set y_cursor [expr {$y_pair_top + 0.55 + $pitch_track}]
+set d3_nets {latch_in drain_in vss_shield drain_ref latch_ref {set clear} vss}
+set y3_near [expr {$y_cursor + $gap_channel + ([llength $d3_nets] - 1) * $pitch_track}]
+channel d3 $d3_nets $y3_near -1
+set y_cursor $y_save
 
-lassign [stack_row [centred $row_nlat] vss \
-    d3 {vss_shield latch_in drain_in drain_ref latch_ref vss} g3 {latch_ref latch_in} \
-    {drain_in latch_ref drain_ref latch_ref latch_in latch_ref} {latch_ref latch_in}] y_row3 top_row3
+lassign [stack_row [centred $row_pair] vss d2 {tail vss} g2 {in ref} \
+    {} {in ref} {drain_in d3 drain_ref d3}] y_row2 top_row2
+
+lassign [stack_row [centred $row_nlat] vss d3 $d3_nets g3 {latch_ref latch_in} \
+    {latch_in latch_ref drain_in latch_ref drain_ref latch_ref} {latch_ref latch_in}] y_row3 top_row3
 
 lassign [stack_row [centred $row_plat] vdd \
-    d4 {{latch_in latch_ref} {drain_in drain_ref} vdd} g4 {latch_ref clk_local latch_in} \
+    d4 {{latch_in latch_ref} {drain_in drain_ref} {set clear} vdd} g4 {latch_ref clk_local latch_in} \
     {} {latch_ref latch_in clk_local latch_in}] y_row4 top_row4
 
 set x_out   [expr {-[row_width $out_p] / 2.0}]
 set x_clock [expr {$x_out - $ring_gap + $x_clock - [row_width $clock_p]}]
 
 lassign [stack_row [list [list $clock_p $x_clock] [list $out_p $x_out]] vdd \
-    d5 {{set clear clk_bar} {set_bar clear_bar clk_local} {q qb} vdd} \
-    g5 {{latch_in latch_ref clk} {set clear clk_bar} {set_bar clear_bar} qb q}] y_row5 top_row5
+    d5 {{set_bar clear_bar clk_bar} {q qb clk_local} vdd} \
+    g5 {{set clear clk} {set_bar clear_bar clk_bar} qb q}] y_row5 top_row5
 
 lassign [stack_row [list [list $clock_n $x_clock] [list $out_n $x_out]] vss \
-    d6 {{set clear clk_bar} {set_bar clear_bar clk_local} {q qb} vss} \
-    g6 {{latch_in latch_ref clk} {set clk_bar} clear qb q}] y_row6 top_row6
+    d6 {{set_bar clear_bar clk_bar} {q qb clk_local} vss} \
+    g6 {{set clk} {clear clk_bar} qb q}] y_row6 top_row6
 
 # clk_local from the buffer over everything to the axis
 set y_top [expr {$y_cursor + $gap_channel}]
@@ -399,32 +444,32 @@ channel top {clk_local} $y_top 1
 # ------------------------------------------------------------------------------
 
 # clock buffer
-riser clk       -19.3 {g5 g6}
-riser clk_bar   -15.0 {d5 d6 g5 g6}
-riser clk_local -11.6 {d5 d6 top}
+riser clk       -16.9 {g5 g6}
+riser clk_bar   -14.6 {d5 d6 g5 g6}
+riser clk_local -12.2 {d5 d6 top}
 
 # clk_local down the axis, so it couples equally to both halves
 riser clk_local 0 {top g4 g1}
 
 # core, mirrored
 foreach {net_a net_b x chans} [list \
-    tail      tail      $x_tail  {d1 d2 d2:tail_shield} \
-    drain_in  drain_ref $x_drain {d2 d3 d4} \
-    latch_in  latch_ref $x_latch {d3 g3 d4 g4 g5 g6}] {
+    tail      tail      $x_tail   {d1 d2} \
+    drain_in  drain_ref $x_drain  {d3 d4} \
+    vss       vss       $x_shield {d3:vss_shield d3} \
+    latch_in  latch_ref $x_latch  {d3 g3 d4 g4} \
+    set       clear     $x_set    {d3 d4 g5 g6}] {
     riser $net_a [expr {-$x}] $chans
     riser $net_b $x $chans
 }
 
 # output latch
-riser set       -5.5 {d5 g5 d6 g6}
-riser set_bar   -4.0 {d5 g5 d6}
-riser q         -2.0 {d5 g5 d6 g6}
-riser qb         2.0 {d5 g5 d6 g6}
-riser clear_bar  4.0 {d5 g5 d6}
-riser clear      5.5 {d5 g5 d6 g6}
+riser set_bar   -4.5 {d5 g5 d6}
+riser q         -2.3 {d5 g5 d6 g6}
+riser qb         2.3 {d5 g5 d6 g6}
+riser clear_bar  4.5 {d5 g5 d6}
 
 # supply spines
-riser vss $x_vss {d1 d2 d3 d3:vss_shield d6}
+riser vss $x_vss {d1 d2 d3 d6}
 riser vdd $x_vdd {d4 d5}
 
 # in and ref leave at opposite ends on tracks of one length, and every
@@ -432,7 +477,6 @@ riser vdd $x_vdd {d4 d5}
 reach g2 in  [expr {-$x_port}]
 reach g2 ref $x_port
 mirror_spans g2 in ref
-mirror_spans d2 drain_in drain_ref
 mirror_spans d3 drain_in drain_ref
 mirror_spans d3 latch_in latch_ref
 mirror_spans g3 latch_in latch_ref
@@ -457,8 +501,8 @@ rect li $g_left [expr {$y_mid - 0.2}] [expr {-$pair_half + 0.1}] [expr {$y_mid +
 rect li [expr {$pair_half - 0.1}] [expr {$y_mid - 0.2}] $g_right [expr {$y_mid + 0.2}]
 
 # one n-well over both PMOS rows
-set w_left  [expr {$x_clock - 0.085 - 0.18}]
-set w_right [expr {max([row_width $row_plat] / 2.0, -$x_out) + 0.085 + 0.18}]
+set w_left  [expr {min($x_clock, -[row_width $row_plat] / 2.0) - 0.085 - 0.18}]
+set w_right [expr {[row_width $row_plat] / 2.0 + 0.085 + 0.18}]
 rect nwell $w_left [expr {$y_row4 - 0.265}] $w_right [expr {$top_row5 + 0.18}]
 
 # ------------------------------------------------------------------------------
@@ -471,6 +515,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+proc pin_on_riser {name x chan} {
+    global track_y
+    set y $track_y($chan,$name)
+    pin $name m3 [expr {$x - 0.15}] [expr {$y - 0.21}] [expr {$x + 0.15}] [expr {$y + 0.21}]
+}
+
 # a net name on its track, so that the extraction keeps it
 proc name_track {net chan x} {
     global track_y
@@ -479,26 +529,25 @@ proc name_track {net chan x} {
     label $net c m2
 }
 
-set y_clk $track_y(g6,clk)
-pin in   m2 [expr {-$x_port - 0.13}] [expr {$track_y(g2,in) - 0.13}]  [expr {-$x_port + 0.3}] [expr {$track_y(g2,in) + 0.13}]
-pin ref  m2 [expr {$x_port - 0.3}]   [expr {$track_y(g2,ref) - 0.13}] [expr {$x_port + 0.13}] [expr {$track_y(g2,ref) + 0.13}]
-pin clk  m3 -19.45 [expr {$y_clk - 0.21}] -19.15 [expr {$y_clk + 0.21}]
-pin q    m3 -2.15  [expr {$track_y(g6,q) - 0.21}]  -1.85 [expr {$track_y(g6,q) + 0.21}]
-pin qb   m3 1.85   [expr {$track_y(g6,qb) - 0.21}] 2.15  [expr {$track_y(g6,qb) + 0.21}]
-pin vdd  m3 [expr {$x_vdd - 0.15}] [expr {$track_y(d5,vdd) - 0.21}] [expr {$x_vdd + 0.15}] [expr {$track_y(d5,vdd) + 0.21}]
-pin vss  m3 [expr {$x_vss - 0.15}] [expr {$track_y(d1,vss) - 0.21}] [expr {$x_vss + 0.15}] [expr {$track_y(d1,vss) + 0.21}]
+pin in  m2 [expr {-$x_port - 0.13}] [expr {$track_y(g2,in) - 0.13}]  [expr {-$x_port + 0.3}] [expr {$track_y(g2,in) + 0.13}]
+pin ref m2 [expr {$x_port - 0.3}]   [expr {$track_y(g2,ref) - 0.13}] [expr {$x_port + 0.13}] [expr {$track_y(g2,ref) + 0.13}]
+pin_on_riser clk -16.9 g6
+pin_on_riser q   -2.3  g6
+pin_on_riser qb   2.3  g6
+pin_on_riser vdd $x_vdd d5
+pin_on_riser vss $x_vss d1
 
-name_track clk_local g1        0.0
-name_track set       d5       -5.5
-name_track clear     d5        5.5
-name_track tail      d1        0.0
-name_track drain_in  d3       -$x_drain
-name_track drain_ref d3        $x_drain
-name_track latch_in  g3       -$x_latch
-name_track latch_ref g3        $x_latch
-name_track clk_bar   d5      -15.0
-name_track set_bar   d5       -4.0
-name_track clear_bar d5        4.0
+name_track clk_local g1   0.0
+name_track set       d3  -$x_set
+name_track clear     d3   $x_set
+name_track tail      d1   $x_tail
+name_track drain_in  d3  -$x_drain
+name_track drain_ref d3   $x_drain
+name_track latch_in  g3  -$x_latch
+name_track latch_ref g3   $x_latch
+name_track clk_bar   d5 -14.6
+name_track set_bar   d5  -4.5
+name_track clear_bar d5   4.5
 
 # ------------------------------------------------------------------------------
 # Output
