@@ -4,14 +4,17 @@
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sampler.tcl
 #
-# Six rows of single-finger devices, each finger in its own tap ring, stacked
-# from the tail at the bottom to the output latch at the top. The core (tail,
-# input pair, NMOS latch, PMOS latch and resets) is mirrored about x = 0, with
-# the in side on the left and the ref side on the right. Every row has a
-# channel of second-metal tracks under it for the diffusions and one over it
-# for the gates. Third-metal risers join the tracks of one net across rows:
-# clk_local runs down the axis, the tail, drain and latch nets at mirrored x.
-# The clock buffer sits at the left end of the two top rows.
+# Six rows of devices, each in its own tap ring, stacked from the tail at the
+# bottom to the output latch at the top: tail, input pair, NMOS latch with the
+# set and clear inverters' NMOS at its ends, PMOS latch and resets with their
+# PMOS, then the output latch's PMOS and NMOS with the clock buffer at their
+# left. The core is mirrored about x = 0, with the in side on the left and the
+# ref side on the right. The input pair is drawn as two-finger devices in the
+# order A B B A, the latch pairs as single fingers in the same order, all
+# between dummies. Every row has a channel of second-metal tracks under it for
+# the diffusions and one over it for the gates. Third-metal risers join the
+# tracks of one net across rows: clk_local runs down the axis, the tail, drain
+# and latch nets at mirrored x.
 
 set out "build/gds/sampler.gds"
 file mkdir [file dirname $out]
