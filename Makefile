@@ -17,7 +17,7 @@ model:
 # ------------------------------------------------------------------------------
 # Drawn blocks, written by Magic from the kit's device generators
 # ------------------------------------------------------------------------------
-LAYOUT_CELLS ?= ilo_ring
+LAYOUT_CELLS ?= ilo_ring sampler tap_mux
 MAGIC_RC      = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -61,11 +61,12 @@ ring sampler channel: layout
 check: model
 	bash tests/run.sh
 
-# Both configurations run even when the first fails.
+# Every configuration runs even when one before it fails.
 test: check layout
 	status=0; \
-	$(SIGNOFF) run signoff/ring.toml || status=1; \
-	$(SIGNOFF) run signoff/lane.toml || status=1; \
+	for config in ring sampler tap_mux lane; do \
+	  $(SIGNOFF) run signoff/$$config.toml || status=1; \
+	done; \
 	exit $$status
 
 clean:
