@@ -26,7 +26,7 @@ from characterise import (PERIOD_PS, UI_PS, TX_CLOCK_START_PS, PRBS7_SEED, AGGRE
 # ------------------------------------------------------------------------------
 # Run lengths, by count
 # ------------------------------------------------------------------------------
-LOCK_PERIODS = 8                            # strobe periods from the locked state before bits count
+LOCK_PERIODS = 12                           # strobe periods from the locked state before bits count
 DRIFT_LOCK_PERIODS = 20                     # the same, from a state locked at another temperature
 COMPARE_BITS = 136                          # bits simulated after lock
 LATENCY_PERIODS = 6                         # sampler, demux and divider pipeline

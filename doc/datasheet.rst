@@ -591,13 +591,15 @@ pins' samplers, eight times as wide, on each phase, whose inputs follow a
 far-end pad replica carrying the first aggressor's data. So VREF (1 kohm,
 50 pF) carries the kick of all eighteen samplers, as in the byte (failure
 note 11.2). The ring and its rail start from the locked state that the
-characterisation reached at the nearest code, and eight strobe periods pass
+characterisation reached at the nearest code, and twelve strobe periods pass
 before bits count. The lane fails its run if the sampling edge drifts by 0.02
 UI or more against the transmit clock over the compared bits.
 
 Before it simulates, the bench reads the netlist that it is given and fails
 unless all fourteen leaf blocks are defined there on kit devices alone and
-ilo_ring carries its extracted capacitors on every phase. The PRBS7 check
+the three drawn blocks carry their extracted capacitors (ilo_ring on every
+phase, the sampler on each of its ports and the tap mux on every phase input
+and both outputs). The PRBS7 check
 aligns on the middle of the stream and then counts every bit of both demux
 streams in that serial order, and fails if fewer bits are compared than eight
 a demux word pair. The bit rate is eight bits over the mean period of the

@@ -403,8 +403,17 @@ signoff/pending.
        phases, the dummy gates do not replicate the injection stacks, and
        phase spacing is measured free-running only.
      - moderate
-     - Not built yet.
-     - not covered yet; listed on signoff/pending (review_ring_layout).
+     - A vss shield track on each side of every phase track, so every
+       track has the same neighbours. The columns without injection carry
+       replica stacks (a phase gate with its drain on vring or nfeed over a
+       switch held off at vss) in the layout and the schematic alike. The
+       feed mirror was doubled to keep its headroom under the slower ring,
+       and the I-DAC's full scale raised (failure notes 20.1 and 20.5).
+       ring_phases also locks the ring to a 600 MHz strobe and times the
+       phases there.
+     - phase_spacing row of signoff/ring.toml (ring_phases prints the worse
+       of phase_spacing_free_ui and phase_spacing_locked_ui) at every
+       corner, with tests/test_ring_phases.py; LVS of the drawn ring.
    * - R33
      - The flow took 13 to 29 minutes for 11,739 cells, with about 416
        re-registered bits, a reset on every flip-flop and two sites of

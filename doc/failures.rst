@@ -1059,3 +1059,93 @@ design now carries.
    follows the current far less than the 0.61 power seen lower in the
    range. The ilo bench at ss then calibrated at code 67 with the lock
    range from code 48 to 100 (12.2 % below, 15.8 % above).
+
+21. Drawn tap mux
+=================
+
+21.1 Bus coupled as a Miller load
+   The first tap mux layout ran busp and busn on neighbouring 0.42 um met3
+   tracks 0.38 um apart over 157 um. The two complementary nets coupled by
+   14.3 fF, the extracted delay at tt was 1058 ps and the clkn spacing
+   error 0.065 UI. The bus tracks were made 0.3 um wide and moved apart
+   with a vss track between them, and the coupling fell to 1.45 fF.
+
+21.2 Tap spacing from the legs not selected
+   With the bus on a track that crossed the op and on drain strips of the
+   4 um output PMOS, the extracted spacing error at tt was 0.019 UI. The
+   slow bus turned 0.74 fF of coupling from the other legs' outputs, which
+   switch at other phases for each tap, into a tap-dependent delay. Moving
+   only those capacitors to ground in a copy of the deck gave 0.003 UI. The
+   bus was moved clear of every drain strip, and the error fell to
+   0.0041 UI.
+
+21.3 Legs not alike under a short phase bundle
+   Phase tracks cut to the span of the input pairs left some stitches of
+   the outer legs outside the tracks and those of the inner legs inside, so
+   the legs coupled to the phases differently. The tracks were extended
+   across every leg.
+
+21.4 Spacing bench read taps that had not settled
+   With two strobe periods of settling after each select change, tap 1
+   read 29 ps late at ss (0.034 UI). Four periods give 0.0049 UI. The last
+   measured period of each tap also reached into the next select change
+   and showed as a 0.077 UI clkn error on the schematic, so that period is
+   no longer measured.
+
+21.5 Notches between via pads
+   Via pads wider than the 0.3 um met3 tracks left notches under 0.3 um
+   (m3.2), and two drain stubs 0.44 um apart violated m2.2 where one ended
+   at a via2 pad. Drain-band tracks are 0.42 um tall, the tail joins the
+   input device in met1, and one stub jogs sideways. A met1 strap 0.25 um
+   wide meeting a 0.26 um via1 pad below the bias resistor's head gave two
+   m1.2 errors, and the strap was made as wide as the pad.
+
+21.6 One row of legs loaded the ring and the bus
+   The first drawing placed the four legs side by side in one PMOS row and
+   one NMOS row at a 35 um pitch, with the eight phase inputs as 138.7 um
+   tracks across every leg. Each phase carried 24.5 fF and each bus 50 fF.
+   With it as the ring's load the ring bench gave 593 MHz at code 127 at ss
+   against the 720 MHz row (795 MHz with the schematic mux), and the mux
+   took 1027 ps at tt against 431 ps on the schematic. The legs were
+   redrawn as 8.4 um columns in five tiers with the phase bundle over the
+   input pairs alone (29 um), which brought each phase to 5.5 fF and each
+   bus to 29 fF.
+
+21.7 Weak tristates behind the drawn bus
+   With the bus wire the extracted delay at tt was 835 ps. In a copy of the
+   deck, removing the bus wire gave 628 ps and all wire 431 ps. The
+   tristate stacks were doubled (PMOS 2 to 4 um, NMOS 1 to 2 um), which
+   raised the schematic delay from 430.7 to 448.4 ps and cut the extracted
+   delay to 783 ps. A vss fence between the bus spines of neighbouring legs
+   cut busp to busn from 5.6 to 3.7 fF without moving the delay, and was
+   left out.
+
+21.8 Leg outputs into busp through the spines
+   In the tiered layout each leg's op spine ran 1.4 um from its busp spine
+   and coupled 0.30 fF into it, and tap spacing at ss read 0.0100 UI with
+   tap 3 8 ps early. The static en spine was put between the two, which cut
+   the coupling to 0.18 fF and the error to 0.0085 UI, and the doubled
+   tristates brought it to 0.0050 UI.
+
+21.9 Phase load worth more than its capacitance
+   5.7 fF on each phase took the ring from 795.2 to 728.7 MHz at code 127
+   at ss (8.4 %). In copies of the deck, removing the 0.36 fF between the
+   risers of ph(k) and ph(k+4), which swing in opposite directions, gave
+   737.4 MHz, and removing the neighbour couplings gave 747.0 MHz.
+   Minimum-width risers brought the load to 5.50 fF and the ring to
+   732.0 MHz.
+
+22. Lane with three drawn blocks
+================================
+
+22.1 Bit rate read short by the settling after the lane's start
+   The first lane at tt with the drawn sampler and tap mux read
+   bit_rate_gbps 1.1999 against the 1.2 Gb/s row, with 0 errors in 136
+   bits. The lane starts from the characterisation's locked state at the
+   nearest held code (48) and runs at the trained code (44). The first
+   clkdiv_a edge of the compared bits sat 4.5 ps early against the rest,
+   which agreed within 0.6 ps, so the ring's phase was still settling
+   after eight strobe periods under the heavier load of the drawn tap mux.
+   A least-squares period over the same edges read 1.199991 Gb/s against
+   1.199937 from the first and last edge. The lane now waits twelve strobe
+   periods before bits count.
