@@ -117,11 +117,11 @@ set columns   8
 set y_slot_a  -3.63      ;# origin of the 1.9 um phase gate, ring top under the vss rail
 set y_slot_b  -3.33      ;# origin of the 1.6 um phase gate
 set y_switch  -8.7       ;# origin of the series switches
-set track_y0  3.945      ;# ph0 track centre
-set track_dy  1.4        ;# 0.3 um met3, a vss shield midway, via pads 0.34 um clear of it
+set track_y0  3.2        ;# ph0 track centre, bottom shield over the NMOS
+set track_dy  2.0        ;# 0.3 um met3, a vss shield midway, 0.7 um clear of both tracks
 set y_shield  [expr {$track_y0 + 7.5 * $track_dy}]         ;# top shield centre
 set y_pmos    [expr {$y_shield + 0.855}]                   ;# origin of the main PMOS, n-well 0.4 um over the top shield
-set out_dx    3.85       ;# output riser, right of the keeper
+set out_dx    4.27       ;# output riser, midway between the keeper and the next main gate
 set x_end     [expr {$columns * $pitch}]
 
 set y_inj_p   -4.3       ;# injp line (met1)
@@ -291,7 +291,7 @@ rect m1 0.5 [expr {$y_inj_n - 0.115}] [expr {$x_end + 0.5}] [expr {$y_inj_n + 0.
 
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$track_y0 + $k * $track_dy}]
-    rect m3 -0.6 [expr {$y - 0.15}] [expr {$x_end + 0.6}] [expr {$y + 0.15}]
+    rect m3 0.55 [expr {$y - 0.15}] [expr {$x_end + 0.6}] [expr {$y + 0.15}]
 }
 
 # shields, joined on the left to the MIM's bottom plate
@@ -351,7 +351,7 @@ rect m2 -2.3 -0.55 -1.7 0.08
 via12 -2.0 -0.235
 
 rect m4 [expr {$xc + 15}] 13.5 -4.0 [expr {$y_rail + 0.3}]
-rect m4 [expr {$xc + 15}] 15.0 -0.4 [expr {$y_rail + 0.3}]
+rect m4 [expr {$xc + 15}] [expr {$y_shield + 0.555}] -0.4 [expr {$y_rail + 0.3}]
 via3 -0.8 $y_rail
 via2 -0.8 $y_rail
 rect m4 [expr {$xc + 15}] -9.8 -4.0 -7.5
