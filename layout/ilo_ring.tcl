@@ -117,7 +117,7 @@ set columns   8
 set y_slot_a  -3.63      ;# origin of the 1.9 um phase gate, ring top under the vss rail
 set y_slot_b  -3.33      ;# origin of the 1.6 um phase gate
 set y_switch  -8.7       ;# origin of the series switches
-set track_y0  3.2        ;# ph0 track centre, bottom shield over the NMOS
+set track_y0  3.05       ;# ph0 track centre, every shield 0.4 um or more off the MIM plate's corner
 set track_dy  2.0        ;# 0.3 um met3, a vss shield midway, 0.7 um clear of both tracks
 set y_shield  [expr {$track_y0 + 7.5 * $track_dy}]         ;# top shield centre
 set y_pmos    [expr {$y_shield + 0.855}]                   ;# origin of the main PMOS, n-well 0.4 um over the top shield
@@ -157,7 +157,7 @@ for {set k 0} {$k < $columns} {incr k} {
     set keeper [expr {($k + 4) % 8}]
 
     set pm [fet xmp$k sky130_fd_pr__pfet_01v8_lvt 4 0.35 $x $y_pmos bottom top]
-    set pk [fet xkp$k sky130_fd_pr__pfet_01v8_lvt 2 0.35 [expr {$x + 2.25}] [expr {$y_pmos + 2}] bottom top]
+    set pk [fet xkp$k sky130_fd_pr__pfet_01v8_lvt 2 0.35 [expr {$x + 2.25}] $y_pmos bottom top]
     set nm [fet xmn$k sky130_fd_pr__nfet_01v8_lvt 2 0.15 [expr {$x + 0.1}] 0 top bottom]
     set nk [fet xkn$k sky130_fd_pr__nfet_01v8_lvt 1 0.15 [expr {$x + 2.35}] 0 top bottom]
 
@@ -169,22 +169,22 @@ for {set k 0} {$k < $columns} {incr k} {
 
     # drains to the output riser
     set xo [expr {$x + $out_dx}]
-    set y_strap [expr {$y_pmos + 3.8}]
+    set y_strap [expr {$y_pmos + 2.4}]
     rect m2 [dict get $pm right] [expr {$y_strap - 0.16}] [expr {$xo + 0.15}] [expr {$y_strap + 0.16}]
     via1 [dict get $pm right] $y_strap
     via1 [dict get $pk right] $y_strap
     rect m2 [dict get $nm right] 0.79 [expr {$xo + 0.15}] 1.11
     via1 [dict get $nm right] 0.95
     via1 [dict get $nk right] 0.95
-    rect m2 [expr {$xo - 0.15}] -3.645 [expr {$xo + 0.15}] [expr {$y_strap + 0.16}]
+    rect m2 [expr {$xo - 0.07}] -3.645 [expr {$xo + 0.07}] [expr {$y_strap + 0.16}]
     via2 $xo [expr {$track_y0 + $k * $track_dy}]
 
     # gate risers, each dropped onto its phase track
     set gm [dict get $pm gx]
-    rect m1 [expr {$gm - 0.115}] [dict get $nm gy] [expr {$gm + 0.115}] [dict get $pm gy]
+    rect m1 [expr {$gm - 0.07}] [dict get $nm gy] [expr {$gm + 0.07}] [dict get $pm gy]
     via12 $gm [expr {$track_y0 + $main * $track_dy}]
     set gk [dict get $pk gx]
-    rect m1 [expr {$gk - 0.115}] [dict get $nk gy] [expr {$gk + 0.115}] [dict get $pk gy]
+    rect m1 [expr {$gk - 0.07}] [dict get $nk gy] [expr {$gk + 0.07}] [dict get $pk gy]
     via12 $gk [expr {$track_y0 + $keeper * $track_dy}]
 
     # phase gates under the vss rail
