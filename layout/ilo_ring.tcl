@@ -170,13 +170,13 @@ for {set k 0} {$k < $columns} {incr k} {
     # drains to the output riser
     set xo [expr {$x + $out_dx}]
     set y_strap [expr {$y_pmos + 2.4}]
-    rect m2 [dict get $pm right] [expr {$y_strap - 0.16}] [expr {$xo + 0.15}] [expr {$y_strap + 0.16}]
+    rect m2 [dict get $pm right] [expr {$y_strap - 0.07}] [expr {$xo + 0.07}] [expr {$y_strap + 0.07}]
     via1 [dict get $pm right] $y_strap
     via1 [dict get $pk right] $y_strap
-    rect m2 [dict get $nm right] 0.79 [expr {$xo + 0.15}] 1.11
+    rect m2 [dict get $nm right] 0.88 [expr {$xo + 0.07}] 1.02
     via1 [dict get $nm right] 0.95
     via1 [dict get $nk right] 0.95
-    rect m2 [expr {$xo - 0.07}] -3.645 [expr {$xo + 0.07}] [expr {$y_strap + 0.16}]
+    rect m2 [expr {$xo - 0.07}] -3.645 [expr {$xo + 0.07}] [expr {$y_strap + 0.07}]
     via2 $xo [expr {$track_y0 + $k * $track_dy}]
 
     # gate risers, each dropped onto its phase track
