@@ -182,6 +182,7 @@ for {set k 0} {$k < $columns} {incr k} {
     # gate risers, each dropped onto its phase track
     set gm [dict get $pm gx]
     rect m1 [expr {$gm - 0.07}] [dict get $nm gy] [expr {$gm + 0.07}] [dict get $pm gy]
+    rect m1 [expr {$gm - 0.145}] [dict get $nm gy] [expr {$gm + 0.145}] [expr {$track_y0 + 0.16}]
     via12 $gm [expr {$track_y0 + $main * $track_dy}]
     set gk [dict get $pk gx]
     rect m1 [expr {$gk - 0.07}] [dict get $nk gy] [expr {$gk + 0.07}] [dict get $pk gy]
