@@ -180,6 +180,9 @@ for {set k 0} {$k < $columns} {incr k} {
     via2 $xo [expr {$track_y0 + $k * $track_dy}]
 
     # gate risers, each dropped onto its phase track
+    # Risers and straps are drawn at minimum width to keep the phases light. The
+    # main riser keeps the contact's width up to the lowest track, so no m1 notch
+    # opens where ph0 lands just above the NMOS gate contact.
     set gm [dict get $pm gx]
     rect m1 [expr {$gm - 0.07}] [dict get $nm gy] [expr {$gm + 0.07}] [dict get $pm gy]
     rect m1 [expr {$gm - 0.145}] [dict get $nm gy] [expr {$gm + 0.145}] [expr {$track_y0 + 0.16}]
