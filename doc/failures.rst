@@ -1060,6 +1060,29 @@ design now carries.
    range. The ilo bench at ss then calibrated at code 67 with the lock
    range from code 48 to 100 (12.2 % below, 15.8 % above).
 
+20.6 Wider shield gaps give little back
+   With the drawn tap mux as its load the shielded ring gave 698.8 MHz at
+   code 127 at ss. Magic fits met3 sidewall coupling as about 74 aF/um
+   divided by the gap plus 0.4 um, so doubling the gap from 0.4 to 0.9 um
+   cuts the shield capacitance by about a third, while each micrometre of
+   ring height lengthens the three risers of every phase by about 0.2 fF.
+   The two balance near a 2.0 um pitch, which gains only 0.4 fF a phase
+   (713.0 MHz). Minimum-width risers and straps (0.85 fF, mainly their
+   crossings under the shields) and the keeper PMOS level with the main one
+   (about 0.4 fF) brought each phase from 20.0 to 17.8 fF and the ring to
+   734.8 MHz.
+
+20.7 Shields against the MIM plate corner
+   At a 2.0 um pitch one vss shield ran 0.25 um under the top edge of the
+   MIM's bottom plate, which is large met3 (met3.3c). ph0's track was
+   lowered so that every shield keeps 0.4 um from that edge.
+
+20.8 Notch at the narrowed gate riser
+   With 0.14 um gate risers, ph0's via at the lowest track sat 0.06 um
+   above the NMOS gate contact of column 5, and both pads were wider than
+   the riser between them (met1.2). Every main riser now has a foot of the
+   contact's width from the gate contact up to the lowest track.
+
 21. Drawn tap mux
 =================
 
