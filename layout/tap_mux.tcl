@@ -273,7 +273,8 @@ set axis      [expr {$x_vdd + 14.3}]                 ;# mirror axis of the resto
 # phase band: ph(k) at y_ph + 1.2 k, a vss track below ph0 and above ph7
 set dy_ph     1.2
 set y_ph      1.2
-set x_ph1     [expr {$x0 + 3 * $leg_pitch + $dev_pitch + 0.79}]  ;# last riser
+set pair_pitch [expr {2 * $dev_pitch}]
+set x_ph1     [expr {$x0 + 3 * $pair_pitch + $dev_pitch + 0.79}]  ;# last riser
 
 # spines, as offsets in a leg
 array set spine {
@@ -294,7 +295,7 @@ proc use {name} {
 }
 
 set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
-frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 1.05
+frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 4.25
 frame T1 [next_yn $T0(top) 1 1]    3 1    4    0.25
 frame T2 [next_yn $T1(top) 1 2]    4 2    4    0.25
 frame T3 [next_yn $T2(top) 2 2]    5 2    4    6.65
@@ -358,6 +359,15 @@ proc riser {d y} {
 # differs only in the phase tracks its inputs drop onto and in the select
 # tracks of its decode. NMOS sit half a device pitch right of the PMOS.
 
+# tier 0 tracks of the dp, dn and tail runs of each leg, from its pair to
+# its column; runs that overlap in x take different tracks
+set pair_tracks {
+    {dp 0 dn 0 tail 1}
+    {dp 2 dn 0 tail 1}
+    {dp 3 dn 5 tail 4}
+    {dp 2 dn 0 tail 1}
+}
+
 proc px {x i} { return [expr {$x + $::dev_pitch * $i}] }
 proc nx {x i} { return [expr {$x + $::dev_pitch * ($i + 0.5)}] }
 
@@ -367,22 +377,21 @@ for {set k 0} {$k < 4} {incr k} {
 
     # tier 0: input pair, sources joined in met1
     use T0
-    set ip [pfet xmip$k 2 0.15 [px $x 0]]
-    set in [pfet xmin$k 2 0.15 [px $x 1]]
+    set xp [expr {$x0 + $k * $pair_pitch}]
+    set ip [pfet xmip$k 2 0.15 [px $xp 0]]
+    set in [pfet xmin$k 2 0.15 [px $xp 1]]
     body_tie $ip $y_vdd
     body_tie $in $y_vdd
     set y_tail [link $ip R $in L]
     set x_tail [expr {([strip_x $ip R] + [strip_x $in L]) / 2.0}]
     via1 $x_tail $y_tail
-    rect m2 [expr {$x_tail - 0.13}] $y_tail [expr {$x_tail + 0.13}] [yt 1]
-    via2 $x_tail [yt 1]
-    dstub $ip L [yt 0]
-    dstub $in R [yt 0]
+    foreach {net j} [lindex $pair_tracks $k] { set y0_$net [yt $j] }
+    rect m2 [expr {$x_tail - 0.13}] $y_tail [expr {$x_tail + 0.13}] $y0_tail
+    via2 $x_tail $y0_tail
+    dstub $ip L $y0_dp
+    dstub $in R $y0_dn
     riser $ip [expr {$y_ph + $k * $dy_ph}]
     riser $in [expr {$y_ph + ($k + 4) * $dy_ph}]
-    set y0_dp   [yt 0]
-    set y0_dn   [yt 0]
-    set y0_tail [yt 1]
     set x0_dp   [strip_x $ip L]
     set x0_dn   [strip_x $in R]
 
