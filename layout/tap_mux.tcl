@@ -295,10 +295,10 @@ proc use {name} {
 }
 
 set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
-frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 4.25
+frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 9.05
 frame T1 [next_yn $T0(top) 1 1]    3 1    4    0.25
 frame T2 [next_yn $T1(top) 1 2]    4 2    4    0.25
-frame T3 [next_yn $T2(top) 2 2]    5 2    4    6.65
+frame T3 [next_yn $T2(top) 2 2]    5 2    4    9.05
 frame T4 [next_yn $T3(top) 1 0.42] 5 0.42 1.68 0.25
 
 # ------------------------------------------------------------------------------
@@ -333,22 +333,21 @@ foreach name {T0 T1 T2 T3 T4} {
 # differ from the phase tracks, and no phase runs beside them there.
 
 for {set k 0} {$k < 8} {incr k} {
-    track [expr {$y_ph + $k * $dy_ph}] [expr {$x_edge + 0.25}] $x_ph1 0.3
+    set y [expr {$y_ph + $k * $dy_ph}]
+    rect m2 $x_edge [expr {$y - 0.07}] [expr {$x_ph1 + 0.25}] [expr {$y + 0.07}]
 }
 foreach y [list [expr {$y_ph - $dy_ph}] $y_top_ph] {
-    track $y [expr {$x_edge + 0.25}] $x_vss 0.3
-    via2 $x_vss $y
+    rect m2 $x_edge [expr {$y - 0.07}] $x_vss [expr {$y + 0.07}]
 }
 
-# gate contact run down past ph0, cut onto the phase track at y; the riser
-# is of minimum width, because it crosses every phase track
+# gate contact run down past ph0 in met1, cut onto the phase track at y
 proc riser {d y} {
     set x [dict get $d gx]
     set yv [expr {[dict get $d gy] - 0.03}]
     set yend [expr {$::y_ph - 0.35}]
-    via1 $x $yv
-    rect m2 [expr {$x - 0.07}] $yend [expr {$x + 0.07}] $yv
-    via2 $x $y
+    rect m1 [expr {$x - 0.13}] [expr {$yv - 0.16}] [expr {$x + 0.13}] [expr {$yv + 0.16}]
+    rect m1 [expr {$x - 0.07}] $yend [expr {$x + 0.07}] $yv
+    via1 $x $y
 }
 
 # ------------------------------------------------------------------------------
@@ -361,11 +360,12 @@ proc riser {d y} {
 
 # tier 0 tracks of the dp, dn and tail runs of each leg, from its pair to
 # its column; runs that overlap in x take different tracks
+set dummy_run 4.2
 set pair_tracks {
-    {dp 0 dn 0 tail 1}
-    {dp 2 dn 0 tail 1}
-    {dp 3 dn 5 tail 4}
-    {dp 2 dn 0 tail 1}
+    {dp 9 tail 10 dn 11}
+    {dp 6 tail 7  dn 8}
+    {dp 3 tail 4  dn 5}
+    {dp 0 tail 1  dn 2}
 }
 
 proc px {x i} { return [expr {$x + $::dev_pitch * $i}] }
@@ -378,22 +378,35 @@ for {set k 0} {$k < 4} {incr k} {
     # tier 0: input pair, sources joined in met1
     use T0
     set xp [expr {$x0 + $k * $pair_pitch}]
-    set ip [pfet xmip$k 2 0.15 [px $xp 0]]
-    set in [pfet xmin$k 2 0.15 [px $xp 1]]
+    set flip  0
+    set ip [pfet xmip$k 2 0.15 [px $xp $flip]]
+    set in [pfet xmin$k 2 0.15 [px $xp [expr {1 - $flip}]]]
+    set left  [expr {$flip ? $in : $ip}]
+    set right [expr {$flip ? $ip : $in}]
     body_tie $ip $y_vdd
     body_tie $in $y_vdd
-    set y_tail [link $ip R $in L]
-    set x_tail [expr {([strip_x $ip R] + [strip_x $in L]) / 2.0}]
+    set y_tail [link $left R $right L]
+    set x_tail [expr {([strip_x $left R] + [strip_x $right L]) / 2.0}]
     via1 $x_tail $y_tail
     foreach {net j} [lindex $pair_tracks $k] { set y0_$net [yt $j] }
     rect m2 [expr {$x_tail - 0.13}] $y_tail [expr {$x_tail + 0.13}] $y0_tail
     via2 $x_tail $y0_tail
-    dstub $ip L $y0_dp
-    dstub $in R $y0_dn
+    set side_ip [expr {$flip ? "R" : "L"}]
+    set side_in [expr {$flip ? "L" : "R"}]
+    dstub $ip $side_ip $y0_dp
+    dstub $in $side_in $y0_dn
     riser $ip [expr {$y_ph + $k * $dy_ph}]
     riser $in [expr {$y_ph + ($k + 4) * $dy_ph}]
-    set x0_dp   [strip_x $ip L]
-    set x0_dn   [strip_x $in R]
+    set x0_dp   [strip_x $ip $side_ip]
+    set x0_dn   [strip_x $in $side_in]
+
+    # leg 0 sits over its own column, so its tier 0 tracks run on by a
+    # dummy length that loads dp, dn and tail as the runs of the other legs do
+    if {$k == 0} {
+        foreach {y xs} [list $y0_dp $x0_dp $y0_tail $x_tail $y0_dn $x0_dn] {
+            track $y $xs [expr {$xs + $dummy_run}]
+        }
+    }
 
     # tier 1: mirror feeds and tail
     use T1
@@ -483,13 +496,13 @@ for {set k 0} {$k < 4} {incr k} {
     gstub $c0 [ym 2]
     gstub $c3 [ym 2]
     dstub $c0 L [yt 5]
-    dstub $c3 R [yt 8]
+    dstub $c3 R [yt 11]
     dstub $n0 L [yb 1]
     dstub $n3 R [yb 0]
     net $at(op) [concat $y2_op [list [ym 1] [list [dict get $c1 gx] [dict get $n1 gx]]]]
     net $at(on) [concat $y2_on [list [ym 1] [list [dict get $c2 gx] [dict get $n2 gx]]]]
     net $at(busp) [list [yb 1] [strip_x $n0 L] [yt 5] {}]
-    net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 8] {}]
+    net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 11] {}]
     set y3_en  [list [ym 0] [list [dict get $n0 gx] [dict get $n3 gx]]]
     set y3_enb [list [ym 2] [list [dict get $c0 gx] [dict get $c3 gx]]]
 
@@ -535,7 +548,7 @@ for {set k 0} {$k < 4} {incr k} {
 
 use T3
 track [yt 5] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
-track [yt 8] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
+track [yt 11] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
 
 # select lines, s0 s0b s1 s1b from the bottom; each inverter sits in the spare
 # slot of the decode of leg 0 or 1
@@ -610,7 +623,7 @@ proc half_nfet {name w d s} { return [nfet $name $w 0.15 [expr {[ax $s $d] - 0.7
 
 foreach {s bus_track r1 rx r2 ry r3} [list \
     -1 5 rp1 xn rp2 yn rp3 \
-    1  8 rn1 xp rn2 yp rn3] {
+    1  11 rn1 xp rn2 yp rn3] {
     set inner [expr {$s < 0 ? "R" : "L"}]
     set outer [expr {$s < 0 ? "L" : "R"}]
     set t_own1   [expr {$s < 0 ? 1 : 2}]
@@ -668,7 +681,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$y_ph + $k * $dy_ph}]
-    pin ph$k m3 $x_edge [expr {$y - 0.15}] [expr {$x_edge + 0.55}] [expr {$y + 0.15}]
+    pin ph$k m2 $x_edge [expr {$y - 0.07}] [expr {$x_edge + 0.55}] [expr {$y + 0.07}]
 }
 use T4
 foreach {name t} {s0 0 s1 2} {
