@@ -273,8 +273,9 @@ set axis      [expr {$x_vdd + 14.3}]                 ;# mirror axis of the resto
 # phase band: ph(k) at y_ph + 1.2 k, a vss track below ph0 and above ph7
 set dy_ph     1.2
 set y_ph      1.2
-set pair_pitch [expr {2 * $dev_pitch}]
-set x_ph1     [expr {$x0 + 3 * $pair_pitch + $dev_pitch + 0.79}]  ;# last riser
+set pair_dev   1.75      ;# device pitch of the input pairs; rings abut
+set pair_pitch [expr {2 * $pair_dev}]
+set x_ph1     [expr {$x0 + 3 * $pair_pitch + $pair_dev + 0.79}]  ;# last riser
 
 # spines, as offsets in a leg
 array set spine {
@@ -358,14 +359,31 @@ proc riser {d y} {
 # differs only in the phase tracks its inputs drop onto and in the select
 # tracks of its decode. NMOS sit half a device pitch right of the PMOS.
 
+# met2 run at y from x1 to a cut onto the spine at x2; a short run is as
+# tall as the cut's pad, so that no notch opens between the pad and the stub
+proc m2_run {x1 y x2} {
+    set h [expr {abs($x1 - $x2) < 1.0 ? 0.2 : 0.07}]
+    rect m2 [expr {min($x1, $x2) - 0.07}] [expr {$y - $h}] [expr {max($x1, $x2) + 0.07}] [expr {$y + $h}]
+    via2 $x2 $y
+}
+
+# drain strip up to its run in met2, then along it to the spine at xs
+proc m2_stub {d side y xs} {
+    set x  [strip_x $d $side]
+    set yv [expr {[dict get $d dbot] + 0.3}]
+    via1 $x $yv
+    rect m2 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] [expr {$y + 0.07}]
+    m2_run $x $y $xs
+}
+
 # tier 0 tracks of the dp, dn and tail runs of each leg, from its pair to
 # its column; runs that overlap in x take different tracks
-set dummy_run 4.2
+set dummy_run [expr {$leg_pitch - $pair_pitch}]
 set pair_tracks {
-    {dp 9 tail 10 dn 11}
-    {dp 6 tail 7  dn 8}
-    {dp 3 tail 4  dn 5}
-    {dp 0 tail 1  dn 2}
+    {dn 9 tail 10 dp 11}
+    {dn 6 tail 7  dp 8}
+    {dn 3 tail 4  dp 5}
+    {dn 0 tail 1  dp 2}
 }
 
 proc px {x i} { return [expr {$x + $::dev_pitch * $i}] }
@@ -379,8 +397,8 @@ for {set k 0} {$k < 4} {incr k} {
     use T0
     set xp [expr {$x0 + $k * $pair_pitch}]
     set flip  0
-    set ip [pfet xmip$k 2 0.15 [px $xp $flip]]
-    set in [pfet xmin$k 2 0.15 [px $xp [expr {1 - $flip}]]]
+    set ip [pfet xmip$k 2 0.15 [expr {$xp + $pair_dev * $flip}]]
+    set in [pfet xmin$k 2 0.15 [expr {$xp + $pair_dev * (1 - $flip)}]]
     set left  [expr {$flip ? $in : $ip}]
     set right [expr {$flip ? $ip : $in}]
     body_tie $ip $y_vdd
@@ -390,11 +408,11 @@ for {set k 0} {$k < 4} {incr k} {
     via1 $x_tail $y_tail
     foreach {net j} [lindex $pair_tracks $k] { set y0_$net [yt $j] }
     rect m2 [expr {$x_tail - 0.13}] $y_tail [expr {$x_tail + 0.13}] $y0_tail
-    via2 $x_tail $y0_tail
+    m2_run $x_tail $y0_tail $at(tail)
     set side_ip [expr {$flip ? "R" : "L"}]
     set side_in [expr {$flip ? "L" : "R"}]
-    dstub $ip $side_ip $y0_dp
-    dstub $in $side_in $y0_dn
+    m2_stub $ip $side_ip $y0_dp $at(dp)
+    m2_stub $in $side_in $y0_dn $at(dn)
     riser $ip [expr {$y_ph + $k * $dy_ph}]
     riser $in [expr {$y_ph + ($k + 4) * $dy_ph}]
     set x0_dp   [strip_x $ip $side_ip]
@@ -404,7 +422,7 @@ for {set k 0} {$k < 4} {incr k} {
     # dummy length that loads dp, dn and tail as the runs of the other legs do
     if {$k == 0} {
         foreach {y xs} [list $y0_dp $x0_dp $y0_tail $x_tail $y0_dn $x0_dn] {
-            track $y $xs [expr {$xs + $dummy_run}]
+            rect m2 $xs [expr {$y - 0.07}] [expr {$xs + $dummy_run}] [expr {$y + 0.07}]
         }
     }
 
@@ -422,7 +440,7 @@ for {set k 0} {$k < 4} {incr k} {
     gstub $fp [ym 0]
     gstub $fn [ym 1]
     gstub $tl [ym 2]
-    net $at(tail) [list $y0_tail $x_tail [yt 0] [strip_x $tl L]]
+    net $at(tail) [list $y0_tail {} [yt 0] [strip_x $tl L]]
     set y1_dn [ym 0]
     set y1_dp [ym 1]
     set x1_dn [dict get $fp gx]
@@ -460,8 +478,8 @@ for {set k 0} {$k < 4} {incr k} {
     dstub $un  L [yt 0]
     dstub $sp R [yb 0]
     dstub $sn  L [yb 0]
-    net $at(dp) [list $y0_dp $x0_dp $y1_dp $x1_dp [ym 0] [dict get $dp gx]]
-    net $at(dn) [list $y0_dn $x0_dn $y1_dn $x1_dn [ym 1] [dict get $dn gx]]
+    net $at(dp) [list $y0_dp {} $y1_dp $x1_dp [ym 0] [dict get $dp gx]]
+    net $at(dn) [list $y0_dn {} $y1_dn $x1_dn [ym 1] [dict get $dn gx]]
     net $at(mp) [list $y1_mp $x1_mp [ym 3] [dict get $mp gx]]
     net $at(mn) [list $y1_mn $x1_mn [ym 2] [dict get $mn gx]]
     set y2_op [list [yt 0] [strip_x $up R] [yb 0] [strip_x $sp R]]
