@@ -7,7 +7,7 @@
 # The four legs are columns 8.4 um wide side by side, leg 0 at the left, each
 # drawn by one loop body and stacked in five tiers. From the bottom up:
 #
-#   tier 0   the input pair, over the band of phase tracks
+#   tier 0   the four input pairs, over the band of phase tracks
 #   tier 1   the mirror feeds and the tail
 #   tier 2   the diode loads, sinks, mirror diodes and sources
 #   tier 3   the two tristate stacks, under the busp and busn tracks
@@ -19,15 +19,22 @@
 # The restore chain sits to the right of the legs, in the frame of tier 3, so
 # that the bus tracks run straight into it.
 #
-# The eight inputs of the four legs sit together in tier 0, so each phase
-# track spans only the four pairs (29 um, against 139 um when each leg carried
-# its own inputs and decode). The tracks lie at the ring's own 1.2 um pitch,
-# with no shield beside any phase. A vss track of the same length closes each
-# end of the bundle, so that ph0 and ph7 see a neighbour as the others do.
-# Every riser crosses all eight phase tracks, so every phase carries the same
-# wire, the same crossings and the same gate area.
+# The eight input devices sit side by side at the left of tier 0, at a
+# 1.75 um pitch with their tap rings abutting, so each phase track spans only
+# the pairs (13.7 um, against 29 um when each pair sat under its own leg).
+# The tracks are 0.14 um met2 at the ring's own 1.2 um pitch, because met2 is
+# thinner than met3 and couples less to its neighbours, and no shield runs
+# beside any phase. A vss track closes each end of the bundle, so that ph0 and
+# ph7 see a neighbour as the others do. Every met1 riser crosses all eight
+# phase tracks, so every phase carries the same wire, the same crossings and
+# the same gate area.
 #
-# Narrow legs keep the bus short. It runs on two 0.3 um met3 tracks 2.4 um
+# dp, dn and tail of each pair reach the spines of their leg on met2 runs in
+# tier 0, up to 16 um long for leg 3. dp and dn cost about 3 ps of delay a fF
+# at ss, so no run crosses another, and leg 0, whose pair sits under its own
+# column, carries dummy runs that bring its delay to that of the other legs.
+#
+# Narrow legs keep the bus short. It runs on two 0.3 um met3 tracks 4.8 um
 # apart, over the vdd rail of the tristates, where no leg output passes under
 # it. Only static decode wires and the bus spines cross it. The en spine runs
 # between the busp and op spines, because op of the legs not selected, coupled
@@ -296,7 +303,7 @@ proc use {name} {
 }
 
 set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
-frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 9.05
+frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 9.85
 frame T1 [next_yn $T0(top) 1 1]    3 1    4    0.25
 frame T2 [next_yn $T1(top) 1 2]    4 2    4    0.25
 frame T3 [next_yn $T2(top) 2 2]    5 2    4    9.05
@@ -377,10 +384,12 @@ proc m2_stub {d side y xs} {
 }
 
 # tier 0 tracks of the dp, dn and tail runs of each leg, from its pair to
-# its column; runs that overlap in x take different tracks
-set dummy_run [expr {$leg_pitch - $pair_pitch}]
+# its column. Leg 3 takes the lowest three and leg 0 the highest, because
+# the runs of a leg pass over the pairs of the legs to its right. In a leg
+# the run from the rightmost strip (dn) is the lowest, so no stub crosses a run.
+set dummy_run [expr {2 * ($leg_pitch - $pair_pitch)}]
 set pair_tracks {
-    {dn 9 tail 10 dp 11}
+    {dn 10 tail 11 dp 12}
     {dn 6 tail 7  dp 8}
     {dn 3 tail 4  dp 5}
     {dn 0 tail 1  dp 2}
@@ -396,27 +405,22 @@ for {set k 0} {$k < 4} {incr k} {
     # tier 0: input pair, sources joined in met1
     use T0
     set xp [expr {$x0 + $k * $pair_pitch}]
-    set flip  0
-    set ip [pfet xmip$k 2 0.15 [expr {$xp + $pair_dev * $flip}]]
-    set in [pfet xmin$k 2 0.15 [expr {$xp + $pair_dev * (1 - $flip)}]]
-    set left  [expr {$flip ? $in : $ip}]
-    set right [expr {$flip ? $ip : $in}]
+    set ip [pfet xmip$k 2 0.15 $xp]
+    set in [pfet xmin$k 2 0.15 [expr {$xp + $pair_dev}]]
     body_tie $ip $y_vdd
     body_tie $in $y_vdd
-    set y_tail [link $left R $right L]
-    set x_tail [expr {([strip_x $left R] + [strip_x $right L]) / 2.0}]
+    set y_tail [link $ip R $in L]
+    set x_tail [expr {([strip_x $ip R] + [strip_x $in L]) / 2.0}]
     via1 $x_tail $y_tail
     foreach {net j} [lindex $pair_tracks $k] { set y0_$net [yt $j] }
     rect m2 [expr {$x_tail - 0.13}] $y_tail [expr {$x_tail + 0.13}] $y0_tail
     m2_run $x_tail $y0_tail $at(tail)
-    set side_ip [expr {$flip ? "R" : "L"}]
-    set side_in [expr {$flip ? "L" : "R"}]
-    m2_stub $ip $side_ip $y0_dp $at(dp)
-    m2_stub $in $side_in $y0_dn $at(dn)
+    m2_stub $ip L $y0_dp $at(dp)
+    m2_stub $in R $y0_dn $at(dn)
     riser $ip [expr {$y_ph + $k * $dy_ph}]
     riser $in [expr {$y_ph + ($k + 4) * $dy_ph}]
-    set x0_dp   [strip_x $ip $side_ip]
-    set x0_dn   [strip_x $in $side_in]
+    set x0_dp   [strip_x $ip L]
+    set x0_dn   [strip_x $in R]
 
     # leg 0 sits over its own column, so its tier 0 tracks run on by a
     # dummy length that loads dp, dn and tail as the runs of the other legs do
