@@ -34,7 +34,7 @@
 # at ss, so no run crosses another, and leg 0, whose pair sits under its own
 # column, carries dummy runs that bring its delay to that of the other legs.
 #
-# Narrow legs keep the bus short. It runs on two 0.3 um met3 tracks 4.8 um
+# Narrow legs keep the bus short. It runs on two 0.3 um met3 tracks 2.4 um
 # apart, over the vdd rail of the tristates, where no leg output passes under
 # it. Only static decode wires and the bus spines cross it. The en spine runs
 # between the busp and op spines, because op of the legs not selected, coupled
@@ -306,7 +306,7 @@ set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
 frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 9.85
 frame T1 [next_yn $T0(top) 1 1]    3 1    4    0.25
 frame T2 [next_yn $T1(top) 1 2]    4 2    4    0.25
-frame T3 [next_yn $T2(top) 2 2]    5 2    4    9.05
+frame T3 [next_yn $T2(top) 2 2]    5 2    4    6.65
 frame T4 [next_yn $T3(top) 1 0.42] 5 0.42 1.68 0.25
 
 # ------------------------------------------------------------------------------
@@ -518,13 +518,13 @@ for {set k 0} {$k < 4} {incr k} {
     gstub $c0 [ym 2]
     gstub $c3 [ym 2]
     dstub $c0 L [yt 5]
-    dstub $c3 R [yt 11]
+    dstub $c3 R [yt 8]
     dstub $n0 L [yb 1]
     dstub $n3 R [yb 0]
     net $at(op) [concat $y2_op [list [ym 1] [list [dict get $c1 gx] [dict get $n1 gx]]]]
     net $at(on) [concat $y2_on [list [ym 1] [list [dict get $c2 gx] [dict get $n2 gx]]]]
     net $at(busp) [list [yb 1] [strip_x $n0 L] [yt 5] {}]
-    net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 11] {}]
+    net $at(busn) [list [yb 0] [strip_x $n3 R] [yt 8] {}]
     set y3_en  [list [ym 0] [list [dict get $n0 gx] [dict get $n3 gx]]]
     set y3_enb [list [ym 2] [list [dict get $c0 gx] [dict get $c3 gx]]]
 
@@ -570,7 +570,7 @@ for {set k 0} {$k < 4} {incr k} {
 
 use T3
 track [yt 5] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
-track [yt 11] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
+track [yt 8] [expr {$x0 + $spine(busp)}] [expr {$axis + 2.6}] 0.3
 
 # select lines, s0 s0b s1 s1b from the bottom; each inverter sits in the spare
 # slot of the decode of leg 0 or 1
@@ -645,7 +645,7 @@ proc half_nfet {name w d s} { return [nfet $name $w 0.15 [expr {[ax $s $d] - 0.7
 
 foreach {s bus_track r1 rx r2 ry r3} [list \
     -1 5 rp1 xn rp2 yn rp3 \
-    1  11 rn1 xp rn2 yp rn3] {
+    1  8 rn1 xp rn2 yp rn3] {
     set inner [expr {$s < 0 ? "R" : "L"}]
     set outer [expr {$s < 0 ? "L" : "R"}]
     set t_own1   [expr {$s < 0 ? 1 : 2}]
