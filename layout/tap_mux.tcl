@@ -32,7 +32,7 @@
 # dp, dn and tail of each pair reach the spines of their leg on met2 runs in
 # tier 0, up to 16 um long for leg 3. dp and dn cost about 3 ps of delay a fF
 # at ss, so no run crosses another, and leg 0, whose pair sits under its own
-# column, carries dummy runs that bring its delay to that of the other legs.
+# column, carries dummy runs that bring its delay closer to the other legs.
 #
 # Narrow legs keep the bus short. It runs on two 0.3 um met3 tracks 2.4 um
 # apart, over the vdd rail of the tristates, where no leg output passes under
