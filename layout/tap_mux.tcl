@@ -7,7 +7,7 @@
 # The four legs are columns 8.4 um wide side by side, leg 0 at the left, each
 # drawn by one loop body and stacked in five tiers. From the bottom up:
 #
-#   tier 0   the input pair, over the band of phase tracks
+#   tier 0   the four input pairs, over the band of phase tracks
 #   tier 1   the mirror feeds and the tail
 #   tier 2   the diode loads, sinks, mirror diodes and sources
 #   tier 3   the two tristate stacks, under the busp and busn tracks
@@ -19,13 +19,20 @@
 # The restore chain sits to the right of the legs, in the frame of tier 3, so
 # that the bus tracks run straight into it.
 #
-# The eight inputs of the four legs sit together in tier 0, so each phase
-# track spans only the four pairs (29 um, against 139 um when each leg carried
-# its own inputs and decode). The tracks lie at the ring's own 1.2 um pitch,
-# with no shield beside any phase. A vss track of the same length closes each
-# end of the bundle, so that ph0 and ph7 see a neighbour as the others do.
-# Every riser crosses all eight phase tracks, so every phase carries the same
-# wire, the same crossings and the same gate area.
+# The eight input devices sit side by side at the left of tier 0, at a
+# 1.75 um pitch with their tap rings abutting, so each phase track spans only
+# the pairs (13.7 um, against 29 um when each pair sat under its own leg).
+# The tracks are 0.14 um met2 at the ring's own 1.2 um pitch, because met2 is
+# thinner than met3 and couples less to its neighbours, and no shield runs
+# beside any phase. A vss track closes each end of the bundle, so that ph0 and
+# ph7 see a neighbour as the others do. Every met1 riser crosses all eight
+# phase tracks, so every phase carries the same wire, the same crossings and
+# the same gate area.
+#
+# dp, dn and tail of each pair reach the spines of their leg on met2 runs in
+# tier 0, up to 16 um long for leg 3. dp and dn cost about 3 ps of delay a fF
+# at ss, so no run crosses another, and leg 0, whose pair sits under its own
+# column, carries dummy runs that bring its delay closer to the other legs.
 #
 # Narrow legs keep the bus short. It runs on two 0.3 um met3 tracks 2.4 um
 # apart, over the vdd rail of the tristates, where no leg output passes under
@@ -273,7 +280,9 @@ set axis      [expr {$x_vdd + 14.3}]                 ;# mirror axis of the resto
 # phase band: ph(k) at y_ph + 1.2 k, a vss track below ph0 and above ph7
 set dy_ph     1.2
 set y_ph      1.2
-set x_ph1     [expr {$x0 + 3 * $leg_pitch + $dev_pitch + 0.79}]  ;# last riser
+set pair_dev   1.75      ;# device pitch of the input pairs; rings abut
+set pair_pitch [expr {2 * $pair_dev}]
+set x_ph1     [expr {$x0 + 3 * $pair_pitch + $pair_dev + 0.79}]  ;# last riser
 
 # spines, as offsets in a leg
 array set spine {
@@ -294,7 +303,7 @@ proc use {name} {
 }
 
 set y_top_ph [expr {$y_ph + 8 * $dy_ph}]
-frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 1.05
+frame T0 [expr {$y_top_ph + 0.3 - 2.0}] 1 0 2 9.85
 frame T1 [next_yn $T0(top) 1 1]    3 1    4    0.25
 frame T2 [next_yn $T1(top) 1 2]    4 2    4    0.25
 frame T3 [next_yn $T2(top) 2 2]    5 2    4    6.65
@@ -332,22 +341,21 @@ foreach name {T0 T1 T2 T3 T4} {
 # differ from the phase tracks, and no phase runs beside them there.
 
 for {set k 0} {$k < 8} {incr k} {
-    track [expr {$y_ph + $k * $dy_ph}] [expr {$x_edge + 0.25}] $x_ph1 0.3
+    set y [expr {$y_ph + $k * $dy_ph}]
+    rect m2 $x_edge [expr {$y - 0.07}] [expr {$x_ph1 + 0.25}] [expr {$y + 0.07}]
 }
 foreach y [list [expr {$y_ph - $dy_ph}] $y_top_ph] {
-    track $y [expr {$x_edge + 0.25}] $x_vss 0.3
-    via2 $x_vss $y
+    rect m2 $x_edge [expr {$y - 0.07}] $x_vss [expr {$y + 0.07}]
 }
 
-# gate contact run down past ph0, cut onto the phase track at y; the riser
-# is of minimum width, because it crosses every phase track
+# gate contact run down past ph0 in met1, cut onto the phase track at y
 proc riser {d y} {
     set x [dict get $d gx]
     set yv [expr {[dict get $d gy] - 0.03}]
     set yend [expr {$::y_ph - 0.35}]
-    via1 $x $yv
-    rect m2 [expr {$x - 0.07}] $yend [expr {$x + 0.07}] $yv
-    via2 $x $y
+    rect m1 [expr {$x - 0.13}] [expr {$yv - 0.16}] [expr {$x + 0.13}] [expr {$yv + 0.16}]
+    rect m1 [expr {$x - 0.07}] $yend [expr {$x + 0.07}] $yv
+    via1 $x $y
 }
 
 # ------------------------------------------------------------------------------
@@ -358,6 +366,35 @@ proc riser {d y} {
 # differs only in the phase tracks its inputs drop onto and in the select
 # tracks of its decode. NMOS sit half a device pitch right of the PMOS.
 
+# met2 run at y from x1 to a cut onto the spine at x2; a short run is as
+# tall as the cut's pad, so that no notch opens between the pad and the stub
+proc m2_run {x1 y x2} {
+    set h [expr {abs($x1 - $x2) < 1.0 ? 0.2 : 0.07}]
+    rect m2 [expr {min($x1, $x2) - 0.07}] [expr {$y - $h}] [expr {max($x1, $x2) + 0.07}] [expr {$y + $h}]
+    via2 $x2 $y
+}
+
+# drain strip up to its run in met2, then along it to the spine at xs
+proc m2_stub {d side y xs} {
+    set x  [strip_x $d $side]
+    set yv [expr {[dict get $d dbot] + 0.3}]
+    via1 $x $yv
+    rect m2 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] [expr {$y + 0.07}]
+    m2_run $x $y $xs
+}
+
+# tier 0 tracks of the dp, dn and tail runs of each leg, from its pair to
+# its column. Leg 3 takes the lowest three and leg 0 the highest, because
+# the runs of a leg pass over the pairs of the legs to its right. In a leg
+# the run from the rightmost strip (dn) is the lowest, so no stub crosses a run.
+set dummy_run [expr {2 * ($leg_pitch - $pair_pitch)}]
+set pair_tracks {
+    {dn 10 tail 11 dp 12}
+    {dn 6 tail 7  dp 8}
+    {dn 3 tail 4  dp 5}
+    {dn 0 tail 1  dp 2}
+}
+
 proc px {x i} { return [expr {$x + $::dev_pitch * $i}] }
 proc nx {x i} { return [expr {$x + $::dev_pitch * ($i + 0.5)}] }
 
@@ -367,24 +404,31 @@ for {set k 0} {$k < 4} {incr k} {
 
     # tier 0: input pair, sources joined in met1
     use T0
-    set ip [pfet xmip$k 2 0.15 [px $x 0]]
-    set in [pfet xmin$k 2 0.15 [px $x 1]]
+    set xp [expr {$x0 + $k * $pair_pitch}]
+    set ip [pfet xmip$k 2 0.15 $xp]
+    set in [pfet xmin$k 2 0.15 [expr {$xp + $pair_dev}]]
     body_tie $ip $y_vdd
     body_tie $in $y_vdd
     set y_tail [link $ip R $in L]
     set x_tail [expr {([strip_x $ip R] + [strip_x $in L]) / 2.0}]
     via1 $x_tail $y_tail
-    rect m2 [expr {$x_tail - 0.13}] $y_tail [expr {$x_tail + 0.13}] [yt 1]
-    via2 $x_tail [yt 1]
-    dstub $ip L [yt 0]
-    dstub $in R [yt 0]
+    foreach {net j} [lindex $pair_tracks $k] { set y0_$net [yt $j] }
+    rect m2 [expr {$x_tail - 0.13}] $y_tail [expr {$x_tail + 0.13}] $y0_tail
+    m2_run $x_tail $y0_tail $at(tail)
+    m2_stub $ip L $y0_dp $at(dp)
+    m2_stub $in R $y0_dn $at(dn)
     riser $ip [expr {$y_ph + $k * $dy_ph}]
     riser $in [expr {$y_ph + ($k + 4) * $dy_ph}]
-    set y0_dp   [yt 0]
-    set y0_dn   [yt 0]
-    set y0_tail [yt 1]
     set x0_dp   [strip_x $ip L]
     set x0_dn   [strip_x $in R]
+
+    # leg 0 sits over its own column, so its tier 0 tracks run on by a
+    # dummy length that loads dp, dn and tail as the runs of the other legs do
+    if {$k == 0} {
+        foreach {y xs} [list $y0_dp $x0_dp $y0_tail $x_tail $y0_dn $x0_dn] {
+            rect m2 $xs [expr {$y - 0.07}] [expr {$xs + $dummy_run}] [expr {$y + 0.07}]
+        }
+    }
 
     # tier 1: mirror feeds and tail
     use T1
@@ -400,7 +444,7 @@ for {set k 0} {$k < 4} {incr k} {
     gstub $fp [ym 0]
     gstub $fn [ym 1]
     gstub $tl [ym 2]
-    net $at(tail) [list $y0_tail $x_tail [yt 0] [strip_x $tl L]]
+    net $at(tail) [list $y0_tail {} [yt 0] [strip_x $tl L]]
     set y1_dn [ym 0]
     set y1_dp [ym 1]
     set x1_dn [dict get $fp gx]
@@ -438,8 +482,8 @@ for {set k 0} {$k < 4} {incr k} {
     dstub $un  L [yt 0]
     dstub $sp R [yb 0]
     dstub $sn  L [yb 0]
-    net $at(dp) [list $y0_dp $x0_dp $y1_dp $x1_dp [ym 0] [dict get $dp gx]]
-    net $at(dn) [list $y0_dn $x0_dn $y1_dn $x1_dn [ym 1] [dict get $dn gx]]
+    net $at(dp) [list $y0_dp {} $y1_dp $x1_dp [ym 0] [dict get $dp gx]]
+    net $at(dn) [list $y0_dn {} $y1_dn $x1_dn [ym 1] [dict get $dn gx]]
     net $at(mp) [list $y1_mp $x1_mp [ym 3] [dict get $mp gx]]
     net $at(mn) [list $y1_mn $x1_mn [ym 2] [dict get $mn gx]]
     set y2_op [list [yt 0] [strip_x $up R] [yb 0] [strip_x $sp R]]
@@ -659,7 +703,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$y_ph + $k * $dy_ph}]
-    pin ph$k m3 $x_edge [expr {$y - 0.15}] [expr {$x_edge + 0.55}] [expr {$y + 0.15}]
+    pin ph$k m2 $x_edge [expr {$y - 0.07}] [expr {$x_edge + 0.55}] [expr {$y + 0.07}]
 }
 use T4
 foreach {name t} {s0 0 s1 2} {
