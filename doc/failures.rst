@@ -1158,6 +1158,30 @@ design now carries.
    Minimum-width risers brought the load to 5.50 fF and the ring to
    732.0 MHz.
 
+21.10 Packed input pairs and the far legs' drain wires
+   With the eight input pairs packed together the phase bundle fell from
+   29 to 13.7 um and each phase from 5.5 to 3.0 fF, but the far legs got
+   long dp and dn wires. On 0.8 um met3 tracks these crossed the stubs and
+   spines of the neighbouring legs (dn1 to dp2 0.55 fF), and tap spacing at
+   ss rose from 0.0050 to 0.0119 UI, mostly on clkn. In a copy of the
+   extracted deck, 1.2 fF more on dp1 and dn1 delayed tap 1 by 7 ps. The
+   runs were rebuilt in met2, stacked by leg so that none crosses another
+   leg's wiring, and leg 0 was given dummy runs, which brought the spacing
+   at ss back to 0.0083 UI. With the mux's wire at 3.0 fF a phase the ring
+   gave 717.0 MHz at code 127 at ss before the ring's own risers were
+   narrowed (note 20.6), and 2.96 against 3.18 fF added only 0.9 MHz, so
+   what the mux still puts on the phases is mostly its pairs' gates.
+
+21.11 Notch at a short tail run
+   With the pair rings touching, the short met2 tail run of leg 0 left a
+   0.135 um notch between its via pad and its stub (met2 spacing 0.14 um).
+   Runs shorter than 1 um are now drawn as tall as the via pad.
+
+21.12 A wider bus gap
+   Moving busn from 2.4 to 4.8 um away from busp cut their coupling only
+   from 5.59 to 4.83 fF, added 1.9 fF to busn and did not shorten the delay,
+   so the bus went back to 2.4 um.
+
 22. Lane with three drawn blocks
 ================================
 
