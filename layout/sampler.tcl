@@ -180,7 +180,7 @@ proc draw_tracks {} {
     foreach key [array names span] {
         lassign $span($key) lo hi
         set y $track_y($key)
-        set h [expr {[string match "ch,*" $key] ? 0.2 : 0.13}]
+        set h 0.13
         set e [expr {[string match "ch,*" $key] ? 0.2 : 0.13}]
         rect m2 [expr {$lo - $e}] [expr {$y - $h}] [expr {$hi + $e}] [expr {$y + $h}]
     }
@@ -497,7 +497,7 @@ foreach k {3 5} {
 foreach k {1 7} {
     via1 [lindex $pair_strips $k] $y_pair_din
 }
-hbar m2 $y_pair_dref -1.97 1.97
+hbar m2 $y_pair_dref -0.72 1.97
 hbar m2 $y_pair_din  -1.97 1.97
 
 # gates
@@ -726,7 +726,6 @@ foreach nl [list $nlin $nlref] pl [list [dict get $prow xplat_in] [dict get $pro
     reach ch $net $xv
 }
 
-mirror_spans ch latch_in latch_ref
 
 # set and clear tracks for their risers
 set x_set 5.8
