@@ -162,27 +162,14 @@ proc riser {net x channels} {
             [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.21}]
 }
 
-# give two mirrored nets one span, symmetric about the axis
-proc mirror_spans {name a b} {
-    global span
-    set m 0
-    foreach net [list $a $b] {
-        foreach x $span($name,$net) {
-            set m [expr {max($m, abs($x))}]
-        }
-    }
-    set span($name,$a) [list [expr {-$m}] $m]
-    set span($name,$b) [list [expr {-$m}] $m]
-}
-
 proc draw_tracks {} {
     global track_y span
     foreach key [array names span] {
         lassign $span($key) lo hi
         set y $track_y($key)
-        set h 0.13
+        # the latch tracks end on a via2, whose pad is wider
         set e [expr {[string match "ch,*" $key] ? 0.2 : 0.13}]
-        rect m2 [expr {$lo - $e}] [expr {$y - $h}] [expr {$hi + $e}] [expr {$y + $h}]
+        rect m2 [expr {$lo - $e}] [expr {$y - 0.13}] [expr {$hi + $e}] [expr {$y + 0.13}]
     }
 }
 
@@ -335,16 +322,11 @@ proc gate_x {d k} {
     return [lindex [dict get $d gates] $k]
 }
 
-# first-metal rect from a poly contact over both strips of a one-finger
-# dummy, tying its gate to its diffusion
+# dummy's gate tied to both strips in first metal over the top
 proc tie_gate {d} {
     set x1 [expr {[strip_x $d 0] - 0.115}]
     set x2 [expr {[strip_x $d 1] + 0.115}]
-    set yp [dict get $d ptop]
-    if {[dict get $d pbot] > 0 && abs([dict get $d dbot] - [dict get $d pbot]) < 0.4 && $yp < 0} {
-        set yp [dict get $d pbot]
-    }
-    rect m1 $x1 [expr {min($yp, [dict get $d dtop]) - 0.115}] $x2 [expr {max($yp, [dict get $d dtop]) + 0.115}]
+    rect m1 $x1 [expr {[dict get $d dtop] - 0.115}] $x2 [expr {[dict get $d ptop] + 0.115}]
 }
 
 proc tie_gate_below {d} {
@@ -781,10 +763,6 @@ proc stack_row {groups body_net dch dnets gch gnets {dstubs {}} {gstubs {}} {lif
         place_row $fingers $x0 $y_row $body_net $dch $gch $dstubs $gstubs $lifts
     }
     return [list $y_row $top]
-}
-
-proc centred {fingers} {
-    return [list [list $fingers [expr {-[row_width $fingers] / 2.0}]]]
 }
 
 set x_out   [expr {-[row_width $out_p] / 2.0}]

@@ -31,7 +31,7 @@ xplat_in  latch_in  latch_ref vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.5  
 xplat_ref latch_ref latch_in  vdd       vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * reset while clk is low
-xrst_lin  latch_in  clk_local vdd       vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58   $ the drawn latch node carries about 17 fF of wire; at w=0.5 it was not restored within the low phase and the sampler remembered its last decision by 40 mV
+xrst_lin  latch_in  clk_local vdd       vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58   $ at w=0.5 a latch node with 17 fF of wire was not restored within the low phase, and the sampler remembered its last decision by 40 mV
 xrst_lref latch_ref clk_local vdd       vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1 ad=0.435  as=0.435  pd=3.58  ps=3.58
 xrst_din  drain_in  clk_local vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ clears the pair drains so no decision is remembered
 xrst_dref drain_ref clk_local vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
