@@ -1182,10 +1182,85 @@ design now carries.
    from 5.59 to 4.83 fF, added 1.9 fF to busn and did not shorten the delay,
    so the bus went back to 2.4 um.
 
-22. Lane with three drawn blocks
+22. Drawn sampler
+=================
+
+22.1 Wire of the first drawing
+   The first sampler layout put every finger in its own tap ring and ran
+   long mirrored metal-2 tracks. The extracted drains carried 14.5 and
+   16.3 fF and the latch nodes 18.8 and 17.5 fF, and neither tt nor ss gave
+   an aperture value. The drain tracks lay side by side (3.7 fF between
+   them) and latch_in lay next to clk_local (2.1 fF against 0.6 fF on
+   latch_ref). With two-finger input devices sharing their drain, the
+   drains lifted in metal 3, a vss track between them and clk_local
+   between the latch tracks, the drains carried 10.9 and 11.1 fF, but the
+   aperture still read 75.8 ps at tt against the 67 ps row.
+
+22.2 Latch reset too weak for the drawn latch node
+   With xrst_lin and xrst_lref at 0.5 um, the latch node of the first
+   drawing (about 17 fF) was not restored within the low phase of the
+   clock. The extracted sampler's nominal offset at tt read +25.9 mV after
+   a low decision and -14.1 mV after a high one. At 1.5 um it reads +6.19
+   and +6.06 mV, a memory of 0.13 mV (ngspice by hand on the offset deck
+   that signoff wrote). The resize costs the schematic 2.3 ps of aperture
+   at tt and 2.6 ps at ss. It was kept for the compact drawing, whose
+   memory was not measured again.
+
+22.3 Extracted sampler outside the setup and hold sweep
+   The timing deck swept setup from 20 to -12 ps and hold from 78 to 30 ps,
+   so the first extracted sampler (hold 85 ps at tt) failed without a
+   value. The sweep now runs from 40 to -36 ps and from 144 to 30 ps at the
+   same steps, about twice the transient.
+
+22.4 Aperture out of reach with that wire
+   On the schematic, 2 fF on each drain and 3 fF on each latch node raised
+   the ss aperture from 60.5 to 75.9 ps. Resets three and two times wider,
+   the latch pair two and four times, tail and pair two and three times and
+   the PMOS latch three times, each with the drawn wire lumped, never
+   measured under 76 ps at ss. So the wire had to go, not the sizes.
+
+22.5 Compact redraw
+   The StrongARM core was stacked on its axis from multi-finger devices
+   without tap rings of their own, the input pair in A B B A order in one
+   diffusion and the latch nodes as short metal-3 jogs between the NMOS
+   latch and the PMOS row. Latch tracks drawn across the whole PMOS row
+   carried 6.80 and 6.86 fF and gave 68.2 ps at ss. Cut to each side's own
+   span and thinned they carry 5.74 and 5.58 fF, the drains 5.00 and
+   5.04 fF, the total wiring fell from 177.9 to 103.1 fF, and the aperture
+   reads 48.97, 63.78 and 36.80 ps at tt, ss and ff.
+
+22.6 Split gate contacts on short multi-finger devices
+   Below 0.26 um of gate length Magic's generator puts the poly contacts of
+   alternate fingers at the bottom and the top. A poly bar over the
+   diffusion joins every finger, and the unused bottom contacts, which left
+   first metal under the minimum area (m1.6), were widened to 0.29 um.
+
+22.7 Notches between contacts of one net
+   Via pads wider than the tracks and jogs they sat on left notches (40
+   met1.2, 36 met2.2 and 32 met3.2 errors in Magic). The jogs are drawn as
+   wide as the contacts, the NMOS and PMOS latch drops are one metal-3
+   shape with one via2, and the latch tracks' ends cover their via2 pads.
+
+22.8 Guard ring reaching vss through the substrate alone
+   The first-metal link from the pair's guard ring to the vss rail had no
+   via1 onto the vss track, and LVS reported that xset_n's source reached
+   its net only through the substrate. The via1 was added.
+
+22.9 GDS path overwritten in the layout script
+   A loop variable named out replaced the GDS path, so Magic wrote the
+   layout to a file named after the last loop value and make stopped only
+   on the missing GDS. The variable was renamed.
+
+22.10 Aperture at ff moved by a small change of wire
+   The first compact pass read 62.1 ps at ff (hold 69.2 ps), because one
+   high-bit hold test failed on a 43 ps push-out at 64 ps. After the latch
+   tracks were trimmed by about 1 fF, ff reads 36.8 ps, close to the
+   schematic's 38.5 ps. The cause was not analysed.
+
+23. Lane with three drawn blocks
 ================================
 
-22.1 Bit rate read short by the settling after the lane's start
+23.1 Bit rate read short by the settling after the lane's start
    The first lane at tt with the drawn sampler and tap mux read
    bit_rate_gbps 1.1999 against the 1.2 Gb/s row, with 0 errors in 136
    bits. The lane starts from the characterisation's locked state at the
