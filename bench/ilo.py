@@ -41,7 +41,7 @@ def longest_run(values, gap):
 
 
 # S at its reset value in the LOCK register (rtl/regs.sv), Q1.8
-SPAN_RESET_UI = -93.0 / 256.0
+SPAN_RESET_UI = -90.0 / 256.0
 
 
 def line_error(codes, phases, centre, half, span):

@@ -1,10 +1,12 @@
 // =============================================================================
 // regs.sv -- control and status register block
 // =============================================================================
-// S resets to the ilo bench's least-squares slope at tt over the trainable
-// codes, -0.363 UI in Q1.8. The locked phase falls as the code rises.
+// S resets to -0.352 UI in Q1.8, between the ilo bench's least-squares
+// slopes over the trainable codes at ss (-0.363 UI) and ff (-0.334 UI), so
+// the estimate's error is balanced between those corners. The locked phase
+// falls as the code rises.
 module regs #(
-  parameter logic [8:0] SPAN_RESET    = 9'(-93),
+  parameter logic [8:0] SPAN_RESET    = 9'(-90),
   parameter logic [7:0] TIMEOUT_RESET = 8'd24
 ) (
   input  logic        clk,

@@ -101,11 +101,11 @@ class AtRate(unittest.TestCase):
 
     def test_lane_window(self):
         lock, compare, stop = self.figures["1.6"]["times"]
-        self.assertAlmostEqual(lock, 200.0 + 8 * 1250.0)
+        self.assertAlmostEqual(lock, 200.0 + 12 * 1250.0)
         self.assertAlmostEqual(compare, 136 * 625.0)
         self.assertAlmostEqual(stop, lock + compare + 6 * 1250.0)
         lock, compare, stop = self.figures["1.2"]["times"]
-        self.assertAlmostEqual(lock, 200.0 + 8 * 5000.0 / 3.0)
+        self.assertAlmostEqual(lock, 200.0 + 12 * 5000.0 / 3.0)
         self.assertAlmostEqual(compare, 136 * 2500.0 / 3.0)
 
     def test_calibration_target(self):

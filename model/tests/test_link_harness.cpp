@@ -11,7 +11,7 @@ namespace {
 
 // S as the LOCK span view gives it: nine bits sign-extended to sixteen
 void span_known_answers() {
-    check_near(span_register_ui(0xffa3), -93.0 / 256.0, 1e-12, "reset S, -93");
+    check_near(span_register_ui(0xffa6), -90.0 / 256.0, 1e-12, "reset S, -90");
     check_near(span_register_ui(0x005d), 93.0 / 256.0, 1e-12, "+93");
     check_near(span_register_ui(0x0000), 0.0, 1e-12, "zero");
     check_near(span_register_ui(0x00ff), 255.0 / 256.0, 1e-12, "largest");

@@ -31,10 +31,10 @@ void trains_and_runs() {
 }
 
 // train_phase_ui is the logic's estimate p = 0.25 t + S (d - d_c) / D_L
-// with S at its reset value, -93/256 UI. On the example the trained code
+// with S at its reset value, -90/256 UI. On the example the trained code
 // lies 2.5 codes below the centre of a 22.5-code half-width, so S read with
-// the wrong sign gives 0.7096 UI and its low byte unsigned 0.6793 UI, where
-// the estimate is 0.7904 UI.
+// the wrong sign gives 0.7109 UI and its low byte unsigned 0.6780 UI, where
+// the estimate is 0.7891 UI.
 void phase_estimate_recomputed() {
     const ToolRun run = run_tool("link_model", "--tables " + example + " --bits 2000");
     check(run.status == 0, "exit status: " + run.err);
@@ -44,14 +44,14 @@ void phase_estimate_recomputed() {
     const double high = run.figure("lock_high_code");
     check(tap == 3 && code == 36 && low == 16 && high == 61, "setting and edges of the example");
 
-    const double span_ui = -93.0 / 256.0;
+    const double span_ui = -90.0 / 256.0;
     auto estimate = [&](double span) {
         const double p = 0.25 * tap + span * (code - (low + high) / 2.0) / ((high - low) / 2.0);
         return p - std::floor(p);
     };
     const double printed = run.figure("train_phase_ui");
     check_near(printed, estimate(span_ui), 1e-5, "recomputed from the printed setting");
-    check_near(printed, 0.790365, 1e-5, "known answer");
+    check_near(printed, 0.789063, 1e-5, "known answer");
     check(std::fabs(printed - estimate(-span_ui)) > 0.05, "sign of S swapped");
     check(std::fabs(printed - estimate(span_ui + 1.0)) > 0.05, "low byte of S unsigned");
 }

@@ -27,7 +27,7 @@ bool        print_detail = false;
 
 constexpr double strobe_mhz = 600.0;
 constexpr double ui_ps = 1e6 / strobe_mhz / 2.0;
-constexpr double span_ui = -93.0 / 256.0;  // S at its reset value
+constexpr double span_ui = -90.0 / 256.0;  // S at its reset value
 constexpr long   training_limit_ctl_cycles = 600000;
 constexpr double centring_limit_ui = 0.04;
 constexpr double calibration_limit = 0.01;
