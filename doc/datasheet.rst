@@ -19,9 +19,9 @@ push-pull driver whose output passes through a kit poly resistor, so that the
 driver is matched to the line's 49 ohm. The strobe uses the same chain with
 its data inputs tied. At the far end the strobe receiver restores the strobe
 to rail-to-rail complements, which are injected into a four-stage
-pseudo-differential ring running from its own rail. The ring is the one
-drawn block (section 5), and every lane figure is simulated on its extracted
-netlist. A 7-bit segmented I-DAC sources the ring's rail current and so sets
+pseudo-differential ring running from its own rail. The ring, the samplers
+and the tap mux are drawn (section 5), and every lane figure is simulated on
+their extracted netlists. A 7-bit segmented I-DAC sources the ring's rail current and so sets
 its free-running frequency. The
 tap mux restores one of four phase pairs to full swing for the nine clock
 buffers of the byte, and each pin's two StrongARM samplers fire 1 UI apart on
@@ -136,84 +136,296 @@ channel model (`python3 doc/plots.py`), 1.56 dB at 600 MHz.
 
 .. image:: channel_loss.png
 
-5. Ring layout
-==============
+5. Drawn blocks
+===============
 
-The ring with its injection devices is the one drawn block. layout/ilo_ring.tcl
-places every device from the kit's generators (Magic's gencell), draws the
-wiring, taps and labels with explicit boxes, and writes
-build/gds/ilo_ring.gds (`make layout`). signoff/ring.toml checks it with the
-kit's KLayout deck and Magic's full rules, extracts it with Magic, matches it
-to spice/ilo_ring.spice with netgen and runs its own row on the extracted
-netlist. signoff/lane.toml gives ilo_ring the same layout, so the ring, ilo,
-model and lane benches all simulate the extracted ring. The figure below is
-drawn from the built GDS by doc/layout_plot.py.
+Three blocks are drawn: the ring with its injection devices, the StrongARM
+sampler and the tap mux. Each has a short Magic script in layout/
+(ilo_ring.tcl, sampler.tcl, tap_mux.tcl) that places every device from the
+kit's generators (Magic's gencell), draws the wiring, taps and labels with
+explicit boxes, and writes build/gds/CELL.gds (`make layout`). Each has an
+analog configuration (signoff/ring.toml, signoff/sampler.toml,
+signoff/tap_mux.toml) that checks the layout with the kit's KLayout deck and
+Magic's full rules, extracts it with Magic (capacitance to substrate and
+between nets), matches it to the schematic with netgen, runs its own rows on
+the extracted netlist at tt, ss and ff, and plants one layout fault.
+signoff/lane.toml gives all three the same layouts, so every bench that
+instantiates them (ring, ilo, model, lane, the sampler benches and the
+start-up deck) simulates the extracted netlists, and the lane bench fails
+unless the netlist it is given carries all three extractions. The
+schematics carry no estimated wire on the nets that the drawings now hold.
+Wire between blocks (the bump to the samplers, the clock spine, the sampler
+outputs to the demux) is not drawn and stays as estimated capacitors in the
+levels. The figures below are drawn from the built GDS by doc/layout_plot.py.
+
+The table gives the size and wiring of each block as drawn, from the
+configurations' DRC, LVS and extraction in the CI run of commit f4f6346
+(section 8). Sizes are the GDS bounding boxes. The capacitances of the
+critical nets in sections 5.1 to 5.3 come from the extracted netlists
+(build/extracted/CELL.spice, written by `signoff extract`) of the trees
+named there, whose drawings are those of f4f6346.
+
+==============================================  ===============  ===============  ===============
+Drawn block                                     ilo_ring         sampler          tap_mux
+==============================================  ===============  ===============  ===============
+size, um                                        68.50 x 35.05    32.02 x 31.89    64.30 x 77.10
+area, um²                                       2401.1           1021.0           4957.5
+DRC errors, KLayout deck and Magic              0                0                0
+LVS                                             match            match            match
+devices matched                                 67               31               134
+extracted wiring, all nets, fF                  298.2            103.1            519.5
+run                                             CI of f4f6346    CI of f4f6346    CI of f4f6346
+==============================================  ===============  ===============  ===============
+
+5.1 Ring
+--------
 
 .. image:: ring_layout.png
    :width: 100 %
 
 The eight phase columns stand side by side at a 4.5 um pitch, ph0 to ph7 from
-left to right. Each column holds the main and keeper PMOS above, in one n-well
-on vring, and the main and keeper NMOS below, each device in its own tap ring.
-The eight phases run between the two rows as met3 tracks of one length
-(37 um, 0.3 um wide at 0.9 um spacing) across every column, and each column
-drops its output and its two gates onto the tracks through the same riser
-shapes, so every phase carries the same wire, the same crossings and the same
-gate area. Under the vss rail each column carries the two gates that its phase
-drives: the injection pair (1.9 and 1.6 um) in columns 0 and 4 and a dummy
-pair of the same sizes, diffusions tied to vss, in the others. The injection
-switches sit under columns 0 and 4. The 1 pF MIM is to the left of the
-columns, its top plate strapped in met4 to the vring rail above and to the
-vring line of the injection devices below. The feed mirror sits at the right
-end of the vring rail in an n-well of its own on vdd.
+left to right. Each column holds the main and keeper PMOS above, level with
+each other in one n-well on vring, and the main and keeper NMOS below, each
+device in its own tap ring. The eight phases run between the two rows as
+met3 tracks of one length (36 um, 0.3 um wide at a 2.0 um pitch) across
+every column, with a 0.3 um vss shield track midway between each pair of
+tracks and beyond the two end tracks, so every phase track has the same
+neighbours (design review R32). Each column drops its output and its two
+gates onto the tracks through the same minimum-width riser shapes, so every
+phase carries the same wire, the same crossings and the same gate area.
+Under the vss rail each column carries the two gates that its phase drives:
+the injection stacks (1.9 and 1.6 um phase gates over 2 um switches) in
+columns 0 and 4, and replica stacks of the same sizes in the others, whose
+phase gates sit on vring and nfeed as the injection devices do, over
+switches held off at vss. The 1 pF MIM is to the left of the columns, its
+top plate strapped in met4 to the vring rail above and to the vring line
+below, and its bottom plate joins the shields. The feed mirror (16/0.5 LVT
+PMOS) sits at the right end of the vring rail in an n-well of its own on
+vdd.
 
-The figures of the drawn ring come from `signoff run signoff/ring.toml`
-(DRC, LVS and extraction) and from the extracted netlist
-(build/extracted/ilo_ring.spice, written by `signoff extract`).
+The table gives each phase's extracted wire on the tree of 663f83e (the
+ring of f4f6346), and the same before the repairs (tree of 94b2590).
 
-==============================================  ==========================
-Drawn ring                                      Figure
-==============================================  ==========================
-size, um                                        68.5 x 29.4
-area, um²                                       2010.3
-DRC errors, KLayout deck and Magic              0
-LVS                                             match, 54 MOSFETs and a MIM
-extracted wiring capacitance, all nets, fF      217.8
-wiring on each phase, fF                        15.2 to 16.6
-of it to the neighbouring phase tracks, fF      2.8 to 2.9 a neighbour
-==============================================  ==========================
+==========================================  ==============  ==============
+Ring phase wire, fF                         before R32      as drawn
+==========================================  ==============  ==============
+to vss, ph0 / other phases                  6.38 / 4.92-5.62  11.72 / 11.14-11.83
+to the neighbouring phase tracks            0.49 to 2.87    0.43 to 0.69
+total, spread over the eight phases         15.22-16.63     17.51-18.43
+==========================================  ==============  ==============
 
-The two end tracks (ph0 and ph7) have one neighbour each and carry 0.3 to
-0.9 fF less than the others. The ring was sized with 3 fF of estimated wire
-on each phase, and the drawn ring's 16 fF slowed it by a quarter at every
-code, so the I-DAC's cells were doubled to bring code 127 back above 720 MHz
-at ss (failure note 7.3). The estimated phase wire is no longer in the
-schematic path, so the schematic runs below carry no phase wire at all.
+The shields cost the ring speed. The wire on each phase grew by about 2 fF,
+and with the drawn tap mux on its phases the ring runs about 9 % slower at a
+fixed code than with the unshielded ring and the schematic mux. The shield
+pitch, minimum-width risers and straps and the level keeper bring most of it
+back, the feed mirror was doubled to keep its headroom, and the I-DAC's
+cells carry an eighth more current through switches twice as wide (failure
+notes 20.1 to 20.6 and 21.9).
 
 The ring's own row, phase_spacing, is held by the bench ring_phases
-(bench/ring_phases.py), which runs the extracted ring free at codes 24, 64
-and 104, fed by its I-DAC and loaded by the tap mux and the four phase_buf
-legs, and times the rising mid-swing crossing of every phase against ph0. Its
-limit is a third of the tap mux's 0.03 UI spacing budget.
+(bench/ring_phases.py). It runs the extracted ring fed by its I-DAC and
+loaded by the tap mux and the four phase_buf legs, free at codes 24, 64 and
+104, then locked through inj_gate to a 600 MHz strobe at the code that its
+free-running frequencies put nearest 600 MHz, settled for 16 strobe periods
+and timed over 8, and times the rising mid-swing crossing of every phase
+against ph0. It prints the worse of the free-running and locked spacing.
+Its limit is a third of the tap mux's 0.03 UI spacing budget. The figures
+are from `signoff run signoff/ring.toml` in the CI run of f4f6346.
 
 ==============================================  ==============  ==============  ==============  ==========
 Ring phase spacing (ring_phases, extracted)     tt              ss              ff              limit
 ==============================================  ==============  ==============  ==============  ==========
-ring at codes 24, 64 and 104, MHz               515, 760, 920   414, 614, 738   657, 954, 1148
-worst spacing error, UI at 600 MHz              0.0073          0.0067          0.0076          0.01 max
-same on the schematic, UI                       0.0039
+ring at codes 24, 64 and 104, MHz               526, 776, 936   425, 628, 750   671, 973, 1166
+free-running spacing error, UI at 600 MHz       0.0026          0.0033          0.0026
+locked code, ring frequency, MHz                36, 600.01      58, 599.89      15, 600.01
+locked spacing error, UI                        0.0035          0.0024          0.0039
+phase_spacing, the worse of the two, UI         0.0035          0.0033          0.0039          0.01 max
 ==============================================  ==============  ==============  ==============  ==========
 
-On the extracted ring at tt, ph4 leads its ideal place against ph0 by 0.001
-to 0.003 UI and the other phases by 0.004 to 0.007 UI, so the pair of columns
-with the injection devices (ph0 and ph4) is slightly slower than the columns
-with dummies. The schematic's worst error is on ph3 and ph7.
+5.2 Sampler
+-----------
 
-The table below sets the schematic and the extracted ring side by side on the
-same tree, with the present I-DAC. The schematic figures come from `signoff
-sim signoff/lane.toml BENCH --corner C --schematic`, the extracted ones from
-the same benches without --schematic (runs of the tree of commit 3c72cfd,
-which the CI run in section 8 repeats). The schematic ring at ff runs at
+.. image:: sampler_layout.png
+   :width: 45 %
+
+The StrongARM core is stacked on the cell's vertical axis, with the in side
+to the left and the ref side to the right, mirrored. From the bottom up it
+holds a p-tap strip, the tail (one device of six fingers), the input pair in
+A B B A order in one diffusion with shared tail strips and a dummy finger at
+each end inside a p-tap guard ring, the NMOS latch pair as two-finger
+devices mirrored about the axis with dummies outside them, a channel of three
+metal-2 tracks (latch_in, clk_local, latch_ref), and the PMOS row (latch
+pair, dummies, the drain and latch resets and the set and clear PMOS) under
+an n-tap strip. Each latch node is a metal-3 jog of about 1 um between the
+NMOS latch and the PMOS row, and each drain rises in metal 3 at the same
+distance either side of the axis. The clock buffer and the output latch sit
+in rows above the core, where their wire does not load the regenerating
+nodes. The pair is common-centroid because its gradients set the offset;
+the latch pairs and their tracks are mirror images, with clk_local between
+the two latch tracks so that it couples to both alike (2.13 and 2.15 fF in
+the first drawing). The generator leaves one asymmetry: the top gate contact
+of xnlat_in is on its inner finger and that of xnlat_ref on its outer one.
+
+The table gives the extracted wire on the sampler's critical nets (tree of
+88466db).
+
+==================  ======  ======  ==========  ==========  ========  =========  ====  =========  ====  =====  ====  ====
+net                 in      ref     drain_in    drain_ref   latch_in  latch_ref  tail  clk_local  set   clear  q     qb
+==================  ======  ======  ==========  ==========  ========  =========  ====  =========  ====  =====  ====  ====
+wire, fF            2.13    1.86    5.00        5.04        5.74      5.58       7.11  18.71      6.39  6.75   8.04  8.31
+==================  ======  ======  ==========  ==========  ========  =========  ====  =========  ====  =====  ====  ====
+
+The drawn wire on the drains and latch nodes lengthens the regeneration, so
+the first drawing, with every finger in its own tap ring and 11 to 18 fF on
+those nodes, read 75.8 ps of aperture at tt against the 67 ps row. The
+compact drawing above brought the aperture back to the schematic's (failure
+notes 22.1 to 22.5). The latch resets were widened from 0.5 to 1.5 um so
+that the drawn latch node is restored within the low phase of the clock
+(note 22.2).
+
+signoff/sampler.toml holds four rows on the extracted sampler at tt, ss and
+ff: the offset over 30 mismatch samples (every sample within ±33 mV, and the
+mean and three sigma), from bench/sampler.sp, and setup plus hold against
+clk_local at most 67 ps, from bench/sampler_timing.sp with its aperture
+post-processor. Its layout fault (tests/faults/sampler_latch_gate.patch)
+drops the ref side's latch gates onto latch_ref, and LVS catches it.
+
+The table sets the schematic and the extracted sampler side by side. The
+extracted figures come from `signoff run signoff/sampler.toml` on the tree
+of 88466db, and the CI run of f4f6346 gave the same worst offset (14.31 mV
+at ff), three-sigma bound (21.29 mV at ff) and aperture (63.78 ps at ss).
+The schematic ones come from `signoff sim signoff/sampler.toml BENCH
+--schematic` on the tree of e419754 (the same sampler).
+
+==================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Sampler, mV and ps                  tt sch.     tt ext.     ss sch.     ss ext.     ff sch.     ff ext.     limit
+==================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+offset, worst of 30 samples         16.44       11.19       14.06       9.56        19.44       14.31       33
+offset, mean - 3 sigma / + 3 sigma  -9.98/24.03 -7.62/17.98 -11.97/21.62 -8.78/16.08 -7.31/26.97 -5.83/21.29 ±33
+setup against clk_local             4.24        -12.40      3.37        -16.54      2.16        -11.12
+hold against clk_local              46.28       61.37       59.73       80.31       36.30       47.92
+setup plus hold                     50.52       48.97       63.10       63.78       38.46       36.80       67
+==================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+In the extracted sampler clk_local arrives later against the clk pin (92.6
+against 67.0 ps at tt), so setup and hold both move while their sum stays
+near the schematic's. The offset is smaller on the extracted sampler at
+every corner.
+
+5.3 Tap mux
+-----------
+
+.. image:: tap_mux_layout.png
+   :width: 60 %
+
+The four legs are identical columns 8.4 um wide, side by side with leg 0 at
+the left, each drawn by one loop body, in five tiers from the bottom: the
+input pair, the mirror feeds and tail, the diode loads with sinks, mirror
+diodes and sources, the tristate stacks, and the select decode. The eight
+input pairs are packed side by side at the left of the bottom tier, so the
+phase inputs are eight 13.7 um met2 tracks at the ring's 1.2 um pitch, with
+a vss track at each end, and every minimum-width met1 riser crosses all
+eight tracks, so each phase sees the same length, crossings and gate area.
+The phase pins sit on the left edge in the ring's order, so the two blocks
+abut. Each pair's drain and tail wires run in met2 to its own leg, stacked
+so that none crosses another leg's wiring, and leg 0, whose pair sits under
+its own column, carries dummy runs of the same kind. busp and busn run as
+met3 tracks 2.4 um apart over the tristates' vdd rail, with the static
+enable spine between each leg's output and busp spines. The restore chain
+sits to the right, its two halves mirror images about one axis, so clkp and
+clkn carry 6.56 and 6.45 fF. The bias resistor and its PMOS diode are a
+group of their own beside the legs.
+
+The table gives the extracted wire on the mux's critical nets (tree of
+75e22a5).
+
+================  ===========  ======  ======  ======  ======  =====
+net               ph0 to ph7   busp    busn    clkp    clkn    pbias
+================  ===========  ======  ======  ======  ======  =====
+wire, fF          2.94-2.98    28.50   29.95   6.56    6.45    10.27
+================  ===========  ======  ======  ======  ======  =====
+
+The first drawing ran the four legs in one row at a 35 um pitch, with each
+phase input a 139 um track across every leg. It put 24.5 fF on each ring
+phase and 50 fF on each bus, which took the ring to 593 MHz at code 127 at
+ss against the 720 MHz row and the mux's delay to 1027 ps at tt (failure
+notes 21.1 to 21.6). The tiered legs, the packed pairs and tristate stacks
+twice as wide (4 and 2 um) brought that back to the figures below (notes
+21.7 to 21.10). Even so, the extracted mux is about 1.75 times slower than
+its schematic, mostly through the bus wire that the tristates drive.
+
+signoff/tap_mux.toml holds one row, the tap spacing error at most 0.01 UI,
+from bench/tap_spacing.sp. The deck drives the extracted mux with eight
+ideal, equally spaced trapezoid phases at 600 MHz (0 to 1.15 V, 190 ps rise
+and 130 ps fall from 20 to 80 %, read from the free-running ring at tt),
+selects each tap in turn through 1 kohm, loads clkp and clkn with the spine
+(30 fF of wire and nine clk_buf inputs each), and times both outputs'
+rising mid-supply crossings against the phases. The error is the worst
+distance of tap k's delay from tap 0's plus k x 0.25 UI. Its layout fault
+(tests/faults/tap_mux_swapped_inputs.patch) swaps every leg's two phase
+inputs at the tracks, and LVS catches it.
+
+The table sets the schematic and the extracted mux side by side. The
+extracted figures come from `signoff run signoff/tap_mux.toml` on the tree
+of 75e22a5, which the CI run of f4f6346 repeated to the last digit, the
+schematic ones from `signoff sim signoff/tap_mux.toml tap_spacing
+--schematic` with the same tristates.
+
+==================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Tap mux                             tt sch.     tt ext.     ss sch.     ss ext.     ff sch.     ff ext.     limit
+==================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+tap spacing error, UI               0.00004     0.0072      0.00011     0.0083      0.00011     0.0054      0.01
+mean delay, ps                      448.4       785.5       567.3       987.0       351.9       623.5
+clkp to clkn skew, ps               0.0         14.8        0.0         21.1        0.0         10.4
+clkp duty cycle, %                  49.73       49.08       49.64       48.54       49.62       49.17
+==================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+5.4 Lane with the drawn blocks
+------------------------------
+
+The table sets the lane with the sampler and tap mux from their schematics,
+from the CI run of 795abb2 (the ring's first drawing and the I-DAC of that
+tree), against the lane with all three blocks drawn, from the CI run of
+f4f6346. The two runs also differ in the ring's repairs, the I-DAC's full
+scale, the reset S and the lane's twelve periods of settling, so the table
+shows the drawn design against the one before it, not the drawings alone.
+The ss lane ran at the model's worst skew of each run (0.84 and 0.19 UI).
+
+==================================  ====================  ====================  ====================
+Lane, schematic / drawn blocks      tt                    ss                    ff
+==================================  ====================  ====================  ====================
+PRBS7 errors in 136 bits            0 / 0                 0 / 0                 0 / 0
+margin left, worse sampler, UI      0.433 / 0.435         0.398 / 0.415         0.434 / 0.433
+margin right, worse sampler, UI     0.453 / 0.447         0.452 / 0.414         0.462 / 0.461
+eye width at the sampler, UI        0.948 / 0.948         0.928 / 0.928         0.944 / 0.944
+model against transistor, %         2.7 / 5.6             4.4 / 7.7             4.1 / 4.1
+VREF kick, mV                       1.93 / 2.10           1.62 / 1.77           2.25 / 2.38
+energy, pJ/bit                      3.06 / 3.40           2.77 / 3.08           3.46 / 3.85
+ripple margin left / right, UI      0.348 / 0.348 and
+                                    0.316 / 0.297
+==================================  ====================  ====================  ====================
+
+The margins hold, because training centres on the extracted sampler's own
+setup and hold and on the phase that the drawn clock path gives. The
+ripple margins fall, because the drawn tap mux takes 785 ps against 448 ps
+on its schematic and more of the supply's move reaches the sampling edge
+through that longer delay; the right margin misses its 0.30 UI row
+(signoff/pending). The energy rises by about a tenth at tt (3.050 to 3.403
+pJ/bit per pin): the two samplers by 0.215 pJ/bit (0.366 to 0.581), whose
+drawn clk_local, latch and output wire the local clock buffer and the wider
+resets charge every cycle, the tap mux's share by 0.053 (0.169 to 0.222),
+which drives its drawn bus, and the I-DAC and ring's share by 0.026 (0.084
+to 0.110), with the larger full scale.
+
+5.5 Schematic against the extracted ring, first drawing
+-------------------------------------------------------
+
+When the ring was first drawn, before the shields, the replica stacks and
+the drawn sampler and tap mux, the table below set the schematic and the
+extracted ring side by side on one tree. The schematic figures come from
+`signoff sim signoff/lane.toml BENCH --corner C --schematic`, the extracted
+ones from the same benches without --schematic (runs of the tree of commit
+3c72cfd, with the I-DAC of that tree). The schematic ring at ff runs at
 575 MHz at code 0, so it calibrates at code 1, its lock range runs past code
 0, and the logic ends that lane in train_fail. The largest phase step in this
 table is the figure that the ilo bench printed then, an interpolation between
@@ -496,84 +708,98 @@ device noise                        none (ngspice devices are noiseless)
 ==========
 
 The table gives every row of the specification and every project row at each
-corner, from one run of `.ci/run` on a clean clone of commit 795abb2
-(`signoff run signoff/lane.toml` and `signoff run signoff/ring.toml`). The
-lane, ilo, model and ring benches simulate the extracted ring (Magic,
-capacitance to substrate and between nets) with every other block from its
-schematic, marked "extracted ring" below, and the lane bench proves that
-from the netlist it is given (netlist_leaf_blocks, ring_extracted). The
-sampler figures are from the schematic, the jitter rows and the skew sweep
-from the model, and the logic rows from the logic bench, which closes its
+corner, from one run of `.ci/run` on a clean clone of commit f4f6346
+(`signoff run` on signoff/ring.toml, signoff/sampler.toml,
+signoff/tap_mux.toml and signoff/lane.toml), on an 8-core machine with no
+other work on it. The lane, ilo, model, ring, start-up and sampler benches
+simulate the three drawn blocks (ring, sampler and tap mux) from their
+extracted netlists (Magic, capacitance to substrate and between nets) with
+every other block from its schematic, marked "3 drawn" below, and the lane
+bench proves that from the netlist it is given (netlist_leaf_blocks,
+ring_extracted, drawn_extracted). The jitter rows and the skew sweep come
+from the model and the logic rows from the logic bench, which closes its
 loops around the model. A transistor lane run proves no low error rate,
 because ngspice's devices carry no noise in a transient run, so it gives
 its bit count. The lane at ss runs at the skew with the least margin in the
-model's sweep (0.84 UI, section 9.1), so the ss rows are judged there. The
+model's sweep (0.19 UI in this run), so the ss rows are judged there. The
 logic's flow rows come from the flow bench in the same run, on the routed
-layout of phy_ctrl.
+layout of phy_ctrl. The ilo and model benches at ff did not finish within
+their 20 minutes (section 14), so their rows at ff are marked "not run"; the
+lane bench at ff runs the same characterisation and model, and its figures
+are given in brackets.
 
-======================================  ==============  ========  ========  ========  ==============
-Row                                     Limit           tt        ss        ff        Source
-======================================  ==============  ========  ========  ========  ==============
-PRBS7 bit errors                        0               0         0         0         extracted ring
-PRBS7 bits compared                     127 min         136       136       136       extracted ring
-bit rate from clkdiv, Gb/s              1.2 min         1.20      1.20      1.20      extracted ring
-margin left, worse sampler, UI          0.2 min at ss   0.433     0.398     0.434     extracted ring
-margin right, worse sampler, UI         0.2 min at ss   0.453     0.452     0.462     extracted ring
-eye width at the sampler input, UI      0.55 min at ss  0.948     0.928     0.944     extracted ring
-quieter aggressor's edges               60 min          64        64        64        extracted ring
-model against transistor margin, %      20 max          2.7       4.4       4.1       extracted ring
-energy, pJ/bit                          10 max at tt    3.06      2.77      3.46      extracted ring
-ring at code 0, MHz                     480 max         296.9     239.9     383.8     extracted ring
-ring at code 127, MHz                   720 min         999.8     795.2     1239.9    extracted ring
-lock range below 600 MHz, %             8 min           19.9      14.9      20.5      extracted ring
-lock range above 600 MHz, %             8 min           20.8      17.6      20.3      extracted ring
-phase range, UI                         1.0 min         1.351     1.375     1.323     extracted ring
-largest one-code phase step, UI         0.04 max        0.0254    0.0204    0.0351    extracted ring
-calibration error, %                    1 max           0.46      0.26      0.03      extracted ring
-ring phase spacing, UI (ring.toml)      0.01 max        0.0073    0.0067    0.0076    extracted ring
-PRBS7 errors at 1.6 Gb/s (stretch)      0               0                             extracted ring
-jitter run errors (model)               0               0         0         0         model
-jitter run bits (model)                 10^6 min        1000000   1000000   1000000   model
-channel loss at 600 MHz, dB             1.5 to 1.6      1.560     1.561     1.560     channel model
-pad capacitance, fF                     150 min         157.0     163.5     151.0     channel model
-sampler offset, worst of 30, mV         33 max          16.7                          schematic
-sampler offset, mean and 3 sigma, mV    33 max          24.2                          schematic
-logic: calibration converges            1               1                             logic bench
-logic: calibration times out            1               1                             logic bench
-logic: training centres                 1               1                             logic bench
-logic: DBI errors, bytes                0               0                             logic bench
-logic: unknown outputs after reset      0               0                             Icarus
-logic: cases missed (project row)       0               0                             logic bench
-leaf blocks on kit devices (project)    14 min          14        14        14        lane netlist
-ring extracted (project row)            1               1         1         1         lane netlist
-VREF kick, mV (project row)             5 max           1.93      1.62      2.25      extracted ring
-slip flag after clear (project row)     0               0         0         0         extracted ring
-phase estimate error, UI (project)      0.02 max        0.0085    0.0118    0.0169    extracted ring
-skews that failed to train (project)    0               0         0         0         model
-skew centring error, UI (project)       0.03 max        0.0129    0.0164    0.0172    model
-worst margin over skews, UI (project)   0.35 min at ss            0.415               model
-margin left at worst skew (project)     0.35 min at ss            0.398               extracted ring
-margin right at worst skew (project)    0.35 min at ss            0.452               extracted ring
-sampler aperture, ps (project row)      67 max          50.0      62.4      38.1      schematic
-slip detector margin, deg (project)     30 min          111.3     76.2      91.7      extracted ring
-ring drift 0 to 105 °C, % (project)     ± 1.5           -1.35     +2.98     +0.36     extracted ring
-ring drift, coefficient by hand (proj)  ± 1.5           -1.35     +2.98     +0.36     extracted ring
-ripple margin left, UI (project)        0.30 min at tt  0.348                         extracted ring
-ripple margin right, UI (project)       0.30 min at tt  0.348                         extracted ring
-ripple errors, bits (project)           0, 127 min      0, 136                        extracted ring
-ripple lock, UI (project)               0.02 max at tt  0.0005                        extracted ring
-start-up ring edges in 40 ns (project)  16 min          60        49        76        extracted ring
-start-up ctl_clk edges (project)        2 min           7         6         10        extracted ring
-start-up vreg error, mV (project)       5 max           0.20      1.28      0.012     extracted ring
-======================================  ==============  ========  ========  ========  ==============
+========================================  ================  =========  =========  =========  ==============
+Row                                       Limit             tt         ss         ff         Source
+========================================  ================  =========  =========  =========  ==============
+PRBS7 bit errors                          0                 0          0          0          3 drawn
+PRBS7 bits compared                       127 min           136        136        136        3 drawn
+bit rate from clkdiv, Gb/s                1.2 min           1.20       1.20       1.20       3 drawn
+margin left, worse sampler, UI            0.2 min at ss     0.435      0.415      0.433      3 drawn
+margin right, worse sampler, UI           0.2 min at ss     0.447      0.414      0.461      3 drawn
+eye width at the sampler input, UI        0.55 min at ss    0.948      0.928      0.944      3 drawn
+quieter aggressor's edges                 60 min            63         63         63         3 drawn
+model against transistor margin, %        20 max            5.6        7.7        4.1        3 drawn
+energy, pJ/bit                            10 max at tt      3.40       3.08       3.85       3 drawn
+ring at code 0, MHz                       480 max           283.8      230.8      367.0      3 drawn
+ring at code 127, MHz                     720 min           953.7      753.6      1187.1     3 drawn
+lock range below 600 MHz, %               8 min             20.2       14.7       not run    3 drawn
+lock range above 600 MHz, %               8 min             20.4       15.9       not run    3 drawn
+phase range, UI                           1.0 min           1.328      1.352      not run    3 drawn
+largest one-code phase step, UI           0.04 max          0.0217     0.0174     not run    3 drawn
+calibration error, %                      1 max             0.05       0.05       (0.33)     3 drawn
+ring phase spacing, UI (ring.toml)        0.01 max          0.0035     0.0033     0.0039     drawn ring
+sampler aperture, ps (sampler.toml)       67 max            49.0       63.8       36.8       drawn sampler
+sampler offset, worst of 30, mV           33 max            11.2       9.6        14.3       drawn sampler
+tap spacing error, UI (tap_mux.toml)      0.01 max          0.0072     0.0083     0.0054     drawn mux
+PRBS7 errors at 1.6 Gb/s (stretch)        0                 0                                3 drawn
+jitter run errors (model)                 0                 0          0          (0)        model
+jitter run bits (model)                   10^6 min          1000000    1000000    not run    model
+channel loss at 600 MHz, dB               1.5 to 1.6        1.560      1.561      1.560      channel model
+pad capacitance, fF                       150 min           157.0      163.5      151.0      channel model
+sampler offset, mean and 3 sigma, mV      33 max            18.0       16.1       21.3       drawn sampler
+logic: calibration converges              1                 1                                logic bench
+logic: calibration times out              1                 1                                logic bench
+logic: training centres                   1                 1                                logic bench
+logic: DBI errors, bytes                  0                 0                                logic bench
+logic: unknown outputs after reset        0                 0                                Icarus
+logic: cases missed (project row)         0                 0                                logic bench
+leaf blocks on kit devices (project)      14 min            14         14         14         lane netlist
+ring extracted (project row)              1                 1          1          1          lane netlist
+drawn blocks extracted (project row)      3                 3          3          3          lane netlist
+VREF kick, mV (project row)               5 max             2.10       1.77       2.38       3 drawn
+slip flag after clear (project row)       0                 0          0          0          3 drawn
+phase estimate error, UI (project)        0.02 max          0.0092     0.0166     not run    3 drawn
+skews that failed to train (project)      0                 0          0          not run    model
+skew centring error, UI (project)         0.03 max          0.0192     0.0162     (0.0182)   model
+worst margin over skews, UI (project)     0.35 min at ss               0.415                 model
+margin left at worst skew (project)       0.35 min at ss               0.415                 3 drawn
+margin right at worst skew (project)      0.35 min at ss               0.414                 3 drawn
+sampler aperture in the lane (project)    67 max            49.0       63.8       36.8       drawn sampler
+slip detector margin, deg (project)       30 min            113.2      77.7       not run    3 drawn
+ring drift 0 to 105 °C, % (project)       ± 1.5             -1.50      +3.08      +1.69      3 drawn
+ring drift, coefficient by hand (proj)    ± 1.5             -1.50      +3.08      +1.69      3 drawn
+ripple margin left, UI (project)          0.30 min at tt    0.316                            3 drawn
+ripple margin right, UI (project)         0.30 min at tt    0.297                            3 drawn
+ripple errors, bits (project)             0, 127 min        0, 136                           3 drawn
+ripple lock, UI (project)                 0.02 max at tt    0.0035                           3 drawn
+start-up ring edges in 40 ns (project)    16 min            59         47         74         3 drawn
+start-up ctl_clk edges (project)          2 min             7          6          9          3 drawn
+start-up vreg error, mV (project)         5 max             0.20       1.28       0.012      3 drawn
+========================================  ================  =========  =========  =========  ==============
 
-The ring configuration ended SIGNOFF PASS (zero DRC errors in the KLayout deck
-and Magic's rules, an LVS match, the phase-spacing row met at every corner,
-and its layout fault caught). The lane configuration ended SIGNOFF OPEN:
-58 of its 60 rows were met (the 37 locked rows and 21 of the 23 project
-rows), and the two that were not, ring_drift and ring_drift_tc at ss, are on
-signoff/pending with three attempts (section 12.1). Its three faults were
-caught. What else stays open is outside the rows (section 15).
+The ring, sampler and tap mux configurations ended SIGNOFF PASS (zero DRC
+errors in the KLayout deck and Magic's rules, an LVS match, their rows met
+at every corner and their layout faults caught). The lane configuration
+ended with 44 of its 61 row items met. Three rows missed: ring_drift and
+ring_drift_tc at ss and, since the drawn blocks, at ff (section 12.1), and
+the ripple lane's right margin at tt, 0.297 UI against 0.30, since the drawn
+tap mux (section 9.2). Fourteen rows were not judged at ff because the ilo
+and model benches timed out. The ff rows were not on signoff/pending in that
+run, so its verdict was SIGNOFF FAIL; they are listed there now with their
+cause (section 15). Two of the lane's three planted faults were caught. The
+third, idac_short_resistor, is aimed at the calibration row, which was not
+judged at ff, so signoff found nothing for it to catch there, and it is
+listed on signoff/pending as well.
 
 9. Lane and timing margins
 ==========================
@@ -738,7 +964,8 @@ back as training moves to the next tap.
 .. image:: skew.png
 
 The logic's estimate is unchanged: p = 0.25 t + S (d - d_c) / D_L, with S
-at its reset value (-0.363 UI) and d_c and D_L from the lock edges that
+at its reset value (-0.352 UI since the sampler and tap mux were drawn,
+-0.363 UI in the runs of this section) and d_c and D_L from the lock edges that
 training measures. It is judged against the phase at every code. The ilo,
 model and lane benches hold the ring at each trainable limit, the code
 inside it and the calibrated code until two holds agree, and take the
@@ -1066,7 +1293,8 @@ counts ctl_clk edges through phase_buf and three div2 stages. The ilo bench
 (bench/ilo.py) measures the lock edges with injection on and the phase at
 every code of the lock range (section 9.1). linear_error is the worst
 distance of that phase from the logic's estimate with S at its reset value
-(-0.363 UI) over the trainable codes, and S is each corner's own
+(-0.363 UI in that run, -0.352 UI now, section 8) over the trainable codes,
+and S is each corner's own
 least-squares value. The slip figures are the phases of restored ph0 behind
 the received strobe at the two trainable limits, in the held rows, and the
 slip detector's two change points from a sweep deck of the same circuit
@@ -1572,63 +1800,66 @@ duty-cycle distortion at ss_0c, which the rebalanced pre-driver fixed
 
 CPU time of one thread per bench and corner, as printed by each bench, from
 the same run as section 8. The benches shared the 8 cores with each other
-and with the flow's four threads, and the figures grow with that load.
+and with the flow's four threads (load average 6 to 9 while the lane's rows
+ran), and the figures grow with that load. The figures of earlier runs are
+in the same kind of run, also with the flow beside them.
 
-============  ==========  ========  ========  ========
-Bench         Budget, s   tt, s     ss, s     ff, s
-============  ==========  ========  ========  ========
-ilo           360         500       614       632
-model         360         519       568       525
-lane          1080        1119      1144      1404
+============  ==========  ==========  ==========  ==================
+Bench         Budget, s   tt, s       ss, s       ff, s
+============  ==========  ==========  ==========  ==================
+ilo           360         462         534         over 20 min wall
+model         360         554         652         over 20 min wall
+lane          1080        1259        1213        2292
 lane_1g6      1080        1143
-lane_ripple   1080        1174
-ring_drift                116       95        131
-============  ==========  ========  ========  ========
+lane_ripple   1080        1158
+ring_drift                189         188         319
+============  ==========  ==========  ==========  ==================
 
-Every lane bench, and the ilo and model benches at every corner, ran over
-budget in this run, about 25 to 85 % above the figures of the CI run of
-3b4de90 (ilo 352, 334 and 405 s, model 397, 392 and 477 s, lane 890, 846
-and 1103 s), with more benches side by side. The regulated I-DAC reference
-also lengthened the ss lock search (the ilo bench at ss took 566 to 572 s in
-runs outside CI). The start-up deck prints no CPU figure, and its runs took
-8.7, 6.2 and 22.2 min of wall time at tt, ss and ff, because the regulator
-settles 250 to 450 ns after the ramp and the deck runs the ring for 500 ns
-(failure note 17.6). This is on signoff/pending (bench_cpu). The logic
-bench takes about 80 CPU s with the retrain interval's cases, the ring bench
-about 30 s a corner, the sampler bench about 10 s a mismatch sample, and the
-ring_phases bench about 40 s a corner. `make layout` writes the ring's GDS
-in about 2 s, and DRC, LVS and extraction of the ring take about 15 s.
+The drawn sampler and tap mux bring their extracted capacitors into every
+deck that holds them, and every bench of the lane runs over its budget. In
+the CI run of 795abb2, with the schematic sampler and tap mux, the ilo bench
+took 500, 614 and 632 s, the model 519, 568 and 525 s and the lane 1119,
+1144 and 1404 s. The ilo and model benches at ff, whose lock searches take
+the most steps, did not finish within their 20 minutes of wall time, so
+their rows at ff were not judged (section 15). The flow bench ran its stock
+flow in 1522 s (25.4 min) on four threads. The ring, sampler and tap mux
+configurations took about 1.3, 3.1 and 0.8 min, most of it their rows (62,
+175 and 23 s of wall time on the shared cores), and DRC, LVS and extraction
+of each drawn block take 5 to 15 s.
 
-The whole `.ci/run` of commit 795abb2 took 56 min 52 s (3412 s) of wall time
-on 8 cores, on a clean clone beside a copy of the shared folder with an
-empty HOME and no other work on the machine. `signoff run signoff/lane.toml`
-spent 2535 s on its 60 rows and 378 s on its three fault entries, and the
-project's 406 tests passed. The flow bench (25 min 25 s on four threads),
-the start-up decks and the lane benches ran side by side, and the rows ended
-with the start-up deck at ff and the ripple lane. The time is over the 30
-minutes aimed at and is on signoff/pending (ci_time).
+The whole `.ci/run` of commit f4f6346 took 64 min 36 s (3876 s) of wall time on 8 cores,
+on a clean clone beside a copy of the shared folder with an empty HOME and
+no other work on the machine. `signoff run signoff/lane.toml` spent 2666 s
+on its 61 row items and 561 s on its three fault entries, and the
+project's 417 tests passed. The time is over the 30 minutes aimed at and is
+on signoff/pending (ci_time).
 
 15. Open items
 ==============
 
 signoff/pending lists every row that is not met and every part, figure and
 fault that is open, with its reason and best figure, and CI prints it with
-every run. No row of the specification is open. Two project rows are open
-at ss, ring_drift and ring_drift_tc, which read the same figure now that the
-I-DAC holds no res_xhigh_po. The open items are summarised below.
+every run. The open items are summarised below. The ilo and model rows at
+ff are open only because those benches did not finish in the CI run; the
+lane bench at ff ran the same characterisation and model and met every row
+it judges.
 
-==================  ===========================================================  ==============================
-Item                State                                                         Best figure
-==================  ===========================================================  ==============================
-ring_drift          free-running drift at a fixed code at ss, three attempts     +2.98 % at 105 °C, -2.47 % at
-                                                                                  0 °C, budget 1.5 %
-ring_drift_tc       the same figure with the res_xhigh_po coefficient by hand    as ring_drift
-drift_margin_ss     margin lost at ss from 0 to 105 °C after training (model)    0.164 UI, budget 0.1 UI
-flow_time           stock flow of phy_ctrl, detailed route most of it             25.4 min in CI, on 4
-                                                                                  cores, aim 10
-ci_time             whole .ci/run                                                 56 min 52 s on 8 cores, aim 30
-bench_cpu           ilo, model and lane benches, start-up deck                    lane 1404 s of 1080 at ff
-idac_mismatch_step  one-code step of the I-DAC under mismatch at ff               0.0460 UI in 3 of 30 samples
-demux_setup_ss_0c   demux load window at the crossed corner ss_0c                 0.074 ns, budget 0.1 ns
-review_ring_layout  R32, ring shield tracks, replica dummies, locked spacing      not built
-==================  ===========================================================  ==============================
+=====================  ===========================================================  ==============================
+Item                   State                                                        Best figure
+=====================  ===========================================================  ==============================
+ring_drift             free-running drift at a fixed code at ss and ff              +3.08 % at ss and +1.69 % at
+                                                                                    ff at 105 °C, budget 1.5 %
+ring_drift_tc          the same figure with the res_xhigh_po coefficient by hand    as ring_drift
+ripple_margin_right    ripple lane at tt, 90 mV at 37.5 MHz, since the drawn mux    0.297 UI, limit 0.30
+ilo rows at ff         lock range, phase range and step, phase estimate, slip       not run, ilo bench timed out
+model rows at ff       calibration, jitter run, skew training and centring          not run, model bench timed
+                                                                                    out; lane bench 0.33 %, 0
+                                                                                    errors, 0.0182 UI
+drift_margin_ss        margin lost at ss from 0 to 105 °C after training (model)    0.164 UI, budget 0.1 UI
+flow_time              stock flow of phy_ctrl, detailed route most of it            25.4 min in CI, on 4
+                                                                                    cores, aim 10
+ci_time                whole .ci/run                                                64 min 36 s (3876 s) on 8 cores, aim 30
+bench_cpu              ilo, model and lane benches                                  lane 2292 s of 1080 at ff
+idac_mismatch_step     one-code step of the I-DAC under mismatch at ff              0.0460 UI in 3 of 30 samples
+demux_setup_ss_0c      demux load window at the crossed corner ss_0c                0.074 ns, budget 0.1 ns
+=====================  ===========================================================  ==============================

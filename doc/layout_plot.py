@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# layout_plot.py -- doc/ring_layout.png from the built ring GDS
+# layout_plot.py -- PNG of a drawn block from its built GDS
 # ==============================================================================
-"""Draws build/gds/ilo_ring.gds (from `make layout`) with the kit's KLayout
-layer colours into doc/ring_layout.png. Run with the Python that carries the
-klayout module ($PYTHON_EXE):
+"""Draws a built GDS (from `make layout`, build/gds/ilo_ring.gds unless one is
+given) with the kit's KLayout layer colours into a PNG (doc/ring_layout.png
+unless one is given). Run with the Python that carries the klayout module
+($PYTHON_EXE):
 
     $PYTHON_EXE doc/layout_plot.py [GDS] [PNG]
 """

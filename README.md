@@ -35,9 +35,10 @@ retrain on its own at an interval that the host sets.
 
 Every analog block is a SPICE subcircuit under `spice/`, one block a file, on
 the kit's devices. The levels above the blocks (`spice/levels/`) are plain
-include files. The ring is also drawn, by the Magic script
-`layout/ilo_ring.tcl` from the kit's device generators, and extracted for
-every simulation that uses it. The logic is synthesisable SystemVerilog in `rtl/` with its
+include files. Three blocks are also drawn, each by a short Magic script in
+`layout/` from the kit's device generators: the ring (`ilo_ring.tcl`), the
+StrongARM sampler (`sampler.tcl`) and the tap mux (`tap_mux.tcl`). Each is
+extracted for every simulation that uses it. The logic is synthesisable SystemVerilog in `rtl/` with its
 Icarus tests in `tb/`. The channel model is in `channel/`, the benches and
 the characterisation script in `bench/`, and the C++ link model around the
 Verilated logic, with the measurement code, in `model/`.
@@ -45,79 +46,86 @@ Verilated logic, with the measurement code, in `model/`.
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-795abb2 (`signoff run signoff/ring.toml` and `signoff run
-signoff/lane.toml`, 56 min 52 s of wall time on 8 cores). The ring is drawn
-by a Magic script (`layout/`), and every lane, ilo, model and ring figure is
-simulated with the extracted ring and the other blocks' schematics, marked
-"extracted ring"; the lane bench reads the netlist it is given and fails
-unless that is so. The sampler figures come from the schematic, the jitter
-rows from the model, the logic rows from the logic bench and the flow rows
-from the routed layout of the logic. Margins are the worse of the pin's two
-samplers, and the phase step is the largest step of one code. The ss lane
-runs with the data late by the skew at which the model's 32-point skew sweep
-left the least margin (0.84 UI). The datasheet
-(doc/datasheet.rst) has the full tables, the ring's layout and the schematic
-against the extracted ring.
+f4f6346 (`signoff run` on signoff/ring.toml, signoff/sampler.toml,
+signoff/tap_mux.toml and signoff/lane.toml). Three blocks are drawn by Magic
+scripts (`layout/`): the ring, the StrongARM sampler and the tap mux. Every
+lane, ilo, model, ring and sampler figure is simulated with all three
+extracted and the other blocks' schematics, marked "three drawn blocks"; the
+lane bench reads the netlist it is given and fails unless that is so. The
+jitter rows come from the model, the logic rows from the logic bench and the
+flow rows from the routed layout of the logic. Margins are the worse of the
+pin's two samplers. The ss lane runs with the data late by the skew at which
+the model's 32-point skew sweep left the least margin (0.19 UI). A dash
+marks a figure that the run did not give: the ilo and model benches at ff
+did not finish within their 20 minutes, and the lane bench at ff, which runs
+the same characterisation and model, gave the figures in brackets. The
+datasheet (doc/datasheet.rst) has the full tables, the three layouts and the
+schematic against the extracted blocks.
 
 | row | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | extracted ring |
-| PRBS7 bits compared | 127 min | 136 | 136 | 136 | extracted ring |
-| bit rate from the received clkdiv, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | extracted ring |
-| margin left, UI | 0.2 min at ss | 0.433 | 0.398 | 0.434 | extracted ring |
-| margin right, UI | 0.2 min at ss | 0.453 | 0.452 | 0.462 | extracted ring |
-| eye width at the sampler input, UI | 0.55 min at ss | 0.948 | 0.928 | 0.944 | extracted ring |
-| quieter aggressor's edges | 60 min | 64 | 64 | 64 | extracted ring |
-| model against transistor margin, % | 20 max | 2.7 | 4.4 | 4.1 | extracted ring |
-| energy, pJ/bit | 10 max at tt | 3.06 | 2.77 | 3.46 | extracted ring |
-| ring at code 0, MHz | 480 max | 296.9 | 239.9 | 383.8 | extracted ring |
-| ring at code 127, MHz | 720 min | 999.8 | 795.2 | 1239.9 | extracted ring |
-| lock range below 600 MHz, % | 8 min | 19.9 | 14.9 | 20.5 | extracted ring |
-| lock range above 600 MHz, % | 8 min | 20.8 | 17.6 | 20.3 | extracted ring |
-| phase range, UI | 1.0 min | 1.351 | 1.375 | 1.323 | extracted ring |
-| largest one-code phase step, UI | 0.04 max | 0.0254 | 0.0204 | 0.0351 | extracted ring |
-| calibration error, % | 1 max | 0.46 | 0.26 | 0.03 | extracted ring |
-| ring phase spacing, UI (ring.toml) | 0.01 max | 0.0073 | 0.0067 | 0.0076 | extracted ring |
-| ring DRC errors, LVS (ring.toml) | 0, match | 0, match | | | drawn ring |
-| PRBS7 errors at 1.6 Gb/s, of 136 bits (stretch) | 0 | 0 | | | extracted ring |
-| logic flow: setup slack slow / fast, ns | 0 min | 0.356 / 3.496 | | | routed logic |
-| logic flow: hold slack slow / fast, ns | 0 min | 0.102 / 0.070 | | | routed logic |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | three drawn blocks |
+| PRBS7 bits compared | 127 min | 136 | 136 | 136 | three drawn blocks |
+| bit rate from the received clkdiv, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | three drawn blocks |
+| margin left, UI | 0.2 min at ss | 0.435 | 0.415 | 0.433 | three drawn blocks |
+| margin right, UI | 0.2 min at ss | 0.447 | 0.414 | 0.461 | three drawn blocks |
+| eye width at the sampler input, UI | 0.55 min at ss | 0.948 | 0.928 | 0.944 | three drawn blocks |
+| quieter aggressor's edges | 60 min | 63 | 63 | 63 | three drawn blocks |
+| model against transistor margin, % | 20 max | 5.6 | 7.7 | 4.1 | three drawn blocks |
+| energy, pJ/bit | 10 max at tt | 3.40 | 3.08 | 3.85 | three drawn blocks |
+| ring at code 0, MHz | 480 max | 283.8 | 230.8 | 367.0 | three drawn blocks |
+| ring at code 127, MHz | 720 min | 953.7 | 753.6 | 1187.1 | three drawn blocks |
+| lock range below 600 MHz, % | 8 min | 20.2 | 14.7 | - | three drawn blocks |
+| lock range above 600 MHz, % | 8 min | 20.4 | 15.9 | - | three drawn blocks |
+| phase range, UI | 1.0 min | 1.328 | 1.352 | - | three drawn blocks |
+| largest one-code phase step, UI | 0.04 max | 0.0217 | 0.0174 | - | three drawn blocks |
+| calibration error, % | 1 max | 0.05 | 0.05 | - (0.33) | three drawn blocks |
+| ring phase spacing, free-running and locked, UI (ring.toml) | 0.01 max | 0.0035 | 0.0033 | 0.0039 | drawn ring |
+| sampler aperture, ps (sampler.toml and project row) | 67 max | 49.0 | 63.8 | 36.8 | drawn sampler |
+| sampler offset over 30 samples, worst, mV (sampler.toml) | within 33 | 11.2 | 9.6 | 14.3 | drawn sampler |
+| tap spacing error, UI (tap_mux.toml) | 0.01 max | 0.0072 | 0.0083 | 0.0054 | drawn tap mux |
+| DRC errors, LVS of the three drawn blocks | 0, match | 0, match | | | drawn blocks |
+| PRBS7 errors at 1.6 Gb/s, of 136 bits (stretch) | 0 | 0 | | | three drawn blocks |
+| logic flow: setup slack slow / fast, ns | 0 min | 0.336 / 3.480 | | | routed logic |
+| logic flow: hold slack slow / fast, ns | 0 min | 0.180 / 0.086 | | | routed logic |
 | logic flow: route violations | 0 | 0 | | | routed logic |
-| jitter run errors (model) | 0 | 0 | 0 | 0 | model |
-| jitter run bits (model) | 10^6 min | 1000000 | 1000000 | 1000000 | model |
+| jitter run errors (model) | 0 | 0 | 0 | - (0) | model |
+| jitter run bits (model) | 10^6 min | 1000000 | 1000000 | - | model |
 | channel loss at 600 MHz, dB | 1.5 to 1.6 | 1.560 | 1.561 | 1.560 | channel model |
 | pad capacitance, fF | 150 min | 157.0 | 163.5 | 151.0 | channel model |
-| sampler offset, worst of 30 samples, mV | within 33 | 16.7 | | | schematic sampler bench |
-| sampler offset, mean and 3 sigma, mV | within 33 | 24.2 | | | schematic sampler bench |
+| sampler offset at tt, worst of 30 samples / mean and 3 sigma, mV | within 33 | 11.2 / 18.0 | | | drawn sampler |
 | logic: calibration converges, times out, training centres | 1 each | 1, 1, 1 | | | logic bench on the model |
 | logic: DBI errors, unknown outputs after reset | 0 each | 0, 0 | | | logic bench, Icarus |
 | logic: cases missed (project row) | 0 | 0 | | | logic bench on the model |
-| leaf blocks on kit devices, ring extracted (project rows) | 14, 1 | 14, 1 | 14, 1 | 14, 1 | lane netlist |
-| VREF kick of 18 samplers, mV (project row) | 5 max | 1.93 | 1.62 | 2.25 | extracted ring |
-| slip flag after clear (project row) | 0 | 0 | 0 | 0 | extracted ring |
-| phase estimate against the phase at every code, UI (project row) | 0.02 max | 0.0085 | 0.0118 | 0.0169 | extracted ring |
-| skew sweep: skews that failed to train (project row) | 0 | 0 | 0 | 0 | model |
-| skew sweep: centring error, UI (project row) | 0.03 max | 0.0129 | 0.0164 | 0.0172 | model |
+| leaf blocks on kit devices, ring extracted, drawn blocks extracted (project rows) | 14, 1, 3 | 14, 1, 3 | 14, 1, 3 | 14, 1, 3 | lane netlist |
+| VREF kick of 18 samplers, mV (project row) | 5 max | 2.10 | 1.77 | 2.38 | three drawn blocks |
+| slip flag after clear (project row) | 0 | 0 | 0 | 0 | three drawn blocks |
+| phase estimate against the phase at every code, UI (project row) | 0.02 max | 0.0092 | 0.0166 | - | three drawn blocks |
+| skew sweep: skews that failed to train (project row) | 0 | 0 | 0 | - | model |
+| skew sweep: centring error, UI (project row) | 0.03 max | 0.0192 | 0.0162 | - (0.0182) | model |
 | skew sweep: worst margin, UI (project row) | 0.35 min at ss | | 0.415 | | model |
-| ss lane at the worst skew, margin left / right, UI (project rows) | 0.35 min | | 0.398 / 0.452 | | extracted ring |
-| sampler aperture, ps (project row) | 67 max | 50.0 | 62.4 | 38.1 | schematic sampler bench |
-| slip detector margin, degrees (project row) | 30 min | 111.3 | 76.2 | 91.7 | extracted ring |
-| ripple lane at tt, 90 mV at 37.5 MHz: margin left / right, UI (project rows) | 0.30 min | 0.348 / 0.348 | | | extracted ring |
-| ripple lane: bit errors of bits, lock drift between first and last period, UI (project rows) | 0, 127 min; 0.02 max | 0 of 136, 0.0005 | | | extracted ring |
-| start-up from vdd at 0 V: ring edges, ctl_clk edges, vreg error in mV (project rows) | 16, 2 min; 5 max | 60, 7, 0.20 | 49, 6, 1.28 | 76, 10, 0.01 | extracted ring |
-| free-running drift at a fixed code, 0 to 105 °C, % (project rows, also with the coefficient by hand) | ± 1.5 | -1.35 | **+2.98, open** | +0.36 | extracted ring |
+| ss lane at the worst skew, margin left / right, UI (project rows) | 0.35 min | | 0.415 / 0.414 | | three drawn blocks |
+| slip detector margin, degrees (project row) | 30 min | 113.2 | 77.7 | - | three drawn blocks |
+| ripple lane at tt, 90 mV at 37.5 MHz: margin left / right, UI (project rows) | 0.30 min | 0.316 / **0.297, open** | | | three drawn blocks |
+| ripple lane: bit errors of bits, lock drift between first and last period, UI (project rows) | 0, 127 min; 0.02 max | 0 of 136, 0.0035 | | | three drawn blocks |
+| start-up from vdd at 0 V: ring edges, ctl_clk edges, vreg error in mV (project rows) | 16, 2 min; 5 max | 59, 7, 0.20 | 47, 6, 1.28 | 74, 9, 0.01 | three drawn blocks |
+| free-running drift at a fixed code, 0 to 105 °C, % (project rows, also with the coefficient by hand) | ± 1.5 | -1.50 | **+3.08, open** | **+1.69, open** | three drawn blocks |
 
 A transistor lane run proves no low error rate. It gives its bit count, and
 ngspice's devices carry no noise in a transient run. The jitter row is an
 estimate of the model with 0.15 UI of sinusoidal jitter at 5 MHz and 3 ps rms
-of random jitter assumed on strobe and data. The logic's stock OpenROAD flow
-(`flow/`) closes at both corners with no route violation, and took 25
-minutes on 4 cores in that run, against about 10 aimed at. The verdicts of
-the CI run were SIGNOFF PASS for the ring and SIGNOFF OPEN for the lane: 58
-of its 60 rows met (all 37 of the specification and 21 of the 23 of the
-project), the two drift rows at ss open on `signoff/pending` with three
-attempts, and the three planted faults caught. The whole run took 57
-minutes against the 30 aimed at.
+of random jitter assumed on strobe and data. The verdicts of the CI run were
+SIGNOFF PASS for the ring, the sampler and the tap mux. The lane's rows
+ended with 44 of 61 items met: the drift rows at ss and ff and the ripple
+lane's right margin (0.297 UI against 0.30) missed, and the fourteen rows of
+the ilo and model benches at ff were not judged, because those benches did
+not finish within their 20 minutes with the lane benches, the start-up deck
+and the flow's four threads on the same 8 cores. Those rows were not on
+`signoff/pending` in that run, so the lane's verdict was SIGNOFF FAIL; each
+is listed there now with its figure and cause, as is the planted fault
+idac_short_resistor, whose calibration row was not judged at ff. The whole
+run took
+64 min 36 s (3876 s) against the 30 minutes aimed at.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
@@ -126,12 +134,14 @@ prints.
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the link model, the Verilated logic and the measurement tools (`build/bin/`), and the ring's GDS (`build/gds/`) |
-| `make test` | runs the project's own tests, then `signoff run signoff/ring.toml` and `signoff run signoff/lane.toml` |
+| `make` | builds the link model, the Verilated logic and the measurement tools (`build/bin/`), and the drawn blocks' GDS (`build/gds/`) |
+| `make test` | runs the project's own tests, then `signoff run` on signoff/ring.toml, signoff/sampler.toml, signoff/tap_mux.toml and signoff/lane.toml |
 
 `make flow` runs the logic's stock OpenROAD flow and prints its slack and
-route violations. `make layout` writes the ring's GDS with Magic, and `$PYTHON_EXE
-doc/layout_plot.py` draws it into doc/ring_layout.png. `make lane CORNER=tt`
+route violations. `make layout` writes the three drawn blocks' GDS with Magic
+(`build/gds/CELL.gds`), and `$PYTHON_EXE doc/layout_plot.py GDS PNG` draws one
+into a picture (doc/ring_layout.png, doc/sampler_layout.png,
+doc/tap_mux_layout.png). `make lane CORNER=tt`
 runs the transistor lane at one corner (at 1.6 Gb/s with
 `LANE_BIT_RATE_GBPS=1.6`) through
 `signoff sim`; `make ring`, `make sampler` and `make channel` run those benches
@@ -151,9 +161,10 @@ installs the packages it uses and calls `make test`.
 The project needs the `signoff` command of this machine, which judges every
 row of the specification from the benches (`signoff help` lists its topics).
 Its limits are `signoff/lane.limits.toml`, an unchanged copy of the locked
-file, included by `signoff/lane.toml`. `signoff/ring.toml` judges the drawn
-ring alone (DRC, LVS, extraction and its phase-spacing row, whose limit is
-the project's own). Only a run whose last line is
+file, included by `signoff/lane.toml`. `signoff/ring.toml`,
+`signoff/sampler.toml` and `signoff/tap_mux.toml` judge each drawn block
+alone (DRC, LVS, extraction, its own rows, whose limits are the project's,
+and one planted layout fault). Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails
 is on `signoff/pending`. ngspice 45, Magic, Verilator, Icarus Verilog, Yosys
 and `signoff` come with the machine image, and `.ci/run` stops with an error if
