@@ -7,7 +7,8 @@
 xrbias pbias vss vss           sky130_fd_pr__res_high_po w=0.35 l=10                                                       $ 10.9 kOhm at tt, 33 uA reference
 xmpb   pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ long channel, matches the tails
 
-* leg, as in tap_mux with its switch held on
+* leg, as in tap_mux with its switch held on; the tap mux's tristate stacks
+* are twice these, for the bus that its drawing carries
 xmt    tail pbias vdd vdd      sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of the reference, 58 uA at tt
 xmip   dp inp tail vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ PMOS pair senses the low ring common mode
 xmin   dn inn tail vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ steers the whole tail with 0.5 V of swing
