@@ -206,13 +206,14 @@ vdd.
 The table gives each phase's extracted wire on the tree of 663f83e (the
 ring of f4f6346), and the same before the repairs (tree of 94b2590).
 
-==========================================  ==============  ==============
-Ring phase wire, fF                         before R32      as drawn
-==========================================  ==============  ==============
-to vss, ph0 / other phases                  6.38 / 4.92-5.62  11.72 / 11.14-11.83
-to the neighbouring phase tracks            0.49 to 2.87    0.43 to 0.69
-total, spread over the eight phases         15.22-16.63     17.51-18.43
-==========================================  ==============  ==============
+==========================================  ================  ================
+Ring phase wire, fF                         before R32        as drawn
+==========================================  ================  ================
+to vss, ph0                                 6.38              11.72
+to vss, the other phases                    4.92 to 5.62      11.14 to 11.83
+to the neighbouring phase tracks            0.49 to 2.87      0.43 to 0.69
+total, over the eight phases                15.22 to 16.63    17.51 to 18.43
+==========================================  ================  ================
 
 The shields cost the ring speed. The wire on each phase grew by about 2 fF,
 and with the drawn tap mux on its phases the ring runs about 9 % slower at a
@@ -301,7 +302,8 @@ The schematic ones come from `signoff sim signoff/sampler.toml BENCH
 Sampler, mV and ps                  tt sch.     tt ext.     ss sch.     ss ext.     ff sch.     ff ext.     limit
 ==================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 offset, worst of 30 samples         16.44       11.19       14.06       9.56        19.44       14.31       33
-offset, mean - 3 sigma / + 3 sigma  -9.98/24.03 -7.62/17.98 -11.97/21.62 -8.78/16.08 -7.31/26.97 -5.83/21.29 ±33
+offset, mean - 3 sigma              -9.98       -7.62       -11.97      -8.78       -7.31       -5.83       -33
+offset, mean + 3 sigma              24.03       17.98       21.62       16.08       26.97       21.29       33
 setup against clk_local             4.24        -12.40      3.37        -16.54      2.16        -11.12
 hold against clk_local              46.28       61.37       59.73       80.31       36.30       47.92
 setup plus hold                     50.52       48.97       63.10       63.78       38.46       36.80       67
@@ -1858,7 +1860,7 @@ model rows at ff       calibration, jitter run, skew training and centring      
 drift_margin_ss        margin lost at ss from 0 to 105 °C after training (model)    0.164 UI, budget 0.1 UI
 flow_time              stock flow of phy_ctrl, detailed route most of it            25.4 min in CI, on 4
                                                                                     cores, aim 10
-ci_time                whole .ci/run                                                64 min 36 s (3876 s) on 8 cores, aim 30
+ci_time                whole .ci/run                                                64.6 min on 8 cores, aim 30
 bench_cpu              ilo, model and lane benches                                  lane 2292 s of 1080 at ff
 idac_mismatch_step     one-code step of the I-DAC under mismatch at ff              0.0460 UI in 3 of 30 samples
 demux_setup_ss_0c      demux load window at the crossed corner ss_0c                0.074 ns, budget 0.1 ns
