@@ -56,7 +56,7 @@ xsuk   vp su vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  
 * inside this loop the operating point settled with hundreds of volts across it,
 * where its voltage coefficient turns the resistance negative.
 xmreg  pref pref vreg vreg     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 8 units at the cells' density, about 21 uA at tt
-xrh    pref vss vss            sky130_fd_pr__res_high_po    w=0.69 l=54.75                          $ about 26 kOhm, puts code 64 near 750 MHz at tt
+xrh    pref vss vss            sky130_fd_pr__res_high_po    w=0.69 l=54.75                          $ about 26 kOhm, puts code 64 near 775 MHz at tt
 xmcp   nd pref vreg vreg       sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ copy of xmreg into the NMOS mirror
 xnd    nd nd vss vss           sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ long, so pbias following vdd barely moves the copy
 xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=9  mult=9  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 4.5 times xnd, about 96 uA into xmref, sets the full scale
@@ -72,8 +72,8 @@ xcc    vdd pref                sky130_fd_pr__cap_mim_m3_1   w=7.8  l=7.8        
 * ------------------------------------------------------------------------------
 * Current cells
 * ------------------------------------------------------------------------------
-* offset cell, code 0 near 300 MHz at tt
-xmoff  vring pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78     $ 32 units, 94 uA at tt
+* offset cell, code 0 near 285 MHz at tt
+xmoff  vring pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=32  mult=32  ad=1.624 as=1.624 pd=11.78 ps=11.78     $ 32 units, about 106 uA at tt
 
 * binary cells, weights 1 to 8
 * An LSB is two units. The drawn ring carries about 16 fF of wire on each phase,
@@ -82,7 +82,7 @@ xmoff  vring pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1 
 * tracks and the drawn tap mux slowed it by about a tenth more, which xnm's
 * ratio of 4.5 to xnd, up from 4, gives back in every cell at once.
 * Each switch is sized with its weight, so every cell sees the same drop.
-xmb0   db0 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=2   mult=2   ad=1.624 as=1.624 pd=11.78 ps=11.78           $ unit of 2.9 uA at tt, W/L of 8 for a steep Vsg slope
+xmb0   db0 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=2   mult=2   ad=1.624 as=1.624 pd=11.78 ps=11.78           $ unit of 3.3 uA at tt, W/L of 8 for a steep Vsg slope
 xsb0   vring sb0 db0 vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.68  l=0.35 nf=1  ad=0.4872 as=0.4872 pd=3.94 ps=3.94           $ LVT, on with its gate at 0 V and vring as low as 0.6 V
 xmb1   db1 pbias vdd vdd       sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=0.7  nf=1  m=4   mult=4   ad=1.624 as=1.624 pd=11.78 ps=11.78
 xsb1   vring sb1 db1 vdd       sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
