@@ -1853,7 +1853,6 @@ ring_drift             free-running drift at a fixed code at ss and ff          
                                                                                     ff at 105 °C, budget 1.5 %
 ring_drift_tc          the same figure with the res_xhigh_po coefficient by hand    as ring_drift
 ripple_margin_right    ripple lane at tt, 90 mV at 37.5 MHz, since the drawn mux    0.297 UI, limit 0.30
-ilo rows at ff         lock range, phase range and step, phase estimate, slip       not run, ilo bench timed out
 model rows at ff       calibration, jitter run, skew training and centring          not run, model bench timed
                                                                                     out; lane bench 0.33 %, 0
                                                                                     errors, 0.0182 UI
