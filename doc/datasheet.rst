@@ -1841,10 +1841,12 @@ on signoff/pending (ci_time).
 
 signoff/pending lists every row that is not met and every part, figure and
 fault that is open, with its reason and best figure, and CI prints it with
-every run. The open items are summarised below. The ilo and model rows at
-ff are open only because those benches did not finish in the CI run; the
-lane bench at ff ran the same characterisation and model and met every row
-it judges.
+every run. The open items are summarised below. The model rows at ff are
+open because that bench did not finish within its 20 minutes in the CI runs
+of f4f6346 and 50c8520. The ilo bench at ff timed out in the first and met
+its rows in the second (18.6 min, phase estimate 0.0109 UI), so its rows are
+not listed. The lane bench at ff ran the same characterisation and model
+and met every row it judges.
 
 =====================  ===========================================================  ==============================
 Item                   State                                                        Best figure
