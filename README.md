@@ -121,9 +121,12 @@ lane's right margin (0.297 UI against 0.30) missed, and the fourteen rows of
 the ilo and model benches at ff were not judged, because those benches did
 not finish within their 20 minutes with the lane benches, the start-up deck
 and the flow's four threads on the same 8 cores. Those rows were not on
-`signoff/pending` in that run, so the lane's verdict was SIGNOFF FAIL; each
-is listed there now with its figure and cause, as is the planted fault
-idac_short_resistor, whose calibration row was not judged at ff. The whole
+`signoff/pending` in that run, so the lane's verdict was SIGNOFF FAIL. The
+missed rows, the model bench's rows at ff and the planted fault
+idac_short_resistor, whose calibration row was not judged at ff, are listed
+there now with their figures and causes. In a second CI run (of 50c8520)
+the ilo bench at ff finished in 18.6 min and met its rows, so they are not
+listed. The whole
 run took
 64 min 36 s (3876 s) against the 30 minutes aimed at.
 
