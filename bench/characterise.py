@@ -9,10 +9,16 @@ writes its table into the tables folder of the bench's run folder.
 """
 
 import array
+import fcntl
+import hashlib
+import io
 import math
 import os
+import pickle
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import xhigh_tc
@@ -299,11 +305,20 @@ class Session:
     whatever the corner's temperature, so no run here branches from one. A
     transient whose operating point took gmin stepping reports a pause as a
     failure to converge and cannot go on, so every session starts from
-    nodesets: the operating point of the first deck of its kind in this run.
+    nodesets, tried in turn until one starts without gmin stepping: those
+    that last started a deck of its kind in this run, the deck's own
+    operating point, and the deck's own first transient point. A later deck
+    of the kind tries first the way that worked last. The first pause comes
+    after PROBE_STEPS time steps, so a start that still takes gmin stepping
+    costs its operating point and not a stretch of ring.
     """
 
     LONG_STOP_PS = 5e6                      # the transient's nominal end, never reached
+    PROBE_STEPS = 2                         # time steps before the first pause
+    WAYS = {"kind": "the last deck of its kind that started", "own": "its own operating point",
+            "initial": "its own first transient point"}
     nodeset_memo = {}                       # kind: .nodeset lines, for this process only
+    start_way = {}                          # kind: the way that last started a deck of it
 
     def __init__(self, corner, name, text, saves, kind, step_ps=20.0):
         self.folder = corner.folder / name
@@ -316,10 +331,18 @@ class Session:
         self.step_ps = step_ps
         self.started = False
         self.time_ps = 0.0
-        key = (str(corner.folder), kind)
-        if key not in Session.nodeset_memo:
-            Session.nodeset_memo[key] = self.nodesets()
-        self.start(text + Session.nodeset_memo[key])
+        self.key = (str(corner.folder), kind)
+        if self.key not in Session.nodeset_memo:
+            Session.nodeset_memo[self.key] = self.nodesets()
+        first = Session.start_way.get(self.key, "kind")
+        self.ways = [first] + [way for way in self.WAYS if way != first]
+        self.way = first
+        self.start(text + self.way_nodesets(first))
+
+    def way_nodesets(self, way):
+        if way == "kind":
+            return Session.nodeset_memo[self.key]
+        return self.nodesets(initial=(way == "initial"))
 
     def start(self, text):
         (self.folder / "run.sp").write_text(text + ".save %s\n.end\n" % " ".join(self.saves))
@@ -353,35 +376,35 @@ class Session:
         return lines
 
     def run_to(self, stop_ps):
-        """Go on with the transient until stop_ps.
-
-        Should the operating point still take gmin stepping, the session starts
-        again from its own operating point as nodesets.
-        """
+        """Go on with the transient until stop_ps."""
         if stop_ps <= self.time_ps:
             raise SimError("%s: stop at %g ps is not after %g ps" % (self.folder.name, stop_ps, self.time_ps))
-        if self.started:
-            self.command("delete all\nstop when time > %gp\nresume" % stop_ps)
-        else:
-            begin = "stop when time > %gp\ntran %gp %gp" % (stop_ps, self.step_ps, self.LONG_STOP_PS)
+        if not self.started:
+            probe_ps = min(stop_ps, self.PROBE_STEPS * self.step_ps)
+            begin = "stop when time > %gp\ntran %gp %gp" % (probe_ps, self.step_ps, self.LONG_STOP_PS)
             lines = self.command(begin, check=False)
-            if any("gmin stepping" in l for l in lines):
-                self.log.write("* gmin stepping: starting again from this deck's operating point\n")
-                self.close_process()
-                self.start(self.text + self.nodesets())
+            for way in self.ways[1:]:
+                if not any("gmin stepping" in l for l in lines):
+                    break
+                self.log.write("* gmin stepping: starting again from nodesets of %s\n" % self.WAYS[way])
+                self.restart(way)
                 lines = self.command(begin, check=False)
-            # At 0 C the locked ring's start under its .ic still took gmin
-            # stepping from the plain operating point, so the last try sets
-            # its nodes from the transient's own first point.
-            if any("gmin stepping" in l for l in lines):
-                self.log.write("* gmin stepping: starting again from this deck's first transient point\n")
-                self.close_process()
-                self.start(self.text + self.nodesets(initial=True))
-                lines = self.command(begin)
-            else:
-                self.check(lines)
+            self.check(lines)
+            Session.start_way[self.key] = self.way
             self.started = True
+            self.time_ps = probe_ps
+            if stop_ps <= probe_ps:
+                return
+        self.command("delete all\nstop when time > %gp\nresume" % stop_ps)
         self.time_ps = stop_ps
+
+    def restart(self, way):
+        self.close_process()
+        nodesets = self.way_nodesets(way)
+        if way != "kind":
+            Session.nodeset_memo[self.key] = nodesets
+        self.way = way
+        self.start(self.text + nodesets)
 
     def check(self, lines):
         paused = any("pause requested" in l for l in lines)
@@ -438,6 +461,11 @@ class Session:
             except BrokenPipeError:
                 pass
             self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except BrokenPipeError:
+                pass
 
     def close(self):
         self.close_process()
@@ -2017,6 +2045,22 @@ def characterise(corner, data=True):
 
 def characterise_free_running(corner):
     """f(code) of the free-running ring, with the corner and f(code) tables."""
+    return shared_stage(corner, "free-running", ("corner.txt", "ring_fcode.txt"),
+                        lambda: measure_free_running(corner))
+
+
+def characterise_locked(corner, found, data=True):
+    """Lock range, phase table and, with data, pulse and sampler tables."""
+    locked = shared_stage(corner, "locked", ("ring_lock.txt", "idac_current.txt", "ring_phase.txt"),
+                          lambda: measure_locked(corner, found))
+    found.__dict__.update(locked.__dict__)
+    if data:
+        found.sampler = shared_stage(corner, "data", ("pulse.txt", "sampler.txt"),
+                                     lambda: measure_data(corner))
+    return found
+
+
+def measure_free_running(corner):
     tables = corner.tables()
     found = Characterisation()
     watch = Stopwatch()
@@ -2030,8 +2074,7 @@ def characterise_free_running(corner):
     return found
 
 
-def characterise_locked(corner, found, data=True):
-    """Lock range, phase table and, with data, pulse and sampler tables."""
+def measure_locked(corner, found):
     tables = corner.tables()
     watch = Stopwatch()
     found.lock_low, found.lock_high, found.rows, _ = lock_range(corner, found.points, found.rails,
@@ -2060,15 +2103,116 @@ def characterise_locked(corner, found, data=True):
                 "sampler A's clk_local against time zero, tap 0, locked, corner %s" % corner.name,
                 [("tap%d_ui" % (k + 1), found.taps_ui[k]) for k in range(TAPS - 1)],
                 ["code", "phase_ui"], [[c, p] for c, p in found.phases])
-
-    if data:
-        keys, rows = pulse_response(corner)
-        write_table(tables / "pulse.txt", "victim far-end pad less the all-zeros level, corner %s" % corner.name,
-                    [(k, keys[k]) for k in ("ui_ps", "step_ps", "v_low", "v_high", "vref_v")],
-                    ["t_ps", "victim_v", "xtalk_a_v", "xtalk_b_v"], rows)
-        watch.lap("pulse")
-        found.sampler = sampler_timing(corner)
-        write_table(tables / "sampler.txt", "sampler against clk_local, corner %s" % corner.name,
-                    [(k, found.sampler[k]) for k in ("offset_mv", "setup_ps", "hold_ps")])
-        watch.lap("sampler")
     return found
+
+
+def measure_data(corner):
+    """Pulse and crosstalk responses and the sampler's timing; returns the sampler's figures."""
+    tables = corner.tables()
+    watch = Stopwatch()
+    keys, rows = pulse_response(corner)
+    write_table(tables / "pulse.txt", "victim far-end pad less the all-zeros level, corner %s" % corner.name,
+                [(k, keys[k]) for k in ("ui_ps", "step_ps", "v_low", "v_high", "vref_v")],
+                ["t_ps", "victim_v", "xtalk_a_v", "xtalk_b_v"], rows)
+    watch.lap("pulse")
+    sampler = sampler_timing(corner)
+    write_table(tables / "sampler.txt", "sampler against clk_local, corner %s" % corner.name,
+                [(k, sampler[k]) for k in ("offset_mv", "setup_ps", "hold_ps")])
+    watch.lap("sampler")
+    return sampler
+
+
+# ------------------------------------------------------------------------------
+# Stages shared between benches
+# ------------------------------------------------------------------------------
+# The ilo, model and lane benches of one corner characterise the same netlist
+# the same way. Each stage is stored under a digest of everything that it
+# reads, and a bench whose digest is stored takes the stage from the store,
+# waiting while another bench is still measuring it. What the measuring bench
+# printed is printed again, each line marked as shared.
+SHARED = ROOT / "build" / "characterise"
+KEY_SOURCES = ("bench/*.py", "bench/*.sp", "bench/blocks/*", "spice/*.spice", "spice/levels/*",
+               "channel/*", "build/bin/*")
+SHARED_MARK = "shared: "
+shared_cpu_s = 0.0                          # CPU of the stages taken from the store, this process
+
+
+def simulated_lines(path):
+    """The lines of a netlist that ngspice reads as circuit, comments and blank lines left out."""
+    return [line for line in Path(path).read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def stage_key(corner, stage, root=None):
+    """Digest of a stage's inputs: corner, bit rate, header, netlist and the project's sources."""
+    root = ROOT if root is None else Path(root)
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        digest.update(label.encode() + b"\0" + data + b"\0")
+
+    add("stage", stage.encode())
+    add("corner", repr((corner.name, corner.vdd, corner.temp, BIT_RATE_GBPS)).encode())
+    add("header", "\n".join(simulated_lines(corner.header)).encode())
+    add("netlist", "\n".join(simulated_lines(corner.netlist)).encode())
+    for pattern in KEY_SOURCES:
+        for path in sorted(root.glob(pattern)):
+            if path.is_file():
+                add(str(path.relative_to(root)), path.read_bytes())
+    return digest.hexdigest()[:32]
+
+
+class Tee(io.TextIOBase):
+    """Writes to the bench's output and keeps a copy."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.kept = []
+
+    def write(self, text):
+        self.kept.append(text)
+        return self.stream.write(text)
+
+    def flush(self):
+        self.stream.flush()
+
+
+def shared_stage(corner, stage, table_names, measure, store=None):
+    """What measure() returns, measured here or taken from the store with its tables."""
+    global shared_cpu_s
+    folder = (SHARED if store is None else Path(store)) / stage_key(corner, stage)
+    folder.mkdir(parents=True, exist_ok=True)
+    tables = corner.tables()
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = folder / "stage.pickle"
+        if stored.is_file():
+            try:
+                record = pickle.loads(stored.read_bytes())
+                found, by, cpu_s, printed = (record["found"], record["by"], float(record["cpu_s"]),
+                                             record["printed"])
+                for name in table_names:
+                    shutil.copyfile(folder / name, tables / name)
+            except (OSError, pickle.UnpicklingError, EOFError, KeyError, TypeError, ValueError) as err:
+                raise SimError("stored %s stage in %s cannot be read: %s" % (stage, folder, err))
+            print("%s%s stage measured in %s, %.0f CPU s there" % (SHARED_MARK, stage, by, cpu_s))
+            for line in printed.splitlines():
+                print(SHARED_MARK + line)
+            shared_cpu_s += cpu_s
+            return found
+
+        before = children_cpu_s()
+        tee = Tee(sys.stdout)
+        sys.stdout = tee
+        try:
+            found = measure()
+        finally:
+            sys.stdout = tee.stream
+        record = {"found": found, "by": str(corner.folder), "cpu_s": children_cpu_s() - before,
+                  "printed": "".join(tee.kept)}
+        for name in table_names:
+            shutil.copyfile(tables / name, folder / name)
+        part = folder / "stage.part"
+        part.write_bytes(pickle.dumps(record))
+        part.rename(stored)
+        return found

@@ -263,6 +263,7 @@ def main():
     print("phase_step_code = %d" % figures["phase_step_code"])
     print("phase_step_pairs = %d" % figures["phase_step_pairs"])
     print("ilo_cpu_s = %.0f" % (ch.children_cpu_s() - started))
+    print("shared_cpu_s = %.0f" % ch.shared_cpu_s)
     return 0
 
 

@@ -538,6 +538,12 @@ def show(name, value, count=False):
     print(("%s = %d" if count else "%s = %.4f") % (name, value))
 
 
+def show_cpu(mode, started):
+    """The bench's own CPU and that of the characterisation stages it took from another bench."""
+    show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
+    show("shared_cpu_s", ch.shared_cpu_s)
+
+
 def main(argv):
     mode = argv[1] if len(argv) > 1 else ""
     if mode not in ("model", "lane"):
@@ -567,7 +573,7 @@ def main(argv):
             show(key, calibration[key], True)
         show("cal_f_free_mhz", f_cal)
         show("cal_error_pct", cal_error_pct(f_cal))
-        show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
+        show_cpu(mode, started)
         print("lane: the logic did not calibrate (cal_timeout %d, no_strobe %d), so lock, training and the "
               "jitter run were not measured" % (calibration["cal_timeout"], calibration["no_strobe"]),
               file=sys.stderr)
@@ -606,7 +612,7 @@ def main(argv):
                 show(key, model[key], key in MODEL_COUNTS)
         show("cal_f_free_mhz", f_cal)
         show("cal_error_pct", cal_error_pct(f_cal))
-        show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
+        show_cpu(mode, started)
         print("lane: the logic did not train on the model (train_done %d, train_fail %d), so the jitter run "
               "and the lane were not measured" % (model["train_done"], model["train_fail"]), file=sys.stderr)
         return 0
@@ -649,14 +655,14 @@ def main(argv):
             show("ripple_bits", result["bits_checked"], True)
             show("ripple_bit_errors", result["bit_errors"], True)
             if result["ripple_lock_drift_ui"] > DRIFT_LIMIT_UI:
-                show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
+                show_cpu(mode, started)
                 raise SimError("the sampling edge's mean phase moved %.4f UI from the first ripple period to the "
                                "last, so the ring was not locked" % result["ripple_lock_drift_ui"])
         elif result["lock_drift_ui"] >= DRIFT_LIMIT_UI:
-            show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
+            show_cpu(mode, started)
             raise SimError("the sampling edge drifted %.4f UI over the compared bits, so the ring was not "
                            "locked" % result["lock_drift_ui"])
-    show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
+    show_cpu(mode, started)
     return 0
 
 
