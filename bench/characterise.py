@@ -306,19 +306,17 @@ class Session:
     transient whose operating point took gmin stepping reports a pause as a
     failure to converge and cannot go on, so every session starts from
     nodesets, tried in turn until one starts without gmin stepping: those
-    that last started a deck of its kind in this run, the deck's own
-    operating point, and the deck's own first transient point. A later deck
-    of the kind tries first the way that worked last. The first pause comes
-    after PROBE_STEPS time steps, so a start that still takes gmin stepping
-    costs its operating point and not a stretch of ring.
+    that last started a deck of its kind in this run, the deck's own first
+    transient point under its .ic, and the deck's own operating point. The
+    first pause comes after PROBE_STEPS time steps, so a start that still
+    takes gmin stepping costs its operating point and not a stretch of ring.
     """
 
     LONG_STOP_PS = 5e6                      # the transient's nominal end, never reached
     PROBE_STEPS = 2                         # time steps before the first pause
-    WAYS = {"kind": "the last deck of its kind that started", "own": "its own operating point",
-            "initial": "its own first transient point"}
+    WAYS = {"kind": "the last deck of its kind that started", "initial": "its own first transient point",
+            "own": "its own operating point"}
     nodeset_memo = {}                       # kind: .nodeset lines, for this process only
-    start_way = {}                          # kind: the way that last started a deck of it
 
     def __init__(self, corner, name, text, saves, kind, step_ps=20.0):
         self.folder = corner.folder / name
@@ -334,15 +332,7 @@ class Session:
         self.key = (str(corner.folder), kind)
         if self.key not in Session.nodeset_memo:
             Session.nodeset_memo[self.key] = self.nodesets()
-        first = Session.start_way.get(self.key, "kind")
-        self.ways = [first] + [way for way in self.WAYS if way != first]
-        self.way = first
-        self.start(text + self.way_nodesets(first))
-
-    def way_nodesets(self, way):
-        if way == "kind":
-            return Session.nodeset_memo[self.key]
-        return self.nodesets(initial=(way == "initial"))
+        self.start(text + Session.nodeset_memo[self.key])
 
     def start(self, text):
         (self.folder / "run.sp").write_text(text + ".save %s\n.end\n" % " ".join(self.saves))
@@ -383,14 +373,13 @@ class Session:
             probe_ps = min(stop_ps, self.PROBE_STEPS * self.step_ps)
             begin = "stop when time > %gp\ntran %gp %gp" % (probe_ps, self.step_ps, self.LONG_STOP_PS)
             lines = self.command(begin, check=False)
-            for way in self.ways[1:]:
+            for way in list(self.WAYS)[1:]:
                 if not any("gmin stepping" in l for l in lines):
                     break
                 self.log.write("* gmin stepping: starting again from nodesets of %s\n" % self.WAYS[way])
-                self.restart(way)
+                self.restart(self.nodesets(initial=(way == "initial")))
                 lines = self.command(begin, check=False)
             self.check(lines)
-            Session.start_way[self.key] = self.way
             self.started = True
             self.time_ps = probe_ps
             if stop_ps <= probe_ps:
@@ -398,12 +387,9 @@ class Session:
         self.command("delete all\nstop when time > %gp\nresume" % stop_ps)
         self.time_ps = stop_ps
 
-    def restart(self, way):
+    def restart(self, nodesets):
         self.close_process()
-        nodesets = self.way_nodesets(way)
-        if way != "kind":
-            Session.nodeset_memo[self.key] = nodesets
-        self.way = way
+        Session.nodeset_memo[self.key] = nodesets
         self.start(self.text + nodesets)
 
     def check(self, lines):
