@@ -13,9 +13,16 @@ import math
 import sys
 from pathlib import Path
 
-import characterise as ch
+import block_runs
+import characterise
+import link
+import lock
+import phase_table
+import simulate
+import table_io
+import waveforms
 
-TRAIN_REACH = ch.TRAIN_REACH
+TRAIN_REACH = link.TRAIN_REACH
 PHASE_GAP_UI = 0.04                         # a wider gap between phases breaks the range
 
 
@@ -61,27 +68,27 @@ def write_rows_table(path, corner_name, rows, delay_ps, centre_code):
     """Every held locked row: code, sampling-edge phase (UI) and mean rail (V)."""
     by_code = {row.code: row for row in rows if row.settled}
     ordered = [by_code[code] for code in sorted(by_code)]
-    phases = ch.unwrap_phases(ordered, delay_ps, centre_code)
-    ch.write_table(path, "held locked rows, sampler A's clk_local, tap 0, corner %s" % corner_name,
+    phases = phase_table.unwrap_phases(ordered, delay_ps, centre_code)
+    table_io.write_table(path, "held locked rows, sampler A's clk_local, tap 0, corner %s" % corner_name,
                    columns=["code", "phase_ui", "rail_v"],
                    rows=[[code, phase, row.rail_v] for (code, phase), row in zip(phases, ordered)])
 
 
 def read_current_table(path):
     """Current (uA) at each code 0..127 from an I-DAC current table."""
-    _, rows = ch.read_table(path, columns=3, min_rows=ch.CODE_MAX + 1, max_rows=ch.CODE_MAX + 1)
+    _, rows = table_io.read_table(path, columns=3, min_rows=link.CODE_MAX + 1, max_rows=link.CODE_MAX + 1)
     for expected, row in enumerate(rows):
         if row[0] != expected:
-            raise ch.SimError("%s: code %g where %d is expected" % (path, row[0], expected))
+            raise link.SimError("%s: code %g where %d is expected" % (path, row[0], expected))
     return [row[2] for row in rows]
 
 
 def read_rows_table(path):
     """(code, phase_ui) of every held locked row, codes rising."""
-    _, rows = ch.read_table(path, columns=3, min_rows=2)
+    _, rows = table_io.read_table(path, columns=3, min_rows=2)
     for row in rows:
-        if row[0] != int(row[0]) or not 0 <= row[0] <= ch.CODE_MAX:
-            raise ch.SimError("%s: %g is not a DAC code" % (path, row[0]))
+        if row[0] != int(row[0]) or not 0 <= row[0] <= link.CODE_MAX:
+            raise link.SimError("%s: %g is not a DAC code" % (path, row[0]))
     return [(int(row[0]), row[1]) for row in rows]
 
 
@@ -122,11 +129,11 @@ def phase_steps(current_path, rows_path, low, high):
 
 def sweep_currents(path):
     """Currents (uA) at codes 0..127 from an idac_dnl.txt of the DNL deck."""
-    wave = ch.read_wave(path)
-    if [round(v) for v in wave.get("v-sweep", [])] != list(range(ch.CODE_MAX + 1)):
-        raise ch.SimError("%s: not a sweep of codes 0..%d" % (path, ch.CODE_MAX))
+    wave = waveforms.read_wave(path)
+    if [round(v) for v in wave.get("v-sweep", [])] != list(range(link.CODE_MAX + 1)):
+        raise link.SimError("%s: not a sweep of codes 0..%d" % (path, link.CODE_MAX))
     if "current_ua" not in wave:
-        raise ch.SimError("%s: no current_ua column" % path)
+        raise link.SimError("%s: no current_ua column" % path)
     return wave["current_ua"]
 
 
@@ -138,7 +145,7 @@ def mismatch_steps(tables, nominal_path, sample_paths):
     deck's own nominal currents (nominal_path), and each sample's current
     steps are scaled by it. Returns (path, step_ui, code) for each sample.
     """
-    keys, _ = ch.read_table(tables / "ring_lock.txt", keys=("lock_low_code", "lock_high_code"))
+    keys, _ = table_io.read_table(tables / "ring_lock.txt", keys=("lock_low_code", "lock_high_code"))
     low, high = int(keys["lock_low_code"]), int(keys["lock_high_code"])
     nominal = sweep_currents(nominal_path)
     phases = read_rows_table(tables / "ring_rows.txt")
@@ -159,7 +166,7 @@ def mismatch_steps(tables, nominal_path, sample_paths):
 # restored ph0 crosses the received strobe's rising edge, at one of two
 # points that the dividers' parity picks, as ring_half then meets a rising
 # or a falling edge of strobe_half. The slip sweep finds both, and the held
-# rows at the trainable limits give ph0's phase (characterise.anchor_rows).
+# rows at the trainable limits give ph0's phase (phase_table.anchor_rows).
 def slip_margin_deg(limits_deg, changes):
     """Least distance (degrees) from the phases at the trainable limits to either change point.
 
@@ -175,17 +182,17 @@ def slip_margin_deg(limits_deg, changes):
         if high < low:
             raise ValueError("change from %g to %g degrees runs backwards" % (low, high))
         centre, half = (low + high) / 2.0, (high - low) / 2.0
-        margins += [ch.circular_distance(phase, centre, 360.0) - half for phase in limits_deg]
+        margins += [waveforms.circular_distance(phase, centre, 360.0) - half for phase in limits_deg]
     return min(margins)
 
 
 def slip_figures(rows, low, high, changes):
     """slip_margin_deg and the phases it comes from, from the held limit rows and the change points."""
-    first, last = ch.trainable_limits(low, high)
+    first, last = lock.trainable_limits(low, high)
     phases = {row.code: row.detector_deg for row in rows if row.detector_deg is not None}
     for code in (first, last):
         if code not in phases:
-            raise ch.SimError("no restored ph0 phase at trainable limit %d" % code)
+            raise link.SimError("no restored ph0 phase at trainable limit %d" % code)
     figures = {
         "slip_margin_deg": slip_margin_deg([phases[first], phases[last]], changes),
         "slip_first_limit_deg": phases[first],
@@ -210,8 +217,8 @@ def ilo_figures(f_mhz, phase_ui, taps_ui, low, high, span_ui=SPAN_RESET_UI):
     phase from the estimate with the S that the logic applies (span_ui), and
     linear_error_own_ui the same with this corner's own S.
     """
-    if len(taps_ui) != ch.TAPS - 1:
-        raise ValueError("%d tap offsets, %d expected" % (len(taps_ui), ch.TAPS - 1))
+    if len(taps_ui) != link.TAPS - 1:
+        raise ValueError("%d tap offsets, %d expected" % (len(taps_ui), link.TAPS - 1))
     codes = trainable_codes(low, high)
     if len(codes) < 2:
         raise ValueError("fewer than two trainable codes between %d and %d" % (low, high))
@@ -224,8 +231,8 @@ def ilo_figures(f_mhz, phase_ui, taps_ui, low, high, span_ui=SPAN_RESET_UI):
     span = slope * half
     every_tap = [p + offset for p in phases for offset in [0.0] + list(taps_ui)]
     return {
-        "lock_below_pct": (ch.STROBE_MHZ - f_mhz(low)) / ch.STROBE_MHZ * 100.0,
-        "lock_above_pct": (f_mhz(high) - ch.STROBE_MHZ) / ch.STROBE_MHZ * 100.0,
+        "lock_below_pct": (link.STROBE_MHZ - f_mhz(low)) / link.STROBE_MHZ * 100.0,
+        "lock_above_pct": (f_mhz(high) - link.STROBE_MHZ) / link.STROBE_MHZ * 100.0,
         "phase_range_ui": longest_run(every_tap, PHASE_GAP_UI),
         "phase_span_ui": span,
         "linear_error_ui": line_error(codes, phases, centre, half, span_ui),
@@ -234,21 +241,21 @@ def ilo_figures(f_mhz, phase_ui, taps_ui, low, high, span_ui=SPAN_RESET_UI):
 
 
 def main():
-    corner = ch.Corner()
-    started = ch.children_cpu_s()
-    found = ch.characterise(corner, data=False)
+    corner = simulate.Corner()
+    started = simulate.children_cpu_s()
+    found = characterise.characterise(corner, data=False)
     figures = ilo_figures(found.f_mhz, found.phase_ui, found.taps_ui, found.lock_low, found.lock_high)
 
-    watch = ch.Stopwatch()
+    watch = characterise.Stopwatch()
     tables = corner.tables()
     write_rows_table(tables / "ring_rows.txt", corner.name, found.held, found.delay_ps, found.cal_code)
     steps_found, steps = phase_steps(tables / "idac_current.txt", tables / "ring_rows.txt",
                                      found.lock_low, found.lock_high)
     figures.update(steps_found)
-    ch.write_table(tables / "phase_steps.txt", "phase step from each code to the next, corner %s" % corner.name,
+    table_io.write_table(tables / "phase_steps.txt", "phase step from each code to the next, corner %s" % corner.name,
                    columns=["code", "step_ui"], rows=[[code, step] for code, step in steps])
     watch.lap("phase steps")
-    figures.update(slip_figures(found.held, found.lock_low, found.lock_high, ch.slip_detector(corner)))
+    figures.update(slip_figures(found.held, found.lock_low, found.lock_high, block_runs.slip_detector(corner)))
     watch.lap("slip detector")
 
     print("cal_code = %d" % found.cal_code)
@@ -262,8 +269,8 @@ def main():
         print("%s = %.2f" % (name, figures[name]))
     print("phase_step_code = %d" % figures["phase_step_code"])
     print("phase_step_pairs = %d" % figures["phase_step_pairs"])
-    print("ilo_cpu_s = %.0f" % (ch.children_cpu_s() - started))
-    print("shared_cpu_s = %.0f" % ch.shared_cpu_s)
+    print("ilo_cpu_s = %.0f" % (simulate.children_cpu_s() - started))
+    print("shared_cpu_s = %.0f" % characterise.shared_cpu_s)
     return 0
 
 
@@ -283,6 +290,6 @@ if __name__ == "__main__":
         if len(sys.argv) > 4 and sys.argv[1] == "--mismatch":
             sys.exit(mismatch_main(sys.argv[2], sys.argv[3], sys.argv[4:]))
         sys.exit(main())
-    except (ch.SimError, ValueError) as err:
+    except (link.SimError, ValueError) as err:
         print("ilo: %s" % err, file=sys.stderr)
         sys.exit(1)

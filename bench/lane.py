@@ -19,9 +19,14 @@ import re
 import sys
 import tomllib
 
-import characterise as ch
-from characterise import (PERIOD_PS, UI_PS, TX_CLOCK_START_PS, PRBS7_SEED, AGGRESSOR_A, AGGRESSOR_B,
-                          SAMPLING_CLOCK, SAMPLER_INPUT_FF, SimError)
+import characterise
+import decks
+import free_running
+import link
+import simulate
+import waveforms
+from link import (PERIOD_PS, UI_PS, TX_CLOCK_START_PS, PRBS7_SEED, AGGRESSOR_A, AGGRESSOR_B,
+                  SAMPLING_CLOCK, SAMPLER_INPUT_FF, SimError)
 
 # ------------------------------------------------------------------------------
 # Run lengths, by count
@@ -40,7 +45,7 @@ SKEW_POINTS = 32                            # strobe-to-data skews across 1 UI
 SKEW_LANE_CORNER = "ss"                     # the lane runs at the model's worst skew here
 DRIFT_LIMIT_UI = 0.02                       # the sampling edge's drift that proves lock
 DEMUX_BITS = 8                              # bits a clkdiv period, four in each demux
-SAMPLER_CLOCKS = (("a", ch.SAMPLING_CLOCK), ("b", "v(xpin.xsb.clk_local)"))
+SAMPLER_CLOCKS = (("a", link.SAMPLING_CLOCK), ("b", "v(xpin.xsb.clk_local)"))
 RIPPLE_VARIABLE = "LANE_RIPPLE_MV"
 RIPPLED_VARIABLE = "LANE_RIPPLE_SUPPLIES"
 RIPPLE_FIGURES = {"eye_width_ui": "ripple_eye_ui", "margin_left_ui": "ripple_margin_left_ui",
@@ -48,7 +53,7 @@ RIPPLE_FIGURES = {"eye_width_ui": "ripple_eye_ui", "margin_left_ui": "ripple_mar
                   "sampling_right_ui": "ripple_sampling_right_ui", "edge_move_ui": "ripple_edge_move_ui",
                   "lock_drift_ui": "ripple_lock_drift_ui"}
 
-LANE_OPTIONS = ch.FAST_OPTIONS
+LANE_OPTIONS = link.FAST_OPTIONS
 
 
 # ------------------------------------------------------------------------------
@@ -56,7 +61,7 @@ LANE_OPTIONS = ch.FAST_OPTIONS
 # ------------------------------------------------------------------------------
 def edge_drift_ui(edges, reference):
     """Spread of the sampling edge's phase against the transmit clock over a run, in UI."""
-    phases = ch.phases_against(edges, reference, PERIOD_PS * 1e-12)
+    phases = waveforms.phases_against(edges, reference, PERIOD_PS * 1e-12)
     if len(phases) < 2:
         raise SimError("fewer than two sampling edges to measure drift on")
     return (max(phases) - min(phases)) * 1e12 / UI_PS
@@ -90,7 +95,7 @@ def clkdiv_rate_gbps(times, values, vdd, start, stop):
     clkdiv must keep toggling to within two of its periods of either end,
     so a divider that stops or starts late fails rather than reading fast.
     """
-    edges = [t for t in ch.crossings(times, values, vdd / 2.0, True, start) if t <= stop]
+    edges = [t for t in waveforms.crossings(times, values, vdd / 2.0, True, start) if t <= stop]
     if len(edges) < 3:
         raise SimError("clkdiv has %d rising edges over the compared bits, too few for a rate" % len(edges))
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
@@ -102,7 +107,7 @@ def clkdiv_rate_gbps(times, values, vdd, start, stop):
 
 def slip_seen_high(times, clear, seen, vdd, stop):
     """1 when slip_seen is above vdd/2 anywhere from slip_clear's fall to stop, else 0."""
-    falls = ch.crossings(times, clear, vdd / 2.0, False)
+    falls = waveforms.crossings(times, clear, vdd / 2.0, False)
     if not falls:
         raise SimError("slip_clear never falls, so the slip detector was never armed")
     released = falls[-1]
@@ -128,12 +133,12 @@ def sampled_kick_mv(times, values, instants, mean):
     """Largest distance of VREF from mean at the given sampling instants, in mV."""
     if not instants:
         raise SimError("no sampling instants to read VREF at")
-    return max(abs(ch.value_at(times, values, t) - mean) for t in instants) * 1e3
+    return max(abs(waveforms.value_at(times, values, t) - mean) for t in instants) * 1e3
 
 
 def ripple_setting(environ):
     """Ripple amplitude in mV and the rippled supplies, from LANE_RIPPLE_MV and LANE_RIPPLE_SUPPLIES."""
-    names = ch.LANE_SUPPLIES
+    names = decks.LANE_SUPPLIES
     text = environ.get(RIPPLE_VARIABLE)
     if text is None:
         if environ.get(RIPPLED_VARIABLE):
@@ -154,7 +159,7 @@ def ripple_setting(environ):
 
 
 def cal_error_pct(f_mhz):
-    return abs(f_mhz - ch.STROBE_MHZ) / ch.STROBE_MHZ * 100.0
+    return abs(f_mhz - link.STROBE_MHZ) / link.STROBE_MHZ * 100.0
 
 
 # ------------------------------------------------------------------------------
@@ -162,7 +167,7 @@ def cal_error_pct(f_mhz):
 # ------------------------------------------------------------------------------
 KIT_PREFIX = "sky130_fd_pr__"
 RING = "ilo_ring"
-RING_PHASE_NETS = ["ph%d" % k for k in range(2 * ch.TAPS)]
+RING_PHASE_NETS = ["ph%d" % k for k in range(2 * link.TAPS)]
 
 # Each drawn block and the nets that its extraction loads and its schematic
 # leaves bare.
@@ -174,7 +179,7 @@ DRAWN_NETS = {
 ASSIGNMENT = re.compile(r"\s*\w+\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
 
 
-def library_cells(config=ch.ROOT / "signoff/lane.toml"):
+def library_cells(config=simulate.ROOT / "signoff/lane.toml"):
     with open(config, "rb") as f:
         cells = tomllib.load(f).get("library", {}).get("cells")
     if not cells:
@@ -275,7 +280,7 @@ MODEL_COUNTS = ("cal_code", "cal_done", "cal_timeout", "lock_low_code", "lock_hi
 
 def link_model(corner, skew_ui=0.0):
     """Training and the jitter run, with the data skew_ui late against the strobe."""
-    figures = ch.run_tool("link_model", [
+    figures = simulate.run_tool("link_model", [
         "--tables", corner.folder / "tables", "--bits", MODEL_BITS, "--sj-ui", MODEL_SJ_UI,
         "--sj-mhz", MODEL_SJ_MHZ, "--rj-ps", MODEL_RJ_PS, "--seed", MODEL_SEED,
         "--trace", corner.folder / "training_trace.txt", "--skew", skew_ui])
@@ -292,7 +297,7 @@ SWEEP_KEYS = ("skew_centring_error_ui", "skew_eye_centre_error_ui", "skew_margin
 
 def skew_sweep(corner):
     """Training at SKEW_POINTS skews across 1 UI, with the table of each written beside the run."""
-    figures = ch.run_tool("link_model", [
+    figures = simulate.run_tool("link_model", [
         "--tables", corner.folder / "tables", "--skew-sweep", corner.folder / "skew_sweep.txt",
         "--skew-points", SKEW_POINTS])
     return sweep_figures(figures)
@@ -339,7 +344,7 @@ CALIBRATION_KEYS = ("cal_code", "cal_count", "cal_done", "cal_timeout", "no_stro
 
 def link_model_calibration(corner):
     """The logic's calibration alone, on the corner and f(code) tables."""
-    figures = ch.run_tool("link_model", ["--tables", corner.folder / "tables", "--cal-only"])
+    figures = simulate.run_tool("link_model", ["--tables", corner.folder / "tables", "--cal-only"])
     missing = [k for k in CALIBRATION_KEYS if k not in figures]
     if missing:
         raise SimError("link_model --cal-only printed no %s" % ", ".join(missing))
@@ -348,8 +353,8 @@ def link_model_calibration(corner):
 
 def calibration_check(corner, found, code):
     """Free-running frequency at the logic's calibration code, default tolerance."""
-    rail = ch.interpolate(sorted(found.rails.items()), code)
-    run = ch.FreeRun(corner, "cal_check", code, rail, ch.EXACT_OPTIONS, ch.EXACT_EVENTS)
+    rail = waveforms.interpolate(sorted(found.rails.items()), code)
+    run = free_running.FreeRun(corner, "cal_check", code, rail, link.EXACT_OPTIONS, link.EXACT_EVENTS)
     try:
         f_mhz, _ = run.measure(code, found.f_mhz(code))
     finally:
@@ -385,26 +390,26 @@ def run_corner(corner, environ):
     path.write_text(TEMP_LINE.sub(".temp %g" % temp_c, header))
     env = dict(environ)
     env.update({"SIGNOFF_HEADER": str(path), "SIGNOFF_TEMP": "%g" % temp_c, "SIGNOFF_DIR": str(folder)})
-    return ch.Corner(env)
+    return simulate.Corner(env)
 
 
 def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0, ripple=(0.0, None)):
     """The lane: TX pins, channel, strobe path, ring, taps, the spine and the victim pin."""
     vdd = corner.vdd
     nbits = int(stop_ps / UI_PS) + 8
-    victim = ch.prbs7(nbits)
-    aggr_a = ch.lfsr_bits(AGGRESSOR_A[0], AGGRESSOR_A[1], AGGRESSOR_A[2], nbits)
-    aggr_b = ch.lfsr_bits(AGGRESSOR_B[0], AGGRESSOR_B[1], AGGRESSOR_B[2], nbits)
+    victim = link.prbs7(nbits)
+    aggr_a = link.lfsr_bits(AGGRESSOR_A[0], AGGRESSOR_A[1], AGGRESSOR_A[2], nbits)
+    aggr_b = link.lfsr_bits(AGGRESSOR_B[0], AGGRESSOR_B[1], AGGRESSOR_B[2], nbits)
     text = ("transistor lane, code %d tap %d\n" % (code, tap) + corner.includes() +
-            ch.supplies(ripple_mv=ripple[0], rippled=ripple[1]) + ch.vref_source(vdd) + ch.tx_clock(vdd))
+            decks.supplies(ripple_mv=ripple[0], rippled=ripple[1]) + decks.vref_source(vdd) + decks.tx_clock(vdd))
 
     # victim between two aggressors, on a clock of their own when moved
     clock = "txck txckb"
     if shift_ps:
-        text += ch.data_clock(vdd, shift_ps)
+        text += decks.data_clock(vdd, shift_ps)
         clock = "dck dckb"
-    text += (ch.tx_sources("va", aggr_a, vdd, shift_ps) + ch.tx_sources("vv", victim, vdd, shift_ps) +
-             ch.tx_sources("vb", aggr_b, vdd, shift_ps))
+    text += (link.tx_sources("va", aggr_a, vdd, shift_ps) + link.tx_sources("vv", victim, vdd, shift_ps) +
+             link.tx_sources("vb", aggr_b, vdd, shift_ps))
     text += "xtxa va_d0 va_d1 %s tpa vdd_dummy 0 tx_lane\n" % clock
     text += "xtxv vv_d0 vv_d1 %s tpv vdd_tx 0 tx_lane\n" % clock
     text += "xtxb vb_d0 vb_d1 %s tpb vdd_dummy 0 tx_lane\n" % clock
@@ -413,12 +418,12 @@ def lane_netlist(corner, code, tap, state, stop_ps, shift_ps=0.0, ripple=(0.0, N
         text += "cl_%s %s 0 %gf\n" % (pad, pad, 2 * SAMPLER_INPUT_FF)
 
     # strobe, ring and clock spine
-    text += ch.strobe_path()
+    text += decks.strobe_path()
     lock_ps, _, _ = lane_times_ps()
-    text += ch.code_sources(code, vdd) + ch.rx_clock_instance(1, vdd, tap, lock_ps - CLEAR_PERIODS * PERIOD_PS)
-    text += ch.clock_spine(True, corner.netlist, replicas=True) + ch.replica_samplers("rpa", corner.netlist)
-    text += ch.victim_pin("rpv")
-    text += ch.ring_state_ic(state)
+    text += link.code_sources(code, vdd) + decks.rx_clock_instance(1, vdd, tap, lock_ps - CLEAR_PERIODS * PERIOD_PS)
+    text += decks.clock_spine(True, corner.netlist, replicas=True) + decks.replica_samplers("rpa", corner.netlist)
+    text += decks.victim_pin("rpv")
+    text += decks.ring_state_ic(state)
     return text + LANE_OPTIONS, victim
 
 
@@ -432,7 +437,7 @@ def lane_times_ps():
 
 def lane_run(corner, code, tap, state, sampler, shift_ps=0.0, ripple=(0.0, None)):
     lock_ps, compare_ps, stop_ps = lane_times_ps()
-    names = ch.PIN_SUPPLIES + ch.SHARED_SUPPLIES
+    names = decks.PIN_SUPPLIES + decks.SHARED_SUPPLIES
     measures = "".join(
         "meas tran q_%s integ i(vdd_%s) from=%gp to=%gp\necho \"q_%s = $&q_%s\"\n"
         % (n, n, lock_ps, lock_ps + compare_ps, n, n) for n in names)
@@ -442,15 +447,15 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0, ripple=(0.0, None)
               ["v(clkdiv_a)", "v(clkdiv_b)"] + bits +
               ["v(strobe_half)", "v(ring_half)", "v(slip_clear)", "v(slip_seen)", "v(vref)"])
     text, _ = lane_netlist(corner, code, tap, state, stop_ps, shift_ps, ripple)
-    text += ch.batch_tail(stop_ps, probes, "lane.txt", measures, ["i(vdd_%s)" % n for n in names])
-    folder, fig = ch.run_spice(corner, "lane", text)
+    text += decks.batch_tail(stop_ps, probes, "lane.txt", measures, ["i(vdd_%s)" % n for n in names])
+    folder, fig = simulate.run_spice(corner, "lane", text)
     wave_path = folder / "lane.txt"
     for key in ["q_" + n for n in names]:
         if key not in fig:
             raise SimError("lane run printed no %s" % key)
 
     result = {}
-    check = ch.run_tool("prbs_check", [
+    check = simulate.run_tool("prbs_check", [
         "--wave", wave_path, "--vdd", corner.vdd, "--start-ns", lock_ps / 1000.0, "--seed", PRBS7_SEED,
         "--a-clkdiv", "v(clkdiv_a)", "--a-bits", ",".join(bits[:4]),
         "--b-clkdiv", "v(clkdiv_b)", "--b-bits", ",".join(bits[4:])])
@@ -461,7 +466,7 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0, ripple=(0.0, None)
     window = ["--start-ns", lock_ps / 1000.0, "--stop-ns", (lock_ps + compare_ps) / 1000.0]
     per_sampler = []
     for side, clk in SAMPLER_CLOCKS:
-        eye = ch.run_tool("eye_measure", [
+        eye = simulate.run_tool("eye_measure", [
             "--wave", wave_path, "--signal", "v(rpv)", "--vref", corner.vdd / 2, "--ui-ps", UI_PS,
             "--ref", "v(txck)", "--vdd", corner.vdd, "--clk", clk] +
             (["--csv", folder / "eye.csv"] if side == "a" else []) + window)
@@ -477,9 +482,9 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0, ripple=(0.0, None)
             # distances from the sampling edge to the eye edges, aperture not taken off
             result["sampling_left_ui"] = eye["margin_left_ui"]
             result["sampling_right_ui"] = eye["margin_right_ui"]
-            result["train_offset_ui"] = ch.circular_distance(eye["clk_phase_ui"], eye["eye_centre_ui"])
+            result["train_offset_ui"] = waveforms.circular_distance(eye["clk_phase_ui"], eye["eye_centre_ui"])
     result["margin_left_ui"], result["margin_right_ui"] = worse_margins(per_sampler)
-    edges = [ch.run_tool("eye_measure", [
+    edges = [simulate.run_tool("eye_measure", [
         "--wave", wave_path, "--signal", pad, "--vref", corner.vdd / 2, "--ui-ps", UI_PS,
         "--ref", "v(txck)", "--vdd", corner.vdd] + window)["crossings"]
         for pad in ("v(rpa)", "v(rpb)")]
@@ -487,11 +492,11 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0, ripple=(0.0, None)
 
     # under ripple, the eye as each sampler's own clock sees it
     if ripple[0]:
-        folded = ch.run_tool("sampler_eye", [
+        folded = simulate.run_tool("sampler_eye", [
             "--wave", wave_path, "--signal", "v(rpv)", "--vref", "v(vref)",
             "--clk", ",".join(clk for _, clk in SAMPLER_CLOCKS), "--ref", "v(txck)", "--ui-ps", UI_PS,
             "--vdd", corner.vdd, "--setup-ps", sampler["setup_ps"], "--hold-ps", sampler["hold_ps"],
-            "--period-ns", 1e3 / ch.RIPPLE_MHZ] + window)
+            "--period-ns", 1e3 / decks.RIPPLE_MHZ] + window)
         missing = [k for k in RIPPLE_FIGURES if k not in folded]
         if missing:
             raise SimError("sampler_eye printed no %s" % ", ".join(missing))
@@ -499,11 +504,11 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0, ripple=(0.0, None)
             result[name] = folded[key]
 
     # lock proof and far-end pad extremes over the compared bits
-    wave = ch.read_wave(wave_path)
+    wave = waveforms.read_wave(wave_path)
     times = wave["time"]
     start, stop = lock_ps * 1e-12, (lock_ps + compare_ps) * 1e-12
-    reference = ch.crossings(times, wave["v(txck)"], corner.vdd / 2.0, True)
-    sampling = [t for t in ch.crossings(times, wave[SAMPLING_CLOCK], corner.vdd / 2.0, True, start) if t <= stop]
+    reference = waveforms.crossings(times, wave["v(txck)"], corner.vdd / 2.0, True)
+    sampling = [t for t in waveforms.crossings(times, wave[SAMPLING_CLOCK], corner.vdd / 2.0, True, start) if t <= stop]
     result["lock_drift_ui"] = edge_drift_ui(sampling, reference)
     pad = [v for t, v in zip(times, wave["v(rpv)"]) if start <= t <= stop]
     result["pad_min_v"] = min(pad)
@@ -515,13 +520,13 @@ def lane_run(corner, code, tap, state, sampler, shift_ps=0.0, ripple=(0.0, None)
     result["vref_kick_mv"], vref_mean = vref_kick_mv(times, wave["v(vref)"], start, stop)
     result["vref_shift_mv"] = (vref_mean - corner.vdd / 2.0) * 1e3
     instants = [t for _, clk in SAMPLER_CLOCKS
-                for t in ch.crossings(times, wave[clk], corner.vdd / 2.0, True, start) if t <= stop]
+                for t in waveforms.crossings(times, wave[clk], corner.vdd / 2.0, True, start) if t <= stop]
     result["vref_sampled_kick_mv"] = sampled_kick_mv(times, wave["v(vref)"], instants, vref_mean)
 
     # energy: the pin's own blocks, plus the shared ones over nine pins
     joules = lambda n: -fig["q_" + n] * corner.vdd
-    pin_j = sum(joules(n) for n in ch.PIN_SUPPLIES)
-    shared_j = sum(joules(n) for n in ch.SHARED_SUPPLIES)
+    pin_j = sum(joules(n) for n in decks.PIN_SUPPLIES)
+    shared_j = sum(joules(n) for n in decks.SHARED_SUPPLIES)
     result["energy_pj_per_bit"] = (pin_j + shared_j / 9.0) / COMPARE_BITS * 1e12
     for n in names:
         result["energy_%s_pj_per_bit" % n] = joules(n) / COMPARE_BITS * 1e12
@@ -540,18 +545,18 @@ def show(name, value, count=False):
 
 def show_cpu(mode, started):
     """The bench's own CPU and that of the characterisation stages it took from another bench."""
-    show("%s_cpu_s" % mode, ch.children_cpu_s() - started)
-    show("shared_cpu_s", ch.shared_cpu_s)
+    show("%s_cpu_s" % mode, simulate.children_cpu_s() - started)
+    show("shared_cpu_s", characterise.shared_cpu_s)
 
 
 def main(argv):
     mode = argv[1] if len(argv) > 1 else ""
     if mode not in ("model", "lane"):
-        print("usage: [%s=1.6] lane.py model|lane" % ch.RATE_VARIABLE, file=sys.stderr)
+        print("usage: [%s=1.6] lane.py model|lane" % link.RATE_VARIABLE, file=sys.stderr)
         return 2
-    corner = ch.Corner()
+    corner = simulate.Corner()
     ripple = ripple_setting(os.environ)
-    started = ch.children_cpu_s()
+    started = simulate.children_cpu_s()
 
     # the netlist must hold every leaf block on kit devices, the drawn ones extracted
     blocks, ring, drawn, short = netlist_proof(corner.netlist, library_cells())
@@ -565,7 +570,7 @@ def main(argv):
 
     # The logic calibrates on the f(code) table first, so a ring that cannot
     # be calibrated still reports its calibration row before lock is needed.
-    found = ch.characterise_free_running(corner)
+    found = characterise.characterise_free_running(corner)
     calibration = link_model_calibration(corner)
     f_cal = calibration_check(corner, found, int(calibration["cal_code"]))
     if calibration["cal_done"] != 1:
@@ -579,7 +584,7 @@ def main(argv):
               file=sys.stderr)
         return 0
 
-    ch.characterise_locked(corner, found, data=True)
+    characterise.characterise_locked(corner, found, data=True)
     show("char_cal_code", found.cal_code, True)
     show("char_lock_low_code", found.lock_low, True)
     show("char_lock_high_code", found.lock_high, True)
@@ -588,9 +593,9 @@ def main(argv):
         show("sampler_%s" % key, found.sampler[key])
 
     # skew sweep on the model; at ss the lane runs at its worst skew
-    before = ch.children_cpu_s()
+    before = simulate.children_cpu_s()
     sweep = skew_sweep(corner)
-    show("skew_sweep_cpu_s", ch.children_cpu_s() - before)
+    show("skew_sweep_cpu_s", simulate.children_cpu_s() - before)
     show("skew_points", sweep["skew_points"], True)
     show("skew_train_failures", sweep["skew_train_failures"], True)
     for key in SWEEP_KEYS:
@@ -601,7 +606,7 @@ def main(argv):
               "measured" % (sweep["skew_train_failures"], sweep["skew_points"]), file=sys.stderr)
     skew_ui = lane_skew_ui(mode, corner.name, sweep)
 
-    watch = ch.Stopwatch()
+    watch = characterise.Stopwatch()
     model = link_model(corner, skew_ui)
     watch.lap("link model")
     if not trained(model):
@@ -637,7 +642,7 @@ def main(argv):
             show("lock_periods", DRIFT_LOCK_PERIODS, True)
         if ripple[0]:
             show("ripple_mv", ripple[0])
-            show("ripple_mhz", ch.RIPPLE_MHZ)
+            show("ripple_mhz", decks.RIPPLE_MHZ)
             print("lane: %g mV of ripple on vdd_%s" % (ripple[0], ", vdd_".join(ripple[1])))
         result = lane_run(running, code, tap, start.ring_ic, found.sampler, data_shift_ps(skew_ui, os.environ),
                           ripple)

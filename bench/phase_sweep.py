@@ -17,7 +17,11 @@ import re
 import sys
 from pathlib import Path
 
-import characterise as ch
+import link
+import lock
+import phase_table
+import simulate
+import table_io
 import ilo
 
 
@@ -27,7 +31,7 @@ def corner_environment(folder):
     temp = re.search(r"^\.temp\s+(\S+)", header, re.M)
     vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M)
     if not temp or not vdd:
-        raise ch.SimError("%s: no .temp or vdd in header.spice" % folder)
+        raise link.SimError("%s: no .temp or vdd in header.spice" % folder)
     return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
             "SIGNOFF_DIR": str(folder / "phase_sweep"), "SIGNOFF_CORNER": folder.name,
             "SIGNOFF_VDD": vdd.group(1), "SIGNOFF_TEMP": temp.group(1)}
@@ -35,18 +39,18 @@ def corner_environment(folder):
 
 def sweep(corner, first, last):
     """(code, ring_ps) of every code from first to last, each held until settled."""
-    run = ch.LockRun(corner, "sweep", first, None)
+    run = lock.LockRun(corner, "sweep", first, None)
     found = []
     try:
         row = run.pull_in(first)
         if row is None:
-            raise ch.SimError("the ring does not lock at code %d" % first)
-        found.append(ch.held_row(run, first, row))
+            raise link.SimError("the ring does not lock at code %d" % first)
+        found.append(phase_table.held_row(run, first, row))
         for code in range(first + 1, last + 1):
             row = run.trial(code, row=True) or run.pull_in(code)
             if row is None:
-                raise ch.SimError("the ring does not hold lock at code %d" % code)
-            found.append(ch.held_row(run, code, row))
+                raise link.SimError("the ring does not hold lock at code %d" % code)
+            found.append(phase_table.held_row(run, code, row))
     finally:
         run.close()
     return [(row.code, row.ring_ps) for row in found]
@@ -55,24 +59,24 @@ def sweep(corner, first, last):
 def main(folder, first, last):
     folder = Path(folder).resolve()
     os.environ.update(corner_environment(folder))
-    corner = ch.Corner()
+    corner = simulate.Corner()
     rows = sweep(corner, first, last)
     phases, previous = [], None
     for code, ring_ps in rows:
-        phase = ring_ps / ch.UI_PS
+        phase = ring_ps / link.UI_PS
         if previous is not None:
             phase += 2.0 * round((previous - phase) / 2.0)
         phases.append((code, phase))
         previous = phase
     steps = [(a[0], b[1] - a[1]) for a, b in zip(phases, phases[1:])]
-    ch.write_table(folder / "phase_sweep.txt", "ring phase at every code, one-code steps, corner %s" % corner.name,
+    table_io.write_table(folder / "phase_sweep.txt", "ring phase at every code, one-code steps, corner %s" % corner.name,
                    columns=["code", "phase_ui", "step_ui"],
                    rows=[[code, phase, 0.0 if i == 0 else steps[i - 1][1]] for i, (code, phase) in enumerate(phases)])
     step, code, count = ilo.largest_step(steps)
     print("sweep_step_ui = %.4f" % step)
     print("sweep_step_code = %d" % code)
     print("sweep_pairs = %d" % count)
-    print("sweep_cpu_s = %.0f" % ch.children_cpu_s())
+    print("sweep_cpu_s = %.0f" % simulate.children_cpu_s())
     return 0
 
 
@@ -82,6 +86,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         sys.exit(main(sys.argv[1], int(sys.argv[2]), int(sys.argv[3])))
-    except (ch.SimError, ValueError) as err:
+    except (link.SimError, ValueError) as err:
         print("phase_sweep: %s" % err, file=sys.stderr)
         sys.exit(1)

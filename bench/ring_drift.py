@@ -16,7 +16,9 @@ import os
 import re
 import sys
 
-import characterise as ch
+import free_running
+import link
+import simulate
 import xhigh_tc
 
 TEMPS_C = (27.0, 0.0, 105.0)
@@ -57,16 +59,16 @@ def next_code(measured, target_mhz):
     """The next code to measure: the secant through the two nearest, else None when done."""
     best = nearest_code(measured, target_mhz)
     side = 1 if measured[best] < target_mhz else -1
-    if best + side in measured or not 0 <= best + side <= ch.CODE_MAX:
+    if best + side in measured or not 0 <= best + side <= link.CODE_MAX:
         return None
     pair = sorted(measured, key=lambda c: abs(measured[c] - target_mhz))[:2]
     if len(pair) < 2:
-        return min(max(best + side * SEARCH_STEP, 0), ch.CODE_MAX)
+        return min(max(best + side * SEARCH_STEP, 0), link.CODE_MAX)
     (c1, f1), (c2, f2) = [(c, measured[c]) for c in pair]
     if f1 == f2:
         return best + side
     guess = int(round(c1 + (target_mhz - f1) * (c2 - c1) / (f2 - f1)))
-    guess = min(max(guess, 0), ch.CODE_MAX)
+    guess = min(max(guess, 0), link.CODE_MAX)
     if guess in measured:
         guess = best + side
     return guess
@@ -84,34 +86,34 @@ def corner_at(base, temp_c, coefficient, environ):
     folder.mkdir(parents=True, exist_ok=True)
     header = open(base.header).read()
     if len(TEMP_LINE.findall(header)) != 1:
-        raise ch.SimError("the header %s holds no single .temp line" % base.header)
+        raise link.SimError("the header %s holds no single .temp line" % base.header)
     path = folder / "header.spice"
     path.write_text(TEMP_LINE.sub(".temp %g" % temp_c, header))
     env = dict(environ)
     env.update({"SIGNOFF_HEADER": str(path), "SIGNOFF_TEMP": "%g" % temp_c, "SIGNOFF_DIR": str(folder),
                 xhigh_tc.VARIABLE: "1" if coefficient else "0"})
-    return ch.Corner(env)
+    return simulate.Corner(env)
 
 
 def search_code(corner, start_code):
     """Code nearest the strobe frequency on a loose tolerance, and the rail there."""
     measured, rails = {}, {}
-    run = ch.FreeRun(corner, "search", start_code, None, ch.FAST_OPTIONS, ch.COARSE_EVENTS)
+    run = free_running.FreeRun(corner, "search", start_code, None, link.FAST_OPTIONS, link.COARSE_EVENTS)
     try:
         code = start_code
         while code is not None and len(measured) < SEARCH_MEASURES:
             measured[code], rails[code] = run.measure(code)
             print("ring_drift: search code %3d  %.2f MHz" % (code, measured[code]))
-            code = next_code(measured, ch.STROBE_MHZ)
+            code = next_code(measured, link.STROBE_MHZ)
     finally:
         run.close()
-    code = nearest_code(measured, ch.STROBE_MHZ)
+    code = nearest_code(measured, link.STROBE_MHZ)
     return code, rails[code]
 
 
 def free_mhz(corner, code, rail_v):
     """Frequency at code, default tolerance, from a run that starts at rail_v."""
-    run = ch.FreeRun(corner, "free", code, rail_v, ch.EXACT_OPTIONS, ch.EXACT_EVENTS)
+    run = free_running.FreeRun(corner, "free", code, rail_v, link.EXACT_OPTIONS, link.EXACT_EVENTS)
     try:
         values = [run.measure(code)[0] for _ in range(MEASURES)]
     finally:
@@ -126,9 +128,9 @@ def show(name, value, count=False):
 
 def main():
     if xhigh_tc.enabled():
-        raise ch.SimError("%s is set, but this bench runs both cases itself" % xhigh_tc.VARIABLE)
-    base = ch.Corner()
-    started = ch.children_cpu_s()
+        raise link.SimError("%s is set, but this bench runs both cases itself" % xhigh_tc.VARIABLE)
+    base = simulate.Corner()
+    started = simulate.children_cpu_s()
 
     # fixed code, nearest the strobe at 27 C as simulated
     search = corner_at(base, REFERENCE_C, False, os.environ)
@@ -144,7 +146,7 @@ def main():
                 devices.add(corner.xhigh_tc_devices)
             f[coefficient, temp_c] = free_mhz(corner, code, rail_v)
     if len(devices) != 1:
-        raise ch.SimError("the coefficient reached %s res_xhigh_po at the three temperatures" % sorted(devices))
+        raise link.SimError("the coefficient reached %s res_xhigh_po at the three temperatures" % sorted(devices))
     show("xhigh_tc_devices", devices.pop(), True)
     for coefficient, prefix in ((False, ""), (True, "tc_")):
         reference = f[coefficient, REFERENCE_C]
@@ -155,13 +157,13 @@ def main():
             if temp_c != REFERENCE_C:
                 show("drift_%s%dc_pct" % (prefix, temp_c), drift_pct(reference, f[coefficient, temp_c]))
         show("drift_%spct" % prefix, largest_drift_pct(reference, others))
-    show("ring_drift_cpu_s", ch.children_cpu_s() - started)
+    show("ring_drift_cpu_s", simulate.children_cpu_s() - started)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ch.SimError, ValueError, xhigh_tc.CoefficientError) as err:
+    except (link.SimError, ValueError, xhigh_tc.CoefficientError) as err:
         print("ring_drift: %s" % err, file=sys.stderr)
         sys.exit(1)

@@ -18,7 +18,10 @@ schematics.
 import math
 import sys
 
-import characterise as ch
+import decks
+import link
+import simulate
+import waveforms
 
 CODES = (24, 64, 104)
 SETTLE_PS = 4000.0                          # rail and wave settle after a code step
@@ -39,21 +42,21 @@ def spacing_errors(times, waves, start, stop):
     The result is wrapped into [-0.5, 0.5).
     """
     if stop <= start:
-        raise ch.SimError("empty window %g to %g s" % (start, stop))
+        raise link.SimError("empty window %g to %g s" % (start, stop))
     inside = [i for i, t in enumerate(times) if start <= t <= stop]
     if len(inside) < 10:
-        raise ch.SimError("too few points between %g and %g s" % (start, stop))
+        raise link.SimError("too few points between %g and %g s" % (start, stop))
     edges = {}
     for name in PHASES:
         if name not in waves:
-            raise ch.SimError("no wave for %s" % name)
+            raise link.SimError("no wave for %s" % name)
         values = [waves[name][i] for i in inside]
         level = 0.5 * (min(values) + max(values))
-        edges[name] = ch.crossings(times, waves[name], level, True, start)
+        edges[name] = waveforms.crossings(times, waves[name], level, True, start)
         edges[name] = [t for t in edges[name] if t <= stop]
     reference = edges["ph0"]
     if len(reference) < 3:
-        raise ch.SimError("ph0 has %d rising edges in the window" % len(reference))
+        raise link.SimError("ph0 has %d rising edges in the window" % len(reference))
     period = (reference[-1] - reference[0]) / (len(reference) - 1)
     errors = []
     for k, name in enumerate(PHASES):
@@ -64,7 +67,7 @@ def spacing_errors(times, waves, start, stop):
                 continue
             delays.append((later[0] - r) / period)
         if len(delays) < 2:
-            raise ch.SimError("%s has %d edges after ph0 in the window" % (name, len(delays)))
+            raise link.SimError("%s has %d edges after ph0 in the window" % (name, len(delays)))
         error = sum(delays) / len(delays) - k / 8.0
         errors.append((error + 0.5) % 1.0 - 0.5)
     return errors, 1e-6 / period
@@ -96,18 +99,18 @@ def code_near(frequencies, target_mhz):
         raise ValueError("%d measured codes, two are needed" % len(points))
     for (c0, f0), (c1, f1) in zip(points, points[1:]):
         if not (math.isfinite(f0) and math.isfinite(f1) and f1 > f0 > 0.0):
-            raise ch.SimError("frequency does not rise from code %d to %d (%r to %r MHz)" % (c0, c1, f0, f1))
+            raise link.SimError("frequency does not rise from code %d to %d (%r to %r MHz)" % (c0, c1, f0, f1))
     index = 0
     while index < len(points) - 2 and points[index + 1][1] < target_mhz:
         index += 1
     (c0, f0), (c1, f1) = points[index], points[index + 1]
     code = c0 + (target_mhz - f0) * (c1 - c0) / (f1 - f0)
-    return int(round(min(max(code, 0), ch.CODE_MAX)))
+    return int(round(min(max(code, 0), link.CODE_MAX)))
 
 
 def check_locked(f_mhz, strobe_mhz, tolerance=LOCK_TOLERANCE):
     if not abs(f_mhz / strobe_mhz - 1.0) <= tolerance:
-        raise ch.SimError("ring at %.3f MHz is not locked to the %.3f MHz strobe" % (f_mhz, strobe_mhz))
+        raise link.SimError("ring at %.3f MHz is not locked to the %.3f MHz strobe" % (f_mhz, strobe_mhz))
 
 
 def deck(corner, title, sources):
@@ -115,23 +118,23 @@ def deck(corner, title, sources):
     vdd = corner.vdd
     text = title + "\n"
     text += ".include %s\n.include %s\n" % (corner.header, corner.netlist)
-    text += "".join(".include %s\n" % (ch.ROOT / "spice" / ("%s.spice" % n)) for n in NEIGHBOURS)
+    text += "".join(".include %s\n" % (simulate.ROOT / "spice" / ("%s.spice" % n)) for n in NEIGHBOURS)
     text += "vdd vdd 0 %g\nvss vss 0 0\n" % vdd
-    text += sources + ch.static_bit("s0", "s0", 0, vdd) + ch.static_bit("s1", "s1", 0, vdd)
+    text += sources + link.static_bit("s0", "s0", 0, vdd) + link.static_bit("s1", "s1", 0, vdd)
     text += ("xinj sp sn en injp injn vdd vss inj_gate\n"
              "cw_ip injp vss 4f\ncw_in injn vss 4f\n"
              "xdac b0 b1 b2 b3 b4 b5 b6 vring vdd vss idac\ncw_vr vring vss 10f\n"
              "xring injp injn vring %s vdd vss ilo_ring\n" % " ".join(PHASES))
     text += ("xtap %s s0 s1 clkp clkn vdd vss tap_mux\n" % " ".join(PHASES) +
-             "csp clkp vss %gf\ncsn clkn vss %gf\n" % (ch.SPINE_INPUT_FF, ch.SPINE_INPUT_FF))
+             "csp clkp vss %gf\ncsn clkn vss %gf\n" % (link.SPINE_INPUT_FF, link.SPINE_INPUT_FF))
     for leg in range(4):
         text += "xpb%d ph%d ph%d pb%d vdd vss phase_buf\ncpb%d pb%d vss 3f\n" % (
             leg, leg, leg + 4, leg, leg, leg)
 
     # the lane's travelling-wave start, on this deck's top-level ring nodes
-    state = {name.replace("xclk.", ""): v for name, v in ch.travelling_wave(vdd).items()}
-    text += ch.ring_state_ic(state)
-    return text + ch.EXACT_OPTIONS
+    state = {name.replace("xclk.", ""): v for name, v in decks.travelling_wave(vdd).items()}
+    text += decks.ring_state_ic(state)
+    return text + link.EXACT_OPTIONS
 
 
 def free_netlist(corner):
@@ -145,39 +148,39 @@ def free_netlist(corner):
         for i in range(1, len(CODES)):
             points.append("%gp %g %gp %g" % (i * segment, levels[i - 1], i * segment + 50.0, levels[i]))
         sources += "vb%d b%d_s 0 pwl(%s)\nrb%d b%d_s b%d %g\n" % (
-            bit, bit, " ".join(points), bit, bit, bit, ch.CODE_OHM)
-    sources += (ch.static_bit("sp", "sp", 0, vdd) + ch.static_bit("sn", "sn", 1, vdd) +
-                ch.static_bit("en", "en", 0, vdd))
+            bit, bit, " ".join(points), bit, bit, bit, link.CODE_OHM)
+    sources += (link.static_bit("sp", "sp", 0, vdd) + link.static_bit("sn", "sn", 1, vdd) +
+                link.static_bit("en", "en", 0, vdd))
     text = deck(corner, "ring phase spacing at codes %s" % ", ".join(str(c) for c in CODES), sources)
     probes = ["v(%s)" % name for name in PHASES]
-    return text + ch.batch_tail(len(CODES) * segment, probes, "phases.txt")
+    return text + decks.batch_tail(len(CODES) * segment, probes, "phases.txt")
 
 
 def locked_netlist(corner, code):
     """Injection on at code, the strobe as rail-to-rail complements from time 0."""
     vdd = corner.vdd
-    period = ch.PERIOD_PS
+    period = link.PERIOD_PS
     high = 0.5 * period - STROBE_EDGE_PS
-    sources = ch.code_sources(code, vdd) + ch.static_bit("en", "en", 1, vdd)
+    sources = link.code_sources(code, vdd) + link.static_bit("en", "en", 1, vdd)
     sources += "vsp sp 0 pulse(0 %g 0 %gp %gp %gp %gp)\n" % (vdd, STROBE_EDGE_PS, STROBE_EDGE_PS, high, period)
     sources += "vsn sn 0 pulse(%g 0 0 %gp %gp %gp %gp)\n" % (vdd, STROBE_EDGE_PS, STROBE_EDGE_PS, high, period)
     text = deck(corner, "ring phase spacing locked at code %d" % code, sources)
     probes = ["v(%s)" % name for name in PHASES]
     stop = (LOCK_SETTLE_PERIODS + LOCK_WINDOW_PERIODS) * period
-    return text + ch.batch_tail(stop, probes, "phases.txt")
+    return text + decks.batch_tail(stop, probes, "phases.txt")
 
 
 def phase_waves(folder):
-    wave = ch.read_wave(folder / "phases.txt")
+    wave = waveforms.read_wave(folder / "phases.txt")
     return wave["time"], {name: wave["v(%s)" % name] for name in PHASES if "v(%s)" % name in wave}
 
 
 def main():
     try:
-        corner = ch.Corner()
+        corner = simulate.Corner()
 
         # free-running, one segment a code
-        folder, _ = ch.run_spice(corner, "ring_phases", free_netlist(corner))
+        folder, _ = simulate.run_spice(corner, "ring_phases", free_netlist(corner))
         times, waves = phase_waves(folder)
         segment = (SETTLE_PS + WINDOW_PS) * 1e-12
         free_ui = 0.0
@@ -193,19 +196,19 @@ def main():
         print("phase_spacing_free_ui = %.5f" % free_ui)
 
         # locked to the strobe near the code of 600 MHz
-        code = code_near(frequencies, ch.STROBE_MHZ)
-        folder, _ = ch.run_spice(corner, "ring_phases_locked", locked_netlist(corner, code))
+        code = code_near(frequencies, link.STROBE_MHZ)
+        folder, _ = simulate.run_spice(corner, "ring_phases_locked", locked_netlist(corner, code))
         times, waves = phase_waves(folder)
-        start = LOCK_SETTLE_PERIODS * ch.PERIOD_PS * 1e-12
-        stop = (LOCK_SETTLE_PERIODS + LOCK_WINDOW_PERIODS) * ch.PERIOD_PS * 1e-12
+        start = LOCK_SETTLE_PERIODS * link.PERIOD_PS * 1e-12
+        stop = (LOCK_SETTLE_PERIODS + LOCK_WINDOW_PERIODS) * link.PERIOD_PS * 1e-12
         errors, f_mhz = spacing_errors(times, waves, start, stop)
         print("locked_code = %d" % code)
         print("f_locked_mhz = %.3f" % f_mhz)
-        check_locked(f_mhz, ch.STROBE_MHZ)
+        check_locked(f_mhz, link.STROBE_MHZ)
         locked_ui = UI_PER_PERIOD * worst(errors)
         print("phase_spacing_locked_ui = %.5f" % locked_ui)
         print("phase_spacing_ui = %.5f" % worse(free_ui, locked_ui))
-    except (ch.SimError, ValueError) as err:
+    except (link.SimError, ValueError) as err:
         print("ring_phases: %s" % err, file=sys.stderr)
         return 1
     return 0

@@ -9,7 +9,15 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import characterise as ch  # noqa: E402
+import block_runs  # noqa: E402
+import decks  # noqa: E402
+import free_running  # noqa: E402
+import link  # noqa: E402
+import lock  # noqa: E402
+import phase_table  # noqa: E402
+import simulate  # noqa: E402
+import table_io  # noqa: E402
+import waveforms  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -31,8 +39,8 @@ def lock_cases():
 
 def decide(phases):
     """The decision as the lock run takes it: first after LOCK_MIN_PERIODS, then each period."""
-    for n in range(ch.LOCK_MIN_PERIODS, len(phases) + 1):
-        decision = ch.lock_decision(phases[:n], n >= ch.LOCK_MAX_PERIODS)
+    for n in range(link.LOCK_MIN_PERIODS, len(phases) + 1):
+        decision = lock.lock_decision(phases[:n], n >= link.LOCK_MAX_PERIODS)
         if decision is not None:
             return decision
     return None
@@ -43,109 +51,109 @@ def decide(phases):
 # ------------------------------------------------------------------------------
 class TrainableLimits(unittest.TestCase):
     def test_limits_match_the_trainable_codes(self):
-        self.assertEqual(ch.trainable_limits(3, 28), (5, 26))
-        self.assertEqual(ch.trainable_limits(16, 60), (20, 56))
-        self.assertEqual(ch.trainable_limits(37, 101), (42, 96))
+        self.assertEqual(lock.trainable_limits(3, 28), (5, 26))
+        self.assertEqual(lock.trainable_limits(16, 60), (20, 56))
+        self.assertEqual(lock.trainable_limits(37, 101), (42, 96))
 
     def test_limits_follow_the_reach(self):
-        self.assertEqual(ch.trainable_limits(10, 30, 0.5), (15, 25))
-        low, high = ch.trainable_limits(10, 30, 1.0)
+        self.assertEqual(lock.trainable_limits(10, 30, 0.5), (15, 25))
+        low, high = lock.trainable_limits(10, 30, 1.0)
         self.assertEqual((low, high), (10, 30))
 
 
 class Patterns(unittest.TestCase):
     def test_prbs7_recurrence_and_period(self):
-        bits = ch.prbs7(300)
+        bits = link.prbs7(300)
         for n in range(7, 300):
             self.assertEqual(bits[n], bits[n - 7] ^ bits[n - 6])
         self.assertEqual(bits[:127], bits[127:254])
         self.assertEqual(sum(bits[:127]), 64)
 
     def test_aggressors_differ_from_victim(self):
-        victim = ch.prbs7(200)
-        other = ch.lfsr_bits(*ch.AGGRESSOR_A, 200)
+        victim = link.prbs7(200)
+        other = link.lfsr_bits(*link.AGGRESSOR_A, 200)
         self.assertNotEqual(victim, other)
         for n in range(9, 200):
             self.assertEqual(other[n], other[n - 9] ^ other[n - 5])
 
     def test_zero_seed_refused(self):
         with self.assertRaises(ValueError):
-            ch.lfsr_bits(7, 6, 0, 10)
+            link.lfsr_bits(7, 6, 0, 10)
 
     def test_ddr_split_order(self):
-        even, odd = ch.ddr_inputs([1, 0, 0, 1, 1, 1])
+        even, odd = link.ddr_inputs([1, 0, 0, 1, 1, 1])
         self.assertEqual(even, [1, 0, 1])
         self.assertEqual(odd, [0, 1, 1])
 
     def test_pulse_bits_isolated_and_even(self):
-        victim, aggr_a, aggr_b, (kv, ka, kb, ones) = ch.pulse_patterns()
+        victim, aggr_a, aggr_b, (kv, ka, kb, ones) = block_runs.pulse_patterns()
         self.assertEqual([k for k, b in enumerate(aggr_a) if b], [ka])
         self.assertEqual([k for k, b in enumerate(aggr_b) if b], [kb])
         self.assertEqual(victim[kv], 1)
         self.assertEqual(sum(victim[:ones]), 1)
         for k in (kv, ka, kb):
             self.assertEqual(k % 2, 0)
-        self.assertGreaterEqual(ka - kv, ch.PULSE_SPAN_BITS)
-        self.assertGreaterEqual(kb - ka, ch.PULSE_SPAN_BITS)
-        self.assertGreaterEqual(ones - kb, ch.PULSE_SPAN_BITS)
+        self.assertGreaterEqual(ka - kv, link.PULSE_SPAN_BITS)
+        self.assertGreaterEqual(kb - ka, link.PULSE_SPAN_BITS)
+        self.assertGreaterEqual(ones - kb, link.PULSE_SPAN_BITS)
 
 
 class Sources(unittest.TestCase):
     def test_pwl_change_times_and_levels(self):
-        points = pwl_points(ch.pwl_steps([0, 1, 1, 0], 500.0, 1000.0, 1.8, edge_ps=50.0))
+        points = pwl_points(link.pwl_steps([0, 1, 1, 0], 500.0, 1000.0, 1.8, edge_ps=50.0))
         self.assertEqual(points, [(0.0, 0.0), (500.0, 0.0), (550.0, 1.8), (2500.0, 1.8), (2550.0, 0.0)])
 
     def test_d1_launched_after_the_rise_that_ends_its_half(self):
-        text = ch.tx_sources("t", [0, 0, 0, 1, 0, 0], 1.8)
+        text = link.tx_sources("t", [0, 0, 0, 1, 0, 0], 1.8)
         d1 = [l for l in text.splitlines() if l.startswith("vt_d1")][0]
         first_change = pwl_points(d1)[1][0]
-        self.assertAlmostEqual(first_change, ch.TX_CLOCK_START_PS + ch.PERIOD_PS + ch.DATA_LAUNCH_PS, places=1)
+        self.assertAlmostEqual(first_change, link.TX_CLOCK_START_PS + link.PERIOD_PS + link.DATA_LAUNCH_PS, places=1)
         d0 = [l for l in text.splitlines() if l.startswith("vt_d0")][0]
         self.assertNotIn("1.8", d0.split("PWL")[1])
 
     def test_code_bits_lsb_first_and_range(self):
-        self.assertEqual(ch.code_bits(5), [1, 0, 1, 0, 0, 0, 0])
-        self.assertEqual(ch.code_bits(64), [0, 0, 0, 0, 0, 0, 1])
+        self.assertEqual(link.code_bits(5), [1, 0, 1, 0, 0, 0, 0])
+        self.assertEqual(link.code_bits(64), [0, 0, 0, 0, 0, 0, 1])
         with self.assertRaises(ValueError):
-            ch.code_bits(128)
+            link.code_bits(128)
         with self.assertRaises(ValueError):
-            ch.code_bits(-1)
+            link.code_bits(-1)
 
     def test_code_values_name_the_bit_sources(self):
-        values = ch.code_values(6, 1.8)
+        values = link.code_values(6, 1.8)
         self.assertEqual(values["vb0"], 0.0)
         self.assertEqual(values["vb1"], 1.8)
         self.assertEqual(values["vb2"], 1.8)
-        self.assertIn("vb2 b2_s 0 DC 1.8", ch.code_sources(6, 1.8))
+        self.assertIn("vb2 b2_s 0 DC 1.8", link.code_sources(6, 1.8))
 
     def test_clock_core_keeps_the_ring_and_drops_what_it_is_told(self):
-        core = ch.clock_core("core", ch.DIVIDERS)
+        core = decks.clock_core("core", decks.DIVIDERS)
         self.assertIn("xring", core)
         self.assertIn("xs1", core)
-        for name in ch.DIVIDERS:
+        for name in decks.DIVIDERS:
             self.assertNotIn("\n%s " % name, core)
         # xa1 and xb1 each put a div2 clock pin on clkp and on clkn
-        self.assertIn("cdv_clkp clkp vss %gf" % (2 * ch.DIV2_CLOCK_FF), core)
-        quiet = ch.clock_core("core", ch.DIVIDERS + ch.STROBE_RECEIVE)
+        self.assertIn("cdv_clkp clkp vss %gf" % (2 * link.DIV2_CLOCK_FF), core)
+        quiet = decks.clock_core("core", decks.DIVIDERS + decks.STROBE_RECEIVE)
         self.assertNotIn("xsrx", quiet)
         self.assertIn("rq_sp sp vss", quiet)
 
     def test_clock_core_puts_the_slip_detector_pins_in_its_place(self):
-        core = ch.clock_core("core", ch.DIVIDERS + ch.DETECTOR)
+        core = decks.clock_core("core", decks.DIVIDERS + decks.DETECTOR)
         self.assertNotIn("\nxslip ", core)
         self.assertNotIn("slip_clear", core)
         for node in ("strobe_half", "strobe_halfb"):
-            self.assertIn("csd_%s %s vss %gf" % (node, node, ch.SLIP_PIN_FF), core)
+            self.assertIn("csd_%s %s vss %gf" % (node, node, link.SLIP_PIN_FF), core)
         # ring_half has no driver once xc1 is dropped, so it carries no pin
         self.assertNotIn("csd_ring_half", core)
-        with_divider = ch.clock_core("core", ch.DETECTOR)
-        self.assertIn("csd_ring_half ring_half vss %gf" % ch.SLIP_PIN_FF, with_divider)
-        quiet = ch.clock_core("core", ch.DIVIDERS + ch.DETECTOR + ch.STROBE_RECEIVE)
+        with_divider = decks.clock_core("core", decks.DETECTOR)
+        self.assertIn("csd_ring_half ring_half vss %gf" % link.SLIP_PIN_FF, with_divider)
+        quiet = decks.clock_core("core", decks.DIVIDERS + decks.DETECTOR + decks.STROBE_RECEIVE)
         self.assertNotIn("csd_", quiet)
 
     def test_clock_core_refuses_an_unknown_instance(self):
-        with self.assertRaises(ch.SimError):
-            ch.clock_core("core", ("xnothere",))
+        with self.assertRaises(link.SimError):
+            decks.clock_core("core", ("xnothere",))
 
 
 # ------------------------------------------------------------------------------
@@ -153,34 +161,34 @@ class Sources(unittest.TestCase):
 # ------------------------------------------------------------------------------
 class Numbers(unittest.TestCase):
     def test_aitken_finds_a_geometric_limit(self):
-        self.assertAlmostEqual(ch.aitken([600.0 - 8.0, 600.0 - 4.0, 600.0 - 2.0]), 600.0, places=9)
-        self.assertAlmostEqual(ch.aitken([600.0 + 8.0, 600.0 + 4.0, 600.0 + 2.0]), 600.0, places=9)
+        self.assertAlmostEqual(waveforms.aitken([600.0 - 8.0, 600.0 - 4.0, 600.0 - 2.0]), 600.0, places=9)
+        self.assertAlmostEqual(waveforms.aitken([600.0 + 8.0, 600.0 + 4.0, 600.0 + 2.0]), 600.0, places=9)
 
     def test_aitken_keeps_the_last_of_a_sequence_that_does_not_converge(self):
-        self.assertEqual(ch.aitken([1.0, 2.0, 4.0]), 4.0)
-        self.assertEqual(ch.aitken([1.0, 3.0, 2.0]), 2.0)
+        self.assertEqual(waveforms.aitken([1.0, 2.0, 4.0]), 4.0)
+        self.assertEqual(waveforms.aitken([1.0, 3.0, 2.0]), 2.0)
         with self.assertRaises(ValueError):
-            ch.aitken([1.0, 2.0])
+            waveforms.aitken([1.0, 2.0])
 
     def test_interpolate_inside_and_outside(self):
         points = [(0, 100.0), (8, 180.0), (16, 200.0)]
-        self.assertAlmostEqual(ch.interpolate(points, 4), 140.0)
-        self.assertAlmostEqual(ch.interpolate(points, 12), 190.0)
-        self.assertAlmostEqual(ch.interpolate(points, 16), 200.0)
+        self.assertAlmostEqual(waveforms.interpolate(points, 4), 140.0)
+        self.assertAlmostEqual(waveforms.interpolate(points, 12), 190.0)
+        self.assertAlmostEqual(waveforms.interpolate(points, 16), 200.0)
         with self.assertRaises(ValueError):
-            ch.interpolate(points, 17)
+            waveforms.interpolate(points, 17)
 
     def test_crossings_both_ways(self):
         t = [0.0, 1.0, 2.0, 3.0, 4.0]
         v = [0.0, 2.0, 0.0, 2.0, 0.0]
-        self.assertEqual(ch.crossings(t, v, 1.0, True), [0.5, 2.5])
-        self.assertEqual(ch.crossings(t, v, 1.0, False), [1.5, 3.5])
-        self.assertEqual(ch.crossings(t, v, 1.0, True, start=1.0), [2.5])
+        self.assertEqual(waveforms.crossings(t, v, 1.0, True), [0.5, 2.5])
+        self.assertEqual(waveforms.crossings(t, v, 1.0, False), [1.5, 3.5])
+        self.assertEqual(waveforms.crossings(t, v, 1.0, True, start=1.0), [2.5])
 
     def test_phases_unwrap_a_steady_beat(self):
         reference = [k * 10.0 for k in range(20)]
         edges = [3.0 + k * 9.0 for k in range(15)]          # one unit earlier every period
-        phases = ch.phases_against(edges, reference, 10.0)
+        phases = waveforms.phases_against(edges, reference, 10.0)
         steps = [b - a for a, b in zip(phases, phases[1:])]
         for s in steps:
             self.assertAlmostEqual(s, -1.0)
@@ -188,18 +196,18 @@ class Numbers(unittest.TestCase):
     def test_value_at_and_mean_between(self):
         t = [0.0, 1.0, 2.0]
         v = [0.0, 2.0, 2.0]
-        self.assertAlmostEqual(ch.value_at(t, v, 0.25), 0.5)
-        self.assertAlmostEqual(ch.mean_between(t, v, 0.0, 2.0), 1.5)
-        with self.assertRaises(ch.SimError):
-            ch.value_at(t, v, 3.0)
+        self.assertAlmostEqual(waveforms.value_at(t, v, 0.25), 0.5)
+        self.assertAlmostEqual(waveforms.mean_between(t, v, 0.0, 2.0), 1.5)
+        with self.assertRaises(link.SimError):
+            waveforms.value_at(t, v, 3.0)
 
     def test_recurrence_limit_of_a_damped_ring(self):
         limit, values = 1130.0, []
         for n in range(9):
             values.append(limit + 80.0 * 0.7 ** n * math.cos(0.9 * n))
-        a, b, c, residual = ch.recurrence_fit(values)
+        a, b, c, residual = lock.recurrence_fit(values)
         self.assertAlmostEqual(c / (1.0 - a - b), limit, places=6)
-        self.assertAlmostEqual(ch.spectral_radius(a, b), 0.7, places=6)
+        self.assertAlmostEqual(lock.spectral_radius(a, b), 0.7, places=6)
         self.assertLess(residual, 1e-6)
 
 
@@ -223,37 +231,37 @@ class Lock(unittest.TestCase):
     def test_steady_drift_either_way_is_a_beat(self):
         for sign in (1.0, -1.0):
             phases = [800.0 + sign * 12.0 * k for k in range(6)]
-            self.assertEqual(ch.lock_decision(phases), ("unlocked", None))
+            self.assertEqual(lock.lock_decision(phases), ("unlocked", None))
 
     def test_ringing_back_either_way_is_lock(self):
         for sign in (1.0, -1.0):
             phases = [1000.0 + sign * 60.0 * (1.0 - 0.5 ** k * math.cos(1.2 * k)) for k in range(8)]
-            self.assertEqual(ch.lock_decision(phases)[0], "locked")
+            self.assertEqual(lock.lock_decision(phases)[0], "locked")
 
     def test_slip_is_unlocked_even_while_slowing(self):
         phases = [0.0, 300.0, 600.0, 850.0, 900.0]
-        self.assertEqual(ch.lock_decision(phases), ("unlocked", None))
+        self.assertEqual(lock.lock_decision(phases), ("unlocked", None))
 
     def test_slow_one_way_motion_waits_for_the_end(self):
         phases = [100.0 - 30.0 * (1.0 - 0.8 ** k) for k in range(6)]
-        self.assertIsNone(ch.lock_decision(phases))
-        self.assertEqual(ch.lock_decision(phases + [phases[-1] - 1.0], final=True)[0], "locked")
-        self.assertEqual(ch.lock_decision(phases + [phases[-1] - 5.0], final=True)[0], "unlocked")
+        self.assertIsNone(lock.lock_decision(phases))
+        self.assertEqual(lock.lock_decision(phases + [phases[-1] - 1.0], final=True)[0], "locked")
+        self.assertEqual(lock.lock_decision(phases + [phases[-1] - 5.0], final=True)[0], "unlocked")
 
     def test_pull_in_waits_for_convergence(self):
         # a cold start at tt, which settled at 1129.4 ps in a longer run
         phases = [1064.8, 1132.0, 1155.5, 1148.8, 1134.8, 1127.2]
-        self.assertIsNone(ch.lock_decision(phases[:5], pull_in=True))
-        decision = ch.lock_decision(phases, pull_in=True)
+        self.assertIsNone(lock.lock_decision(phases[:5], pull_in=True))
+        decision = lock.lock_decision(phases, pull_in=True)
         self.assertEqual(decision[0], "locked")
         self.assertAlmostEqual(decision[1], 1129.4, delta=2.0)
         with self.assertRaises(ValueError):
-            ch.lock_decision([], final=True)
+            lock.lock_decision([], final=True)
 
     def test_retreat_from_the_furthest_excursion(self):
-        self.assertAlmostEqual(ch.retreat([0.0, 10.0, 7.0]), 3.0)
-        self.assertAlmostEqual(ch.retreat([0.0, -10.0, -7.0]), 3.0)
-        self.assertAlmostEqual(ch.retreat([0.0, 5.0, 10.0]), 0.0)
+        self.assertAlmostEqual(lock.retreat([0.0, 10.0, 7.0]), 3.0)
+        self.assertAlmostEqual(lock.retreat([0.0, -10.0, -7.0]), 3.0)
+        self.assertAlmostEqual(lock.retreat([0.0, 5.0, 10.0]), 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -262,27 +270,27 @@ class Lock(unittest.TestCase):
 class Calibration(unittest.TestCase):
     def test_path_on_a_linear_ring(self):
         # 350 MHz at code 0 and 7 MHz a code: 600 MHz at code 35.71
-        trials, code = ch.calibration_path(lambda c: 350.0 + 7.0 * c)
+        trials, code = free_running.calibration_path(lambda c: 350.0 + 7.0 * c)
         self.assertEqual(trials[:7], [64, 32, 48, 40, 36, 34, 35])
         self.assertEqual(trials[7:], [35, 36])
         self.assertEqual(code, 36)
 
     def test_nearer_of_code_and_code_plus_one(self):
         # 600 MHz at 35.3: code 35 is nearer
-        trials, code = ch.calibration_path(lambda c: 350.0 + 250.0 / 35.3 * c)
+        trials, code = free_running.calibration_path(lambda c: 350.0 + 250.0 / 35.3 * c)
         self.assertEqual(code, 35)
 
     def test_path_saturates_at_the_top(self):
-        trials, code = ch.calibration_path(lambda c: 300.0 + 2.0 * c)
+        trials, code = free_running.calibration_path(lambda c: 300.0 + 2.0 * c)
         self.assertEqual(code, 127)
         self.assertEqual(trials[-1], 127)
 
     def test_edge_guess_each_side(self):
         points = [(0, 400.0), (127, 400.0 + 127 * 5.0)]
-        self.assertEqual(ch.edge_guess(points, 40, 1, 20.0), 64)     # 720 MHz at code 64
-        self.assertEqual(ch.edge_guess(points, 40, -1, 20.0), 16)    # 480 MHz at code 16
-        self.assertEqual(ch.edge_guess(points, 40, -1, 10.0), 28)   # 540 MHz at code 28
-        self.assertEqual(ch.edge_guess(points, 40, 1, 50.0), 100)
+        self.assertEqual(lock.edge_guess(points, 40, 1, 20.0), 64)     # 720 MHz at code 64
+        self.assertEqual(lock.edge_guess(points, 40, -1, 20.0), 16)    # 480 MHz at code 16
+        self.assertEqual(lock.edge_guess(points, 40, -1, 10.0), 28)   # 540 MHz at code 28
+        self.assertEqual(lock.edge_guess(points, 40, 1, 50.0), 100)
 
 
 class Holds(unittest.TestCase):
@@ -290,57 +298,57 @@ class Holds(unittest.TestCase):
     RINGING = [115.8, 118.4, 125.4, 131.8]
 
     def test_ringing_phase_is_held_on(self):
-        self.assertEqual(ch.lock_decision(self.RINGING), ("unlocked", None))
-        self.assertIsNone(ch.hold_decision(self.RINGING))
-        state, phase = ch.hold_decision(self.RINGING + [136.5, 137.7, 138.4, 137.6, 136.5], final=True)
+        self.assertEqual(lock.lock_decision(self.RINGING), ("unlocked", None))
+        self.assertIsNone(lock.hold_decision(self.RINGING))
+        state, phase = lock.hold_decision(self.RINGING + [136.5, 137.7, 138.4, 137.6, 136.5], final=True)
         self.assertEqual(state, "locked")
         self.assertAlmostEqual(phase, 137.05, delta=1.5)
 
     def test_settled_phase_is_taken(self):
-        state, phase = ch.hold_decision([135.6, 135.3, 135.4, 135.5])
+        state, phase = lock.hold_decision([135.6, 135.3, 135.4, 135.5])
         self.assertEqual(state, "locked")
         self.assertAlmostEqual(phase, 135.45, places=6)
 
     def test_slip_of_half_a_cycle_is_lost_lock(self):
         beat = [100.0 + 150.0 * k for k in range(8)]
-        self.assertEqual(ch.hold_decision(beat), ("unlocked", None))
-        self.assertEqual(ch.hold_decision([100.0 - 150.0 * k for k in range(8)]), ("unlocked", None))
+        self.assertEqual(lock.hold_decision(beat), ("unlocked", None))
+        self.assertEqual(lock.hold_decision([100.0 - 150.0 * k for k in range(8)]), ("unlocked", None))
 
     def test_no_phase_to_decide_on(self):
         with self.assertRaises(ValueError):
-            ch.hold_decision([120.0], final=True)
+            lock.hold_decision([120.0], final=True)
 
 
 class Rows(unittest.TestCase):
     def row(self, code, ring_ps, settled=True):
-        return ch.Row(code, ring_ps, [200.0, 400.0, 600.0], {}, settled, decided_after=5)
+        return lock.Row(code, ring_ps, [200.0, 400.0, 600.0], {}, settled, decided_after=5)
 
     def test_health_needs_a_quick_lock(self):
         self.assertTrue(self.row(30, 0.0).healthy())
         self.assertTrue(self.row(30, 0.0, settled=False).healthy())
-        late = ch.Row(30, 0.0, [], {}, True, decided_after=ch.LOCK_MAX_PERIODS)
+        late = lock.Row(30, 0.0, [], {}, True, decided_after=link.LOCK_MAX_PERIODS)
         self.assertFalse(late.healthy())
 
     def test_unwrapped_across_a_strobe_period(self):
         rows = [self.row(20, 1500.0), self.row(36, 1130.0), self.row(50, 950.0), self.row(60, 800.0)]
-        phases = ch.unwrap_phases(rows, 600.0, 36)
+        phases = phase_table.unwrap_phases(rows, 600.0, 36)
         centre = [p for c, p in phases if c == 36][0]
-        self.assertAlmostEqual(centre, (1730.0 - ch.PERIOD_PS) / ch.UI_PS, places=6)
+        self.assertAlmostEqual(centre, (1730.0 - link.PERIOD_PS) / link.UI_PS, places=6)
         for (c0, p0), (c1, p1) in zip(phases, phases[1:]):
             self.assertLess(p1, p0)
             self.assertLess(p0 - p1, 1.0)
 
     def held(self, code, phase_ui):
-        return self.row(code, phase_ui * ch.UI_PS)
+        return self.row(code, phase_ui * link.UI_PS)
 
     def carry_current(self):
         # a carry at 15 to 16 that steps twice the unit current
-        return {c: 1e-6 * (c if c <= 15 else c + 1) for c in range(ch.CODE_MAX + 1)}
+        return {c: 1e-6 * (c if c <= 15 else c + 1) for c in range(link.CODE_MAX + 1)}
 
     def test_per_code_table_follows_each_current_step(self):
         current = self.carry_current()
         held = [self.held(c, 1.5 - 0.01 * current[c] * 1e6) for c in (10, 11, 20, 29, 30)]
-        table = dict(ch.per_code_phases(held, current, 0.0, 20, 5, 35))
+        table = dict(phase_table.per_code_phases(held, current, 0.0, 20, 5, 35))
         self.assertEqual(sorted(table), list(range(5, 36)))
         self.assertAlmostEqual(table[16] - table[15], -0.02, places=9)
         self.assertAlmostEqual(table[15] - table[14], -0.01, places=9)
@@ -352,25 +360,25 @@ class Rows(unittest.TestCase):
     def test_per_code_table_in_any_row_order(self):
         current = self.carry_current()
         held = [self.held(c, 0.4 + 0.012 * current[c] * 1e6) for c in (30, 10, 20, 11)]
-        table = ch.per_code_phases(held, current, 0.0, 20, 10, 30)
-        forward = ch.per_code_phases(sorted(held, key=lambda r: r.code), current, 0.0, 20, 10, 30)
+        table = phase_table.per_code_phases(held, current, 0.0, 20, 10, 30)
+        forward = phase_table.per_code_phases(sorted(held, key=lambda r: r.code), current, 0.0, 20, 10, 30)
         self.assertEqual(table, forward)
         self.assertAlmostEqual(dict(table)[16] - dict(table)[15], 0.024, places=9)
 
     def test_per_code_table_needs_one_way_phases(self):
         current = self.carry_current()
         held = [self.held(10, 1.0), self.held(20, 0.9), self.held(30, 0.95)]
-        with self.assertRaises(ch.SimError):
-            ch.per_code_phases(held, current, 0.0, 20, 10, 30)
-        with self.assertRaises(ch.SimError):
-            ch.per_code_phases([self.held(10, 1.0)], current, 0.0, 10, 10, 30)
+        with self.assertRaises(link.SimError):
+            phase_table.per_code_phases(held, current, 0.0, 20, 10, 30)
+        with self.assertRaises(link.SimError):
+            phase_table.per_code_phases([self.held(10, 1.0)], current, 0.0, 10, 10, 30)
 
     def test_anchor_codes_at_limits_and_calibration(self):
-        self.assertEqual(ch.anchor_codes(42, 92, 61), [(46, 47), (88, 87), (61,)])
+        self.assertEqual(phase_table.anchor_codes(42, 92, 61), [(46, 47), (88, 87), (61,)])
         # a calibrated code beside a limit pair is not held twice
-        self.assertEqual(ch.anchor_codes(42, 92, 47), [(46, 47), (88, 87)])
-        with self.assertRaises(ch.SimError):
-            ch.anchor_codes(10, 13, 11)
+        self.assertEqual(phase_table.anchor_codes(42, 92, 47), [(46, 47), (88, 87)])
+        with self.assertRaises(link.SimError):
+            phase_table.anchor_codes(10, 13, 11)
 
 
 class FakeLock:
@@ -383,12 +391,12 @@ class FakeLock:
 
     def make(self, code):
         inside = min(code - self.low, self.high - code)
-        return ch.Row(code, 0.0, [], {}, True, decided_after=4 if inside > 2 else ch.LOCK_MAX_PERIODS)
+        return lock.Row(code, 0.0, [], {}, True, decided_after=4 if inside > 2 else link.LOCK_MAX_PERIODS)
 
     def trial(self, code, row=False):
         self.trials.append(code)
         if self.locked is None:
-            raise ch.SimError("no locked state")
+            raise link.SimError("no locked state")
         self.locked = self.make(code) if self.low <= code <= self.high else None
         return self.locked
 
@@ -403,24 +411,24 @@ class Walk(unittest.TestCase):
         for low, high in ((16, 60), (38, 101), (4, 29)):
             for guess_up in (high - 3, high, high + 2):
                 run = FakeLock(low, high, (low + high) // 2)
-                edge, rows = ch.walk_to_edge(run, 1, guess_up)
+                edge, rows = lock.walk_to_edge(run, 1, guess_up)
                 self.assertEqual(edge.code, high, (low, high, guess_up, run.trials))
             for guess_down in (low + 3, low, low - 2):
                 run = FakeLock(low, high, (low + high) // 2)
-                edge, rows = ch.walk_to_edge(run, -1, max(guess_down, 0))
+                edge, rows = lock.walk_to_edge(run, -1, max(guess_down, 0))
                 self.assertEqual(edge.code, low, (low, high, guess_down, run.trials))
 
     def test_every_trial_steps_from_a_locked_ring(self):
         run = FakeLock(16, 60, 36)
-        ch.walk_to_edge(run, 1, 70)
+        lock.walk_to_edge(run, 1, 70)
         # the guess beats, so the ring is pulled in again at the row half way
         self.assertIn(("pull", 53), run.trials)
 
     def test_far_codes_step_by_two_without_margin(self):
         run = FakeLock(30, 70, 40)
-        run.make = lambda code: ch.Row(code, 0.0, [], {}, True, decided_after=ch.LOCK_MAX_PERIODS)
+        run.make = lambda code: lock.Row(code, 0.0, [], {}, True, decided_after=link.LOCK_MAX_PERIODS)
         run.locked = run.make(40)
-        edge, rows = ch.walk_to_edge(run, 1, 50, fractions=(), far=lambda code: code < 60)
+        edge, rows = lock.walk_to_edge(run, 1, 50, fractions=(), far=lambda code: code < 60)
         self.assertEqual(edge.code, 70)
         self.assertEqual(run.trials[:6], [50, 52, 54, 56, 58, 60])
         self.assertEqual(run.trials[6:], [61, 62, 63, 64, 65, 66, 67, 68, 69, 70, 71])
@@ -438,7 +446,7 @@ class Walk(unittest.TestCase):
                 return None
             return plain(code)
         run.pull_in = pull_in
-        edge, rows = ch.walk_to_edge(run, 1, 53, fractions=(), far=lambda code: code < 56)
+        edge, rows = lock.walk_to_edge(run, 1, 53, fractions=(), far=lambda code: code < 56)
         self.assertEqual(edge.code, 56, run.trials)
         self.assertEqual(run.trials, [53, 55, 57, ("pull", 55), ("pull", 53), 54, 55, 56], run.trials)
 
@@ -468,13 +476,13 @@ class Walk(unittest.TestCase):
 
     def test_marginal_edge_code_that_holds_again_from_single_steps(self):
         run = self.marginal_edge(True)
-        edge, rows = ch.walk_to_edge(run, 1, 88, fractions=(), far=lambda code: code < 94)
+        edge, rows = lock.walk_to_edge(run, 1, 88, fractions=(), far=lambda code: code < 94)
         self.assertEqual(edge.code, 92, run.trials)
         self.assertEqual(run.trials[-7:], [("pull", 92), ("pull", 88), 89, 90, 91, 92, 93], run.trials)
 
     def test_marginal_edge_code_lost_from_single_steps_is_the_edge(self):
         run = self.marginal_edge(False)
-        edge, rows = ch.walk_to_edge(run, 1, 88, fractions=(), far=lambda code: code < 94)
+        edge, rows = lock.walk_to_edge(run, 1, 88, fractions=(), far=lambda code: code < 94)
         self.assertEqual(edge.code, 91, run.trials)
         self.assertEqual(run.trials[-6:], [("pull", 92), ("pull", 88), 89, 90, 91, 92], run.trials)
         self.assertTrue(all(r.code < 92 for r in rows), [r.code for r in rows])
@@ -482,14 +490,14 @@ class Walk(unittest.TestCase):
     def test_no_healthy_row_inside_fails(self):
         run = FakeLock(30, 56, 55)
         run.pull_in = lambda code: None
-        with self.assertRaises(ch.SimError):
-            ch.walk_to_edge(run, 1, 57, fractions=())
+        with self.assertRaises(link.SimError):
+            lock.walk_to_edge(run, 1, 57, fractions=())
 
     def test_code_limit_ends_the_walk(self):
         run = FakeLock(0, 127, 64)
-        self.assertEqual(ch.walk_to_edge(run, 1, 127)[0].code, 127)
+        self.assertEqual(lock.walk_to_edge(run, 1, 127)[0].code, 127)
         run = FakeLock(0, 127, 64)
-        self.assertEqual(ch.walk_to_edge(run, -1, 0)[0].code, 0)
+        self.assertEqual(lock.walk_to_edge(run, -1, 0)[0].code, 0)
 
 
 # ------------------------------------------------------------------------------
@@ -504,57 +512,57 @@ class Tables(unittest.TestCase):
         self.folder.cleanup()
 
     def test_round_trip(self):
-        ch.write_table(self.path, "test", [("tap1_ui", 0.25), ("lock_low_code", 16)],
+        table_io.write_table(self.path, "test", [("tap1_ui", 0.25), ("lock_low_code", 16)],
                        ["code", "phase_ui"], [[17, 0.9], [24, 0.97]])
-        keys, rows = ch.read_table(self.path, ("tap1_ui", "lock_low_code"), 2, 2)
+        keys, rows = table_io.read_table(self.path, ("tap1_ui", "lock_low_code"), 2, 2)
         self.assertEqual(keys, {"tap1_ui": 0.25, "lock_low_code": 16.0})
         self.assertEqual(rows, [[17.0, 0.9], [24.0, 0.97]])
         self.assertIn("lock_low_code = 16\n", self.path.read_text())
 
     def test_writer_refuses_bad_values(self):
         with self.assertRaises(ValueError):
-            ch.write_table(self.path, "t", [("a b", 1.0)])
+            table_io.write_table(self.path, "t", [("a b", 1.0)])
         with self.assertRaises(ValueError):
-            ch.write_table(self.path, "t", [("a", float("nan"))])
+            table_io.write_table(self.path, "t", [("a", float("nan"))])
         with self.assertRaises(ValueError):
-            ch.write_table(self.path, "t", columns=["x", "y"], rows=[[1.0]])
+            table_io.write_table(self.path, "t", columns=["x", "y"], rows=[[1.0]])
 
     def test_reader_fails_on_garbled_tables(self):
         for text in ("a = 1\n17 x\n", "a = 1\n17\n", "a = 1\n24 1\n17 1\n", "b = 1\n17 1\n",
                      "a = 1\na = 2\n17 1\n"):
             self.path.write_text(text)
-            with self.assertRaises(ch.SimError, msg=text):
-                ch.read_table(self.path, ("a",), 2)
-        with self.assertRaises(ch.SimError):
-            ch.read_table(Path(self.folder.name) / "missing.txt")
+            with self.assertRaises(link.SimError, msg=text):
+                table_io.read_table(self.path, ("a",), 2)
+        with self.assertRaises(link.SimError):
+            table_io.read_table(Path(self.folder.name) / "missing.txt")
 
     def test_raw_reader(self):
         names = ["time", "v(a)"]
         header = ("Title: t\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
                   "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n").encode()
         self.path.write_bytes(header + struct.pack("4d", 0.0, 1.0, 1e-9, 2.0))
-        wave = ch.read_raw(self.path)
+        wave = waveforms.read_raw(self.path)
         self.assertEqual(list(wave["v(a)"]), [1.0, 2.0])
         self.assertEqual(sorted(wave), sorted(names))
         self.path.write_bytes(header + struct.pack("3d", 0.0, 1.0, 1e-9))
-        with self.assertRaises(ch.SimError):
-            ch.read_raw(self.path)
+        with self.assertRaises(link.SimError):
+            waveforms.read_raw(self.path)
 
     def test_wave_reader_fails_on_garbled_files(self):
         for name in ("wave_garbled.txt", "wave_short_row.txt", "wave_empty.txt"):
-            with self.assertRaises(ch.SimError, msg=name):
-                ch.read_wave(CASES / name)
+            with self.assertRaises(link.SimError, msg=name):
+                waveforms.read_wave(CASES / name)
 
 
 class Figures(unittest.TestCase):
     def test_figure_lines(self):
-        self.assertTrue(ch.FIGURE.match("loss_db = 1.56"))
-        self.assertFalse(ch.FIGURE.match("q_tx = -1e-12 from= 1e-9"))
+        self.assertTrue(simulate.FIGURE.match("loss_db = 1.56"))
+        self.assertFalse(simulate.FIGURE.match("q_tx = -1e-12 from= 1e-9"))
 
     def test_failure_lines(self):
-        self.assertTrue(ch.FAILURE.search("Error: no such vector v(x)"))
-        self.assertTrue(ch.FAILURE.search("doAnalyses: TRAN:  Timestep too small"))
-        self.assertFalse(ch.FAILURE.search("Reference value :  3.5e-09"))
+        self.assertTrue(simulate.FAILURE.search("Error: no such vector v(x)"))
+        self.assertTrue(simulate.FAILURE.search("doAnalyses: TRAN:  Timestep too small"))
+        self.assertFalse(simulate.FAILURE.search("Reference value :  3.5e-09"))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,9 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import characterise as ch  # noqa: E402
+import link  # noqa: E402
+import phase_table  # noqa: E402
+import table_io  # noqa: E402
 import ilo  # noqa: E402
 import phase_sweep  # noqa: E402
 
@@ -19,7 +21,7 @@ UI_PER_UA = 0.006                           # 0.03 UI a code
 
 
 def uniform_currents():
-    return [100.0 + LSB_UA * code for code in range(ch.CODE_MAX + 1)]
+    return [100.0 + LSB_UA * code for code in range(link.CODE_MAX + 1)]
 
 
 def rows_from(currents, codes, shift=None):
@@ -46,9 +48,9 @@ class Folder(unittest.TestCase):
     def tables(self, currents, phases):
         """Current and row tables written as the bench writes them; their paths."""
         current_path, rows_path = self.path / "idac_current.txt", self.path / "ring_rows.txt"
-        ch.write_table(current_path, "test currents", columns=["code", "vring_v", "current_ua"],
+        table_io.write_table(current_path, "test currents", columns=["code", "vring_v", "current_ua"],
                        rows=[[code, 0.9, value] for code, value in enumerate(currents)])
-        ch.write_table(rows_path, "test rows", columns=["code", "phase_ui", "rail_v"],
+        table_io.write_table(rows_path, "test rows", columns=["code", "phase_ui", "rail_v"],
                        rows=[[code, phase, 0.9] for code, phase in phases])
         return current_path, rows_path
 
@@ -66,7 +68,7 @@ class OneCodeSteps(Folder):
 
     def test_single_large_step_is_not_averaged(self):
         currents = uniform_currents()
-        for code in range(61, ch.CODE_MAX + 1):
+        for code in range(61, link.CODE_MAX + 1):
             currents[code] += LSB_UA
         figures, steps = ilo.phase_steps(*self.tables(currents, rows_from(currents, range(40, 81, 2))), LOW, HIGH)
         self.assertAlmostEqual(figures["phase_step_ui"], 0.06, places=9)
@@ -75,7 +77,7 @@ class OneCodeSteps(Folder):
 
     def test_large_step_between_rows_four_codes_apart(self):
         currents = uniform_currents()
-        for code in range(58, ch.CODE_MAX + 1):
+        for code in range(58, link.CODE_MAX + 1):
             currents[code] += LSB_UA
         rows = rows_from(currents, [40, 43, 44, 48, 52, 56, 60, 64, 68, 72, 76, 77, 80])
         figures, _ = ilo.phase_steps(*self.tables(currents, rows), LOW, HIGH)
@@ -84,7 +86,7 @@ class OneCodeSteps(Folder):
 
     def test_current_that_turns_back_is_a_step(self):
         currents = uniform_currents()
-        for code in range(61, ch.CODE_MAX + 1):
+        for code in range(61, link.CODE_MAX + 1):
             currents[code] -= 3.0 * LSB_UA
         figures, steps = ilo.phase_steps(*self.tables(currents, rows_from(currents, range(40, 81, 2))), LOW, HIGH)
         self.assertAlmostEqual(figures["phase_step_ui"], 0.06, places=9)
@@ -125,17 +127,17 @@ class MismatchSteps(Folder):
     def corner_tables(self):
         currents = uniform_currents()
         self.tables(currents, rows_from(currents, range(40, 81, 2)))
-        ch.write_table(self.path / "ring_lock.txt", "test lock edges",
+        table_io.write_table(self.path / "ring_lock.txt", "test lock edges",
                        [("lock_low_code", LOW), ("lock_high_code", HIGH)])
         return self.sweep("nominal.txt", [0.8 * value for value in currents])
 
     def test_sample_steps_scale_with_the_deck_nominal(self):
         nominal = self.corner_tables()
         wide = [0.8 * value for value in uniform_currents()]
-        for code in range(61, ch.CODE_MAX + 1):
+        for code in range(61, link.CODE_MAX + 1):
             wide[code] += 0.8 * LSB_UA
         turned = [0.8 * value for value in uniform_currents()]
-        for code in range(51, ch.CODE_MAX + 1):
+        for code in range(51, link.CODE_MAX + 1):
             turned[code] -= 0.8 * 2.5 * LSB_UA
         found = ilo.mismatch_steps(self.path, nominal, [self.sweep("wide.txt", wide), self.sweep("turned.txt", turned)])
         self.assertAlmostEqual(found[0][1], 0.06, places=6)
@@ -145,11 +147,11 @@ class MismatchSteps(Folder):
 
     def test_bad_sweeps_fail(self):
         nominal = self.corner_tables()
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.mismatch_steps(self.path, nominal, [self.sweep("short.txt", uniform_currents()[:-1])])
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.mismatch_steps(self.path, nominal, [self.sweep("other.txt", uniform_currents(), "v(vring)")])
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.mismatch_steps(self.path, self.path / "none.txt", [nominal])
 
 
@@ -163,21 +165,21 @@ class HeldRows(unittest.TestCase):
             return None if phase is None else Row(code, phase, 1.0)
 
     def test_hold_until_two_rows_agree(self):
-        row = ch.held_row(self.Run([120.0, 109.0, 108.2, 50.0]), 47, Row(47, 140.0, 1.0))
+        row = phase_table.held_row(self.Run([120.0, 109.0, 108.2, 50.0]), 47, Row(47, 140.0, 1.0))
         self.assertEqual(row.ring_ps, 108.2)
         self.assertTrue(row.held and row.settled)
 
     def test_first_row_that_agrees_is_kept(self):
-        row = ch.held_row(self.Run([140.5, 50.0]), 47, Row(47, 140.0, 1.0))
+        row = phase_table.held_row(self.Run([140.5, 50.0]), 47, Row(47, 140.0, 1.0))
         self.assertEqual(row.ring_ps, 140.5)
 
     def test_ringing_phase_fails(self):
-        with self.assertRaises(ch.SimError):
-            ch.held_row(self.Run([120.0, 100.0, 80.0, 60.0]), 47, Row(47, 140.0, 1.0))
+        with self.assertRaises(link.SimError):
+            phase_table.held_row(self.Run([120.0, 100.0, 80.0, 60.0]), 47, Row(47, 140.0, 1.0))
 
     def test_lost_lock_fails(self):
-        with self.assertRaises(ch.SimError):
-            ch.held_row(self.Run([None]), 47, Row(47, 140.0, 1.0))
+        with self.assertRaises(link.SimError):
+            phase_table.held_row(self.Run([None]), 47, Row(47, 140.0, 1.0))
 
 
 class SweepCorner(Folder):
@@ -191,28 +193,28 @@ class SweepCorner(Folder):
 
     def test_header_without_temperature_fails(self):
         (self.path / "header.spice").write_text(".param vdd=1.71\n")
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             phase_sweep.corner_environment(self.path)
 
 
 class LockedRails(unittest.TestCase):
     def test_rails_between_rows_and_beyond_them(self):
         rows = [Row(40, 0.0, 0.80), Row(50, 0.0, 0.90), Row(60, 0.0, 1.10), Row(55, 0.0, 5.0, settled=False)]
-        rails = ch.locked_rails(rows)
-        self.assertEqual(len(rails), ch.CODE_MAX + 1)
+        rails = phase_table.locked_rails(rows)
+        self.assertEqual(len(rails), link.CODE_MAX + 1)
         self.assertAlmostEqual(rails[0], 0.80)
         self.assertAlmostEqual(rails[45], 0.85)
         self.assertAlmostEqual(rails[55], 1.00)
         self.assertAlmostEqual(rails[127], 1.10)
 
     def test_last_row_at_a_code_stands(self):
-        rails = ch.locked_rails([Row(40, 0.0, 0.80), Row(50, 0.0, 0.70), Row(50, 0.0, 0.90)])
+        rails = phase_table.locked_rails([Row(40, 0.0, 0.80), Row(50, 0.0, 0.70), Row(50, 0.0, 0.90)])
         self.assertAlmostEqual(rails[45], 0.85)
         self.assertAlmostEqual(rails[50], 0.90)
 
     def test_no_rail_fails(self):
-        with self.assertRaises(ch.SimError):
-            ch.locked_rails([Row(40, 0.0, None)])
+        with self.assertRaises(link.SimError):
+            phase_table.locked_rails([Row(40, 0.0, None)])
 
 
 # ------------------------------------------------------------------------------
@@ -222,30 +224,30 @@ class BadTables(Folder):
     def test_missing_tables_fail(self):
         currents = uniform_currents()
         current_path, rows_path = self.tables(currents, rows_from(currents, range(40, 81, 2)))
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.phase_steps(self.path / "none.txt", rows_path, LOW, HIGH)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.phase_steps(current_path, self.path / "none.txt", LOW, HIGH)
 
     def test_garbled_tables_fail(self):
         currents = uniform_currents()
         current_path, rows_path = self.tables(currents, rows_from(currents, range(40, 81, 2)))
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.phase_steps(CASES / "ilo_current_garbled.txt", rows_path, LOW, HIGH)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.phase_steps(current_path, CASES / "ilo_rows_garbled.txt", LOW, HIGH)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.phase_steps(current_path, CASES / "ilo_rows_not_codes.txt", LOW, HIGH)
 
     def test_current_table_without_every_code_fails(self):
         currents = uniform_currents()
         rows = rows_from(currents, range(40, 81, 2))
         current_path, rows_path = self.tables(currents[:-1], rows)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.phase_steps(current_path, rows_path, LOW, HIGH)
-        ch.write_table(current_path, "code 57 left out", columns=["code", "vring_v", "current_ua"],
-                       rows=[[code, 0.9, 100.0 + LSB_UA * code] for code in range(ch.CODE_MAX + 2) if code != 57])
-        with self.assertRaises(ch.SimError):
+        table_io.write_table(current_path, "code 57 left out", columns=["code", "vring_v", "current_ua"],
+                       rows=[[code, 0.9, 100.0 + LSB_UA * code] for code in range(link.CODE_MAX + 2) if code != 57])
+        with self.assertRaises(link.SimError):
             ilo.phase_steps(current_path, rows_path, LOW, HIGH)
 
     def test_rows_that_do_not_bracket_every_code_fail(self):

@@ -6,7 +6,10 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import characterise as ch  # noqa: E402
+import decks  # noqa: E402
+import link  # noqa: E402
+import simulate  # noqa: E402
+import waveforms  # noqa: E402
 import ilo  # noqa: E402
 import lane  # noqa: E402
 
@@ -22,24 +25,24 @@ class Drift(unittest.TestCase):
         # 2 ps a period over 20 periods is 40 ps, 0.048 UI
         for sign in (1.0, -1.0):
             edges = [k * 1e-9 + 0.3e-9 + sign * 2e-12 * k for k in range(2, 22)]
-            self.assertAlmostEqual(lane.edge_drift_ui(edges, self.reference), 38e-12 * 1e12 / ch.UI_PS, places=6)
+            self.assertAlmostEqual(lane.edge_drift_ui(edges, self.reference), 38e-12 * 1e12 / link.UI_PS, places=6)
 
     def test_drift_across_the_wrap_of_a_period(self):
-        period = ch.PERIOD_PS * 1e-12
+        period = link.PERIOD_PS * 1e-12
         reference = [k * period for k in range(40)]
         edges = [k * period + period - 1e-12 + 2e-12 * (k % 2) for k in range(2, 20)]
-        self.assertAlmostEqual(lane.edge_drift_ui(edges, reference), 2.0 / ch.UI_PS, places=6)
+        self.assertAlmostEqual(lane.edge_drift_ui(edges, reference), 2.0 / link.UI_PS, places=6)
 
     def test_too_few_edges_fail(self):
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.edge_drift_ui([0.5e-9], self.reference)
 
 
 class Margins(unittest.TestCase):
     def test_setup_left_and_hold_right(self):
         left, right = lane.margins(0.45, 0.40, setup_ps=10.0, hold_ps=50.0)
-        self.assertAlmostEqual(left, 0.45 - 10.0 / ch.UI_PS)
-        self.assertAlmostEqual(right, 0.40 - 50.0 / ch.UI_PS)
+        self.assertAlmostEqual(left, 0.45 - 10.0 / link.UI_PS)
+        self.assertAlmostEqual(right, 0.40 - 50.0 / link.UI_PS)
 
     def test_model_error_takes_the_worse_side_in_either_order(self):
         self.assertAlmostEqual(lane.model_error_pct((0.40, 0.50), (0.50, 0.50)), 20.0)
@@ -47,16 +50,16 @@ class Margins(unittest.TestCase):
         self.assertAlmostEqual(lane.model_error_pct((0.44, 0.50), (0.40, 0.50)), 10.0)
 
     def test_no_transistor_margin_fails(self):
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.model_error_pct((0.4, 0.4), (0.0, 0.4))
 
     def test_offset_from_the_eye_centre_is_circular(self):
-        self.assertAlmostEqual(ch.circular_distance(0.95, 0.05), 0.10)
-        self.assertAlmostEqual(ch.circular_distance(0.05, 0.95), 0.10)
-        self.assertAlmostEqual(ch.circular_distance(0.30, 0.55), 0.25)
+        self.assertAlmostEqual(waveforms.circular_distance(0.95, 0.05), 0.10)
+        self.assertAlmostEqual(waveforms.circular_distance(0.05, 0.95), 0.10)
+        self.assertAlmostEqual(waveforms.circular_distance(0.30, 0.55), 0.25)
         # in degrees, across 0 both ways
-        self.assertAlmostEqual(ch.circular_distance(350.0, 10.0, 360.0), 20.0)
-        self.assertAlmostEqual(ch.circular_distance(10.0, 350.0, 360.0), 20.0)
+        self.assertAlmostEqual(waveforms.circular_distance(350.0, 10.0, 360.0), 20.0)
+        self.assertAlmostEqual(waveforms.circular_distance(10.0, 350.0, 360.0), 20.0)
 
     def test_calibration_error(self):
         self.assertAlmostEqual(lane.cal_error_pct(606.0), 1.0)
@@ -73,7 +76,7 @@ class BothSamplers(unittest.TestCase):
         self.assertEqual(lane.worse_margins([(0.40, 0.20), (0.20, 0.40)]), (0.20, 0.20))
 
     def test_no_sampler_fails(self):
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.worse_margins([])
 
 
@@ -101,13 +104,13 @@ class ReceivedRate(unittest.TestCase):
 
     def test_missing_clkdiv_fails(self):
         times, _ = square(6.6667e-9, 3.3e-9, 5e-9, 200e-9)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.clkdiv_rate_gbps(times, [0.0] * len(times), 1.8, self.start, self.stop)
 
     def test_clkdiv_that_stops_early_fails(self):
         # toggles over the first half of the compared bits only
         times, values = square(6.6667e-9, 3.3e-9, 5e-9, self.start + 60e-9)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.clkdiv_rate_gbps(times, values, 1.8, self.start, self.stop)
 
 
@@ -149,9 +152,9 @@ class SlipSeen(unittest.TestCase):
 
     def test_missing_signal_fails(self):
         times, clear = steps(self.clear, self.stop)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.slip_seen_high(times, clear, [], 1.8, 90e-9)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.slip_seen_high(times, [1.8] * len(times), [0.0] * len(times), 1.8, 90e-9)
 
 
@@ -176,13 +179,13 @@ class VrefKick(unittest.TestCase):
         times = [k * 1e-11 for k in range(1000)]
         values = [0.9 + 0.001 * (k % 10) for k in range(1000)]
         self.assertAlmostEqual(lane.sampled_kick_mv(times, values, [5.05e-9, 2.09e-9], 0.9), 9.0, places=6)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.sampled_kick_mv(times, values, [], 0.9)
 
     def test_missing_vref_fails(self):
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.vref_kick_mv([], [], 0.0, 1e-9)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.vref_kick_mv([0.0, 0.1e-9], [0.9, 0.9], 0.0, 1e-9)
 
 
@@ -215,23 +218,23 @@ class NetlistProof(unittest.TestCase):
 
     def test_missing_or_unreadable_file_fails(self):
         for name in ("no_such_netlist.spice", "netlist_unterminated.spice", "wave_garbled.txt"):
-            with self.assertRaises(ch.SimError, msg=name):
+            with self.assertRaises(link.SimError, msg=name):
                 self.proof(name)
 
 
 class ScaledCell(unittest.TestCase):
     def test_widths_and_capacitors_scale(self):
-        text = ch.scaled_cell(CASES / "netlist_complete.spice", "sampler", 8)
+        text = decks.scaled_cell(CASES / "netlist_complete.spice", "sampler", 8)
         self.assertIn(".subckt sampler_x8 in ref clk q qb vdd vss", text)
         self.assertIn("xin q in tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.3 nf=32", text)
         self.assertIn("Cw1 in ref 1.2e-15", text)
         self.assertTrue(text.rstrip().endswith(".ends sampler_x8"))
 
     def test_other_devices_fail(self):
-        with self.assertRaises(ch.SimError):
-            ch.scaled_cell(CASES / "netlist_complete.spice", "idac", 8)
-        with self.assertRaises(ch.SimError):
-            ch.scaled_cell(CASES / "netlist_complete.spice", "no_such_cell", 8)
+        with self.assertRaises(link.SimError):
+            decks.scaled_cell(CASES / "netlist_complete.spice", "idac", 8)
+        with self.assertRaises(link.SimError):
+            decks.scaled_cell(CASES / "netlist_complete.spice", "no_such_cell", 8)
 
 
 class IloFigures(unittest.TestCase):
@@ -301,7 +304,7 @@ class RunTemperature(unittest.TestCase):
         self.environ = {"SIGNOFF_HEADER": str(root / "header.spice"), "SIGNOFF_NETLIST": str(root / "cells.spice"),
                         "SIGNOFF_DIR": str(root / "run"), "SIGNOFF_VDD": "1.71", "SIGNOFF_TEMP": "105",
                         "SIGNOFF_CORNER": "ss"}
-        self.corner = ch.Corner(self.environ)
+        self.corner = simulate.Corner(self.environ)
 
     def tearDown(self):
         self.folder.cleanup()
@@ -326,7 +329,7 @@ class RunTemperature(unittest.TestCase):
             with self.assertRaises(ValueError):
                 lane.run_corner(self.corner, dict(self.environ, LANE_RUN_TEMP_C=text))
         Path(self.environ["SIGNOFF_HEADER"]).write_text(".param vdd=1.71\n")
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             lane.run_corner(self.corner, dict(self.environ, LANE_RUN_TEMP_C="0"))
 
 

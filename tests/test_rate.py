@@ -11,44 +11,47 @@ from pathlib import Path
 BENCH = Path(__file__).resolve().parent.parent / "bench"
 TESTS = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
-import characterise as ch  # noqa: E402
+import link  # noqa: E402
 
-# The rate is read once, when characterise is imported, so each rate gets
+# The rate is read once, when link is imported, so each rate gets
 # its own interpreter.
 PROBE = r"""
 import json, sys
 sys.path.insert(0, sys.argv[1])
 sys.path.insert(0, sys.argv[2])
-import characterise as ch
+import decks
+import free_running
+import link
+import lock
 import lane
 
 from test_characterise import decide, lock_cases
 
-d1 = [l for l in ch.tx_sources("t", [0, 0, 0, 1, 0, 0], 1.8).splitlines() if l.startswith("vt_d1")][0]
+d1 = [l for l in link.tx_sources("t", [0, 0, 0, 1, 0, 0], 1.8).splitlines() if l.startswith("vt_d1")][0]
 creep = [100.0 - 30.0 * (1.0 - 0.8 ** k) for k in range(6)]
 creep.append(creep[-1] - 1.8)
-period = ch.PERIOD_PS * 1e-12
+period = link.PERIOD_PS * 1e-12
 reference = [k * period for k in range(40)]
 sliding = [k * period + 0.3 * period + 2e-12 * k for k in range(2, 22)]
 print(json.dumps({
-    "rate": ch.BIT_RATE_GBPS, "ui": ch.UI_PS, "period": ch.PERIOD_PS, "strobe": ch.STROBE_MHZ,
-    "slip": ch.SLIP_PS, "align": ch.ALIGN_PS, "drift": ch.DRIFT_PS, "settled": ch.SETTLED_PS,
-    "tx_clock": ch.tx_clock(1.8), "d1": d1, "times": lane.lane_times_ps(),
-    "count_on_target": ch.fll_count(ch.STROBE_MHZ),
-    "cal_code": ch.calibration_path(lambda c: 352.0 + 5.0 * c)[1],
-    "cases": [(name, truth, decide([p * ch.PERIOD_SCALE for p in phases]))
+    "rate": link.BIT_RATE_GBPS, "ui": link.UI_PS, "period": link.PERIOD_PS, "strobe": link.STROBE_MHZ,
+    "slip": lock.SLIP_PS, "align": lock.ALIGN_PS, "drift": lock.DRIFT_PS, "settled": lock.SETTLED_PS,
+    "tx_clock": decks.tx_clock(1.8), "d1": d1, "times": lane.lane_times_ps(),
+    "count_on_target": free_running.fll_count(link.STROBE_MHZ),
+    "cal_code": free_running.calibration_path(lambda c: 352.0 + 5.0 * c)[1],
+    "cases": [(name, truth, decide([p * link.PERIOD_SCALE for p in phases]))
               for name, truth, phases in lock_cases()],
-    "creep": ch.lock_decision(creep, final=True)[0],
+    "creep": lock.lock_decision(creep, final=True)[0],
     "edge_drift": lane.edge_drift_ui(sliding, reference),
-    "cal_error": lane.cal_error_pct(1.01 * ch.STROBE_MHZ),
+    "cal_error": lane.cal_error_pct(1.01 * link.STROBE_MHZ),
 }))
 """
 
 
 def probe(rate):
-    env = {k: v for k, v in os.environ.items() if k != ch.RATE_VARIABLE}
+    env = {k: v for k, v in os.environ.items() if k != link.RATE_VARIABLE}
     if rate is not None:
-        env[ch.RATE_VARIABLE] = rate
+        env[link.RATE_VARIABLE] = rate
     done = subprocess.run([sys.executable, "-c", PROBE, str(BENCH), str(TESTS)],
                           env=env, capture_output=True, text=True)
     return done
@@ -56,19 +59,19 @@ def probe(rate):
 
 class RateVariable(unittest.TestCase):
     def test_default_and_set(self):
-        self.assertEqual(ch.bit_rate_gbps({}), 1.2)
-        self.assertEqual(ch.bit_rate_gbps({ch.RATE_VARIABLE: "1.6"}), 1.6)
-        self.assertEqual(ch.bit_rate_gbps({ch.RATE_VARIABLE: " 1.6 "}), 1.6)
+        self.assertEqual(link.bit_rate_gbps({}), 1.2)
+        self.assertEqual(link.bit_rate_gbps({link.RATE_VARIABLE: "1.6"}), 1.6)
+        self.assertEqual(link.bit_rate_gbps({link.RATE_VARIABLE: " 1.6 "}), 1.6)
 
     def test_garbled_rate_fails(self):
         for text in ("", "fast", "1.6G", "0", "-1.6", "nan", "inf"):
             with self.assertRaises(ValueError, msg=text):
-                ch.bit_rate_gbps({ch.RATE_VARIABLE: text})
+                link.bit_rate_gbps({link.RATE_VARIABLE: text})
 
     def test_garbled_rate_stops_the_script(self):
         done = probe("1,6")
         self.assertNotEqual(done.returncode, 0)
-        self.assertIn(ch.RATE_VARIABLE, done.stderr)
+        self.assertIn(link.RATE_VARIABLE, done.stderr)
 
 
 class AtRate(unittest.TestCase):
@@ -110,8 +113,8 @@ class AtRate(unittest.TestCase):
 
     def test_calibration_target(self):
         # f = 352 + 5 code MHz: 600 MHz at code 49.6 and 800 MHz at 89.6
-        self.assertAlmostEqual(self.figures["1.2"]["count_on_target"], ch.FLL_COUNT)
-        self.assertAlmostEqual(self.figures["1.6"]["count_on_target"], ch.FLL_COUNT)
+        self.assertAlmostEqual(self.figures["1.2"]["count_on_target"], link.FLL_COUNT)
+        self.assertAlmostEqual(self.figures["1.6"]["count_on_target"], link.FLL_COUNT)
         self.assertEqual(self.figures["1.2"]["cal_code"], 50)
         self.assertEqual(self.figures["1.6"]["cal_code"], 90)
         self.assertAlmostEqual(self.figures["1.2"]["cal_error"], 1.0)

@@ -7,7 +7,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import characterise as ch  # noqa: E402
+import link  # noqa: E402
 import ring_phases as rp  # noqa: E402
 
 PERIOD = 1.0 / 600e6
@@ -74,20 +74,20 @@ class SpacingTest(unittest.TestCase):
     def test_missing_phase_fails(self):
         times, waves = ring_waves()
         del waves["ph5"]
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             rp.spacing_errors(times, waves, 1 * PERIOD, 7 * PERIOD)
 
     def test_empty_or_short_window_fails(self):
         times, waves = ring_waves()
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             rp.spacing_errors(times, waves, 3 * PERIOD, 3 * PERIOD)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             rp.spacing_errors(times, waves, 3 * PERIOD, 3 * PERIOD + 4 * STEP)
 
     def test_stopped_ring_fails(self):
         times, waves = ring_waves()
         waves = {name: [0.6] * len(times) for name in waves}
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             rp.spacing_errors(times, waves, 1 * PERIOD, 7 * PERIOD)
 
     def test_worst_of_nothing_fails(self):
@@ -110,9 +110,9 @@ class LockedCodeTest(unittest.TestCase):
         self.assertEqual(rp.code_near(self.FREQUENCIES, 1500.0), 127)
 
     def test_frequency_that_falls_fails(self):
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             rp.code_near({24: 500.0, 64: 480.0, 104: 900.0}, 600.0)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             rp.code_near({24: 500.0, 64: float("nan"), 104: 900.0}, 600.0)
 
     def test_one_code_fails(self):
@@ -130,7 +130,7 @@ class LockCheckTest(unittest.TestCase):
 
     def test_ring_off_the_strobe_fails(self):
         for f_mhz in (601.0, 599.0, 300.0, 1200.0, float("nan")):
-            with self.assertRaises(ch.SimError):
+            with self.assertRaises(link.SimError):
                 rp.check_locked(f_mhz, 600.0)
 
 
@@ -152,7 +152,7 @@ class LockedDeckTest(unittest.TestCase):
         corner = SimpleNamespace(vdd=1.8, header="models.spice", netlist="ring.spice")
         text = rp.locked_netlist(corner, 44)
         lines = {line.split()[0]: line for line in text.splitlines() if line.split()}
-        period = "%gp" % ch.PERIOD_PS
+        period = "%gp" % link.PERIOD_PS
         self.assertIn("pulse(0 1.8 0 ", lines["vsp"])
         self.assertIn("pulse(1.8 0 0 ", lines["vsn"])
         self.assertTrue(lines["vsp"].endswith(period + ")"))

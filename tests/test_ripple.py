@@ -7,10 +7,11 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import characterise as ch  # noqa: E402
+import decks  # noqa: E402
+import link  # noqa: E402
 import lane  # noqa: E402
 
-EVERY_SUPPLY = ch.LANE_SUPPLIES
+EVERY_SUPPLY = decks.LANE_SUPPLIES
 
 
 def source_lines(text):
@@ -41,13 +42,13 @@ class RippleSetting(unittest.TestCase):
 
 class RippledSources(unittest.TestCase):
     def test_plain_supplies_are_unchanged(self):
-        lines = source_lines(ch.supplies())
+        lines = source_lines(decks.supplies())
         self.assertEqual(sorted(lines), sorted("vdd_" + n for n in EVERY_SUPPLY))
         for name, line in lines.items():
             self.assertEqual(line, "%s %s 0 {vdd}" % (name, name))
 
     def test_ripple_on_named_supplies_only(self):
-        lines = source_lines(ch.supplies(ripple_mv=90.0, rippled=("dac", "cb")))
+        lines = source_lines(decks.supplies(ripple_mv=90.0, rippled=("dac", "cb")))
         self.assertEqual(lines["vdd_dac"], "vdd_dac vdd_dac 0 DC {vdd} SIN({vdd} 90m 37.5meg)")
         self.assertEqual(lines["vdd_cb"], "vdd_cb vdd_cb 0 DC {vdd} SIN({vdd} 90m 37.5meg)")
         for name in EVERY_SUPPLY:
@@ -55,7 +56,7 @@ class RippledSources(unittest.TestCase):
                 self.assertEqual(lines["vdd_" + name], "vdd_%s vdd_%s 0 {vdd}" % (name, name))
 
     def test_ripple_period_is_sixteen_strobe_periods(self):
-        self.assertTrue(math.isclose(1e6 / ch.RIPPLE_MHZ, 16 * ch.PERIOD_PS * ch.BIT_RATE_GBPS / 1.2))
+        self.assertTrue(math.isclose(1e6 / decks.RIPPLE_MHZ, 16 * link.PERIOD_PS * link.BIT_RATE_GBPS / 1.2))
 
     def test_lane_deck_carries_ripple_and_keeps_vref(self):
         class Corner:
@@ -65,7 +66,7 @@ class RippledSources(unittest.TestCase):
             def includes(self):
                 return ""
 
-        state = ch.travelling_wave(1.8)
+        state = decks.travelling_wave(1.8)
         text, _ = lane.lane_netlist(Corner(), 40, 1, state, 2000.0, ripple=(90.0, EVERY_SUPPLY))
         lines = source_lines(text)
         for name in EVERY_SUPPLY:

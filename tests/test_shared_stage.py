@@ -10,7 +10,10 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import characterise as ch  # noqa: E402
+import characterise  # noqa: E402
+import link  # noqa: E402
+import simulate  # noqa: E402
+import waveforms  # noqa: E402
 
 NETLIST = "* cells of bench %s\n.subckt cell a vss\nc1 a vss 1f\n.ends cell\n"
 HEADER = "* %s\n.temp 27\n.param vdd=1.8\n"
@@ -24,7 +27,7 @@ class Bench:
         folder.mkdir(parents=True)
         (folder / "header.spice").write_text(header if header is not None else HEADER % corner)
         (folder / "cells.spice").write_text(netlist if netlist is not None else NETLIST % name)
-        self.corner = ch.Corner({"SIGNOFF_HEADER": str(folder / "header.spice"),
+        self.corner = simulate.Corner({"SIGNOFF_HEADER": str(folder / "header.spice"),
                                  "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                                  "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner,
                                  "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": "27"})
@@ -39,10 +42,10 @@ class Store(unittest.TestCase):
         self.scratch = tempfile.TemporaryDirectory()
         self.root = Path(self.scratch.name)
         self.store = self.root / "store"
-        self.before = ch.shared_cpu_s
+        self.before = characterise.shared_cpu_s
 
     def tearDown(self):
-        ch.shared_cpu_s = self.before
+        characterise.shared_cpu_s = self.before
         self.scratch.cleanup()
 
     def measure(self, bench, value):
@@ -55,7 +58,7 @@ class Store(unittest.TestCase):
     def stage(self, bench, measure, name="locked"):
         out = io.StringIO()
         with contextlib.redirect_stdout(out):
-            found = ch.shared_stage(bench.corner, name, ("table.txt",), measure, store=self.store)
+            found = characterise.shared_stage(bench.corner, name, ("table.txt",), measure, store=self.store)
         return found, out.getvalue()
 
     def test_second_bench_takes_the_stage_and_its_tables(self):
@@ -66,21 +69,21 @@ class Store(unittest.TestCase):
         found, printed = self.stage(lane, never)
         self.assertEqual(found, {"value": 7})
         self.assertEqual((lane.corner.tables() / "table.txt").read_text(), "value 7\n")
-        self.assertTrue(printed.startswith(ch.SHARED_MARK + "locked stage measured in %s" % ilo.corner.folder))
-        self.assertIn(ch.SHARED_MARK + "measured 7\n", printed)
+        self.assertTrue(printed.startswith(characterise.SHARED_MARK + "locked stage measured in %s" % ilo.corner.folder))
+        self.assertIn(characterise.SHARED_MARK + "measured 7\n", printed)
 
     def test_stored_cpu_is_counted_as_shared(self):
         ilo, lane = Bench(self.root, "ilo"), Bench(self.root, "lane")
-        folder = self.store / ch.stage_key(ilo.corner, "locked")
+        folder = self.store / characterise.stage_key(ilo.corner, "locked")
         folder.mkdir(parents=True)
         (folder / "table.txt").write_text("value 3\n")
         (folder / "stage.pickle").write_bytes(pickle.dumps(
             {"found": 3, "by": "ilo/tt", "cpu_s": 123.0, "printed": "cpu: lock range 123 s\n"}))
         found, printed = self.stage(lane, never)
         self.assertEqual(found, 3)
-        self.assertAlmostEqual(ch.shared_cpu_s - self.before, 123.0)
+        self.assertAlmostEqual(characterise.shared_cpu_s - self.before, 123.0)
         self.assertIn("ilo/tt, 123 CPU s there", printed)
-        self.assertIn(ch.SHARED_MARK + "cpu: lock range 123 s", printed)
+        self.assertIn(characterise.SHARED_MARK + "cpu: lock range 123 s", printed)
 
     def test_other_corner_stage_or_netlist_measures_again(self):
         ilo = Bench(self.root, "ilo")
@@ -96,34 +99,34 @@ class Store(unittest.TestCase):
     def test_comment_lines_leave_the_key(self):
         ilo, model = Bench(self.root, "ilo"), Bench(self.root, "model", header="* another title\n.temp 27\n"
                                                                              ".param vdd=1.8\n")
-        self.assertEqual(ch.stage_key(ilo.corner, "locked"), ch.stage_key(model.corner, "locked"))
+        self.assertEqual(characterise.stage_key(ilo.corner, "locked"), characterise.stage_key(model.corner, "locked"))
         other = Bench(self.root, "hot", header=HEADER.replace("27", "105") % "tt")
-        self.assertNotEqual(ch.stage_key(ilo.corner, "locked"), ch.stage_key(other.corner, "locked"))
+        self.assertNotEqual(characterise.stage_key(ilo.corner, "locked"), characterise.stage_key(other.corner, "locked"))
 
     def test_failed_measurement_stores_nothing(self):
         ilo, lane = Bench(self.root, "ilo"), Bench(self.root, "lane")
 
         def broken():
-            raise ch.SimError("lock run failed")
-        with self.assertRaises(ch.SimError):
+            raise link.SimError("lock run failed")
+        with self.assertRaises(link.SimError):
             self.stage(ilo, broken)
         found, _ = self.stage(lane, self.measure(lane, 9))
         self.assertEqual(found, {"value": 9})
 
     def test_garbled_store_fails(self):
         ilo, lane = Bench(self.root, "ilo"), Bench(self.root, "lane")
-        folder = self.store / ch.stage_key(ilo.corner, "locked")
+        folder = self.store / characterise.stage_key(ilo.corner, "locked")
         folder.mkdir(parents=True)
         (folder / "table.txt").write_text("value 3\n")
         (folder / "stage.pickle").write_bytes(b"not a pickle")
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             self.stage(lane, never)
 
     def test_missing_stored_table_fails(self):
         ilo, lane = Bench(self.root, "ilo"), Bench(self.root, "lane")
         self.stage(ilo, self.measure(ilo, 4))
-        (self.store / ch.stage_key(ilo.corner, "locked") / "table.txt").unlink()
-        with self.assertRaises(ch.SimError):
+        (self.store / characterise.stage_key(ilo.corner, "locked") / "table.txt").unlink()
+        with self.assertRaises(link.SimError):
             self.stage(lane, never)
 
 
@@ -144,7 +147,7 @@ class SessionStart(unittest.TestCase):
     def test_probe_then_stop_times(self):
         with tempfile.TemporaryDirectory() as root:
             bench = Bench(root, "rc")
-            with ch.Session(bench.corner, "rc", RC_DECK, ["v(out)"], "rc-test", step_ps=10.0) as session:
+            with simulate.Session(bench.corner, "rc", RC_DECK, ["v(out)"], "rc-test", step_ps=10.0) as session:
                 session.run_to(500.0)
                 self.assertEqual(session.time_ps, 500.0)
                 wave = session.wave()
@@ -157,16 +160,16 @@ class SessionStart(unittest.TestCase):
             self.assertLess(wave["time"][-1], 600e-12)
             self.assertGreaterEqual(later["time"][-1], 900e-12)
             # 1 - exp(-0.4 ns / 0.1 ns) of the step at 500 ps
-            out = ch.value_at(later["time"], later["v(out)"], 500e-12)
+            out = waveforms.value_at(later["time"], later["v(out)"], 500e-12)
             self.assertAlmostEqual(out, 1.0 - 2.718281828 ** -3.9, delta=0.02)
 
     def test_stop_before_the_end_of_the_probe_is_kept(self):
         with tempfile.TemporaryDirectory() as root:
             bench = Bench(root, "rc")
-            with ch.Session(bench.corner, "rc", RC_DECK, ["v(out)"], "rc-short", step_ps=10.0) as session:
+            with simulate.Session(bench.corner, "rc", RC_DECK, ["v(out)"], "rc-short", step_ps=10.0) as session:
                 session.run_to(15.0)
                 self.assertEqual(session.time_ps, 15.0)
-                with self.assertRaises(ch.SimError):
+                with self.assertRaises(link.SimError):
                     session.run_to(15.0)
 
 

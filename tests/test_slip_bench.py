@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "bench", "blocks", "run.sh")
 DECK = os.path.join(ROOT, "bench", "blocks", "slip.sp")
 sys.path.insert(0, os.path.join(ROOT, "bench"))
-import characterise as ch  # noqa: E402
+import waveforms  # noqa: E402
 import ilo  # noqa: E402
 
 FIGURES = ("change1_low_deg", "change1_high_deg", "change2_low_deg", "change2_high_deg", "locked_early_deg", "locked_late_deg", "strobe_div_ps", "ring_div_ps",
@@ -81,7 +81,7 @@ class SlipBench(unittest.TestCase):
                     self.assertGreaterEqual(high - low, SWEEP_STEP_DEG - 0.5)
                     self.assertLess(high - low, 2.0 * SWEEP_STEP_DEG + 0.5)
                 (low1, high1), (low2, high2) = self.changes(corner)
-                self.assertGreater(ch.circular_distance((low1 + high1) / 2.0, (low2 + high2) / 2.0, 360.0),
+                self.assertGreater(waveforms.circular_distance((low1 + high1) / 2.0, (low2 + high2) / 2.0, 360.0),
                                    CHANGE_APART_MIN_DEG)
 
     def test_changes_far_from_the_locked_phases(self):

@@ -7,10 +7,13 @@ import sys
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
-import characterise as ch  # noqa: E402
+import block_runs  # noqa: E402
+import link  # noqa: E402
+import phase_table  # noqa: E402
+import waveforms  # noqa: E402
 import ilo  # noqa: E402
 
-PERIOD_S = ch.PERIOD_PS * 1e-12
+PERIOD_S = link.PERIOD_PS * 1e-12
 VDD = 1.8
 STEP_S = 5e-12
 
@@ -29,8 +32,8 @@ def square(times, delay_s, high_fraction=0.5, edge_s=40e-12):
 def held_wave(clock_delay_s, strobe_delay_s=100e-12, periods=8, clock_high=0.5):
     times = [k * STEP_S for k in range(int(periods * PERIOD_S / STEP_S) + 1)]
     return {"time": times,
-            ch.DETECTOR_STROBE: square(times, strobe_delay_s),
-            ch.DETECTOR_CLOCK: square(times, clock_delay_s, clock_high)}
+            phase_table.DETECTOR_STROBE: square(times, strobe_delay_s),
+            phase_table.DETECTOR_CLOCK: square(times, clock_delay_s, clock_high)}
 
 
 class Row:
@@ -46,37 +49,37 @@ class DetectorPhase(unittest.TestCase):
     def test_known_phase(self):
         # the clock's rising edge 0.3 periods after the strobe's
         wave = held_wave(100e-12 + 0.3 * PERIOD_S)
-        self.assertAlmostEqual(ch.detector_phase_deg(wave, VDD), 108.0, delta=0.5)
+        self.assertAlmostEqual(phase_table.detector_phase_deg(wave, VDD), 108.0, delta=0.5)
 
     def test_rising_edges_only(self):
         # a 25 % duty clock puts its falling edge 90 degrees after its rising one
         wave = held_wave(100e-12 + 0.3 * PERIOD_S, clock_high=0.25)
-        self.assertAlmostEqual(ch.detector_phase_deg(wave, VDD), 108.0, delta=0.5)
+        self.assertAlmostEqual(phase_table.detector_phase_deg(wave, VDD), 108.0, delta=0.5)
 
     def test_clock_before_the_strobe_reads_late(self):
         # 0.1 periods before the strobe edge is 324 degrees behind the one before it
         wave = held_wave(100e-12 - 0.1 * PERIOD_S)
-        self.assertAlmostEqual(ch.detector_phase_deg(wave, VDD), 324.0, delta=0.5)
+        self.assertAlmostEqual(phase_table.detector_phase_deg(wave, VDD), 324.0, delta=0.5)
 
     def test_phase_near_the_wrap(self):
         # edges that fall either side of the strobe's average to the strobe edge
         for offset, expected in ((0.002, 0.72), (-0.002, 359.28)):
             with self.subTest(offset=offset):
                 wave = held_wave(100e-12 + offset * PERIOD_S)
-                phase = ch.detector_phase_deg(wave, VDD)
-                self.assertLess(ch.circular_distance(phase, expected, 360.0), 0.5)
+                phase = phase_table.detector_phase_deg(wave, VDD)
+                self.assertLess(waveforms.circular_distance(phase, expected, 360.0), 0.5)
 
     def test_missing_vector_fails(self):
         wave = held_wave(300e-12)
-        del wave[ch.DETECTOR_CLOCK]
-        with self.assertRaises(ch.SimError):
-            ch.detector_phase_deg(wave, VDD)
+        del wave[phase_table.DETECTOR_CLOCK]
+        with self.assertRaises(link.SimError):
+            phase_table.detector_phase_deg(wave, VDD)
 
     def test_flat_clock_fails(self):
         wave = held_wave(300e-12)
-        wave[ch.DETECTOR_CLOCK] = [0.0] * len(wave["time"])
-        with self.assertRaises(ch.SimError):
-            ch.detector_phase_deg(wave, VDD)
+        wave[phase_table.DETECTOR_CLOCK] = [0.0] * len(wave["time"])
+        with self.assertRaises(link.SimError):
+            phase_table.detector_phase_deg(wave, VDD)
 
 
 # ------------------------------------------------------------------------------
@@ -134,9 +137,9 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["slip_margin_deg"], 90.0)
 
     def test_missing_limit_row_fails(self):
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.slip_figures(self.ROWS[:-1], 20, 80, self.CHANGES)
-        with self.assertRaises(ch.SimError):
+        with self.assertRaises(link.SimError):
             ilo.slip_figures([Row(25, None)] + self.ROWS[1:], 20, 80, self.CHANGES)
 
 
@@ -147,7 +150,7 @@ class Change(unittest.TestCase):
     GOOD = {"change1_low_deg": 4.8, "change1_high_deg": 10.7, "change2_low_deg": 25.5, "change2_high_deg": 31.4}
 
     def test_reads_both_changes(self):
-        self.assertEqual(ch.slip_changes(self.GOOD), [(4.8, 10.7), (25.5, 31.4)])
+        self.assertEqual(block_runs.slip_changes(self.GOOD), [(4.8, 10.7), (25.5, 31.4)])
 
     def test_missing_or_garbled_fails(self):
         cases = [{}, dict(self.GOOD, change1_low_deg=math.nan), dict(self.GOOD, change2_low_deg=32.0),
@@ -156,8 +159,8 @@ class Change(unittest.TestCase):
             cases.append({key: value for key, value in self.GOOD.items() if key != name})
         for figures in cases:
             with self.subTest(figures=figures):
-                with self.assertRaises(ch.SimError):
-                    ch.slip_changes(figures)
+                with self.assertRaises(link.SimError):
+                    block_runs.slip_changes(figures)
 
 
 if __name__ == "__main__":
