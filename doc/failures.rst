@@ -1271,3 +1271,36 @@ design now carries.
    A least-squares period over the same edges read 1.199991 Gb/s against
    1.199937 from the first and last edge. The lane now waits twelve strobe
    periods before bits count.
+
+23.2 Three starts of every session at 0 C
+   In the CI run of 50c8520 the ilo bench at ff took 1096 CPU s and 18.6 min
+   of its 20, against 462 s at tt, and the model bench at ff timed out. At ff
+   and 0 C the operating point of every free-running and locked session took
+   gmin stepping, so each of the six sessions paused into a failure, started
+   again from its own operating point, failed again and started a third time
+   from its own first transient point (note 19.1). Each simulated its first
+   9 to 11 ns of ring three times and ran two operating points with gmin
+   stepping besides. A session's first pause now comes after two time steps,
+   so a start that fails costs its operating point alone, and the deck's own
+   first transient point is tried before its operating point, which started
+   no session at ff. The ilo bench at ff then took 830 CPU s with the first
+   change and 619 s with both (signoff sim at ff, trees of 4769887 and
+   ce6ab07, other runs sharing the cores), with the same figures in both
+   runs. Against the CI run the phase step moved from 0.0323 to 0.0328 UI and
+   the phase estimate from 0.0109 to 0.0111 UI.
+
+23.3 One characterisation measured three times a corner
+   The ilo, model and lane benches of one corner each measured f(code), the
+   lock range, the held rows and the DAC currents on the same netlist, and
+   the model and lane benches the pulse responses and the sampler's timing
+   as well, about 450 CPU s at tt each time, and the ripple lane at tt a
+   fourth time. Each stage is now stored under build/characterise/ with a
+   digest of the corner, the bit rate, the header and netlist without their
+   comment lines, and every bench, level, channel and model-tool file. A
+   bench whose digest is already stored waits for it and takes the stage
+   from there. It prints what the measuring bench printed, marked
+   "shared:", and the CPU that the stage took there as shared_cpu_s. In
+   signoff sim runs at tt on the tree of 4769887 the ilo bench measured the
+   ring stages (441 CPU s) and the model bench the pulse and sampler (88 s),
+   so the model bench took 141 CPU s of its own and the lane 771 s. The
+   1.6 Gb/s lane characterises at its own rate and shares nothing.

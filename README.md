@@ -40,7 +40,7 @@ include files. Three blocks are also drawn, each by a short Magic script in
 StrongARM sampler (`sampler.tcl`) and the tap mux (`tap_mux.tcl`). Each is
 extracted for every simulation that uses it. The logic is synthesisable SystemVerilog in `rtl/` with its
 Icarus tests in `tb/`. The channel model is in `channel/`, the benches and
-the characterisation script in `bench/`, and the C++ link model around the
+the characterisation modules in `bench/`, and the C++ link model around the
 Verilated logic, with the measurement code, in `model/`.
 
 ## Results
