@@ -45,8 +45,9 @@ xs1   sp sn strobe_half strobe_halfb vdd_div vss div2
 * rising edge, at one of two points that the dividers' parity picks, because
 * strobe_half rises and falls with different delays. A slipped ring cycle
 * moves ring_half by half its period and always flips the sample. Restored
-* ph0 travels about 110 degrees over the trainable codes, at least 80
-* degrees from either point at every corner.
+* ph0 travels about 105 degrees over the trainable codes and keeps about
+* 78 degrees from the nearer point at ss, the least of the three corners in
+* the ilo bench.
 xslip strobe_half strobe_halfb ring_half slip_clear slip_seen vdd_div vss slip_det
 
 xa1   clkn clkp a1 a1b vdd_div vss div2
