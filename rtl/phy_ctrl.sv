@@ -26,6 +26,7 @@ module phy_ctrl #(parameter int PINS = 9) (
   output logic [15:0]            rdata,
 
   output logic cal_done, cal_timeout, no_strobe, train_done, train_fail, lock_lost, busy,
+  output logic retrain_req, cmd_dropped,
   output logic ctl_clk_stopped
 );
   // Pins 0 to 7 carry data and pin 8 carries DBI_n, so PINS must be 9.
@@ -108,6 +109,8 @@ module phy_ctrl #(parameter int PINS = 9) (
   logic [7:0]  retrain_interval;
   logic        interval_restart;
   logic        errors_clear;
+  logic        dropped_clear;
+  logic        sequencer_ready;
 
   logic        cal_start;
   logic [6:0]  cal_code;
@@ -162,6 +165,7 @@ module phy_ctrl #(parameter int PINS = 9) (
     .retrain_interval (retrain_interval),
     .interval_restart (interval_restart),
     .errors_clear     (errors_clear),
+    .dropped_clear    (dropped_clear),
     .cal_done         (cal_done),
     .cal_timeout      (cal_timeout),
     .no_strobe        (no_strobe),
@@ -169,6 +173,8 @@ module phy_ctrl #(parameter int PINS = 9) (
     .train_fail       (train_fail),
     .lock_lost        (lock_lost),
     .busy             (busy),
+    .retrain_req      (retrain_req),
+    .cmd_dropped      (cmd_dropped),
     .dac_code         (dac_code),
     .tap              (tap),
     .slip             (slip),
@@ -242,6 +248,7 @@ module phy_ctrl #(parameter int PINS = 9) (
     .held_slip        (held_slip),
     .retrain_interval (retrain_interval),
     .interval_restart (interval_restart),
+    .dropped_clear    (dropped_clear),
     .cal_start        (cal_start),
     .cal_finished     (cal_finished),
     .cal_converged    (cal_converged),
@@ -277,7 +284,10 @@ module phy_ctrl #(parameter int PINS = 9) (
     .train_done       (train_done),
     .train_fail       (train_fail),
     .lock_lost        (lock_lost),
-    .busy             (busy)
+    .busy             (busy),
+    .retrain_req      (retrain_req),
+    .cmd_dropped      (cmd_dropped),
+    .ready            (sequencer_ready)
   );
 
   always_ff @(posedge ctl_clk or negedge ctl_rst_n) begin
@@ -305,7 +315,7 @@ module phy_ctrl #(parameter int PINS = 9) (
       checker_clear_ctl <= 1'b0;
       run_ctl           <= 1'b0;
     end else begin
-      checker_clear_ctl <= train_checker_clear || run_checker_clear || errors_clear;
+      checker_clear_ctl <= train_checker_clear || run_checker_clear || (errors_clear && sequencer_ready);
       run_ctl           <= run_enable;
     end
   end

@@ -30,6 +30,7 @@ module regs #(
   output logic [7:0]  retrain_interval,
   output logic        interval_restart,
   output logic        errors_clear,
+  output logic        dropped_clear,
 
   // status
   input  logic        cal_done,
@@ -39,6 +40,8 @@ module regs #(
   input  logic        train_fail,
   input  logic        lock_lost,
   input  logic        busy,
+  input  logic        retrain_req,
+  input  logic        cmd_dropped,
   input  logic [6:0]  dac_code,
   input  logic [1:0]  tap,
   input  logic [3:0]  slip,
@@ -64,6 +67,9 @@ module regs #(
   localparam int RETRAIN   = 4;
   localparam int LOCK_SPAN = 5;
 
+  // STATUS bits written with 1 to clear
+  localparam int CMD_DROPPED = 8;
+
   logic        lock_view_span;
   logic [2:0]  clear_hold;
   logic [15:0] span_read;
@@ -83,11 +89,13 @@ module regs #(
       timeout_windows  <= TIMEOUT_RESET;
       retrain_interval <= '0;
       interval_restart <= 1'b0;
+      dropped_clear    <= 1'b0;
       clear_hold       <= '0;
     end else begin
       start            <= we && addr == CTRL && wdata[START];
       retrain          <= we && addr == CTRL && wdata[RETRAIN];
       interval_restart <= we && addr == TIMEOUT;
+      dropped_clear    <= we && addr == STATUS && wdata[CMD_DROPPED];
       if (clear_hold != '0) clear_hold <= clear_hold - 3'd1;
 
       if (we) begin
@@ -116,6 +124,8 @@ module regs #(
   end
 
   // The clear is held for several cycles so that it crosses into word_clk.
+  // phy_ctrl passes it only in IDLE and RUN, because the sweep owns the
+  // checkers in training.
   assign errors_clear = clear_hold != '0;
   assign span_read    = {{7{span[8]}}, span};
 
@@ -126,7 +136,8 @@ module regs #(
     end else begin
       case (addr)
         CTRL:      rdata <= {10'd0, lock_view_span, 1'b0, hold, inj_off, cal_only, 1'b0};
-        STATUS:    rdata <= {9'd0, busy, lock_lost, train_fail, train_done, no_strobe, cal_timeout, cal_done};
+        STATUS:    rdata <= {7'd0, cmd_dropped, retrain_req, busy, lock_lost, train_fail, train_done, no_strobe,
+                                 cal_timeout, cal_done};
         DAC:       rdata <= {9'd0, dac_code};
         PHASE:     rdata <= {slip, 1'b0, dac_code, 2'b00, tap};
         CAL_COUNT: rdata <= {3'd0, cal_count};

@@ -20,6 +20,7 @@ module sequencer #(
   input  logic [3:0] held_slip,
   input  logic [7:0] retrain_interval,
   input  logic       interval_restart,
+  input  logic       dropped_clear,
 
   // calibration
   output logic       cal_start,
@@ -65,7 +66,10 @@ module sequencer #(
   output logic       train_done,
   output logic       train_fail,
   output logic       lock_lost,
-  output logic       busy
+  output logic       busy,
+  output logic       retrain_req,
+  output logic       cmd_dropped,
+  output logic       ready
 );
   localparam logic [8:0] LOCK_WAIT_LAST  = 9'(LOCK_WAIT_CYCLES - 1);
   localparam logic [8:0] SLIP_GUARD_LAST = 9'(SLIP_GUARD_CYCLES - 1);
@@ -85,6 +89,15 @@ module sequencer #(
   logic [7:0]           unit_in_interval;
   logic                 interval_due;
 
+  logic start_held;
+  logic retrain_held;
+  logic command_held;
+  logic command_written;
+  logic take_start;
+  logic take_retrain;
+  logic second_command;
+  logic retrain_refused;
+
   always_comb begin
     case (state)
       CALIBRATE:        code_next = cal_code;
@@ -94,6 +107,47 @@ module sequencer #(
       SLIP_CLEAR, RUN:  code_next = train_code;
       default:          code_next = dac_code;
     endcase
+  end
+
+  // ---------------------------------------------------------------------------
+  // Host commands
+  // ---------------------------------------------------------------------------
+  // A command is held by state, not by the registered busy pin, so a start
+  // written the cycle after a start is held and not lost. A start and RETRAIN
+  // in one write count as one start, which trains as well.
+  assign ready           = (state == IDLE) || (state == RUN);
+  assign command_held    = start_held || retrain_held;
+  assign command_written = start || retrain;
+  assign second_command  = command_held && command_written;
+
+  assign take_start   = ready && !hold && (command_held ? start_held : start);
+  assign take_retrain = ready && !hold && (command_held ? retrain_held : retrain && !start)
+                     && (state == RUN || cal_done);
+
+  // a RETRAIN taken in IDLE with no calibration to train from
+  assign retrain_refused = ready && !hold && state == IDLE && !cal_done
+                        && (command_held ? retrain_held : retrain && !start);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_held   <= 1'b0;
+      retrain_held <= 1'b0;
+      cmd_dropped  <= 1'b0;
+    end else begin
+      if (hold || ready) begin
+        start_held   <= 1'b0;
+        retrain_held <= 1'b0;
+      end else if (command_written && !command_held) begin
+        start_held   <= start;
+        retrain_held <= retrain && !start;
+      end
+
+      // set wins over a clear in the same cycle
+      if (second_command || retrain_refused || (hold && (command_written || command_held)))
+        cmd_dropped <= 1'b1;
+      else if (dropped_clear)
+        cmd_dropped <= 1'b0;
+    end
   end
 
   assign injecting = (state == LOCK_WAIT) || (state == LOCK_SEARCH) || (state == TRAIN)
@@ -127,7 +181,7 @@ module sequencer #(
 
       case (state)
         IDLE: begin
-          if (start) begin
+          if (take_start) begin
             cal_done    <= 1'b0;
             cal_timeout <= 1'b0;
             no_strobe   <= 1'b0;
@@ -136,7 +190,7 @@ module sequencer #(
             lock_lost   <= 1'b0;
             cal_start   <= 1'b1;
             state       <= CALIBRATE;
-          end else if (retrain && cal_done) begin
+          end else if (take_retrain) begin
             train_done <= 1'b0;
             train_fail <= 1'b0;
             lock_lost  <= 1'b0;
@@ -209,7 +263,7 @@ module sequencer #(
 
         RUN: begin
           if (lock_event) lock_lost <= 1'b1;
-          if (start) begin
+          if (take_start) begin
             cal_done    <= 1'b0;
             cal_timeout <= 1'b0;
             no_strobe   <= 1'b0;
@@ -218,7 +272,7 @@ module sequencer #(
             lock_lost   <= 1'b0;
             cal_start   <= 1'b1;
             state       <= CALIBRATE;
-          end else if (retrain || (interval_due && !lock_lost)) begin
+          end else if (take_retrain) begin
             train_done <= 1'b0;
             train_fail <= 1'b0;
             lock_lost  <= 1'b0;
@@ -235,13 +289,12 @@ module sequencer #(
   assign run_enable = (state == RUN);
 
   // ---------------------------------------------------------------------------
-  // Retrain interval
+  // Retrain interval and request
   // ---------------------------------------------------------------------------
   // unit_in_interval numbers the unit in progress from 1, so the last unit is
   // found by a compare with retrain_interval and no subtraction. The verdict
-  // is registered, so the retrain starts a cycle after window_end.
-  // A lost lock holds the automatic retrain off, so that lock_lost stays set
-  // until the host has read it and retrains or recalibrates.
+  // is registered, so retrain_req rises a cycle after window_end. The PHY
+  // never leaves run by itself: the request waits for the host's RETRAIN.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       window_in_unit   <= '0;
@@ -251,6 +304,8 @@ module sequencer #(
       window_in_unit   <= '0;
       unit_in_interval <= 8'd1;
       interval_due     <= 1'b0;
+    end else if (hold) begin
+      interval_due <= 1'b0;
     end else begin
       interval_due <= window_end && retrain_interval != 8'd0 && window_in_unit == UNIT_LAST
                    && unit_in_interval == retrain_interval;
@@ -261,6 +316,12 @@ module sequencer #(
         window_in_unit <= window_in_unit + UNIT_BITS'(1);
       end
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                   retrain_req <= 1'b0;
+    else if (hold || take_start || take_retrain)  retrain_req <= 1'b0;
+    else if (interval_due)                        retrain_req <= 1'b1;
   end
 
   // busy is a pin, so it leaves a register, a cycle after the state

@@ -35,6 +35,7 @@ module reset_tb;
   logic                  we;
   logic [15:0]           rdata;
   logic cal_done, cal_timeout, no_strobe, train_done, train_fail, lock_lost, busy;
+  logic retrain_req, cmd_dropped;
   logic ctl_clk_stopped;
 
   phy_ctrl #(.PINS(PINS)) dut (.*);
@@ -67,12 +68,12 @@ module reset_tb;
   // ---------------------------------------------------------------------------
   // Every output bit, its reset value, and those ever seen unknown
   // ---------------------------------------------------------------------------
-  localparam int OUTPUT_BITS = 1 + 7 + 1 + 2 + 2 + PINS * 16 + 8 * 16 + 16 + 7 + 1;
+  localparam int OUTPUT_BITS = 1 + 7 + 1 + 2 + 2 + PINS * 16 + 8 * 16 + 16 + 7 + 2 + 1;
 
   // Every output reaches its reset value with every clock stopped: tx_word
   // idles high and the rest are low.
   localparam logic [OUTPUT_BITS-1:0] RESET_OUTPUTS = {
-    1'b0, 7'd0, 1'b0, 2'd0, 2'd0, {PINS * 16{1'b1}}, {8 * 16{1'b0}}, 16'd0, 7'd0, 1'b0
+    1'b0, 7'd0, 1'b0, 2'd0, 2'd0, {PINS * 16{1'b1}}, {8 * 16{1'b0}}, 16'd0, 7'd0, 2'd0, 1'b0
   };
 
   logic [OUTPUT_BITS-1:0] outputs;
@@ -83,7 +84,7 @@ module reset_tb;
 
   assign outputs = {slip_clear, dac_code, inj_en, tap, rx_pattern, tx_word, rd_data, rdata,
                     cal_done, cal_timeout, no_strobe, train_done, train_fail, lock_lost, busy,
-                    ctl_clk_stopped};
+                    retrain_req, cmd_dropped, ctl_clk_stopped};
 
   task automatic sample(input string clock_name);
     for (int k = 0; k < OUTPUT_BITS; k++) begin
@@ -166,6 +167,10 @@ module reset_tb;
     write_register(3'd0, 16'h0001);
     run_cycles(RUN_CYCLES);
 
+    // Two more starts while calibrating: one held, one dropped
+    write_register(3'd0, 16'h0001);
+    write_register(3'd0, 16'h0001);
+
     // Held tap and code on the pins, busy and the status read back, so that
     // outputs of every clock domain stand away from their reset values
     write_register(3'd3, 16'hA002);
@@ -187,7 +192,7 @@ module reset_tb;
     moved      = outputs ^ RESET_OUTPUTS;
     moved_bits = $countones(moved);
     $fdisplay(32'h8000_0002, "reset_tb: %0d output bits away from their reset values before reset", moved_bits);
-    if (tap == 2'd0 || dac_code == 7'd0 || !busy || rdata == 16'd0 || !ctl_clk_stopped
+    if (tap == 2'd0 || dac_code == 7'd0 || !busy || !cmd_dropped || rdata == 16'd0 || !ctl_clk_stopped
         || tx_word == '1 || rd_data == '0) begin
       $fdisplay(32'h8000_0002, "reset_tb: outputs did not leave their reset values, so the stopped-clock reset cannot be judged");
       $finish;

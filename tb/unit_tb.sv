@@ -1,5 +1,5 @@
 // =============================================================================
-// unit_tb.sv -- directed tests of data path blocks and retrain interval
+// unit_tb.sv -- directed tests of data path blocks and the sequencer
 // =============================================================================
 `timescale 1ns / 1ps
 
@@ -137,7 +137,11 @@ module unit_tb;
   logic [7:0]  timeout_windows;
   logic [7:0]  retrain_interval;
   logic        interval_restart;
+  logic        reg_dropped_clear;
+  logic        reg_retrain_req;
+  logic        reg_cmd_dropped;
   int          restarts;
+  int          dropped_clears;
 
   regs u_regs (
     .clk              (clk),
@@ -159,6 +163,7 @@ module unit_tb;
     .retrain_interval (retrain_interval),
     .interval_restart (interval_restart),
     .errors_clear     (),
+    .dropped_clear    (reg_dropped_clear),
     .cal_done         (1'b0),
     .cal_timeout      (1'b0),
     .no_strobe        (1'b0),
@@ -166,6 +171,8 @@ module unit_tb;
     .train_fail       (1'b0),
     .lock_lost        (1'b0),
     .busy             (1'b0),
+    .retrain_req      (reg_retrain_req),
+    .cmd_dropped      (reg_cmd_dropped),
     .dac_code         (7'd0),
     .tap              (2'd0),
     .slip             (4'd0),
@@ -176,6 +183,7 @@ module unit_tb;
   );
 
   always_ff @(posedge clk) if (interval_restart) restarts++;
+  always_ff @(posedge clk) if (reg_dropped_clear) dropped_clears++;
 
   task automatic write_register(input logic [2:0] address, input logic [15:0] value);
     @(posedge clk);
@@ -209,6 +217,14 @@ module unit_tb;
   logic       run_enable;
   logic       seq_lock_event;
   logic       seq_lock_lost;
+  logic       seq_hold;
+  logic       seq_converged;
+  logic       seq_dropped_clear;
+  logic       seq_cal_start;
+  logic       seq_retrain_req;
+  logic       seq_cmd_dropped;
+  logic       seq_cal_timeout;
+  int         cal_starts;
 
   sequencer #(.LOCK_WAIT_CYCLES(4), .RETRAIN_UNIT_WINDOWS(TEST_UNIT_WINDOWS)) u_sequencer (
     .clk              (clk),
@@ -217,16 +233,17 @@ module unit_tb;
     .retrain          (seq_retrain),
     .cal_only         (1'b0),
     .inj_off          (1'b0),
-    .hold             (1'b0),
+    .hold             (seq_hold),
     .held_code        (7'd0),
     .held_tap         (2'd0),
     .held_slip        (4'd0),
     .retrain_interval (seq_interval),
     .interval_restart (seq_restart),
-    .cal_start        (),
+    .dropped_clear    (seq_dropped_clear),
+    .cal_start        (seq_cal_start),
     .cal_finished     (1'b1),
-    .cal_converged    (1'b1),
-    .cal_timed_out    (1'b0),
+    .cal_converged    (seq_converged),
+    .cal_timed_out    (!seq_converged),
     .cal_no_strobe    (1'b0),
     .cal_code         (7'd40),
     .lock_start       (),
@@ -253,13 +270,18 @@ module unit_tb;
     .slip_clear       (),
     .checker_clear    (),
     .cal_done         (),
-    .cal_timeout      (),
+    .cal_timeout      (seq_cal_timeout),
     .no_strobe        (),
     .train_done       (),
     .train_fail       (),
     .lock_lost        (seq_lock_lost),
-    .busy             ()
+    .busy             (),
+    .retrain_req      (seq_retrain_req),
+    .cmd_dropped      (seq_cmd_dropped),
+    .ready            ()
   );
+
+  always_ff @(posedge clk) if (seq_cal_start) cal_starts++;
 
   // A new N always comes with a restart, as a write of TIMEOUT gives it.
   task automatic set_interval(input logic [7:0] value);
@@ -285,6 +307,26 @@ module unit_tb;
     #1 seq_retrain = 1'b0;
   endtask
 
+  task automatic clear_dropped();
+    @(posedge clk);
+    #1 seq_dropped_clear = 1'b1;
+    @(posedge clk);
+    #1 seq_dropped_clear = 1'b0;
+  endtask
+
+  // start and RETRAIN pulses on consecutive cycles, 1 for start
+  task automatic commands(input logic first_start, input logic second_start);
+    @(posedge clk);
+    #1 seq_start = first_start;
+    seq_retrain  = !first_start;
+    @(posedge clk);
+    #1 seq_start = second_start;
+    seq_retrain  = !second_start;
+    @(posedge clk);
+    #1 seq_start = 1'b0;
+    seq_retrain  = 1'b0;
+  endtask
+
   task automatic wait_for_run();
     for (int cycle = 0; cycle < 100 && !run_enable; cycle++) @(posedge clk);
     #1;
@@ -295,6 +337,21 @@ module unit_tb;
   task automatic windows_in_run(input int limit, output int windows);
     windows = 0;
     while (run_enable && windows < limit) begin
+      repeat (7) @(posedge clk);
+      #1 window_end = 1'b1;
+      @(posedge clk);
+      #1 window_end = 1'b0;
+      windows++;
+      repeat (3) @(posedge clk);
+      #1;
+    end
+  endtask
+
+  // Window ends as above until retrain_req rises or `limit` windows have
+  // ended. Returns the windows that ended before the request.
+  task automatic windows_to_request(input int limit, output int windows);
+    windows = 0;
+    while (run_enable && !seq_retrain_req && windows < limit) begin
       repeat (7) @(posedge clk);
       #1 window_end = 1'b1;
       @(posedge clk);
@@ -332,6 +389,13 @@ module unit_tb;
     seq_restart  = 1'b0;
     window_end   = 1'b0;
     seq_lock_event = 1'b0;
+    seq_hold     = 1'b0;
+    seq_converged = 1'b1;
+    seq_dropped_clear = 1'b0;
+    cal_starts   = 0;
+    dropped_clears = 0;
+    reg_retrain_req = 1'b0;
+    reg_cmd_dropped = 1'b0;
     rst_n        = 1'b0;
     data_flat  = '0;
     flip       = '0;
@@ -483,7 +547,26 @@ module unit_tb;
     #1 if (restarts != 2) bad++;
     report("timeout_write_restarts_count", bad, "restart pulse missing or extra");
 
-    // Interval N retrains after exactly N units of windows in run
+    // STATUS: retrain_req at bit 7, cmd_dropped at bit 8, cleared by a 1
+    bad = 0;
+    reg_retrain_req = 1'b1;
+    read_register(3'd1, read_value);
+    if (read_value !== 16'h0080) bad++;
+    reg_retrain_req = 1'b0;
+    reg_cmd_dropped = 1'b1;
+    read_register(3'd1, read_value);
+    if (read_value !== 16'h0100) bad++;
+    reg_cmd_dropped = 1'b0;
+    write_register(3'd1, 16'h00FF);
+    repeat (2) @(posedge clk);
+    #1 if (dropped_clears != 0) bad++;
+    write_register(3'd1, 16'h0100);
+    repeat (2) @(posedge clk);
+    #1 if (dropped_clears != 1) bad++;
+    report("status_request_and_dropped", bad, "STATUS bits misplaced or cmd_dropped clear wrong");
+
+    // Interval N raises retrain_req after exactly N units of windows in run,
+    // and run holds until the host grants it
     @(posedge clk);
     #1 seq_start = 1'b1;
     @(posedge clk);
@@ -491,53 +574,129 @@ module unit_tb;
     wait_for_run();
     bad = 0;
     set_interval(8'd1);
-    windows_in_run(100, windows);
-    if (windows != TEST_UNIT_WINDOWS) bad++;
+    windows_to_request(100, windows);
+    if (windows != TEST_UNIT_WINDOWS || !seq_retrain_req) bad++;
+    host_retrain();
+    if (run_enable || seq_retrain_req) bad++;
     wait_for_run();
     set_interval(8'd3);
-    windows_in_run(100, windows);
-    if (windows != 3 * TEST_UNIT_WINDOWS) bad++;
-    report("interval_windows", bad, "retrain not after N units of windows");
+    windows_to_request(100, windows);
+    if (windows != 3 * TEST_UNIT_WINDOWS || !seq_retrain_req) bad++;
+    report("interval_windows", bad, "retrain_req not after N units of windows");
 
-    // N = 0 holds run past the 256 units at which the count wraps
+    // An ungranted request waits in run over many units
+    bad = 0;
+    windows_in_run(5 * TEST_UNIT_WINDOWS, windows);
+    if (!run_enable || !seq_retrain_req || windows != 5 * TEST_UNIT_WINDOWS) bad++;
+    host_retrain();
+    if (run_enable || seq_retrain_req) bad++;
+    report("request_waits_for_grant", bad, "run left or request dropped without a grant");
+
+    // N = 0 holds run and raises nothing past the 256 units at which the count wraps
     wait_for_run();
     set_interval(8'd0);
-    windows_in_run(260 * TEST_UNIT_WINDOWS, windows);
-    report("interval_off", run_enable ? 0 : 1, "retrained with N = 0");
+    windows_to_request(260 * TEST_UNIT_WINDOWS, windows);
+    report("interval_off", (run_enable && !seq_retrain_req) ? 0 : 1, "request raised with N = 0");
 
     // A new N and a host RETRAIN each restart the count
     bad = 0;
     set_interval(8'd2);
-    windows_in_run(2 * TEST_UNIT_WINDOWS - 1, windows);
-    if (!run_enable) bad++;
+    windows_to_request(2 * TEST_UNIT_WINDOWS - 1, windows);
+    if (!run_enable || seq_retrain_req) bad++;
     restart_count();
-    windows_in_run(100, windows);
+    windows_to_request(100, windows);
     if (windows != 2 * TEST_UNIT_WINDOWS) bad++;
+    host_retrain();
     wait_for_run();
-    windows_in_run(TEST_UNIT_WINDOWS + 1, windows);
+    windows_to_request(TEST_UNIT_WINDOWS + 1, windows);
     host_retrain();
     if (run_enable) bad++;
     wait_for_run();
-    windows_in_run(100, windows);
+    windows_to_request(100, windows);
     if (windows != 2 * TEST_UNIT_WINDOWS) bad++;
     report("interval_restart", bad, "count not restarted by a new N or RETRAIN");
 
-    // A lost lock in run holds the automatic retrain off until the host acts
+    // A lost lock stays set beside the request until the host acts
     bad = 0;
+    host_retrain();
     wait_for_run();
     set_interval(8'd1);
     @(posedge clk);
     #1 seq_lock_event = 1'b1;
     @(posedge clk);
     #1 seq_lock_event = 1'b0;
-    windows_in_run(3 * TEST_UNIT_WINDOWS, windows);
-    if (!run_enable || !seq_lock_lost) bad++;
+    windows_to_request(3 * TEST_UNIT_WINDOWS, windows);
+    windows_in_run(2 * TEST_UNIT_WINDOWS, windows);
+    if (!run_enable || !seq_lock_lost || !seq_retrain_req) bad++;
     host_retrain();
-    if (run_enable || seq_lock_lost) bad++;
+    if (run_enable || seq_lock_lost || seq_retrain_req) bad++;
+    report("request_with_lock_lost", bad, "lock_lost or the request lost in run");
+
+    // Hold stops the count, keeps retrain_req low and refuses RETRAIN
+    bad = 0;
     wait_for_run();
-    windows_in_run(100, windows);
-    if (windows != TEST_UNIT_WINDOWS) bad++;
-    report("interval_held_by_lock_lost", bad, "automatic retrain cleared a lost lock");
+    windows_in_run(TEST_UNIT_WINDOWS - 1, windows);
+    seq_hold = 1'b1;
+    windows_to_request(3 * TEST_UNIT_WINDOWS, windows);
+    if (seq_retrain_req || seq_cmd_dropped) bad++;
+    host_retrain();
+    if (!run_enable || !seq_cmd_dropped) bad++;
+    #1 seq_hold = 1'b0;
+    clear_dropped();
+    if (seq_cmd_dropped) bad++;
+    windows_to_request(100, windows);
+    if (windows != 1 || !seq_retrain_req) bad++;
+    seq_hold = 1'b1;
+    @(posedge clk);
+    #1 if (seq_retrain_req) bad++;
+    report("hold_stops_interval", bad, "count ran, request raised or RETRAIN taken under hold");
+
+    // A start under hold is refused too
+    bad = 0;
+    cal_starts = 0;
+    @(posedge clk);
+    #1 seq_start = 1'b1;
+    @(posedge clk);
+    #1 seq_start = 1'b0;
+    repeat (4) @(posedge clk);
+    #1 if (!run_enable || cal_starts != 0 || !seq_cmd_dropped) bad++;
+    seq_hold = 1'b0;
+    clear_dropped();
+    report("start_under_hold", bad, "start taken or not flagged under hold");
+
+    // A start written the cycle after a start is held and taken in run
+    bad = 0;
+    cal_starts = 0;
+    commands(1'b1, 1'b1);
+    if (run_enable) bad++;
+    wait_for_run();
+    repeat (2) @(posedge clk);
+    #1 if (cal_starts != 2 || seq_cmd_dropped) bad++;
+    wait_for_run();
+    report("start_after_start", bad, "second start lost or flagged");
+
+    // RETRAIN twice while busy: one held and taken, one dropped
+    bad = 0;
+    host_retrain();
+    commands(1'b0, 1'b0);
+    if (!seq_cmd_dropped) bad++;
+    wait_for_run();
+    repeat (2) @(posedge clk);
+    #1 if (run_enable) bad++;
+    wait_for_run();
+    if (!run_enable) bad++;
+    clear_dropped();
+    report("retrain_twice_while_busy", bad, "held RETRAIN not taken or second not flagged");
+
+    // A RETRAIN held across a calibration time-out is dropped with cmd_dropped
+    bad = 0;
+    seq_converged = 1'b0;
+    commands(1'b1, 1'b0);
+    repeat (4) @(posedge clk);
+    #1 if (run_enable || !seq_cal_timeout || !seq_cmd_dropped) bad++;
+    seq_converged = 1'b1;
+    clear_dropped();
+    report("retrain_held_over_cal_timeout", bad, "held RETRAIN taken or lost silently in IDLE");
 
     $display("%0d failed", failures);
     if (failures != 0) $fatal(1, "unit_tb: %0d failed", failures);
