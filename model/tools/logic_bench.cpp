@@ -5,6 +5,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <functional>
+#include <limits>
 #include <set>
 #include <sstream>
 #include <string>
@@ -143,7 +144,8 @@ std::string flags(const LinkStatus& s) {
     std::ostringstream text;
     text << "cal_done " << s.cal_done << " cal_timeout " << s.cal_timeout << " no_strobe " << s.no_strobe
          << " train_done " << s.train_done << " train_fail " << s.train_fail << " lock_lost " << s.lock_lost
-         << " ctl_clk_stopped " << s.ctl_clk_stopped;
+         << " retrain_req " << s.retrain_req << " cmd_dropped " << s.cmd_dropped << " ctl_clk_stopped "
+         << s.ctl_clk_stopped;
     return text.str();
 }
 
@@ -393,9 +395,87 @@ bool train_with_interval(LinkHarness& harness, int interval_units) {
     return read_back && ended && harness.status().train_done;
 }
 
-// An interval of one unit: the logic leaves run by itself 256 run windows
-// after it entered run, aligns again to a word_clk moved shortly before,
-// and trains centred with lock kept throughout.
+// -----------------------------------------------------------------------------
+// retrain handshake
+// -----------------------------------------------------------------------------
+
+// The host writes 0xA5 at every bit time. It has four 0 bits, so DBI-dc
+// leaves it as it is: pin n carries bit n of 0xA5 in every bit and DBI_n is
+// high. Any PRBS7 word differs from it.
+constexpr int host_byte = 0xa5;
+
+PinWord host_lines() {
+    PinWord lines{};
+    for (int pin = 0; pin < 8; ++pin) lines[pin] = (host_byte >> pin) & 1 ? 0xffff : 0x0000;
+    lines[8] = 0xffff;
+    return lines;
+}
+
+// Every tx_word from the moment it is attached, with the ctl_clk cycle it
+// left on, and whether it carried the host's word.
+class TransmitWatch {
+public:
+    explicit TransmitWatch(LinkHarness& harness) : harness_(harness) {
+        DataWord word{};
+        for (int pin = 0; pin < 8; ++pin) word[pin] = (host_byte >> pin) & 1 ? 0xffff : 0x0000;
+        harness_.set_write_data([word] { return word; });
+        harness_.on_tx_word([this](const PinWord& lines) {
+            words_.push_back({harness_.ctl_cycles(), lines == expected_});
+        });
+    }
+    ~TransmitWatch() { detach(); }
+    TransmitWatch(const TransmitWatch&) = delete;
+    TransmitWatch& operator=(const TransmitWatch&) = delete;
+
+    void detach() {
+        harness_.set_write_data(nullptr);
+        harness_.on_tx_word(nullptr);
+    }
+
+    // words that did not carry the host's word, from `first` on and before
+    // `last`, skipping the words that were in flight when the watch began
+    long replaced(long first, long last) const {
+        long count = 0;
+        for (std::size_t k = settle_words; k < words_.size(); ++k)
+            if (words_[k].cycle >= first && words_[k].cycle < last && !words_[k].host) ++count;
+        return count;
+    }
+    long replaced_outside(long first, long last) const {
+        return replaced(0, first) + replaced(last, std::numeric_limits<long>::max());
+    }
+    long words() const { return static_cast<long>(words_.size()); }
+
+    // cycles of the first and last replaced word, -1 with none
+    long first_replaced() const {
+        for (std::size_t k = settle_words; k < words_.size(); ++k)
+            if (!words_[k].host) return words_[k].cycle;
+        return -1;
+    }
+    long last_replaced() const {
+        for (std::size_t k = words_.size(); k > settle_words; --k)
+            if (!words_[k - 1].host) return words_[k - 1].cycle;
+        return -1;
+    }
+
+private:
+    struct Sent {
+        long cycle;
+        bool host;
+    };
+    static constexpr std::size_t settle_words = 4;
+
+    LinkHarness&      harness_;
+    const PinWord     expected_ = host_lines();
+    std::vector<Sent> words_;
+};
+
+// the word domain's crossing and the tx register, in ctl_clk cycles
+constexpr long transmit_latency_cycles = 8;
+
+// An interval of one unit: retrain_req rises 256 run windows after run
+// began, with word_clk moved shortly before, and the host grants it at once.
+// The host's words go out up to the grant and again from train_done, and
+// the retrain aligns to the moved word_clk and centres with lock kept.
 Outcome retrain_interval_one() {
     constexpr int  interval_units = 1;
     constexpr long expected_cycles = interval_units * retrain_unit_windows * run_window_ctl_cycles;
@@ -413,21 +493,35 @@ Outcome retrain_interval_one() {
     const bool trained = train_with_interval(harness, interval_units);
     const long run_start = harness.ctl_cycles();
     const TrainingResult first = read_training(harness);
+    TransmitWatch watch(harness);
 
     bool lost = false;
-    auto left_run = [&](const LinkStatus& s) {
+    bool left = false;
+    auto requested = [&](const LinkStatus& s) {
         lost |= s.lock_lost;
-        return !s.train_done;
+        left |= !s.train_done || s.busy;
+        return s.retrain_req || left;
     };
     const long quiet_cycles = expected_cycles - moved_before_windows * run_window_ctl_cycles;
-    const bool early = trained && harness.run_until(left_run, quiet_cycles - (harness.ctl_cycles() - run_start));
+    const bool early = trained && harness.run_until(requested, quiet_cycles - (harness.ctl_cycles() - run_start));
     harness.restart_word_clk(moved_offset);
-    const bool left = trained && !early && harness.run_until(left_run, 2 * moved_before_windows * run_window_ctl_cycles);
-    const long retrain_cycles = harness.ctl_cycles() - run_start;
-    const long leave_cycles = harness.ctl_cycles();
+    const bool raised = trained && !early &&
+                        harness.run_until(requested, 2 * moved_before_windows * run_window_ctl_cycles) && !left;
+    const long request_cycles = harness.ctl_cycles() - run_start;
 
-    const bool ended = left && harness.run_until(training_ended, training_limit_ctl_cycles);
-    const long training_cycles = harness.ctl_cycles() - leave_cycles;
+    const long grant_cycle = harness.ctl_cycles();
+    harness.write_register(reg_ctrl, ctrl_retrain);
+    const bool cleared = !harness.status().retrain_req;
+    const bool ended = raised && harness.run_until(training_ended, training_limit_ctl_cycles);
+    const long done_cycle = harness.ctl_cycles();
+    const long training_cycles = done_cycle - grant_cycle;
+    harness.run_ctl_cycles(64);
+    const long outside = watch.replaced_outside(grant_cycle, done_cycle + transmit_latency_cycles);
+    const long inside = watch.replaced(grant_cycle, done_cycle + transmit_latency_cycles);
+    const long prbs_from = watch.first_replaced() - grant_cycle;
+    const long prbs_to = watch.last_replaced() - done_cycle;
+    watch.detach();
+
     const TrainingResult second = read_training(harness);
     const std::size_t bytes_lost = second.train_done ? lost_bytes(loop_back(harness, words), words).size() : 128;
     harness.run_ctl_cycles(2 * run_window_ctl_cycles);
@@ -435,21 +529,251 @@ Outcome retrain_interval_one() {
 
     const double sampling_ui = harness.model().sampling_ui(second.tap, second.code);
     const double error_ui = circular_distance_ui(sampling_ui, window_centre_ui);
-    const bool on_time = retrain_cycles >= expected_cycles && retrain_cycles <= expected_cycles + latency_limit_cycles;
+    const bool on_time = request_cycles >= expected_cycles && request_cycles <= expected_cycles + latency_limit_cycles;
     const bool edges = second.lock_low_code == corner.lock_low_code && second.lock_high_code == corner.lock_high_code;
-    const bool pass = trained && left && on_time && ended && second.train_done && !lost && !s.lock_lost &&
-                      s.train_done && bytes_lost == 0 && second.slip != first.slip && edges &&
-                      error_ui <= centring_limit_ui;
+    const bool pass = trained && raised && on_time && cleared && ended && second.train_done && !lost &&
+                      !s.lock_lost && s.train_done && !s.retrain_req && bytes_lost == 0 && outside == 0 &&
+                      inside > 0 && second.slip != first.slip && edges && error_ui <= centring_limit_ui;
 
     std::string detail = trained ? "" : "no first training, ";
-    if (early) detail += "left run early, ";
-    detail += format("left run after %.0f ctl_clk cycles (%.4f windows), retrained in %.0f cycles, ",
-                     static_cast<double>(retrain_cycles),
-                     static_cast<double>(retrain_cycles) / run_window_ctl_cycles, static_cast<double>(training_cycles));
+    if (early) detail += "request or run left early, ";
+    if (left) detail += "left run without a grant, ";
+    if (!cleared) detail += "retrain_req held after the grant, ";
+    detail += format("retrain_req after %.0f ctl_clk cycles (%.4f windows), retrained in %.0f cycles, ",
+                     static_cast<double>(request_cycles),
+                     static_cast<double>(request_cycles) / run_window_ctl_cycles, static_cast<double>(training_cycles));
+    detail += format("host words replaced %.0f outside and %.0f inside the window, ", static_cast<double>(outside),
+                     static_cast<double>(inside));
+    detail += format("PRBS7 from grant + %.0f to train_done + %.0f cycles, ", static_cast<double>(prbs_from),
+                     static_cast<double>(prbs_to));
     detail += format("slip %.0f then %.0f, bytes lost %.0f, ", first.slip, second.slip, static_cast<double>(bytes_lost));
     detail += format("tap %.0f code %.0f error %.3f UI, ", second.tap, second.code, error_ui);
     detail += format("lock %.0f to %.0f, ", second.lock_low_code, second.lock_high_code);
     return {pass, detail + (lost ? "lock_lost in run, " : "") + flags(s)};
+}
+
+// A request that the host leaves waiting: 160 windows past retrain_req the
+// logic is still in run with every host word carried, and a ring slip in
+// that span still sets lock_lost.
+Outcome retrain_request_waiting() {
+    constexpr long waiting_windows = 160;
+    constexpr long slip_after_windows = 96;
+    constexpr long request_limit_cycles = (retrain_unit_windows + 16) * run_window_ctl_cycles;
+
+    LinkHarness harness(synthetic_tables(narrow_corner()), 5);
+    const bool trained = train_with_interval(harness, 1);
+    TransmitWatch watch(harness);
+
+    bool left = false;
+    bool request_fell = false;
+    bool lost_before_slip = false;
+    const bool raised = trained && harness.run_until(
+                                       [&](const LinkStatus& s) {
+                                           left |= !s.train_done || s.busy;
+                                           lost_before_slip |= s.lock_lost;
+                                           return s.retrain_req || left;
+                                       },
+                                       request_limit_cycles) && !left;
+    auto waiting = [&](const LinkStatus& s) {
+        left |= !s.train_done || s.busy;
+        request_fell |= !s.retrain_req;
+        return left || request_fell;
+    };
+    bool broke = raised && harness.run_until(waiting, slip_after_windows * run_window_ctl_cycles);
+    lost_before_slip |= harness.status().lock_lost;
+    harness.slip_ring_cycle();
+    broke = broke || (raised && harness.run_until(waiting, (waiting_windows - slip_after_windows) * run_window_ctl_cycles));
+    const long replaced = watch.replaced(0, std::numeric_limits<long>::max());
+    const long sent = watch.words();
+    watch.detach();
+    const LinkStatus s = harness.status();
+    const bool read_back = (harness.read_register(reg_status) & status_retrain_req) != 0;
+
+    const bool pass = raised && !broke && !left && !request_fell && !lost_before_slip && replaced == 0 && sent > 0 &&
+                      s.retrain_req && read_back && s.lock_lost && s.train_done && !s.cmd_dropped;
+    std::string detail = trained ? "" : "no training, ";
+    if (!raised) detail += "no retrain_req, ";
+    if (left) detail += "left run without a grant, ";
+    if (request_fell) detail += "retrain_req fell without a grant, ";
+    if (lost_before_slip) detail += "lock_lost before the slip, ";
+    if (!read_back) detail += "STATUS.retrain_req low, ";
+    detail += format("%.0f of %.0f host words replaced, ", static_cast<double>(replaced), static_cast<double>(sent));
+    return {pass, detail + flags(s)};
+}
+
+// A start written the cycle after a start: the second is held by state
+// through the first training and taken in run, which calibrates and trains
+// again, with cmd_dropped low.
+Outcome start_after_start() {
+    constexpr long leave_limit_cycles = 16;
+    LinkHarness harness(synthetic_tables(narrow_corner()), 3);
+    harness.reset();
+    harness.write_register_twice(reg_ctrl, ctrl_start, ctrl_start);
+    const bool first = harness.run_until(training_ended, training_limit_ctl_cycles) && harness.status().train_done;
+    const bool left = first && harness.run_until([](const LinkStatus& s) { return !s.train_done; }, leave_limit_cycles);
+    const bool calibrating = left && !harness.status().cal_done;
+    const bool second = left && harness.run_until(training_ended, training_limit_ctl_cycles);
+    harness.run_ctl_cycles(2 * run_window_ctl_cycles);
+    const LinkStatus s = harness.status();
+    const bool pass = first && left && calibrating && second && s.train_done && s.cal_done && !s.busy &&
+                      !s.cmd_dropped;
+    std::string detail = first ? "" : "first training did not end in train_done, ";
+    if (first && !left) detail += "second start lost, ";
+    if (left && !calibrating) detail += "second start did not recalibrate, ";
+    return {pass, detail + flags(s)};
+}
+
+// RETRAIN written twice while a RETRAIN trains: the first is held and taken
+// in run, the second sets cmd_dropped, which a 1 written to its STATUS bit
+// clears.
+Outcome retrain_twice_while_busy() {
+    constexpr long busy_cycles = 64;
+    constexpr long leave_limit_cycles = 16;
+    double window_centre_ui = 0.0;
+    const CornerTables tables = synthetic_tables(narrow_corner(), window_centre_ui);
+    LinkHarness harness(tables, 7);
+    const TrainingResult trained = start_and_train(harness, training_limit_ctl_cycles);
+
+    harness.write_register(reg_ctrl, ctrl_retrain);
+    harness.run_ctl_cycles(busy_cycles);
+    const bool busy = harness.status().busy;
+    harness.write_register(reg_ctrl, ctrl_retrain);
+    const bool held_quietly = !harness.status().cmd_dropped;
+    harness.write_register(reg_ctrl, ctrl_retrain);
+    const bool dropped = harness.status().cmd_dropped;
+
+    const bool first = harness.run_until(training_ended, training_limit_ctl_cycles) && harness.status().train_done;
+    const bool left = first && harness.run_until([](const LinkStatus& s) { return !s.train_done; }, leave_limit_cycles);
+    const bool second = left && harness.run_until(training_ended, training_limit_ctl_cycles);
+    harness.run_ctl_cycles(2 * run_window_ctl_cycles);
+    const TrainingResult last = read_training(harness);
+    const bool read_dropped = (harness.read_register(reg_status) & status_cmd_dropped) != 0;
+    harness.write_register(reg_status, status_cmd_dropped);
+    const bool cleared = !harness.status().cmd_dropped &&
+                         (harness.read_register(reg_status) & status_cmd_dropped) == 0;
+    const LinkStatus s = harness.status();
+
+    const double error_ui = circular_distance_ui(harness.model().sampling_ui(last.tap, last.code), window_centre_ui);
+    const bool pass = trained.train_done && busy && held_quietly && dropped && first && left && second &&
+                      s.train_done && !s.busy && read_dropped && cleared && error_ui <= centring_limit_ui;
+    std::string detail = trained.train_done ? "" : "no first training, ";
+    if (!busy) detail += "not busy, ";
+    if (!held_quietly) detail += "first held RETRAIN flagged, ";
+    if (!dropped) detail += "second not flagged, ";
+    if (first && !left) detail += "held RETRAIN lost, ";
+    if (!read_dropped) detail += "STATUS.cmd_dropped low, ";
+    if (!cleared) detail += "cmd_dropped not cleared, ";
+    detail += format("error %.3f UI, ", error_ui);
+    return {pass, detail + flags(s)};
+}
+
+// A RETRAIN written the cycle after a start whose calibration times out: it
+// is held and reaches IDLE without cal_done, which sets cmd_dropped, and
+// nothing trains.
+Outcome retrain_over_cal_timeout() {
+    constexpr long after_cycles = 4096;
+    SyntheticCorner corner;
+    corner.f_code0_mhz = 480.0;
+    corner.f_code127_mhz = 560.0;
+    corner.lock_low_code = 95;
+    corner.lock_high_code = 127;
+    LinkHarness harness(synthetic_tables(corner), 0);
+    harness.reset();
+    harness.write_register_twice(reg_ctrl, ctrl_start, ctrl_retrain);
+    const bool quiet = !harness.status().cmd_dropped;
+    const bool ended = harness.run_until(calibration_over, training_limit_ctl_cycles);
+    bool moved = false;
+    for (long cycle = 0; cycle < after_cycles; ++cycle) {
+        harness.run_ctl_cycles(1);
+        const LinkStatus s = harness.status();
+        moved |= s.busy || s.inj_en;
+    }
+    const LinkStatus s = harness.status();
+    const bool pass = quiet && ended && s.cal_timeout && !s.cal_done && s.cmd_dropped && !moved && !s.train_done;
+    std::string detail = quiet ? "" : "flagged while held, ";
+    if (moved) detail += "trained after the time-out, ";
+    return {pass, detail + flags(s)};
+}
+
+// Codes held after training, with an interval of one unit: over 1.1 units
+// retrain_req stays low, and a RETRAIN or start written with hold set (a
+// read-modify-write of CTRL) is refused with cmd_dropped while the host's
+// words go on.
+Outcome retrain_under_hold() {
+    constexpr long held_cycles = (retrain_unit_windows + 32) * run_window_ctl_cycles;
+    constexpr long refused_cycles = 4096;
+    LinkHarness harness(synthetic_tables(narrow_corner()), 5);
+    const bool trained = train_with_interval(harness, 1);
+    const TrainingResult result = read_training(harness);
+    harness.write_register(reg_dac, static_cast<std::uint16_t>(result.code));
+    harness.write_register(reg_phase, static_cast<std::uint16_t>(result.slip << 12 | result.tap));
+    harness.write_register(reg_ctrl, ctrl_hold);
+    TransmitWatch watch(harness);
+
+    bool requested = false;
+    bool moved = false;
+    auto watch_flags = [&](const LinkStatus& s) {
+        requested |= s.retrain_req;
+        moved |= s.busy || !s.train_done;
+        return false;
+    };
+    harness.run_until(watch_flags, held_cycles);
+
+    harness.write_register(reg_ctrl, ctrl_hold | ctrl_retrain);
+    const bool retrain_refused = harness.status().cmd_dropped;
+    harness.run_until(watch_flags, refused_cycles);
+    harness.write_register(reg_status, status_cmd_dropped);
+    const bool cleared = !harness.status().cmd_dropped;
+    harness.write_register(reg_ctrl, ctrl_hold | ctrl_start);
+    const bool start_refused = harness.status().cmd_dropped;
+    harness.run_until(watch_flags, refused_cycles);
+    const long replaced = watch.replaced(0, std::numeric_limits<long>::max());
+    watch.detach();
+    const LinkStatus s = harness.status();
+
+    const bool pass = trained && !requested && !moved && retrain_refused && cleared && start_refused &&
+                      replaced == 0 && s.cal_done && s.train_done && !s.lock_lost;
+    std::string detail = trained ? "" : "no training, ";
+    if (requested) detail += "retrain_req under hold, ";
+    if (moved) detail += "left run under hold, ";
+    if (!retrain_refused) detail += "RETRAIN not flagged, ";
+    if (!cleared) detail += "cmd_dropped not cleared, ";
+    if (!start_refused) detail += "start not flagged, ";
+    detail += format("%.0f host words replaced, ", static_cast<double>(replaced));
+    return {pass, detail + flags(s)};
+}
+
+// ERRORS written every eight ctl_clk cycles from start to train_done: the
+// sweep's counts are untouched, so training centres as without the writes.
+Outcome errors_written_in_training() {
+    constexpr long write_every_cycles = 8;
+    const SyntheticCorner corner = narrow_corner();
+    double window_centre_ui = 0.0;
+    const CornerTables tables = synthetic_tables(corner, window_centre_ui);
+    LinkHarness harness(tables, 2);
+    harness.reset();
+    harness.write_register(reg_ctrl, ctrl_start);
+
+    long writes = 0;
+    long cycles = 0;
+    bool ended = false;
+    while (cycles < training_limit_ctl_cycles) {
+        harness.write_register(reg_errors, 0);
+        ++writes;
+        ended = harness.run_until(training_ended, write_every_cycles - 2);
+        cycles += write_every_cycles;
+        if (ended || training_ended(harness.status())) break;
+    }
+    ended = training_ended(harness.status());
+    const TrainingResult trained = read_training(harness);
+    const double error_ui = circular_distance_ui(harness.model().sampling_ui(trained.tap, trained.code),
+                                                 window_centre_ui);
+    const bool edges = trained.lock_low_code == corner.lock_low_code && trained.lock_high_code == corner.lock_high_code;
+    const bool pass = ended && trained.train_done && edges && error_ui <= centring_limit_ui;
+    std::string detail = format("%.0f writes, tap %.0f code %.0f, ", static_cast<double>(writes), trained.tap,
+                                trained.code);
+    detail += format("error %.3f UI, lock %.0f to %.0f, ", error_ui, trained.lock_low_code, trained.lock_high_code);
+    return {pass, detail + flags(harness.status())};
 }
 
 // An interval of 0: run holds over the span of the case above and more.
@@ -462,7 +786,7 @@ Outcome retrain_interval_off() {
     const bool left = trained && harness.run_until(
                                      [&](const LinkStatus& s) {
                                          lost |= s.lock_lost;
-                                         return !s.train_done || s.busy;
+                                         return !s.train_done || s.busy || s.retrain_req;
                                      },
                                      span_cycles);
     const LinkStatus s = harness.status();
@@ -547,6 +871,12 @@ Report bench(const Options& options) {
     run_case("ring_out_of_range_slip_seen_low", [] { return ring_out_of_range(true); });
     run_case("retrain_interval_one_unit", retrain_interval_one);
     run_case("retrain_interval_off", retrain_interval_off);
+    run_case("retrain_request_waiting", retrain_request_waiting);
+    run_case("start_after_start", start_after_start);
+    run_case("retrain_twice_while_busy", retrain_twice_while_busy);
+    run_case("retrain_over_cal_timeout", retrain_over_cal_timeout);
+    run_case("retrain_under_hold", retrain_under_hold);
+    run_case("errors_written_in_training", errors_written_in_training);
 
     long failing_bytes = 0;
     run_case("dbi_all_bytes", [&] { return dbi(failing_bytes); });

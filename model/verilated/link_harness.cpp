@@ -95,6 +95,17 @@ void LinkHarness::write_register(int address, std::uint16_t value) {
     run_ctl_cycles(1);
 }
 
+void LinkHarness::write_register_twice(int address, std::uint16_t first, std::uint16_t second) {
+    top_->addr = static_cast<CData>(address);
+    top_->wdata = first;
+    top_->we = 1;
+    run_ctl_cycles(1);
+    top_->wdata = second;
+    run_ctl_cycles(1);
+    top_->we = 0;
+    run_ctl_cycles(1);
+}
+
 std::uint16_t LinkHarness::read_register(int address) {
     top_->addr = static_cast<CData>(address);
     run_ctl_cycles(1);
@@ -110,6 +121,8 @@ LinkStatus LinkHarness::status() const {
     s.train_fail = top_->train_fail;
     s.lock_lost = top_->lock_lost;
     s.busy = top_->busy;
+    s.retrain_req = top_->retrain_req;
+    s.cmd_dropped = top_->cmd_dropped;
     s.ctl_clk_stopped = top_->ctl_clk_stopped;
     s.inj_en = top_->inj_en;
     s.slip_clear = top_->slip_clear;

@@ -29,7 +29,13 @@ using DataWord = std::array<std::uint16_t, 8>;
 
 // register map
 enum Register : int { reg_ctrl = 0, reg_status, reg_dac, reg_phase, reg_cal_count, reg_lock, reg_errors, reg_timeout };
-enum ControlBit : std::uint16_t { ctrl_start = 1u << 0, ctrl_cal_only = 1u << 1, ctrl_retrain = 1u << 4 };
+enum ControlBit : std::uint16_t {
+    ctrl_start = 1u << 0,
+    ctrl_cal_only = 1u << 1,
+    ctrl_hold = 1u << 3,
+    ctrl_retrain = 1u << 4
+};
+enum StatusBit : std::uint16_t { status_retrain_req = 1u << 7, status_cmd_dropped = 1u << 8 };
 
 // S in the LOCK register's span view: a signed 9-bit field of Q1.8 UI,
 // sign-extended to 16 bits by the register block
@@ -44,6 +50,7 @@ inline double span_register_ui(std::uint16_t view) {
 
 struct LinkStatus {
     bool cal_done, cal_timeout, no_strobe, train_done, train_fail, lock_lost, busy, ctl_clk_stopped;
+    bool retrain_req, cmd_dropped;
     bool inj_en, slip_clear;
     int  dac_code, tap, rx_pattern;
 };
@@ -87,6 +94,8 @@ public:
     void          reset();
     void          write_register(int address, std::uint16_t value);
     std::uint16_t read_register(int address);
+    // two writes on consecutive ctl_clk cycles
+    void write_register_twice(int address, std::uint16_t first, std::uint16_t second);
 
     // time, counted in ctl_clk or strobe_div cycles
     void run_ctl_cycles(long cycles);
