@@ -63,6 +63,8 @@ addr, wdata, we   in         3, 16  register bus, ctl_clk
 rdata             out        16     register read data
 status flags      out        7      cal_done, cal_timeout, no_strobe, train_done,
                                     train_fail, lock_lost, busy
+retrain_req       out        1      retrain interval ran out, waiting for RETRAIN
+cmd_dropped       out        1      a start or RETRAIN was not taken, sticky
 ctl_clk_stopped   out        1      watchdog, strobe_div domain
 ================  =========  =====  =====================================================
 
@@ -73,19 +75,63 @@ is registered, so it shows the register addressed in the cycle before.
 Address  Name       Fields
 =======  =========  ==============================================================
 0        CTRL       [0] start (pulse), [1] calibrate only, [2] injection off,
-                    [3] hold codes, [4] retrain (pulse), [5] LOCK reads S
+                    [3] hold codes, [4] retrain (pulse, also the grant of
+                    retrain_req), [5] LOCK reads S
 1        STATUS     [0] cal_done, [1] cal_timeout, [2] no_strobe, [3] train_done,
-                    [4] train_fail, [5] lock_lost, [6] busy
+                    [4] train_fail, [5] lock_lost, [6] busy, [7] retrain_req,
+                    [8] cmd_dropped; a write of 1 to [8] clears cmd_dropped
 2        DAC        [6:0] active code; a write sets the code held under CTRL.hold
 3        PHASE      [1:0] tap, [10:4] code, [15:12] slip; tap and slip writable
                     under CTRL.hold
 4        CAL_COUNT  [12:0] last FLL window count
 5        LOCK       {hi[14:8], lo[6:0]} lock-edge codes, or S when CTRL[5] is set;
                     a write of [8:0] sets S
-6        ERRORS     PRBS7 errors summed over the pins, saturating; a write clears it
+6        ERRORS     PRBS7 errors summed over the pins, saturating; a write in IDLE
+                    or RUN clears it, and one in any other state is ignored
 7        TIMEOUT    [7:0] calibration window limit, reset 24; [15:8] retrain
-                    interval in units of 256 run windows, reset 0 (off)
+                    interval in units of 256 run windows, after which
+                    retrain_req rises, reset 0 (off)
 =======  =========  ==============================================================
+
+The PHY never takes the data path off the host's words by itself. When the
+retrain interval runs out in run, retrain_req rises and tx_word goes on
+carrying the host's words until the host grants the window by writing
+CTRL.retrain. The host may also let the request wait. This is the
+request-and-grant pattern of a PHY-initiated update in the DDR PHY Interface
+(DFI) specification. The handshake runs as in the table below. Cycles are
+ctl_clk edges, counted from n, the edge at which the run window that ends
+the interval closes, and from g, the edge that samples the host's write of
+CTRL.retrain. The word_clk crossings were measured in the
+retrain_interval_one_unit case of the logic bench on the model.
+
+============  ==================  ================================================
+Event         Edge                Pins
+============  ==================  ================================================
+request       n + 1               retrain_req high, in STATUS[7] and on its pin
+grant         g + 1               retrain_req and train_done low, the sequencer
+                                  leaves run
+              g + 2               busy high
+PRBS7 window  g + 4               first PRBS7 word on tx_word
+train_done    t                   train_done high, the sequencer enters run
+              t + 1               busy low
+              t + 2               last PRBS7 word on tx_word
+              t + 3               host's words on tx_word again
+============  ==================  ================================================
+
+A start or RETRAIN that is written while the sequencer is in any state but
+IDLE or RUN is held and taken when it next reaches IDLE or RUN. The hold is
+keyed on the state and not on the busy pin, which follows it a cycle late,
+so a command written the cycle after a start is held too. A start and a
+RETRAIN in one write count as a start. cmd_dropped is set, and stays set
+until a 1 is written to STATUS[8], when a command is not taken:
+
+* a second start or RETRAIN is written while one is held,
+* a RETRAIN is taken in IDLE without cal_done (after a calibration time-out),
+* a start or RETRAIN is written while CTRL.hold is set.
+
+While CTRL.hold is set the retrain interval's count stops where it stands
+and retrain_req stays low, because a training under held codes can only end
+in train_fail. retrain_req also falls at a start.
 
 3. Operating corners
 ====================
@@ -525,29 +571,29 @@ TRAIN        sweep of every tap and trainable code, centring, then word
              alignment; train_fail with no passing setting or no matching slip
 SLIP_CLEAR   pulses slip_clear and clears the checkers, 8-cycle guard
 RUN          train_done; lock_lost on a 4096-cycle count outside 1024 ± 2 or
-             on slip_seen; LOCK_WAIT on RETRAIN or at the retrain interval
+             on slip_seen; retrain_req at the retrain interval; LOCK_WAIT
+             on RETRAIN
 ===========  ==================================================================
 
-In run the sequencer also retrains on its own when the retrain interval N in
-TIMEOUT[15:8] is not zero. It counts the lock meter's run windows, and after N
-units it takes the same path as a host RETRAIN, so the lock search and
-training start again from the calibrated code and the word alignment is
-repeated. A unit is 14.0 ms at the locked ctl_clk of 75 MHz, which gives
-intervals of 14.0 ms to 3.57 s. N = 0 turns the interval off. The count starts
-again each time run is entered (after every retrain, host or automatic) and at
-every write of TIMEOUT, so a new N is counted from its write. The unit is a
-sequencer parameter (RETRAIN_UNIT_WINDOWS), which phy_ctrl leaves at its
-default.
+In run the sequencer counts the lock meter's run windows, and when the
+retrain interval N in TIMEOUT[15:8] is not zero it raises retrain_req after N
+units (section 2). It stays in run until the host writes RETRAIN, which takes
+the path of every RETRAIN, so the lock search and training start again from
+the calibrated code and the word alignment is repeated. A unit is 14.0 ms at
+the locked ctl_clk of 75 MHz, which gives intervals of 14.0 ms to 3.57 s.
+N = 0 turns the interval off. The count starts again each time run is
+entered and at every write of TIMEOUT, so a new N is counted from its write,
+and it stops while CTRL.hold is set. The unit is a sequencer parameter
+(RETRAIN_UNIT_WINDOWS), which phy_ctrl leaves at its default.
 
-Note that the lane carries the training patterns and no data while it
-retrains, with busy high and train_done low, so the host must expect a gap
-in traffic at every interval. On the logic bench's narrow lock range (codes
-44 to 54) the automatic retrain took 13,828 ctl_clk cycles (184 µs) from
-leaving run to train_done, in the retrain_interval_one_unit case on the
-model at b4c68b2. A wider lock range takes longer, because the lock search
-and the sweep cover more codes. A lost lock holds the automatic retrain
-off, so lock_lost stays set until the host has read it and issues RETRAIN or
-a new start (unit test interval_held_by_lock_lost in tb/unit_tb.sv).
+Note that the lane carries the training patterns and no data from the grant
+to train_done, with busy high and train_done low. On the logic bench's
+narrow lock range (codes 44 to 54) a granted retrain took 13,828 ctl_clk
+cycles (184 µs) from the grant to train_done, in the retrain_interval_one_unit
+case on the model at f8f589c. A wider lock range takes longer, because the lock
+search and the sweep cover more codes. A lost lock does not clear the request,
+and lock_lost stays set beside it until the host issues RETRAIN or a new start
+(retrain_request_waiting case).
 
 The timing of the loops is set by the parameters below.
 

@@ -8,8 +8,8 @@ injection-locked four-stage ring: the received strobe is injected into it, a
 7-bit I-DAC calibrates its free-running frequency, and a tap mux with a
 detune of the ring places the sampling edge in the eye. The I-DAC's
 reference runs from a bandgap-regulated node inside the block, so supply
-ripple after training moves the locked phase far less, and the logic can
-retrain on its own at an interval that the host sets.
+ripple after training moves the locked phase far less, and the logic asks
+the host for a retrain at an interval that the host sets.
 
 ## Block diagram
 
