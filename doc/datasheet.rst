@@ -561,7 +561,8 @@ its flag set. busy is high outside IDLE and RUN.
 ===========  ==================================================================
 State        Action
 ===========  ==================================================================
-IDLE         waits for CTRL.start; RETRAIN is taken here once cal_done is set
+IDLE         waits for CTRL.start or takes a held command; RETRAIN is taken
+             here once cal_done is set and otherwise sets cmd_dropped
 CALIBRATE    injection off, fll_cal searches the code; cal_done, or cal_timeout
              after TIMEOUT windows, or no_strobe on a window without a strobe_div edge
 LOCK_WAIT    inj_en high at the calibrated code for 256 ctl_clk cycles
