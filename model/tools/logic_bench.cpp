@@ -582,7 +582,8 @@ Outcome retrain_request_waiting() {
     bool broke = raised && harness.run_until(waiting, slip_after_windows * run_window_ctl_cycles);
     lost_before_slip |= harness.status().lock_lost;
     harness.slip_ring_cycle();
-    broke = broke || (raised && harness.run_until(waiting, (waiting_windows - slip_after_windows) * run_window_ctl_cycles));
+    const long rest_cycles = (waiting_windows - slip_after_windows) * run_window_ctl_cycles;
+    broke = broke || (raised && harness.run_until(waiting, rest_cycles));
     const long replaced = watch.replaced(0, std::numeric_limits<long>::max());
     const long sent = watch.words();
     watch.detach();
