@@ -1,19 +1,18 @@
-ring, I-DAC reference and ctl_clk from a supply ramp
+ring and ctl_clk from a supply ramp
 * ==============================================================================
-* startup.sp -- regulator, ring and ctl_clk up from vdd at 0 V
+* startup.sp -- ring and ctl_clk up from vdd at 0 V
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
 * vdd ramps from 0 V over tramp, and nothing starts from an initial condition.
-* The I-DAC's regulator overshoots and settles within about 450 ns at ss, so
-* every count is taken over the last 40 ns, from tcount to tstop. The
-* regulated node is then compared with that of a second I-DAC held at the
-* final supply from its own operating point.
-.param    tramp  = 4n  tstop = 500n
+* Edges are counted over the last 40 ns, from tcount to tstop. The I-DAC's
+* regulator may still be settling then, which only makes the ring faster, and
+* its own settling is held by the startup_idac deck.
+.param    tramp  = 4n  tstop = 100n
 .csparam  tstop  = {tstop}
-.csparam  tcount = 460n
+.csparam  tcount = 60n
 .csparam  vsup   = {vdd}
 
 vdd   vdd   0  pwl(0 0 {tramp} {vdd})
@@ -79,16 +78,11 @@ xc2   c1 c1b   c2 c2b      vdd vss div2
 xc3   c2 c2b   ctl_clk c3b vdd vss div2
 cw_cc ctl_clk vss 20f                      $ wire, estimate to the logic's clock pins
 
-* reference copy at the final supply, off the ramp
-vdd_r vdd_r 0  {vdd}
-vrl_r vring_r 0 1.1
-xdacr vss vss vss vss vss vss vdd_r vring_r vdd_r vss idac
-
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
 * Counts are whole edges, so the looser tolerance and the 50 ps step cost them
-* nothing and shorten a deck that runs the ring for 500 ns.
+* nothing and shorten a deck that runs the whole ring.
 .options klu reltol=2e-3
 
 .control
@@ -105,21 +99,7 @@ let clk_steps = abs(clk_high[1,points-1] - clk_high[0,points-2]) * inside
 let ring_toggles = mean(ring_steps) * (points - 1)
 let ctl_toggles = mean(clk_steps) * (points - 1)
 
-* regulated node against the copy's
-let vreg_gap = v(xdac.vreg) - v(xdacr.vreg)
-meas tran gap_high max vreg_gap from=$&tcount to=$&tstop
-meas tran gap_low min vreg_gap from=$&tcount to=$&tstop
-meas tran vreg_end avg v(xdac.vreg) from=$&tcount to=$&tstop
-meas tran vreg_peak max v(xdac.vreg) from=0 to=$&tstop
-let gap_worst = (abs(gap_high) + abs(gap_low) + abs(abs(gap_high) - abs(gap_low))) / 2
-let vreg_v = vreg_end
-let vreg_error_mv = gap_worst * 1e3
-let vreg_peak_v = vreg_peak
-
 echo "startup_ring_toggles = $&ring_toggles"
 echo "startup_ctl_clk_toggles = $&ctl_toggles"
-echo "startup_vreg_v = $&vreg_v"
-echo "startup_vreg_error_mv = $&vreg_error_mv"
-echo "startup_vreg_peak_v = $&vreg_peak_v"
 .endc
 .end
