@@ -39,16 +39,16 @@ xrt    vreg tb vss             sky130_fd_pr__res_high_po    w=0.35 l=200        
 * pass device and compensation
 * The gate of the pass device follows vdd through xcg, so its current and vreg
 * hold still under supply ripple well above the loop's bandwidth.
-xpass  vreg vp vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  nf=1  m=4  mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ weak inversion, 0.39 V of headroom at 1.71 V
-xcg    vp vdd                  sky130_fd_pr__cap_mim_m3_1   w=14   l=14                             $ 0.4 pF, dominant pole, phase margin above 55 degrees
+xpass  vreg vp vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  nf=1  m=4  mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ moderate inversion, 0.39 V of headroom at 1.71 V
+xcg    vp vdd                  sky130_fd_pr__cap_mim_m3_1   w=14   l=14                             $ 0.4 pF, dominant pole, 52 to 64 degrees of phase margin
 xcl    vreg vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32                             $ 2 pF against the pass device's own ripple
 
 * start-up
 * With no current anywhere the amplifier is off and vp floats high. xsuk pulls
 * vp down until vreg passes about 0.8 V, so the zero state is no DC solution.
-xsup   su vss vdd vdd          sky130_fd_pr__pfet_01v8      w=0.42 l=10   nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 1 uA
+xsup   su vss vdd vdd          sky130_fd_pr__pfet_01v8      w=0.42 l=5    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 2 uA
 xsun   su vreg vss vss         sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ takes su low once vreg passes about 0.8 V
-xsuk   vp su vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, to limit the overshoot of vreg
+xsuk   vp su vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=2    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ vreg up within about 50 ns of a 4 ns ramp at ss
 
 * reference branch
 * R is high-resistance poly alone. A res_xhigh_po segment would drift apart in
