@@ -1445,22 +1445,53 @@ coefficient. The new reference meets the ± 1.5 % budget at both codes, with
 +1.75 %, and -0.23 % and -2.15 %, so the budget holds over the middle of the
 range and not at its ends.
 
-The range and start-up rows below are from `signoff sim signoff/lane.toml
-BENCH --corner CORNER` on commit ef348ae, with the extracted ring. The
-start-up deck (bench/startup.sp) ramps vdd from 0 V in 4 ns with no initial
-condition, holds code 64 with injection off, and counts over 460 to 500 ns.
-vreg error is its distance from a second I-DAC held at the final supply from
-its own operating point.
+The range rows below are from `signoff sim signoff/lane.toml BENCH --corner
+CORNER` on commit ef348ae, with the extracted ring.
 
 ==========================================  ==========  ==========  ==========  ==========
-Range and start-up                          tt          ss          ff          limit
+Range                                       tt          ss          ff          limit
 ==========================================  ==========  ==========  ==========  ==========
 free-running at code 0, MHz                 296.9       239.9       383.8       480 max
 free-running at code 127, MHz               999.8       795.2       1239.9      720 min
-ph0 - ph4 edges in the last 40 ns           60          49          76          16 min
-ctl_clk edges in the last 40 ns             7           6           10          2 min
-vreg error, mV                              0.20        1.28        0.012       5 max
-vreg peak after the ramp, V                 1.743       1.636       1.830
+==========================================  ==========  ==========  ==========  ==========
+
+Start-up is proven by two decks, both with no initial condition and the
+I-DAC at code 64. The I-DAC deck (bench/startup_idac.sp) runs the I-DAC alone
+into a 2.1 kOhm ring rail from a 4 ns and a 100 us vdd ramp in one transient
+and compares vreg 2 to 3 us after each ramp with a third I-DAC held at the
+final supply. A resistor stands for the ring because vreg feeds only the
+reference branch, the amplifier's bias and the bandgap core, so the ring
+would only add its oscillation. The ring deck (bench/startup.sp) ramps vdd in
+4 ns under the ring, tap mux, phase buffers and dividers and counts edges from
+60 to 100 ns. Each deck sees only its corner's temperature. The figures below
+are from `signoff sim signoff/lane.toml BENCH --corner CORNER` on commit
+eda9afb, with the schematic I-DAC and the extracted ring.
+
+==========================================  ==========  ==========  ==========  ==========
+Start-up                                    tt          ss          ff          limit
+==========================================  ==========  ==========  ==========  ==========
+ph0 - ph4 edges from 60 to 100 ns           78          58          95          16 min
+ctl_clk edges from 60 to 100 ns             9           7           12          2 min
+vreg error after the 4 ns ramp, mV          0.0016      0.0008      0.0026
+vreg error after the 100 us ramp, mV        < 0.0001    < 0.0001    < 0.0001
+vreg error, worse ramp, mV                  0.0016      0.0008      0.0026      5 max
+vreg peak after the 4 ns ramp, V            1.775       1.650       1.853
+ring deck, CPU s                            60          49          115
+I-DAC deck, CPU s                           64          59          59
+==========================================  ==========  ==========  ==========  ==========
+
+The regulator's loop gain is measured by the vreg_loop bench, which breaks
+the loop at the error amplifier's output with a 0 V source and takes the loop
+gain from a voltage and a current injection there (Middlebrook's double
+injection), at the closed loop's DC point and with every load of vreg in
+place. The figures below are from the same commit.
+
+==========================================  ==========  ==========  ==========  ==========
+Regulator loop                              tt          ss          ff          limit
+==========================================  ==========  ==========  ==========  ==========
+phase margin, degrees                       54.0        63.8        52.1        45 min
+crossover, MHz                              4.98        2.62        6.82
+DC loop gain, dB                            28.4        27.7        28.5
 ==========================================  ==========  ==========  ==========  ==========
 
 The ilo bench at ss and ff and the model bench at ff were run once on commit
@@ -1471,11 +1502,9 @@ of 76.2 degrees. At ff it calibrated at code 18, locked from 7 to 31 (20.5
 and 20.3 %), with 0.0351 UI, 0.0169 UI and 91.7 degrees. The model bench at
 ff calibrated to within 0.033 % and counted 14 leaf blocks on kit devices.
 
-The regulator overshoots to near vdd after the ramp and settles about 250 ns
-later at tt and ff and 450 ns later at ss (failure note 17.6), so the
-start-up deck costs about 300 CPU s at tt and ss and 966 and 1166 s at ff in
-two signoff sim runs on a loaded machine, against the 40 CPU s a corner it was
-planned at. This is listed on signoff/pending (bench_cpu).
+The regulator overshoots to near vdd after a 4 ns ramp and settles within
+the 2 us that the I-DAC deck waits (failure note 17.6). Nothing uses the
+reference before the host writes start, so the ring deck does not wait for it.
 
 12. Longer runs
 ===============

@@ -40,7 +40,7 @@ xrt    vreg tb vss             sky130_fd_pr__res_high_po    w=0.35 l=200        
 * The gate of the pass device follows vdd through xcg, so its current and vreg
 * hold still under supply ripple well above the loop's bandwidth.
 xpass  vreg vp vdd vdd         sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.5  nf=1  m=4  mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ moderate inversion, 0.39 V of headroom at 1.71 V
-xcg    vp vdd                  sky130_fd_pr__cap_mim_m3_1   w=14   l=14                             $ 0.4 pF, dominant pole, 52 to 64 degrees of phase margin
+xcg    vp vdd                  sky130_fd_pr__cap_mim_m3_1   w=14   l=14                             $ 0.4 pF, dominant pole, 51 to 64 degrees of phase margin
 xcl    vreg vss                sky130_fd_pr__cap_mim_m3_1   w=32   l=32                             $ 2 pF against the pass device's own ripple
 
 * start-up
