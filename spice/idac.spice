@@ -8,7 +8,7 @@
 * Regulated reference
 * ------------------------------------------------------------------------------
 * A bandgap loop holds vreg near 1.32 V at tt, and the reference branch on vreg
-* carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 15 % from
+* carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 12 % from
 * 27 to 105 C, which cancels the ring's own slowing at a fixed current. vreg
 * falls about 70 mV over that range by design, because a flat vreg this far
 * below vdd would make the rise too steep. The branch current is copied into
@@ -51,12 +51,14 @@ xsun   su vreg vss vss         sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  
 xsuk   vp su vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, to limit the overshoot of vreg
 
 * reference branch
-* R is high-resistance poly alone. A res_xhigh_po segment would drift apart in
-* simulation and silicon, since ngspice applies no coefficient to its body, and
-* inside this loop the operating point settled with hundreds of volts across it,
-* where its voltage coefficient turns the resistance negative.
+* R and xrc are generic poly of one width. Generic poly's temperature coefficient,
+* larger than high-resistance poly's, trims the current's rise by about 2 % at
+* 105 C at every corner, and the two track, so the supply cancellation holds.
+* A res_xhigh_po segment would drift apart in simulation and silicon, since
+* ngspice applies no coefficient to its body, and inside this loop the operating
+* point settled with hundreds of volts across it.
 xmreg  pref pref vreg vreg     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 8 units at the cells' density, about 21 uA at tt
-xrh    pref vss vss            sky130_fd_pr__res_high_po    w=0.69 l=54.75                          $ about 26 kOhm, puts code 64 near 775 MHz at tt
+xrh    pref vss                sky130_fd_pr__res_generic_po w=0.5  l=242.4                          $ 26.3 kOhm at tt, puts code 64 near 775 MHz at tt
 xmcp   nd pref vreg vreg       sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ copy of xmreg into the NMOS mirror
 xnd    nd nd vss vss           sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ long, so pbias following vdd barely moves the copy
 xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=9  mult=9  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 4.5 times xnd, about 96 uA into xmref, sets the full scale
@@ -66,7 +68,7 @@ xmref  pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  
 * The cells' own output conductance raises their current as vdd rises. xrc
 * takes current from the reference diode in proportion to vdd to cancel that,
 * and xcc leads the path to keep the cancellation in phase at 37.5 MHz.
-xrc    vdd pref vss            sky130_fd_pr__res_high_po    w=0.35 l=105                            $ about 9 uA, flat ring frequency from 1.71 to 1.89 V
+xrc    vdd pref                sky130_fd_pr__res_generic_po w=0.5  l=971.2                          $ 105 kOhm, 4.0 times xrh, flat ring frequency from 1.71 to 1.89 V
 xcc    vdd pref                sky130_fd_pr__cap_mim_m3_1   w=7.8  l=7.8                            $ 0.12 pF, least ring frequency ripple at 37.5 MHz
 
 * ------------------------------------------------------------------------------
