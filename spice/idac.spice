@@ -7,22 +7,24 @@
 * ------------------------------------------------------------------------------
 * Regulated reference
 * ------------------------------------------------------------------------------
-* A bandgap loop holds vreg near 1.32 V at tt, and the reference branch on vreg
-* carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 12 % from
+* A bandgap loop holds vreg near 1.36 V at tt, and the reference branch on vreg
+* carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 10 % from
 * 27 to 105 C, which cancels the ring's own slowing at a fixed current. vreg
-* falls about 70 mV over that range by design, because a flat vreg this far
-* below vdd would make the rise too steep. The branch current is copied into
+* falls about 80 mV over that range by design, because a flat vreg this far
+* below vdd would make the rise too steep. The small PTAT share of vbg sets
+* that fall, and xra lifts vreg by the same ratio, so Vsg takes a smaller share
+* of it at ss, where the rise was steepest. The branch current is copied into
 * xmref through a long NMOS mirror, so the cells still mirror a diode on vdd.
 
 * bandgap core
 xq1    vss vss qe1             sky130_fd_pr__pnp_05v5_W3p40L3p40  m=1  mult=1                      $ unit emitter
 xq2    vss vss qe2             sky130_fd_pr__pnp_05v5_W3p40L3p40  m=8  mult=8                      $ eight units, 54 mV of dVbe at 27 C
 xr3    yb qe2 vss              sky130_fd_pr__res_high_po    w=0.35 l=27                             $ dVbe across it sets the core current
-xr2a   vbg xa vss              sky130_fd_pr__res_high_po    w=0.35 l=96                             $ PTAT share of vbg, with xr3
+xr2a   vbg xa vss              sky130_fd_pr__res_high_po    w=0.35 l=66                             $ PTAT share of vbg, with xr3, kept small so vreg falls faster
 xr2b   xa qe1 vss              sky130_fd_pr__res_high_po    w=0.35 l=15                             $ input tap, see below
-xr2c   vbg ya vss              sky130_fd_pr__res_high_po    w=0.35 l=96                             $ matched to xr2a
+xr2c   vbg ya vss              sky130_fd_pr__res_high_po    w=0.35 l=66                             $ matched to xr2a
 xr2d   ya yb vss               sky130_fd_pr__res_high_po    w=0.35 l=15                             $ matched to xr2b
-xra    vreg vbg vss            sky130_fd_pr__res_high_po    w=0.35 l=35                             $ lifts vreg above vbg and sets its slope
+xra    vreg vbg vss            sky130_fd_pr__res_high_po    w=0.35 l=48                             $ lifts vreg above vbg and sets its slope
 xrb    vbg vss vss             sky130_fd_pr__res_high_po    w=0.35 l=216                            $ divider current near 5 uA
 
 * error amplifier
@@ -58,7 +60,7 @@ xsuk   vp su vss vss           sky130_fd_pr__nfet_01v8      w=0.42 l=4    nf=1  
 * ngspice applies no coefficient to its body, and inside this loop the operating
 * point settled with hundreds of volts across it.
 xmreg  pref pref vreg vreg     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ 8 units at the cells' density, about 21 uA at tt
-xrh    pref vss                sky130_fd_pr__res_generic_po w=0.5  l=242.4                          $ 26.3 kOhm at tt, puts code 64 near 775 MHz at tt
+xrh    pref vss                sky130_fd_pr__res_generic_po w=0.5  l=264.7                          $ 28.7 kOhm at tt, puts code 64 near 775 MHz at tt
 xmcp   nd pref vreg vreg       sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  m=8  mult=8  ad=1.624 as=1.624 pd=11.78 ps=11.78  $ copy of xmreg into the NMOS mirror
 xnd    nd nd vss vss           sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ long, so pbias following vdd barely moves the copy
 xnm    pbias nd vss vss        sky130_fd_pr__nfet_01v8      w=5    l=2    nf=1  m=9  mult=9  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 4.5 times xnd, about 96 uA into xmref, sets the full scale
