@@ -70,7 +70,7 @@ xmref  pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.7  nf=1  
 * The cells' own output conductance raises their current as vdd rises. xrc
 * takes current from the reference diode in proportion to vdd to cancel that,
 * and xcc leads the path to keep the cancellation in phase at 37.5 MHz.
-xrc    vdd pref                sky130_fd_pr__res_generic_po w=0.5  l=971.2                          $ 105 kOhm, 4.0 times xrh, flat ring frequency from 1.71 to 1.89 V
+xrc    vdd pref                sky130_fd_pr__res_generic_po w=0.5  l=971.2                          $ 105 kOhm, flat ring frequency from 1.71 to 1.89 V
 xcc    vdd pref                sky130_fd_pr__cap_mim_m3_1   w=7.8  l=7.8                            $ 0.12 pF, least ring frequency ripple at 37.5 MHz
 
 * ------------------------------------------------------------------------------
