@@ -1362,19 +1362,22 @@ signoff/pending (idac_mismatch_step).
 
 The I-DAC's reference branch runs from a regulated node, vreg. An 8-unit
 PMOS diode at the cells' current density carries (vreg - Vsg)/R through a
-res_high_po resistor, and a long NMOS mirror carries four times that current
+generic-poly resistor, and a long NMOS mirror carries 4.5 times that current
 into the 32-unit diode on vdd that every cell mirrors. The cells therefore
 still see a diode on their own supply, while the current it carries no longer
 follows vdd. vreg comes from a bandgap loop of two vertical PNP branches (one
 and eight units), a five-transistor amplifier and a PMOS pass device from
 vdd. The pass device's gate is decoupled to vdd, so its current holds still
 under ripple above the loop's bandwidth. A divider above the bandgap core sets
-vreg and makes it fall about 70 mV from 27 to 105 °C, because the fall of Vsg
-alone would raise the current too steeply this far below vdd. The current
-still rises about 15 % over that range, which cancels the ring's own slowing
-at a fixed current as the old reference did. The resistor is res_high_po
-alone (failure note 17.3), so the temperature coefficient that ngspice leaves
-out of the res_xhigh_po body no longer bears on the drift. A resistor and a
+vreg near 1.36 V at tt, and a small PTAT share in the core makes it fall
+about 80 mV from 27 to 105 °C, because the fall of Vsg alone would raise the
+current too steeply this far below vdd. The current still rises about 9 %
+over that range at tt, which cancels most of the ring's own slowing at a
+fixed current. The branch resistor and the feed-forward resistor are generic
+poly of one width, whose temperature coefficient trims that rise at every
+corner while the two track (failure notes 25.1 and 25.2). The reference holds
+no res_xhigh_po (failure note 17.3), so the temperature coefficient that
+ngspice leaves out of that body does not bear on the drift. A resistor and a
 0.12 pF capacitor from vdd into the reference diode cancel the cells' own
 output conductance, which no reference can remove (failure note 17.7). While
 vreg is below about 0.8 V a start-up device pulls the pass device's gate
@@ -1588,8 +1591,30 @@ A third attempt lifted vreg to 1.51 V with a generic-poly branch resistor
 and met both rows at every corner (-1.29 / +1.18 % at ss), but its
 regulator no longer settled inside the start-up deck's window at ss
 (startup_vreg 27.9 mV against 5 mV), so it was reverted (failure note
-19.7). The rows ring_drift and ring_drift_tc are listed on signoff/pending
-at ss with the three attempts.
+19.7).
+
+The shielded ring, the drawn tap mux and the larger full scale then took
+ff to +1.69 % at 105 °C in the CI run of f4f6346 (tt -1.50 / +1.26 %, ss
+-2.51 / +3.08 %). Generic-poly branch and feed-forward resistors and a
+faster fall of vreg (failure notes 25.1 and 25.2) meet both rows at every
+corner. The table gives the runs of `signoff sim signoff/lane.toml
+ring_drift` on the tree of commit 25a57d3, with the extracted ring, tap mux
+and sampler and the schematic I-DAC.
+
+==========================================  ================  ================  ================
+Ring at a fixed code, generic-poly branch   tt                ss                ff
+==========================================  ================  ================  ================
+code                                        39                75                19
+27 °C, MHz                                  599.89            598.34            598.07
+0 / 105 °C, %                               -0.43 / -1.03     -1.32 / +0.71     +0.38 / -0.28
+ring_drift and ring_drift_tc, % (± 1.5)     -1.03             -1.32             +0.38
+bench CPU, s                                191               185               320
+==========================================  ================  ================  ================
+
+The ss corner is now the tightest, 0.18 % inside the budget at 0 °C, and tt
+at 105 °C is 0.47 % inside. make drift has not been run on this tree, so the
+margin-loss tables below and the retrain rule still come from the earlier
+references.
 
 `make drift` (bench/drift.sh) runs the model bench at tt, ss and ff, each at
 its corner's supply and res corner, at 0 and 105 °C, as simulated and with

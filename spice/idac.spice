@@ -8,7 +8,7 @@
 * Regulated reference
 * ------------------------------------------------------------------------------
 * A bandgap loop holds vreg near 1.36 V at tt, and the reference branch on vreg
-* carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 10 % from
+* carries (vreg - Vsg)/R. Its falling Vsg raises the current by about 9 % from
 * 27 to 105 C, which cancels the ring's own slowing at a fixed current. vreg
 * falls about 80 mV over that range by design, because a flat vreg this far
 * below vdd would make the rise too steep. The small PTAT share of vbg sets
