@@ -592,30 +592,98 @@ foreach {i t_in t_out} {0 0 1  1 2 3} {
     net [expr {$x + $spine(inv)}] [list [yt 0] [strip_x $pd R] [yb 0] [strip_x $nd R] [ym $t_out] {}]
 }
 
-# bias reference: the diode in the spare slot of leg 0's tail tier, the
-# resistor to the right of the straps
+# bias reference diode, in the spare slot of leg 0's tail tier
 use T1
 set mpb [pfet xmpb 2 0.5 [px $x0 3]]
 to_rail $mpb R $y_vdd
 diode $mpb L
 gstub $mpb [ym 2]
+set y_pbias [ym 2]
+set y_vdd_t1 $y_vdd
 
+# ------------------------------------------------------------------------------
+# Beta multiplier
+# ------------------------------------------------------------------------------
+#
+# The multiplier and its start-up take a tier of their own to the right of
+# the straps, under the restore chain, with the resistor above it. pbias
+# reaches the diode on the tier 1 gate track.
+
+tier 10.0 3 8 8
+set xb 39.6
+set x_gnd_tie 56.515
+
+rect m1 [expr {$x_vss - 0.2}] [expr {$y_vss - 0.55}] [expr {$x_gnd_tie + 0.4}] $y_vss
+via1 $x_vss [expr {$y_vss - 0.275}]
+rect m1 [expr {$x_vdd - 0.25}] $y_vdd [expr {$x_gnd_tie + 6.1}] [expr {$y_vdd + 0.55}]
+rect nwell [expr {$xb - 0.35}] [expr {$yp - 0.265}] [expr {$x_gnd_tie + 6.1}] [expr {$y_vdd + 0.6}]
+
+# NMOS mirror and start-up
+set mnd [nfet xmnd 8    2 $xb]
+set mnm [nfet xmnm 8    2 43.55]
+set sun [nfet xsun 1    1 47.5]
+set suk [nfet xsuk 0.42 4 50.45]
+to_rail $mnd L $y_vss
+to_rail $mnm R $y_vss
+to_rail $sun L $y_vss
+to_rail $suk R $y_vss
+diode $mnd R
+glink $mnd $mnm
+glink $mnm $sun
+gstub $mnd [ym 1]
+gstub $suk [ym 0]
+dstub $mnm L [yb 0]
+dstub $suk L [yb 0]
+dstub $sun R [yb 1]
+
+# x8 PMOS in two halves, sources joined, and the start-up pull-up
+set pka [pfet xmpka 8    0.5 $xb]
+set pkb [pfet xmpkb 8    0.5 42.05]
+set sup [pfet xsup  0.42 8   51.8]
+body_tie $pka $y_vdd
+body_tie $pkb $y_vdd
+to_rail $sup R $y_vdd
+set y_nr [link $pka R $pkb L]
+gstub $pka [ym 2]
+gstub $pkb [ym 2]
+dstub $pka L [yt 0]
+dstub $pkb R [yt 0]
+dstub $sup L [yt 1]
+
+# xsup's gate drops to the vss rail clear of the NMOS row
+rect m1 [expr {$x_gnd_tie - 0.115}] [expr {$y_vss - 0.05}] [expr {$x_gnd_tie + 0.115}] [expr {[dict get $sup gy] + 0.115}]
+
+set x_nr 41.8
+set x_ng 42.2
+set x_pb 44.5
+set x_su 50.5
+net $x_ng [list [ym 1] [dict get $mnd gx] [yt 0] [list [strip_x $pka L] [strip_x $pkb R]]]
+net $x_su [list [yb 1] [strip_x $sun R] [ym 0] [dict get $suk gx] [yt 1] [strip_x $sup L]]
+net $x_pb [list [yb 0] [list [strip_x $mnm L] [strip_x $suk L]] \
+                [ym 2] [list [dict get $pka gx] [dict get $pkb gx]] \
+                $y_pbias [expr {$x0 + $dev_pitch + 0.965}]]
+
+# resistor from the tier 1 vdd rail down to the sources of the x8 PMOS
 set x_res [expr {$x_vdd + 1.0}]
-set y_res [expr {[ym 2] - 13.5}]
+set r_len 6.5
+set y_res [expr {$y_vdd_t1 + 0.275 - $r_len / 2.0 - 6.895}]
 set xr    [expr {$x_res + 0.74}]
-track [ym 2] [expr {$x0 + $dev_pitch + 0.965}] $xr
 box ${x_res}um ${y_res}um ${x_res}um ${y_res}um
 set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set p w 0.35
-dict set p l 10
+dict set p l $r_len
 dict set p viagb 100
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrbias {*}$p
-via1 $xr [expr {$y_res + 13.0}]
-rect m2 [expr {$xr - 0.13}] [expr {$y_res + 13.0}] [expr {$xr + 0.13}] [ym 2]
-via2 $xr [ym 2]
-rect m1 [expr {$xr - 0.13}] [expr {$y_res - 0.56}] [expr {$xr + 0.13}] [expr {$y_res + 0.7}]
-via1 $xr [expr {$y_res - 0.4}]
-rect m2 [expr {$x_vss - 0.2}] [expr {$y_res - 0.56}] [expr {$xr + 0.13}] [expr {$y_res - 0.24}]
+# The generator centres the resistor on the box, with each head's contact
+# from 3.2 to 5.3 um off the centre.
+set y_rc   [expr {$y_res + $r_len / 2.0 + 2.645}]
+set y_rtop [expr {$y_rc + 4.25}]
+set y_rbot [expr {$y_rc - 4.25}]
+rect m1 [expr {$x_vdd - 0.25}] [expr {$y_rtop - 0.16}] [expr {$xr + 0.13}] [expr {$y_rtop + 0.16}]
+via1 $xr $y_rbot
+rect m2 [expr {$xr - 0.13}] [expr {$y_rbot - 0.16}] [expr {$x_nr + 0.13}] [expr {$y_rbot + 0.16}]
+rect m2 [expr {$x_nr - 0.13}] $y_nr [expr {$x_nr + 0.13}] [expr {$y_rbot + 0.16}]
+via1 $x_nr $y_nr
 
 # ------------------------------------------------------------------------------
 # Restore chain and duty-cycle pairs
