@@ -3,20 +3,13 @@
 * ==============================================================================
 
 .subckt phase_buf inp inn clk vdd vss
-* bias, the beta multiplier of tap_mux
-xrbias nr vdd vss              sky130_fd_pr__res_high_po w=0.35 l=6.5                                                      $ about 8.2 kOhm at tt with its heads, tail near 57 uA
-xmpb   pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ long channel, matches the tail
-xmpka  ng pbias nr vdd         sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ with xmpkb eight times xmpb, the multiplier's ratio
-xmpkb  ng pbias nr vdd         sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ second half of the x8 device
-xmnd   ng ng vss vss           sky130_fd_pr__nfet_01v8  w=8     l=2    nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ long and wide, low Vgs keeps xmnm saturated
-xmnm   pbias ng vss vss        sky130_fd_pr__nfet_01v8  w=8     l=2    nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ its drain sits near 0.3 V at tt
-xsup   su vss vdd vdd          sky130_fd_pr__pfet_01v8  w=0.42  l=8    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ start-up, below 1 uA
-xsun   su ng vss vss           sky130_fd_pr__nfet_01v8  w=1     l=1    nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ holds su near vss once ng is up
-xsuk   pbias su vss vss        sky130_fd_pr__nfet_01v8  w=0.42  l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ weak, off in operation
+* bias
+xrbias pbias vss vss           sky130_fd_pr__res_high_po w=0.35 l=10                                                       $ 10.9 kOhm at tt, 33 uA reference
+xmpb   pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ long channel, matches the tails
 
 * leg, as in tap_mux with its switch held on; the tap mux's tristate stacks
 * are twice these, for the bus that its drawing carries
-xmt    tail pbias vdd vdd      sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 57 uA at tt
+xmt    tail pbias vdd vdd      sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of the reference, 58 uA at tt
 xmip   dp inp tail vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ PMOS pair senses the low ring common mode
 xmin   dn inn tail vdd         sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ steers the whole tail with 0.5 V of swing
 xmdp   dp dp vss vss           sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ diode load, low-impedance drain
