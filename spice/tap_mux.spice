@@ -8,8 +8,8 @@
 * (vdd - Vsg)/R. The resistor sits in the source of the wide PMOS, and the
 * current follows from the x8 ratio against xmpb and from R alone, so pbias
 * rides on vdd at a fixed Vsg. 90 mV on vdd moves the tail current by about
-* 5 %, against 16 % from the resistor to vss.
-xrbias nr vdd vss              sky130_fd_pr__res_high_po w=0.35 l=6.5                                                      $ about 8.2 kOhm at tt with its heads, tails near 57 uA
+* 4 %, against 16 % from the resistor to vss.
+xrbias nr vdd vss              sky130_fd_pr__res_high_po w=0.35 l=6.5                                                      $ about 8 kOhm at tt with its heads, tails near 58 uA
 xmpb   pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ long channel, matches the tails
 xmpka  ng pbias nr vdd         sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ with xmpkb eight times xmpb, the multiplier's ratio
 xmpkb  ng pbias nr vdd         sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ second half of the x8 device
@@ -56,7 +56,7 @@ xmneb3 enb3 en3 vss vss        sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 nf=1  ad=
 * leg 0, ph0 against ph4
 * Every leg runs whatever the select, so each phase sees the same load. The select
 * acts only on the tristate inverters behind the legs.
-xmt0   tail0 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 57 uA at tt
+xmt0   tail0 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 58 uA at tt
 xmip0  dp0 ph0 tail0 vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ PMOS pair senses the low ring common mode
 xmin0  dn0 ph4 tail0 vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ steers the whole tail with 0.5 V of swing
 xmdp0  dp0 dp0 vss vss         sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ diode load, low-impedance drain
@@ -79,7 +79,7 @@ xmntn0b busn en0 tn0d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=
 xmntn0a tn0d on0 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
 
 * leg 1, ph1 against ph5
-xmt1   tail1 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 57 uA at tt
+xmt1   tail1 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 58 uA at tt
 xmip1  dp1 ph1 tail1 vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ PMOS pair senses the low ring common mode
 xmin1  dn1 ph5 tail1 vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ steers the whole tail with 0.5 V of swing
 xmdp1  dp1 dp1 vss vss         sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ diode load, low-impedance drain
@@ -102,7 +102,7 @@ xmntn1b busn en1 tn1d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=
 xmntn1a tn1d on1 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
 
 * leg 2, ph2 against ph6
-xmt2   tail2 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 57 uA at tt
+xmt2   tail2 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 58 uA at tt
 xmip2  dp2 ph2 tail2 vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ PMOS pair senses the low ring common mode
 xmin2  dn2 ph6 tail2 vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ steers the whole tail with 0.5 V of swing
 xmdp2  dp2 dp2 vss vss         sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ diode load, low-impedance drain
@@ -125,7 +125,7 @@ xmntn2b busn en2 tn2d vss      sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=
 xmntn2a tn2d on2 vss vss       sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ half the PMOS width
 
 * leg 3, ph3 against ph7
-xmt3   tail3 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 57 uA at tt
+xmt3   tail3 pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=4     l=0.5  nf=1  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ x2 of xmpb, about 58 uA at tt
 xmip3  dp3 ph3 tail3 vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ PMOS pair senses the low ring common mode
 xmin3  dn3 ph7 tail3 vdd       sky130_fd_pr__pfet_01v8  w=2     l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ steers the whole tail with 0.5 V of swing
 xmdp3  dp3 dp3 vss vss         sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ diode load, low-impedance drain
