@@ -17,7 +17,8 @@
 # met3 gate tracks between them and a met3 drain band beside each row. A net
 # that leaves its band climbs a met4 spine at its own place in the column.
 # The restore chain sits to the right of the legs, in the frame of tier 3, so
-# that the bus tracks run straight into it.
+# that the bus tracks run straight into it. The tails' beta multiplier and its
+# start-up take a tier of their own below the restore chain.
 #
 # The eight input devices sit side by side at the left of tier 0, at a
 # 1.75 um pitch with their tap rings abutting, so each phase track spans only
@@ -613,6 +614,7 @@ tier 10.0 3 8 8
 set xb 39.6
 set x_gnd_tie 56.515
 
+# rails and well
 rect m1 [expr {$x_vss - 0.2}] [expr {$y_vss - 0.55}] [expr {$x_gnd_tie + 0.4}] $y_vss
 via1 $x_vss [expr {$y_vss - 0.275}]
 rect m1 [expr {$x_vdd - 0.25}] $y_vdd [expr {$x_gnd_tie + 6.1}] [expr {$y_vdd + 0.55}]
@@ -653,6 +655,7 @@ dstub $sup L [yt 1]
 # xsup's gate drops to the vss rail clear of the NMOS row
 rect m1 [expr {$x_gnd_tie - 0.115}] [expr {$y_vss - 0.05}] [expr {$x_gnd_tie + 0.115}] [expr {[dict get $sup gy] + 0.115}]
 
+# spines
 set x_nr 41.8
 set x_ng 42.2
 set x_pb 44.5
