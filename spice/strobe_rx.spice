@@ -4,22 +4,8 @@
 
 .subckt strobe_rx pad vref outp outn vdd vss
 * bias
-* A beta multiplier sets the reference, as in tap_mux, so the tail no longer
-* carries (vdd - Vgs)/R. 90 mV on vdd moves the tail current by about 2 %,
-* against 7 % from the resistor on vdd.
-xrbias nr vss vss              sky130_fd_pr__res_high_po w=0.35 l=3.3                                                      $ short, with its heads puts the tail near 380 uA at 0.3 V
+xrbias vdd nbias vss           sky130_fd_pr__res_high_po w=0.35 l=20                                                       $ 20.9 kOhm at tt, 42 uA reference
 xmnb   nbias nbias vss vss     sky130_fd_pr__nfet_01v8  w=2     l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ long channel, matches the tail
-xmnka  pg nbias nr vss         sky130_fd_pr__nfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ with xmnkb eight times xmnb, the multiplier's ratio
-xmnkb  pg nbias nr vss         sky130_fd_pr__nfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ second half of the x8 device
-xmpd   pg pg vdd vdd           sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ wide, low Vsg keeps the NMOS pair saturated
-xmpm   nbias pg vdd vdd        sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ 1:1 with xmpd
-
-* start-up
-* With no current anywhere nbias is low and su is high, so xsuk pulls pg
-* down until nbias rises and xsun takes su low again.
-xsup   su vss vdd vdd          sky130_fd_pr__pfet_01v8  w=0.42  l=8    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ below 1 uA
-xsun   su nbias vss vss        sky130_fd_pr__nfet_01v8  w=1     l=1    nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ holds su near vss once nbias is up
-xsuk   pg su vss vss           sky130_fd_pr__nfet_01v8  w=0.42  l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ weak, off in operation
 
 * input pair
 * NMOS, because the pad swings about mid-rail and above. With the pad low at ss the
