@@ -9,17 +9,17 @@
 * current follows from the x8 ratio against xmpb and from R alone, so pbias
 * rides on vdd at a fixed Vsg. 90 mV on vdd moves the tail current by about
 * 4 %, against 16 % from the resistor to vss.
-xrbias nr vdd vss              sky130_fd_pr__res_high_po w=0.35 l=6.5                                                      $ about 8 kOhm at tt with its heads, tails near 58 uA
+xrbias nr vdd vss              sky130_fd_pr__res_high_po w=0.35 l=6.5                                                      $ about 7.3 kOhm at tt with its heads, 33 uA, tails near 58 uA
 xmpb   pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ long channel, matches the tails
 xmpka  ng pbias nr vdd         sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ with xmpkb eight times xmpb, the multiplier's ratio
 xmpkb  ng pbias nr vdd         sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ second half of the x8 device
 xmnd   ng ng vss vss           sky130_fd_pr__nfet_01v8  w=8     l=2    nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ long and wide, low Vgs keeps xmnm saturated
-xmnm   pbias ng vss vss        sky130_fd_pr__nfet_01v8  w=8     l=2    nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ its drain sits near 0.3 V at tt
+xmnm   pbias ng vss vss        sky130_fd_pr__nfet_01v8  w=8     l=2    nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ its drain sits near 0.37 V at tt
 
 * start-up
 * With no current anywhere ng is low and su is high, so xsuk pulls pbias
 * down until ng rises and xsun takes su low again.
-xsup   su vss vdd vdd          sky130_fd_pr__pfet_01v8  w=0.42  l=8    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ below 1 uA
+xsup   su vss vdd vdd          sky130_fd_pr__pfet_01v8  w=0.42  l=8    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ about 1.4 uA at tt
 xsun   su ng vss vss           sky130_fd_pr__nfet_01v8  w=1     l=1    nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58               $ holds su near vss once ng is up
 xsuk   pbias su vss vss        sky130_fd_pr__nfet_01v8  w=0.42  l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ weak, off in operation
 
