@@ -5,10 +5,10 @@
 .subckt tap_mux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 clkp clkn vdd vss
 * bias
 * A beta multiplier sets the reference, so the tails no longer carry
-* (vdd - Vsg)/R. The resistor sits in the source of the wide PMOS, and the
-* current follows from the x8 ratio against xmpb and from R alone, so pbias
-* rides on vdd at a fixed Vsg. 90 mV on vdd moves the tail current by about
-* 4 %, against 16 % from the resistor to vss.
+* (vdd - Vsg)/R. The resistor sits in the source of the wide PMOS, so the
+* current is set by the x8 ratio against xmpb, by R and by the PMOS gain, and
+* pbias rides on vdd at a fixed Vsg. 90 mV on vdd moves the tail current by
+* about 4 %, against 16 % with the resistor to vss.
 xrbias nr vdd vss              sky130_fd_pr__res_high_po w=0.35 l=6.5                                                      $ about 7.3 kOhm at tt with its heads, 33 uA, tails near 58 uA
 xmpb   pbias pbias vdd vdd     sky130_fd_pr__pfet_01v8  w=2     l=0.5  nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ long channel, matches the tails
 xmpka  ng pbias nr vdd         sky130_fd_pr__pfet_01v8  w=8     l=0.5  nf=1  ad=2.32 as=2.32 pd=16.58 ps=16.58             $ with xmpkb eight times xmpb, the multiplier's ratio
