@@ -816,17 +816,20 @@ design now carries.
    A start-up pull-up of 0.42 by 20 um stopped the ss operating point
    (BSIM4 parameter check, Pclm negative). It is 0.42 by 10 um.
 
-17.6 Settling after start-up (open)
+17.6 Settling after start-up
    The start-up pulls vp down until vreg passes about 0.8 V, and because the
-   pass device runs in weak inversion vreg overshoots to about 1.74 V. The
+   pass device is wide for its current (moderate inversion, note 27.2) vreg
+   overshoots to about 1.74 V. The
    amplifier then brings vp back at a few volts a microsecond, so vreg
    settles about 250 ns after the ramp at tt and ff and 450 ns at ss.
    Cutting xcl shortened that by about 100 ns but nearly doubled the ring's
    frequency ripple under supply ripple (2.48 against 1.31 % amplitude at
    code 64), and a weaker start-up, a clamp on vp and degenerated inputs did
-   not shorten it. The start-up deck therefore runs 500 ns, and it cost 239 s
+   not shorten it. The start-up deck therefore ran 500 ns, and it cost 239 s
    at ss and 807 s at ff in scratch runs of the deck, against the 40 CPU s a
-   corner that it was planned at.
+   corner that it was planned at. The settling is now judged by a deck of
+   the I-DAC alone over microseconds and the ring's start by a 100 ns deck
+   (note 27.1).
 
 17.7 Supply ripple floor of the cells
    With an ideal reference, pbias held a fixed Vsg below vdd, the ring's
@@ -1304,3 +1307,158 @@ design now carries.
    ring stages (441 CPU s) and the model bench the pulse and sampler (88 s),
    so the model bench took 141 CPU s of its own and the lane 771 s. The
    1.6 Gb/s lane characterises at its own rate and shares nothing.
+
+24. Supply ripple with three drawn blocks
+=========================================
+
+24.1 Tap mux tails mirrored from their own supply
+   The ripple lane at tt read 0.2974 UI on the right against 0.30 in the CI
+   run of f4f6346. On the extracted tap mux alone, with 90 mV at 37.5 MHz on
+   its supply, the delay from ph0 to clkp moved 155 ps peak to peak, and the
+   tail current moved by 16 % between 1.71 and 1.89 V, because the tails
+   mirrored (vdd - Vsg)/R. With pbias held at a fixed Vsg below vdd the delay
+   moved 106 ps. A beta multiplier now sets the reference: the resistor in
+   the source of an x8 PMOS against xmpb, a 1:1 NMOS mirror of length 2 um
+   and a three-device start-up. It is drawn as a tier of its own below the
+   restore chain, and the area is unchanged. The tails hold 58 uA within 4 %,
+   the mux alone moves 126 ps, and the ripple margins read 0.3229 / 0.3277 UI
+   with 0 errors in 136 bits (lane_ripple at tt, tree of 1f9e0c9). The first
+   start-up sizing left su at 1.4 V in operation, so xsuk stayed on and the
+   tail read 74 uA within 13 %. A wider, shorter xsun fixed it. The first
+   drawing tied the resistor's lower head with a pad at the position the old
+   script used. The generator centres the resistor on the box, so the pad
+   landed on the guard ring's first-metal bar and LVS found nr shorted to
+   vss. The heads are now placed from the centre.
+
+24.2 Constant phase_buf tails against the ring
+   The same bias in phase_buf, on top of 24.1, lowered the ripple margins to
+   0.3176 / 0.3020 UI and raised the sampling edge's movement from 0.338 to
+   0.364 UI (tree of e106aba). phase_buf clocks only the dividers and the
+   slip detector, so it reaches the sampling edge only through its input
+   pairs' load on the ring phases. With the tail following vdd, that load
+   appears to cancel part of the ring's own movement. The cause was not
+   analysed further. The change was reverted.
+
+24.3 Strobe receiver bias made constant, no gain on the right
+   After 24.1 the bus stage of the tap mux moved the most (48 ps peak to
+   peak on the mux alone). Stacks 1.5 and 2 times wider saved only 3 ps,
+   because the bus is self-loaded, so the strobe receiver's (vdd - Vgs)/R
+   tail was replaced by an NMOS beta multiplier with the same start-up. Its
+   tail current held within 2 % against 7 %, but the margins read
+   0.3241 / 0.3276 UI against 0.3229 / 0.3277 UI (tree of 2e86c16). The
+   right margin did not rise, so the change was reverted.
+
+25. Temperature drift at ff
+===========================
+
+25.1 Resistor coefficient across every corner
+   Scratch decks of the ring_drift circuit at code 20 at ff (tree of
+   40b9606, schematic I-DAC, extracted ring, tap mux and sampler) split the
+   ff drift of +1.69 % at 105 C. With the DAC replaced by an ideal current at
+   its 27 C value (326.8 uA) the ring moved +2.41 / -7.39 % at 0 / 105 C,
+   against +2.60 / -7.91 % before the shields and the drawn tap mux, and the
+   DAC's current into the ring moved -4.60 / +16.71 %. The frequency follows
+   about the 0.61 power of the current, so ff met the budget only while the
+   current rose at most 16.2 % at 105 C. Operating points of the I-DAC alone
+   at the same rails, which gave the transient's currents within 0.01 %, put
+   6.2 points of the rise in the reference branch, 3.0 in the copy into the
+   NMOS mirror and 6.9 in the cells' ratio to xmref, because the diode's Vsd
+   falls as pbias rises hot. The CI figures (tt -1.50 / +1.26 %, ss -2.51 /
+   +3.08 %) showed a rise too steep at every corner. xrh and xrc were drawn
+   as res_generic_po of one width, 0.5 um by 242.4 and 971.2 um, with their
+   tt values at 27 C unchanged, so the larger coefficient of generic poly
+   (0.89e-3 against 0.51e-3 per K) trims the rise while the two resistors
+   track and the supply cancellation keeps its ratio (commit 7649afe).
+   ring_drift then read -0.12 / +0.73 % at ff (code 19), -1.04 / +0.27 % at
+   tt (code 39) and -2.08 / +2.13 % at ss (code 76). The ring bench gave
+   740.8 MHz at code 127 at ss and 374.1 MHz at code 0 at ff, startup_vreg
+   was 2.12 mV at ss and 0.0074 mV at ff, and the ilo bench at ff met its
+   rows (code 19, lock range -22.1 and +19.3 %, phase step 0.0337 UI, phase
+   estimate 0.0117 UI, slip margin 94.9 degrees). Generic poly spreads wider
+   over the res corners, so the 27 C current fell about 5 % at ss and rose
+   about 2 % at ff. A uniform trim could not meet ss on its own, because ss
+   needs at 0 C a trim that would take tt past -1.5 % at 105 C. The change
+   was kept and 25.2 followed.
+
+25.2 Faster vreg fall with vreg lifted
+   The remaining ss drift came from the reference branch. pref sits lowest at
+   ss (0.73 V against 0.79 V at tt and 0.86 V at ff), so the fall of Vsg is
+   the largest share there. In I-DAC-only operating points with xrh retuned
+   to the tt current, xra alone gave little (ss rise from 14.1 to 13.3 % at
+   45 um with xrc unchanged), and a smaller PTAT share alone trimmed every
+   corner alike. The PTAT resistors xr2a and xr2c went from 96 to 66 um, so
+   vreg falls about 80 mV from 27 to 105 C at tt. xra at 48 um lifts vreg
+   to 1.36 V at tt, so Vsg takes less of it at ss, and xrh at 264.7 um keeps
+   the tt current. xrc was left alone, since its value sets the supply
+   cancellation (commit 25a57d3). ring_drift read +0.38 / -0.28 % at ff
+   (code 19), -0.43 / -1.03 % at tt (code 39) and -1.32 / +0.71 % at ss
+   (code 75), within the budget at every corner. The ring bench gave 221.9
+   and 735.8 MHz at codes 0 and 127 at ss and 375.0 and 1202.2 MHz at ff.
+   startup_vreg was 2.41 mV at ss in the 500 ns deck, with vreg at 1.275 V,
+   which leaves the pass device 0.43 V at 1.71 V against 0.27 V in note
+   19.7, and 0.0059 mV at ff. The ilo bench met its rows at ff (code 19,
+   lock range -22.0 and +19.5 %, phase step 0.0330 UI, phase estimate
+   0.0118 UI, slip margin 94.1 degrees) and at ss (code 74, lock range -10.4
+   and +16.1 %, phase step 0.0143 UI, phase estimate 0.0171 UI, slip margin
+   92.5 degrees). The lower lock range at ss fell from 14.7 % in the CI run
+   of f4f6346, where ss calibrated lower. In an I-DAC-only operating point at
+   tt the current fell 0.53 % over 1.71 to 1.89 V at a fixed rail, against
+   0.26 % before.
+
+26. Retrain handshake
+=====================
+
+26.1 Automatic retrain replaced the host's words
+   When the retrain interval ran out, the sequencer entered LOCK_WAIT by
+   itself, so tx_word switched from the host's words to PRBS7 within about
+   five ctl_clk cycles, with no flag. The logic bench's
+   retrain_interval_one_unit case and the unit tests of the interval had
+   been written to expect that exit. The sequencer now raises retrain_req
+   and stays in run until the host writes RETRAIN. Both tests were rewritten
+   for the request. With the automatic exit put back, the
+   retrain_request_waiting case misses.
+
+26.2 Commands lost while busy and under hold
+   The sequencer read start and RETRAIN only in IDLE and RUN, so a command
+   written in any other state, including the cycle after a start, was lost.
+   A RETRAIN taken in IDLE without cal_done was also ignored silently.
+   Commands are now held by the sequencer's state and taken at the next IDLE
+   or RUN. cmd_dropped is set by a second command, by a RETRAIN without
+   cal_done and by any command written under hold. While hold is set the
+   interval count stops and retrain_req stays low. With held starts ignored,
+   the start_after_start case misses.
+
+26.3 ERRORS write cleared the sweep's count
+   A host write to ERRORS cleared the checkers in every state, so writes
+   during training erased the failing settings' counts. In the
+   errors_written_in_training case training then centred 0.125 UI off,
+   against a limit of 0.04 UI. The clear now reaches the checkers only in
+   IDLE and RUN, and the same case centres within 0.016 UI.
+
+27. Start-up decks and the regulator loop
+=========================================
+
+27.1 Ring start at ss after the 100 ns deck's window
+   With the ring deck cut to 100 ns, the rows failed at ss with 3 ring edges
+   and no ctl_clk edge from 60 to 100 ns (signoff sim startup --corner ss,
+   tree of 9aabc24, extracted ring), against 57 and 7 at tt. The weak start-up
+   pull-up (0.42 by 10 um, about 1 uA) took about 40 ns to raise the gate of
+   the pull-down. That pull-down (0.42 by 4 um) then took about 40 ns more to
+   pull vp, held at vdd by xcg, from 1.7 to 0.9 V. So at 105 C and 1.71 V vreg
+   came up at about 80 ns and the ring at 97 ns (scratch copy of the deck to
+   200 ns). The 500 ns deck had hidden this delay. The pull-up is now 0.42 by
+   5 um and the pull-down 0.42 by 2 um. vreg is up by about 45 ns, the ss deck
+   counts 58 and 7 edges (59 and 7 at 0 C), and the peak of vreg after the
+   ramp rose from 1.634 to 1.650 V at ss (tree of eda9afb). Neither device
+   conducts once vreg has started.
+
+27.2 Phase margin below the value given for xcg
+   The loop-gain bench, broken at the error amplifier's output with
+   Middlebrook's two injections, gives 54.0, 63.8 and 52.1 degrees at tt, ss
+   and ff, with crossovers at 4.98, 2.62 and 6.82 MHz (tree of eda9afb). A
+   scratch run at tt and 0 C gives 51.4 degrees. The comment on xcg claimed
+   more than 55 degrees. The second pole is set by the pass device's gm
+   against vreg's load and capacitor, and the pass device runs in moderate
+   inversion, not weak. The design is unchanged, the comments give what the
+   runs show, and the regulator_phase_margin row holds 45 degrees at every
+   corner.
