@@ -12,9 +12,10 @@ titratedstrobe review
 The plan was read against the specification and the locked limits, and each
 finding below was shown by a concrete failing case. R1 to R9 and S1 to S3
 came from the first round, R10 to R18 from a second round after the first
-transistor lane, E1 from the extraction of the drawn ring, and R19 to R33
+transistor lane, E1 from the extraction of the drawn ring, R19 to R33
 from a third round after the whole specification was built, which asked of
-every judged figure whether it measures what its row claims. The table gives
+every judged figure whether it measures what its row claims, and R34 to R45
+from a fourth round on the tree of 968fd59 and the plan revised after it. The table gives
 the case, its severity, the fix that the design carries and the test or run
 that covers it. The datasheet gives the
 figures of those runs, and a part that is not built yet is on
@@ -425,3 +426,116 @@ signoff/pending.
        placements at 50 % utilisation. The flow still takes about 22
        minutes on 4 cores, listed on signoff/pending (flow_time).
      - locked flow rows; the flow's wall time in the datasheet.
+   * - R34
+     - When the retrain interval ran out the sequencer left RUN on its own,
+       so tx_word carried PRBS7 in place of the host's words with no flag,
+       a start or RETRAIN written while busy was lost, and a write to
+       ERRORS during the sweep cleared the setting's count.
+     - serious
+     - The logic raises retrain_req (STATUS and an output pin) and keeps
+       the host's words until the host grants the window with RETRAIN. A
+       command written outside IDLE and RUN is held by state, a second one
+       sets the sticky cmd_dropped, and ERRORS writes reach the checkers
+       only in IDLE and RUN (failure notes 26.1 to 26.3).
+     - logic bench cases retrain_request_waiting, retrain_interval_one_unit,
+       start_after_start, retrain_twice_while_busy and
+       errors_written_in_training (logic_cases); unit tests in
+       tb/unit_tb.sv; the reset test with both new outputs.
+   * - R35
+     - The start-up deck ran the whole ring for 500 ns to watch one
+       regulator settle, 1,100 CPU s at ff.
+     - moderate
+     - bench/startup_idac.sp runs the I-DAC alone from ramps of 4 ns and
+       100 us over microseconds and carries startup_vreg, and
+       bench/startup.sp counts the ring's and ctl_clk's edges from 60 to
+       100 ns. The start-up devices were shortened so the ring is up
+       within that window at ss (failure note 27.1).
+     - startup_vreg, startup_ring_toggles and startup_ctl_clk_toggles at
+       every corner, with tests/test_startup_bench.py.
+   * - R36
+     - Supply rejection was judged at the one ripple frequency that the
+       bench uses, and 75 MHz left less margin than 37.5 MHz.
+     - serious
+     - Not built: the ripple lane at 10 to 150 MHz (make ripple-sweep) and
+       CI's ripple lane at the worst frequency. Listed on signoff/pending.
+     - ripple rows at 37.5 MHz only.
+   * - R37
+     - Nothing checked the regulator's loop, and the comments claimed weak
+       inversion and more than 55 degrees of phase margin.
+     - moderate
+     - bench/vreg_loop.py breaks the loop at the error amplifier's output
+       and reads the margin from Middlebrook's two injections, with every
+       load of vreg in place. The comments give what it shows (failure
+       note 27.2).
+     - regulator_phase_margin row (45 degrees or more) at every corner,
+       with tests/test_vreg_loop.py.
+   * - R38
+     - The CPU, flow and CI figures on signoff/pending were taken while
+       other runs shared the cores.
+     - moderate
+     - The benches share their characterisation at a corner, the sessions
+       at 0 C start once (failure notes 23.2 and 23.3), and the timing
+       table of the datasheet comes from a whole .ci/run on a clean clone
+       with nothing else running.
+     - datasheet section 14, which names its run.
+   * - R39
+     - The third ss drift attempt was reverted for the 460 ns start-up
+       window, while its limit was the pass device's headroom.
+     - moderate
+     - The reference resistors in generic poly and vreg lifted to about
+       1.36 V at tt with a smaller PTAT share, which leaves the pass device
+       0.43 V at 1.71 V and ss (failure notes 25.1 and 25.2), judged with
+       R35's start-up decks.
+     - ring_drift, ring_drift_tc and the start-up rows at every corner.
+   * - R40
+     - Comments claimed a slip margin of 80 degrees at every corner, weak
+       inversion for the pass device and more than 55 degrees of phase
+       margin.
+     - minor
+     - The comments in spice/levels/rx_clock.spice and spice/idac.spice
+       give the figures of the runs.
+     - slip_margin and regulator_phase_margin rows.
+   * - R41
+     - Pending rows had grown into paragraphs.
+     - minor
+     - One line a row on signoff/pending, with the figure, its limit, the
+       run and the attempts by failure-note number.
+     - signoff/pending, printed by CI.
+   * - R42
+     - A ripple deck of the I-DAC and ring alone cannot find the worst
+       frequency, and the tap mux's tails mirrored (vdd - Vsg)/R from their
+       own supply.
+     - serious
+     - The tap mux's tails take their current from a beta multiplier with
+       a start-up, drawn in its layout (failure note 24.1). The same bias in
+       phase_buf lowered the margins and was reverted (24.2), and clk_trim
+       is not built; both are on signoff/pending with the ripple sweep of
+       R36.
+     - ripple_margin_left and ripple_margin_right at 37.5 MHz;
+       signoff/tap_mux.toml.
+   * - R43
+     - A current trim's delay is not a straight line about its middle
+       code, so its reach and a one-step conversion fail.
+     - serious
+     - Not built: clk_trim comes with per-bit deskew. Listed on
+       signoff/pending.
+     - none yet.
+   * - R44
+     - The mean of a pin's failing phases is biased, and the 0.03 UI
+       per-pin budget does not close.
+     - serious
+     - Not built: per-bit deskew. Listed on signoff/pending.
+     - none yet.
+   * - R45
+     - A retrain granted while codes are held ends in train_fail, trims
+       written under hold are lost, and a RETRAIN held across a calibration
+       time-out is dropped silently.
+     - serious
+     - While hold is set the interval counter stops, retrain_req stays low
+       and a start or RETRAIN is refused with cmd_dropped. Commands are
+       held by state, and a held RETRAIN that reaches IDLE without cal_done
+       sets cmd_dropped. The TRIM registers come with per-bit deskew and
+       are listed on signoff/pending.
+     - logic bench cases retrain_under_hold and retrain_over_cal_timeout
+       (logic_cases); unit tests hold_stops_interval, start_under_hold and
+       retrain_held_over_cal_timeout.
