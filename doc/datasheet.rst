@@ -722,8 +722,10 @@ and feeds rx_bits with the decisions of all nine pins. The far end sends
 PRBS7 on each pin (PRBS9 and PRBS11 on the aggressors), the alignment word,
 or loop-back data, as rx_pattern asks.
 
-Each bench measures its corner's tables itself and writes them into its own
-run folder. The model reads the tables below.
+Each bench writes its corner's tables into its own run folder. The first
+bench of a corner to reach a stage measures it, and the others of the same
+inputs take it from a store in build/characterise/ (section 14). The model
+reads the tables below.
 
 ==============  ============================================================================
 Table           Content and how it is measured
@@ -1688,9 +1690,18 @@ bench CPU, s                                191               185               
 ==========================================  ================  ================  ================
 
 The ss corner is now the tightest, 0.18 % inside the budget at 0 °C, and tt
-at 105 °C is 0.47 % inside. make drift has not been run on this tree, so the
-margin-loss tables below and the retrain rule still come from the earlier
-references.
+at 105 °C is 0.47 % inside. make drift was run on this reference at ss
+alone (DRIFT_PROCESSES=ss DRIFT_MODES=sim, tree of abe9f76). The ring
+calibrated at code 78 at 0 °C and 74 at 105 °C and trained on tap 0 at
+codes 98 and 83, with 0.438 and 0.416 UI of margin on the worse side.
+Trained at 0 °C and run at 105 °C it lost 0.190 UI on the left, and
+0.130 UI on the right the other way, both locked with no errors in 10^6
+bits. The ring drifts only 2.0 % from 0 to 105 °C at code 75, so the loss
+no longer follows the ring's drift as it did on the earlier references
+below (0.030 UI for each 1 %). The cause was not analysed, and the retrain
+rule at the end of this section was not derived again on this tree. The
+loss stays on signoff/pending (drift_margin_ss). The tables below come from
+the earlier references.
 
 `make drift` (bench/drift.sh) runs the model bench at tt, ss and ff, each at
 its corner's supply and res corner, at 0 and 105 °C, as simulated and with

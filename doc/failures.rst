@@ -1462,3 +1462,29 @@ design now carries.
    inversion, not weak. The design is unchanged, the comments give what the
    runs show, and the regulator_phase_margin row holds 45 degrees at every
    corner.
+
+28. Skew centring at ff
+=======================
+
+28.1 Centring error over the row after the generic-poly reference (open)
+   In the CI run of 0c8213e the model's skew sweep at ff read a worst
+   centring error of 0.0309 UI against 0.03 (0.0166 at tt, 0.0174 at ss),
+   where the model bench at ff on the tree of 4769887, before the reference
+   of notes 25.1 and 25.2 and the tap mux bias of note 24.1, read 0.0174 UI.
+   At ff the trainable codes now run 10 to 32 with one-code phase steps up
+   to 0.0334 UI, and the logic's linear estimate with S at its reset value
+   (-90/256 UI, against a measured span of -0.340 UI) sends seven of the 32
+   skews one code from the best, the worst at 0.28125 UI (code 19 at 0.063
+   UI against a window centre at 0.032 UI). Three settings of S's reset
+   value were tried on the model alone, with the tables of that CI run at
+   every corner (link_model --skew-sweep, rebuilt logic). At -87/256 the ff
+   error stayed 0.0309 UI. At -84/256 it fell to 0.0251 UI with tt 0.0202 and
+   ss 0.0174 UI, but the phase estimate row at tt, which judges S at its
+   reset value, rose from 0.0091 to 0.0262 UI against 0.02. At -94/256 ff
+   read 0.0204 UI and ss 0.0295 UI, and the phase estimate rose to 0.0295
+   UI at ss and 0.0228 UI at ff. Choosing the nearest tap's offer without
+   the half-step preference for codes near the lock centre gave 0.0462 UI
+   at ff. No reset value serves both rows at every corner, so the logic
+   was left as it is and the row is on signoff/pending. S measured at each
+   training from one eye edge on two adjacent taps (design review R44)
+   takes the reset value out of the estimate.
