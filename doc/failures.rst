@@ -1471,11 +1471,12 @@ design now carries.
    centring error of 0.0309 UI against 0.03 (0.0166 at tt, 0.0174 at ss),
    where the model bench at ff on the tree of 4769887, before the reference
    of notes 25.1 and 25.2 and the tap mux bias of note 24.1, read 0.0174 UI.
-   At ff the trainable codes now run 10 to 32 with one-code phase steps up
-   to 0.0334 UI, and the logic's linear estimate with S at its reset value
-   (-90/256 UI, against a measured span of -0.340 UI) sends seven of the 32
-   skews one code from the best, the worst at 0.28125 UI (code 19 at 0.063
-   UI against a window centre at 0.032 UI). Three settings of S's reset
+   At ff the ring locks from code 7 to 32 with one-code phase steps up to
+   0.0334 UI, and with the logic's linear estimate, S at its reset value
+   (-90/256 UI), eight of the 32 skews train more than 0.02 UI from the
+   window centre. The worst is at 0.28125 UI, where code 19 puts the
+   sampling point at 0.063 UI against a centre at 0.032 UI. Three settings
+   of S's reset
    value were tried on the model alone, with the tables of that CI run at
    every corner (link_model --skew-sweep, rebuilt logic). At -87/256 the ff
    error stayed 0.0309 UI. At -84/256 it fell to 0.0251 UI with tt 0.0202 and
