@@ -381,8 +381,12 @@ its own column, carries dummy runs of the same kind. busp and busn run as
 met3 tracks 2.4 um apart over the tristates' vdd rail, with the static
 enable spine between each leg's output and busp spines. The restore chain
 sits to the right, its two halves mirror images about one axis, so clkp and
-clkn carry 6.56 and 6.45 fF. The bias resistor and its PMOS diode are a
-group of their own beside the legs.
+clkn carry 6.56 and 6.45 fF. The tails' reference is a beta multiplier
+(the bias resistor in the source of an x8 PMOS against the PMOS diode, a
+1:1 NMOS mirror and a three-device start-up), drawn as a tier of its own
+below the restore chain, so the tails hold 58 uA within 4 % over 1.71 to
+1.89 V at tt (failure note 24.1). The area is that of the drawing before
+it.
 
 The table gives the extracted wire on the mux's critical nets (tree of
 75e22a5).
@@ -759,7 +763,7 @@ device noise                        none (ngspice devices are noiseless)
 ==========
 
 The table gives every row of the specification and every project row at each
-corner, from one run of `.ci/run` on a clean clone of commit f4f6346
+corner, from one run of `.ci/run` on a clean clone of commit 015f0ce
 (`signoff run` on signoff/ring.toml, signoff/sampler.toml,
 signoff/tap_mux.toml and signoff/lane.toml), on an 8-core machine with no
 other work on it. The lane, ilo, model, ring, start-up and sampler benches
@@ -767,17 +771,16 @@ simulate the three drawn blocks (ring, sampler and tap mux) from their
 extracted netlists (Magic, capacitance to substrate and between nets) with
 every other block from its schematic, marked "3 drawn" below, and the lane
 bench proves that from the netlist it is given (netlist_leaf_blocks,
-ring_extracted, drawn_extracted). The jitter rows and the skew sweep come
-from the model and the logic rows from the logic bench, which closes its
-loops around the model. A transistor lane run proves no low error rate,
-because ngspice's devices carry no noise in a transient run, so it gives
-its bit count. The lane at ss runs at the skew with the least margin in the
-model's sweep (0.19 UI in this run), so the ss rows are judged there. The
-logic's flow rows come from the flow bench in the same run, on the routed
-layout of phy_ctrl. The ilo and model benches at ff did not finish within
-their 20 minutes (section 14), so their rows at ff are marked "not run"; the
-lane bench at ff runs the same characterisation and model, and its figures
-are given in brackets.
+ring_extracted, drawn_extracted). The I-DAC-alone start-up deck and the
+regulator's loop bench run the schematic I-DAC. The jitter rows and the
+skew sweep come from the model and the logic rows from the logic bench,
+which closes its loops around the model. A transistor lane run proves no
+low error rate, because ngspice's devices carry no noise in a transient
+run, so it gives its bit count. The lane at ss runs at the skew with the
+least margin in the model's sweep (0.94 UI in this run), so the ss rows are
+judged there. The logic's flow rows come from the flow bench in the same
+run, on the routed layout of phy_ctrl (setup slack 0.378 and 3.385 ns, hold
+slack 0.111 and 0.074 ns at slow and fast, no route violations).
 
 ========================================  ================  =========  =========  =========  ==============
 Row                                       Limit             tt         ss         ff         Source
@@ -785,26 +788,26 @@ Row                                       Limit             tt         ss       
 PRBS7 bit errors                          0                 0          0          0          3 drawn
 PRBS7 bits compared                       127 min           136        136        136        3 drawn
 bit rate from clkdiv, Gb/s                1.2 min           1.20       1.20       1.20       3 drawn
-margin left, worse sampler, UI            0.2 min at ss     0.435      0.415      0.433      3 drawn
-margin right, worse sampler, UI           0.2 min at ss     0.447      0.414      0.461      3 drawn
+margin left, worse sampler, UI            0.2 min at ss     0.434      0.418      0.441      3 drawn
+margin right, worse sampler, UI           0.2 min at ss     0.445      0.410      0.452      3 drawn
 eye width at the sampler input, UI        0.55 min at ss    0.948      0.928      0.944      3 drawn
 quieter aggressor's edges                 60 min            63         63         63         3 drawn
-model against transistor margin, %        20 max            5.6        7.7        4.1        3 drawn
-energy, pJ/bit                            10 max at tt      3.40       3.08       3.85       3 drawn
-ring at code 0, MHz                       480 max           283.8      230.8      367.0      3 drawn
-ring at code 127, MHz                     720 min           953.7      753.6      1187.1     3 drawn
-lock range below 600 MHz, %               8 min             20.2       14.7       not run    3 drawn
-lock range above 600 MHz, %               8 min             20.4       15.9       not run    3 drawn
-phase range, UI                           1.0 min           1.328      1.352      not run    3 drawn
-largest one-code phase step, UI           0.04 max          0.0217     0.0174     not run    3 drawn
-calibration error, %                      1 max             0.05       0.05       (0.33)     3 drawn
-ring phase spacing, UI (ring.toml)        0.01 max          0.0035     0.0033     0.0039     drawn ring
+model against transistor margin, %        20 max            6.0        7.3        4.6        3 drawn
+energy, pJ/bit                            10 max at tt      3.40       3.08       3.84       3 drawn
+ring at code 0, MHz                       480 max           283.9      221.9      375.3      3 drawn
+ring at code 127, MHz                     720 min           954.0      735.6      1203.1     3 drawn
+lock range below 600 MHz, %               8 min             20.2       10.5       21.9       3 drawn
+lock range above 600 MHz, %               8 min             20.5       16.1       19.6       3 drawn
+phase range, UI                           1.0 min           1.328      1.287      1.322      3 drawn
+largest one-code phase step, UI           0.04 max          0.0216     0.0142     0.0334     3 drawn
+calibration error, %                      1 max             0.03       0.16       0.11       3 drawn
+ring phase spacing, UI (ring.toml)        0.01 max          0.0036     0.0032     0.0036     drawn ring
 sampler aperture, ps (sampler.toml)       67 max            49.0       63.8       36.8       drawn sampler
 sampler offset, worst of 30, mV           33 max            11.2       9.6        14.3       drawn sampler
-tap spacing error, UI (tap_mux.toml)      0.01 max          0.0072     0.0083     0.0054     drawn mux
+tap spacing error, UI (tap_mux.toml)      0.01 max          0.0067     0.0071     0.0055     drawn mux
 PRBS7 errors at 1.6 Gb/s (stretch)        0                 0                                3 drawn
-jitter run errors (model)                 0                 0          0          (0)        model
-jitter run bits (model)                   10^6 min          1000000    1000000    not run    model
+jitter run errors (model)                 0                 0          0          0          model
+jitter run bits (model)                   10^6 min          1000000    1000000    1000000    model
 channel loss at 600 MHz, dB               1.5 to 1.6        1.560      1.561      1.560      channel model
 pad capacitance, fF                       150 min           157.0      163.5      151.0      channel model
 sampler offset, mean and 3 sigma, mV      33 max            18.0       16.1       21.3       drawn sampler
@@ -817,40 +820,38 @@ logic: cases missed (project row)         0                 0                   
 leaf blocks on kit devices (project)      14 min            14         14         14         lane netlist
 ring extracted (project row)              1                 1          1          1          lane netlist
 drawn blocks extracted (project row)      3                 3          3          3          lane netlist
-VREF kick, mV (project row)               5 max             2.10       1.77       2.38       3 drawn
+VREF kick, mV (project row)               5 max             2.10       1.81       2.39       3 drawn
 slip flag after clear (project row)       0                 0          0          0          3 drawn
-phase estimate error, UI (project)        0.02 max          0.0092     0.0166     not run    3 drawn
-skews that failed to train (project)      0                 0          0          not run    model
-skew centring error, UI (project)         0.03 max          0.0192     0.0162     (0.0182)   model
-worst margin over skews, UI (project)     0.35 min at ss               0.415                 model
-margin left at worst skew (project)       0.35 min at ss               0.415                 3 drawn
-margin right at worst skew (project)      0.35 min at ss               0.414                 3 drawn
+phase estimate error, UI (project)        0.02 max          0.0091     0.0173     0.0116     3 drawn
+skews that failed to train (project)      0                 0          0          0          model
+skew centring error, UI (project)         0.03 max          0.0166     0.0174     0.0309     model
+worst margin over skews, UI (project)     0.35 min at ss               0.413                 model
+margin left at worst skew (project)       0.35 min at ss               0.418                 3 drawn
+margin right at worst skew (project)      0.35 min at ss               0.410                 3 drawn
 sampler aperture in the lane (project)    67 max            49.0       63.8       36.8       drawn sampler
-slip detector margin, deg (project)       30 min            113.2      77.7       not run    3 drawn
-ring drift 0 to 105 °C, % (project)       ± 1.5             -1.50      +3.08      +1.69      3 drawn
-ring drift, coefficient by hand (proj)    ± 1.5             -1.50      +3.08      +1.69      3 drawn
-ripple margin left, UI (project)          0.30 min at tt    0.316                            3 drawn
-ripple margin right, UI (project)         0.30 min at tt    0.297                            3 drawn
-ripple errors, bits (project)             0, 127 min        0, 136                           3 drawn
-ripple lock, UI (project)                 0.02 max at tt    0.0035                           3 drawn
-start-up ring edges in 40 ns (project)    16 min            59         47         74         3 drawn
-start-up ctl_clk edges (project)          2 min             7          6          9          3 drawn
-start-up vreg error, mV (project)         5 max             0.20       1.28       0.012      3 drawn
+slip detector margin, deg (project)       30 min            113.2      92.3       93.9       3 drawn
+ring drift 0 to 105 °C, % (project)       ± 1.5             -1.05      -1.30      +0.41      3 drawn
+ring drift, coefficient by hand (proj)    ± 1.5             -1.05      -1.30      +0.41      3 drawn
+ripple margin left, UI (project)          0.30 min at tt    0.321                            3 drawn
+ripple margin right, UI (project)         0.30 min at tt    0.304                            3 drawn
+ripple errors (project)                   0                 0                                3 drawn
+ripple bits (project)                     127 min           136                              3 drawn
+ripple lock, UI (project)                 0.02 max at tt    0.0029                           3 drawn
+start-up ring edges in 40 ns (project)    16 min            76         54         95         3 drawn
+start-up ctl_clk edges (project)          2 min             10         6          12         3 drawn
+start-up vreg error, mV (project)         5 max             0.0015     0.00083    0.0024     schematic
+regulator phase margin, deg (project)     45 min            55.2       62.8       54.2       schematic
 ========================================  ================  =========  =========  =========  ==============
 
 The ring, sampler and tap mux configurations ended SIGNOFF PASS (zero DRC
 errors in the KLayout deck and Magic's rules, an LVS match, their rows met
 at every corner and their layout faults caught). The lane configuration
-ended with 44 of its 61 row items met. Three rows missed: ring_drift and
-ring_drift_tc at ss and, since the drawn blocks, at ff (section 12.1), and
-the ripple lane's right margin at tt, 0.297 UI against 0.30, since the drawn
-tap mux (section 9.2). Fourteen rows were not judged at ff because the ilo
-and model benches timed out. The ff rows were not on signoff/pending in that
-run, so its verdict was SIGNOFF FAIL; they are listed there now with their
-cause (section 15). Two of the lane's three planted faults were caught. The
-third, idac_short_resistor, is aimed at the calibration row, which was not
-judged at ff, so signoff found nothing for it to catch there, and it is
-listed on signoff/pending as well.
+ended SIGNOFF OPEN with 61 of its 62 row items met and its three planted
+faults caught. The one miss is the model's skew centring at ff, 0.0309 UI
+against 0.03, which is on signoff/pending with its attempts (failure note
+28.1). The run before it, of commit 0c8213e, which differed only in that
+line of signoff/pending, met the same 61 items with the same skew centring
+figure and ended SIGNOFF FAIL because the row was not yet listed.
 
 9. Lane and timing margins
 ==========================
@@ -1118,6 +1119,30 @@ lane bench CPU, s                                           841                 
 With the regulated reference every ripple row is met at tt. The lane bench's
 own figures against the transmit clock (its lock drift of 0.295 UI among
 them) are printed by the ripple bench but judged by no row.
+
+With the sampler and the tap mux drawn, the extracted mux took 785 ps
+against 448 ps on its schematic, and its tails still mirrored (vdd - Vsg)/R
+from their own supply, so the right margin fell to 0.297 UI (CI run of
+f4f6346). The tap mux now takes its tail current from a beta multiplier
+with a start-up, drawn in its layout (failure note 24.1). The table gives
+the ripple lane at tt on the three drawn blocks.
+
+==========================================  ================  ================  ================
+Ripple lane at tt, 90 mV at 37.5 MHz        f4f6346 (CI)      1f9e0c9           0c8213e (CI)
+==========================================  ================  ================  ================
+tap mux bias                                (vdd - Vsg)/R     beta multiplier   beta multiplier
+I-DAC reference resistors                   high-res poly     high-res poly     generic poly
+bits compared, errors                       136, 0            136, 0            136, 0
+margin left / right, worse sampler, UI      0.316 / 0.297     0.323 / 0.328     0.321 / 0.304
+first to last ripple period, UI             0.0035            0.0038            0.0029
+==========================================  ================  ================  ================
+
+The run of 1f9e0c9 is `signoff sim signoff/lane.toml lane_ripple --corner
+tt`. The generic-poly reference of section 12.1 doubled the I-DAC's current
+change over 1.71 to 1.89 V at a fixed rail (0.53 against 0.26 %), and with
+it the right margin read 0.024 UI less. The same bias in phase_buf and
+in the strobe receiver was tried and reverted (failure notes 24.2 and
+24.3).
 
 Each share below is the same lane deck with the sine left on the named
 sources only, as LANE_RIPPLE_SUPPLIES sets them, run by ngspice in a folder
@@ -1913,68 +1938,80 @@ duty-cycle distortion at ss_0c, which the rebalanced pre-driver fixed
 ===================
 
 CPU time of one thread per bench and corner, as printed by each bench, from
-the same run as section 8. The benches shared the 8 cores with each other
-and with the flow's four threads (load average 6 to 9 while the lane's rows
-ran), and the figures grow with that load. The figures of earlier runs are
-in the same kind of run, also with the flow beside them.
+the same run as section 8, on an 8-core machine with nothing else running.
+The benches shared the cores with each other and with the flow's four
+threads, and CPU time grows with that load. The ilo, model and lane benches
+of a corner share their characterisation (failure note 23.3). The first
+bench to reach a stage measures it and the others take it from the store,
+so each cell gives the bench's own CPU and, in brackets, the CPU of the
+stages it took from another bench. lane_1g6 characterises at its own rate
+and shares nothing.
 
-============  ==========  ==========  ==========  ==================
+============  ==========  ==========  ==========  ==========
 Bench         Budget, s   tt, s       ss, s       ff, s
-============  ==========  ==========  ==========  ==================
-ilo           360         462         534         over 20 min wall
-model         360         554         652         over 20 min wall
-lane          1080        1259        1213        2292
-lane_1g6      1080        1143
-lane_ripple   1080        1158
-ring_drift                189         188         319
-============  ==========  ==========  ==========  ==================
+============  ==========  ==========  ==========  ==========
+ilo           360         461         467 (125)   579 (141)
+model         360         53 (537)    147 (554)   57 (786)
+lane          1080        819 (426)   735 (528)   1052 (548)
+lane_1g6      1080        1114
+lane_ripple   1080        632 (537)
+ring_drift                181         168         216
+============  ==========  ==========  ==========  ==========
 
-The drawn sampler and tap mux bring their extracted capacitors into every
-deck that holds them, and every bench of the lane runs over its budget. In
-the CI run of 795abb2, with the schematic sampler and tap mux, the ilo bench
-took 500, 614 and 632 s, the model 519, 568 and 525 s and the lane 1119,
-1144 and 1404 s. The ilo and model benches at ff, whose lock searches take
-the most steps, did not finish within their 20 minutes of wall time, so
-their rows at ff were not judged (section 15). The flow bench ran its stock
-flow in 1522 s (25.4 min) on four threads. The ring, sampler and tap mux
-configurations took about 1.3, 3.1 and 0.8 min, most of it their rows (62,
-175 and 23 s of wall time on the shared cores), and DRC, LVS and extraction
-of each drawn block take 5 to 15 s.
+Measured whole, a corner's characterisation cost about 540 CPU s at tt and
+790 s at ff, so a bench that measures most of it runs over the 360 s of the ilo
+and model budgets. At ff and 0 C the sessions now start once (failure note
+23.2), and no bench came near its time-out. The deck benches took these
+wall times: the ring 50, 42 and 68 s at tt, ss and ff, the whole-ring
+start-up deck 70, 46 and 200 s, the I-DAC start-up deck 76, 87 and 79 s
+(its two ramps and reference in one transient), and sampler_timing 79 to
+93 s. Before the start-up was split (failure note 27.1) its one deck ran
+500 ns of the ring and took 20 minutes of wall time at ff in CI. The flow
+bench ran its stock flow in 1297 s (21.6 min) on four threads, against the
+8 minutes of the architecture's bench table.
 
-The whole `.ci/run` of commit f4f6346 took 64 min 36 s (3876 s) of wall time on 8 cores,
+The whole `.ci/run` of commit 015f0ce took 55 min 35 s (3335 s) of wall time on 8 cores,
 on a clean clone beside a copy of the shared folder with an empty HOME and
-no other work on the machine. `signoff run signoff/lane.toml` spent 2666 s
-on its 61 row items and 561 s on its three fault entries, and the
-project's 417 tests passed. The time is over the 30 minutes aimed at and is
-on signoff/pending (ci_time).
+no other work on the machine. `signoff run signoff/lane.toml` spent 1994 s
+on its 62 row items and 521 s on its three fault entries, and the
+project's 449 tests passed. The run before it, of commit 0c8213e, took
+49 min 15 s, with the flow bench started earlier among the lane's benches.
+The time is over the 30 minutes aimed at and is
+on signoff/pending (ci_time), as are the benches' CPU (bench_cpu) and the
+flow's time (flow_time).
+
+The characterisation was split into modules along what they do
+(bench/link.py, simulate.py, waveforms.py, table_io.py, decks.py,
+free_running.py, lock.py, phase_table.py, block_runs.py and
+characterise.py, none over 800 lines). The ilo, model and lane benches at
+tt printed the same figures and wrote the same tables before and after
+(signoff sim at tt on the trees of 4769887 and 265e30b, command logs
+compared line by line less their CPU lines).
 
 15. Open items
 ==============
 
 signoff/pending lists every row that is not met and every part, figure and
-fault that is open, with its reason and best figure, and CI prints it with
-every run. The open items are summarised below. The model rows at ff are
-open because that bench did not finish within its 20 minutes in the CI runs
-of f4f6346 and 50c8520. The ilo bench at ff timed out in the first and met
-its rows in the second (18.6 min, phase estimate 0.0109 UI), so its rows are
-not listed. The lane bench at ff ran the same characterisation and model
-and met every row it judges.
+fault that is open or not built, one line each with its figure, its run and
+its attempts, and CI prints it with every run. The items are summarised
+below. One row of the specification is missed, at one corner. Every other
+row, and every planted fault, passed in the run of section 8.
 
 =====================  ===========================================================  ==============================
 Item                   State                                                        Best figure
 =====================  ===========================================================  ==============================
-ring_drift             free-running drift at a fixed code at ss and ff              +3.08 % at ss and +1.69 % at
-                                                                                    ff at 105 °C, budget 1.5 %
-ring_drift_tc          the same figure with the res_xhigh_po coefficient by hand    as ring_drift
-ripple_margin_right    ripple lane at tt, 90 mV at 37.5 MHz, since the drawn mux    0.297 UI, limit 0.30
-model rows at ff       calibration, jitter run, skew training and centring          not run, model bench timed
-                                                                                    out; lane bench 0.33 %, 0
-                                                                                    errors, 0.0182 UI
-drift_margin_ss        margin lost at ss from 0 to 105 °C after training (model)    0.164 UI, budget 0.1 UI
-flow_time              stock flow of phy_ctrl, detailed route most of it            25.4 min in CI, on 4
-                                                                                    cores, aim 10
-ci_time                whole .ci/run                                                64.6 min on 8 cores, aim 30
-bench_cpu              ilo, model and lane benches                                  lane 2292 s of 1080 at ff
-idac_mismatch_step     one-code step of the I-DAC under mismatch at ff              0.0460 UI in 3 of 30 samples
+skew_centring          model's skew sweep at ff, S at its reset value               0.0309 UI, limit 0.03
+                                                                                    (failure note 28.1)
+drift_margin_ss        margin lost at ss from 0 to 105 °C after training (model)    0.190 UI, budget 0.1 UI
+bench_cpu              ilo, model and lane benches against their budgets            section 14
+flow_time              stock flow of phy_ctrl, detailed route most of it            section 14, aim 8 min
+ci_time                whole .ci/run                                                section 14, aim 30 min
+idac_mismatch_step     one-code step of the I-DAC under mismatch at ff              0.0460 UI in 3 of 30 samples,
+                                                                                    on an older I-DAC
 demux_setup_ss_0c      demux load window at the crossed corner ss_0c                0.074 ns, budget 0.1 ns
+ripple_sweep           ripple lane at 10 to 150 MHz and CI at the worst (R36)       not built
+phase_buf_bias         phase_buf's tails from a supply-independent bias (R42)       tried and reverted (24.2)
+clk_trim               the clock trim of per-bit deskew (R42, R43)                  not built
+per_bit_deskew         per-pin centring and training (R44)                          not built
+trim_registers         TRIM0 to TRIM2 (R45)                                         not built
 =====================  ===========================================================  ==============================

@@ -46,7 +46,7 @@ Verilated logic, with the measurement code, in `model/`.
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-f4f6346 (`signoff run` on signoff/ring.toml, signoff/sampler.toml,
+015f0ce (`signoff run` on signoff/ring.toml, signoff/sampler.toml,
 signoff/tap_mux.toml and signoff/lane.toml). Three blocks are drawn by Magic
 scripts (`layout/`): the ring, the StrongARM sampler and the tap mux. Every
 lane, ilo, model, ring and sampler figure is simulated with all three
@@ -55,10 +55,7 @@ lane bench reads the netlist it is given and fails unless that is so. The
 jitter rows come from the model, the logic rows from the logic bench and the
 flow rows from the routed layout of the logic. Margins are the worse of the
 pin's two samplers. The ss lane runs with the data late by the skew at which
-the model's 32-point skew sweep left the least margin (0.19 UI). A dash
-marks a figure that the run did not give: the ilo and model benches at ff
-did not finish within their 20 minutes, and the lane bench at ff, which runs
-the same characterisation and model, gave the figures in brackets. The
+the model's 32-point skew sweep left the least margin (0.94 UI). The
 datasheet (doc/datasheet.rst) has the full tables, the three layouts and the
 schematic against the extracted blocks.
 
@@ -66,69 +63,74 @@ schematic against the extracted blocks.
 | --- | --- | --- | --- | --- | --- |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | three drawn blocks |
 | PRBS7 bits compared | 127 min | 136 | 136 | 136 | three drawn blocks |
-| bit rate from the received clkdiv, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | three drawn blocks |
-| margin left, UI | 0.2 min at ss | 0.435 | 0.415 | 0.433 | three drawn blocks |
-| margin right, UI | 0.2 min at ss | 0.447 | 0.414 | 0.461 | three drawn blocks |
+| bit rate from clkdiv, Gb/s | 1.2 min | 1.20 | 1.20 | 1.20 | three drawn blocks |
+| margin left, worse sampler, UI | 0.2 min at ss | 0.434 | 0.418 | 0.441 | three drawn blocks |
+| margin right, worse sampler, UI | 0.2 min at ss | 0.445 | 0.410 | 0.452 | three drawn blocks |
 | eye width at the sampler input, UI | 0.55 min at ss | 0.948 | 0.928 | 0.944 | three drawn blocks |
 | quieter aggressor's edges | 60 min | 63 | 63 | 63 | three drawn blocks |
-| model against transistor margin, % | 20 max | 5.6 | 7.7 | 4.1 | three drawn blocks |
-| energy, pJ/bit | 10 max at tt | 3.40 | 3.08 | 3.85 | three drawn blocks |
-| ring at code 0, MHz | 480 max | 283.8 | 230.8 | 367.0 | three drawn blocks |
-| ring at code 127, MHz | 720 min | 953.7 | 753.6 | 1187.1 | three drawn blocks |
-| lock range below 600 MHz, % | 8 min | 20.2 | 14.7 | - | three drawn blocks |
-| lock range above 600 MHz, % | 8 min | 20.4 | 15.9 | - | three drawn blocks |
-| phase range, UI | 1.0 min | 1.328 | 1.352 | - | three drawn blocks |
-| largest one-code phase step, UI | 0.04 max | 0.0217 | 0.0174 | - | three drawn blocks |
-| calibration error, % | 1 max | 0.05 | 0.05 | - (0.33) | three drawn blocks |
-| ring phase spacing, free-running and locked, UI (ring.toml) | 0.01 max | 0.0035 | 0.0033 | 0.0039 | drawn ring |
-| sampler aperture, ps (sampler.toml and project row) | 67 max | 49.0 | 63.8 | 36.8 | drawn sampler |
-| sampler offset over 30 samples, worst, mV (sampler.toml) | within 33 | 11.2 | 9.6 | 14.3 | drawn sampler |
-| tap spacing error, UI (tap_mux.toml) | 0.01 max | 0.0072 | 0.0083 | 0.0054 | drawn tap mux |
+| model against transistor margin, % | 20 max | 6.0 | 7.3 | 4.6 | three drawn blocks |
+| energy, pJ/bit | 10 max at tt | 3.40 | 3.08 | 3.84 | three drawn blocks |
+| ring at code 0, MHz | 480 max | 283.9 | 221.9 | 375.3 | three drawn blocks |
+| ring at code 127, MHz | 720 min | 954.0 | 735.6 | 1203.1 | three drawn blocks |
+| lock range below 600 MHz, % | 8 min | 20.2 | 10.5 | 21.9 | three drawn blocks |
+| lock range above 600 MHz, % | 8 min | 20.5 | 16.1 | 19.6 | three drawn blocks |
+| phase range, UI | 1.0 min | 1.328 | 1.287 | 1.322 | three drawn blocks |
+| largest one-code phase step, UI | 0.04 max | 0.0216 | 0.0142 | 0.0334 | three drawn blocks |
+| calibration error, % | 1 max | 0.03 | 0.16 | 0.11 | three drawn blocks |
+| ring phase spacing, UI (ring.toml) | 0.01 max | 0.0036 | 0.0032 | 0.0036 | drawn ring |
+| sampler aperture, ps (sampler.toml) | 67 max | 49.0 | 63.8 | 36.8 | drawn sampler |
+| sampler offset, worst of 30, mV | 33 max | 11.2 | 9.6 | 14.3 | drawn sampler |
+| tap spacing error, UI (tap_mux.toml) | 0.01 max | 0.0067 | 0.0071 | 0.0055 | drawn tap mux |
+| PRBS7 errors at 1.6 Gb/s (stretch) | 0 | 0 |  |  | three drawn blocks |
 | DRC errors, LVS of the three drawn blocks | 0, match | 0, match | | | drawn blocks |
-| PRBS7 errors at 1.6 Gb/s, of 136 bits (stretch) | 0 | 0 | | | three drawn blocks |
-| logic flow: setup slack slow / fast, ns | 0 min | 0.336 / 3.480 | | | routed logic |
-| logic flow: hold slack slow / fast, ns | 0 min | 0.180 / 0.086 | | | routed logic |
+| logic flow: setup slack slow / fast, ns | 0 min | 0.378 / 3.385 | | | routed logic |
+| logic flow: hold slack slow / fast, ns | 0 min | 0.111 / 0.074 | | | routed logic |
 | logic flow: route violations | 0 | 0 | | | routed logic |
-| jitter run errors (model) | 0 | 0 | 0 | - (0) | model |
-| jitter run bits (model) | 10^6 min | 1000000 | 1000000 | - | model |
+| jitter run errors (model) | 0 | 0 | 0 | 0 | model |
+| jitter run bits (model) | 10^6 min | 1000000 | 1000000 | 1000000 | model |
 | channel loss at 600 MHz, dB | 1.5 to 1.6 | 1.560 | 1.561 | 1.560 | channel model |
 | pad capacitance, fF | 150 min | 157.0 | 163.5 | 151.0 | channel model |
-| sampler offset at tt, worst of 30 samples / mean and 3 sigma, mV | within 33 | 11.2 / 18.0 | | | drawn sampler |
-| logic: calibration converges, times out, training centres | 1 each | 1, 1, 1 | | | logic bench on the model |
-| logic: DBI errors, unknown outputs after reset | 0 each | 0, 0 | | | logic bench, Icarus |
-| logic: cases missed (project row) | 0 | 0 | | | logic bench on the model |
-| leaf blocks on kit devices, ring extracted, drawn blocks extracted (project rows) | 14, 1, 3 | 14, 1, 3 | 14, 1, 3 | 14, 1, 3 | lane netlist |
-| VREF kick of 18 samplers, mV (project row) | 5 max | 2.10 | 1.77 | 2.38 | three drawn blocks |
+| sampler offset, mean and 3 sigma, mV | 33 max | 18.0 | 16.1 | 21.3 | drawn sampler |
+| logic: calibration converges | 1 | 1 |  |  | logic bench on the model |
+| logic: calibration times out | 1 | 1 |  |  | logic bench on the model |
+| logic: training centres | 1 | 1 |  |  | logic bench on the model |
+| logic: DBI errors, bytes | 0 | 0 |  |  | logic bench on the model |
+| logic: unknown outputs after reset | 0 | 0 |  |  | Icarus |
+| logic: cases missed (project row) | 0 | 0 |  |  | logic bench on the model |
+| leaf blocks on kit devices (project) | 14 min | 14 | 14 | 14 | lane netlist |
+| ring extracted (project row) | 1 | 1 | 1 | 1 | lane netlist |
+| drawn blocks extracted (project row) | 3 | 3 | 3 | 3 | lane netlist |
+| VREF kick, mV (project row) | 5 max | 2.10 | 1.81 | 2.39 | three drawn blocks |
 | slip flag after clear (project row) | 0 | 0 | 0 | 0 | three drawn blocks |
-| phase estimate against the phase at every code, UI (project row) | 0.02 max | 0.0092 | 0.0166 | - | three drawn blocks |
-| skew sweep: skews that failed to train (project row) | 0 | 0 | 0 | - | model |
-| skew sweep: centring error, UI (project row) | 0.03 max | 0.0192 | 0.0162 | - (0.0182) | model |
-| skew sweep: worst margin, UI (project row) | 0.35 min at ss | | 0.415 | | model |
-| ss lane at the worst skew, margin left / right, UI (project rows) | 0.35 min | | 0.415 / 0.414 | | three drawn blocks |
-| slip detector margin, degrees (project row) | 30 min | 113.2 | 77.7 | - | three drawn blocks |
-| ripple lane at tt, 90 mV at 37.5 MHz: margin left / right, UI (project rows) | 0.30 min | 0.316 / **0.297, open** | | | three drawn blocks |
-| ripple lane: bit errors of bits, lock drift between first and last period, UI (project rows) | 0, 127 min; 0.02 max | 0 of 136, 0.0035 | | | three drawn blocks |
-| start-up from vdd at 0 V: ring edges, ctl_clk edges, vreg error in mV (project rows) | 16, 2 min; 5 max | 59, 7, 0.20 | 47, 6, 1.28 | 74, 9, 0.01 | three drawn blocks |
-| free-running drift at a fixed code, 0 to 105 °C, % (project rows, also with the coefficient by hand) | ± 1.5 | -1.50 | **+3.08, open** | **+1.69, open** | three drawn blocks |
+| phase estimate error, UI (project) | 0.02 max | 0.0091 | 0.0173 | 0.0116 | three drawn blocks |
+| skews that failed to train (project) | 0 | 0 | 0 | 0 | model |
+| skew centring error, UI (project) | 0.03 max | 0.0166 | 0.0174 | **0.0309, open** | model |
+| worst margin over skews, UI (project) | 0.35 min at ss |  | 0.413 |  | model |
+| margin left at worst skew (project) | 0.35 min at ss |  | 0.418 |  | three drawn blocks |
+| margin right at worst skew (project) | 0.35 min at ss |  | 0.410 |  | three drawn blocks |
+| sampler aperture in the lane (project) | 67 max | 49.0 | 63.8 | 36.8 | drawn sampler |
+| slip detector margin, deg (project) | 30 min | 113.2 | 92.3 | 93.9 | three drawn blocks |
+| ring drift 0 to 105 °C, % (project) | ± 1.5 | -1.05 | -1.30 | +0.41 | three drawn blocks |
+| ring drift, coefficient by hand (proj) | ± 1.5 | -1.05 | -1.30 | +0.41 | three drawn blocks |
+| ripple margin left, UI (project) | 0.30 min at tt | 0.321 |  |  | three drawn blocks |
+| ripple margin right, UI (project) | 0.30 min at tt | 0.304 |  |  | three drawn blocks |
+| ripple errors (project) | 0 | 0 |  |  | three drawn blocks |
+| ripple bits (project) | 127 min | 136 |  |  | three drawn blocks |
+| ripple lock, UI (project) | 0.02 max at tt | 0.0029 |  |  | three drawn blocks |
+| start-up ring edges in 40 ns (project) | 16 min | 76 | 54 | 95 | three drawn blocks |
+| start-up ctl_clk edges (project) | 2 min | 10 | 6 | 12 | three drawn blocks |
+| start-up vreg error, mV (project) | 5 max | 0.0015 | 0.00083 | 0.0024 | schematic I-DAC |
+| regulator phase margin, deg (project) | 45 min | 55.2 | 62.8 | 54.2 | schematic I-DAC |
 
 A transistor lane run proves no low error rate. It gives its bit count, and
 ngspice's devices carry no noise in a transient run. The jitter row is an
 estimate of the model with 0.15 UI of sinusoidal jitter at 5 MHz and 3 ps rms
 of random jitter assumed on strobe and data. The verdicts of the CI run were
-SIGNOFF PASS for the ring, the sampler and the tap mux. The lane's rows
-ended with 44 of 61 items met: the drift rows at ss and ff and the ripple
-lane's right margin (0.297 UI against 0.30) missed, and the fourteen rows of
-the ilo and model benches at ff were not judged, because those benches did
-not finish within their 20 minutes with the lane benches, the start-up deck
-and the flow's four threads on the same 8 cores. Those rows were not on
-`signoff/pending` in that run, so the lane's verdict was SIGNOFF FAIL. The
-missed rows, the model bench's rows at ff and the planted fault
-idac_short_resistor, whose calibration row was not judged at ff, are listed
-there now with their figures and causes. In a second CI run (of 50c8520)
-the ilo bench at ff finished in 18.6 min and met its rows, so they are not
-listed. The whole
-run took
-64 min 36 s (3876 s) against the 30 minutes aimed at.
+SIGNOFF PASS for the ring, the sampler and the tap mux, and SIGNOFF OPEN for
+the lane: 61 of its 62 row items met and its three planted faults caught.
+The one miss, the model's skew centring at ff (0.0309 UI against 0.03), is
+listed in `signoff/pending` with its attempts. The whole run took 55 min 35 s
+against the 30 minutes aimed at.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
