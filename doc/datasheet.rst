@@ -1975,8 +1975,7 @@ on a clean clone beside a copy of the shared folder with an empty HOME and
 no other work on the machine. `signoff run signoff/lane.toml` spent 1994 s
 on its 62 row items and 521 s on its three fault entries, and the
 project's 449 tests passed. The run before it, of commit 0c8213e, took
-49 min 15 s, with the flow bench started earlier among the lane's benches.
-The time is over the 30 minutes aimed at and is
+49 min 15 s. The time is over the 30 minutes aimed at and is
 on signoff/pending (ci_time), as are the benches' CPU (bench_cpu) and the
 flow's time (flow_time).
 
