@@ -766,82 +766,85 @@ The table gives every row of the specification and every project row at each
 corner, from one run of `.ci/run` on a clean clone of commit 015f0ce
 (`signoff run` on signoff/ring.toml, signoff/sampler.toml,
 signoff/tap_mux.toml and signoff/lane.toml), on an 8-core machine with no
-other work on it. The lane, ilo, model, ring, start-up and sampler benches
-simulate the three drawn blocks (ring, sampler and tap mux) from their
-extracted netlists (Magic, capacitance to substrate and between nets) with
-every other block from its schematic, marked "3 drawn" below, and the lane
-bench proves that from the netlist it is given (netlist_leaf_blocks,
+other work on it. The ring's range at codes 0 and 127 and the lock range are
+simulated without mismatch. Under the kit's mismatch some samples fail to
+lock 8 % below 600 MHz at their calibrated code, and at ss some run below
+720 MHz at code 127 (section 11). The lane, ilo, model, ring, start-up and
+sampler benches simulate the three drawn blocks (ring, sampler and tap mux)
+from their extracted netlists (Magic, capacitance to substrate and between
+nets) with every other block from its schematic, marked "3 drawn" below, and
+the lane bench proves that from the netlist it is given (netlist_leaf_blocks,
 ring_extracted, drawn_extracted). The I-DAC-alone start-up deck and the
-regulator's loop bench run the schematic I-DAC. The jitter rows and the
-skew sweep come from the model and the logic rows from the logic bench,
-which closes its loops around the model. A transistor lane run proves no
-low error rate, because ngspice's devices carry no noise in a transient
-run, so it gives its bit count. The lane at ss runs at the skew with the
-least margin in the model's sweep (0.94 UI in this run), so the ss rows are
-judged there. The logic's flow rows come from the flow bench in the same
-run, on the routed layout of phy_ctrl (setup slack 0.378 and 3.385 ns, hold
-slack 0.111 and 0.074 ns at slow and fast, no route violations).
+regulator's loop bench run the schematic I-DAC. The jitter rows and the skew
+sweep come from the model and the logic rows from the logic bench, which
+closes its loops around the model. A transistor lane run proves no low error
+rate, because ngspice's devices carry no noise in a transient run, so it
+gives its bit count. The lane at ss runs at the skew with the least margin in
+the model's sweep (0.94 UI in this run), so the ss rows are judged there. The
+logic's flow rows come from the flow bench in the same run, on the routed
+layout of phy_ctrl (setup slack 0.378 and 3.385 ns, hold slack 0.111 and
+0.074 ns at slow and fast, no route violations).
 
-========================================  ================  =========  =========  =========  ==============
-Row                                       Limit             tt         ss         ff         Source
-========================================  ================  =========  =========  =========  ==============
-PRBS7 bit errors                          0                 0          0          0          3 drawn
-PRBS7 bits compared                       127 min           136        136        136        3 drawn
-bit rate from clkdiv, Gb/s                1.2 min           1.20       1.20       1.20       3 drawn
-margin left, worse sampler, UI            0.2 min at ss     0.434      0.418      0.441      3 drawn
-margin right, worse sampler, UI           0.2 min at ss     0.445      0.410      0.452      3 drawn
-eye width at the sampler input, UI        0.55 min at ss    0.948      0.928      0.944      3 drawn
-quieter aggressor's edges                 60 min            63         63         63         3 drawn
-model against transistor margin, %        20 max            6.0        7.3        4.6        3 drawn
-energy, pJ/bit                            10 max at tt      3.40       3.08       3.84       3 drawn
-ring at code 0, MHz                       480 max           283.9      221.9      375.3      3 drawn
-ring at code 127, MHz                     720 min           954.0      735.6      1203.1     3 drawn
-lock range below 600 MHz, %               8 min             20.2       10.5       21.9       3 drawn
-lock range above 600 MHz, %               8 min             20.5       16.1       19.6       3 drawn
-phase range, UI                           1.0 min           1.328      1.287      1.322      3 drawn
-largest one-code phase step, UI           0.04 max          0.0216     0.0142     0.0334     3 drawn
-calibration error, %                      1 max             0.03       0.16       0.11       3 drawn
-ring phase spacing, UI (ring.toml)        0.01 max          0.0036     0.0032     0.0036     drawn ring
-sampler aperture, ps (sampler.toml)       67 max            49.0       63.8       36.8       drawn sampler
-sampler offset, worst of 30, mV           33 max            11.2       9.6        14.3       drawn sampler
-tap spacing error, UI (tap_mux.toml)      0.01 max          0.0067     0.0071     0.0055     drawn mux
-PRBS7 errors at 1.6 Gb/s (stretch)        0                 0                                3 drawn
-jitter run errors (model)                 0                 0          0          0          model
-jitter run bits (model)                   10^6 min          1000000    1000000    1000000    model
-channel loss at 600 MHz, dB               1.5 to 1.6        1.560      1.561      1.560      channel model
-pad capacitance, fF                       150 min           157.0      163.5      151.0      channel model
-sampler offset, mean and 3 sigma, mV      33 max            18.0       16.1       21.3       drawn sampler
-logic: calibration converges              1                 1                                logic bench
-logic: calibration times out              1                 1                                logic bench
-logic: training centres                   1                 1                                logic bench
-logic: DBI errors, bytes                  0                 0                                logic bench
-logic: unknown outputs after reset        0                 0                                Icarus
-logic: cases missed (project row)         0                 0                                logic bench
-leaf blocks on kit devices (project)      14 min            14         14         14         lane netlist
-ring extracted (project row)              1                 1          1          1          lane netlist
-drawn blocks extracted (project row)      3                 3          3          3          lane netlist
-VREF kick, mV (project row)               5 max             2.10       1.81       2.39       3 drawn
-slip flag after clear (project row)       0                 0          0          0          3 drawn
-phase estimate error, UI (project)        0.02 max          0.0091     0.0173     0.0116     3 drawn
-skews that failed to train (project)      0                 0          0          0          model
-skew centring error, UI (project)         0.03 max          0.0166     0.0174     0.0309     model
-worst margin over skews, UI (project)     0.35 min at ss               0.413                 model
-margin left at worst skew (project)       0.35 min at ss               0.418                 3 drawn
-margin right at worst skew (project)      0.35 min at ss               0.410                 3 drawn
-sampler aperture in the lane (project)    67 max            49.0       63.8       36.8       drawn sampler
-slip detector margin, deg (project)       30 min            113.2      92.3       93.9       3 drawn
-ring drift 0 to 105 °C, % (project)       ± 1.5             -1.05      -1.30      +0.41      3 drawn
-ring drift, coefficient by hand (proj)    ± 1.5             -1.05      -1.30      +0.41      3 drawn
-ripple margin left, UI (project)          0.30 min at tt    0.321                            3 drawn
-ripple margin right, UI (project)         0.30 min at tt    0.304                            3 drawn
-ripple errors (project)                   0                 0                                3 drawn
-ripple bits (project)                     127 min           136                              3 drawn
-ripple lock, UI (project)                 0.02 max at tt    0.0029                           3 drawn
-start-up ring edges in 40 ns (project)    16 min            76         54         95         3 drawn
-start-up ctl_clk edges (project)          2 min             10         6          12         3 drawn
-start-up vreg error, mV (project)         5 max             0.0015     0.00083    0.0024     schematic
-regulator phase margin, deg (project)     45 min            55.2       62.8       54.2       schematic
-========================================  ================  =========  =========  =========  ==============
+==========================================================  ================  =========  =========  =========  ==============
+Row                                                         Limit             tt         ss         ff         Source
+==========================================================  ================  =========  =========  =========  ==============
+PRBS7 bit errors                                            0                 0          0          0          3 drawn
+PRBS7 bits compared                                         127 min           136        136        136        3 drawn
+bit rate from clkdiv, Gb/s                                  1.2 min           1.20       1.20       1.20       3 drawn
+margin left, worse sampler, UI                              0.2 min at ss     0.434      0.418      0.441      3 drawn
+margin right, worse sampler, UI                             0.2 min at ss     0.445      0.410      0.452      3 drawn
+eye width at the sampler input, UI                          0.55 min at ss    0.948      0.928      0.944      3 drawn
+quieter aggressor's edges                                   60 min            63         63         63         3 drawn
+model against transistor margin, %                          20 max            6.0        7.3        4.6        3 drawn
+energy, pJ/bit                                              10 max at tt      3.40       3.08       3.84       3 drawn
+ring at code 0, MHz                                         480 max           283.9      221.9      375.3      3 drawn
+ring at code 127, MHz                                       720 min           954.0      735.6      1203.1     3 drawn
+lock range below 600 MHz, %                                 8 min             20.2       10.5       21.9       3 drawn
+lock range above 600 MHz, %                                 8 min             20.5       16.1       19.6       3 drawn
+phase range, UI                                             1.0 min           1.328      1.287      1.322      3 drawn
+largest one-code phase step, UI                             0.04 max          0.0216     0.0142     0.0334     3 drawn
+calibration error, %                                        1 max             0.03       0.16       0.11       3 drawn
+ring phase spacing, UI (ring.toml)                          0.01 max          0.0036     0.0032     0.0036     drawn ring
+sampler aperture, ps (sampler.toml)                         67 max            49.0       63.8       36.8       drawn sampler
+sampler offset, worst of 30, mV                             33 max            11.2       9.6        14.3       drawn sampler
+tap spacing error, UI (tap_mux.toml)                        0.01 max          0.0067     0.0071     0.0055     drawn mux
+PRBS7 errors at 1.6 Gb/s (stretch)                          0                 0                                3 drawn
+jitter run errors (model)                                   0                 0          0          0          model
+jitter run bits (model)                                     10^6 min          1000000    1000000    1000000    model
+channel loss at 600 MHz, dB                                 1.5 to 1.6        1.560      1.561      1.560      channel model
+pad capacitance, fF                                         150 min           157.0      163.5      151.0      channel model
+sampler offset, mean and 3 sigma, mV                        33 max            18.0       16.1       21.3       drawn sampler
+logic: calibration converges                                1                 1                                logic bench
+logic: calibration times out                                1                 1                                logic bench
+logic: training centres                                     1                 1                                logic bench
+logic: DBI errors, bytes                                    0                 0                                logic bench
+logic: unknown outputs after reset                          0                 0                                Icarus
+logic: cases missed (project row)                           0                 0                                logic bench
+leaf blocks on kit devices (project)                        14 min            14         14         14         lane netlist
+ring extracted (project row)                                1                 1          1          1          lane netlist
+drawn blocks extracted (project row)                        3                 3          3          3          lane netlist
+VREF kick, mV (project row)                                 5 max             2.10       1.81       2.39       3 drawn
+slip flag after clear (project row)                         0                 0          0          0          3 drawn
+phase estimate error, UI (project)                          0.02 max          0.0091     0.0173     0.0116     3 drawn
+skews that failed to train (project)                        0                 0          0          0          model
+skew centring error, UI (project)                           0.03 max          0.0166     0.0174     0.0309     model
+worst margin over skews, UI (project)                       0.35 min at ss               0.413                 model
+margin left at worst skew (project)                         0.35 min at ss               0.418                 3 drawn
+margin right at worst skew (project)                        0.35 min at ss               0.410                 3 drawn
+sampler aperture in the lane (project)                      67 max            49.0       63.8       36.8       drawn sampler
+slip detector margin, deg (project)                         30 min            113.2      92.3       93.9       3 drawn
+ring drift from 27 °C to 0 or 105 °C, larger, % (project)   ± 1.5             -1.05      -1.30      +0.41      3 drawn
+the same with the coefficient by hand, % (project)          ± 1.5             -1.05      -1.30      +0.41      3 drawn
+ripple margin left, UI (project)                            0.30 min at tt    0.321                            3 drawn
+ripple margin right, UI (project)                           0.30 min at tt    0.304                            3 drawn
+ripple errors (project)                                     0                 0                                3 drawn
+ripple bits (project)                                       127 min           136                              3 drawn
+ripple lock, UI (project)                                   0.02 max at tt    0.0029                           3 drawn
+start-up ring edges in 40 ns (project)                      16 min            76         54         95         3 drawn
+start-up ctl_clk edges (project)                            2 min             10         6          12         3 drawn
+start-up vreg error, mV (project)                           5 max             0.0015     0.00083    0.0024     schematic
+regulator phase margin, deg (project)                       45 min            55.2       62.8       54.2       schematic
+==========================================================  ================  =========  =========  =========  ==============
 
 The ring, sampler and tap mux configurations ended SIGNOFF PASS (zero DRC
 errors in the KLayout deck and Magic's rules, an LVS match, their rows met
@@ -1376,7 +1379,12 @@ the received strobe at the two trainable limits, in the held rows, and the
 slip detector's two change points from a sweep deck of the same circuit
 (bench/slip_change.sp). The figures are from the ring and ilo benches of
 `signoff run signoff/lane.toml` in the CI run of commit 3b4de90, on the
-extracted ring.
+extracted ring, without mismatch. No bench of the project runs the ring's
+range or lock range under mismatch. In scratch runs with the kit's mismatch
+on the ring, its I-DAC, the injection gate, the tap mux and the clock
+buffers, some samples fail to lock 8 % below 600 MHz at the code they
+calibrate to, at tt, ss and ff, and at ss some run below 720 MHz at code 127.
+The weakest sample at ss still calibrates and trains at 600 MHz.
 
 ==========================================  ================  ================  ================
 Ring and ilo benches (extracted ring)       tt                ss                ff

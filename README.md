@@ -110,8 +110,8 @@ schematic against the extracted blocks.
 | margin right at worst skew (project) | 0.35 min at ss |  | 0.410 |  | three drawn blocks |
 | sampler aperture in the lane (project) | 67 max | 49.0 | 63.8 | 36.8 | drawn sampler |
 | slip detector margin, deg (project) | 30 min | 113.2 | 92.3 | 93.9 | three drawn blocks |
-| ring drift 0 to 105 °C, % (project) | ± 1.5 | -1.05 | -1.30 | +0.41 | three drawn blocks |
-| ring drift, coefficient by hand (proj) | ± 1.5 | -1.05 | -1.30 | +0.41 | three drawn blocks |
+| ring drift from 27 °C to 0 or 105 °C, larger, % (project) | ± 1.5 | -1.05 | -1.30 | +0.41 | three drawn blocks |
+| the same with the coefficient by hand, % (project) | ± 1.5 | -1.05 | -1.30 | +0.41 | three drawn blocks |
 | ripple margin left, UI (project) | 0.30 min at tt | 0.321 |  |  | three drawn blocks |
 | ripple margin right, UI (project) | 0.30 min at tt | 0.304 |  |  | three drawn blocks |
 | ripple errors (project) | 0 | 0 |  |  | three drawn blocks |
@@ -131,6 +131,11 @@ the lane: 61 of its 62 row items met and its three planted faults caught.
 The one miss, the model's skew centring at ff (0.0309 UI against 0.03), is
 listed in `signoff/pending` with its attempts. The whole run took 55 min 35 s
 against the 30 minutes aimed at.
+
+The ring's range at codes 0 and 127 and the lock range are simulated without
+mismatch. Under the kit's mismatch some samples fail to lock 8 % below
+600 MHz at their calibrated code, and at ss some run below 720 MHz at code
+127 (datasheet, section 11).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
