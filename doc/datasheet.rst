@@ -770,20 +770,21 @@ other work on it. The ring's range at codes 0 and 127 and the lock range are
 simulated without mismatch. Under the kit's mismatch some samples fail to
 lock 8 % below 600 MHz at their calibrated code, and at ss some run below
 720 MHz at code 127 (section 11). The lane, ilo, model, ring, start-up and
-sampler benches simulate the three drawn blocks (ring, sampler and tap mux)
-from their extracted netlists (Magic, capacitance to substrate and between
-nets) with every other block from its schematic, marked "3 drawn" below, and
-the lane bench proves that from the netlist it is given (netlist_leaf_blocks,
+sampler benches
+simulate the three drawn blocks (ring, sampler and tap mux) from their
+extracted netlists (Magic, capacitance to substrate and between nets) with
+every other block from its schematic, marked "3 drawn" below, and the lane
+bench proves that from the netlist it is given (netlist_leaf_blocks,
 ring_extracted, drawn_extracted). The I-DAC-alone start-up deck and the
-regulator's loop bench run the schematic I-DAC. The jitter rows and the skew
-sweep come from the model and the logic rows from the logic bench, which
-closes its loops around the model. A transistor lane run proves no low error
-rate, because ngspice's devices carry no noise in a transient run, so it
-gives its bit count. The lane at ss runs at the skew with the least margin in
-the model's sweep (0.94 UI in this run), so the ss rows are judged there. The
-logic's flow rows come from the flow bench in the same run, on the routed
-layout of phy_ctrl (setup slack 0.378 and 3.385 ns, hold slack 0.111 and
-0.074 ns at slow and fast, no route violations).
+regulator's loop bench run the schematic I-DAC. The jitter rows and the
+skew sweep come from the model and the logic rows from the logic bench,
+which closes its loops around the model. A transistor lane run proves no
+low error rate, because ngspice's devices carry no noise in a transient
+run, so it gives its bit count. The lane at ss runs at the skew with the
+least margin in the model's sweep (0.94 UI in this run), so the ss rows are
+judged there. The logic's flow rows come from the flow bench in the same
+run, on the routed layout of phy_ctrl (setup slack 0.378 and 3.385 ns, hold
+slack 0.111 and 0.074 ns at slow and fast, no route violations).
 
 ==========================================================  ================  =========  =========  =========  ==============
 Row                                                         Limit             tt         ss         ff         Source
